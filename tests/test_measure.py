@@ -1,0 +1,606 @@
+"""Tests for vigil.measure."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from vigil.measure import (  # noqa: E402
+    MeasureError, bisect, cal_cycles, decision_time, decisions, drift_figure,
+    edge_delay, falling_edges, format_figure, kickback_peak, latch_offset,
+    latch_sigma, quadrature, read_table, residual_offset, rising_edges,
+    sample_at, supply_power, trim_figures, trip_point, wrong_decisions)
+
+CASES = Path(__file__).parent / "cases" / "measure"
+VDD = 1.2
+
+
+def pwl(points, step):
+    """A piecewise-linear waveform sampled every `step` seconds."""
+    corners = np.array(points, dtype=float)
+    time = np.arange(corners[0, 0], corners[-1, 0] + step / 2, step)
+    return time, np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def clock(edges, period, stop, rise=50e-12):
+    """Clock with rising edges (mid-swing) at `edges` and 50 % duty."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + period / 2
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, VDD),
+                   (fall - rise / 2, VDD), (fall + rise / 2, 0.0)]
+    points.append((stop, 0.0))
+    return np.array(points)
+
+
+# read_table
+
+def test_read_table_pairs():
+    table = read_table(CASES / "rc_pairs.txt", ["inp", "out", "supply"])
+    assert sorted(table) == ["inp", "out", "supply", "time"]
+    assert table["time"].size == 62
+    assert table["time"][0] == 0.0
+    assert table["time"][-1] == pytest.approx(2e-9)
+    assert table["inp"][-1] == pytest.approx(1.2)
+    assert table["out"][-1] == pytest.approx(0.920959577)
+
+    # the source current is what flows through 1 kohm, into the + terminal
+    current = -(table["inp"] - table["out"]) / 1e3
+    assert np.allclose(table["supply"], current, rtol=1e-5, atol=1e-12)
+
+
+@pytest.mark.parametrize("name", ["rc_named.txt", "rc_single.txt"])
+def test_read_table_other_layouts(name):
+    reference = read_table(CASES / "rc_pairs.txt", ["inp", "out", "supply"])
+    table = read_table(CASES / name, ["inp", "out", "supply"])
+    for key in reference:
+        assert np.array_equal(table[key], reference[key])
+
+
+@pytest.mark.parametrize("name, columns", [
+    ("missing.txt", ["inp", "out", "supply"]),
+    ("bad_short_row.txt", ["inp", "out", "supply"]),
+    ("bad_number.txt", ["inp", "out", "supply"]),
+    ("bad_time.txt", ["inp", "out", "supply"]),
+    ("rc_pairs.txt", ["inp", "out"]),
+    ("rc_pairs.txt", ["inp", "out", "supply", "extra"]),
+    ("rc_pairs.txt", ["inp", "inp", "supply"]),
+    ("rc_pairs.txt", []),
+])
+def test_read_table_rejects(name, columns):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name, columns)
+
+
+def test_read_table_rejects_empty_and_nan(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n\n")
+    with pytest.raises(MeasureError):
+        read_table(empty, ["v"])
+    nan = tmp_path / "nan.txt"
+    nan.write_text(" 0.0 1.0\n 1e-9 nan\n")
+    with pytest.raises(MeasureError):
+        read_table(nan, ["v"])
+
+
+# edges and sampling
+
+TRIANGLE_T = [0.0, 1.0, 2.0, 3.0, 4.0]
+TRIANGLE_V = [0.0, 1.0, 0.0, 1.0, 0.0]
+
+
+def test_edges_interpolate():
+    assert np.allclose(rising_edges(TRIANGLE_T, TRIANGLE_V, 0.25), [0.25, 2.25])
+    assert np.allclose(falling_edges(TRIANGLE_T, TRIANGLE_V, 0.25), [1.75, 3.75])
+
+
+@pytest.mark.parametrize("function", [rising_edges, falling_edges])
+@pytest.mark.parametrize("t, v, threshold", [
+    ([0, 1, 2], [0.2, 0.2, 0.2], 0.6),
+    ([0, 1, 2], [0.0, 1.0], 0.5),
+    ([], [], 0.5),
+    ([0, 1, 2], [0.0, math.nan, 1.0], 0.5),
+    ([0, 2, 1], [0.0, 1.0, 0.0], 0.5),
+    ([0, 1, 2], [0.0, 1.0, 0.0], math.nan),
+])
+def test_edges_reject(function, t, v, threshold):
+    with pytest.raises(MeasureError):
+        function(t, v, threshold)
+
+
+def test_sample_at():
+    assert np.allclose(sample_at(TRIANGLE_T, TRIANGLE_V, [0.5, 1.25, 4.0]), [0.5, 0.75, 0.0])
+    with pytest.raises(MeasureError):
+        sample_at(TRIANGLE_T, TRIANGLE_V, [4.5])
+    with pytest.raises(MeasureError):
+        sample_at(TRIANGLE_T, TRIANGLE_V, [math.nan])
+    with pytest.raises(MeasureError):
+        sample_at(TRIANGLE_T, TRIANGLE_V, [])
+
+
+# decisions
+
+def flop_trace(bits, period=5e-9, delay=100e-12, first=1e-9):
+    """Clock and a flop output that takes bits[k] `delay` after rising edge k."""
+    edges = [first + k * period for k in range(len(bits) + 1)]
+    stop = edges[-1] + period
+    time, clk = pwl(clock(edges, period, stop), 5e-12)
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for edge, bit in zip(edges, bits):
+        points += [(edge + delay - 10e-12, level), (edge + delay + 10e-12, VDD * bit)]
+        level = VDD * bit
+    points.append((stop, level))
+    return time, clk, np.interp(time, *np.array(points).T)
+
+
+def test_decisions_rise_and_fall():
+    bits = [1, 1, 0, 1, 0, 0, 1]
+    time, clk, q = flop_trace(bits)
+    # before a rising edge the flop still holds the previous cycle
+    assert list(decisions(time, clk, q, VDD)) == [0] + bits
+    assert list(decisions(time, clk, q, VDD, edge="fall")) == bits + [bits[-1]]
+    assert decisions(time, clk, q, VDD).dtype.kind == "i"
+
+
+def test_decisions_before_reaches_back():
+    bits = [1, 0, 1, 1]
+    time, clk, q = flop_trace(bits, first=6e-9)
+    # 4.95 ns ahead lands just after the previous edge, before q has moved
+    assert list(decisions(time, clk, q, VDD, before=4.95e-9)) == [0, 0] + bits[:-1]
+    with pytest.raises(MeasureError):
+        decisions(time, clk, q, VDD, before=6.5e-9)
+    with pytest.raises(MeasureError):
+        decisions(time, clk, q, VDD, before=-1e-12)
+
+
+@pytest.mark.parametrize("change", ["vdd", "edge", "flat", "nan", "length"])
+def test_decisions_reject(change):
+    time, clk, q = flop_trace([1, 0, 1])
+    vdd, edge = VDD, "rise"
+    if change == "vdd":
+        vdd = 0.0
+    elif change == "edge":
+        edge = "both"
+    elif change == "flat":
+        clk = np.zeros_like(clk)
+    elif change == "nan":
+        q = q.copy()
+        q[10] = math.nan
+    else:
+        q = q[:-1]
+    with pytest.raises(MeasureError):
+        decisions(time, clk, q, vdd, edge=edge)
+
+
+def test_wrong_decisions():
+    inputs = [1e-3, -1e-3, 2e-3, -2e-3]
+    assert wrong_decisions(inputs, [1, 0, 1, 1]) == 1
+    assert wrong_decisions(inputs, [0, 1, 0, 0]) == 3
+    assert wrong_decisions(inputs, [1, 0, 1, 0]) == 0
+
+
+@pytest.mark.parametrize("inputs, bits", [
+    ([1e-3, 0.0], [1, 0]),
+    ([1e-3, -1e-3], [1]),
+    ([1e-3, -1e-3], [1, 2]),
+    ([1e-3, math.nan], [1, 0]),
+    ([], []),
+])
+def test_wrong_decisions_reject(inputs, bits):
+    with pytest.raises(MeasureError):
+        wrong_decisions(inputs, bits)
+
+
+# trip point and residual offset
+
+UP = np.arange(-3, 4) * 1e-3
+DOWN = UP[::-1]
+
+
+def test_trip_point_up_and_down():
+    trip, changes = trip_point(UP, [0, 0, 0, 0, 0, 1, 1])
+    assert trip == pytest.approx(1.5e-3) and changes == 1
+    trip, changes = trip_point(DOWN, [1, 1, 1, 1, 1, 0, 0])
+    assert trip == pytest.approx(-1.5e-3) and changes == 1
+
+
+def test_trip_point_noisy_uses_first_change():
+    trip, changes = trip_point(UP, [0, 0, 1, 0, 1, 1, 1])
+    assert trip == pytest.approx(-1.5e-3) and changes == 3
+
+
+@pytest.mark.parametrize("inputs, bits", [
+    (UP, [0] * 7),
+    (UP, [1] * 7),
+    ([0.0, 1e-3, 0.5e-3], [0, 1, 1]),
+    ([1e-3, 1e-3], [0, 1]),
+    ([1e-3], [0]),
+    (UP, [0, 1]),
+])
+def test_trip_point_reject(inputs, bits):
+    with pytest.raises(MeasureError):
+        trip_point(inputs, bits)
+
+
+def ramp_bits(inputs, trip):
+    return [int(x > trip) for x in inputs]
+
+
+@pytest.mark.parametrize("up_trip, down_trip, up_value, down_value", [
+    (0.43e-3, -0.72e-3, 0.45e-3, -0.75e-3),
+    (-0.72e-3, 0.43e-3, -0.75e-3, 0.45e-3),
+])
+def test_residual_offset_takes_worse(up_trip, down_trip, up_value, down_value):
+    up = np.arange(-20, 21) * 0.1e-3
+    down = up[::-1]
+    result = residual_offset(up, ramp_bits(up, up_trip), down, ramp_bits(down, down_trip))
+    assert result == (pytest.approx(0.75e-3), pytest.approx(up_value), pytest.approx(down_value))
+
+
+def test_residual_offset_rejects_swapped_ramps():
+    with pytest.raises(MeasureError):
+        residual_offset(DOWN, ramp_bits(DOWN, 0), UP, ramp_bits(UP, 0))
+    with pytest.raises(MeasureError):
+        residual_offset(UP, [0] * 7, DOWN, ramp_bits(DOWN, 0))
+
+
+# calibration cycles
+
+def cal_trace(done_after, release=12.3e-9, reset_done=False, cycles=170):
+    """200 MHz clock, reset released at `release`, done raised 150 ps after
+    rising edge number `done_after` counted from the release."""
+    period = 5e-9
+    edges = [1e-9 + k * period for k in range(cycles)]
+    stop = edges[-1] + period
+    time, clk = pwl(clock(edges, period, stop), 10e-12)
+    rst_n = np.interp(time, [0, release - 50e-12, release + 50e-12, stop], [0, 0, VDD, VDD])
+    after = [edge for edge in edges if edge > release]
+    if done_after is None:
+        done = np.zeros_like(time)
+    else:
+        rise = after[done_after - 1] + 150e-12
+        done = np.interp(time, [0, rise - 25e-12, rise + 25e-12, stop], [0, 0, VDD, VDD])
+    if reset_done:
+        done = np.full_like(time, VDD)
+    return time, clk, rst_n, done
+
+
+@pytest.mark.parametrize("count", [155, 154, 1])
+def test_cal_cycles(count):
+    assert cal_cycles(*cal_trace(count), VDD) == count
+
+
+def test_cal_cycles_ignores_edges_before_release():
+    time, clk, rst_n, done = cal_trace(155, release=30.2e-9)
+    assert cal_cycles(time, clk, rst_n, done, VDD) == 155
+
+
+@pytest.mark.parametrize("change", ["never", "high_at_reset", "no_release"])
+def test_cal_cycles_reject(change):
+    if change == "never":
+        trace = cal_trace(None)
+    elif change == "high_at_reset":
+        trace = cal_trace(None, reset_done=True)
+    else:
+        time, clk, rst_n, done = cal_trace(155)
+        trace = (time, clk, np.zeros_like(rst_n), done)
+    with pytest.raises(MeasureError):
+        cal_cycles(*trace, VDD)
+
+
+# trim DAC
+
+CODES = np.arange(-127, 128)
+
+
+def bent_dac():
+    """0.2 mV steps, one 0.35 mV step (5 to 6) and one backward step (-50 to -49)."""
+    step = np.full(254, 0.2e-3)
+    step[5 + 127] = 0.35e-3
+    step[-50 + 127] = -0.05e-3
+    null = np.concatenate(([0.0], np.cumsum(step)))
+    return null - null[127] + 1e-3
+
+
+def test_trim_figures_linear():
+    figures = trim_figures(CODES, 2e-3 + 0.2e-3 * CODES)
+    assert figures["range_mv"] == pytest.approx(25.4)
+    assert figures["step_max_mv"] == pytest.approx(0.2)
+    assert figures["slope_mv"] == pytest.approx(0.2)
+    assert figures["nonmonotonic"] == 0
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_trim_figures_bent(mirror):
+    null = bent_dac()
+    if mirror:
+        null = -null[::-1]
+    # the shuffled order must not matter
+    order = np.random.default_rng(1).permutation(CODES.size)
+    figures = trim_figures(CODES[order], null[order])
+    assert figures["range_mv"] == pytest.approx(25.15)
+    assert figures["step_max_mv"] == pytest.approx(0.35)
+    assert figures["slope_mv"] == pytest.approx(0.2, abs=0.005)
+    assert figures["nonmonotonic"] == 1
+
+
+def test_trim_figures_reversed_dac_fails():
+    figures = trim_figures(CODES, -0.2e-3 * CODES)
+    assert figures["range_mv"] == pytest.approx(-25.4)
+    assert figures["slope_mv"] == pytest.approx(-0.2)
+    assert figures["step_max_mv"] == pytest.approx(0.2)
+    assert figures["nonmonotonic"] == 0
+
+
+def test_trim_figures_counts_against_negative_slope():
+    null = -bent_dac()
+    figures = trim_figures(CODES, null)
+    assert figures["slope_mv"] < 0
+    assert figures["nonmonotonic"] == 1
+
+
+@pytest.mark.parametrize("change", ["duplicate", "missing", "fraction", "outside", "nan", "length"])
+def test_trim_figures_reject(change):
+    codes = CODES.astype(float)
+    nulls = 0.2e-3 * CODES
+    if change == "duplicate":
+        codes[-1] = 126
+    elif change == "missing":
+        codes, nulls = codes[:-1], nulls[:-1]
+    elif change == "fraction":
+        codes[3] += 0.5
+    elif change == "outside":
+        codes[-1] = 128
+    elif change == "nan":
+        nulls[7] = math.nan
+    else:
+        nulls = nulls[:-1]
+    with pytest.raises(MeasureError):
+        trim_figures(codes, nulls)
+
+
+# clock-to-output delay
+
+DELAYS = [120e-12, 80e-12, 200e-12, 150e-12]
+
+
+def delay_trace(delays, skip=None, period=1e-9):
+    edges = [1e-9 + k * period for k in range(len(delays))]
+    stop = edges[-1] + period
+    time, clk = pwl(clock(edges, period, stop), 1e-12)
+    points = [(0.0, VDD)]
+    level = VDD
+    for index, (edge, delay) in enumerate(zip(edges, delays)):
+        if index == skip:
+            continue
+        points += [(edge + delay - 10e-12, level), (edge + delay + 10e-12, VDD - level)]
+        level = VDD - level
+    points.append((stop, level))
+    return time, clk, np.interp(time, *np.array(points).T)
+
+
+def test_edge_delay_both_directions():
+    time, clk, out = delay_trace(DELAYS)
+    assert np.allclose(edge_delay(time, clk, out, VDD), DELAYS, atol=0.1e-12, rtol=0)
+    assert decision_time(time, clk, out, VDD) == pytest.approx(200e-12, abs=0.1e-12)
+    assert decision_time(*delay_trace(DELAYS[::-1]), VDD) == pytest.approx(200e-12, abs=0.1e-12)
+
+
+def test_edge_delay_falling_clock():
+    time, clk, out = delay_trace(DELAYS)
+    inverted = VDD - clk
+    assert np.allclose(edge_delay(time, inverted, out, VDD, edge="fall"), DELAYS,
+                       atol=0.1e-12, rtol=0)
+
+    # from the rising edges of the inverted clock the output moves half a period later,
+    # and the last of them has no output edge after it
+    with pytest.raises(MeasureError):
+        edge_delay(time, inverted, out, VDD)
+    early = time < 4.4e-9
+    first = edge_delay(time[early], inverted[early], out[early], VDD)
+    assert np.allclose(first, [0.5e-9 + delay for delay in DELAYS[1:]], atol=0.1e-12, rtol=0)
+
+
+@pytest.mark.parametrize("change", ["skip", "flat", "single"])
+def test_edge_delay_reject(change):
+    if change == "skip":
+        trace = delay_trace(DELAYS, skip=2)
+    elif change == "flat":
+        time, clk, out = delay_trace(DELAYS)
+        trace = (time, clk, np.zeros_like(out))
+    else:
+        trace = delay_trace(DELAYS[:1])
+    with pytest.raises(MeasureError):
+        edge_delay(*trace, VDD)
+
+
+# kickback
+
+def kickback_trace(spike, dip):
+    """0.6 V input with a spike at 2 ns and a dip at 6 ns."""
+    return pwl([(0, 0.6), (1.9e-9, 0.6), (2e-9, 0.6 + spike), (2.2e-9, 0.6),
+                (5.9e-9, 0.6), (6e-9, 0.6 + dip), (6.2e-9, 0.6), (10e-9, 0.6)], 10e-12)
+
+
+@pytest.mark.parametrize("spike, dip, worst", [
+    (0.4e-3, -0.9e-3, 0.9e-3),
+    (0.9e-3, -0.4e-3, 0.9e-3),
+])
+def test_kickback_peak(spike, dip, worst):
+    time, v = kickback_trace(spike, dip)
+    assert kickback_peak(time, v, 0, 10e-9) == pytest.approx(worst, rel=1e-6)
+    assert kickback_peak(time, v, 1e-9, 4e-9) == pytest.approx(spike, rel=1e-6)
+    assert kickback_peak(time, v, 0, 10e-9, reference=0.5) == pytest.approx(0.1 + spike, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop, reference", [
+    (4e-9, 2e-9, None),
+    (0, 11e-9, None),
+    (-1e-9, 2e-9, None),
+    (0, 10e-9, math.nan),
+    (2e-9, 2.005e-9, None),
+])
+def test_kickback_peak_reject(start, stop, reference):
+    time, v = kickback_trace(0.4e-3, -0.9e-3)
+    with pytest.raises(MeasureError):
+        kickback_peak(time, v, start, stop, reference)
+
+
+# bisection
+
+@pytest.mark.parametrize("offset", [0.37e-3, -0.83e-3])
+def test_bisect_finds_offset(offset):
+    calls = []
+
+    def decide(vin):
+        calls.append(vin)
+        return int(vin > offset)
+
+    trip = bisect(decide, -5e-3, 5e-3, 30)
+    assert trip == pytest.approx(offset, abs=1e-11)
+    assert len(calls) == 32
+
+
+@pytest.mark.parametrize("low, high, steps, answer", [
+    (-5e-3, 5e-3, 20, lambda vin: int(vin > 6e-3)),
+    (-5e-3, 5e-3, 20, lambda vin: int(vin > -6e-3)),
+    (-5e-3, 5e-3, 20, lambda vin: int(vin < 0)),
+    (-5e-3, 5e-3, 20, lambda vin: 0.5),
+    (-5e-3, 5e-3, 20, lambda vin: None),
+    (5e-3, -5e-3, 20, lambda vin: int(vin > 0)),
+    (-5e-3, 5e-3, 0, lambda vin: int(vin > 0)),
+    (-5e-3, math.nan, 20, lambda vin: int(vin > 0)),
+])
+def test_bisect_reject(low, high, steps, answer):
+    with pytest.raises(MeasureError):
+        bisect(answer, low, high, steps)
+
+
+# latch noise
+
+# Phi(-1), Phi(0), Phi(1) and Phi(2) from the standard normal table
+PHI = {-1: 0.158655254, 0: 0.5, 1: 0.841344746, 2: 0.977249868}
+
+
+@pytest.mark.parametrize("offset, sigma, z1, z2", [
+    (-0.1e-3, 0.25e-3, -1, 1),
+    (0.2e-3, 0.25e-3, 0, 2),
+    (0.05e-3, 0.12e-3, -1, 2),
+])
+def test_latch_fit(offset, sigma, z1, z2):
+    v1, v2 = offset + z1 * sigma, offset + z2 * sigma
+    assert latch_sigma(v1, PHI[z1], v2, PHI[z2]) == pytest.approx(sigma, rel=1e-6)
+    assert latch_offset(v1, PHI[z1], v2, PHI[z2]) == pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("v1, p1, v2, p2", [
+    (0.0, 0.0, 1e-4, 0.7),
+    (0.0, 0.3, 1e-4, 1.0),
+    (0.0, 0.7, 1e-4, 0.3),
+    (0.0, 0.5, 1e-4, 0.5),
+    (1e-4, 0.3, 0.0, 0.7),
+    (0.0, math.nan, 1e-4, 0.7),
+])
+def test_latch_fit_reject(v1, p1, v2, p2):
+    with pytest.raises(MeasureError):
+        latch_sigma(v1, p1, v2, p2)
+    with pytest.raises(MeasureError):
+        latch_offset(v1, p1, v2, p2)
+
+
+def test_quadrature():
+    assert quadrature({"front_end": 0.3, "latch": 0.4}) == pytest.approx(0.5)
+    assert quadrature({"latch": 0.12}) == pytest.approx(0.12)
+    for parts in ({}, {"a": -0.1, "b": 0.2}, {"a": math.nan}):
+        with pytest.raises(MeasureError):
+            quadrature(parts)
+
+
+# supply power
+
+def test_supply_power_sign_and_window():
+    time = [0.0, 1e-9]
+    # a 1 V supply delivering a current ramp from 0 to 2 mA
+    current = [0.0, -2e-3]
+    assert supply_power(time, current, [1.0, 1.0], 0.25e-9, 0.75e-9) == pytest.approx(1e-3)
+    assert supply_power(time, current, [1.0, 1.0], 0.0, 0.5e-9) == pytest.approx(0.5e-3)
+    assert supply_power(time, [0.0, 2e-3], [1.0, 1.0], 0.0, 1e-9) == pytest.approx(-1e-3)
+    assert supply_power(time, [-0.5e-3, -0.5e-3], [1.2, 1.2], 0.0, 1e-9) == pytest.approx(0.6e-3)
+
+
+def test_supply_power_from_ngspice():
+    table = read_table(CASES / "rc_pairs.txt", ["inp", "out", "supply"])
+    time, inp = table["time"], table["inp"]
+    drawn = inp * (inp - table["out"]) / 1e3
+    expected = np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(time)) / 2e-9
+    power = supply_power(time, table["supply"], inp, 0.0, 2e-9)
+    assert power > 0
+    assert power == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("t0, t1, change", [
+    (0.5e-9, 0.2e-9, None),
+    (0.0, 2e-9, None),
+    (0.0, 1e-9, "nan"),
+    (0.0, 1e-9, "length"),
+])
+def test_supply_power_reject(t0, t1, change):
+    time, current, voltage = [0.0, 0.5e-9, 1e-9], [-1e-3, -1e-3, -1e-3], [1.2, 1.2, 1.2]
+    if change == "nan":
+        current[1] = math.nan
+    elif change == "length":
+        voltage = voltage[:2]
+    with pytest.raises(MeasureError):
+        supply_power(time, current, voltage, t0, t1)
+
+
+# drift and output
+
+@pytest.mark.parametrize("offsets, worst, signed", [
+    ({-40: -1.2, 27: 0.1, 85: 0.8}, 1.2, -1.2),
+    ({-40: 0.6, 27: 0.1, 85: -1.4}, 1.4, -1.4),
+    ({-40: -0.3, 85: 0.9}, 0.9, 0.9),
+    ({-40: 0.9, 85: -0.3}, 0.9, 0.9),
+])
+def test_drift_figure(offsets, worst, signed):
+    assert drift_figure(offsets) == (pytest.approx(worst), pytest.approx(signed))
+
+
+def test_drift_figure_reject():
+    with pytest.raises(MeasureError):
+        drift_figure({})
+    with pytest.raises(MeasureError):
+        drift_figure({-40: 0.2, 85: math.nan})
+
+
+@pytest.mark.parametrize("name, value, line", [
+    ("residual_offset_mv", 0.123456789, "residual_offset_mv = 0.123457"),
+    ("range_mv", -25.4, "range_mv = -25.4"),
+    ("decision_ns", 1.5e-12, "decision_ns = 1.5e-12"),
+    ("cal_cycles", 155, "cal_cycles = 155"),
+    ("wrong_decisions", np.int64(0), "wrong_decisions = 0"),
+    ("_x1", np.float64(2.0), "_x1 = 2"),
+])
+def test_format_figure(name, value, line):
+    assert format_figure(name, value) == line
+
+
+@pytest.mark.parametrize("name, value", [
+    ("1range", 1.0),
+    ("range mv", 1.0),
+    ("trim.range_mv", 1.0),
+    ("", 1.0),
+    ("power_mw", math.nan),
+    ("power_mw", math.inf),
+    ("power_mw", None),
+    ("power_mw", "0.5"),
+    ("power_mw", True),
+])
+def test_format_figure_reject(name, value):
+    with pytest.raises(MeasureError):
+        format_figure(name, value)

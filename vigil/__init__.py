@@ -1,0 +1,1 @@
+"""VIGIL-COMP measurement helpers for the benches."""

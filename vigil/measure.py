@@ -1,0 +1,493 @@
+"""Figures from ngspice output for the VIGIL-COMP benches."""
+
+import math
+import numbers
+import re
+from pathlib import Path
+from statistics import NormalDist
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+# input checks
+
+def _vector(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D array, got shape {array.shape}")
+    if array.size == 0:
+        raise MeasureError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name}: not finite ({value!r})")
+    return number
+
+
+def _trace(t, *signals):
+    """Check a time axis and the signals sampled on it."""
+    time = _vector("time", t)
+    if time.size < 2:
+        raise MeasureError("time: needs at least two samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time: not in increasing order")
+    arrays = [time]
+    for index, signal in enumerate(signals):
+        array = _vector(f"signal {index + 1}", signal)
+        if array.size != time.size:
+            raise MeasureError(
+                f"signal {index + 1}: {array.size} samples against {time.size} time points")
+        arrays.append(array)
+    return arrays
+
+
+def _bits(name, values):
+    array = _vector(name, values)
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasureError(f"{name}: decisions must be 0 or 1")
+    return array.astype(int)
+
+
+def _pair(inputs, decisions):
+    x = _vector("inputs", inputs)
+    d = _bits("decisions", decisions)
+    if x.size != d.size:
+        raise MeasureError(f"{x.size} inputs against {d.size} decisions")
+    return x, d
+
+
+def _edge_kind(edge):
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return rising_edges if edge == "rise" else falling_edges
+
+
+def _positive(name, value):
+    number = _number(name, value)
+    if number <= 0:
+        raise MeasureError(f"{name}: must be positive, got {number}")
+    return number
+
+
+# file reading
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file into a dict of arrays.
+
+    Both layouts are accepted: the default one with a time column before
+    every vector ("t v1 t v2 ...") and the one from `set wr_singlescale`
+    ("t v1 v2 ..."). A header line from `set wr_vecnames` is skipped. The
+    names in `columns` are given in wrdata order and 'time' is added.
+    """
+    names = list(columns)
+    if not names:
+        raise MeasureError("no column names given")
+    if "time" in names or len(set(names)) != len(names):
+        raise MeasureError(f"column names must be unique and not 'time': {names}")
+
+    file = Path(path)
+    try:
+        text = file.read_text()
+    except OSError as error:
+        raise MeasureError(f"{file}: cannot read ({error.strerror})") from None
+
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if width is None and not rows and not any(_is_number(token) for token in tokens):
+            width = len(tokens)
+            continue
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(f"{file}:{number}: not a number in {line.strip()!r}") from None
+        if width is None:
+            width = len(values)
+        if len(values) != width:
+            raise MeasureError(f"{file}:{number}: {len(values)} columns, expected {width}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{file}: no data rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{file}: contains NaN or infinity")
+    if width == 2 * len(names):
+        time = table[:, 0]
+        for index in range(1, len(names)):
+            other = table[:, 2 * index]
+            if not np.allclose(other, time, rtol=1e-9, atol=0.0):
+                raise MeasureError(
+                    f"{file}: time column of {names[index]!r} differs from the first")
+        data = {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+    elif width == len(names) + 1:
+        time = table[:, 0]
+        data = {name: table[:, index + 1] for index, name in enumerate(names)}
+    else:
+        raise MeasureError(f"{file}: {width} columns do not fit {len(names)} vectors")
+    return {"time": time.copy(), **{name: array.copy() for name, array in data.items()}}
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+# edges and sampling
+
+def _crossings(t, v, threshold, rising):
+    time, signal = _trace(t, v)
+    level = _number("threshold", threshold)
+    above = signal >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size == 0:
+        kind = "rising" if rising else "falling"
+        raise MeasureError(f"no {kind} crossing of {level:g}")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(t, v, threshold):
+    """Times where v crosses threshold upward, linearly interpolated."""
+    return _crossings(t, v, threshold, rising=True)
+
+
+def falling_edges(t, v, threshold):
+    """Times where v crosses threshold downward, linearly interpolated."""
+    return _crossings(t, v, threshold, rising=False)
+
+
+def sample_at(t, v, times):
+    """v linearly interpolated at the given times, which must lie in the trace."""
+    time, signal = _trace(t, v)
+    points = _vector("times", times)
+    if points.min() < time[0] or points.max() > time[-1]:
+        raise MeasureError(
+            f"sample times {points.min():g}..{points.max():g} outside the trace "
+            f"{time[0]:g}..{time[-1]:g}")
+    return np.interp(points, time, signal)
+
+
+def decisions(t, clk, q, vdd, edge="rise", before=20e-12):
+    """Logic value of q (above vdd/2) read `before` seconds ahead of each clock edge."""
+    time, clock, output = _trace(t, clk, q)
+    half = _positive("vdd", vdd) / 2
+    lead = _number("before", before)
+    if lead < 0:
+        raise MeasureError(f"before must not be negative, got {lead}")
+    edges = _edge_kind(edge)(time, clock, half)
+    return (sample_at(time, output, edges - lead) > half).astype(int)
+
+
+# decision statistics
+
+def wrong_decisions(inputs, decisions):
+    """Cycles where the decision disagrees with the sign of the differential input."""
+    x, d = _pair(inputs, decisions)
+    if np.any(x == 0):
+        raise MeasureError("an input of exactly 0 has no expected decision")
+    return int(np.count_nonzero(d != (x > 0)))
+
+
+def trip_point(inputs, decisions):
+    """Trip point of a monotonic input ramp and the number of output changes.
+
+    The trip point is the midpoint across the first change of decision.
+    More than one change (noise or hysteresis) shows in the count.
+    """
+    x, d = _pair(inputs, decisions)
+    if x.size < 2:
+        raise MeasureError("a ramp needs at least two inputs")
+    step = np.diff(x)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError("inputs are not a strictly monotonic ramp")
+    changes = np.flatnonzero(np.diff(d) != 0)
+    if changes.size == 0:
+        raise MeasureError(f"decision never changes over {x[0]:g}..{x[-1]:g}")
+    first = changes[0]
+    return float((x[first] + x[first + 1]) / 2), int(changes.size)
+
+
+def residual_offset(up_inputs, up_decisions, down_inputs, down_decisions):
+    """Worse trip point of an up and a down ramp, as (magnitude, up, down)."""
+    if not np.all(np.diff(_vector("up_inputs", up_inputs)) > 0):
+        raise MeasureError("up_inputs must increase")
+    if not np.all(np.diff(_vector("down_inputs", down_inputs)) < 0):
+        raise MeasureError("down_inputs must decrease")
+    up, _ = trip_point(up_inputs, up_decisions)
+    down, _ = trip_point(down_inputs, down_decisions)
+    return max(abs(up), abs(down)), up, down
+
+
+# calibration
+
+def cal_cycles(t, clk, rst_n, done, vdd):
+    """Rising clock edges from reset release up to the one that raised done.
+
+    Edges are counted from the first one after rst_n rises through vdd/2.
+    The controller updates on the rising edge, so done is read halfway to
+    the next rising edge, and the first edge with done high there counts
+    as the last cycle. done must be low at release.
+    """
+    time, clock, reset, finished = _trace(t, clk, rst_n, done)
+    half = _positive("vdd", vdd) / 2
+    release = rising_edges(time, reset, half)[0]
+    if sample_at(time, finished, [release])[0] > half:
+        raise MeasureError("done is already high at reset release")
+
+    edges = rising_edges(time, clock, half)
+    edges = edges[edges > release]
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges after reset release")
+    period = np.diff(edges)
+    reads = edges + np.append(period, period[-1]) / 2
+    usable = reads <= time[-1]
+    high = sample_at(time, finished, reads[usable]) > half
+    if not np.any(high):
+        raise MeasureError(f"done never rises in {np.count_nonzero(usable)} clock cycles")
+    return int(np.argmax(high)) + 1
+
+
+def trim_figures(codes, nulls):
+    """Trim DAC figures from the input null voltage at every signed code.
+
+    codes must hold -127..127 exactly once each (sign-magnitude, one zero)
+    and nulls the input in volts that nulls the front end at that code.
+    A positive code is meant to raise the trip point, so a reversed DAC
+    gives a negative range_mv rather than a passing one. Returns a dict:
+    range_mv, step_max_mv (largest step between adjacent codes), slope_mv
+    (least-squares mV per code, signed) and nonmonotonic (adjacent steps
+    against the slope's sign).
+    """
+    code = _vector("codes", codes)
+    null = _vector("nulls", nulls)
+    if code.size != null.size:
+        raise MeasureError(f"{code.size} codes against {null.size} nulls")
+    if not np.all(code == np.round(code)):
+        raise MeasureError("codes must be integers")
+    code = code.astype(int)
+    if np.unique(code).size != code.size:
+        raise MeasureError("duplicate codes")
+    expected = np.arange(-127, 128)
+    if code.size != expected.size or not np.array_equal(np.sort(code), expected):
+        missing = sorted(set(expected) - set(code))
+        extra = sorted(set(code) - set(expected))
+        raise MeasureError(f"codes must cover -127..127, missing {missing[:5]} extra {extra[:5]}")
+
+    order = np.argsort(code)
+    code = code[order]
+    null_mv = null[order] * 1e3
+    zero = null_mv[127]
+    step = np.diff(null_mv)
+    slope = float(np.polyfit(code, null_mv, 1)[0])
+    return {
+        "range_mv": float(min(null_mv[-1] - zero, zero - null_mv[0])),
+        "step_max_mv": float(np.max(np.abs(step))),
+        "slope_mv": slope,
+        "nonmonotonic": int(np.count_nonzero(step * slope < 0)),
+    }
+
+
+# dynamics
+
+def edge_delay(t, clk, out, vdd, edge="rise", period=None):
+    """Delay from each clock edge to the next crossing of out through vdd/2.
+
+    The crossing may go either way and must come within one clock period,
+    taken from the median spacing of the chosen edges unless given.
+    """
+    time, clock, output = _trace(t, clk, out)
+    half = _positive("vdd", vdd) / 2
+    edges = _edge_kind(edge)(time, clock, half)
+    if period is None:
+        if edges.size < 2:
+            raise MeasureError("one clock edge only, give the period")
+        window = float(np.median(np.diff(edges)))
+    else:
+        window = _positive("period", period)
+
+    above = output >= half
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if index.size == 0:
+        raise MeasureError("output never crosses vdd/2")
+    fraction = (half - output[index]) / (output[index + 1] - output[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+    delays = []
+    for start in edges:
+        later = crossings[crossings > start]
+        if later.size == 0 or later[0] - start > window:
+            raise MeasureError(f"no output crossing within a period of the edge at {start:g} s")
+        delays.append(later[0] - start)
+    return np.array(delays)
+
+
+def decision_time(t, clk, out, vdd, edge="rise", period=None):
+    """Largest clock-to-output delay over all edges, in seconds."""
+    return float(np.max(edge_delay(t, clk, out, vdd, edge, period)))
+
+
+def kickback_peak(t, v, t_start, t_stop, reference=None):
+    """Largest |v - reference| in [t_start, t_stop], in volts.
+
+    The reference defaults to the median of v in the window.
+    """
+    time, signal = _trace(t, v)
+    start = _number("t_start", t_start)
+    stop = _number("t_stop", t_stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} not inside the trace")
+    inside = signal[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise MeasureError("fewer than two samples in the window")
+    level = np.median(inside) if reference is None else _number("reference", reference)
+    return float(np.max(np.abs(inside - level)))
+
+
+# trip search and noise
+
+def bisect(decide, low, high, steps):
+    """Trip point of decide(vin) -> 0/1 between low and high after `steps` halvings."""
+    lower = _number("low", low)
+    upper = _number("high", high)
+    if not lower < upper:
+        raise MeasureError(f"low {lower:g} must be below high {upper:g}")
+    if isinstance(steps, bool) or not isinstance(steps, (int, np.integer)) or steps < 1:
+        raise MeasureError(f"steps must be a positive integer, got {steps!r}")
+
+    def ask(vin):
+        answer = decide(vin)
+        if answer not in (0, 1):
+            raise MeasureError(f"decide({vin:g}) returned {answer!r}, not 0 or 1")
+        return int(answer)
+
+    if ask(lower) != 0:
+        raise MeasureError(f"decide({lower:g}) is 1, the trip point is below the range")
+    if ask(upper) != 1:
+        raise MeasureError(f"decide({upper:g}) is 0, the trip point is above the range")
+    for _ in range(steps):
+        middle = (lower + upper) / 2
+        if ask(middle):
+            upper = middle
+        else:
+            lower = middle
+    return (lower + upper) / 2
+
+
+def _latch_fit(v1, p1, v2, p2):
+    low = _number("v1", v1)
+    high = _number("v2", v2)
+    first = _number("p1", p1)
+    second = _number("p2", p2)
+    if not low < high:
+        raise MeasureError(f"v1 {low:g} must be below v2 {high:g}")
+    for name, p in (("p1", first), ("p2", second)):
+        if not 0 < p < 1:
+            raise MeasureError(f"{name} = {p:g} gives no estimate, it must be strictly between 0 and 1")
+    if not first < second:
+        raise MeasureError(f"p2 {second:g} must be above p1 {first:g}")
+    z1 = NormalDist().inv_cdf(first)
+    z2 = NormalDist().inv_cdf(second)
+    sigma = (high - low) / (z2 - z1)
+    return sigma, low - sigma * z1
+
+
+def latch_sigma(v1, p1, v2, p2):
+    """RMS input noise of a latch from its fraction of ones at two inputs.
+
+    Assumes P(1 | v) = Phi((v - vos) / sigma). The result is in the unit of v.
+    """
+    return _latch_fit(v1, p1, v2, p2)[0]
+
+
+def latch_offset(v1, p1, v2, p2):
+    """Latch offset vos from the same two points as latch_sigma."""
+    return _latch_fit(v1, p1, v2, p2)[1]
+
+
+def quadrature(parts):
+    """Root sum of squares of a dict of named, non-negative parts."""
+    if not parts:
+        raise MeasureError("no parts to add")
+    total = 0.0
+    for name, value in parts.items():
+        number = _number(str(name), value)
+        if number < 0:
+            raise MeasureError(f"{name}: negative part {number:g}")
+        total += number * number
+    return math.sqrt(total)
+
+
+# supply and drift
+
+def supply_power(t, i, v, t0, t1):
+    """Mean power drawn from a supply over [t0, t1], in watts.
+
+    ngspice reports the current into the source's + terminal, which is
+    negative for a supply delivering power, so the sign is flipped here.
+    """
+    time, current, voltage = _trace(t, i, v)
+    start = _number("t0", t0)
+    stop = _number("t1", t1)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} not inside the trace")
+    power = -current * voltage
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(
+        ([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    energy = np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))
+    return float(energy / (stop - start))
+
+
+def drift_figure(offsets):
+    """Worst offset over temperature as (magnitude, signed value).
+
+    offsets maps temperature to offset. The unit is kept, so the benches
+    pass millivolts for drift.offset_mv.
+    """
+    if not offsets:
+        raise MeasureError("no offsets given")
+    values = [_number(f"offset at {temp}", value) for temp, value in offsets.items()]
+    worst = max(values, key=abs)
+    return abs(worst), worst
+
+
+# output
+
+_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def format_figure(name, value):
+    """The line `name = value` read by the sign-off tool."""
+    if not isinstance(name, str) or not _NAME.fullmatch(name):
+        raise MeasureError(f"bad figure name {name!r}")
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name}: {value!r} is not a figure")
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    return f"{name} = {_number(name, value):.6g}"
