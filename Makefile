@@ -21,3 +21,32 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 
 clean:
 	rm -rf build spec
+
+# controller: Icarus build for d_cosim
+# ngspice 45 expands no variable in a .model string and lower-cases it, so the
+# d_cosim card names a copy of the .vvp under a lower-case path in /tmp, one
+# folder per checkout.
+RTL := rtl/vigil_cal.sv
+RUNTIME := /tmp/vigil_rtl/$(shell printf '%s' '$(abspath .)' | md5sum | cut -c1-12)
+
+rtl: build/rtl/vigil_cal.vvp build/rtl/vigil_cal_dcosim.spice
+
+build/rtl/vigil_cal.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/rtl/vigil_cal_dcosim.spice: build/rtl/vigil_cal.vvp Makefile
+	@mkdir -p $(RUNTIME)
+	cp build/rtl/vigil_cal.vvp $(RUNTIME)/vigil_cal.vvp
+	printf '%s\n' '* Written by make rtl: the d_cosim card of cells/vigil_cal_cosim.spice' \
+	  '.model vigil_cal_dcosim d_cosim simulation="ivlng"' \
+	  '+ sim_args=["$(RUNTIME)/vigil_cal.vvp"] delay=10p' > $@
+
+# the controller under d_cosim, at a negative and a positive trip point
+.PHONY: cosim-smoke
+cosim-smoke: rtl
+	@mkdir -p build/cosim_smoke
+	timeout 300 ngspice -b benches/cosim_smoke.sp > build/cosim_smoke/negative.log 2>&1
+	timeout 300 ngspice -D vtrip_mv=17.2 -b benches/cosim_smoke.sp > build/cosim_smoke/positive.log 2>&1
+	@grep -h -E '^(trip_point_mv|cal_cycles|trim_sign|trim_code|expected_trim_code|done|cosim_smoke) =' \
+	  build/cosim_smoke/negative.log build/cosim_smoke/positive.log

@@ -41,7 +41,7 @@ XDAC s m6 m5 m4 m3 m2 m1 m0 cal dacp dacn ib vdda 0 vigil_dac
 CLP dacp 0 100f
 CLN dacn 0 100f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl2=300
 
 .control
 * transfer with the half unit off (CAL high), then on

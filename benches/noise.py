@@ -1,0 +1,195 @@
+"""Noise bench: .noise of the front end and a latch term from a seeded transient.
+
+The figure is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so the front end comes from .noise at the
+preamp output, referred to the input by the DC gain, and the latch noise from
+trrandom sources sized from the .noise density of its input device.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vigil import bench, measure  # noqa: E402
+
+VCM = 0.3
+F_LOW, F_HIGH = 1e3, 100e9
+LATCH_STEP = 10e-12
+LATCH_CYCLES = 100
+PERIOD = 5e-9
+GROUPS = [
+    ("switches", r"xshift\.xm[1-6]\."),
+    ("followers", r"xshift\.|xbias\."),
+    ("auxiliary", r"xcore\.x1\.xm[3468]\."),
+    ("preamp", r"xcore\.x1\."),
+    ("dac", r"xdac\."),
+    ("latch_load", r"xcore\.x2\."),
+]
+
+
+def front_end(vdd, vddd):
+    sources = "\n".join(f"v{bit} {bit} 0 0" for bit in bench.CODE_BITS)
+    return f"""VIGIL-COMP front-end noise
+{bench.includes(top=False)}
+.options sparse
+
+vdda vdda 0 {vdd}
+iref vdda iref 10u
+vcm vcm 0 {VCM}
+xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
+xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
+xdac trim_s {" ".join(bench.CODE_BITS)} cal dacp dacn ib_dac vdda 0 vigil_dac
+xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+vclk clk 0 0
+vcal cal 0 0
+vtrim_s trim_s 0 0
+{sources}
+
+* the source resistors are the signal source's own noise, so they are silent here
+vsrcp srcp 0 dc {VCM} ac 0.5
+vsrcn srcn 0 dc {VCM} ac -0.5
+rsrcp srcp inp 2k noisy=0
+rsrcn srcn inn 2k noisy=0
+
+.control
+ac dec 10 {F_LOW} {F_LOW * 10}
+let gain = mag(v(xcore.prep) - v(xcore.pren))
+echo gain $&gain[0]
+noise v(xcore.prep, xcore.pren) vsrcp dec 20 {F_LOW} {F_HIGH} 1
+setplot noise1
+set filetype=ascii
+write noise1.raw
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    """Vectors of an ASCII ngspice raw file with real values."""
+    text = Path(path).read_text()
+    names = re.findall(r"^\t\d+\t(\S+)\t", text.split("Values:")[0], re.M)
+    numbers = text.split("Values:")[1].split()
+    if not names or len(numbers) % (len(names) + 1):
+        raise measure.MeasureError(f"{path}: {len(numbers)} values for {len(names)} vectors")
+    table = np.array(numbers, dtype=float).reshape(-1, len(names) + 1)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def parts(raw):
+    """Integrated output noise (V rms) of each group of devices, and the total."""
+    frequency = raw["frequency"]
+    total = raw["onoise_spectrum"]
+    devices = [name for name in raw if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = [name for name in devices if not any(name.startswith(other + "_") for other in devices)]
+    power = sum(raw[name] ** 2 for name in devices)
+    if not np.allclose(power, total ** 2, rtol=0.02):
+        raise measure.MeasureError("device noise does not add up to the total spectrum")
+
+    def rms(density):
+        return math.sqrt(np.trapezoid(density ** 2, frequency))
+
+    grouped = {group: 0.0 for group, _ in GROUPS}
+    grouped["other"] = 0.0
+    for name in devices:
+        instance = name[len("onoise_n."):] if name.startswith("onoise_n.") else name
+        group = next((group for group, pattern in GROUPS if re.match(pattern, instance)), "other")
+        grouped[group] += np.trapezoid(raw[name] ** 2, frequency)
+    return {group: math.sqrt(value) for group, value in grouped.items()}, rms(total)
+
+
+def input_density(vdd, vcm_latch):
+    """Input-referred white noise density of one latch input device at the start of evaluation."""
+    return f"""VIGIL-COMP latch input device noise
+{bench.includes(top=False)}
+.options sparse
+vdd drain 0 {vdd / 2}
+vg gate 0 dc {vcm_latch} ac 1
+xdevice drain gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+.control
+noise v(drain) vg lin 1 1e9 1e9 1
+setplot noise1
+let density = inoise_spectrum[0]
+echo density $&density
+.endc
+.end
+"""
+
+
+def latch(vdd, vddd, vcm_latch, sigma, inputs):
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    stop = (LATCH_CYCLES + 1) * PERIOD
+    return f"""VIGIL-COMP latch noise, seeded transient
+{bench.includes(top=False)}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vinput input 0 0
+bp inp_clean 0 v={vcm_latch}+v(input)/2
+bn inn_clean 0 v={vcm_latch}-v(input)/2
+* one Gaussian sample every {LATCH_STEP:g} s, sigma from the device density
+vnoisep inp inp_clean trrandom(2 {LATCH_STEP} 0 {sigma:.6g} 0)
+vnoisen inn inn_clean trrandom(2 {LATCH_STEP} 0 {sigma:.6g} 0)
+vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xckbuf clk ck vddd 0 sg13g2_buf_4
+xlatch inp inn clk outp outn vdda 0 vigil_latch
+xckinv ckn clk vddd 0 sg13g2_inv_1
+xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
+xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
+
+.control
+setseed {seed}
+{"".join(f'''alter vinput dc={value}
+tran 10p {stop:.6e}
+wrdata latch{index}.txt v(clk) v(outp)
+reset
+''' for index, value in enumerate(inputs))}
+.endc
+.end
+"""
+
+
+def main():
+    vdd, vddd, folder = bench.corner()
+    output = bench.run(folder, "front_end", front_end(vdd, vddd))
+    gain = bench.values(output, "gain")
+    if len(gain) != 1:
+        raise bench.SimulationError("front-end gain not read")
+    gain = gain[0][0]
+    grouped, total = parts(read_raw(folder / "noise1.raw"))
+
+    # latch, referred through the front-end gain
+    vcm_latch = vdd - 0.25
+    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch))
+    density = bench.values(output, "density")
+    if len(density) != 1:
+        raise bench.SimulationError("latch input density not read")
+    sigma = density[0][0] / math.sqrt(2 * LATCH_STEP)
+    inputs = (-0.4e-3, 0.4e-3)
+    bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs))
+    fractions = []
+    for index in range(len(inputs)):
+        wave = measure.read_table(folder / f"latch{index}.txt", ["clk", "outp"])
+        ones = measure.decisions(wave["time"], wave["clk"], wave["outp"], vddd, "fall")[1:]
+        fractions.append(float(np.mean(ones)))
+    latch_sigma = measure.latch_sigma(inputs[0], fractions[0], inputs[1], fractions[1])
+
+    contributions = {group: value / gain for group, value in grouped.items()}
+    contributions["latch"] = latch_sigma / gain
+    noise = measure.quadrature(contributions)
+    print(measure.format_figure("noise_mv", noise * 1e3))
+    print(measure.format_figure("front_end_gain", gain))
+    print(measure.format_figure("front_end_mv", total / gain * 1e3))
+    for group, value in contributions.items():
+        print(measure.format_figure(f"part_{group}_mv", value * 1e3))
+    print(measure.format_figure("latch_input_sigma_mv", latch_sigma * 1e3))
+    print(measure.format_figure("latch_ones_low", fractions[0]))
+    print(measure.format_figure("latch_ones_high", fractions[1]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+"""Offset bench: trip point at code 0 by bisection on transient decisions."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vigil import bench, measure  # noqa: E402
+
+VCM = 0.3
+PERIOD = 5e-9
+CYCLES = 4
+SPAN = 30e-3
+STEPS = 15
+
+
+def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
+    """One short transient at a fixed input; the last evaluation is the decision.
+
+    With search set the comparator is in its calibration state (inputs on VCM,
+    DAC without its half unit), as the controller sees it. Otherwise the
+    followers see the input and the DAC stays in its search state, so the
+    figure is the untrimmed trip point. With operating set the DAC adds its
+    half unit, as after calibration.
+    """
+    models = (f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}" if header
+              else bench.includes(top=False))
+    levels = bench.code_levels(code, vddd)
+    sources = "\n".join(f"v{bit} {bit} 0 {level}" for bit, level in zip(bench.CODE_BITS, levels[1:]))
+    stop = CYCLES * PERIOD
+    return f"""VIGIL-COMP trip point at one input
+{models}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 10u
+vcm vcm 0 {VCM}
+xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
+xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
+xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
+xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+vcal_shift cal_shift 0 {vddd if search else 0}
+vcal_dac cal_dac 0 {0 if operating else vddd}
+vtrim_s trim_s 0 {levels[0]}
+{sources}
+
+* inputs through 2 kohm
+vsrcp srcp 0 {VCM + vin / 2:.12g}
+vsrcn srcn 0 {VCM - vin / 2:.12g}
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k
+
+* clock through a kit buffer, flop loads on the falling edge
+vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xckbuf clk ck vddd 0 sg13g2_buf_4
+xckinv ckn clk vddd 0 sg13g2_inv_1
+xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
+xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
+
+.control
+tran 10p {stop + PERIOD / 2}
+meas tran decision find v(outp) at={stop - 0.1 * PERIOD}
+echo decision $&decision
+.endc
+.end
+"""
+
+
+def decider(vdd, vddd, folder, name, **options):
+    """A function vin -> 0/1 that runs one transient a call."""
+    def decide(vin):
+        output = bench.run(folder, name, deck(vdd, vddd, vin, **options))
+        rows = bench.values(output, "decision")
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise bench.SimulationError(f"{name}: no decision read")
+        return int(rows[0][0] > vdd / 2)
+    return decide
+
+
+def main():
+    vdd, vddd, folder = bench.corner()
+    trip = measure.bisect(decider(vdd, vddd, folder, "offset"), -SPAN, SPAN, STEPS)
+    print(measure.format_figure("offset_mv", trip * 1e3))
+    print(measure.format_figure("offset_abs_mv", abs(trip) * 1e3))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,28 @@
+* VIGIL-COMP top level, hand-written above the xschem leaves
+
+.subckt vigil_comp INP INN VCM CLK OUTP OUTN CAL TRIM_S TRIM_M6 TRIM_M5 TRIM_M4 TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0
++ IREF VDDA VSSA
+
+* bias
+xbias IREF ib_shift ib_pre ib_aux ib_dac VDDA VSSA vigil_bias
+
+* level shifters
+xshift INP INN VCM CAL shp shn ib_shift VDDA VSSA vigil_shift
+
+* trim DAC
+xdac TRIM_S TRIM_M6 TRIM_M5 TRIM_M4 TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 CAL dacp dacn ib_dac VDDA VSSA vigil_dac
+
+* preamp and latch
+xcore shp shn dacp dacn CLK OUTP OUTN ib_pre ib_aux VDDA VSSA vigil_core
+
+* estimated wire loads between the blocks
+xwshp shp VSSA cparasitic C=15f
+xwshn shn VSSA cparasitic C=15f
+xwdacp dacp VSSA cparasitic C=20f
+xwdacn dacn VSSA cparasitic C=20f
+xwbias1 ib_pre VSSA cparasitic C=10f
+xwbias2 ib_aux VSSA cparasitic C=10f
+xwbias3 ib_dac VSSA cparasitic C=10f
+xwbias4 ib_shift VSSA cparasitic C=10f
+
+.ends vigil_comp

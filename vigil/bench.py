@@ -1,0 +1,75 @@
+"""Running ngspice from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                     r"no such command|^Undefined parameter|Unable to open", re.M)
+CODE_BITS = ["trim_m6", "trim_m5", "trim_m4", "trim_m3", "trim_m2", "trim_m1", "trim_m0"]
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped or reported an error, so no figure can come from the run."""
+
+
+def corner():
+    """Supply, digital supply and run folder of this corner and sample."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    return vdd, vddd, Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def includes(top=True):
+    """Model header, the built cells and, where wanted, the hand-written top level."""
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if top:
+        lines.append(f".include {ROOT}/cells/vigil_comp.spice")
+    return "\n".join(lines)
+
+
+def header_at(temp):
+    """The model header with its temperature replaced, for benches that sweep it themselves."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+    if count != 1:
+        raise SimulationError(f"the model header has {count} .temp lines, expected one")
+    return text
+
+
+def run(folder, name, text):
+    """Write and run one deck; returns ngspice's output, or raises on any error."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    found = FAILURE.search(output)
+    if result.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
+    return output
+
+
+def values(output, key):
+    """Numbers printed by `echo KEY a b ...` lines, one tuple a line."""
+    rows = []
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] == key:
+            try:
+                rows.append(tuple(float(word) for word in words[1:]))
+            except ValueError:
+                raise SimulationError(f"unreadable line {line!r}") from None
+    return rows
+
+
+def code_levels(code, vddd):
+    """Levels of TRIM_S and TRIM_M6..0 for a signed code (positive raises the trip point)."""
+    magnitude = abs(code)
+    if magnitude > 127:
+        raise ValueError(f"code {code} is outside -127..127")
+    bits = [(magnitude >> (6 - index)) & 1 for index in range(7)]
+    return [vddd * (code > 0)] + [vddd * bit for bit in bits]
