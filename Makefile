@@ -19,6 +19,18 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o $(abspath $(@D)) -N $(@F) $*.sch
 	@test -s $@
 
+# tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory cosim-smoke
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/vigil.toml
+
+# the main job: the whole chain at the typical corner
+chain: all
+	signoff sim signoff/vigil.toml chain --corner tt
+
 clean:
 	rm -rf build spec
 

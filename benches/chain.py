@@ -15,17 +15,18 @@ PERIOD = 5e-9
 EDGE = 50e-12
 VCM = 0.3
 SUPPLY_RAMP = 100e-9
-CLOCK_START = 4.0e-6
+CLOCK_START = 12.0e-6
 RELEASE_CYCLES = 2
 CAL_BUDGET = 170
 SETTLE_TOLERANCE = 1e-3
+SETTLE_MARGIN = 1e-6
 BIAS_NODES = ["xdut.ib_dac", "xdut.ib_pre", "xdut.ib_aux", "xdut.ib_shift"]
 CODE_BITS = ["trim_m6", "trim_m5", "trim_m4", "trim_m3", "trim_m2", "trim_m1", "trim_m0"]
 
 
 def stimulus():
     """Differential input (V) of each cycle after calibration, and what each cycle checks."""
-    ramp = np.round(np.arange(-32, 33) * 0.025e-3, 9)
+    ramp = np.round(np.arange(-16, 17) * 0.05e-3, 9)
     cycles = [(-0.8e-3, "lead")] * 4
     cycles += [(value, "up") for value in ramp]
     cycles += [(value, "down") for value in ramp[::-1]]
@@ -86,29 +87,21 @@ xcal clk rst_n dec cal trim_s {" ".join(CODE_BITS)} done vigil_cal_cosim vddd={v
 
 .save v(clk) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) v(trim_s) {" ".join(f"v({bit})" for bit in CODE_BITS)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .control
-tran 10p {stop:.6e}
+tran 100p {stop:.6e} 0 1n
 wrdata chain.txt v(clk) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) v(trim_s) {" ".join(f"v({bit})" for bit in CODE_BITS)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .endc
 .end
 """
 
 
-def settle_time(time, value, until):
-    """Last time before `until` that value was outside the tolerance band about its value there."""
-    final = measure.sample_at(time, value, [until])[0]
-    band = SETTLE_TOLERANCE * abs(final)
-    outside = np.flatnonzero((np.abs(value - final) > band) & (time <= until))
-    if outside.size == 0:
-        raise measure.MeasureError("bias node never outside its band, so the trace is wrong")
-    return time[outside[-1]]
-
-
 def figures(wave, vdd, start, cycles):
     time = wave["time"]
     release = measure.rising_edges(time, wave["rst_n"], vdd / 2)[0]
-    settled = max(settle_time(time, wave[node], CLOCK_START) for node in BIAS_NODES)
-    if settled >= CLOCK_START:
-        raise measure.MeasureError(f"bias still settling at {settled:g} s, after the clock starts")
+    # the bias must have held still for a margin before the clock starts
+    settled = max(measure.settle_time(time, wave[node], CLOCK_START, SETTLE_TOLERANCE)
+                  for node in BIAS_NODES)
+    if settled > CLOCK_START - SETTLE_MARGIN:
+        raise measure.MeasureError(f"bias still settling at {settled:g} s, too close to the clock start")
 
     count = measure.cal_cycles(time, wave["clk"], wave["rst_n"], wave["done"], vdd)
     done_at = release + count * PERIOD

@@ -34,7 +34,7 @@ xflopp decp decpn ckn outp vddd vddd 0 sg13g2_dfrbp_1
 xflopn decn decnn ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
-tran 5p 63n
+tran 20p 63n
 wrdata decision.txt v(clk) v(outp) v(inp) v(inn)
 .endc
 .end

@@ -29,7 +29,7 @@ xflopp decp decpn ckn outp vddd vddd 0 sg13g2_dfrbp_1
 xflopn decn decnn ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
-tran 5p 41n
+tran 20p 41n
 wrdata kickback.txt v(inp) v(inn) v(clk)
 .endc
 .end

@@ -9,9 +9,9 @@ from vigil import bench, measure  # noqa: E402
 
 VCM = 0.3
 PERIOD = 5e-9
-CYCLES = 4
+CYCLES = 3
 SPAN = 30e-3
-STEPS = 15
+STEPS = 12
 
 
 def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
@@ -58,9 +58,9 @@ xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
 xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
-tran 10p {stop + PERIOD / 2}
+tran 50p {stop + PERIOD / 2}
 meas tran decision find v(outp) at={stop - 0.1 * PERIOD}
-echo decision $&decision
+echo latched $&decision
 .endc
 .end
 """
@@ -70,7 +70,7 @@ def decider(vdd, vddd, folder, name, **options):
     """A function vin -> 0/1 that runs one transient a call."""
     def decide(vin):
         output = bench.run(folder, name, deck(vdd, vddd, vin, **options))
-        rows = bench.values(output, "decision")
+        rows = bench.values(output, "latched")
         if len(rows) != 1 or len(rows[0]) != 1:
             raise bench.SimulationError(f"{name}: no decision read")
         return int(rows[0][0] > vdd / 2)

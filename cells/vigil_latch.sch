@@ -155,6 +155,55 @@ C {lab_pin.sym} 1820 670 0 0 {name=lM27d lab=OUTP}
 C {lab_pin.sym} 1780 700 0 0 {name=lM27g lab=OUTN}
 C {lab_pin.sym} 1820 730 0 0 {name=lM27s lab=VSSA}
 C {lab_pin.sym} 1820 700 0 0 {name=lM27b lab=VSSA}
+T {preamp output equalizer} 0 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=M28 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=lM28t lab=VDDA}
+C {lab_pin.sym} -20 1050 0 0 {name=lM28g lab=CLK}
+C {lab_pin.sym} 20 1080 0 0 {name=lM28u lab=DLY1}
+C {lab_pin.sym} 20 1050 0 0 {name=lM28b lab=VDDA}
+T {two slow stages, L 1u, set the equalizing pulse near 1 ns at tt} 60 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M29 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=lM29t lab=DLY1}
+C {lab_pin.sym} -20 1200 0 0 {name=lM29g lab=CLK}
+C {lab_pin.sym} 20 1230 0 0 {name=lM29u lab=VSSA}
+C {lab_pin.sym} 20 1200 0 0 {name=lM29b lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1050 0 0 {name=M30 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 0 {name=lM30t lab=VDDA}
+C {lab_pin.sym} 280 1050 0 0 {name=lM30g lab=DLY1}
+C {lab_pin.sym} 320 1080 0 0 {name=lM30u lab=CLKD}
+C {lab_pin.sym} 320 1050 0 0 {name=lM30b lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=lM31t lab=CLKD}
+C {lab_pin.sym} 280 1200 0 0 {name=lM31g lab=DLY1}
+C {lab_pin.sym} 320 1230 0 0 {name=lM31u lab=VSSA}
+C {lab_pin.sym} 320 1200 0 0 {name=lM31b lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1050 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1020 0 0 {name=lM36t lab=VDDA}
+C {lab_pin.sym} 1280 1050 0 0 {name=lM36g lab=CLKN}
+C {lab_pin.sym} 1320 1080 0 0 {name=lM36u lab=EQN}
+C {lab_pin.sym} 1320 1050 0 0 {name=lM36b lab=VDDA}
+T {NAND of CLKN and CLKD, low from the falling CLK edge until CLKD follows} 1360 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1050 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1020 0 0 {name=lM37t lab=VDDA}
+C {lab_pin.sym} 1580 1050 0 0 {name=lM37g lab=CLKD}
+C {lab_pin.sym} 1620 1080 0 0 {name=lM37u lab=EQN}
+C {lab_pin.sym} 1620 1050 0 0 {name=lM37b lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 0 {name=lM38t lab=EQN}
+C {lab_pin.sym} 1280 1200 0 0 {name=lM38g lab=CLKN}
+C {lab_pin.sym} 1320 1230 0 0 {name=lM38u lab=EQS}
+C {lab_pin.sym} 1320 1200 0 0 {name=lM38b lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1350 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1320 0 0 {name=lM39t lab=EQS}
+C {lab_pin.sym} 1280 1350 0 0 {name=lM39g lab=CLKD}
+C {lab_pin.sym} 1320 1380 0 0 {name=lM39u lab=VSSA}
+C {lab_pin.sym} 1320 1350 0 0 {name=lM39b lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1050 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1020 0 0 {name=lM40t lab=INP}
+C {lab_pin.sym} 1880 1050 0 0 {name=lM40g lab=EQN}
+C {lab_pin.sym} 1920 1080 0 0 {name=lM40u lab=INN}
+C {lab_pin.sym} 1920 1050 0 0 {name=lM40b lab=VDDA}
+T {shorts the preamp outputs after each decision, so a full-scale input leaves no memory for the next one} 1960 1010 0 0 0.15 0.15 {}
 T {wire loads} 1100 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=p93 lab=XP}

@@ -80,6 +80,19 @@ C {lab_pin.sym} 980 150 0 0 {name=p48 lab=BIAS_BLEED}
 C {lab_pin.sym} 1020 180 0 0 {name=p49 lab=OUTP}
 C {lab_pin.sym} 1020 150 0 0 {name=p50 lab=VDDA}
 T {matched to M11} 1060 110 0 0 0.15 0.15 {}
+T {neutralization} 500 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 820 0 0 {name=p61 lab=OUTP}
+C {lab_pin.sym} 480 850 0 0 {name=p62 lab=DACP}
+C {lab_pin.sym} 520 880 0 0 {name=p63 lab=OUTP}
+C {lab_pin.sym} 520 850 0 0 {name=p64 lab=VSSA}
+T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV and the next decision fails} 560 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 0 {name=p65 lab=OUTN}
+C {lab_pin.sym} 480 1000 0 0 {name=p66 lab=DACN}
+C {lab_pin.sym} 520 1030 0 0 {name=p67 lab=OUTN}
+C {lab_pin.sym} 520 1000 0 0 {name=p68 lab=VSSA}
+T {matched to M13} 560 960 0 0 0.15 0.15 {}
 T {loads} 1500 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=p51 lab=VDDA}

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from vigil import measure  # noqa: E402
 from vigil.measure import (  # noqa: E402
     MeasureError, bisect, cal_cycles, decision_time, decisions, drift_figure,
     edge_delay, falling_edges, format_figure, kickback_peak, latch_offset,
@@ -604,3 +605,33 @@ def test_format_figure(name, value, line):
 def test_format_figure_reject(name, value):
     with pytest.raises(MeasureError):
         format_figure(name, value)
+
+
+# settle_time
+
+def test_settle_time_exponential():
+    tau = 1e-6
+    t = np.linspace(0, 20e-6, 200001)
+    v = 0.5 * (1 - np.exp(-t / tau))
+    settled = measure.settle_time(t, v, 20e-6, 1e-3)
+    assert settled == pytest.approx(tau * np.log(1e3), rel=2e-3)
+
+
+def test_settle_time_falling_and_band_width():
+    tau = 2e-6
+    t = np.linspace(0, 40e-6, 400001)
+    v = 0.3 + 0.5 * np.exp(-t / tau)
+    assert measure.settle_time(t, v, 40e-6, 1e-3) == pytest.approx(tau * np.log(0.5 / 0.3e-3), rel=2e-3)
+    assert measure.settle_time(t, v, 40e-6, 1e-2) == pytest.approx(tau * np.log(0.5 / 0.3e-2), rel=2e-3)
+
+
+def test_settle_time_rejects_bad_input():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.ones(11), 1e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.linspace(0, 1, 11), 2e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.linspace(0, 1, 10), 1e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.full(11, np.nan), 1e-6, 1e-3)

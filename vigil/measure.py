@@ -491,3 +491,21 @@ def format_figure(name, value):
     if isinstance(value, (int, np.integer)):
         return f"{name} = {int(value)}"
     return f"{name} = {_number(name, value):.6g}"
+
+
+# power-up
+
+def settle_time(t, v, until, tolerance):
+    """Last time up to `until` that v was outside a relative band about its value at `until`."""
+    time, value = _trace(t, v)
+    end = _number("until", until)
+    share = _positive("tolerance", tolerance)
+    if not time[0] < end <= time[-1]:
+        raise MeasureError(f"until={end:g} s lies outside the trace")
+    final = sample_at(time, value, [end])[0]
+    if final == 0:
+        raise MeasureError("a zero final value has no relative band")
+    outside = np.flatnonzero((np.abs(value - final) > share * abs(final)) & (time <= end))
+    if outside.size == 0:
+        raise MeasureError("the value never left its band, so there is no settling to time")
+    return float(time[outside[-1]])

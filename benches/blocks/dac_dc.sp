@@ -7,5 +7,6 @@
 .temp 27
 
 .include dac_bench.sp
+.include dac_checks.sp
 
 .end

@@ -1,0 +1,47 @@
+# Trim DAC (vigil_dac)
+
+The trim DAC converts the 8-bit sign-magnitude code into a small differential voltage on DACP and DACN, which drive the gates of the auxiliary pair in the preamp. Seven binary-weighted NMOS current sinks (127 units of 167 nA) are steered either onto a common bus or into a dump node tied to VDDA. The bus reaches DACP when TRIM_S is high and DACN when it is low, so the current pulls the selected output down through its 2.5 kohm rppd load. One unit gives about 0.42 mV and the full code about 54 mV.
+
+Each unit is four W/L 1/10 NMOS devices in series, one instance per device, all gated by the IB_DAC line. The reference diode is 15 such units fed with 2.5 uA from the bias cell. We stack four devices because a single 1/10 device mismatches by 1.9 % in current, which puts the 3-sigma DNL at the mid-scale carry near 0.65 LSB. The stack brings the unit down to 0.66 % and the 3-sigma DNL to 0.23 LSB (see dac_matching.md).
+
+Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.13 unit switch, so every bit node sits at the same voltage. The switch gates swing from 0 to VDDA through two inverters per input. The sign switches are PMOS devices in triode. They keep the bus within about 11 mV of the selected output, so the bit switches stay saturated whether they route to the bus or to the dump, and a bit node moves by about 4 mV at most when its bit toggles (see dac_settling.md).
+
+When CAL is low, a half-unit sink (eight devices in series, about 0.49 LSB) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
+
+A 0.6 pF MIM capacitor on each output sets a time constant near 1.6 ns with the load. Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
+
+## Ports
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| TRIM_S | in | Sign, high pulls DACP down and low pulls DACN down |
+| TRIM_M[6:0] | in | Magnitude, binary weighted, 0 to VDDA |
+| CAL | in | High during the search, which leaves the half unit in the dump |
+| DACP, DACN | out | Trim voltages, at VDDA minus the code current times 2.5 kohm |
+| IB_DAC | in | 2.5 uA from vigil_bias into the reference diode, about 0.40 V |
+| VDDA, VSSA | supply | 1.2 V analog supply and ground |
+
+## Results
+
+The decks are run from benches/blocks with `ngspice -b <deck>` after `make build/netlist/vigil_dac.spice`. The bench uses an ideal 2.5 uA reference and 100 fF on each output for the auxiliary pair gates. The transfer is evaluated at zero, every bit and every major carry of both signs, which decides monotonicity for a binary-weighted DAC.
+
+| Figure | tt (dac_dc.sp) | ss (dac_ss.sp) | ff (dac_ff.sp) |
+|--------|----------------|----------------|----------------|
+| LSB | 0.422 mV | 0.453 mV | 0.386 mV |
+| Full scale, each sign | 53.6 mV | 57.5 mV | 49.0 mV |
+| Largest systematic DNL at a carry | 0.0002 LSB | 0.0002 LSB | 0.0002 LSB |
+| Monotonic | yes | yes | yes |
+| Half unit | 0.494 LSB | 0.496 LSB | 0.493 LSB |
+| Step -1/2 to +1/2 with CAL low | 0.990 LSB | 0.991 LSB | 0.995 LSB |
+| Settling to 1/4 LSB, full-scale step | 13.9 ns | 15.9 ns | 12.0 ns |
+| Settling to 1/4 LSB, +63 to +64 | 4.1 ns | 3.8 ns | 4.0 ns |
+| IB_DAC voltage | 0.398 V | 0.446 V | 0.350 V |
+| Supply current, full code | 24.1 uA | 23.8 uA | 24.3 uA |
+
+The mismatch deck dac_mc.sp draws 50 samples with the mos_tt_mismatch models. It gives a unit current sigma of 0.66 % and a DNL sigma at the +63 to +64 carry of 0.078 LSB, so the 3-sigma DNL is 0.23 LSB.
+
+## Notes for integration
+
+The gate line carries about 42 pF of unit gate capacitance and its small-signal time constant is 1.75 us. At power-up the 2.5 uA reference needs roughly 10 us to charge it, so calibration must not start before the bias has settled.
+
+The code transition from +63 to +64 shows a glitch of about 4 mV on DACP for about 1 ns. The controller should sample the comparator after the 16 ns worst-case settling, not during it.
