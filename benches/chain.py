@@ -85,6 +85,8 @@ xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 xcal clk rst_n dec cal trim_s {" ".join(CODE_BITS)} done vigil_cal_cosim vddd={vddd}
 
+* The run is long, so it takes a looser relative tolerance than the blocks' benches.
+.options reltol=3e-4
 .save v(clk) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) v(trim_s) {" ".join(f"v({bit})" for bit in CODE_BITS)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .control
 tran 100p {stop:.6e} 0 1n

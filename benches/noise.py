@@ -19,9 +19,11 @@ from vigil import bench, measure  # noqa: E402
 
 VCM = 0.3
 F_LOW, F_HIGH = 1e3, 100e9
-LATCH_STEP = 10e-12
+LATCH_STEP = 25e-12
+LATCH_OFFSET = 7e-12
 LATCH_CYCLES = 100
 PERIOD = 5e-9
+PREAMP_OUTPUT = 2.7e3
 GROUPS = [
     ("switches", r"xshift\.xm[1-6]\."),
     ("followers", r"xshift\.|xbias\."),
@@ -58,8 +60,9 @@ rsrcn srcn inn 2k noisy=0
 
 .control
 ac dec 10 {F_LOW} {F_LOW * 10}
-let gain = mag(v(xcore.prep) - v(xcore.pren))
-echo gain $&gain[0]
+let gain_vector = mag(v(xcore.prep) - v(xcore.pren))
+let gain = gain_vector[0]
+echo gain $&gain
 noise v(xcore.prep, xcore.pren) vsrcp dec 20 {F_LOW} {F_HIGH} 1
 setplot noise1
 set filetype=ascii
@@ -72,9 +75,13 @@ write noise1.raw
 def read_raw(path):
     """Vectors of an ASCII ngspice raw file with real values."""
     text = Path(path).read_text()
-    names = re.findall(r"^\t\d+\t(\S+)\t", text.split("Values:")[0], re.M)
-    numbers = text.split("Values:")[1].split()
-    if not names or len(numbers) % (len(names) + 1):
+    head, _, body = text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    listing = head.partition("Variables:")[2] if count else ""
+    names = [line.split()[1] for line in listing.splitlines()
+             if len(line.split()) >= 3 and line.split()[0].isdigit()]
+    numbers = body.split()
+    if not count or len(names) != int(count.group(1)) or not numbers or len(numbers) % (len(names) + 1):
         raise measure.MeasureError(f"{path}: {len(numbers)} values for {len(names)} vectors")
     table = np.array(numbers, dtype=float).reshape(-1, len(names) + 1)[:, 1:]
     return {name: table[:, index] for index, name in enumerate(names)}
@@ -107,13 +114,15 @@ def input_density(vdd, vcm_latch):
     return f"""VIGIL-COMP latch input device noise
 {bench.includes(top=False)}
 .options sparse
-vdd drain 0 {vdd / 2}
+vdd supply 0 {vdd / 2}
+vsense supply drain 0
+hsense sense 0 vsense 1k
 vg gate 0 dc {vcm_latch} ac 1
 xdevice drain gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 .control
-noise v(drain) vg lin 1 1e9 1e9 1
+noise v(sense) vg lin 1 1e9 1e9 1
 setplot noise1
-let density = inoise_spectrum[0]
+let density = mean(inoise_spectrum)
 echo density $&density
 .endc
 .end
@@ -129,11 +138,16 @@ def latch(vdd, vddd, vcm_latch, sigma, inputs):
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vinput input 0 0
-bp inp_clean 0 v={vcm_latch}+v(input)/2
-bn inn_clean 0 v={vcm_latch}-v(input)/2
-* one Gaussian sample every {LATCH_STEP:g} s, sigma from the device density
-vnoisep inp inp_clean trrandom(2 {LATCH_STEP} 0 {sigma:.6g} 0)
-vnoisen inn inn_clean trrandom(2 {LATCH_STEP} 0 {sigma:.6g} 0)
+bp inp_source 0 v={vcm_latch}+v(input)/2
+bn inn_source 0 v={vcm_latch}-v(input)/2
+* One Gaussian sample every {LATCH_STEP:g} s, sigma from the device density.
+* The preamp's output resistance follows, because steps straight onto the
+* gates stop the solver at the clock edge. The samples are offset from the
+* clock edges, because coinciding breakpoints stop it as well.
+vnoisep inp_noisy inp_source trrandom(2 {LATCH_STEP} {LATCH_OFFSET} {sigma:.6g} 0)
+vnoisen inn_noisy inn_source trrandom(2 {LATCH_STEP} {LATCH_OFFSET} {sigma:.6g} 0)
+rp inp_noisy inp {PREAMP_OUTPUT}
+rn inn_noisy inn {PREAMP_OUTPUT}
 vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 xckbuf clk ck vddd 0 sg13g2_buf_4
 xlatch inp inn clk outp outn vdda 0 vigil_latch
@@ -144,7 +158,7 @@ xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
 .control
 setseed {seed}
 {"".join(f'''alter vinput dc={value}
-tran 10p {stop:.6e}
+tran 20p {stop:.6e}
 wrdata latch{index}.txt v(clk) v(outp)
 reset
 ''' for index, value in enumerate(inputs))}
@@ -166,8 +180,8 @@ def main():
     vcm_latch = vdd - 0.25
     output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch))
     density = bench.values(output, "density")
-    if len(density) != 1:
-        raise bench.SimulationError("latch input density not read")
+    if len(density) != 1 or not density[0][0] > 0:
+        raise bench.SimulationError(f"latch input density not read: {density}")
     sigma = density[0][0] / math.sqrt(2 * LATCH_STEP)
     inputs = (-0.4e-3, 0.4e-3)
     bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs))

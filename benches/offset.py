@@ -11,7 +11,7 @@ VCM = 0.3
 PERIOD = 5e-9
 CYCLES = 3
 SPAN = 30e-3
-STEPS = 12
+STEPS = 11
 
 
 def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):

@@ -36,8 +36,9 @@ vcal_dac cal_dac 0 {vddd}
 vtrim_s trim_s 0 0
 {sources}
 
-* bench servo: the input that holds the preamp output at zero is the null
-eservo srcd 0 xcore.prep xcore.pren -1e4
+* bench servo: the input that holds the preamp output at zero is the null;
+* a loop gain near 4000 leaves 0.03 % of scale error and converges at the slow corner
+eservo srcd 0 xcore.prep xcore.pren -1e3
 bsrcp srcp 0 v={VCM}+v(srcd)/2
 bsrcn srcn 0 v={VCM}-v(srcd)/2
 rsrcp srcp inp 2k

@@ -5,66 +5,122 @@ V {}
 S {}
 E {}
 T {reference diode, 15 units} -60 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREFA[14:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREFA[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB_DAC}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSSA}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=REFA[14:0]}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB_DAC}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
-T {W/L 1/40 like every unit, one device a unit;
-2.5 uA over 15 units sets 167 nA a unit} 120 -20 0 0 0.15 0.15 {}
+T {W/L 2/10, two in series per unit like every
+unit. 2.5 uA over 15 units sets 167 nA a
+unit} 120 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MREFB[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l5 lab=REFA[14:0]}
+C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSSA}
+C {lab_pin.sym} -20 100 0 0 {name=l7 lab=IB_DAC}
+C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSSA}
 T {bit 0, 1 unit} 440 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MU0A[0:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MU0A[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=BIT0}
-C {lab_pin.sym} 520 30 0 1 {name=l18 lab=VSSA}
+C {lab_pin.sym} 520 30 0 1 {name=l18 lab=U0A[0:0]}
 C {lab_pin.sym} 480 0 0 0 {name=l19 lab=IB_DAC}
 C {lab_pin.sym} 520 0 0 1 {name=l20 lab=VSSA}
-T {W/L 1/40, one instance a unit, the area of
-four 1/10 devices for about 1 % current
-mismatch; a single device keeps the chain
-bench within its CPU budget} 620 -20 0 0 0.15 0.15 {}
+T {W/L 2/10, two in series per unit, the gate
+area of four 1/10 devices for under 1 % current
+mismatch with half the instances (L stays within
+the model's 10 um). One instance per device} 620 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MU0B[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l21 lab=U0A[0:0]}
+C {lab_pin.sym} 520 130 0 1 {name=l22 lab=VSSA}
+C {lab_pin.sym} 480 100 0 0 {name=l23 lab=IB_DAC}
+C {lab_pin.sym} 520 100 0 1 {name=l24 lab=VSSA}
 T {bit 1, 2 units} 890 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 0 0 0 {name=MU1A[1:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 0 0 0 {name=MU1A[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 -30 0 1 {name=l33 lab=BIT1}
-C {lab_pin.sym} 970 30 0 1 {name=l34 lab=VSSA}
+C {lab_pin.sym} 970 30 0 1 {name=l34 lab=U1A[1:0]}
 C {lab_pin.sym} 930 0 0 0 {name=l35 lab=IB_DAC}
 C {lab_pin.sym} 970 0 0 1 {name=l36 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 100 0 0 {name=MU1B[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 70 0 1 {name=l37 lab=U1A[1:0]}
+C {lab_pin.sym} 970 130 0 1 {name=l38 lab=VSSA}
+C {lab_pin.sym} 930 100 0 0 {name=l39 lab=IB_DAC}
+C {lab_pin.sym} 970 100 0 1 {name=l40 lab=VSSA}
 T {bit 2, 4 units} 1340 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MU2A[3:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MU2A[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l49 lab=BIT2}
-C {lab_pin.sym} 1420 30 0 1 {name=l50 lab=VSSA}
+C {lab_pin.sym} 1420 30 0 1 {name=l50 lab=U2A[3:0]}
 C {lab_pin.sym} 1380 0 0 0 {name=l51 lab=IB_DAC}
 C {lab_pin.sym} 1420 0 0 1 {name=l52 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MU2B[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 1 {name=l53 lab=U2A[3:0]}
+C {lab_pin.sym} 1420 130 0 1 {name=l54 lab=VSSA}
+C {lab_pin.sym} 1380 100 0 0 {name=l55 lab=IB_DAC}
+C {lab_pin.sym} 1420 100 0 1 {name=l56 lab=VSSA}
 T {bit 3, 8 units} 1790 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 0 0 0 {name=MU3A[7:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 0 0 0 {name=MU3A[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1870 -30 0 1 {name=l65 lab=BIT3}
-C {lab_pin.sym} 1870 30 0 1 {name=l66 lab=VSSA}
+C {lab_pin.sym} 1870 30 0 1 {name=l66 lab=U3A[7:0]}
 C {lab_pin.sym} 1830 0 0 0 {name=l67 lab=IB_DAC}
 C {lab_pin.sym} 1870 0 0 1 {name=l68 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 100 0 0 {name=MU3B[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 70 0 1 {name=l69 lab=U3A[7:0]}
+C {lab_pin.sym} 1870 130 0 1 {name=l70 lab=VSSA}
+C {lab_pin.sym} 1830 100 0 0 {name=l71 lab=IB_DAC}
+C {lab_pin.sym} 1870 100 0 1 {name=l72 lab=VSSA}
 T {bit 4, 16 units} 2240 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MU4A[15:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MU4A[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l81 lab=BIT4}
-C {lab_pin.sym} 2320 30 0 1 {name=l82 lab=VSSA}
+C {lab_pin.sym} 2320 30 0 1 {name=l82 lab=U4A[15:0]}
 C {lab_pin.sym} 2280 0 0 0 {name=l83 lab=IB_DAC}
 C {lab_pin.sym} 2320 0 0 1 {name=l84 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MU4B[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l85 lab=U4A[15:0]}
+C {lab_pin.sym} 2320 130 0 1 {name=l86 lab=VSSA}
+C {lab_pin.sym} 2280 100 0 0 {name=l87 lab=IB_DAC}
+C {lab_pin.sym} 2320 100 0 1 {name=l88 lab=VSSA}
 T {bit 5, 32 units} 2690 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MU5A[31:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MU5A[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 -30 0 1 {name=l97 lab=BIT5}
-C {lab_pin.sym} 2770 30 0 1 {name=l98 lab=VSSA}
+C {lab_pin.sym} 2770 30 0 1 {name=l98 lab=U5A[31:0]}
 C {lab_pin.sym} 2730 0 0 0 {name=l99 lab=IB_DAC}
 C {lab_pin.sym} 2770 0 0 1 {name=l100 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 100 0 0 {name=MU5B[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2770 70 0 1 {name=l101 lab=U5A[31:0]}
+C {lab_pin.sym} 2770 130 0 1 {name=l102 lab=VSSA}
+C {lab_pin.sym} 2730 100 0 0 {name=l103 lab=IB_DAC}
+C {lab_pin.sym} 2770 100 0 1 {name=l104 lab=VSSA}
 T {bit 6, 64 units} 3140 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MU6A[63:0] l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MU6A[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l113 lab=BIT6}
-C {lab_pin.sym} 3220 30 0 1 {name=l114 lab=VSSA}
+C {lab_pin.sym} 3220 30 0 1 {name=l114 lab=U6A[63:0]}
 C {lab_pin.sym} 3180 0 0 0 {name=l115 lab=IB_DAC}
 C {lab_pin.sym} 3220 0 0 1 {name=l116 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MU6B[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 70 0 1 {name=l117 lab=U6A[63:0]}
+C {lab_pin.sym} 3220 130 0 1 {name=l118 lab=VSSA}
+C {lab_pin.sym} 3180 100 0 0 {name=l119 lab=IB_DAC}
+C {lab_pin.sym} 3220 100 0 1 {name=l120 lab=VSSA}
 T {half unit} 3590 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 0 0 0 {name=MH0 l=80u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 0 0 0 {name=MH0 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3670 -30 0 1 {name=l129 lab=HALF}
-C {lab_pin.sym} 3670 30 0 1 {name=l130 lab=VSSA}
+C {lab_pin.sym} 3670 30 0 1 {name=l130 lab=H1}
 C {lab_pin.sym} 3630 0 0 0 {name=l131 lab=IB_DAC}
 C {lab_pin.sym} 3670 0 0 1 {name=l132 lab=VSSA}
-T {W/L 1/80, half the unit current} 3770 -20 0 0 0.15 0.15 {}
+T {four 2/10 in series, half the unit current} 3770 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 100 0 0 {name=MH1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 70 0 1 {name=l133 lab=H1}
+C {lab_pin.sym} 3670 130 0 1 {name=l134 lab=H2}
+C {lab_pin.sym} 3630 100 0 0 {name=l135 lab=IB_DAC}
+C {lab_pin.sym} 3670 100 0 1 {name=l136 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 200 0 0 {name=MH2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 170 0 1 {name=l137 lab=H2}
+C {lab_pin.sym} 3670 230 0 1 {name=l138 lab=H3}
+C {lab_pin.sym} 3630 200 0 0 {name=l139 lab=IB_DAC}
+C {lab_pin.sym} 3670 200 0 1 {name=l140 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 300 0 0 {name=MH3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3670 270 0 1 {name=l141 lab=H3}
+C {lab_pin.sym} 3670 330 0 1 {name=l142 lab=VSSA}
+C {lab_pin.sym} 3630 300 0 0 {name=l143 lab=IB_DAC}
+C {lab_pin.sym} 3670 300 0 1 {name=l144 lab=VSSA}
 T {bit switches} 440 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=MON0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l161 lab=BUS}

@@ -2,11 +2,11 @@
 
 The trim DAC converts the 8-bit sign-magnitude code into a small differential voltage on DACP and DACN, which drive the gates of the auxiliary pair in the preamp. Seven binary-weighted NMOS current sinks (127 units of 167 nA) are steered either onto a common bus or into a dump node tied to VDDA. The bus reaches DACP when TRIM_S is high and DACN when it is low, so the current pulls the selected output down through its 2.5 kohm rppd load. One unit gives about 0.42 mV and the full code about 54 mV.
 
-Each unit is four W/L 1/10 NMOS devices in series, one instance per device, all gated by the IB_DAC line. The reference diode is 15 such units fed with 2.5 uA from the bias cell. We stack four devices because a single 1/10 device mismatches by 1.9 % in current, which puts the 3-sigma DNL at the mid-scale carry near 0.65 LSB. The stack brings the unit down to 0.66 % and the 3-sigma DNL to 0.23 LSB (see dac_matching.md).
+Each unit is two W/L 2/10 NMOS devices in series, one instance per device, all gated by the IB_DAC line. The reference diode is 15 such units fed with 2.5 uA from the bias cell. We stack devices because a single 1/10 device mismatches by 1.9 % in current, which puts the 3-sigma DNL at the mid-scale carry near 0.65 LSB. The first stack of four 1/10 devices measured 0.66 % and a 3-sigma DNL of 0.23 LSB; the present stack has the same gate area with half the instances (see the notes on DAC matching and instance count).
 
-Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.13 unit switch, so every bit node sits at the same voltage. The switch gates swing from 0 to VDDA through two inverters per input. The sign switches are PMOS devices in triode. They keep the bus within about 11 mV of the selected output, so the bit switches stay saturated whether they route to the bus or to the dump, and a bit node moves by about 4 mV at most when its bit toggles (see dac_settling.md).
+Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.13 unit switch, so every bit node sits at the same voltage. The switch gates swing from 0 to VDDA through two inverters per input. The sign switches are PMOS devices in triode. They keep the bus within about 11 mV of the selected output, so the bit switches stay saturated whether they route to the bus or to the dump, and a bit node moves by about 4 mV at most when its bit toggles (see the note on DAC settling).
 
-When CAL is low, a half-unit sink (eight devices in series, about 0.49 LSB) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
+When CAL is low, a half-unit sink (four 2/10 devices in series, about 0.48 LSB at tt) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
 
 A 0.6 pF MIM capacitor on each output sets a time constant near 1.6 ns with the load. Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
 

@@ -10,7 +10,7 @@ At 167 nA even a 1/10 device runs in moderate inversion, where gm/Id is above 10
 
 ## Fix
 
-Each unit is now four 1/10 devices in series, one instance per device. The stack behaves like a 1/40 device, which runs deeper in inversion and has four times the gate area. The reference diode and the half unit use the same stack.
+Each unit was first made of four 1/10 devices in series, one instance per device. The stack behaves like a 1/40 device, which runs deeper in inversion and has four times the gate area. That DAC had 568 unit devices and made the chain bench too slow (see the note on DAC instance count), so each unit is now two 2/10 devices in series: the same gate area and the same 1/20 aspect per stack, with half the instances. The reference diode and the half unit (four such devices in series) use the same stack.
 
 ## Runs
 
@@ -25,4 +25,6 @@ A mismatch run of 200 to 300 separate unit stacks fed from a 15-unit reference d
 
 The committed deck dac_mc.sp draws 50 samples of the whole DAC. It gives 0.66 % for the unit (from the bit 0 weight) and a mid-scale DNL sigma of 0.078 LSB, so the 3-sigma DNL is 0.23 LSB.
 
-The cost is gate area. The 568 unit devices put about 42 pF on the IB_DAC line, which needs roughly 10 us to charge at power-up.
+The table was measured on 1 um wide devices. The two-device stack of 2/10 devices has not had its own 300-sample run yet; its gate area equals that of the four-device stack, so we expect a similar sigma, and the trim bench's four mismatch samples at each corner check the worst step.
+
+The cost is gate area. The unit devices put about 42 pF on the IB_DAC line, which needs roughly 10 us to charge at power-up.

@@ -6,7 +6,7 @@ The first version used NMOS sign switches (W/L 20/0.13, gate at VDDA) and W/L 0.
 
 ## Cause
 
-An NMOS sign switch drops a full gate-source voltage, so the bus sat at 0.73 V at full scale. The bit switches that route to the bus were then in triode and their bit nodes sat near 0.72 V, while the bits routed to the dump (drain at VDDA) sat near 0.82 V. Every toggled bit moved its node by about 0.1 V. The four-device unit stacks answer such a drain step through their internal nodes, which charge with only 167 nA, so the unit current crept for tens of nanoseconds.
+An NMOS sign switch drops a full gate-source voltage, so the bus sat at 0.73 V at full scale. The bit switches that route to the bus were then in triode and their bit nodes sat near 0.72 V, while the bits routed to the dump (drain at VDDA) sat near 0.82 V. Every toggled bit moved its node by about 0.1 V. The unit stacks answer such a drain step through their internal nodes, which charge with only 167 nA, so the unit current crept for tens of nanoseconds.
 
 Long bit switches (W/L 0.15/8) were tried next to raise their gate-source voltage above the sign switch's. This made things worse, because the larger gate charge stretched the break-before-make gap of the drivers. The bit 6 node collapsed to 0.19 V during the step, DACP glitched by 60 mV and settling took 50 ns.
 
