@@ -35,22 +35,12 @@ GROUPS = [
 
 
 def front_end(vdd, vddd):
-    sources = "\n".join(f"v{bit} {bit} 0 0" for bit in bench.CODE_BITS)
     return f"""VIGIL-COMP front-end noise
 {bench.includes(top=False)}
 .options sparse
 
-vdda vdda 0 {vdd}
-iref vdda iref 10u
-vcm vcm 0 {VCM}
-xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
-xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
-xdac trim_s {" ".join(bench.CODE_BITS)} cal dacp dacn ib_dac vdda 0 vigil_dac
-xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+{bench.leaves(vdd, vddd, cal_shift=False, cal_dac=False, vcm=VCM)}
 vclk clk 0 0
-vcal cal 0 0
-vtrim_s trim_s 0 0
-{sources}
 
 * the source resistors are the signal source's own noise, so they are silent here
 vsrcp srcp 0 dc {VCM} ac 0.5
@@ -183,7 +173,7 @@ def main():
     if len(density) != 1 or not density[0][0] > 0:
         raise bench.SimulationError(f"latch input density not read: {density}")
     sigma = density[0][0] / math.sqrt(2 * LATCH_STEP)
-    inputs = (-0.4e-3, 0.4e-3)
+    inputs = (-0.15e-3, 0.15e-3)
     bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs))
     fractions = []
     for index in range(len(inputs)):

@@ -25,24 +25,12 @@ def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
     """
     models = (f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}" if header
               else bench.includes(top=False))
-    levels = bench.code_levels(code, vddd)
-    sources = "\n".join(f"v{bit} {bit} 0 {level}" for bit, level in zip(bench.CODE_BITS, levels[1:]))
     stop = CYCLES * PERIOD
     return f"""VIGIL-COMP trip point at one input
 {models}
 
-vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-iref vdda iref 10u
-vcm vcm 0 {VCM}
-xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
-xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
-xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
-xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
-vcal_shift cal_shift 0 {vddd if search else 0}
-vcal_dac cal_dac 0 {0 if operating else vddd}
-vtrim_s trim_s 0 {levels[0]}
-{sources}
+{bench.leaves(vdd, vddd, cal_shift=search, cal_dac=not operating, code=code, vcm=VCM)}
 
 * inputs through 2 kohm
 vsrcp srcp 0 {VCM + vin / 2:.12g}

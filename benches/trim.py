@@ -16,25 +16,14 @@ def deck(vdd, vddd, codes):
         sweep += [f"alter vtrim_s dc={levels[0]}"]
         sweep += [f"alter v{bit} dc={level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
         sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null"]
-    sources = "\n".join(f"v{bit} {bit} 0 0" for bit in bench.CODE_BITS)
     body = "\n".join(sweep)
     return f"""VIGIL-COMP trim transfer, DC null at every code
 {bench.includes(top=False)}
 
 * The leaves are placed one by one so that the followers see the input
 * (CAL low) while the DAC stays in its search state (CAL high, no half unit).
-vdda vdda 0 {vdd}
-iref vdda iref 10u
-vcm vcm 0 {VCM}
-xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
-xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
-xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
-xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+{bench.leaves(vdd, vddd, cal_shift=False, cal_dac=True, vcm=VCM)}
 vclk clk 0 0
-vcal_shift cal_shift 0 0
-vcal_dac cal_dac 0 {vddd}
-vtrim_s trim_s 0 0
-{sources}
 
 * bench servo: the input that holds the preamp output at zero is the null;
 * a loop gain near 4000 leaves 0.03 % of scale error and converges at the slow corner
