@@ -90,6 +90,7 @@ xcal clk rst_n dec cal trim_s {" ".join(CODE_BITS)} done vigil_cal_cosim vddd={v
 .save v(clk) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) v(trim_s) {" ".join(f"v({bit})" for bit in CODE_BITS)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .control
 tran 100p {stop:.6e} 0 1n
+set wr_singlescale
 wrdata chain.txt v(clk) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) v(trim_s) {" ".join(f"v({bit})" for bit in CODE_BITS)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .endc
 .end
