@@ -41,6 +41,7 @@ def front_end(vdd, vddd):
 
 {bench.leaves(vdd, vddd, cal_shift=False, cal_dac=False, vcm=VCM)}
 vclk clk 0 0
+{bench.flop_loads(vddd)}
 
 * the source resistors are the signal source's own noise, so they are silent here
 vsrcp srcp 0 dc {VCM} ac 0.5

@@ -29,7 +29,6 @@ def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
     return f"""VIGIL-COMP trip point at one input
 {models}
 
-vddd vddd 0 {vddd}
 {bench.leaves(vdd, vddd, cal_shift=search, cal_dac=not operating, code=code, vcm=VCM)}
 
 * inputs through 2 kohm
@@ -41,9 +40,7 @@ rsrcn srcn inn 2k
 * clock through a kit buffer, flop loads on the falling edge
 vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 xckbuf clk ck vddd 0 sg13g2_buf_4
-xckinv ckn clk vddd 0 sg13g2_inv_1
-xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
-xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
+{bench.flop_loads(vddd)}
 
 .control
 tran 50p {stop + PERIOD / 2}

@@ -24,6 +24,7 @@ def deck(vdd, vddd, codes):
 * (CAL low) while the DAC stays in its search state (CAL high, no half unit).
 {bench.leaves(vdd, vddd, cal_shift=False, cal_dac=True, vcm=VCM)}
 vclk clk 0 0
+{bench.flop_loads(vddd)}
 
 * bench servo: the input that holds the preamp output at zero is the null;
 * a loop gain near 4000 leaves 0.03 % of scale error and converges at the slow corner

@@ -98,3 +98,13 @@ def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3):
     ]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(CODE_BITS, levels[1:])]
     return "\n".join(lines)
+
+
+def flop_loads(vddd):
+    """Kit flops on OUTP and OUTN, clocked on the falling CLK edge through a kit inverter."""
+    return "\n".join([
+        f"vddd vddd 0 {vddd}",
+        "xckinv ckn clk vddd 0 sg13g2_inv_1",
+        "xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1",
+        "xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1",
+    ])
