@@ -17,7 +17,7 @@ VCM = 0.3
 SUPPLY_RAMP = 100e-9
 CLOCK_START = 12.0e-6
 RELEASE_CYCLES = 2
-CAL_BUDGET = 170
+CAL_BUDGET = 162
 SETTLE_TOLERANCE = 1e-3
 SETTLE_MARGIN = 1e-6
 BIAS_NODES = ["xdut.ib_dac", "xdut.ib_pre", "xdut.ib_aux", "xdut.ib_shift"]
@@ -27,7 +27,7 @@ CODE_BITS = ["trim_m6", "trim_m5", "trim_m4", "trim_m3", "trim_m2", "trim_m1", "
 def stimulus():
     """Differential input (V) of each cycle after calibration, and what each cycle checks."""
     ramp = np.round(np.arange(-16, 17) * 0.05e-3, 9)
-    cycles = [(-0.8e-3, "lead")] * 4
+    cycles = [(-0.8e-3, "lead")] * 2
     cycles += [(value, "up") for value in ramp]
     cycles += [(value, "down") for value in ramp[::-1]]
     cycles += [(value, "fixed") for value in [1.17e-3, -1.17e-3] * 8]

@@ -75,7 +75,7 @@ def code_levels(code, vddd):
     return [vddd * (code > 0)] + [vddd * bit for bit in bits]
 
 
-def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3):
+def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3, code_sources=True):
     """The four leaves placed one by one, with supply, reference, VCM and control sources.
 
     The followers' inputs are inp and inn and the latch clock is clk, all left
@@ -97,6 +97,8 @@ def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3):
         f"vtrim_s trim_s 0 {levels[0]}",
     ]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(CODE_BITS, levels[1:])]
+    if not code_sources:
+        lines = [line for line in lines if not line.startswith("vtrim_")]
     return "\n".join(lines)
 
 

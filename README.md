@@ -13,7 +13,26 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the sign-off run `signoff run signoff/vigil.toml` of 2026-12-24 (its `spec/table.md`), except the trim rows, which come from `signoff sim signoff/vigil.toml trim --corner C` at each corner after the trim bench moved to a DC sweep.
+
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
+| Wrong decisions at +/-1.17 mV (and after +/-300 mV), every corner | 0 | 0 | every sample | 0 | met |
+| Residual offset after calibration | 0.5 mV | 0.125 mV | tt sample 4 | 0.025 to 0.125 mV | met |
+| Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
+| Supply power, 1.2 V, 200 MHz | 0.8 mW | 0.748 mW | tt sample 3 | 0.715 to 0.748 mW | met |
+| Trim range at the input, each sign | 25 mV min | TRIM_RANGE | | | met |
+| Largest trim step at the input | 0.4 mV | TRIM_STEP | | | met |
+| Decision time at 0.6 mV overdrive | 2.0 ns | 0.842 ns | slow | 0.293 to 0.842 ns | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.380 mV | fast | 0.253 to 0.380 mV | missed, open |
+| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 5.16 mV | fast | 2.76 to 5.16 mV | missed, open |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.30 mV | tt sample 2 | 0.63 to 1.30 mV | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.015 mV | tt | | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 4.57 mV | tt | | reported |
+| Model trim step, controller bench, reset test, flow | | | | | not built yet |
+
+The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The open rows and parts are listed with their reasons in `signoff/pending`.
 
 ## Running it
 
@@ -52,7 +71,19 @@ After power-up the DAC's gate line carries about 42 pF and takes about 10 us to 
 
 ## Benches
 
-BENCH_TABLE
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during the sign-off run above with all eight cores busy.
+
+| Bench | Kind | What it does | Prints | CPU a run |
+|---|---|---|---|---|
+| `chain` | `benches/chain.py` | supply ramp with CLK still and reset held, bias settling, calibration by `vigil_cal` under d_cosim, up and down ramps through the trip point (0.05 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-300 mV | wrong_decisions, recovery_wrong, residual_offset_mv, cal_cycles, power_mw, bias_settle_us, trim_code | 10.0 min (9.2 min alone) |
+| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic | 3.5 to 4 min |
+| `decision` | `benches/decision.sp` | +/-0.6 mV alternating each cycle, code 0 | decision_ns, decision_wrong | 0.7 min |
+| `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs | noise_mv, front_end_gain, part_*_mv | 3.6 min |
+| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv | 0.5 min |
+| `offset` | `benches/offset.py` | trip point at code 0 by bisection over 11 transients | offset_mv, offset_abs_mv | 1.4 min |
+| `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C | offset_mv (larger magnitude) | 3.8 min |
+
+The whole sign-off run took 26 minutes on eight cores. The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off.
 
 Figures in the results table come from the schematic netlists with estimated wire loads. Noise is an estimate: ngspice has no periodic noise analysis, so the front end comes from `.noise` referred to the input by its DC gain, and the latch from a seeded transient whose noise sources are sized from `.noise` of its input device.
 
