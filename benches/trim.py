@@ -11,25 +11,24 @@ from vigil import bench, measure  # noqa: E402
 VCM = 0.3
 
 
-def deck(vdd, vddd):
-    magnitude = "(abs(v(code)) + 0.25)"
-    bits = "\n".join(
-        f"b{bit} {bit} 0 v={vddd}*(floor({magnitude}/{1 << (6 - index)}) - 2*floor({magnitude}/{2 << (6 - index)}))"
-        for index, bit in enumerate(bench.CODE_BITS))
+def deck(vdd, vddd, codes, guess=None):
+    """One operating point a code; guess, where given, seeds the servo's output."""
+    sweep = []
+    for code in codes:
+        levels = bench.code_levels(code, vddd)
+        sweep += [f"alter vtrim_s dc={levels[0]}"]
+        sweep += [f"alter v{bit} dc={level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
+        sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null"]
+    body = "\n".join(sweep)
+    nodeset = f".nodeset v(srcd)={guess:.9g}" if guess is not None else ""
     return f"""VIGIL-COMP trim transfer, DC null at every code
 {bench.includes(top=False)}
 
 * The leaves are placed one by one so that the followers see the input
 * (CAL low) while the DAC stays in its search state (CAL high, no half unit).
-{bench.leaves(vdd, vddd, cal_shift=False, cal_dac=True, vcm=VCM, code_sources=False)}
+{bench.leaves(vdd, vddd, cal_shift=False, cal_dac=True, vcm=VCM)}
 vclk clk 0 0
 {bench.flop_loads(vddd)}
-
-* The signed code is swept as a voltage and decoded into the DAC's inputs, so
-* each point of the sweep starts from the solution of the code before it.
-vcode code 0 0
-btrim_s trim_s 0 v={vddd}*(v(code) > 0.5)
-{bits}
 
 * bench servo: the input that holds the preamp output at zero is the null;
 * a loop gain near 4000 leaves 0.03 % of scale error
@@ -38,28 +37,49 @@ bsrcp srcp 0 v={VCM}+v(srcd)/2
 bsrcn srcn 0 v={VCM}-v(srcd)/2
 rsrcp srcp inp 2k
 rsrcn srcn inn 2k
+{nodeset}
 
 .control
-dc vcode -127 127 1
-set wr_singlescale
-wrdata trim.txt v(srcd)
+{body}
 .endc
 .end
 """
 
 
+def nulls_read(output):
+    """Null voltage of each code whose operating point converged."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "null":
+            found[int(words[1])] = float(words[2])
+    return found
+
+
 def main():
     vdd, vddd, folder = bench.corner()
-    bench.run(folder, "trim", deck(vdd, vddd))
-    sweep = measure.read_table(folder / "trim.txt", ["null"])
-    codes = sweep["time"]
-    if not np.allclose(codes, np.arange(-127, 128), atol=1e-6):
-        raise bench.SimulationError(f"{codes.size} sweep points, not the 255 codes")
-    result = measure.trim_figures(np.round(codes).astype(int), sweep["null"])
+    codes = list(range(-127, 128))
+
+    # An operating point with the servo now and then fails to converge from
+    # scratch. Such a code is solved again alone, seeded with its neighbours' null.
+    output = bench.run(folder, "trim", deck(vdd, vddd, codes), allow_errors=True)
+    nulls = nulls_read(output)
+    retried = [code for code in codes if code not in nulls]
+    for code in retried:
+        neighbours = [nulls[other] for other in (code - 1, code + 1) if other in nulls]
+        if not neighbours:
+            raise bench.SimulationError(f"trim: code {code} and both its neighbours did not converge")
+        output = bench.run(folder, f"trim_{code}", deck(vdd, vddd, [code], np.mean(neighbours)))
+        nulls.update(nulls_read(output))
+    if sorted(nulls) != codes:
+        raise bench.SimulationError(f"trim: {len(nulls)} nulls read for {len(codes)} codes")
+
+    result = measure.trim_figures(codes, [nulls[code] for code in codes])
     print(measure.format_figure("range_mv", result["range_mv"]))
     print(measure.format_figure("step_max_mv", result["step_max_mv"]))
     print(measure.format_figure("slope_mv", result["slope_mv"]))
     print(measure.format_figure("nonmonotonic", result["nonmonotonic"]))
+    print(measure.format_figure("retried_codes", len(retried)))
 
 
 if __name__ == "__main__":

@@ -39,15 +39,19 @@ def header_at(temp):
     return text
 
 
-def run(folder, name, text):
-    """Write and run one deck; returns ngspice's output, or raises on any error."""
+def run(folder, name, text, allow_errors=False):
+    """Write and run one deck; returns ngspice's output, or raises on any error.
+
+    With allow_errors the caller checks each result itself, and only a
+    non-zero exit raises.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     found = FAILURE.search(output)
-    if result.returncode != 0 or found:
+    if result.returncode != 0 or (found and not allow_errors):
         reason = found.group(0).strip() if found else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
     return output
