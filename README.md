@@ -13,7 +13,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the sign-off run `signoff run signoff/vigil.toml` of 2026-12-24 (its `spec/table.md`), except the trim rows, which come from `signoff sim signoff/vigil.toml trim --corner C` at each corner after the trim bench moved to a DC sweep.
+All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the sign-off run `signoff run signoff/vigil.toml` of 2026-12-24 (its `spec/table.md`), except the trim rows, which come from `signoff sim signoff/vigil.toml trim --corner C` at each corner after the trim bench gained its retry of codes that do not converge.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -22,8 +22,8 @@ All figures are from the schematic netlists (estimated wire loads, no layout yet
 | Residual offset after calibration | 0.5 mV | 0.125 mV | tt sample 4 | 0.025 to 0.125 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
 | Supply power, 1.2 V, 200 MHz | 0.8 mW | 0.748 mW | tt sample 3 | 0.715 to 0.748 mW | met |
-| Trim range at the input, each sign | 25 mV min | TRIM_RANGE | | | met |
-| Largest trim step at the input | 0.4 mV | TRIM_STEP | | | met |
+| Trim range at the input, each sign | 25 mV min | 28.7 mV | slow sample 2 | 28.7 to 33.0 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.325 mV | slow sample 1 | 0.253 to 0.325 mV | met |
 | Decision time at 0.6 mV overdrive | 2.0 ns | 0.842 ns | slow | 0.293 to 0.842 ns | met |
 | Input-referred noise (estimate) | 0.35 mV | 0.380 mV | fast | 0.253 to 0.380 mV | missed, open |
 | Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 5.16 mV | fast | 2.76 to 5.16 mV | missed, open |
@@ -71,15 +71,15 @@ After power-up the DAC's gate line carries about 42 pF and takes about 10 us to 
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during the sign-off run above with all eight cores busy.
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during the sign-off run above with all eight cores busy (decision and kickback: user time of a `signoff sim` run at tt).
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
 | `chain` | `benches/chain.py` | supply ramp with CLK still and reset held, bias settling, calibration by `vigil_cal` under d_cosim, up and down ramps through the trip point (0.05 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-300 mV | wrong_decisions, recovery_wrong, residual_offset_mv, cal_cycles, power_mw, bias_settle_us, trim_code | 10.0 min (9.2 min alone) |
-| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic | 3.5 to 4 min |
-| `decision` | `benches/decision.sp` | +/-0.6 mV alternating each cycle, code 0 | decision_ns, decision_wrong | 0.7 min |
+| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 3.5 to 6 min |
+| `decision` | `benches/decision.sp` | +/-0.6 mV alternating each cycle, code 0 | decision_ns, decision_wrong | 0.6 min |
 | `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs | noise_mv, front_end_gain, part_*_mv | 3.6 min |
-| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv | 0.5 min |
+| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv | 0.3 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 11 transients | offset_mv, offset_abs_mv | 1.4 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C | offset_mv (larger magnitude) | 3.8 min |
 
