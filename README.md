@@ -1,6 +1,6 @@
 # VIGIL-COMP
 
-VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices only) for a 10-bit, 1.2 Vpp differential SAR ADC clocked at 200 MHz. It must resolve half an LSB (0.59 mV) after calibration. PMOS source followers lift the 0.3 V input common mode, a resistively loaded NMOS preamp amplifies, and a StrongARM latch with an SR stage decides once a clock. Offset is cancelled by an auxiliary NMOS pair beside the input pair, driven by an 8-bit sign-magnitude current-steering DAC. At power-up the controller `vigil_cal` shorts the inputs to VCM and runs a binary search on the DAC code with the followers, preamp and latch inside the loop.
+VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices only) for a 10-bit, 1.2 Vpp differential SAR ADC clocked at 200 MHz. It must resolve half an LSB (0.59 mV) after calibration. PMOS source followers lift the 0.3 V input common mode, a resistively loaded NMOS preamp amplifies, and a StrongARM latch with an SR stage decides once a clock. Offset is cancelled by an auxiliary NMOS pair beside the input pair, driven by an 8-bit sign-magnitude DAC whose binary-weighted current sinks are switched between the two outputs and a dump. At power-up the controller `vigil_cal` shorts the inputs to VCM and runs a binary search on the DAC code with the followers, preamp and latch inside the loop.
 
 ```
  INP ──[series]──┬──►┌────────┐   ┌──────────────┐   ┌────────────┐
