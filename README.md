@@ -13,7 +13,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the sign-off run `signoff run signoff/vigil.toml` of 2026-12-24 (its `spec/table.md`), except the trim rows, which come from `signoff sim signoff/vigil.toml trim --corner C` at each corner after the trim bench gained its retry of codes that do not converge.
+All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the `spec/table.md` of `signoff run signoff/vigil.toml` as `.ci/run` ran it on a clean clone on 2026-12-24 (26 minutes on eight cores, verdict SIGNOFF OPEN).
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ After power-up the DAC's gate line carries about 42 pF and takes about 10 us to 
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during the sign-off run above with all eight cores busy (decision and kickback: user time of a `signoff sim` run at tt).
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during an earlier whole sign-off run of the same day with all eight cores busy (decision and kickback: user time of a `signoff sim` run at tt).
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 11 transients | offset_mv, offset_abs_mv | 1.4 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C | offset_mv (larger magnitude) | 3.8 min |
 
-The whole sign-off run took 26 minutes on eight cores. The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off.
+The whole sign-off run takes about 26 minutes on eight cores. The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off.
 
 Figures in the results table come from the schematic netlists with estimated wire loads. Noise is an estimate: ngspice has no periodic noise analysis, so the front end comes from `.noise` referred to the input by its DC gain, and the latch from a seeded transient whose noise sources are sized from `.noise` of its input device.
 
