@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=p1 lab=VDDA}
 C {lab_pin.sym} -20 -100 0 0 {name=p2 lab=CLK}
 C {lab_pin.sym} 20 -70 0 0 {name=p3 lab=CLKN}
 C {lab_pin.sym} 20 -100 0 0 {name=p4 lab=VDDA}
-T {first stage, small load on the clock input} 60 -140 0 0 0.15 0.15 {}
+T {first stage, PMOS 2u over NMOS 1u for equal edges, small load on the clock input} 60 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=p5 lab=CLKN}
 C {lab_pin.sym} -20 50 0 0 {name=p6 lab=CLK}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 170 0 0 {name=p9 lab=VDDA}
 C {lab_pin.sym} -20 200 0 0 {name=p10 lab=CLKN}
 C {lab_pin.sym} 20 230 0 0 {name=p11 lab=CLKB}
 C {lab_pin.sym} 20 200 0 0 {name=p12 lab=VDDA}
-T {drives the tail and four precharge gates with a sharp edge} 60 160 0 0 0.15 0.15 {}
+T {6u over 3u, drives the tail and four precharge gates with a sharp edge} 60 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=p13 lab=CLKB}
 C {lab_pin.sym} -20 350 0 0 {name=p14 lab=CLKN}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 520 170 0 0 {name=p29 lab=XP}
 C {lab_pin.sym} 480 200 0 0 {name=p30 lab=XN}
 C {lab_pin.sym} 520 230 0 0 {name=p31 lab=DIP}
 C {lab_pin.sym} 520 200 0 0 {name=p32 lab=VSSA}
-T {cross-coupled NMOS} 560 160 0 0 0.15 0.15 {}
+T {cross-coupled NMOS, W 2u, a quarter of the input pair so the input sets the start of regeneration} 560 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=p33 lab=XN}
 C {lab_pin.sym} 780 200 0 0 {name=p34 lab=XP}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 520 20 0 0 {name=p37 lab=VDDA}
 C {lab_pin.sym} 480 50 0 0 {name=p38 lab=XN}
 C {lab_pin.sym} 520 80 0 0 {name=p39 lab=XP}
 C {lab_pin.sym} 520 50 0 0 {name=p40 lab=VDDA}
-T {cross-coupled PMOS} 560 10 0 0 0.15 0.15 {}
+T {cross-coupled PMOS, W 2u like the NMOS, restores the high side within the half period} 560 10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 50 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 20 0 0 {name=p41 lab=VDDA}
 C {lab_pin.sym} 780 50 0 0 {name=p42 lab=XP}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1120 -130 0 0 {name=p45 lab=VDDA}
 C {lab_pin.sym} 1080 -100 0 0 {name=p46 lab=CLKB}
 C {lab_pin.sym} 1120 -70 0 0 {name=p47 lab=XP}
 C {lab_pin.sym} 1120 -100 0 0 {name=p48 lab=VDDA}
-T {resets XP, XN, DIP and DIN within the low half period} 1160 -140 0 0 0.15 0.15 {}
+T {W 1u each, resets XP, XN, DIP and DIN within the low half period} 1160 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 50 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 20 0 0 {name=p49 lab=VDDA}
 C {lab_pin.sym} 1080 50 0 0 {name=p50 lab=CLKB}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1520 -130 0 0 {name=lM16s lab=VDDA}
 C {lab_pin.sym} 1480 -100 0 0 {name=lM16g lab=XP}
 C {lab_pin.sym} 1520 -70 0 0 {name=lM16d lab=SP}
 C {lab_pin.sym} 1520 -100 0 0 {name=lM16b lab=VDDA}
-T {buffer, so XP and XN see a load that does not depend on the held state} 1560 -140 0 0 0.15 0.15 {}
+T {inverter 1u over 0.5u, a buffer so XP and XN see a load that does not depend on the held state} 1560 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 50 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 20 0 0 {name=lM17d lab=SP}
 C {lab_pin.sym} 1480 50 0 0 {name=lM17g lab=XP}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1520 220 0 0 {name=lM20s lab=VDDA}
 C {lab_pin.sym} 1480 250 0 0 {name=lM20g lab=SP}
 C {lab_pin.sym} 1520 280 0 0 {name=lM20d lab=NORP}
 C {lab_pin.sym} 1520 250 0 0 {name=lM20b lab=VDDA}
-T {NOR of SP and OUTP drives OUTN} 1560 210 0 0 0.15 0.15 {}
+T {NOR of SP and OUTP drives OUTN, series PMOS 2u against NMOS 0.5u for balanced edges into the flop} 1560 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=lM21s lab=NORP}
 C {lab_pin.sym} 1480 400 0 0 {name=lM21g lab=OUTP}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1320 1020 0 0 {name=lM36t lab=VDDA}
 C {lab_pin.sym} 1280 1050 0 0 {name=lM36g lab=CLKN}
 C {lab_pin.sym} 1320 1080 0 0 {name=lM36u lab=EQN}
 C {lab_pin.sym} 1320 1050 0 0 {name=lM36b lab=VDDA}
-T {NAND of CLKN and CLKD, low from the falling CLK edge until CLKD follows} 1360 1010 0 0 0.15 0.15 {}
+T {NAND of CLKN and CLKD, 1u devices, low from the falling CLK edge until CLKD follows} 1360 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1050 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1020 0 0 {name=lM37t lab=VDDA}
 C {lab_pin.sym} 1580 1050 0 0 {name=lM37g lab=CLKD}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1920 1020 0 0 {name=lM40t lab=INP}
 C {lab_pin.sym} 1880 1050 0 0 {name=lM40g lab=EQN}
 C {lab_pin.sym} 1920 1080 0 0 {name=lM40u lab=INN}
 C {lab_pin.sym} 1920 1050 0 0 {name=lM40b lab=VDDA}
-T {shorts the preamp outputs after each decision, so a full-scale input leaves no memory for the next one} 1960 1010 0 0 0.15 0.15 {}
+T {PMOS 4u, under 300 ohm at 0.95 V, shorts the preamp outputs after each decision, so a full-scale input leaves no memory for the next one} 1960 1010 0 0 0.15 0.15 {}
 T {wire loads} 1100 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=p93 lab=XP}
