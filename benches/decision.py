@@ -1,30 +1,58 @@
-"""Decision time from the decision bench's waveforms."""
+"""Decision bench: trip point by bisection, then +/-0.6 mV about it."""
 
-import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vigil import measure  # noqa: E402
+import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from vigil import bench, measure  # noqa: E402
+
+DECK = ROOT / "benches" / "decision.sp"
+PERIOD = 5e-9
 SETTLE = 14e-9
+SPAN = 10e-3
+STEPS = 9
+
+
+def deck(trip, search=False):
+    """The committed deck at a trip point; without an overdrive, a still input and two evaluations."""
+    lines = [*bench.run_includes(), (".param vtrip=0", f".param vtrip={trip:.12g}")]
+    if search:
+        # the step only needs to resolve the decision, not its timing
+        lines += [(".param vod=0.6m", ".param vod=0"), (".param cycles=12", ".param cycles=2"),
+                  (".param tmax=20p", ".param tmax=0.5n")]
+    return bench.deck_from(DECK, lines)
+
+
+def decider(vdd, folder):
+    """A function vin -> 0/1: OUTP in the second evaluation at a still input."""
+    def decide(vin):
+        bench.run(folder, "search", deck(vin, search=True))
+        wave = measure.read_table(folder / "decision.txt", ["clk", "outp", "inp", "inn"])
+        return int(measure.sample_at(wave["time"], wave["outp"], [2.4 * PERIOD])[0] > vdd / 2)
+    return decide
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd, vddd, folder = bench.corner()
+    trip = measure.bisect(decider(vddd, folder), -SPAN, SPAN, STEPS)
+
+    bench.run(folder, "decision", deck(trip))
     wave = measure.read_table(folder / "decision.txt", ["clk", "outp", "inp", "inn"])
     keep = wave["time"] > SETTLE
     time, clock, output = wave["time"][keep], wave["clk"][keep], wave["outp"][keep]
 
     # each evaluation must flip OUTP, or the delay is not a decision
-    delays = measure.edge_delay(time, clock, output, vdd, "rise", period=2.5e-9)
-    wrong = measure.wrong_decisions(
-        measure.sample_at(wave["time"], wave["inp"] - wave["inn"],
-                          measure.rising_edges(time, clock, vdd / 2) - 0.1e-9),
-        measure.decisions(time, clock, output, vdd, "fall", before=20e-12))
-    print(measure.format_figure("decision_ns", max(delays) * 1e9))
+    delays = measure.edge_delay(time, clock, output, vddd, "rise", period=PERIOD / 2)
+    applied = measure.sample_at(wave["time"], wave["inp"] - wave["inn"],
+                                measure.rising_edges(time, clock, vddd / 2) - 0.1e-9)
+    wrong = measure.wrong_decisions(applied - trip,
+                                    measure.decisions(time, clock, output, vddd, "fall", before=20e-12))
+    print(measure.format_figure("decision_ns", float(np.max(delays)) * 1e9))
     print(measure.format_figure("decision_wrong", wrong))
+    print(measure.format_figure("trip_point_mv", trip * 1e3))
 
 
 if __name__ == "__main__":

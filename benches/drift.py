@@ -9,6 +9,8 @@ from offset import SPAN, STEPS, decider  # noqa: E402
 
 SEARCH_TEMP = 27
 CHECK_TEMPS = (-40, 85)
+NEAR = 4e-3
+NEAR_STEPS = STEPS - 3
 
 
 def search(decide_at_code):
@@ -32,7 +34,13 @@ def main():
     for temp in CHECK_TEMPS:
         decide = decider(vdd, vddd, folder, f"trip_{temp}", code=code,
                          header=bench.header_at(temp), operating=True)
-        offsets[temp] = measure.bisect(decide, -SPAN, SPAN, STEPS) * 1e3
+        # Start near zero, where the frozen code leaves the trip point, and
+        # widen to the offset bench's range when that misses.
+        try:
+            trip = measure.bisect(decide, -NEAR, NEAR, NEAR_STEPS)
+        except measure.MeasureError:
+            trip = measure.bisect(decide, -SPAN, SPAN, STEPS)
+        offsets[temp] = trip * 1e3
     worst, _ = measure.drift_figure(offsets)
     print(measure.format_figure("offset_mv", worst))
     print(measure.format_figure("code", code))

@@ -9,13 +9,16 @@ from vigil import bench, measure  # noqa: E402
 
 VCM = 0.3
 PERIOD = 5e-9
-CYCLES = 3
+CYCLES = 2
 SPAN = 30e-3
 STEPS = 11
 
 
 def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
     """One short transient at a fixed input; the last evaluation is the decision.
+
+    The first evaluation starts from the operating point's latch state, so
+    the second, which follows a decision at the same input, is the one read.
 
     With search set the comparator is in its calibration state (inputs on VCM,
     DAC without its half unit), as the controller sees it. Otherwise the
@@ -43,7 +46,7 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 {bench.flop_loads(vddd)}
 
 .control
-tran 50p {stop + PERIOD / 2}
+tran 50p {stop + PERIOD / 2} 0 0.5n
 meas tran decision find v(outp) at={stop - 0.1 * PERIOD}
 echo latched $&decision
 .endc

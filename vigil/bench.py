@@ -114,3 +114,19 @@ def flop_loads(vddd):
         "xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1",
         "xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1",
     ])
+
+
+def deck_from(path, replacements):
+    """A committed deck with whole lines replaced; each old line must occur exactly once."""
+    text = "\n" + Path(path).read_text()
+    for old, new in replacements:
+        if text.count(f"\n{old}\n") != 1:
+            raise SimulationError(f"{path} must hold the line {old!r} once")
+        text = text.replace(f"\n{old}\n", f"\n{new}\n")
+    return text[1:]
+
+
+def run_includes():
+    """Replacements that point a committed deck's header.spice and cells.spice at this run's."""
+    return [(".include header.spice", f".include {os.environ['SIGNOFF_HEADER']}"),
+            (".include cells.spice", f".include {os.environ['SIGNOFF_NETLIST']}")]
