@@ -54,11 +54,13 @@ build/rtl/vigil_cal_dcosim.spice: build/rtl/vigil_cal.vvp Makefile
 	  '.model vigil_cal_dcosim d_cosim simulation="ivlng"' \
 	  '+ sim_args=["$(RUNTIME)/vigil_cal.vvp"] delay=10p' > $@
 
-# the controller under d_cosim, at a negative and a positive trip point
+# the controller under d_cosim on the kit's clock gate, at a negative and a
+# positive trip point; the kit's start-up file loads its models
+KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 .PHONY: cosim-smoke
 cosim-smoke: rtl
 	@mkdir -p build/cosim_smoke
-	timeout 300 ngspice -b benches/cosim_smoke.sp > build/cosim_smoke/negative.log 2>&1
-	timeout 300 ngspice -D vtrip_mv=17.2 -b benches/cosim_smoke.sp > build/cosim_smoke/positive.log 2>&1
-	@grep -h -E '^(trip_point_mv|cal_cycles|trim_sign|trim_code|expected_trim_code|done|cosim_smoke) =' \
+	$(KIT_SPICE) timeout 300 ngspice -b benches/cosim_smoke.sp > build/cosim_smoke/negative.log 2>&1
+	$(KIT_SPICE) timeout 300 ngspice -D vtrip_mv=17.2 -b benches/cosim_smoke.sp > build/cosim_smoke/positive.log 2>&1
+	@grep -h -E '^(trip_point_mv|cal_cycles|cal_cycles_after_done|gated_last_pulse_ns|trim_sign|trim_code|expected_trim_code|done|cosim_smoke) =' \
 	  build/cosim_smoke/negative.log build/cosim_smoke/positive.log

@@ -635,3 +635,87 @@ def test_settle_time_rejects_bad_input():
         measure.settle_time(t, np.linspace(0, 1, 10), 1e-6, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(t, np.full(11, np.nan), 1e-6, 1e-3)
+
+
+# held_still
+
+def test_held_still_known_drift():
+    t = np.linspace(0, 100e-9, 1001)
+    v = 0.8 + 0.8e-4 * (1 - t / 100e-9)
+    assert measure.held_still(t, v, 0, 100e-9) == pytest.approx(1e-4, rel=1e-3)
+
+    # only the window counts, and a fall reads as large as a rise
+    assert measure.held_still(t, v, 50e-9, 100e-9) == pytest.approx(0.5e-4, rel=1e-2)
+    assert measure.held_still(t, 1.6 - v, 0, 100e-9) == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_held_still_rejects_bad_input():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.held_still(t, np.zeros(11), 0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.held_still(t, np.ones(11), 0, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.held_still(t, np.ones(10), 0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.held_still(t, np.full(11, np.nan), 0, 1e-6)
+
+
+# gated_clock
+
+def gated_case(last_high, extra_edge=None, runt=None):
+    """Clock at 5 ns, done rising 30 ps after the edge at 50 ns, gate closing after it."""
+    period, step, stop = 5e-9, 5e-12, 80e-9
+    edges = np.arange(1, 16) * period
+    t, clk = pwl(clock(edges, period, stop), step)
+    _, done = pwl([(0, 0), (50.03e-9, 0), (50.05e-9, VDD), (stop, VDD)], step)
+    gated_edges = [edge for edge in edges if edge <= 50e-9]
+    points = [(0.0, 0.0)]
+    for edge in gated_edges:
+        width = last_high if edge == gated_edges[-1] else period / 2
+        points += [(edge - 25e-12, 0), (edge + 25e-12, VDD),
+                   (edge + width - 25e-12, VDD), (edge + width + 25e-12, 0)]
+    if extra_edge is not None:
+        points += [(extra_edge - 25e-12, 0), (extra_edge + 25e-12, VDD),
+                   (extra_edge + 1e-9, VDD), (extra_edge + 1.05e-9, 0)]
+    if runt is not None:
+        points += [(runt, 0), (runt + 0.1e-9, 0.3), (runt + 0.2e-9, 0)]
+    points.append((stop, 0))
+    _, gclk = pwl(points, step)
+    return t, clk, gclk, done
+
+
+def test_gated_clock_closed_cleanly():
+    t, clk, gclk, done = gated_case(2.5e-9)
+    result = measure.gated_clock(t, clk, gclk, done, VDD)
+    assert result["edges_after_done"] == 0
+    assert result["last_pulse"] == pytest.approx(2.5e-9, abs=10e-12)
+    assert result["clock_high"] == pytest.approx(2.5e-9, abs=10e-12)
+    assert result["peak_after"] < 0.01
+
+
+def test_gated_clock_finds_leaks():
+    t, clk, gclk, done = gated_case(0.6e-9)
+    assert measure.gated_clock(t, clk, gclk, done, VDD)["last_pulse"] == pytest.approx(0.6e-9, abs=10e-12)
+
+    t, clk, gclk, done = gated_case(2.5e-9, extra_edge=65e-9)
+    assert measure.gated_clock(t, clk, gclk, done, VDD)["edges_after_done"] == 1
+
+    t, clk, gclk, done = gated_case(2.5e-9, runt=70e-9)
+    result = measure.gated_clock(t, clk, gclk, done, VDD)
+    assert result["edges_after_done"] == 0
+    assert result["peak_after"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_gated_clock_rejects_bad_input():
+    t, clk, gclk, done = gated_case(2.5e-9)
+    with pytest.raises(MeasureError):
+        measure.gated_clock(t, clk, gclk, np.zeros_like(done), VDD)
+    with pytest.raises(MeasureError):
+        measure.gated_clock(t, clk, np.zeros_like(gclk), done, VDD)
+    with pytest.raises(MeasureError):
+        measure.gated_clock(t, clk, np.full_like(gclk, VDD), done, VDD)
+    with pytest.raises(MeasureError):
+        measure.gated_clock(t, clk, gclk[:-1], done, VDD)
+    with pytest.raises(MeasureError):
+        measure.gated_clock(t, clk, gclk, done, 0)

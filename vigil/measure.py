@@ -509,3 +509,65 @@ def settle_time(t, v, until, tolerance):
     if outside.size == 0:
         raise MeasureError("the value never left its band, so there is no settling to time")
     return float(time[outside[-1]])
+
+
+def held_still(t, v, t0, t1):
+    """Largest |v - v(t1)| over [t0, t1], relative to |v(t1)|.
+
+    For a run that starts from an operating point: a node that was truly
+    settled there stays within numerical noise until t1.
+    """
+    time, value = _trace(t, v)
+    start = _number("t0", t0)
+    stop = _number("t1", t1)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} not inside the trace")
+    final = sample_at(time, value, [stop])[0]
+    if final == 0:
+        raise MeasureError("a zero final value has no relative band")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the window")
+    return float(np.max(np.abs(value[inside] - final)) / abs(final))
+
+
+# clock gate
+
+def gated_clock(t, clk, gclk, done, vdd):
+    """What a clock gate passes once done rises, as a dict.
+
+    edges_after_done counts rising edges of gclk after done crosses vdd/2.
+    last_pulse is the width of the last high pulse of gclk that began
+    before done rose, and clock_high the median high time of clk, so a gate
+    that cuts its last pulse short shows as last_pulse well below
+    clock_high. peak_after is the highest gclk once that pulse has fallen
+    below a tenth of vdd.
+    """
+    time, clock, gated, finished = _trace(t, clk, gclk, done)
+    half = _positive("vdd", vdd) / 2
+    done_at = rising_edges(time, finished, half)[0]
+
+    rises = rising_edges(time, clock, half)
+    falls = falling_edges(time, clock, half)
+    highs = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
+    if not highs:
+        raise MeasureError("clk has no complete high pulse")
+
+    gated_rises = rising_edges(time, gated, half)
+    before = gated_rises[gated_rises < done_at]
+    if before.size == 0:
+        raise MeasureError("the gated clock never rose before done")
+    gated_falls = falling_edges(time, gated, half)
+    ends = gated_falls[gated_falls > before[-1]]
+    if ends.size == 0:
+        raise MeasureError("the gated clock stays high after done")
+    low = np.flatnonzero((time > ends[0]) & (gated < 0.1 * 2 * half))
+    if low.size < 2:
+        raise MeasureError("the gated clock does not settle low after its last pulse")
+    after = np.arange(time.size) >= low[0]
+    return {
+        "edges_after_done": int(np.count_nonzero(gated_rises > done_at)),
+        "last_pulse": float(ends[0] - before[-1]),
+        "clock_high": float(np.median(highs)),
+        "peak_after": float(np.max(gated[after])),
+    }
