@@ -118,12 +118,13 @@ def flop_loads(vddd):
 
 def deck_from(path, replacements):
     """A committed deck with whole lines replaced; each old line must occur exactly once."""
-    text = "\n" + Path(path).read_text()
+    lines = Path(path).read_text().split("\n")
     for old, new in replacements:
-        if text.count(f"\n{old}\n") != 1:
-            raise SimulationError(f"{path} must hold the line {old!r} once")
-        text = text.replace(f"\n{old}\n", f"\n{new}\n")
-    return text[1:]
+        found = [index for index, line in enumerate(lines) if line == old]
+        if len(found) != 1:
+            raise SimulationError(f"{path} must hold the line {old!r} once, not {len(found)} times")
+        lines[found[0]] = new
+    return "\n".join(lines)
 
 
 def run_includes():

@@ -1,0 +1,96 @@
+"""Tests for the bench helpers that pick a run's stimulus, start and deck."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chain  # noqa: E402
+import chain_stimulus  # noqa: E402
+from vigil import bench  # noqa: E402
+
+
+# chain stimulus
+
+def test_stimulus_file_is_current():
+    assert chain_stimulus.read() == chain_stimulus.cycles()
+
+
+def test_stimulus_crosses_both_ways_and_recovers():
+    table = chain_stimulus.cycles()
+    kinds = [kind for _, kind in table]
+    up = [value for value, kind in table if kind == "up"]
+    down = [value for value, kind in table if kind == "down"]
+    assert up == sorted(up) and down == sorted(down, reverse=True)
+    assert up[0] < -0.5e-3 and up[-1] > 0.5e-3
+    assert all(round(b - a, 9) == 0.1e-3 for a, b in zip(up, up[1:]))
+
+    # every overload is followed by a small input of the opposite sign
+    for large in ("half_scale", "full_scale"):
+        for index, kind in enumerate(kinds):
+            if kind == large:
+                value, after = table[index], table[index + 1]
+                assert after[1] == f"{large}_recovery"
+                assert after[0] * value[0] < 0 and abs(after[0]) == pytest.approx(1.17e-3)
+    assert max(abs(value) for value, kind in table if kind == "full_scale") == pytest.approx(0.6)
+    assert kinds.count("fixed") == 16
+
+
+def test_stimulus_file_edited_by_hand_fails(tmp_path):
+    stale = tmp_path / "chain_stimulus.spice"
+    stale.write_text(chain_stimulus.render().replace("0.300585", "0.300586", 1))
+    with pytest.raises(ValueError):
+        chain_stimulus.read(stale)
+    with pytest.raises(OSError):
+        chain_stimulus.read(tmp_path / "missing.spice")
+
+
+def test_stimulus_sources_follow_the_table():
+    text = chain_stimulus.render()
+    positive = text[text.index("vsrcp"):text.index("vsrcn")]
+    rows = [line.split() for line in positive.splitlines() if line.startswith("+ ") and len(line.split()) == 5]
+    assert len(rows) == len(chain_stimulus.cycles())
+    # the first change lands half a period after time 0, at a falling clock edge
+    assert float(rows[0][1]) == pytest.approx(0.5 * chain_stimulus.PERIOD)
+    assert float(rows[0][4]) == pytest.approx(0.3 - 0.8e-3 / 2)
+
+
+# chain start
+
+@pytest.mark.parametrize("seed, powerup", [(None, True), ("", True), ("1", True), ("2", False),
+                                           ("4", False), ("10001", True), ("10003", False)])
+def test_full_power_up_once_a_corner(seed, powerup):
+    assert chain.full_power_up(seed) is powerup
+
+
+def test_full_power_up_rejects_garbled_seed():
+    with pytest.raises(ValueError):
+        chain.full_power_up("sample")
+
+
+# committed decks
+
+def test_deck_from_replaces_whole_lines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param a=1\n.param ab=1\n.end\n")
+    assert bench.deck_from(deck, [(".param a=1", ".param a=2")]) == "title\n.param a=2\n.param ab=1\n.end\n"
+
+
+@pytest.mark.parametrize("text", ["title\n.param a=1\n.param a=1\n.end\n", "title\n.param a=10\n.end\n"])
+def test_deck_from_needs_the_line_once(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(bench.SimulationError):
+        bench.deck_from(deck, [(".param a=1", ".param a=2")])
+
+
+def test_committed_decks_take_their_replacements(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = chain.deck(False)
+    assert ".param powerup=0\n" in text and ".include /run/header.spice\n" in text
+    assert ".include header.spice" not in text
