@@ -36,7 +36,7 @@ The chain calibrated every sample at every corner in 155 cycles and then made no
 
 ## Running it
 
-The main job, the whole chain at the typical corner (power-up, calibration by the controller under d_cosim, ramps through the trip point, +/-1.17 mV and recovery from +/-300 mV):
+The main job, the whole chain at the typical corner (power-up, calibration by the controller under d_cosim, ramps through the trip point, +/-1.17 mV and recovery from +/-0.3 V and +/-0.6 V):
 
     make chain
 
@@ -61,27 +61,29 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 | `vigil_comp` | `cells/vigil_comp.spice` | the four cells above, hand-written SPICE |
 | `vigil_cal` | `rtl/vigil_cal.sv` | calibration controller, run in ngspice through `cells/vigil_cal_cosim.spice` |
 
-`vigil_comp` ports: INP INN VCM CLK OUTP OUTN CAL TRIM_S TRIM_M6..TRIM_M0 IREF VDDA VSSA. CAL also sets the DAC's half unit, so the top level has no port of its own for it.
+`vigil_comp` ports: INP INN VCM CLK CLK_CAL OUTP OUTN CAL TRIM_S TRIM_M6..TRIM_M0 IREF VDDA VDDD VSSA. CAL also sets the DAC's half unit, so the top level has no port of its own for it. CAL is also the enable of the kit's clock gate `sg13g2_lgcp_1`, placed in `vigil_comp` on VDDD, whose output CLK_CAL clocks the controller. The gate shuts once the search ends and opens again on reset (see the note on the controller clock gate).
 
 ## Calibration
 
 The controller samples the flop's decision on each rising CLK edge. After reset release (two-flop synchroniser) it takes the sign from 16 votes at code 0, then tries bits 6 to 0, discarding three votes after each code change and clearing a bit when 8 or fewer of 16 votes keep the original majority. Done rises 155 cycles after reset release, and CAL falls with it. The half-unit DAC sink then joins the active side, which centres the residual offset within half a trim step.
 
-After power-up the DAC's gate line carries about 42 pF and takes about 10 us to settle within 0.1 %. Reset must stay asserted, and CLK may stay still, until then; the chain bench releases reset 12 us after the supply ramp and prints the measured settling time.
+After power-up the DAC's gate line carries about 42 pF and takes about 6 us at tt to settle within 0.1 %. Reset must stay asserted, and CLK may stay still, until then. The chain bench's full power-up releases reset 12 us after the supply ramp and prints the measured settling time (`bias_settle_us`).
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is one run (one corner, one sample) on one thread, measured during an earlier whole sign-off run of the same day with all eight cores busy (decision and kickback: user time of a `signoff sim` run at tt).
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` under `/usr/bin/time -v`, with three such runs sharing the machine with other work.
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
-| `chain` | `benches/chain.py` | supply ramp with CLK still and reset held, bias settling, calibration by `vigil_cal` under d_cosim, up and down ramps through the trip point (0.05 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-300 mV | wrong_decisions, recovery_wrong, residual_offset_mv, cal_cycles, power_mw, bias_settle_us, trim_code | 10.0 min (9.2 min alone) |
-| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 3.5 to 6 min |
-| `decision` | `benches/decision.sp` | +/-0.6 mV alternating each cycle, code 0 | decision_ns, decision_wrong | 0.6 min |
+| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 7.2 min from the operating point, 7.5 min with the power-up |
+| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by source stepping, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.6 min |
+| `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.7 min |
 | `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs | noise_mv, front_end_gain, part_*_mv | 3.6 min |
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv | 0.3 min |
-| `offset` | `benches/offset.py` | trip point at code 0 by bisection over 11 transients | offset_mv, offset_abs_mv | 1.4 min |
-| `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C | offset_mv (larger magnitude) | 3.8 min |
+| `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.3 min |
+| `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 3.1 min |
+
+The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 
 The whole sign-off run takes about 26 minutes on eight cores. The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off.
 
