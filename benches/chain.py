@@ -23,7 +23,7 @@ COLUMNS = ["clk", "clk_cal", "dec", "rst_n", "done", "cal", "srcp", "srcn", "ivd
            *bench.CODE_BITS, *BIAS_NODES]
 
 # ngspice falls back to a transient operating point without an error
-FALLBACK = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
+FALLBACK = re.compile(r"transient op|source stepping failed", re.I)
 
 
 def full_power_up(seed):

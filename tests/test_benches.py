@@ -72,6 +72,18 @@ def test_full_power_up_rejects_garbled_seed():
         chain.full_power_up("sample")
 
 
+@pytest.mark.parametrize("log, failed", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+     "Note: Source stepping completed\n", False),
+    ("Warning: source stepping failed\nNote: Transient op started\n"
+     "Note: Transient op finished successfully\n", True),
+    ("Note: Transient op started\n", True),
+])
+def test_operating_point_fallback_is_found(log, failed):
+    assert bool(chain.FALLBACK.search(log)) is failed
+
+
 # committed decks
 
 def test_deck_from_replaces_whole_lines(tmp_path):

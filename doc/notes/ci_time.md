@@ -28,6 +28,8 @@ Coverage is kept in every case: the same corners, samples, codes and checked cyc
 
 The decision bench now finds its trip point first, which adds 11 short transients (99 s at tt).
 
+The offset, drift and decision benches keep the global reltol of 1e-4. At 1e-3 the offset bench took 50 s instead of 77 s, but its trip point moved from 0.015 to 0.044 mV (one bisection step) and the decision bench's from -0.098 to -0.176 mV. The chain reads its trip points on a 0.1 mV grid, where the looser tolerance changed nothing, so only the chain takes it. A numerical error of that size (about 0.05 mV) stays small against the 0.5 mV limit of the residual offset.
+
 ## Estimate
 
 On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs and the other benches as before, `.ci/run` needs about 160 CPU-minutes: chain 88, trim 19, noise 17, offset 14, drift 13, decision 5 and the rest 3. That is well below the first cut's 280 but above the 100 that would leave room for the extracted core. The chain is more than half of it, and three quarters of each of its points is the DAC, so the next saving is in the DAC's device count rather than in the bench.
