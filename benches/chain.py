@@ -137,13 +137,15 @@ def main():
     vdd, vddd, folder = bench.corner()
     powerup = full_power_up(os.environ.get("SIGNOFF_SEED"))
     cycles = chain_stimulus.read()
-    output = bench.run(folder, "chain", deck(powerup))
+    output = bench.run(folder, "chain", deck(powerup), allow_errors=True)
+    reversals, output = bench.cosim_reversals(output)
+    bench.check("chain", output)
     fallback = FALLBACK.search(output)
     if fallback:
         raise bench.SimulationError(f"chain: the operating point failed ({fallback.group(0)})")
 
     wave = measure.read_table(folder / "chain.txt", COLUMNS)
-    for name, value in figures(wave, vdd, vddd, powerup, cycles):
+    for name, value in figures(wave, vdd, vddd, powerup, cycles) + [("cosim_time_reversals", reversals)]:
         print(measure.format_figure(name, value))
 
 

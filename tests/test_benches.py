@@ -106,3 +106,33 @@ def test_committed_decks_take_their_replacements(monkeypatch):
     text = chain.deck(False)
     assert ".param powerup=0\n" in text and ".include /run/header.spice\n" in text
     assert ".include header.spice" not in text
+
+
+# d_cosim time reversals
+
+REVERSED = "Error: time reversal (1.2495313e-05->1.249531173e-05) in Icarus Shim VPI!\n"
+
+
+def test_short_reversals_are_counted_and_removed():
+    log = "No. of Data Rows : 10\n" + REVERSED + REVERSED
+    count, rest = bench.cosim_reversals(log)
+    assert count == 2
+    assert rest.strip() == "No. of Data Rows : 10"
+    bench.check("chain", rest)
+    assert bench.cosim_reversals("No. of Data Rows : 10\n") == (0, "No. of Data Rows : 10\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (1.25e-05->1.2e-05) in Icarus Shim VPI!\n",
+    "Error: time reversal (1.2e-05->1.25e-05) in Icarus Shim VPI!\n",
+    "Error: time reversal (1.2e-05->garbled) in Icarus Shim VPI!\n",
+])
+def test_long_or_garbled_reversals_fail(line):
+    with pytest.raises(bench.SimulationError):
+        bench.cosim_reversals(line)
+
+
+def test_other_errors_still_fail():
+    _, rest = bench.cosim_reversals(REVERSED + "Error: unknown subckt: xdut\n")
+    with pytest.raises(bench.SimulationError):
+        bench.check("chain", rest)

@@ -131,3 +131,33 @@ def run_includes():
     """Replacements that point a committed deck's header.spice and cells.spice at this run's."""
     return [(".include header.spice", f".include {os.environ['SIGNOFF_HEADER']}"),
             (".include cells.spice", f".include {os.environ['SIGNOFF_NETLIST']}")]
+
+
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.M)
+
+
+def cosim_reversals(output, limit=10e-12):
+    """Count d_cosim's time reversals and return the output without them.
+
+    When ngspice rejects a time step after Icarus has advanced, the shim
+    reports a time reversal and applies the late input at its own time. A
+    reversal of a few ps is harmless against a 5 ns clock; a longer one
+    raises.
+    """
+    count = 0
+    for match in REVERSAL.finditer(output):
+        try:
+            ahead, asked = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"unreadable line {match.group(0)!r}") from None
+        if not 0 <= ahead - asked <= limit:
+            raise SimulationError(f"d_cosim went back {ahead - asked:.3g} s, more than {limit:g} s")
+        count += 1
+    return count, REVERSAL.sub("", output)
+
+
+def check(name, output):
+    """Raise on any error line left in a run's output."""
+    found = FAILURE.search(output)
+    if found:
+        raise SimulationError(f"{name}: {found.group(0).strip()}")
