@@ -27,7 +27,11 @@ FALLBACK = re.compile(r"transient op|source stepping failed", re.I)
 
 
 def full_power_up(seed):
-    """The first mismatch sample of a corner, or a run without mismatch, ramps the supplies from zero."""
+    """The first mismatch sample of a corner, or a run without mismatch, ramps the supplies from zero.
+
+    signoff sets SIGNOFF_SEED to the sample number (from 1) plus 10000 times
+    its own --seed, and leaves it empty for a run without mismatch.
+    """
     if seed in (None, ""):
         return True
     return (int(seed) - 1) % 10000 == 0
