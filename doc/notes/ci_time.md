@@ -21,8 +21,8 @@ Coverage is kept in every case: the same corners, samples, codes and checked cyc
 
 | Bench | Change | CPU at tt, before and after |
 |---|---|---|
-| chain | The first mismatch sample of each corner (and a run without mismatch) keeps the full power-up and prints `bias_settle_us`. The other samples start from the operating point with reset held and the bias settled, and the clock starts after 0.1 us. That run fails when ngspice falls back to a transient operating point, and prints `bias_drift_ppm`, the largest movement of any bias line over the second half of the still period or between the operating point and the clock start. The maximum step is 5 ns, which bounds only the still period. The ramps step by 0.1 mV (17 cycles each way, still crossing the trip point both ways), so the stimulus has 68 cycles with the new full-scale recovery cycles (92 before). reltol is ngspice's default 1e-3 (it was 3e-4), which gave the same decisions, trip points, code and power within 0.01 % at tt with a third fewer points. | 683 s, now 434 s from the operating point (30,980 points) |
-| trim | Source stepping first (`noopiter gminsteps=0`), 0.27 s a code. A code that fails is retried alone with ngspice's default steps and its neighbours' null as `.nodeset`. Range, step and slope agree with the old bench to five digits. | 210 s, now 97 s |
+| chain | The first mismatch sample of each corner (and a run without mismatch) keeps the full power-up and prints `bias_settle_us`. The other samples start from the operating point with reset held and the bias settled, and the clock starts after 0.1 us. That run fails when ngspice falls back to a transient operating point, and prints `bias_drift_ppm`, the largest movement of any bias line over the second half of the still period or between the operating point and the clock start. The maximum step is 5 ns, which bounds only the still period. The ramps step by 0.1 mV (17 cycles each way, still crossing the trip point both ways), so the stimulus has 68 cycles with the new full-scale recovery cycles (92 before). reltol is ngspice's default 1e-3 (it was 3e-4), which gave the same decisions, trip points, code and power within 0.01 % at tt with a third fewer points. | 683 s, now 434 s from the operating point (30,980 points); 428 s a run at slow and 438 s at fast |
+| trim | Source stepping first (`noopiter gminsteps=0`), 0.27 s a code. A code that fails is retried alone with ngspice's default steps and its neighbours' null as `.nodeset`. Range, step and slope agree with the old bench to five digits. A DC sweep of the code in quarter steps, each point starting from the last, was tried first and took 364 s, because 269 of its 1017 points still fell back to gmin stepping. | 210 s, now 97 s |
 | offset | Two evaluations a point (the second follows a decision at the same input, as the third did) and a 0.5 ns maximum step. | 104 s, now 77 s, same trip point |
 | drift | As offset, and each temperature's bisection starts within +/-4 mV (8 steps, 0.03 mV) and widens to +/-30 mV when the trip point lies outside. | 304 s, now 188 s |
 
