@@ -14,9 +14,10 @@ VCM = 0.3
 def deck(vdd, vddd, codes, guess=None):
     """One operating point a code; guess, where given, seeds the servo's output.
 
-    The sweep goes straight to source stepping, which solves a code here in
-    about a third of the time that a failed direct solution followed by gmin
-    stepping takes. A seeded retry keeps ngspice's default steps.
+    Every code's direct solution failed in the first cut and then converged
+    by gmin stepping, so the sweep starts there (noopiter), which saves
+    about a third of the time. Source stepping alone is faster still, but at
+    slow one mismatch sample ran for more than ten minutes without an end.
     """
     sweep = []
     for code in codes:
@@ -26,7 +27,7 @@ def deck(vdd, vddd, codes, guess=None):
         sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null"]
     body = "\n".join(sweep)
     if guess is None:
-        start = ".option noopiter gminsteps=0"
+        start = ".option noopiter"
     else:
         start = f".nodeset v(srcd)={guess:.9g}"
     return f"""VIGIL-COMP trim transfer, DC null at every code

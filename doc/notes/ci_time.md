@@ -12,7 +12,7 @@ Each heavy bench was run once at tt with `--samples 0` under `/usr/bin/time -v` 
 |---|---|
 | chain | 61,777 time points at 11 ms each. The 12 us with CLK still took 12,064 points (a fifth of the run) because the 1 ns maximum step bounded every one of them. The 257 clock cycles took 194 points each, 50 in the first 250 ps after each clock edge (steps near 5 ps while the latch regenerates) and as many after the falling edge. |
 | chain, DAC | A 300 ns run from the operating point took 2.57 ms a Newton iteration with the whole chain and 0.70 ms with the DAC replaced by resistors and current sources (a measurement only). The DAC's 342 of the cells' 417 MOS devices cost 73 % of every point. Device evaluation is 93 % of the analysis time, so the matrix solver makes no difference. |
-| trim | All 255 operating points failed their direct solution (100 iterations) and then went through dynamic gmin stepping, 0.83 s a code. |
+| trim | All 255 operating points failed their direct solution (up to 100 iterations) and then went through dynamic gmin stepping, 0.83 s a code. |
 | offset, drift | Each bisection point was a transient of three evaluations with the 50 ps output step as its maximum step (835 points). |
 
 ## Fix
@@ -22,7 +22,7 @@ Coverage is kept in every case: the same corners, samples, codes and checked cyc
 | Bench | Change | CPU at tt, before and after |
 |---|---|---|
 | chain | The first mismatch sample of each corner (and a run without mismatch) keeps the full power-up and prints `bias_settle_us`. The other samples start from the operating point with reset held and the bias settled, and the clock starts after 0.1 us. That run fails when ngspice falls back to a transient operating point, and prints `bias_drift_ppm`, the largest movement of any bias line over the second half of the still period or between the operating point and the clock start. The maximum step is 5 ns, which bounds only the still period. The ramps step by 0.1 mV (17 cycles each way, still crossing the trip point both ways), so the stimulus has 68 cycles with the new full-scale recovery cycles (92 before). reltol is ngspice's default 1e-3 (it was 3e-4), which gave the same decisions, trip points, code and power within 0.01 % at tt with a third fewer points. | 683 s, now 434 s from the operating point (30,980 points); 428 s a run at slow and 438 s at fast |
-| trim | Source stepping first (`noopiter gminsteps=0`), 0.27 s a code. A code that fails is retried alone with ngspice's default steps and its neighbours' null as `.nodeset`. Range, step and slope agree with the old bench to five digits. A DC sweep of the code in quarter steps, each point starting from the last, was tried first and took 364 s, because 269 of its 1017 points still fell back to gmin stepping. | 210 s, now 97 s |
+| trim | The direct solution is skipped (`noopiter`), so every code goes straight to the gmin stepping that each of them needed anyway. A code that fails is retried alone with ngspice's default steps and its neighbours' null as `.nodeset`. Range, step and slope agree with the old bench to five digits. Two faster starts were tried and dropped. Source stepping alone (`gminsteps=0`) took 97 s at tt, but at slow one mismatch sample ran for more than ten minutes without an end. A DC sweep of the code in quarter steps, each point starting from the last, took 364 s at tt, because 269 of its 1017 points still fell back to gmin stepping. | 210 s, now 161 s; at slow two mismatch samples took 232 s and 400 s, with the range and step of the first cut (28.74 mV, 0.325 mV) |
 | offset | Two evaluations a point (the second follows a decision at the same input, as the third did) and a 0.5 ns maximum step. | 104 s, now 77 s, same trip point |
 | drift | As offset, and each temperature's bisection starts within +/-4 mV (8 steps, 0.03 mV) and widens to +/-30 mV when the trip point lies outside. | 304 s, now 188 s |
 
@@ -32,4 +32,4 @@ The offset, drift and decision benches keep the global reltol of 1e-4. At 1e-3 t
 
 ## Estimate
 
-On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs and the other benches as before, `.ci/run` needs about 160 CPU-minutes: chain 88, trim 19, noise 17, offset 14, drift 13, decision 5 and the rest 3. That is well below the first cut's 280 but above the 100 that would leave room for the extracted core. The chain is more than half of it, and three quarters of each of its points is the DAC, so the next saving is in the DAC's device count rather than in the bench.
+On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs and the other benches as before, `.ci/run` needs about 190 CPU-minutes: chain 90, trim 48, noise 17, offset 14, drift 13, decision 5 and the rest 3. That is well below the first cut's 280 but above the 100 that would leave room for the extracted core. The chain is more than half of it, and three quarters of each of its points is the DAC, so the next saving is in the DAC's device count rather than in the bench.
