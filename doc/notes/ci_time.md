@@ -32,4 +32,4 @@ The offset, drift and decision benches keep the global reltol of 1e-4. At 1e-3 t
 
 ## Estimate
 
-On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs and the other benches as before, `.ci/run` needs about 190 CPU-minutes: chain 90, trim 48, noise 17, offset 14, drift 13, decision 5 and the rest 3. That is well below the first cut's 280 but above the 100 that would leave room for the extracted core. The chain is more than half of it, and three quarters of each of its points is the DAC, so the next saving is in the DAC's device count rather than in the bench.
+On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs and the other benches as before, `.ci/run` needs about 190 CPU-minutes: chain 90, trim 48, noise 17, offset 14, drift 13, decision 5 and the rest 3. That is well below the first cut's 280 but above the 100 that would leave room for the extracted core. The chain is nearly half of it, and three quarters of each of its points is the DAC, so the next saving is in the DAC's device count rather than in the bench.
