@@ -112,3 +112,59 @@ it, and the part stands on the pending list.
        centres the residual within half a step.
      - The chain bench's residual offset shows the centring. The noisy
        sweep on the model comes with the model.
+   * - R3
+     - The power row cannot see the controller: the chain measured VDDA
+       alone, the controller under d_cosim draws nothing, and its clock ran
+       on after done.
+     - serious
+     - The kit's clock gate ``sg13g2_lgcp_1`` in ``vigil_comp`` on VDDD,
+       enabled by CAL, drives the controller's own clock CLK_CAL. The chain
+       counts VDDA and VDDD over the window after done. Under d_cosim the
+       flops still draw nothing, and with the gate shut they would leave
+       about 15 nW of leakage (the note on the controller clock gate).
+     - The chain's ``power_mw``: 0.719 to 0.752 mW over the four tt samples,
+       of which VDDD is 3 uW.
+   * - R5
+     - Overload recovery was tested at half of full scale, but the first
+       decision of a conversion sees up to +/-0.6 V.
+     - serious
+     - Four cycles at +/-0.6 V (pins at 0.6 and 0.0 V), each followed by
+       1.17 mV of the opposite sign, beside the four at +/-0.3 V.
+     - The chain counts them in ``wrong_decisions`` at every corner and
+       prints ``full_scale_recovery_wrong``: 0 in the four tt samples and
+       the first two at slow and at fast.
+   * - R6
+     - The decision bench alternated about zero, not about the trip point,
+       so a systematic offset shrinks one overdrive.
+     - moderate
+     - The bench finds the trip point by bisection (+/-10 mV, 9 steps) and
+       alternates +/-0.6 mV about it.
+     - The decision bench prints ``trip_point_mv`` (-0.098 mV at tt) with
+       ``decision_ns`` (0.435 ns at tt).
+   * - R7
+     - CI needed 280 CPU-minutes, more than two cores give in 120 minutes.
+     - serious
+     - One full power-up a corner and the other samples from the reset
+       operating point, shorter ramps, a 5 ns step bound while the clock is
+       still, trim without the direct attempt, two evaluations a bisection
+       point (the note on CI time).
+     - ``.ci/run`` prints its CPU time; the README gives each bench's time.
+       The estimate on the schematic is about 190 CPU-minutes.
+   * - R9
+     - The bench's own clock buffer and load flops on VDDD would count in
+       the macro's power.
+     - moderate
+     - The bench-only cells have their own supply ``vbench``.
+     - The chain prints ``power_vdda_mw`` and ``power_vddd_mw`` beside
+       ``power_mw``.
+   * - R10
+     - The clock gate had no interface: the gated clock needs its own port,
+       the enable must reopen on reset, and done must not cut a pulse short.
+     - moderate
+     - CLK_CAL leaves ``vigil_comp`` on its own port. GATE is CAL, which the
+       controller's reset sets. The bench asserts reset with an edge, because
+       the model under d_cosim missed a reset held low from time zero.
+     - The chain prints ``gated_edges_after_done`` (0) and
+       ``gated_last_pulse_ns`` (2.42 to 2.44 ns against 2.45 ns of CLK
+       high). ``make cosim-smoke`` resets during the search and after done
+       and checks that the gated clock runs again.
