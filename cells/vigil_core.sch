@@ -5,24 +5,49 @@ V {}
 S {}
 E {}
 C {vigil_preamp.sym} 0 0 0 0 {name=X1}
-C {lab_pin.sym} -80 0 0 0 {name=p1 lab=SHP}
-C {lab_pin.sym} -80 20 0 0 {name=p2 lab=SHN}
-C {lab_pin.sym} -80 40 0 0 {name=p3 lab=DACP}
-C {lab_pin.sym} -80 60 0 0 {name=p4 lab=DACN}
-C {lab_pin.sym} -80 80 0 0 {name=p5 lab=PREP}
-C {lab_pin.sym} -80 100 0 0 {name=p6 lab=PREN}
-C {lab_pin.sym} -80 120 0 0 {name=p7 lab=IB_PRE}
-C {lab_pin.sym} -80 140 0 0 {name=p8 lab=IB_AUX}
-C {lab_pin.sym} -80 160 0 0 {name=p9 lab=VDDA}
-C {lab_pin.sym} -80 180 0 0 {name=p10 lab=VSSA}
+C {lab_pin.sym} -80 0 0 0 {name=l1 lab=SHP}
+C {lab_pin.sym} -80 20 0 0 {name=l2 lab=SHN}
+C {lab_pin.sym} -80 40 0 0 {name=l3 lab=DACP}
+C {lab_pin.sym} -80 60 0 0 {name=l4 lab=DACN}
+C {lab_pin.sym} -80 80 0 0 {name=l5 lab=PREP}
+C {lab_pin.sym} -80 100 0 0 {name=l6 lab=PREN}
+C {lab_pin.sym} -80 120 0 0 {name=l7 lab=IB_PRE}
+C {lab_pin.sym} -80 140 0 0 {name=l8 lab=IB_AUX}
+C {lab_pin.sym} -80 160 0 0 {name=l9 lab=VDDA}
+C {lab_pin.sym} -80 180 0 0 {name=l10 lab=VSSA}
+C {lab_pin.sym} -80 200 0 0 {name=l11 lab=BIAS_BLEED}
 C {vigil_latch.sym} 400 0 0 0 {name=X2}
-C {lab_pin.sym} 320 0 0 0 {name=p11 lab=PREP}
-C {lab_pin.sym} 320 20 0 0 {name=p12 lab=PREN}
-C {lab_pin.sym} 320 40 0 0 {name=p13 lab=CLK}
-C {lab_pin.sym} 320 60 0 0 {name=p14 lab=OUTP}
-C {lab_pin.sym} 320 80 0 0 {name=p15 lab=OUTN}
-C {lab_pin.sym} 320 100 0 0 {name=p16 lab=VDDA}
-C {lab_pin.sym} 320 120 0 0 {name=p17 lab=VSSA}
+C {lab_pin.sym} 320 0 0 0 {name=l12 lab=PREP}
+C {lab_pin.sym} 320 20 0 0 {name=l13 lab=PREN}
+C {lab_pin.sym} 320 40 0 0 {name=l14 lab=CLK}
+C {lab_pin.sym} 320 60 0 0 {name=l15 lab=OUTP}
+C {lab_pin.sym} 320 80 0 0 {name=l16 lab=OUTN}
+C {lab_pin.sym} 320 100 0 0 {name=l17 lab=VDDA}
+C {lab_pin.sym} 320 120 0 0 {name=l18 lab=VSSA}
+C {lab_pin.sym} 320 140 0 0 {name=l19 lab=XP}
+C {lab_pin.sym} 320 160 0 0 {name=l20 lab=XN}
+C {lab_pin.sym} 320 180 0 0 {name=l21 lab=CLKB}
+T {estimated wire loads} 0 320 0 0 0.3 0.3 {}
+T {dropped when the drawn core is extracted} 0 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 0 410 0 0 {name=l22 lab=PREP}
+C {lab_pin.sym} 0 470 0 0 {name=l23 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 100 440 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 100 410 0 0 {name=l24 lab=PREN}
+C {lab_pin.sym} 100 470 0 0 {name=l25 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 200 440 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 410 0 0 {name=l26 lab=BIAS_BLEED}
+C {lab_pin.sym} 200 470 0 0 {name=l27 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 300 440 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 410 0 0 {name=l28 lab=XP}
+C {lab_pin.sym} 300 470 0 0 {name=l29 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 400 440 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 410 0 0 {name=l30 lab=XN}
+C {lab_pin.sym} 400 470 0 0 {name=l31 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 500 440 0 0 {name=C6 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 500 410 0 0 {name=l32 lab=CLKB}
+C {lab_pin.sym} 500 470 0 0 {name=l33 lab=VSSA}
+T {preamp outputs to the latch, bleed gate line across both sides, cross-coupled nets, clock line to the tail and precharge} 0 500 0 0 0.15 0.15 {}
 C {iopin.sym} 700 -200 0 0 {name=q1 lab=SHP}
 C {iopin.sym} 700 -180 0 0 {name=q2 lab=SHN}
 C {iopin.sym} 700 -160 0 0 {name=q3 lab=DACP}

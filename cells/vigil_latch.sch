@@ -4,221 +4,268 @@ K {}
 V {}
 S {}
 E {}
-T {clock buffer} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=p1 lab=VDDA}
-C {lab_pin.sym} -20 -100 0 0 {name=p2 lab=CLK}
-C {lab_pin.sym} 20 -70 0 0 {name=p3 lab=CLKN}
-C {lab_pin.sym} 20 -100 0 0 {name=p4 lab=VDDA}
-T {first stage, PMOS 2u over NMOS 1u for equal edges, small load on the clock input} 60 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 20 0 0 {name=p5 lab=CLKN}
-C {lab_pin.sym} -20 50 0 0 {name=p6 lab=CLK}
-C {lab_pin.sym} 20 80 0 0 {name=p7 lab=VSSA}
-C {lab_pin.sym} 20 50 0 0 {name=p8 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=p9 lab=VDDA}
-C {lab_pin.sym} -20 200 0 0 {name=p10 lab=CLKN}
-C {lab_pin.sym} 20 230 0 0 {name=p11 lab=CLKB}
-C {lab_pin.sym} 20 200 0 0 {name=p12 lab=VDDA}
-T {6u over 3u, drives the tail and four precharge gates with a sharp edge} 60 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 320 0 0 {name=p13 lab=CLKB}
-C {lab_pin.sym} -20 350 0 0 {name=p14 lab=CLKN}
-C {lab_pin.sym} 20 380 0 0 {name=p15 lab=VSSA}
-C {lab_pin.sym} 20 350 0 0 {name=p16 lab=VSSA}
-T {StrongARM} 500 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 470 0 0 {name=p17 lab=TAIL}
-C {lab_pin.sym} 480 500 0 0 {name=p18 lab=CLKB}
-C {lab_pin.sym} 520 530 0 0 {name=p19 lab=VSSA}
-C {lab_pin.sym} 520 500 0 0 {name=p20 lab=VSSA}
-T {tail, sets the regeneration current and so the decision time} 560 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 320 0 0 {name=p21 lab=DIP}
-C {lab_pin.sym} 480 350 0 0 {name=p22 lab=INP}
-C {lab_pin.sym} 520 380 0 0 {name=p23 lab=TAIL}
-C {lab_pin.sym} 520 350 0 0 {name=p24 lab=VSSA}
-T {input pair, wide for gain at 0.95 V common mode; its offset is trimmed} 560 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 320 0 0 {name=p25 lab=DIN}
-C {lab_pin.sym} 780 350 0 0 {name=p26 lab=INN}
-C {lab_pin.sym} 820 380 0 0 {name=p27 lab=TAIL}
-C {lab_pin.sym} 820 350 0 0 {name=p28 lab=VSSA}
-T {matched to M6} 860 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=p29 lab=XP}
-C {lab_pin.sym} 480 200 0 0 {name=p30 lab=XN}
-C {lab_pin.sym} 520 230 0 0 {name=p31 lab=DIP}
-C {lab_pin.sym} 520 200 0 0 {name=p32 lab=VSSA}
-T {cross-coupled NMOS, W 2u, a quarter of the input pair so the input sets the start of regeneration} 560 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=p33 lab=XN}
-C {lab_pin.sym} 780 200 0 0 {name=p34 lab=XP}
-C {lab_pin.sym} 820 230 0 0 {name=p35 lab=DIN}
-C {lab_pin.sym} 820 200 0 0 {name=p36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 50 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 20 0 0 {name=p37 lab=VDDA}
-C {lab_pin.sym} 480 50 0 0 {name=p38 lab=XN}
-C {lab_pin.sym} 520 80 0 0 {name=p39 lab=XP}
-C {lab_pin.sym} 520 50 0 0 {name=p40 lab=VDDA}
-T {cross-coupled PMOS, W 2u like the NMOS, restores the high side within the half period} 560 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 50 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 20 0 0 {name=p41 lab=VDDA}
-C {lab_pin.sym} 780 50 0 0 {name=p42 lab=XP}
-C {lab_pin.sym} 820 80 0 0 {name=p43 lab=XN}
-C {lab_pin.sym} 820 50 0 0 {name=p44 lab=VDDA}
-T {precharge} 1100 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 0 {name=p45 lab=VDDA}
-C {lab_pin.sym} 1080 -100 0 0 {name=p46 lab=CLKB}
-C {lab_pin.sym} 1120 -70 0 0 {name=p47 lab=XP}
-C {lab_pin.sym} 1120 -100 0 0 {name=p48 lab=VDDA}
-T {W 1u each, resets XP, XN, DIP and DIN within the low half period} 1160 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 50 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 20 0 0 {name=p49 lab=VDDA}
-C {lab_pin.sym} 1080 50 0 0 {name=p50 lab=CLKB}
-C {lab_pin.sym} 1120 80 0 0 {name=p51 lab=XN}
-C {lab_pin.sym} 1120 50 0 0 {name=p52 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 0 {name=p53 lab=VDDA}
-C {lab_pin.sym} 1080 200 0 0 {name=p54 lab=CLKB}
-C {lab_pin.sym} 1120 230 0 0 {name=p55 lab=DIP}
-C {lab_pin.sym} 1120 200 0 0 {name=p56 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 320 0 0 {name=p57 lab=VDDA}
-C {lab_pin.sym} 1080 350 0 0 {name=p58 lab=CLKB}
-C {lab_pin.sym} 1120 380 0 0 {name=p59 lab=DIN}
-C {lab_pin.sym} 1120 350 0 0 {name=p60 lab=VDDA}
-T {SR stage} 1500 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 0 {name=lM16s lab=VDDA}
-C {lab_pin.sym} 1480 -100 0 0 {name=lM16g lab=XP}
-C {lab_pin.sym} 1520 -70 0 0 {name=lM16d lab=SP}
-C {lab_pin.sym} 1520 -100 0 0 {name=lM16b lab=VDDA}
-T {inverter 1u over 0.5u, a buffer so XP and XN see a load that does not depend on the held state} 1560 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 50 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 20 0 0 {name=lM17d lab=SP}
-C {lab_pin.sym} 1480 50 0 0 {name=lM17g lab=XP}
-C {lab_pin.sym} 1520 80 0 0 {name=lM17s lab=VSSA}
-C {lab_pin.sym} 1520 50 0 0 {name=lM17b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 0 {name=lM18s lab=VDDA}
-C {lab_pin.sym} 1780 -100 0 0 {name=lM18g lab=XN}
-C {lab_pin.sym} 1820 -70 0 0 {name=lM18d lab=SN}
-C {lab_pin.sym} 1820 -100 0 0 {name=lM18b lab=VDDA}
-T {matched to M16} 1860 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 20 0 0 {name=lM19d lab=SN}
-C {lab_pin.sym} 1780 50 0 0 {name=lM19g lab=XN}
-C {lab_pin.sym} 1820 80 0 0 {name=lM19s lab=VSSA}
-C {lab_pin.sym} 1820 50 0 0 {name=lM19b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 0 {name=lM20s lab=VDDA}
-C {lab_pin.sym} 1480 250 0 0 {name=lM20g lab=SP}
-C {lab_pin.sym} 1520 280 0 0 {name=lM20d lab=NORP}
-C {lab_pin.sym} 1520 250 0 0 {name=lM20b lab=VDDA}
-T {NOR of SP and OUTP drives OUTN, series PMOS 2u against NMOS 0.5u for balanced edges into the flop} 1560 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=lM21s lab=NORP}
-C {lab_pin.sym} 1480 400 0 0 {name=lM21g lab=OUTP}
-C {lab_pin.sym} 1520 430 0 0 {name=lM21d lab=OUTN}
-C {lab_pin.sym} 1520 400 0 0 {name=lM21b lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 550 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 520 0 0 {name=lM22d lab=OUTN}
-C {lab_pin.sym} 1480 550 0 0 {name=lM22g lab=SP}
-C {lab_pin.sym} 1520 580 0 0 {name=lM22s lab=VSSA}
-C {lab_pin.sym} 1520 550 0 0 {name=lM22b lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 0 {name=lM23d lab=OUTN}
-C {lab_pin.sym} 1480 700 0 0 {name=lM23g lab=OUTP}
-C {lab_pin.sym} 1520 730 0 0 {name=lM23s lab=VSSA}
-C {lab_pin.sym} 1520 700 0 0 {name=lM23b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 0 {name=lM24s lab=VDDA}
-C {lab_pin.sym} 1780 250 0 0 {name=lM24g lab=SN}
-C {lab_pin.sym} 1820 280 0 0 {name=lM24d lab=NORN}
-C {lab_pin.sym} 1820 250 0 0 {name=lM24b lab=VDDA}
-T {NOR of SN and OUTN drives OUTP} 1860 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 0 {name=lM25s lab=NORN}
-C {lab_pin.sym} 1780 400 0 0 {name=lM25g lab=OUTN}
-C {lab_pin.sym} 1820 430 0 0 {name=lM25d lab=OUTP}
-C {lab_pin.sym} 1820 400 0 0 {name=lM25b lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 550 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 520 0 0 {name=lM26d lab=OUTP}
-C {lab_pin.sym} 1780 550 0 0 {name=lM26g lab=SN}
-C {lab_pin.sym} 1820 580 0 0 {name=lM26s lab=VSSA}
-C {lab_pin.sym} 1820 550 0 0 {name=lM26b lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 0 {name=lM27d lab=OUTP}
-C {lab_pin.sym} 1780 700 0 0 {name=lM27g lab=OUTN}
-C {lab_pin.sym} 1820 730 0 0 {name=lM27s lab=VSSA}
-C {lab_pin.sym} 1820 700 0 0 {name=lM27b lab=VSSA}
-T {preamp output equalizer} 0 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=M28 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1020 0 0 {name=lM28t lab=VDDA}
-C {lab_pin.sym} -20 1050 0 0 {name=lM28g lab=CLK}
-C {lab_pin.sym} 20 1080 0 0 {name=lM28u lab=DLY1}
-C {lab_pin.sym} 20 1050 0 0 {name=lM28b lab=VDDA}
-T {two slow stages, L 1u, set the equalizing pulse near 1 ns at tt} 60 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M29 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=lM29t lab=DLY1}
-C {lab_pin.sym} -20 1200 0 0 {name=lM29g lab=CLK}
-C {lab_pin.sym} 20 1230 0 0 {name=lM29u lab=VSSA}
-C {lab_pin.sym} 20 1200 0 0 {name=lM29b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1050 0 0 {name=M30 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1020 0 0 {name=lM30t lab=VDDA}
-C {lab_pin.sym} 280 1050 0 0 {name=lM30g lab=DLY1}
-C {lab_pin.sym} 320 1080 0 0 {name=lM30u lab=CLKD}
-C {lab_pin.sym} 320 1050 0 0 {name=lM30b lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=lM31t lab=CLKD}
-C {lab_pin.sym} 280 1200 0 0 {name=lM31g lab=DLY1}
-C {lab_pin.sym} 320 1230 0 0 {name=lM31u lab=VSSA}
-C {lab_pin.sym} 320 1200 0 0 {name=lM31b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1050 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1020 0 0 {name=lM36t lab=VDDA}
-C {lab_pin.sym} 1280 1050 0 0 {name=lM36g lab=CLKN}
-C {lab_pin.sym} 1320 1080 0 0 {name=lM36u lab=EQN}
-C {lab_pin.sym} 1320 1050 0 0 {name=lM36b lab=VDDA}
-T {NAND of CLKN and CLKD, 1u devices, low from the falling CLK edge until CLKD follows} 1360 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1050 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1020 0 0 {name=lM37t lab=VDDA}
-C {lab_pin.sym} 1580 1050 0 0 {name=lM37g lab=CLKD}
-C {lab_pin.sym} 1620 1080 0 0 {name=lM37u lab=EQN}
-C {lab_pin.sym} 1620 1050 0 0 {name=lM37b lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 0 {name=lM38t lab=EQN}
-C {lab_pin.sym} 1280 1200 0 0 {name=lM38g lab=CLKN}
-C {lab_pin.sym} 1320 1230 0 0 {name=lM38u lab=EQS}
-C {lab_pin.sym} 1320 1200 0 0 {name=lM38b lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1350 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1320 0 0 {name=lM39t lab=EQS}
-C {lab_pin.sym} 1280 1350 0 0 {name=lM39g lab=CLKD}
-C {lab_pin.sym} 1320 1380 0 0 {name=lM39u lab=VSSA}
-C {lab_pin.sym} 1320 1350 0 0 {name=lM39b lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1050 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1020 0 0 {name=lM40t lab=INP}
-C {lab_pin.sym} 1880 1050 0 0 {name=lM40g lab=EQN}
-C {lab_pin.sym} 1920 1080 0 0 {name=lM40u lab=INN}
-C {lab_pin.sym} 1920 1050 0 0 {name=lM40b lab=VDDA}
-T {PMOS 4u, under 300 ohm at 0.95 V, shorts the preamp outputs after each decision, so a full-scale input leaves no memory for the next one} 1960 1010 0 0 0.15 0.15 {}
-T {wire loads} 1100 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 0 {name=p93 lab=XP}
-C {lab_pin.sym} 1100 630 0 0 {name=p94 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=p95 lab=XN}
-C {lab_pin.sym} 1200 630 0 0 {name=p96 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=p97 lab=CLKB}
-C {lab_pin.sym} 1300 630 0 0 {name=p98 lab=VSSA}
-T {cross-coupled nets across the pair, clock line to the tail and precharge} 1100 660 0 0 0.15 0.15 {}
-C {iopin.sym} 2200 -200 0 0 {name=q1 lab=INP}
-C {iopin.sym} 2200 -180 0 0 {name=q2 lab=INN}
-C {iopin.sym} 2200 -160 0 0 {name=q3 lab=CLK}
-C {iopin.sym} 2200 -140 0 0 {name=q4 lab=OUTP}
-C {iopin.sym} 2200 -120 0 0 {name=q5 lab=OUTN}
-C {iopin.sym} 2200 -100 0 0 {name=q6 lab=VDDA}
-C {iopin.sym} 2200 -80 0 0 {name=q7 lab=VSSA}
+T {clock buffer} -1000 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -160 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 2u over NMOS 1u for equal edges, small load on CLK} -860 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -880 -130 -880 -110 {}
+N -880 -110 -880 -90 {}
+N -920 -160 -940 -160 {}
+N -940 -160 -940 -110 {}
+N -940 -110 -940 -60 {}
+N -940 -60 -920 -60 {}
+N -940 -110 -960 -110 {}
+C {lab_pin.sym} -960 -110 0 0 {name=l1 lab=CLK}
+N -880 -110 -840 -110 {}
+C {lab_pin.sym} -840 -110 0 1 {name=l2 lab=CLKN}
+C {lab_pin.sym} -880 -190 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} -880 -160 0 1 {name=l4 lab=VDDA}
+C {lab_pin.sym} -880 -30 0 1 {name=l5 lab=VSSA}
+C {lab_pin.sym} -880 -60 0 1 {name=l6 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 60 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6u over 3u, drives the tail and four precharge gates with a sharp edge} -860 5 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 160 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -880 90 -880 110 {}
+N -880 110 -880 130 {}
+N -920 60 -940 60 {}
+N -940 60 -940 110 {}
+N -940 110 -940 160 {}
+N -940 160 -920 160 {}
+N -940 110 -960 110 {}
+C {lab_pin.sym} -960 110 0 0 {name=l7 lab=CLKN}
+N -880 110 -840 110 {}
+C {lab_pin.sym} -840 110 0 1 {name=l8 lab=CLKB}
+C {lab_pin.sym} -880 30 0 1 {name=l9 lab=VDDA}
+C {lab_pin.sym} -880 60 0 1 {name=l10 lab=VDDA}
+C {lab_pin.sym} -880 190 0 1 {name=l11 lab=VSSA}
+C {lab_pin.sym} -880 160 0 1 {name=l12 lab=VSSA}
+T {StrongARM} -120 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -160 0 1 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS, W 2u like the NMOS, restores the high side within the half period} 200 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -20 0 1 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -20 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, W 2u, half the input pair so the input sets the start of regeneration} 200 -75 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair W 4u: its Cgs carries the tail's fall onto the preamp outputs, and 8u doubled that kick; its offset is trimmed} -620 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 1 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M6} 260 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 230 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, sets the regeneration current and so the decision time} 20 175 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -160 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge, W 1u each, resets XP, XN, DIP and DIN within the low half period} -780 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -160 0 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 10 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 10 0 1 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -300 -190 -300 -240 {}
+N -180 -190 -180 -240 {}
+N 180 -190 180 -240 {}
+N 300 -190 300 -240 {}
+N -300 -240 -180 -240 {}
+N -180 -240 180 -240 {}
+N 180 -240 300 -240 {}
+C {lab_pin.sym} -300 -240 0 0 {name=l13 lab=VDDA}
+N -180 -130 -180 -110 {}
+N -180 -110 -180 -50 {}
+N 180 -130 180 -100 {}
+N 180 -100 180 -50 {}
+N -300 -130 -300 -130 {}
+N -300 -130 -180 -130 {}
+N 300 -130 300 -130 {}
+N 300 -130 180 -130 {}
+N -140 -20 -40 -20 {}
+N -40 -20 -40 -100 {}
+N -40 -100 -40 -160 {}
+N -40 -160 -140 -160 {}
+N -40 -100 180 -100 {}
+N 140 -20 40 -20 {}
+N 40 -20 40 -110 {}
+N 40 -110 40 -160 {}
+N 40 -160 140 -160 {}
+N 40 -110 -180 -110 {}
+C {lab_pin.sym} -300 -130 0 0 {name=l14 lab=XP}
+C {lab_pin.sym} 300 -130 0 1 {name=l15 lab=XN}
+N -180 10 -180 40 {}
+N -180 40 -180 70 {}
+N 180 10 180 40 {}
+N 180 40 180 70 {}
+N -300 40 -180 40 {}
+N 300 40 180 40 {}
+C {lab_pin.sym} -300 -20 0 1 {name=l16 lab=VDDA}
+C {lab_pin.sym} 300 -20 0 0 {name=l17 lab=VDDA}
+N -180 130 -180 170 {}
+N -180 170 0 170 {}
+N 0 170 180 170 {}
+N 180 170 180 130 {}
+N 0 170 0 200 {}
+C {lab_pin.sym} 0 260 0 1 {name=l18 lab=VSSA}
+C {lab_pin.sym} -220 100 0 0 {name=l19 lab=INP}
+C {lab_pin.sym} 220 100 0 1 {name=l20 lab=INN}
+C {lab_pin.sym} -40 230 0 0 {name=l21 lab=CLKB}
+C {lab_pin.sym} -340 -160 0 0 {name=l22 lab=CLKB}
+C {lab_pin.sym} -340 10 0 0 {name=l23 lab=CLKB}
+C {lab_pin.sym} 340 -160 0 1 {name=l24 lab=CLKB}
+C {lab_pin.sym} 340 10 0 1 {name=l25 lab=CLKB}
+C {lab_pin.sym} 0 230 0 1 {name=l26 lab=VSSA}
+C {lab_pin.sym} -180 100 0 1 {name=l27 lab=VSSA}
+C {lab_pin.sym} 180 100 0 1 {name=l28 lab=VSSA}
+C {lab_pin.sym} -180 -20 0 1 {name=l29 lab=VSSA}
+C {lab_pin.sym} 180 -20 0 1 {name=l30 lab=VSSA}
+C {lab_pin.sym} -180 -160 0 1 {name=l31 lab=VDDA}
+C {lab_pin.sym} 180 -160 0 1 {name=l32 lab=VDDA}
+C {lab_pin.sym} -300 -160 0 1 {name=l33 lab=VDDA}
+C {lab_pin.sym} 300 -160 0 1 {name=l34 lab=VDDA}
+C {lab_pin.sym} -300 10 0 1 {name=l35 lab=VDDA}
+C {lab_pin.sym} 300 10 0 1 {name=l36 lab=VDDA}
+T {SR stage} 600 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u over 0.5u, so XP and XN see a load that does not depend on the held state} 740 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 -130 720 -110 {}
+N 720 -110 720 -90 {}
+N 680 -160 660 -160 {}
+N 660 -160 660 -110 {}
+N 660 -110 660 -60 {}
+N 660 -60 680 -60 {}
+N 660 -110 640 -110 {}
+C {lab_pin.sym} 640 -110 0 0 {name=l37 lab=XP}
+N 720 -110 760 -110 {}
+C {lab_pin.sym} 760 -110 0 1 {name=l38 lab=SP}
+C {lab_pin.sym} 720 -190 0 1 {name=l39 lab=VDDA}
+C {lab_pin.sym} 720 -160 0 1 {name=l40 lab=VDDA}
+C {lab_pin.sym} 720 -30 0 1 {name=l41 lab=VSSA}
+C {lab_pin.sym} 720 -60 0 1 {name=l42 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 160 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 90 720 110 {}
+N 720 110 720 130 {}
+N 680 60 660 60 {}
+N 660 60 660 110 {}
+N 660 110 660 160 {}
+N 660 160 680 160 {}
+N 660 110 640 110 {}
+C {lab_pin.sym} 640 110 0 0 {name=l43 lab=XN}
+N 720 110 760 110 {}
+C {lab_pin.sym} 760 110 0 1 {name=l44 lab=SN}
+C {lab_pin.sym} 720 30 0 1 {name=l45 lab=VDDA}
+C {lab_pin.sym} 720 60 0 1 {name=l46 lab=VDDA}
+C {lab_pin.sym} 720 190 0 1 {name=l47 lab=VSSA}
+C {lab_pin.sym} 720 160 0 1 {name=l48 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -160 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR, series PMOS 2u against NMOS 0.5u for balanced edges into the flop} 1040 -215 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 60 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 -130 1020 -90 {}
+N 1020 -30 1020 0 {}
+N 1020 0 1020 30 {}
+N 1020 0 1140 0 {}
+N 1140 0 1140 30 {}
+N 1140 0 1200 0 {}
+C {lab_pin.sym} 1200 0 0 1 {name=l49 lab=OUTN}
+C {lab_pin.sym} 1020 -190 0 1 {name=l50 lab=VDDA}
+C {lab_pin.sym} 980 -160 0 0 {name=l51 lab=SP}
+C {lab_pin.sym} 980 -60 0 0 {name=l52 lab=OUTP}
+C {lab_pin.sym} 980 60 0 0 {name=l53 lab=SP}
+C {lab_pin.sym} 1100 60 0 0 {name=l54 lab=OUTP}
+C {lab_pin.sym} 1020 90 0 1 {name=l55 lab=VSSA}
+C {lab_pin.sym} 1020 60 0 1 {name=l56 lab=VSSA}
+C {lab_pin.sym} 1140 90 0 1 {name=l57 lab=VSSA}
+C {lab_pin.sym} 1140 60 0 1 {name=l58 lab=VSSA}
+C {lab_pin.sym} 1020 -160 0 1 {name=l59 lab=VDDA}
+C {lab_pin.sym} 1020 -60 0 1 {name=l60 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -160 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 60 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -130 1420 -90 {}
+N 1420 -30 1420 0 {}
+N 1420 0 1420 30 {}
+N 1420 0 1540 0 {}
+N 1540 0 1540 30 {}
+N 1540 0 1600 0 {}
+C {lab_pin.sym} 1600 0 0 1 {name=l61 lab=OUTP}
+C {lab_pin.sym} 1420 -190 0 1 {name=l62 lab=VDDA}
+C {lab_pin.sym} 1380 -160 0 0 {name=l63 lab=SN}
+C {lab_pin.sym} 1380 -60 0 0 {name=l64 lab=OUTN}
+C {lab_pin.sym} 1380 60 0 0 {name=l65 lab=SN}
+C {lab_pin.sym} 1500 60 0 0 {name=l66 lab=OUTN}
+C {lab_pin.sym} 1420 90 0 1 {name=l67 lab=VSSA}
+C {lab_pin.sym} 1420 60 0 1 {name=l68 lab=VSSA}
+C {lab_pin.sym} 1540 90 0 1 {name=l69 lab=VSSA}
+C {lab_pin.sym} 1540 60 0 1 {name=l70 lab=VSSA}
+C {lab_pin.sym} 1420 -160 0 1 {name=l71 lab=VDDA}
+C {lab_pin.sym} 1420 -60 0 1 {name=l72 lab=VDDA}
+T {preamp output equalizer} -1000 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 600 0 0 {name=M28 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two slow stages, L 1u, set the equalizing pulse near 1 ns at tt} -860 545 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 700 0 0 {name=M29 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -880 630 -880 650 {}
+N -880 650 -880 670 {}
+N -920 600 -940 600 {}
+N -940 600 -940 650 {}
+N -940 650 -940 700 {}
+N -940 700 -920 700 {}
+N -940 650 -960 650 {}
+C {lab_pin.sym} -960 650 0 0 {name=l73 lab=CLK}
+N -880 650 -840 650 {}
+C {lab_pin.sym} -840 650 0 1 {name=l74 lab=DLY1}
+C {lab_pin.sym} -880 570 0 1 {name=l75 lab=VDDA}
+C {lab_pin.sym} -880 600 0 1 {name=l76 lab=VDDA}
+C {lab_pin.sym} -880 730 0 1 {name=l77 lab=VSSA}
+C {lab_pin.sym} -880 700 0 1 {name=l78 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} -650 600 0 0 {name=M30 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 700 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -630 630 -630 650 {}
+N -630 650 -630 670 {}
+N -670 600 -690 600 {}
+N -690 600 -690 650 {}
+N -690 650 -690 700 {}
+N -690 700 -670 700 {}
+N -690 650 -710 650 {}
+C {lab_pin.sym} -710 650 0 0 {name=l79 lab=DLY1}
+N -630 650 -590 650 {}
+C {lab_pin.sym} -590 650 0 1 {name=l80 lab=CLKD}
+C {lab_pin.sym} -630 570 0 1 {name=l81 lab=VDDA}
+C {lab_pin.sym} -630 600 0 1 {name=l82 lab=VDDA}
+C {lab_pin.sym} -630 730 0 1 {name=l83 lab=VSSA}
+C {lab_pin.sym} -630 700 0 1 {name=l84 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of CLKN and CLKD, 1u devices, low from the falling CLK edge until CLKD follows} -260 545 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 600 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -280 630 -280 660 {}
+N -280 660 -280 690 {}
+N -120 630 -120 660 {}
+N -120 660 -280 660 {}
+N -280 750 -280 810 {}
+N -120 660 -60 660 {}
+C {lab_pin.sym} -60 660 0 1 {name=l85 lab=EQN}
+C {lab_pin.sym} -280 570 0 1 {name=l86 lab=VDDA}
+C {lab_pin.sym} -120 570 0 1 {name=l87 lab=VDDA}
+C {lab_pin.sym} -280 870 0 1 {name=l88 lab=VSSA}
+C {lab_pin.sym} -320 600 0 0 {name=l89 lab=CLKN}
+C {lab_pin.sym} -160 600 0 0 {name=l90 lab=CLKD}
+C {lab_pin.sym} -320 720 0 0 {name=l91 lab=CLKN}
+C {lab_pin.sym} -320 840 0 0 {name=l92 lab=CLKD}
+C {lab_pin.sym} -280 600 0 1 {name=l93 lab=VDDA}
+C {lab_pin.sym} -120 600 0 1 {name=l94 lab=VDDA}
+C {lab_pin.sym} -280 720 0 1 {name=l95 lab=VSSA}
+C {lab_pin.sym} -280 840 0 1 {name=l96 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 4u, under 300 ohm at the preamp's output level, shorts the preamp outputs after each decision, so a full-scale input leaves no memory} 240 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 670 0 1 {name=l97 lab=INP}
+C {lab_pin.sym} 220 730 0 1 {name=l98 lab=INN}
+C {lab_pin.sym} 180 700 0 0 {name=l99 lab=EQN}
+C {lab_pin.sym} 220 700 0 1 {name=l100 lab=VDDA}
+C {iopin.sym} 1900 -200 0 0 {name=q1 lab=INP}
+C {iopin.sym} 1900 -180 0 0 {name=q2 lab=INN}
+C {iopin.sym} 1900 -160 0 0 {name=q3 lab=CLK}
+C {iopin.sym} 1900 -140 0 0 {name=q4 lab=OUTP}
+C {iopin.sym} 1900 -120 0 0 {name=q5 lab=OUTN}
+C {iopin.sym} 1900 -100 0 0 {name=q6 lab=VDDA}
+C {iopin.sym} 1900 -80 0 0 {name=q7 lab=VSSA}
+C {iopin.sym} 1900 -60 0 0 {name=q8 lab=XP}
+C {iopin.sym} 1900 -40 0 0 {name=q9 lab=XN}
+C {iopin.sym} 1900 -20 0 0 {name=q10 lab=CLKB}

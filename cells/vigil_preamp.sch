@@ -4,122 +4,170 @@ K {}
 V {}
 S {}
 E {}
-T {main pair} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p1 lab=OUTN}
-C {lab_pin.sym} -20 0 0 0 {name=p2 lab=SHP}
-C {lab_pin.sym} 20 30 0 0 {name=p3 lab=TAIL}
-C {lab_pin.sym} 20 0 0 0 {name=p4 lab=VSSA}
-T {W/L 40/0.5, 100 uA at gm/Id 15, L 0.5u for output resistance} 60 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 0 {name=p5 lab=OUTP}
-C {lab_pin.sym} -20 150 0 0 {name=p6 lab=SHN}
-C {lab_pin.sym} 20 180 0 0 {name=p7 lab=TAIL}
-C {lab_pin.sym} 20 150 0 0 {name=p8 lab=VSSA}
-T {matched to M1} 60 110 0 0 0.15 0.15 {}
-T {auxiliary pair} 500 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=p9 lab=OUTN}
-C {lab_pin.sym} 480 0 0 0 {name=p10 lab=DACP}
-C {lab_pin.sym} 520 30 0 0 {name=p11 lab=TAILA}
-C {lab_pin.sym} 520 0 0 0 {name=p12 lab=VSSA}
-T {W/L 20/0.5, half of M1 at its density, gm ratio 1/2 over PVT} 560 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 120 0 0 {name=p13 lab=OUTP}
-C {lab_pin.sym} 480 150 0 0 {name=p14 lab=DACN}
-C {lab_pin.sym} 520 180 0 0 {name=p15 lab=TAILA}
-C {lab_pin.sym} 520 150 0 0 {name=p16 lab=VSSA}
-T {matched to M3} 560 110 0 0 0.15 0.15 {}
-T {tails} 0 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M5 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 420 0 0 {name=p17 lab=TAIL}
-C {lab_pin.sym} -20 450 0 0 {name=p18 lab=IB_PRE}
-C {lab_pin.sym} 20 480 0 0 {name=p19 lab=VSSA}
-C {lab_pin.sym} 20 450 0 0 {name=p20 lab=VSSA}
-T {20 x M7 at equal finger width, 200 uA, L 1u for mirror accuracy} 60 410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M6 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 420 0 0 {name=p21 lab=TAILA}
-C {lab_pin.sym} 480 450 0 0 {name=p22 lab=IB_AUX}
-C {lab_pin.sym} 520 480 0 0 {name=p23 lab=VSSA}
-C {lab_pin.sym} 520 450 0 0 {name=p24 lab=VSSA}
-T {20 x M8, 100 uA} 560 410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=p25 lab=IB_PRE}
-C {lab_pin.sym} -20 600 0 0 {name=p26 lab=IB_PRE}
-C {lab_pin.sym} 20 630 0 0 {name=p27 lab=VSSA}
-C {lab_pin.sym} 20 600 0 0 {name=p28 lab=VSSA}
-T {diode for IB_PRE, 10 uA} 60 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M8 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=p30 lab=IB_AUX}
-C {lab_pin.sym} 480 600 0 0 {name=p31 lab=IB_AUX}
-C {lab_pin.sym} 520 630 0 0 {name=p32 lab=VSSA}
-C {lab_pin.sym} 520 600 0 0 {name=p33 lab=VSSA}
-T {diode for IB_AUX, 5 uA} 560 560 0 0 0.15 0.15 {}
-T {bleed sources} 1000 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=p35 lab=BIAS_BLEED}
-C {lab_pin.sym} 980 600 0 0 {name=p36 lab=IB_PRE}
-C {lab_pin.sym} 1020 630 0 0 {name=p37 lab=VSSA}
-C {lab_pin.sym} 1020 600 0 0 {name=p38 lab=VSSA}
-T {copy of M7, 10 uA into M10} 1060 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M10 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=p39 lab=VDDA}
-C {lab_pin.sym} 980 300 0 0 {name=p40 lab=BIAS_BLEED}
-C {lab_pin.sym} 1020 330 0 0 {name=p41 lab=BIAS_BLEED}
-C {lab_pin.sym} 1020 300 0 0 {name=p42 lab=VDDA}
-T {PMOS diode, 10 uA} 1060 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M11 l=1u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=p43 lab=VDDA}
-C {lab_pin.sym} 980 0 0 0 {name=p44 lab=BIAS_BLEED}
-C {lab_pin.sym} 1020 30 0 0 {name=p45 lab=OUTN}
-C {lab_pin.sym} 1020 0 0 0 {name=p46 lab=VDDA}
-T {11 x M10, 110 uA of the 150 uA per side, so the load drops about 0.25 V} 1060 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M12 l=1u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 0 {name=p47 lab=VDDA}
-C {lab_pin.sym} 980 150 0 0 {name=p48 lab=BIAS_BLEED}
-C {lab_pin.sym} 1020 180 0 0 {name=p49 lab=OUTP}
-C {lab_pin.sym} 1020 150 0 0 {name=p50 lab=VDDA}
-T {matched to M11} 1060 110 0 0 0.15 0.15 {}
-T {neutralization} 500 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 820 0 0 {name=p61 lab=OUTP}
-C {lab_pin.sym} 480 850 0 0 {name=p62 lab=DACP}
-C {lab_pin.sym} 520 880 0 0 {name=p63 lab=OUTP}
-C {lab_pin.sym} 520 850 0 0 {name=p64 lab=VSSA}
-T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV and the next decision fails} 560 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 970 0 0 {name=p65 lab=OUTN}
-C {lab_pin.sym} 480 1000 0 0 {name=p66 lab=DACN}
-C {lab_pin.sym} 520 1030 0 0 {name=p67 lab=OUTN}
-C {lab_pin.sym} 520 1000 0 0 {name=p68 lab=VSSA}
-T {matched to M13} 560 960 0 0 0.15 0.15 {}
-T {loads} 1500 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=p51 lab=VDDA}
-C {lab_pin.sym} 1500 30 0 0 {name=p52 lab=OUTN}
-T {about 5 kohm with 40 to 50 uA, gain near 4 within the drop budget} 1520 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 150 0 0 {name=R2 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 120 0 0 {name=p53 lab=VDDA}
-C {lab_pin.sym} 1500 180 0 0 {name=p54 lab=OUTP}
-T {matched to R1} 1520 140 0 0 0.15 0.15 {}
-T {wire loads} 1500 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 450 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 420 0 0 {name=p55 lab=OUTP}
-C {lab_pin.sym} 1500 480 0 0 {name=p56 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1600 450 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1600 420 0 0 {name=p57 lab=OUTN}
-C {lab_pin.sym} 1600 480 0 0 {name=p58 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1700 450 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 420 0 0 {name=p59 lab=BIAS_BLEED}
-C {lab_pin.sym} 1700 480 0 0 {name=p60 lab=VSSA}
-T {output nets to the latch, bleed gate line across both sides} 1500 520 0 0 0.15 0.15 {}
-C {iopin.sym} 2000 -200 0 0 {name=q1 lab=SHP}
-C {iopin.sym} 2000 -180 0 0 {name=q2 lab=SHN}
-C {iopin.sym} 2000 -160 0 0 {name=q3 lab=DACP}
-C {iopin.sym} 2000 -140 0 0 {name=q4 lab=DACN}
-C {iopin.sym} 2000 -120 0 0 {name=q5 lab=OUTP}
-C {iopin.sym} 2000 -100 0 0 {name=q6 lab=OUTN}
-C {iopin.sym} 2000 -80 0 0 {name=q7 lab=IB_PRE}
-C {iopin.sym} 2000 -60 0 0 {name=q8 lab=IB_AUX}
-C {iopin.sym} 2000 -40 0 0 {name=q9 lab=VDDA}
-C {iopin.sym} 2000 -20 0 0 {name=q10 lab=VSSA}
+T {loads and bleed sources} -420 -640 0 0 0.3 0.3 {}
+T {cascodes} -60 -360 0 0 0.3 0.3 {}
+T {main pair} -60 -250 0 0 0.3 0.3 {}
+T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
+T {tails} -300 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd 1/26, 6.5 kohm with 35 uA, drop 0.23 V at fast leaves the bleed saturated} -160 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {matched to R1} 200 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {11 x M10, 110 uA of 160 uA; W 7.5u a finger for Vdsat 0.22 V at fast} -740 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to M11} 380 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -320 0 0 {name=MC2 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 60/0.25 in 5u fingers like M1, keeps the latch's common-mode kick off the main pairs Cgd; L 0.25u for a Vth high enough to stay saturated at fast, matched to MC1} 200 -375 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 1 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 40/0.5, 100 uA at gm/Id 15, matched to M1} 260 -255 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -200 0 0 {name=M3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 20/0.5, half of M1 at its density, gm ratio 1/2 over PVT} -900 -255 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M3} 660 -255 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=M5 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 x M7 at equal finger width, 200 uA, L 1u for mirror accuracy} 20 -115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 1 {name=M7 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for IB_PRE, 10 uA} -360 -115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=M6 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 x M8, 100 uA} 20 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for IB_AUX, 5 uA} -360 65 0 0 0.15 0.15 {}
+T {neutralization} 560 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV} 640 285 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M13} 640 425 0 0 0.15 0.15 {}
+T {bleed bias} -1060 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -460 0 0 {name=M10 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode, 10 uA, same finger as M11} -960 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -300 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M7, 10 uA into M10} -960 -355 0 0 0.15 0.15 {}
+T {cascode bias} 960 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1000 -460 0 0 {name=R3 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd 1/20 with 10 uA puts VCAS 65 mV under VDDA, so M1 keeps 33 mV over its Vdsat at slow and MC1 11 mV at fast} 1020 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M7, 10 uA} 1020 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS decoupling, 400 um2, holds VCAS within 0.4 mV when the latch fires; a quarter of it doubles the kickback through the cascodes} 1140 -455 0 0 0.15 0.15 {}
+N -980 -490 -980 -540 {}
+N -300 -490 -300 -540 {}
+N -180 -490 -180 -540 {}
+N 180 -490 180 -540 {}
+N 300 -490 300 -540 {}
+N 1000 -490 1000 -540 {}
+N -980 -540 -300 -540 {}
+N -300 -540 -180 -540 {}
+N -180 -540 180 -540 {}
+N 180 -540 300 -540 {}
+N 300 -540 1000 -540 {}
+C {lab_pin.sym} -980 -540 0 0 {name=l1 lab=VDDA}
+N -180 -430 -180 -400 {}
+N -180 -400 -180 -350 {}
+N -300 -430 -300 -400 {}
+N -300 -400 -180 -400 {}
+N -580 -230 -580 -400 {}
+N -580 -400 -300 -400 {}
+N -180 -290 -180 -230 {}
+C {lab_pin.sym} -580 -400 0 0 {name=l2 lab=OUTN}
+N 180 -430 180 -400 {}
+N 180 -400 180 -350 {}
+N 300 -430 300 -400 {}
+N 300 -400 180 -400 {}
+N 580 -230 580 -400 {}
+N 580 -400 300 -400 {}
+N 180 -290 180 -230 {}
+C {lab_pin.sym} 580 -400 0 1 {name=l3 lab=OUTP}
+N -140 -320 0 -320 {}
+N 0 -320 140 -320 {}
+C {lab_pin.sym} 0 -320 0 1 {name=l4 lab=VCAS}
+N -180 -170 -180 -120 {}
+N -180 -120 0 -120 {}
+N 0 -120 180 -120 {}
+N 180 -120 180 -170 {}
+N 0 -120 0 -90 {}
+N -280 -90 -280 -110 {}
+N -280 -110 -240 -110 {}
+N -240 -110 -240 -60 {}
+N -240 -60 -40 -60 {}
+N -280 -110 -280 -140 {}
+C {lab_pin.sym} -280 -140 0 0 {name=l5 lab=IB_PRE}
+N -580 -170 -580 40 {}
+N -580 40 0 40 {}
+N 0 40 580 40 {}
+N 580 40 580 -170 {}
+N 0 40 0 90 {}
+N -280 90 -280 70 {}
+N -280 70 -240 70 {}
+N -240 70 -240 120 {}
+N -240 120 -40 120 {}
+N -280 70 -340 70 {}
+C {lab_pin.sym} -340 70 0 0 {name=l6 lab=IB_AUX}
+C {lab_pin.sym} -220 -200 0 0 {name=l7 lab=SHP}
+C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=SHN}
+C {lab_pin.sym} -620 -200 0 0 {name=l9 lab=DACP}
+C {lab_pin.sym} 620 -200 0 1 {name=l10 lab=DACN}
+N 620 310 640 310 {}
+N 620 370 640 370 {}
+N 640 310 640 370 {}
+C {lab_pin.sym} 640 340 0 1 {name=l11 lab=OUTP}
+C {lab_pin.sym} 580 340 0 0 {name=l12 lab=DACP}
+N 620 450 640 450 {}
+N 620 510 640 510 {}
+N 640 450 640 510 {}
+C {lab_pin.sym} 640 480 0 1 {name=l13 lab=OUTN}
+C {lab_pin.sym} 580 480 0 0 {name=l14 lab=DACN}
+N -980 -430 -980 -420 {}
+N -980 -420 -980 -330 {}
+N -980 -420 -1040 -420 {}
+N -1040 -420 -1040 -460 {}
+N -1040 -460 -1020 -460 {}
+C {lab_pin.sym} -1040 -420 0 0 {name=l15 lab=BIAS_BLEED}
+C {lab_pin.sym} -1020 -300 0 0 {name=l16 lab=IB_PRE}
+C {lab_pin.sym} -340 -460 0 0 {name=l17 lab=BIAS_BLEED}
+C {lab_pin.sym} 340 -460 0 1 {name=l18 lab=BIAS_BLEED}
+N 1000 -430 1000 -400 {}
+N 1000 -400 1000 -330 {}
+N 1000 -400 1040 -400 {}
+N 1040 -400 1080 -400 {}
+C {lab_pin.sym} 1040 -400 0 1 {name=l19 lab=VCAS}
+C {lab_pin.sym} 960 -300 0 0 {name=l20 lab=IB_PRE}
+C {lab_pin.sym} 1120 -430 0 1 {name=l21 lab=VSSA}
+C {lab_pin.sym} 1120 -370 0 1 {name=l22 lab=VSSA}
+C {lab_pin.sym} 1120 -400 0 1 {name=l23 lab=VSSA}
+C {lab_pin.sym} 0 -30 0 1 {name=l24 lab=VSSA}
+C {lab_pin.sym} 0 150 0 1 {name=l25 lab=VSSA}
+C {lab_pin.sym} -280 -30 0 1 {name=l26 lab=VSSA}
+C {lab_pin.sym} -280 150 0 1 {name=l27 lab=VSSA}
+C {lab_pin.sym} -980 -270 0 1 {name=l28 lab=VSSA}
+C {lab_pin.sym} 1000 -270 0 1 {name=l29 lab=VSSA}
+C {lab_pin.sym} -180 -200 0 1 {name=l30 lab=VSSA}
+C {lab_pin.sym} 180 -200 0 1 {name=l31 lab=VSSA}
+C {lab_pin.sym} -580 -200 0 1 {name=l32 lab=VSSA}
+C {lab_pin.sym} 580 -200 0 1 {name=l33 lab=VSSA}
+C {lab_pin.sym} 0 -60 0 1 {name=l34 lab=VSSA}
+C {lab_pin.sym} 0 120 0 1 {name=l35 lab=VSSA}
+C {lab_pin.sym} -280 -60 0 1 {name=l36 lab=VSSA}
+C {lab_pin.sym} -280 120 0 1 {name=l37 lab=VSSA}
+C {lab_pin.sym} -980 -300 0 1 {name=l38 lab=VSSA}
+C {lab_pin.sym} 620 340 0 1 {name=l39 lab=VSSA}
+C {lab_pin.sym} 620 480 0 1 {name=l40 lab=VSSA}
+C {lab_pin.sym} 1000 -300 0 1 {name=l41 lab=VSSA}
+C {lab_pin.sym} -180 -320 0 1 {name=l42 lab=VSSA}
+C {lab_pin.sym} 180 -320 0 1 {name=l43 lab=VSSA}
+C {lab_pin.sym} -980 -460 0 1 {name=l44 lab=VDDA}
+C {lab_pin.sym} -300 -460 0 1 {name=l45 lab=VDDA}
+C {lab_pin.sym} 300 -460 0 1 {name=l46 lab=VDDA}
+C {iopin.sym} 1500 -200 0 0 {name=q1 lab=SHP}
+C {iopin.sym} 1500 -180 0 0 {name=q2 lab=SHN}
+C {iopin.sym} 1500 -160 0 0 {name=q3 lab=DACP}
+C {iopin.sym} 1500 -140 0 0 {name=q4 lab=DACN}
+C {iopin.sym} 1500 -120 0 0 {name=q5 lab=OUTP}
+C {iopin.sym} 1500 -100 0 0 {name=q6 lab=OUTN}
+C {iopin.sym} 1500 -80 0 0 {name=q7 lab=IB_PRE}
+C {iopin.sym} 1500 -60 0 0 {name=q8 lab=IB_AUX}
+C {iopin.sym} 1500 -40 0 0 {name=q9 lab=BIAS_BLEED}
+C {iopin.sym} 1500 -20 0 0 {name=q10 lab=VDDA}
+C {iopin.sym} 1500 0 0 0 {name=q11 lab=VSSA}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 220 60 220 {}
-L 4 -60 -20 -60 220 {}
-L 4 60 -20 60 220 {}
+L 4 -60 240 60 240 {}
+L 4 -60 -20 -60 240 {}
+L 4 60 -20 60 240 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=SHP dir=inout}
 L 4 -80 0 -60 0 {}
 T {SHP} -55 -6 0 0 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {VDDA} -55 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=VSSA dir=inout}
 L 4 -80 180 -60 180 {}
 T {VSSA} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=BIAS_BLEED dir=inout}
+L 4 -80 200.0 -60 200.0 {}
+T {BIAS_BLEED} -55 194.0 0 0 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 225 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 245 0 0 0.2 0.2 {hcenter=true}
