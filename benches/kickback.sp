@@ -30,6 +30,6 @@ xflopn decn decnn ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
 tran 20p 41n
-wrdata kickback.txt v(inp) v(inn) v(clk)
+wrdata kickback.txt v(inp) v(inn) v(clk) v(xdut.shp) v(xdut.shn) v(xdut.xcore.prep) v(xdut.xcore.pren)
 .endc
 .end

@@ -19,13 +19,15 @@ from vigil import bench, measure  # noqa: E402
 
 VCM = 0.3
 F_LOW, F_HIGH = 1e3, 100e9
-LATCH_STEP = 25e-12
+LATCH_STEP = 50e-12
 LATCH_OFFSET = 7e-12
 LATCH_CYCLES = 100
 PERIOD = 5e-9
 PREAMP_OUTPUT = 2.7e3
+HEADROOM_CELLS = [("vigil_preamp", "xcore.x1"), ("vigil_shift", "xshift")]
+SHIFT_DEVICES = {"xm7", "xm8", "xm9", "xm10"}
 GROUPS = [
-    ("switches", r"xshift\.xm[1-6]\."),
+    ("switches", r"xshift\.xm([1-6]|12|13)\."),
     ("followers", r"xshift\.|xbias\."),
     ("auxiliary", r"xcore\.x1\.xm[3468]\."),
     ("preamp", r"xcore\.x1\."),
@@ -34,7 +36,49 @@ GROUPS = [
 ]
 
 
-def front_end(vdd, vddd):
+def subcircuit_devices(netlist, cell):
+    """Instance lines (name, nets, parameters, model) of the MOS devices of one subcircuit."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?\n(.*?)^\.ends", netlist)
+    if not body:
+        raise measure.MeasureError(f"subcircuit {cell} not found in the netlist")
+    devices = []
+    for line in body.group(1).splitlines():
+        words = line.split()
+        models = [word for word in words if word in ("sg13_lv_nmos", "sg13_lv_pmos")]
+        if words and words[0].lower().startswith("x") and models:
+            index = words.index(models[0])
+            parameters = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
+            devices.append((words[0].lower(), words[1:index], parameters, models[0]))
+    return devices
+
+
+def headroom_devices(netlist):
+    """Preamp devices and follower devices whose Vds less Vdsat the bench prints."""
+    chosen = []
+    for cell, path in HEADROOM_CELLS:
+        for name, nets, _, model in subcircuit_devices(netlist, cell):
+            if nets[0] == nets[2]:
+                continue
+            if cell == "vigil_shift" and name not in SHIFT_DEVICES:
+                continue
+            chosen.append((f"{path}.{name}", model))
+    if not chosen:
+        raise measure.MeasureError("no preamp or follower devices found for the headroom report")
+    return chosen
+
+
+def latch_input_device(netlist):
+    """Width, length and fingers of the latch input device on INP."""
+    for name, nets, parameters, model in subcircuit_devices(netlist, "vigil_latch"):
+        if model == "sg13_lv_nmos" and nets[1].upper() == "INP":
+            return parameters["w"], parameters["l"], parameters.get("ng", "1")
+    raise measure.MeasureError("no NMOS with its gate on INP in vigil_latch")
+
+
+def front_end(vdd, vddd, devices):
+    operating_point = "\n".join(
+        f"echo headroom {name} $&@n.{name}.n{model}[vds] $&@n.{name}.n{model}[vdss]"
+        for name, model in devices)
     return f"""VIGIL-COMP front-end noise
 {bench.includes(top=False)}
 .options sparse
@@ -50,6 +94,9 @@ rsrcp srcp inp 2k noisy=0
 rsrcn srcn inn 2k noisy=0
 
 .control
+op
+echo preamp_level $&v(xcore.prep) $&v(xcore.pren)
+{operating_point}
 ac dec 10 {F_LOW} {F_LOW * 10}
 let gain_vector = mag(v(xcore.prep) - v(xcore.pren))
 let gain = gain_vector[0]
@@ -100,7 +147,7 @@ def parts(raw):
     return {group: math.sqrt(value) for group, value in grouped.items()}, rms(total)
 
 
-def input_density(vdd, vcm_latch):
+def input_density(vdd, vcm_latch, device):
     """Input-referred white noise density of one latch input device at the start of evaluation."""
     return f"""VIGIL-COMP latch input device noise
 {bench.includes(top=False)}
@@ -109,7 +156,7 @@ vdd supply 0 {vdd / 2}
 vsense supply drain 0
 hsense sense 0 vsense 1k
 vg gate 0 dc {vcm_latch} ac 1
-xdevice drain gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xdevice drain gate 0 0 sg13_lv_nmos w={device[0]} l={device[1]} ng={device[2]}
 .control
 noise v(sense) vg lin 1 1e9 1e9 1
 setplot noise1
@@ -141,7 +188,11 @@ rp inp_noisy inp {PREAMP_OUTPUT}
 rn inn_noisy inn {PREAMP_OUTPUT}
 vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 xckbuf clk ck vddd 0 sg13g2_buf_4
-xlatch inp inn clk outp outn vdda 0 vigil_latch
+xlatch inp inn clk outp outn vdda 0 xp xn clkb vigil_latch
+* the latch's share of the wire loads that vigil_core places
+xwxp xp 0 cparasitic C=3f
+xwxn xn 0 cparasitic C=3f
+xwclkb clkb 0 cparasitic C=6f
 xckinv ckn clk vddd 0 sg13g2_inv_1
 xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
 xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
@@ -160,7 +211,19 @@ reset
 
 def main():
     vdd, vddd, folder = bench.corner()
-    output = bench.run(folder, "front_end", front_end(vdd, vddd))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    devices = headroom_devices(netlist)
+    output = bench.run(folder, "front_end", front_end(vdd, vddd, devices))
+    level = bench.values(output, "preamp_level")
+    if len(level) != 1 or len(level[0]) != 2:
+        raise bench.SimulationError("preamp output level not read")
+    margins = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "headroom":
+            margins[words[1]] = abs(float(words[2])) - abs(float(words[3]))
+    if set(margins) != {name for name, _ in devices}:
+        raise bench.SimulationError("operating point of some preamp or follower devices not read")
     gain = bench.values(output, "gain")
     if len(gain) != 1:
         raise bench.SimulationError("front-end gain not read")
@@ -168,8 +231,8 @@ def main():
     grouped, total = parts(read_raw(folder / "noise1.raw"))
 
     # latch, referred through the front-end gain
-    vcm_latch = vdd - 0.25
-    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch))
+    vcm_latch = sum(level[0]) / 2
+    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch, latch_input_device(netlist)))
     density = bench.values(output, "density")
     if len(density) != 1 or not density[0][0] > 0:
         raise bench.SimulationError(f"latch input density not read: {density}")
@@ -194,6 +257,9 @@ def main():
     print(measure.format_figure("latch_input_sigma_mv", latch_sigma * 1e3))
     print(measure.format_figure("latch_ones_low", fractions[0]))
     print(measure.format_figure("latch_ones_high", fractions[1]))
+    print(measure.format_figure("preamp_level_v", vcm_latch))
+    for name, margin in margins.items():
+        print(measure.format_figure("headroom_" + name.replace(".", "_") + "_mv", margin * 1e3))
 
 
 if __name__ == "__main__":
