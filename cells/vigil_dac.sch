@@ -4,315 +4,444 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode, 15 units} -60 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREFA[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IB_DAC}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=REFA[14:0]}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB_DAC}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
-T {W/L 2/10, two in series per unit like every
-unit. 2.5 uA over 15 units sets 167 nA a
-unit} 120 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MREFB[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l5 lab=REFA[14:0]}
-C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSSA}
-C {lab_pin.sym} -20 100 0 0 {name=l7 lab=IB_DAC}
-C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSSA}
-T {bit 0, 1 unit} 440 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MU0A[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=BIT0}
-C {lab_pin.sym} 520 30 0 1 {name=l18 lab=U0A[0:0]}
-C {lab_pin.sym} 480 0 0 0 {name=l19 lab=IB_DAC}
-C {lab_pin.sym} 520 0 0 1 {name=l20 lab=VSSA}
-T {W/L 2/10, two in series per unit, the gate
-area of four 1/10 devices for under 1 % current
-mismatch with half the instances (L stays within
-the model's 10 um). One instance per device} 620 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MU0B[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l21 lab=U0A[0:0]}
-C {lab_pin.sym} 520 130 0 1 {name=l22 lab=VSSA}
-C {lab_pin.sym} 480 100 0 0 {name=l23 lab=IB_DAC}
-C {lab_pin.sym} 520 100 0 1 {name=l24 lab=VSSA}
-T {bit 1, 2 units} 890 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 0 0 0 {name=MU1A[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 -30 0 1 {name=l33 lab=BIT1}
-C {lab_pin.sym} 970 30 0 1 {name=l34 lab=U1A[1:0]}
-C {lab_pin.sym} 930 0 0 0 {name=l35 lab=IB_DAC}
-C {lab_pin.sym} 970 0 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 100 0 0 {name=MU1B[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 70 0 1 {name=l37 lab=U1A[1:0]}
-C {lab_pin.sym} 970 130 0 1 {name=l38 lab=VSSA}
-C {lab_pin.sym} 930 100 0 0 {name=l39 lab=IB_DAC}
-C {lab_pin.sym} 970 100 0 1 {name=l40 lab=VSSA}
-T {bit 2, 4 units} 1340 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MU2A[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l49 lab=BIT2}
-C {lab_pin.sym} 1420 30 0 1 {name=l50 lab=U2A[3:0]}
-C {lab_pin.sym} 1380 0 0 0 {name=l51 lab=IB_DAC}
-C {lab_pin.sym} 1420 0 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MU2B[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 70 0 1 {name=l53 lab=U2A[3:0]}
-C {lab_pin.sym} 1420 130 0 1 {name=l54 lab=VSSA}
-C {lab_pin.sym} 1380 100 0 0 {name=l55 lab=IB_DAC}
-C {lab_pin.sym} 1420 100 0 1 {name=l56 lab=VSSA}
-T {bit 3, 8 units} 1790 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 0 0 0 {name=MU3A[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1870 -30 0 1 {name=l65 lab=BIT3}
-C {lab_pin.sym} 1870 30 0 1 {name=l66 lab=U3A[7:0]}
-C {lab_pin.sym} 1830 0 0 0 {name=l67 lab=IB_DAC}
-C {lab_pin.sym} 1870 0 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 100 0 0 {name=MU3B[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1870 70 0 1 {name=l69 lab=U3A[7:0]}
-C {lab_pin.sym} 1870 130 0 1 {name=l70 lab=VSSA}
-C {lab_pin.sym} 1830 100 0 0 {name=l71 lab=IB_DAC}
-C {lab_pin.sym} 1870 100 0 1 {name=l72 lab=VSSA}
-T {bit 4, 16 units} 2240 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MU4A[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 -30 0 1 {name=l81 lab=BIT4}
-C {lab_pin.sym} 2320 30 0 1 {name=l82 lab=U4A[15:0]}
-C {lab_pin.sym} 2280 0 0 0 {name=l83 lab=IB_DAC}
-C {lab_pin.sym} 2320 0 0 1 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MU4B[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 70 0 1 {name=l85 lab=U4A[15:0]}
-C {lab_pin.sym} 2320 130 0 1 {name=l86 lab=VSSA}
-C {lab_pin.sym} 2280 100 0 0 {name=l87 lab=IB_DAC}
-C {lab_pin.sym} 2320 100 0 1 {name=l88 lab=VSSA}
-T {bit 5, 32 units} 2690 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MU5A[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 -30 0 1 {name=l97 lab=BIT5}
-C {lab_pin.sym} 2770 30 0 1 {name=l98 lab=U5A[31:0]}
-C {lab_pin.sym} 2730 0 0 0 {name=l99 lab=IB_DAC}
-C {lab_pin.sym} 2770 0 0 1 {name=l100 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 100 0 0 {name=MU5B[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 70 0 1 {name=l101 lab=U5A[31:0]}
-C {lab_pin.sym} 2770 130 0 1 {name=l102 lab=VSSA}
-C {lab_pin.sym} 2730 100 0 0 {name=l103 lab=IB_DAC}
-C {lab_pin.sym} 2770 100 0 1 {name=l104 lab=VSSA}
-T {bit 6, 64 units} 3140 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MU6A[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=l113 lab=BIT6}
-C {lab_pin.sym} 3220 30 0 1 {name=l114 lab=U6A[63:0]}
-C {lab_pin.sym} 3180 0 0 0 {name=l115 lab=IB_DAC}
-C {lab_pin.sym} 3220 0 0 1 {name=l116 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MU6B[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 70 0 1 {name=l117 lab=U6A[63:0]}
-C {lab_pin.sym} 3220 130 0 1 {name=l118 lab=VSSA}
-C {lab_pin.sym} 3180 100 0 0 {name=l119 lab=IB_DAC}
-C {lab_pin.sym} 3220 100 0 1 {name=l120 lab=VSSA}
-T {half unit} 3590 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 0 0 0 {name=MH0 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 -30 0 1 {name=l129 lab=HALF}
-C {lab_pin.sym} 3670 30 0 1 {name=l130 lab=H1}
-C {lab_pin.sym} 3630 0 0 0 {name=l131 lab=IB_DAC}
-C {lab_pin.sym} 3670 0 0 1 {name=l132 lab=VSSA}
-T {four 2/10 in series, half the unit current} 3770 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 100 0 0 {name=MH1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 70 0 1 {name=l133 lab=H1}
-C {lab_pin.sym} 3670 130 0 1 {name=l134 lab=H2}
-C {lab_pin.sym} 3630 100 0 0 {name=l135 lab=IB_DAC}
-C {lab_pin.sym} 3670 100 0 1 {name=l136 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 200 0 0 {name=MH2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 170 0 1 {name=l137 lab=H2}
-C {lab_pin.sym} 3670 230 0 1 {name=l138 lab=H3}
-C {lab_pin.sym} 3630 200 0 0 {name=l139 lab=IB_DAC}
-C {lab_pin.sym} 3670 200 0 1 {name=l140 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 300 0 0 {name=MH3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 270 0 1 {name=l141 lab=H3}
-C {lab_pin.sym} 3670 330 0 1 {name=l142 lab=VSSA}
-C {lab_pin.sym} 3630 300 0 0 {name=l143 lab=IB_DAC}
-C {lab_pin.sym} 3670 300 0 1 {name=l144 lab=VSSA}
-T {bit switches} 440 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=MON0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 870 0 1 {name=l161 lab=BUS}
-C {lab_pin.sym} 520 930 0 1 {name=l162 lab=BIT0}
-C {lab_pin.sym} 480 900 0 0 {name=l163 lab=ON[0]}
-C {lab_pin.sym} 520 900 0 1 {name=l164 lab=VSSA}
-T {W/L 0.3/0.13 for one unit current, m=2^k
-copies so every bit node sits at the same
-voltage} 620 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1050 0 0 {name=MOFF0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1020 0 1 {name=l165 lab=VDDA}
-C {lab_pin.sym} 520 1080 0 1 {name=l166 lab=BIT0}
-C {lab_pin.sym} 480 1050 0 0 {name=l167 lab=OFF[0]}
-C {lab_pin.sym} 520 1050 0 1 {name=l168 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 900 0 0 {name=MON1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 870 0 1 {name=l169 lab=BUS}
-C {lab_pin.sym} 970 930 0 1 {name=l170 lab=BIT1}
-C {lab_pin.sym} 930 900 0 0 {name=l171 lab=ON[1]}
-C {lab_pin.sym} 970 900 0 1 {name=l172 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 1050 0 0 {name=MOFF1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 1020 0 1 {name=l173 lab=VDDA}
-C {lab_pin.sym} 970 1080 0 1 {name=l174 lab=BIT1}
-C {lab_pin.sym} 930 1050 0 0 {name=l175 lab=OFF[1]}
-C {lab_pin.sym} 970 1050 0 1 {name=l176 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 1 {name=l177 lab=BUS}
-C {lab_pin.sym} 1420 930 0 1 {name=l178 lab=BIT2}
-C {lab_pin.sym} 1380 900 0 0 {name=l179 lab=ON[2]}
-C {lab_pin.sym} 1420 900 0 1 {name=l180 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1050 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1020 0 1 {name=l181 lab=VDDA}
-C {lab_pin.sym} 1420 1080 0 1 {name=l182 lab=BIT2}
-C {lab_pin.sym} 1380 1050 0 0 {name=l183 lab=OFF[2]}
-C {lab_pin.sym} 1420 1050 0 1 {name=l184 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 900 0 0 {name=MON3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1870 870 0 1 {name=l185 lab=BUS}
-C {lab_pin.sym} 1870 930 0 1 {name=l186 lab=BIT3}
-C {lab_pin.sym} 1830 900 0 0 {name=l187 lab=ON[3]}
-C {lab_pin.sym} 1870 900 0 1 {name=l188 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 1050 0 0 {name=MOFF3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1870 1020 0 1 {name=l189 lab=VDDA}
-C {lab_pin.sym} 1870 1080 0 1 {name=l190 lab=BIT3}
-C {lab_pin.sym} 1830 1050 0 0 {name=l191 lab=OFF[3]}
-C {lab_pin.sym} 1870 1050 0 1 {name=l192 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MON4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 870 0 1 {name=l193 lab=BUS}
-C {lab_pin.sym} 2320 930 0 1 {name=l194 lab=BIT4}
-C {lab_pin.sym} 2280 900 0 0 {name=l195 lab=ON[4]}
-C {lab_pin.sym} 2320 900 0 1 {name=l196 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1050 0 0 {name=MOFF4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1020 0 1 {name=l197 lab=VDDA}
-C {lab_pin.sym} 2320 1080 0 1 {name=l198 lab=BIT4}
-C {lab_pin.sym} 2280 1050 0 0 {name=l199 lab=OFF[4]}
-C {lab_pin.sym} 2320 1050 0 1 {name=l200 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 900 0 0 {name=MON5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 870 0 1 {name=l201 lab=BUS}
-C {lab_pin.sym} 2770 930 0 1 {name=l202 lab=BIT5}
-C {lab_pin.sym} 2730 900 0 0 {name=l203 lab=ON[5]}
-C {lab_pin.sym} 2770 900 0 1 {name=l204 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 1050 0 0 {name=MOFF5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 1020 0 1 {name=l205 lab=VDDA}
-C {lab_pin.sym} 2770 1080 0 1 {name=l206 lab=BIT5}
-C {lab_pin.sym} 2730 1050 0 0 {name=l207 lab=OFF[5]}
-C {lab_pin.sym} 2770 1050 0 1 {name=l208 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=MON6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 870 0 1 {name=l209 lab=BUS}
-C {lab_pin.sym} 3220 930 0 1 {name=l210 lab=BIT6}
-C {lab_pin.sym} 3180 900 0 0 {name=l211 lab=ON[6]}
-C {lab_pin.sym} 3220 900 0 1 {name=l212 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1050 0 0 {name=MOFF6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1020 0 1 {name=l213 lab=VDDA}
-C {lab_pin.sym} 3220 1080 0 1 {name=l214 lab=BIT6}
-C {lab_pin.sym} 3180 1050 0 0 {name=l215 lab=OFF[6]}
-C {lab_pin.sym} 3220 1050 0 1 {name=l216 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 900 0 0 {name=MHON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 870 0 1 {name=l217 lab=BUS}
-C {lab_pin.sym} 3670 930 0 1 {name=l218 lab=HALF}
-C {lab_pin.sym} 3630 900 0 0 {name=l219 lab=CALN}
-C {lab_pin.sym} 3670 900 0 1 {name=l220 lab=VSSA}
-T {one unit switch at half current} 3770 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 1050 0 0 {name=MHOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3670 1020 0 1 {name=l221 lab=VDDA}
-C {lab_pin.sym} 3670 1080 0 1 {name=l222 lab=HALF}
-C {lab_pin.sym} 3630 1050 0 0 {name=l223 lab=CALP}
-C {lab_pin.sym} 3670 1050 0 1 {name=l224 lab=VSSA}
-T {sign switches} -60 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l225 lab=BUS}
-C {lab_pin.sym} 20 870 0 1 {name=l226 lab=DACP}
-C {lab_pin.sym} -20 900 0 0 {name=l227 lab=SIGNN}
-C {lab_pin.sym} 20 900 0 1 {name=l228 lab=VDDA}
-T {PMOS W/L 4/0.13 in triode with 11 mV drop at
-full scale. BUS stays near VDDA, so the bit
-switches stay saturated whether on or off} 120 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1080 0 1 {name=l229 lab=BUS}
-C {lab_pin.sym} 20 1020 0 1 {name=l230 lab=DACN}
-C {lab_pin.sym} -20 1050 0 0 {name=l231 lab=SIGNP}
-C {lab_pin.sym} 20 1050 0 1 {name=l232 lab=VDDA}
-T {switch drivers} -60 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP_OFF[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l233 lab=OFF[6:0]}
-C {lab_pin.sym} 20 1370 0 1 {name=l234 lab=VDDA}
-C {lab_pin.sym} -20 1400 0 0 {name=l235 lab=TRIM_M[6:0]}
-C {lab_pin.sym} 20 1400 0 1 {name=l236 lab=VDDA}
-T {W/L 1/0.13 and 0.5/0.13 inverters from VDDA,
-full-swing switch gates} 120 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1550 0 0 {name=MN_OFF[6:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1520 0 1 {name=l237 lab=OFF[6:0]}
-C {lab_pin.sym} 20 1580 0 1 {name=l238 lab=VSSA}
-C {lab_pin.sym} -20 1550 0 0 {name=l239 lab=TRIM_M[6:0]}
-C {lab_pin.sym} 20 1550 0 1 {name=l240 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MP_ON[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1430 0 1 {name=l241 lab=ON[6:0]}
-C {lab_pin.sym} 420 1370 0 1 {name=l242 lab=VDDA}
-C {lab_pin.sym} 380 1400 0 0 {name=l243 lab=OFF[6:0]}
-C {lab_pin.sym} 420 1400 0 1 {name=l244 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1550 0 0 {name=MN_ON[6:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1520 0 1 {name=l245 lab=ON[6:0]}
-C {lab_pin.sym} 420 1580 0 1 {name=l246 lab=VSSA}
-C {lab_pin.sym} 380 1550 0 0 {name=l247 lab=OFF[6:0]}
-C {lab_pin.sym} 420 1550 0 1 {name=l248 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=MP_SIGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1430 0 1 {name=l249 lab=SIGNN}
-C {lab_pin.sym} 920 1370 0 1 {name=l250 lab=VDDA}
-C {lab_pin.sym} 880 1400 0 0 {name=l251 lab=TRIM_S}
-C {lab_pin.sym} 920 1400 0 1 {name=l252 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1550 0 0 {name=MN_SIGNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1520 0 1 {name=l253 lab=SIGNN}
-C {lab_pin.sym} 920 1580 0 1 {name=l254 lab=VSSA}
-C {lab_pin.sym} 880 1550 0 0 {name=l255 lab=TRIM_S}
-C {lab_pin.sym} 920 1550 0 1 {name=l256 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1400 0 0 {name=MP_SIGNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1430 0 1 {name=l257 lab=SIGNP}
-C {lab_pin.sym} 1320 1370 0 1 {name=l258 lab=VDDA}
-C {lab_pin.sym} 1280 1400 0 0 {name=l259 lab=SIGNN}
-C {lab_pin.sym} 1320 1400 0 1 {name=l260 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1550 0 0 {name=MN_SIGNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1520 0 1 {name=l261 lab=SIGNP}
-C {lab_pin.sym} 1320 1580 0 1 {name=l262 lab=VSSA}
-C {lab_pin.sym} 1280 1550 0 0 {name=l263 lab=SIGNN}
-C {lab_pin.sym} 1320 1550 0 1 {name=l264 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MP_CALN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1430 0 1 {name=l265 lab=CALN}
-C {lab_pin.sym} 1820 1370 0 1 {name=l266 lab=VDDA}
-C {lab_pin.sym} 1780 1400 0 0 {name=l267 lab=CAL}
-C {lab_pin.sym} 1820 1400 0 1 {name=l268 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1550 0 0 {name=MN_CALN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1520 0 1 {name=l269 lab=CALN}
-C {lab_pin.sym} 1820 1580 0 1 {name=l270 lab=VSSA}
-C {lab_pin.sym} 1780 1550 0 0 {name=l271 lab=CAL}
-C {lab_pin.sym} 1820 1550 0 1 {name=l272 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MP_CALP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1430 0 1 {name=l273 lab=CALP}
-C {lab_pin.sym} 2220 1370 0 1 {name=l274 lab=VDDA}
-C {lab_pin.sym} 2180 1400 0 0 {name=l275 lab=CALN}
-C {lab_pin.sym} 2220 1400 0 1 {name=l276 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1550 0 0 {name=MN_CALP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1520 0 1 {name=l277 lab=CALP}
-C {lab_pin.sym} 2220 1580 0 1 {name=l278 lab=VSSA}
-C {lab_pin.sym} 2180 1550 0 0 {name=l279 lab=CALN}
-C {lab_pin.sym} 2220 1550 0 1 {name=l280 lab=VSSA}
-T {loads and filter} -60 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RP w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1870 0 1 {name=l281 lab=VDDA}
-C {lab_pin.sym} 0 1930 0 1 {name=l282 lab=DACP}
-T {rppd W/L 1/9.4, 2.5 kohm, 0.42 mV per unit} 50 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1900 0 0 {name=RN w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1870 0 1 {name=l283 lab=VDDA}
-C {lab_pin.sym} 400 1930 0 1 {name=l284 lab=DACN}
-C {sg13g2_pr/cap_cmim.sym} 800 1900 0 0 {name=CP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1870 0 1 {name=l285 lab=DACP}
-C {lab_pin.sym} 800 1930 0 1 {name=l286 lab=VSSA}
-T {MIM 20x20 um, 0.6 pF, tau near 1.6 ns with
-the load} 850 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1900 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1870 0 1 {name=l287 lab=DACN}
-C {lab_pin.sym} 1200 1930 0 1 {name=l288 lab=VSSA}
-T {wire load} 1540 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1900 0 0 {name=CW0 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1600 1870 0 1 {name=l289 lab=IB_DAC}
-C {lab_pin.sym} 1600 1930 0 1 {name=l290 lab=VSSA}
-T {estimated routing} 1650 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1850 1900 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1850 1870 0 1 {name=l291 lab=BUS}
-C {lab_pin.sym} 1850 1930 0 1 {name=l292 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2100 1900 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 1870 0 1 {name=l293 lab=DACP}
-C {lab_pin.sym} 2100 1930 0 1 {name=l294 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2350 1900 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2350 1870 0 1 {name=l295 lab=DACN}
-C {lab_pin.sym} 2350 1930 0 1 {name=l296 lab=VSSA}
+T {reference diode, 15 units} -80 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -140 0 0 {name=MREFA[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 2/10, two in series per unit like every unit; 2.5 uA over 15 units sets 167 nA a unit} -160 -195 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MREFB[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 -170 0 -200 {}
+N 0 -200 -60 -200 {}
+N -60 -200 -60 -140 {}
+N 0 -110 0 -70 {}
+N 0 -70 0 -30 {}
+C {lab_pin.sym} 0 -70 0 1 {name=l1 lab=REFA[14:0]}
+N -40 -140 -60 -140 {}
+N -60 -140 -60 -70 {}
+N -60 -70 -60 0 {}
+N -60 0 -40 0 {}
+C {lab_pin.sym} -60 -70 0 0 {name=l2 lab=IB_DAC}
+N 0 -200 0 -240 {}
+C {lab_pin.sym} 0 -240 0 1 {name=l3 lab=IB_DAC}
+C {lab_pin.sym} 0 30 0 1 {name=l4 lab=VSSA}
+C {lab_pin.sym} 0 -140 0 1 {name=l5 lab=VSSA}
+C {lab_pin.sym} 0 0 0 1 {name=l6 lab=VSSA}
+T {bit 0, 1 unit} 320 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 1 {name=MON0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -300 0 0 {name=MOFF0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 -330 340 -420 {}
+N 460 -330 460 -500 {}
+N 340 -270 340 -240 {}
+N 340 -240 400 -240 {}
+N 400 -240 460 -240 {}
+N 460 -240 460 -270 {}
+C {lab_pin.sym} 380 -300 0 1 {name=l7 lab=ON[0]}
+C {lab_pin.sym} 420 -300 0 0 {name=l8 lab=OFF[0]}
+C {lab_pin.sym} 340 -300 0 0 {name=l9 lab=VSSA}
+C {lab_pin.sym} 460 -300 0 1 {name=l10 lab=VSSA}
+C {lab_pin.sym} 400 -240 0 1 {name=l11 lab=BIT0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -140 0 0 {name=MU0A[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MU0B[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 400 -240 400 -170 {}
+N 400 -110 400 -70 {}
+N 400 -70 400 -30 {}
+C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=U0A[0:0]}
+N 360 -140 340 -140 {}
+N 340 -140 340 -70 {}
+N 340 -70 340 0 {}
+N 340 0 360 0 {}
+C {lab_pin.sym} 340 -70 0 0 {name=l13 lab=IB_DAC}
+C {lab_pin.sym} 400 30 0 1 {name=l14 lab=VSSA}
+C {lab_pin.sym} 400 -140 0 1 {name=l15 lab=VSSA}
+C {lab_pin.sym} 400 0 0 1 {name=l16 lab=VSSA}
+T {bit 1, 2 units} 720 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -300 0 1 {name=MON1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -300 0 0 {name=MOFF1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 740 -330 740 -420 {}
+N 860 -330 860 -500 {}
+N 740 -270 740 -240 {}
+N 740 -240 800 -240 {}
+N 800 -240 860 -240 {}
+N 860 -240 860 -270 {}
+C {lab_pin.sym} 780 -300 0 1 {name=l17 lab=ON[1]}
+C {lab_pin.sym} 820 -300 0 0 {name=l18 lab=OFF[1]}
+C {lab_pin.sym} 740 -300 0 0 {name=l19 lab=VSSA}
+C {lab_pin.sym} 860 -300 0 1 {name=l20 lab=VSSA}
+C {lab_pin.sym} 800 -240 0 1 {name=l21 lab=BIT1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -140 0 0 {name=MU1A[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MU1B[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 800 -240 800 -170 {}
+N 800 -110 800 -70 {}
+N 800 -70 800 -30 {}
+C {lab_pin.sym} 800 -70 0 1 {name=l22 lab=U1A[1:0]}
+N 760 -140 740 -140 {}
+N 740 -140 740 -70 {}
+N 740 -70 740 0 {}
+N 740 0 760 0 {}
+C {lab_pin.sym} 740 -70 0 0 {name=l23 lab=IB_DAC}
+C {lab_pin.sym} 800 30 0 1 {name=l24 lab=VSSA}
+C {lab_pin.sym} 800 -140 0 1 {name=l25 lab=VSSA}
+C {lab_pin.sym} 800 0 0 1 {name=l26 lab=VSSA}
+T {bit 2, 4 units} 1120 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 1 {name=MON2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -300 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 1140 -330 1140 -420 {}
+N 1260 -330 1260 -500 {}
+N 1140 -270 1140 -240 {}
+N 1140 -240 1200 -240 {}
+N 1200 -240 1260 -240 {}
+N 1260 -240 1260 -270 {}
+C {lab_pin.sym} 1180 -300 0 1 {name=l27 lab=ON[2]}
+C {lab_pin.sym} 1220 -300 0 0 {name=l28 lab=OFF[2]}
+C {lab_pin.sym} 1140 -300 0 0 {name=l29 lab=VSSA}
+C {lab_pin.sym} 1260 -300 0 1 {name=l30 lab=VSSA}
+C {lab_pin.sym} 1200 -240 0 1 {name=l31 lab=BIT2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -140 0 0 {name=MU2A[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=MU2B[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1200 -240 1200 -170 {}
+N 1200 -110 1200 -70 {}
+N 1200 -70 1200 -30 {}
+C {lab_pin.sym} 1200 -70 0 1 {name=l32 lab=U2A[3:0]}
+N 1160 -140 1140 -140 {}
+N 1140 -140 1140 -70 {}
+N 1140 -70 1140 0 {}
+N 1140 0 1160 0 {}
+C {lab_pin.sym} 1140 -70 0 0 {name=l33 lab=IB_DAC}
+C {lab_pin.sym} 1200 30 0 1 {name=l34 lab=VSSA}
+C {lab_pin.sym} 1200 -140 0 1 {name=l35 lab=VSSA}
+C {lab_pin.sym} 1200 0 0 1 {name=l36 lab=VSSA}
+T {bit 3, 8 units} 1520 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -300 0 1 {name=MON3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -300 0 0 {name=MOFF3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+N 1540 -330 1540 -420 {}
+N 1660 -330 1660 -500 {}
+N 1540 -270 1540 -240 {}
+N 1540 -240 1600 -240 {}
+N 1600 -240 1660 -240 {}
+N 1660 -240 1660 -270 {}
+C {lab_pin.sym} 1580 -300 0 1 {name=l37 lab=ON[3]}
+C {lab_pin.sym} 1620 -300 0 0 {name=l38 lab=OFF[3]}
+C {lab_pin.sym} 1540 -300 0 0 {name=l39 lab=VSSA}
+C {lab_pin.sym} 1660 -300 0 1 {name=l40 lab=VSSA}
+C {lab_pin.sym} 1600 -240 0 1 {name=l41 lab=BIT3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -140 0 0 {name=MU3A[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=MU3B[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1600 -240 1600 -170 {}
+N 1600 -110 1600 -70 {}
+N 1600 -70 1600 -30 {}
+C {lab_pin.sym} 1600 -70 0 1 {name=l42 lab=U3A[7:0]}
+N 1560 -140 1540 -140 {}
+N 1540 -140 1540 -70 {}
+N 1540 -70 1540 0 {}
+N 1540 0 1560 0 {}
+C {lab_pin.sym} 1540 -70 0 0 {name=l43 lab=IB_DAC}
+C {lab_pin.sym} 1600 30 0 1 {name=l44 lab=VSSA}
+C {lab_pin.sym} 1600 -140 0 1 {name=l45 lab=VSSA}
+C {lab_pin.sym} 1600 0 0 1 {name=l46 lab=VSSA}
+T {bit 4, 16 units} 1920 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -300 0 1 {name=MON4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=MOFF4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+N 1940 -330 1940 -420 {}
+N 2060 -330 2060 -500 {}
+N 1940 -270 1940 -240 {}
+N 1940 -240 2000 -240 {}
+N 2000 -240 2060 -240 {}
+N 2060 -240 2060 -270 {}
+C {lab_pin.sym} 1980 -300 0 1 {name=l47 lab=ON[4]}
+C {lab_pin.sym} 2020 -300 0 0 {name=l48 lab=OFF[4]}
+C {lab_pin.sym} 1940 -300 0 0 {name=l49 lab=VSSA}
+C {lab_pin.sym} 2060 -300 0 1 {name=l50 lab=VSSA}
+C {lab_pin.sym} 2000 -240 0 1 {name=l51 lab=BIT4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -140 0 0 {name=MU4A[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MU4B[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2000 -240 2000 -170 {}
+N 2000 -110 2000 -70 {}
+N 2000 -70 2000 -30 {}
+C {lab_pin.sym} 2000 -70 0 1 {name=l52 lab=U4A[15:0]}
+N 1960 -140 1940 -140 {}
+N 1940 -140 1940 -70 {}
+N 1940 -70 1940 0 {}
+N 1940 0 1960 0 {}
+C {lab_pin.sym} 1940 -70 0 0 {name=l53 lab=IB_DAC}
+C {lab_pin.sym} 2000 30 0 1 {name=l54 lab=VSSA}
+C {lab_pin.sym} 2000 -140 0 1 {name=l55 lab=VSSA}
+C {lab_pin.sym} 2000 0 0 1 {name=l56 lab=VSSA}
+T {bit 5, 32 units} 2320 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -300 0 1 {name=MON5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -300 0 0 {name=MOFF5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+N 2340 -330 2340 -420 {}
+N 2460 -330 2460 -500 {}
+N 2340 -270 2340 -240 {}
+N 2340 -240 2400 -240 {}
+N 2400 -240 2460 -240 {}
+N 2460 -240 2460 -270 {}
+C {lab_pin.sym} 2380 -300 0 1 {name=l57 lab=ON[5]}
+C {lab_pin.sym} 2420 -300 0 0 {name=l58 lab=OFF[5]}
+C {lab_pin.sym} 2340 -300 0 0 {name=l59 lab=VSSA}
+C {lab_pin.sym} 2460 -300 0 1 {name=l60 lab=VSSA}
+C {lab_pin.sym} 2400 -240 0 1 {name=l61 lab=BIT5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -140 0 0 {name=MU5A[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 0 0 0 {name=MU5B[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2400 -240 2400 -170 {}
+N 2400 -110 2400 -70 {}
+N 2400 -70 2400 -30 {}
+C {lab_pin.sym} 2400 -70 0 1 {name=l62 lab=U5A[31:0]}
+N 2360 -140 2340 -140 {}
+N 2340 -140 2340 -70 {}
+N 2340 -70 2340 0 {}
+N 2340 0 2360 0 {}
+C {lab_pin.sym} 2340 -70 0 0 {name=l63 lab=IB_DAC}
+C {lab_pin.sym} 2400 30 0 1 {name=l64 lab=VSSA}
+C {lab_pin.sym} 2400 -140 0 1 {name=l65 lab=VSSA}
+C {lab_pin.sym} 2400 0 0 1 {name=l66 lab=VSSA}
+T {bit 6, 64 units} 2720 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 -300 0 1 {name=MON6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -300 0 0 {name=MOFF6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+N 2740 -330 2740 -420 {}
+N 2860 -330 2860 -500 {}
+N 2740 -270 2740 -240 {}
+N 2740 -240 2800 -240 {}
+N 2800 -240 2860 -240 {}
+N 2860 -240 2860 -270 {}
+C {lab_pin.sym} 2780 -300 0 1 {name=l67 lab=ON[6]}
+C {lab_pin.sym} 2820 -300 0 0 {name=l68 lab=OFF[6]}
+C {lab_pin.sym} 2740 -300 0 0 {name=l69 lab=VSSA}
+C {lab_pin.sym} 2860 -300 0 1 {name=l70 lab=VSSA}
+C {lab_pin.sym} 2800 -240 0 1 {name=l71 lab=BIT6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -140 0 0 {name=MU6A[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 0 0 0 {name=MU6B[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2800 -240 2800 -170 {}
+N 2800 -110 2800 -70 {}
+N 2800 -70 2800 -30 {}
+C {lab_pin.sym} 2800 -70 0 1 {name=l72 lab=U6A[63:0]}
+N 2760 -140 2740 -140 {}
+N 2740 -140 2740 -70 {}
+N 2740 -70 2740 0 {}
+N 2740 0 2760 0 {}
+C {lab_pin.sym} 2740 -70 0 0 {name=l73 lab=IB_DAC}
+C {lab_pin.sym} 2800 30 0 1 {name=l74 lab=VSSA}
+C {lab_pin.sym} 2800 -140 0 1 {name=l75 lab=VSSA}
+C {lab_pin.sym} 2800 0 0 1 {name=l76 lab=VSSA}
+T {unit sinks W/L 2/10, two in series per unit: the gate area of four 1/10 devices for under 1 % current mismatch with half the instances (L stays within the model's 10 um), one instance per device} 400 60 0 0 0.15 0.15 {}
+T {bit switches W/L 0.3/0.13 per unit current, 2^k copies, so every bit node sits at the same voltage; the bus on the left, the return RET on the right} 400 -600 0 0 0.15 0.15 {}
+T {half unit} 3120 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -300 0 1 {name=MHON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -300 0 0 {name=MHOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3140 -330 3140 -420 {}
+N 3260 -330 3260 -500 {}
+N 3140 -270 3140 -240 {}
+N 3140 -240 3200 -240 {}
+N 3200 -240 3260 -240 {}
+N 3260 -240 3260 -270 {}
+C {lab_pin.sym} 3180 -300 0 1 {name=l77 lab=CALN}
+C {lab_pin.sym} 3220 -300 0 0 {name=l78 lab=CALP}
+C {lab_pin.sym} 3140 -300 0 0 {name=l79 lab=VSSA}
+C {lab_pin.sym} 3260 -300 0 1 {name=l80 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -140 0 0 {name=MH0 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -20 0 0 {name=MH1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 100 0 0 {name=MH2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 220 0 0 {name=MH3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four 2/10 in series, half the unit current; one unit switch each way} 3240 -170 0 0 0.15 0.15 {}
+N 3200 -240 3200 -170 {}
+C {lab_pin.sym} 3200 -240 0 1 {name=l81 lab=HALF}
+N 3200 -110 3200 -50 {}
+N 3200 10 3200 70 {}
+N 3200 130 3200 190 {}
+C {lab_pin.sym} 3160 -140 0 0 {name=l82 lab=IB_DAC}
+C {lab_pin.sym} 3200 -140 0 1 {name=l83 lab=VSSA}
+C {lab_pin.sym} 3160 -20 0 0 {name=l84 lab=IB_DAC}
+C {lab_pin.sym} 3200 -20 0 1 {name=l85 lab=VSSA}
+C {lab_pin.sym} 3160 100 0 0 {name=l86 lab=IB_DAC}
+C {lab_pin.sym} 3200 100 0 1 {name=l87 lab=VSSA}
+C {lab_pin.sym} 3160 220 0 0 {name=l88 lab=IB_DAC}
+C {lab_pin.sym} 3200 220 0 1 {name=l89 lab=VSSA}
+C {lab_pin.sym} 3200 250 0 1 {name=l90 lab=VSSA}
+T {sign switches} 3540 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS W/L 4/0.13 in triode, n-well on RET so it keeps no back bias; the bus stays within 0.1 V of RET at full scale, above every bit node} 3640 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -300 0 0 {name=MSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3620 -270 3680 -270 {}
+N 3680 -270 3680 -420 {}
+C {lab_pin.sym} 3620 -330 0 0 {name=l91 lab=DACP}
+C {lab_pin.sym} 3620 -300 0 1 {name=l92 lab=RET}
+N 3820 -270 3880 -270 {}
+N 3880 -270 3880 -420 {}
+C {lab_pin.sym} 3820 -330 0 0 {name=l93 lab=DACN}
+C {lab_pin.sym} 3820 -300 0 1 {name=l94 lab=RET}
+C {lab_pin.sym} 3580 -300 0 0 {name=l95 lab=SIGNN}
+C {lab_pin.sym} 3780 -300 0 0 {name=l96 lab=SIGNP}
+N 340 -420 740 -420 {}
+N 740 -420 1140 -420 {}
+N 1140 -420 1540 -420 {}
+N 1540 -420 1940 -420 {}
+N 1940 -420 2340 -420 {}
+N 2340 -420 2740 -420 {}
+N 2740 -420 3140 -420 {}
+N 3140 -420 3680 -420 {}
+N 3680 -420 3880 -420 {}
+C {lab_pin.sym} 340 -420 0 0 {name=l97 lab=BUS}
+N 460 -500 860 -500 {}
+N 860 -500 1260 -500 {}
+N 1260 -500 1660 -500 {}
+N 1660 -500 2060 -500 {}
+N 2060 -500 2460 -500 {}
+N 2460 -500 2860 -500 {}
+N 2860 -500 3260 -500 {}
+C {lab_pin.sym} 3260 -500 0 1 {name=l98 lab=RET}
+T {switch drivers} -80 240 0 0 0.3 0.3 {}
+T {W/L 1/0.13 and 0.5/0.13 inverters; the switch drivers run from DRIVE, so a switch gate is never above the return by more than half its drop, and the sign drivers from VDDA, so an off sign switch stays off} -80 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP_OFF[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN_OFF[6:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 430 20 450 {}
+N 20 450 20 470 {}
+N -20 400 -40 400 {}
+N -40 400 -40 450 {}
+N -40 450 -40 500 {}
+N -40 500 -20 500 {}
+N -40 450 -60 450 {}
+C {lab_pin.sym} -60 450 0 0 {name=l99 lab=TRIM_M[6:0]}
+N 20 450 60 450 {}
+C {lab_pin.sym} 60 450 0 1 {name=l100 lab=OFF[6:0]}
+C {lab_pin.sym} 20 370 0 1 {name=l101 lab=DRIVE}
+C {lab_pin.sym} 20 400 0 1 {name=l102 lab=VDDA}
+C {lab_pin.sym} 20 530 0 1 {name=l103 lab=VSSA}
+C {lab_pin.sym} 20 500 0 1 {name=l104 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MP_ON[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MN_ON[6:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 430 320 450 {}
+N 320 450 320 470 {}
+N 280 400 260 400 {}
+N 260 400 260 450 {}
+N 260 450 260 500 {}
+N 260 500 280 500 {}
+N 260 450 240 450 {}
+C {lab_pin.sym} 240 450 0 0 {name=l105 lab=OFF[6:0]}
+N 320 450 360 450 {}
+C {lab_pin.sym} 360 450 0 1 {name=l106 lab=ON[6:0]}
+C {lab_pin.sym} 320 370 0 1 {name=l107 lab=DRIVE}
+C {lab_pin.sym} 320 400 0 1 {name=l108 lab=VDDA}
+C {lab_pin.sym} 320 530 0 1 {name=l109 lab=VSSA}
+C {lab_pin.sym} 320 500 0 1 {name=l110 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MP_SIGNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=MN_SIGNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 430 720 450 {}
+N 720 450 720 470 {}
+N 680 400 660 400 {}
+N 660 400 660 450 {}
+N 660 450 660 500 {}
+N 660 500 680 500 {}
+N 660 450 640 450 {}
+C {lab_pin.sym} 640 450 0 0 {name=l111 lab=TRIM_S}
+N 720 450 760 450 {}
+C {lab_pin.sym} 760 450 0 1 {name=l112 lab=SIGNN}
+C {lab_pin.sym} 720 370 0 1 {name=l113 lab=VDDA}
+C {lab_pin.sym} 720 400 0 1 {name=l114 lab=VDDA}
+C {lab_pin.sym} 720 530 0 1 {name=l115 lab=VSSA}
+C {lab_pin.sym} 720 500 0 1 {name=l116 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MP_SIGNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MN_SIGNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 430 1020 450 {}
+N 1020 450 1020 470 {}
+N 980 400 960 400 {}
+N 960 400 960 450 {}
+N 960 450 960 500 {}
+N 960 500 980 500 {}
+N 960 450 940 450 {}
+C {lab_pin.sym} 940 450 0 0 {name=l117 lab=SIGNN}
+N 1020 450 1060 450 {}
+C {lab_pin.sym} 1060 450 0 1 {name=l118 lab=SIGNP}
+C {lab_pin.sym} 1020 370 0 1 {name=l119 lab=VDDA}
+C {lab_pin.sym} 1020 400 0 1 {name=l120 lab=VDDA}
+C {lab_pin.sym} 1020 530 0 1 {name=l121 lab=VSSA}
+C {lab_pin.sym} 1020 500 0 1 {name=l122 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MP_CALN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MN_CALN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 430 1420 450 {}
+N 1420 450 1420 470 {}
+N 1380 400 1360 400 {}
+N 1360 400 1360 450 {}
+N 1360 450 1360 500 {}
+N 1360 500 1380 500 {}
+N 1360 450 1340 450 {}
+C {lab_pin.sym} 1340 450 0 0 {name=l123 lab=CAL}
+N 1420 450 1460 450 {}
+C {lab_pin.sym} 1460 450 0 1 {name=l124 lab=CALN}
+C {lab_pin.sym} 1420 370 0 1 {name=l125 lab=DRIVE}
+C {lab_pin.sym} 1420 400 0 1 {name=l126 lab=VDDA}
+C {lab_pin.sym} 1420 530 0 1 {name=l127 lab=VSSA}
+C {lab_pin.sym} 1420 500 0 1 {name=l128 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=MP_CALP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MN_CALP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1720 430 1720 450 {}
+N 1720 450 1720 470 {}
+N 1680 400 1660 400 {}
+N 1660 400 1660 450 {}
+N 1660 450 1660 500 {}
+N 1660 500 1680 500 {}
+N 1660 450 1640 450 {}
+C {lab_pin.sym} 1640 450 0 0 {name=l129 lab=CALN}
+N 1720 450 1760 450 {}
+C {lab_pin.sym} 1760 450 0 1 {name=l130 lab=CALP}
+C {lab_pin.sym} 1720 370 0 1 {name=l131 lab=DRIVE}
+C {lab_pin.sym} 1720 400 0 1 {name=l132 lab=VDDA}
+C {lab_pin.sym} 1720 530 0 1 {name=l133 lab=VSSA}
+C {lab_pin.sym} 1720 500 0 1 {name=l134 lab=VSSA}
+T {return, loads and filter} 2200 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2300 400 0 0 {name=RTOP w=1e-6 l=24e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 560 0 0 {name=RBOTTOM w=1e-6 l=24e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {RTOP and RBOTTOM, rppd 1/24 each, carry all 127.5 units whatever the code, so RET sits about 0.27 V under VDDA at tt and tracks the preamp's load drop; DRIVE, halfway down, supplies the switch drivers} 2340 300 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2300 370 0 0 {name=l135 lab=VDDA}
+N 2300 430 2300 480 {}
+N 2300 480 2300 530 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 480 0 0 {name=MDRIVE l=5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS decoupling, 300 um2, takes the drivers gate charge; at 200 um2 the settling at fast stretches from 11 to 21 ns, at 600 um2 at slow from 17 to 21 ns} 2460 425 0 0 0.15 0.15 {}
+N 2300 480 2400 480 {}
+C {lab_pin.sym} 2300 480 0 0 {name=l136 lab=DRIVE}
+C {lab_pin.sym} 2440 450 0 1 {name=l137 lab=VSSA}
+C {lab_pin.sym} 2440 510 0 1 {name=l138 lab=VSSA}
+C {lab_pin.sym} 2440 480 0 1 {name=l139 lab=VSSA}
+N 2300 590 2300 660 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+N 2300 660 2300 720 {}
+C {lab_pin.sym} 2300 780 0 0 {name=l140 lab=VSSA}
+T {MIM 26x26 um, 1 pF, takes the charge that a closing bit switch draws} 2340 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd W/L 1/9.4, 2.5 kohm, 0.42 mV per unit} 2720 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 2700 660 2700 720 {}
+C {lab_pin.sym} 2900 780 0 0 {name=l141 lab=RET}
+N 2700 780 2700 840 {}
+N 2700 840 2800 840 {}
+N 2800 840 2800 690 {}
+N 2800 690 2900 690 {}
+N 2900 690 2900 720 {}
+C {lab_pin.sym} 2800 840 0 1 {name=l142 lab=DACP}
+C {sg13g2_pr/rppd.sym} 3200 750 0 0 {name=RN w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3400 750 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 3200 660 3200 720 {}
+C {lab_pin.sym} 3400 780 0 0 {name=l143 lab=RET}
+N 3200 780 3200 840 {}
+N 3200 840 3300 840 {}
+N 3300 840 3300 690 {}
+N 3300 690 3400 690 {}
+N 3400 690 3400 720 {}
+C {lab_pin.sym} 3300 840 0 1 {name=l144 lab=DACN}
+T {MIM 20x20 um, 0.6 pF to RET, tau near 1.6 ns with the load; returned to RET so a code step draws no current from the return resistor} 2900 900 0 0 0.15 0.15 {}
+N 2300 660 2700 660 {}
+N 2700 660 3200 660 {}
+C {lab_pin.sym} 3200 660 0 1 {name=l145 lab=RET}
+T {wire loads} 4000 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 400 0 0 {name=CW0 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 4000 370 0 0 {name=l146 lab=IB_DAC}
+C {lab_pin.sym} 4000 430 0 0 {name=l147 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 4100 400 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 4100 370 0 0 {name=l148 lab=BUS}
+C {lab_pin.sym} 4100 430 0 0 {name=l149 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 4200 400 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 4200 370 0 0 {name=l150 lab=DACP}
+C {lab_pin.sym} 4200 430 0 0 {name=l151 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 4300 400 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 4300 370 0 0 {name=l152 lab=DACN}
+C {lab_pin.sym} 4300 430 0 0 {name=l153 lab=VSSA}
+T {estimated routing: gate line, bus, outputs} 4000 460 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -400 0 0 {name=q1 lab=TRIM_S}
 C {ipin.sym} -400 -380 0 0 {name=q2 lab=TRIM_M[6:0]}
 C {ipin.sym} -400 -360 0 0 {name=q3 lab=CAL}

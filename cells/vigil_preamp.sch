@@ -10,11 +10,11 @@ T {main pair} -60 -250 0 0 0.3 0.3 {}
 T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
 T {tails} -300 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/26, 6.5 kohm with 35 uA, drop 0.23 V at fast leaves the bleed saturated} -160 -470 0 0 0.15 0.15 {}
+T {rppd 1/26, about 7 kohm; its drop (0.26 V at tt, 0.24 V at fast) is what the cascode leaves, and the bleed stays saturated in it} -160 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {matched to R1} 200 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {11 x M10, 110 uA of 160 uA; W 7.5u a finger for Vdsat 0.22 V at fast} -740 -515 0 0 0.15 0.15 {}
+T {11 x M10, 110 uA of the 150 uA a side; 7.5u fingers for a Vdsat of 0.22 V at fast, 23 mV under the drop} -740 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M11} 380 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,7 +47,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -300 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 mode
 T {copy of M7, 10 uA into M10} -960 -355 0 0 0.15 0.15 {}
 T {cascode bias} 960 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1000 -460 0 0 {name=R3 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/20 with 10 uA puts VCAS 65 mV under VDDA, so M1 keeps 33 mV over its Vdsat at slow and MC1 11 mV at fast} 1020 -470 0 0 0.15 0.15 {}
+T {rppd 1/20 with 10 uA puts VCAS 65 mV under VDDA, so M1 keeps 26 mV over its Vdsat at slow and MC1 39 mV at fast} 1020 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M7, 10 uA} 1020 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -25,7 +25,7 @@ let pos_cal1 = vector(14)
 let neg_cal1 = vector(14)
 let pos_cal0 = vector(14)
 let neg_cal0 = vector(14)
-let nodes = vector(6)
+let nodes = vector(7)
 set results = $curplot
 
 * transfer, half unit off (CAL high) then on
@@ -41,6 +41,7 @@ while cal ge 0
     let vbus = v(xdac.bus)
     let vbit6 = v(xdac.bit6)
     let vbit0 = v(xdac.bit0)
+    let vret = v(xdac.ret)
     let vib = v(ib)
     let idd = -i(vdd)
     set point = $curplot
@@ -56,6 +57,7 @@ while cal ge 0
         let nodes[2] = {$point}.vbit6
         let nodes[3] = {$point}.vbit0
         let nodes[4] = {$point}.idd
+        let nodes[6] = {$point}.vret
       end
     else
       let pos_cal0[j] = {$point}.out
@@ -129,19 +131,22 @@ echo "full_scale_pos_cal0_mv = $&full_scale_pos_cal0_mv"
 
 * operating point at full code
 let v_ib_dac = nodes[0]
+let v_dump_full = nodes[6]
 let v_bus_full = nodes[1]
 let v_bit6_on = nodes[2]
 let v_bit0_on = nodes[3]
 let v_bit0_off = nodes[5]
 let idd_full_ua = nodes[4] * 1e6
 echo "v_ib_dac = $&v_ib_dac"
+echo "v_dump_full = $&v_dump_full"
 echo "v_bus_full = $&v_bus_full"
 echo "v_bit6_on = $&v_bit6_on"
 echo "v_bit0_on = $&v_bit0_on"
 echo "v_bit0_off = $&v_bit0_off"
 echo "idd_full_ua = $&idd_full_ua"
 
-* settling of DACP to 1/4 LSB of its value 99 ns after each step
+* settling of DACN - DACP, and of DACP alone, to 1/4 LSB of its value 99 ns
+* after each step
 alter vcalsel dc = 0
 tran 20p 410n
 let start = vector(4)
@@ -151,16 +156,27 @@ let start[2] = 210n
 let start[3] = 310n
 let j = 0
 let worst = 0
+let worst_single = 0
+let difference = v(dacn) - v(dacp)
 foreach step fullscale down midscale sign
   let t1 = start[j]
   let t2 = t1 + 99n
-  meas tran final find v(dacp) at=$&t2
-  let error = abs(v(dacp) - final)
-  let late = (time ge t1) * (time lt t2) * (error gt {$results}.lsb / 4)
+  meas tran final find difference at=$&t2
+  meas tran final_single find v(dacp) at=$&t2
+  let late = (time ge t1) * (time lt t2) * (abs(difference - final) gt {$results}.lsb / 4)
   let settle = (vecmax(time * late) - t1) * 1e9
+  let late = (time ge t1) * (time lt t2) * (abs(v(dacp) - final_single) gt {$results}.lsb / 4)
+  let settle_single = (vecmax(time * late) - t1) * 1e9
   echo "settle_{$step}_ns = $&settle"
+  echo "settle_{$step}_dacp_ns = $&settle_single"
   let worst = max(worst, settle)
+  let worst_single = max(worst_single, settle_single)
   let j = j + 1
 end
 echo "settle_max_ns = $&worst"
+echo "settle_max_dacp_ns = $&worst_single"
+* The controller counts its first vote 19 ns after a code change (three
+* discarded votes at 5 ns, less the preamp's own settling).
+let settled_before_vote = worst lt 19
+echo "settled_before_vote = $&settled_before_vote"
 .endc

@@ -20,4 +20,18 @@ The front-end gain falls from 3.7 to 2.6 at the fast corner (hot, low rppd), so 
 
 ## Fix
 
-Not fixed yet. This is the first recorded attempt on the row; the noise row stays on the pending list with its best figure. The candidates are a longer, lower-gm follower current source and more preamp gain at the fast corner (a load that tracks the bleed current).
+We made three recorded attempts, each run with `signoff sim signoff/vigil.toml noise --corner CORNER --samples 0`.
+
+| Attempt | Change | tt | slow | fast | gain at fast |
+|---|---|---|---|---|---|
+| first cut | | 0.311 mV | 0.253 mV | 0.380 mV | 2.58 |
+| 1 | cascoded main pair, bleed sources 7.5u a finger so they stay saturated at fast, loads 1/26 (drop 0.29 V at tt), latch input pair 4u | | | 0.319 mV | 3.82 |
+| 2 | DAC return node lowered by about the load drop, so the auxiliary pair is saturated at fast; transmission-gate series switches | 0.232 mV | 0.188 mV | 0.282 mV | 5.00 |
+
+The cascode removes the main pair's output conductance, and the saturated bleed sources and auxiliary pair remove theirs, so the output resistance at fast rises from about 1.8 to 3.5 kohm. The gain rises with it, and the same resistance lowers the noise bandwidth at the preamp output, so the followers' part falls from 0.251 to 0.181 mV at fast even though it is referred to the input before the gain.
+
+In attempt 1 the auxiliary pair was still in triode at fast (Vds 40 mV under its saturation voltage), because its gates sat at VDDA. Attempt 2 fixes it in the DAC (see the note on DAC settling), and the noise bench's operating point now gives it 204 mV of headroom at fast. The bleed sources keep 23 mV at fast, where the drop is smallest.
+
+The parts after attempt 2 at fast are the followers with their sources 0.181 mV, the preamp 0.176 mV, the auxiliary pair 0.078 mV, the latch 0.067 mV, the DAC 0.062 mV and the switches 0.034 mV.
+
+The latch term is sampled every 50 ps instead of 25 ps, which halves the transient's breakpoints. Each sample keeps the device's white density (sigma scales with the inverse square root of the hold time), and a 50 ps hold still covers the latch's regeneration bandwidth. A run takes 3.7 minutes at one corner.

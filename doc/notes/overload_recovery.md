@@ -11,3 +11,14 @@ With 300 mV at the input the preamp is fully steered and its outputs swing about
 ## Fix
 
 Two cross-coupled neutralizing devices (half the width of an auxiliary device, drain and source on the opposite output) cancel the auxiliary pair's overlap capacitance for differential swings, and the kick on the DAC fell to 0.8 mV. A PMOS switch in the latch cell now shorts the preamp outputs for about 0.7 ns after each falling clock edge (a two-stage delay and a NAND), so the preamp starts every reset phase from zero. In the same transient the preamp output then reached -4.7 mV of its final -4.2 mV at the rising edge, with the right sign, and the latch decided correctly. The chain bench counts these cycles in wrong_decisions at every corner.
+
+## Series switches at full scale
+
+The first decision of a conversion can see a pin at 0.6 V. The series switch in vigil_shift was an NMOS (W/L 10/0.13) with its gate at VDDA, so at slow (1.08 V, -40 C) it had a Vgs of only 0.48 V against a threshold near 0.55 V with its back bias, and a DC check of that device alone gave 86 kohm at 0.6 V. Each series switch is now a transmission gate, the NMOS in parallel with a PMOS (W/L 36/0.13, gate on CAL, n-well at VDDA). The same check gives these on-resistances at 0.6 V:
+
+| Device at 0.6 V | tt | slow | fast |
+|---|---|---|---|
+| NMOS 10/0.13, gate at VDDA | 0.72 kohm | 86 kohm | 0.21 kohm |
+| PMOS 10/0.13, gate at ground, n-well at VDDA | 1.9 kohm | 7.0 kohm | 1.0 kohm |
+
+The 36 um PMOS therefore passes 0.6 V at slow with about 2 kohm, the same as the signal source, while the NMOS still carries the lower half of the range. The extra capacitance on the follower gates also lowered the kickback at every corner (see the note on kickback through the preamp's common mode). The chain bench's recovery cycles at +/-0.6 V check the whole path.
