@@ -68,6 +68,7 @@ cosim-smoke: rtl
 # passives against devices run on the block decks alone.
 CROSSINGS := build/crossings
 SIM_CROSS := taskset -c 3-5 signoff sim signoff/vigil.toml kickback decision --samples 0
+NOISE_CROSS := taskset -c 3-5 signoff sim signoff/vigil.toml noise --samples 0
 BLOCK_DECKS := dac_ss dac_ff_low dac_ss_hot dac_ss_bcs dac_ff_wcs bias_ss bias_ff_low bias_ss_hot
 
 .PHONY: crossings
@@ -76,12 +77,14 @@ crossings: netlists rtl
 	$(SIM_CROSS) --corner slow --out $(CROSSINGS)/slow > $(CROSSINGS)/slow.log
 	$(SIM_CROSS) --corner fast --at vdd=1.08 --at vddd=1.08 --out $(CROSSINGS)/ff_low > $(CROSSINGS)/ff_low.log
 	$(SIM_CROSS) --corner slow --at temp=85 --out $(CROSSINGS)/ss_hot > $(CROSSINGS)/ss_hot.log
+	$(NOISE_CROSS) --corner fast --at vdd=1.08 --at vddd=1.08 --out $(CROSSINGS)/noise_ff_low > $(CROSSINGS)/noise_ff_low.log
+	$(NOISE_CROSS) --corner slow --at temp=85 --out $(CROSSINGS)/noise_ss_hot > $(CROSSINGS)/noise_ss_hot.log
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi' \
 	  'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )' > benches/blocks/.spiceinit
 	cd benches/blocks && printf '%s\n' $(BLOCK_DECKS) | xargs -P 3 -I{} \
 	  sh -c 'taskset -c 3-5 ngspice -b {}.sp > ../../$(CROSSINGS)/{}.log 2>&1'
-	@grep -h -E '^(kickback|decision) ' $(CROSSINGS)/*.log
+	@grep -h -E '^(kickback|decision|noise) ' $(CROSSINGS)/*.log | cut -c1-160
 	@grep -H -E '^(settle_max_ns|settled_before_vote|lsb_mv|full_scale_pos_mv|v_dump_full|v_bus_full|v_bit6_on) =' $(CROSSINGS)/dac_*.log
 	@grep -H -E '^(ib_shift_ua|ib_pre_ua|ib_aux_ua|ib_dac_ua|ib_pre_change_pct|supply_ua) =' $(CROSSINGS)/bias_*.log

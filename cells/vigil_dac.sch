@@ -403,9 +403,9 @@ C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=26e-6 l=26e-
 N 2300 660 2300 720 {}
 C {lab_pin.sym} 2300 780 0 0 {name=l140 lab=VSSA}
 T {MIM 26x26 um, 1 pF, takes the charge that a closing bit switch draws} 2340 720 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd W/L 1/9.4, 2.5 kohm, 0.42 mV per unit} 2720 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd W/L 1/10.4, 2.8 kohm, 0.44 mV per unit at tt; 1/9.4 left 24.5 mV of range at the input with ss devices and bcs rppd} 2720 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 N 2700 660 2700 720 {}
 C {lab_pin.sym} 2900 780 0 0 {name=l141 lab=RET}
 N 2700 780 2700 840 {}
@@ -414,8 +414,8 @@ N 2800 840 2800 690 {}
 N 2800 690 2900 690 {}
 N 2900 690 2900 720 {}
 C {lab_pin.sym} 2800 840 0 1 {name=l142 lab=DACP}
-C {sg13g2_pr/rppd.sym} 3200 750 0 0 {name=RN w=1e-6 l=9.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3400 750 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3200 750 0 0 {name=RN w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3400 750 0 0 {name=CN model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 N 3200 660 3200 720 {}
 C {lab_pin.sym} 3400 780 0 0 {name=l143 lab=RET}
 N 3200 780 3200 840 {}
@@ -424,7 +424,7 @@ N 3300 840 3300 690 {}
 N 3300 690 3400 690 {}
 N 3400 690 3400 720 {}
 C {lab_pin.sym} 3300 840 0 1 {name=l144 lab=DACN}
-T {MIM 20x20 um, 0.6 pF to RET, tau near 1.6 ns with the load; returned to RET so a code step draws no current from the return resistor} 2900 900 0 0 0.15 0.15 {}
+T {MIM 19x19 um, 0.55 pF to RET, tau near 1.6 ns with the load; returned to RET so a code step draws no current from the return resistor} 2900 900 0 0 0.15 0.15 {}
 N 2300 660 2700 660 {}
 N 2700 660 3200 660 {}
 C {lab_pin.sym} 3200 660 0 1 {name=l145 lab=RET}

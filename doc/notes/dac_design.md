@@ -1,6 +1,6 @@
 # Trim DAC (vigil_dac)
 
-The trim DAC converts the 8-bit sign-magnitude code into a small differential voltage on DACP and DACN, which drive the gates of the auxiliary pair in the preamp. Seven binary-weighted NMOS current sinks (127 units of 167 nA) are steered either onto a common bus or into the return node RET. The bus reaches DACP when TRIM_S is high and DACN when it is low, so the current pulls the selected output down through its 2.5 kohm rppd load, which also hangs from RET. Every unit flows through the return resistor from VDDA to RET whatever the code, so RET sits about 0.27 V under VDDA at tt and the auxiliary pair's gates are lowered by about the preamp's load drop (see the note on DAC settling). One unit gives about 0.44 mV and the full code about 55 mV.
+The trim DAC converts the 8-bit sign-magnitude code into a small differential voltage on DACP and DACN, which drive the gates of the auxiliary pair in the preamp. Seven binary-weighted NMOS current sinks (127 units of 167 nA) are steered either onto a common bus or into the return node RET. The bus reaches DACP when TRIM_S is high and DACN when it is low, so the current pulls the selected output down through its 2.8 kohm rppd load, which also hangs from RET. Every unit flows through the return resistor from VDDA to RET whatever the code, so RET sits about 0.27 V under VDDA at tt and the auxiliary pair's gates are lowered by about the preamp's load drop (see the note on DAC settling). One unit gives about 0.48 mV and the full code about 61 mV at tt.
 
 Each unit is two W/L 2/10 NMOS devices in series, one instance per device, all gated by the IB_DAC line. The reference diode is 15 such units fed with 2.5 uA from the bias cell. We stack devices because a single 1/10 device mismatches by 1.9 % in current, which puts the 3-sigma DNL at the mid-scale carry near 0.65 LSB. The first stack of four 1/10 devices measured 0.66 % and a 3-sigma DNL of 0.23 LSB; the present stack has the same gate area with half the instances (see the notes on DAC matching and instance count).
 
@@ -8,7 +8,7 @@ Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.
 
 When CAL is low, a half-unit sink (four 2/10 devices in series, about 0.48 LSB at tt) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
 
-A 0.6 pF MIM capacitor from each output to RET sets a time constant near 1.6 ns with the load, and RET and DRIVE have their own decoupling. Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
+A 0.55 pF MIM capacitor from each output to RET sets a time constant near 1.6 ns with the load, and RET and DRIVE have their own decoupling. Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
 
 ## Ports
 
@@ -17,7 +17,7 @@ A 0.6 pF MIM capacitor from each output to RET sets a time constant near 1.6 ns 
 | TRIM_S | in | Sign, high pulls DACP down and low pulls DACN down |
 | TRIM_M[6:0] | in | Magnitude, binary weighted, 0 to VDDA |
 | CAL | in | High during the search, which leaves the half unit in the dump |
-| DACP, DACN | out | Trim voltages, at RET minus the code current times 2.5 kohm |
+| DACP, DACN | out | Trim voltages, at RET minus the code current times 2.8 kohm |
 | IB_DAC | in | 2.5 uA from vigil_bias into the reference diode, about 0.40 V |
 | VDDA, VSSA | supply | 1.2 V analog supply and ground |
 
@@ -27,13 +27,13 @@ The decks are run from benches/blocks with `ngspice -b <deck>` after `make build
 
 | Figure | tt (dac_dc.sp) | ss (dac_ss.sp) | ff (dac_ff.sp) |
 |--------|----------------|----------------|----------------|
-| LSB | 0.436 mV | 0.453 mV | 0.410 mV |
-| Full scale, each sign | 55.4 mV | 57.5 mV | 52.1 mV |
-| Largest systematic DNL at a carry | 0.0007 LSB | 0.0010 LSB | 0.0005 LSB |
+| LSB | 0.481 mV | 0.499 mV | 0.452 mV |
+| Full scale, each sign | 61.1 mV | 63.4 mV | 57.4 mV |
+| Largest systematic DNL at a carry | 0.0007 LSB | 0.0011 LSB | 0.0006 LSB |
 | Monotonic | yes | yes | yes |
 | Half unit | 0.485 LSB | 0.490 LSB | 0.482 LSB |
 | Step -1/2 to +1/2 with CAL low | 0.970 LSB | 0.980 LSB | 0.968 LSB |
-| Settling of DACN - DACP to 1/4 LSB, worst step | 13.3 ns | 17.1 ns | 11.1 ns |
+| Settling of DACN - DACP to 1/4 LSB, worst step | 13.7 ns | 17.8 ns | 11.5 ns |
 | IB_DAC voltage | 0.281 V | 0.344 V | 0.219 V |
 | Supply current, full code | 24.9 uA | 23.8 uA | 26.2 uA |
 
@@ -43,4 +43,4 @@ The mismatch deck dac_mc.sp draws 50 samples with the mos_tt_mismatch models. It
 
 The gate line carries about 42 pF of unit gate capacitance and its small-signal time constant is 1.75 us. At power-up the 2.5 uA reference needs roughly 10 us to charge it, so calibration must not start before the bias has settled.
 
-The code transition from +63 to +64 shows a glitch of about 4 mV on DACP for about 1 ns. The controller counts its first vote 19 ns after a code change, after the 17 ns worst-case settling.
+The code transition from +63 to +64 shows a glitch of about 4 mV on DACP for about 1 ns. The controller counts its first vote 19 ns after a code change, after the 18 ns worst-case settling.

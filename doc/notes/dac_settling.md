@@ -30,19 +30,19 @@ The first version settled DACP within 1/4 LSB only 72 to 94 ns after each step a
 
 The filter capacitors now return to RET, so a code step moves charge only between DACP or DACN and RET, and the current in the return resistor stays constant. The return resistor is split in two equal halves. The drivers are supplied from the tap DRIVE, halfway down, with a 300 um2 MOS decoupling device, and RET has a 1 pF MIM capacitor. The bit nodes then sit at DRIVE less a switch Vgs, 0.36 V at slow instead of 0.25 V with the drivers on RET, and every bit switch keeps its bus and dump above its bit node.
 
-The decoupling on DRIVE is a compromise. The drivers' gate charge makes DRIVE dip, and the bit nodes and the unit currents follow it until it recovers through the return resistor. With 200 um2 the dip was large and the +63 to +64 step took 20.7 ns at fast. With 600 um2 the dip was small but slow to recover, and the full-scale step took 20.7 ns at slow. 300 um2 gives 11 to 17 ns everywhere.
+The decoupling on DRIVE is a compromise. The drivers' gate charge makes DRIVE dip, and the bit nodes and the unit currents follow it until it recovers through the return resistor. With 200 um2 the dip was large and the +63 to +64 step took 20.7 ns at fast. With 600 um2 the dip was small but slow to recover, and the full-scale step took 20.7 ns at slow. 300 um2 gives 11 to 18 ns everywhere. The loads were later lengthened from 1/9.4 to 1/10.4 for trim range (see the note on crossings), with the filter capacitors shrunk to 19x19 um to keep the time constant, and the table is from that version.
 
 The trim acts through DACN less DACP, so the bench now judges the difference and prints DACP alone as well. DACP alone still drifts for about 95 ns with RET, in common mode, and the auxiliary pair's tail current source rejects that.
 
 | Figure at full code | tt (dac_dc.sp) | slow (dac_ss.sp) | ff, 1.08 V, 85 C (dac_ff_low.sp) | fast (dac_ff.sp) |
 |---|---|---|---|---|
 | dump (RET) | 0.921 V | 0.790 V | 0.823 V | 1.054 V |
-| bus | 0.846 V | 0.685 V | 0.754 V | 0.990 V |
-| bit node, bit 6 on | 0.573 V | 0.362 V | 0.569 V | 0.782 V |
+| bus | 0.840 V | 0.676 V | 0.748 V | 0.984 V |
+| bit node, bit 6 on | 0.573 V | 0.361 V | 0.568 V | 0.781 V |
 | bit node, bit 0 off | 0.578 V | 0.366 V | 0.574 V | 0.787 V |
-| LSB | 0.436 mV | 0.453 mV | 0.400 mV | 0.410 mV |
-| settling of DACN - DACP to 1/4 LSB, worst step | 13.3 ns | 17.1 ns | 11.4 ns | 11.1 ns |
-| settling of DACP alone, worst step | 95.6 ns | 95.5 ns | 94.9 ns | 95.5 ns |
+| LSB | 0.481 mV | 0.499 mV | 0.441 mV | 0.452 mV |
+| settling of DACN - DACP to 1/4 LSB, worst step | 13.7 ns | 17.8 ns | 11.7 ns | 11.5 ns |
+| settling of DACP alone, worst step | 95.3 ns | 95.2 ns | 94.5 ns | 95.2 ns |
 
 The controller counts its first vote 19 ns after a code change, so the DAC settles in time at all four.
 
