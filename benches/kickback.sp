@@ -22,7 +22,7 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 vcal cal 0 0
 vts trim_s 0 0
 vtm trim_m 0 0
-xdut inp inn vcm clk outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m iref vdda 0 vigil_comp
+xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m iref vdda vddd 0 vigil_comp
 
 xckinv ckn clk vddd 0 sg13g2_inv_1
 xflopp decp decpn ckn outp vddd vddd 0 sg13g2_dfrbp_1
@@ -30,6 +30,6 @@ xflopn decn decnn ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
 tran 20p 41n
-wrdata kickback.txt v(inp) v(inn) v(clk)
+wrdata kickback.txt v(inp) v(inn) v(clk) v(xdut.shp) v(xdut.shn) v(xdut.xcore.prep) v(xdut.xcore.pren)
 .endc
 .end

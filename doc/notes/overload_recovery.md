@@ -14,4 +14,15 @@ Two cross-coupled neutralizing devices (half the width of an auxiliary device, d
 
 ## Full-scale input
 
-The first decision of a conversion can see the whole input range, +/-0.6 V differential (pins at 0.6 and 0.0 V). The chain now follows each of four such cycles with one at 1.17 mV of the opposite sign, next to the four cycles at +/-0.3 V, and counts them in wrong_decisions at every corner (`full_scale_recovery_wrong` shows them alone). On the cells of this note every one was decided right: tt without mismatch, and the first two mismatch samples at slow and at fast (`signoff sim signoff/vigil.toml chain --corner slow --samples 2`, the same at fast), with the schematic netlists.
+The first decision of a conversion can see the whole input range, +/-0.6 V differential (pins at 0.6 and 0.0 V). The chain now follows each of four such cycles with one at 1.17 mV of the opposite sign, next to the four cycles at +/-0.3 V, and counts them in wrong_decisions at every corner (`full_scale_recovery_wrong` shows them alone). On the cells before the transmission-gate switches below, every one was decided right: tt without mismatch, and the first two mismatch samples at slow and at fast (`signoff sim signoff/vigil.toml chain --corner slow --samples 2`, the same at fast), with the schematic netlists.
+
+## Series switches at full scale
+
+The first decision of a conversion can see a pin at 0.6 V. The series switch in vigil_shift was an NMOS (W/L 10/0.13) with its gate at VDDA, so at slow (1.08 V, -40 C) it had a Vgs of only 0.48 V against a threshold near 0.55 V with its back bias, and a DC check of that device alone gave 86 kohm at 0.6 V. Each series switch is now a transmission gate, the NMOS in parallel with a PMOS (W/L 36/0.13, gate on CAL, n-well at VDDA). The same check gives these on-resistances at 0.6 V:
+
+| Device at 0.6 V | tt | slow | fast |
+|---|---|---|---|
+| NMOS 10/0.13, gate at VDDA | 0.72 kohm | 86 kohm | 0.21 kohm |
+| PMOS 10/0.13, gate at ground, n-well at VDDA | 1.9 kohm | 7.0 kohm | 1.0 kohm |
+
+The 36 um PMOS therefore passes 0.6 V at slow with about 2 kohm, the same as the signal source, while the NMOS still carries the lower half of the range. The extra capacitance on the follower gates also lowered the kickback at every corner (see the note on kickback through the preamp's common mode). The chain bench's recovery cycles at +/-0.6 V check the whole path.
