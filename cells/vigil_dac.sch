@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {reference diode, 15 units} -80 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -140 0 0 {name=MREFA[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -140 0 0 {name=MREFA l=10u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {W/L 2/10, two in series per unit like every unit; 2.5 uA over 15 units sets 167 nA a unit} -160 -195 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MREFB[14:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MREFB l=10u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -170 0 -200 {}
 N 0 -200 -60 -200 {}
 N -60 -200 -60 -140 {}
 N 0 -110 0 -70 {}
 N 0 -70 0 -30 {}
-C {lab_pin.sym} 0 -70 0 1 {name=l1 lab=REFA[14:0]}
+C {lab_pin.sym} 0 -70 0 1 {name=l1 lab=REFA}
 N -40 -140 -60 -140 {}
 N -60 -140 -60 -70 {}
 N -60 -70 -60 0 {}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 420 -300 0 0 {name=l8 lab=OFF[0]}
 C {lab_pin.sym} 340 -300 0 0 {name=l9 lab=VSSA}
 C {lab_pin.sym} 460 -300 0 1 {name=l10 lab=VSSA}
 C {lab_pin.sym} 400 -240 0 1 {name=l11 lab=BIT0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -140 0 0 {name=MU0A[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MU0B[0:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -140 0 0 {name=MU0A l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MU0B l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 400 -240 400 -170 {}
 N 400 -110 400 -70 {}
 N 400 -70 400 -30 {}
-C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=U0A[0:0]}
+C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=U0A}
 N 360 -140 340 -140 {}
 N 340 -140 340 -70 {}
 N 340 -70 340 0 {}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 820 -300 0 0 {name=l18 lab=OFF[1]}
 C {lab_pin.sym} 740 -300 0 0 {name=l19 lab=VSSA}
 C {lab_pin.sym} 860 -300 0 1 {name=l20 lab=VSSA}
 C {lab_pin.sym} 800 -240 0 1 {name=l21 lab=BIT1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -140 0 0 {name=MU1A[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MU1B[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -140 0 0 {name=MU1A l=10u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MU1B l=10u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 800 -240 800 -170 {}
 N 800 -110 800 -70 {}
 N 800 -70 800 -30 {}
-C {lab_pin.sym} 800 -70 0 1 {name=l22 lab=U1A[1:0]}
+C {lab_pin.sym} 800 -70 0 1 {name=l22 lab=U1A}
 N 760 -140 740 -140 {}
 N 740 -140 740 -70 {}
 N 740 -70 740 0 {}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 1220 -300 0 0 {name=l28 lab=OFF[2]}
 C {lab_pin.sym} 1140 -300 0 0 {name=l29 lab=VSSA}
 C {lab_pin.sym} 1260 -300 0 1 {name=l30 lab=VSSA}
 C {lab_pin.sym} 1200 -240 0 1 {name=l31 lab=BIT2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -140 0 0 {name=MU2A[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=MU2B[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -140 0 0 {name=MU2A l=10u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=MU2B l=10u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1200 -240 1200 -170 {}
 N 1200 -110 1200 -70 {}
 N 1200 -70 1200 -30 {}
-C {lab_pin.sym} 1200 -70 0 1 {name=l32 lab=U2A[3:0]}
+C {lab_pin.sym} 1200 -70 0 1 {name=l32 lab=U2A}
 N 1160 -140 1140 -140 {}
 N 1140 -140 1140 -70 {}
 N 1140 -70 1140 0 {}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 1620 -300 0 0 {name=l38 lab=OFF[3]}
 C {lab_pin.sym} 1540 -300 0 0 {name=l39 lab=VSSA}
 C {lab_pin.sym} 1660 -300 0 1 {name=l40 lab=VSSA}
 C {lab_pin.sym} 1600 -240 0 1 {name=l41 lab=BIT3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -140 0 0 {name=MU3A[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=MU3B[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -140 0 0 {name=MU3A l=10u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=MU3B l=10u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1600 -240 1600 -170 {}
 N 1600 -110 1600 -70 {}
 N 1600 -70 1600 -30 {}
-C {lab_pin.sym} 1600 -70 0 1 {name=l42 lab=U3A[7:0]}
+C {lab_pin.sym} 1600 -70 0 1 {name=l42 lab=U3A}
 N 1560 -140 1540 -140 {}
 N 1540 -140 1540 -70 {}
 N 1540 -70 1540 0 {}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 2020 -300 0 0 {name=l48 lab=OFF[4]}
 C {lab_pin.sym} 1940 -300 0 0 {name=l49 lab=VSSA}
 C {lab_pin.sym} 2060 -300 0 1 {name=l50 lab=VSSA}
 C {lab_pin.sym} 2000 -240 0 1 {name=l51 lab=BIT4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -140 0 0 {name=MU4A[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MU4B[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -140 0 0 {name=MU4A l=10u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MU4B l=10u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2000 -240 2000 -170 {}
 N 2000 -110 2000 -70 {}
 N 2000 -70 2000 -30 {}
-C {lab_pin.sym} 2000 -70 0 1 {name=l52 lab=U4A[15:0]}
+C {lab_pin.sym} 2000 -70 0 1 {name=l52 lab=U4A}
 N 1960 -140 1940 -140 {}
 N 1940 -140 1940 -70 {}
 N 1940 -70 1940 0 {}
@@ -178,12 +178,12 @@ C {lab_pin.sym} 2420 -300 0 0 {name=l58 lab=OFF[5]}
 C {lab_pin.sym} 2340 -300 0 0 {name=l59 lab=VSSA}
 C {lab_pin.sym} 2460 -300 0 1 {name=l60 lab=VSSA}
 C {lab_pin.sym} 2400 -240 0 1 {name=l61 lab=BIT5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -140 0 0 {name=MU5A[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 0 0 0 {name=MU5B[31:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -140 0 0 {name=MU5A l=10u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 0 0 0 {name=MU5B l=10u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2400 -240 2400 -170 {}
 N 2400 -110 2400 -70 {}
 N 2400 -70 2400 -30 {}
-C {lab_pin.sym} 2400 -70 0 1 {name=l62 lab=U5A[31:0]}
+C {lab_pin.sym} 2400 -70 0 1 {name=l62 lab=U5A}
 N 2360 -140 2340 -140 {}
 N 2340 -140 2340 -70 {}
 N 2340 -70 2340 0 {}
@@ -206,12 +206,12 @@ C {lab_pin.sym} 2820 -300 0 0 {name=l68 lab=OFF[6]}
 C {lab_pin.sym} 2740 -300 0 0 {name=l69 lab=VSSA}
 C {lab_pin.sym} 2860 -300 0 1 {name=l70 lab=VSSA}
 C {lab_pin.sym} 2800 -240 0 1 {name=l71 lab=BIT6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -140 0 0 {name=MU6A[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 0 0 0 {name=MU6B[63:0] l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -140 0 0 {name=MU6A l=10u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 0 0 0 {name=MU6B l=10u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2800 -240 2800 -170 {}
 N 2800 -110 2800 -70 {}
 N 2800 -70 2800 -30 {}
-C {lab_pin.sym} 2800 -70 0 1 {name=l72 lab=U6A[63:0]}
+C {lab_pin.sym} 2800 -70 0 1 {name=l72 lab=U6A}
 N 2760 -140 2740 -140 {}
 N 2740 -140 2740 -70 {}
 N 2740 -70 2740 0 {}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 2740 -70 0 0 {name=l73 lab=IB_DAC}
 C {lab_pin.sym} 2800 30 0 1 {name=l74 lab=VSSA}
 C {lab_pin.sym} 2800 -140 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 2800 0 0 1 {name=l76 lab=VSSA}
-T {unit sinks W/L 2/10, two in series per unit: the gate area of four 1/10 devices for under 1 % current mismatch with half the instances (L stays within the model's 10 um), one instance per device} 400 60 0 0 0.15 0.15 {}
+T {unit sinks W/L 2/10, two in series per unit: the gate area of four 1/10 devices for under 1 % current mismatch (L stays within the model's 10 um). Bit k is one stack of 2^k fingers a level, whose threshold spread the kit's model divides by the root of its whole gate area, as for 2^k separate units, at a tenth of the simulation time} 400 60 0 0 0.15 0.15 {}
 T {bit switches W/L 0.3/0.13 per unit current, 2^k copies, so every bit node sits at the same voltage; the bus on the left, the return RET on the right} 400 -600 0 0 0.15 0.15 {}
 T {half unit} 3120 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 -300 0 1 {name=MHON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
