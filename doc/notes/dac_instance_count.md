@@ -20,7 +20,7 @@ Each unit is two W/L 2/10 devices in series (the same gate area and aspect as th
 
 The note on CI time found that the DAC's 342 unit devices still cost 73 % of every time point of the chain. Every unit of a bit shares its gate, its source and its bit node with the others, so the only thing the separate instances bought was one mismatch draw each. The kit's model draws the threshold and mobility spread of a device with a sigma divided by the root of its whole gate area, and its width error once per instance, so one stack of 2^k fingers has the same threshold spread as 2^k separate units and a smaller width error. Each bit is now one such stack (two devices of 2^k fingers of 2/10 in series), and so is the 15-unit reference. vigil_dac has 86 devices instead of 354.
 
-| Run | 354 devices | 86 devices |
+| Run | One instance a unit | One stack a bit |
 |---|---|---|
 | `ngspice -b dac_dc.sp` (typical): LSB, full scale, half unit | 0.443948 mV, 56.3814 mV, 0.480804 LSB | 0.443947 mV, 56.3812 mV, 0.480805 LSB |
 | the same, CPU | 110 s | 25 s |
@@ -29,4 +29,4 @@ The note on CI time found that the DAC's 342 unit devices still cost 73 % of eve
 | `signoff sim signoff/vigil.toml chain --corner tt --samples 0`, CPU | 442 s | 170 s |
 | `signoff sim signoff/vigil.toml trim --corner tt --samples 0`, CPU | 161 s | 60 s |
 
-The block runs were made on the DAC before its return node was lowered, the chain and trim runs on the DAC with the lowered return node. The two mismatch figures agree within the spread of 50 samples (about 10 % on a sigma). The chain gave the same decisions, residual offset (0.15 mV), code and power (0.729 mW) as before, and the trim bench the same range (33.404 mV) and largest step (0.274 mV).
+The block runs compare the two forms of the DAC before its return node was lowered (350 and 82 devices). The chain and trim times before the change are those of the note on CI time, on that same DAC, and the times after it are on the DAC with the lowered return node (86 devices). The two mismatch figures agree within the spread of 50 samples (about 10 % on a sigma). The chain gave the same decisions, residual offset (0.15 mV), code and power (0.729 mW) as before, and the trim bench the same range (33.404 mV) and largest step (0.274 mV).
