@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= /usr/bin/python3
 CELLS := vigil_shift vigil_core vigil_dac vigil_bias
 
-.PHONY: all netlists rtl test chain signoff clean
+.PHONY: all netlists rtl layout test chain signoff clean
 
 all: netlists rtl
 
@@ -18,6 +18,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $*.sch
 	@test -s $@
+
+# core layout: Magic draws it, then EXTBlock goes over the rppd bodies
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/gds/vigil_core.gds
+
+build/gds/vigil_core.gds: layout/vigil_core.tcl layout/extblock.py
+	@mkdir -p build/magic $(@D)
+	rm -f $@
+	cd build/magic && VIGIL_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/vigil_core.tcl) > vigil_core.log 2>&1 || { tail -20 vigil_core.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+doc/vigil_core_layout.png: build/gds/vigil_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests and sign-off
 test: all

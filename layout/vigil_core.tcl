@@ -1,0 +1,401 @@
+# vigil_core layout: preamp, auxiliary pair and latch, drawn with the kit's device generators
+#
+# Devices sit in rows of units. Between two rows lies a channel of horizontal
+# Metal3 tracks; every source, drain and gate reaches its net's track with a
+# straight Metal2 stub, and a net that appears in more than one channel runs
+# on a vertical Metal4 spine at the left (latch nets) or right (preamp nets).
+
+set out [expr {[info exists env(VIGIL_GDS)] ? $env(VIGIL_GDS) : "vigil_core.gds"}]
+
+# devices: name, kind, total W, L, fingers, nets (drain gate source, or resistor top and bottom)
+set devices {
+    M1   n 40   0.5  8  {PREN SHP TAILP}
+    M2   n 40   0.5  8  {PREP SHN TAILP}
+    M3   n 20   0.5  4  {PREN DACP TAILA}
+    M4   n 20   0.5  4  {PREP DACN TAILA}
+    M13  n 10   0.5  2  {PREP DACP PREP}
+    M14  n 10   0.5  2  {PREN DACN PREN}
+    M5   n 50   1    20 {TAILP IB_PRE VSSA}
+    M6   n 50   1    20 {TAILA IB_AUX VSSA}
+    M7   n 2.5  1    1  {IB_PRE IB_PRE VSSA}
+    M8   n 2.5  1    1  {IB_AUX IB_AUX VSSA}
+    M9   n 2.5  1    1  {BLEED IB_PRE VSSA}
+    M10  p 2.5  1    1  {BLEED BLEED VDDA}
+    M11  p 27.5 1    11 {PREN BLEED VDDA}
+    M12  p 27.5 1    11 {PREP BLEED VDDA}
+    R1   r 1    19   1  {VDDA PREN}
+    R2   r 1    19   1  {VDDA PREP}
+    LM1  p 2    0.13 1  {CLKN CLK VDDA}
+    LM2  n 1    0.13 1  {CLKN CLK VSSA}
+    LM3  p 6    0.13 2  {CLKB CLKN VDDA}
+    LM4  n 3    0.13 1  {CLKB CLKN VSSA}
+    LM5  n 4    0.13 2  {TAILL CLKB VSSA}
+    LM6  n 8    0.13 4  {DIP PREP TAILL}
+    LM7  n 8    0.13 4  {DIN PREN TAILL}
+    LM8  n 2    0.13 1  {XP XN DIP}
+    LM9  n 2    0.13 1  {XN XP DIN}
+    LM10 p 2    0.13 1  {XP XN VDDA}
+    LM11 p 2    0.13 1  {XN XP VDDA}
+    LM12 p 1    0.13 1  {XP CLKB VDDA}
+    LM13 p 1    0.13 1  {XN CLKB VDDA}
+    LM14 p 1    0.13 1  {DIP CLKB VDDA}
+    LM15 p 1    0.13 1  {DIN CLKB VDDA}
+    LM16 p 1    0.13 1  {SP XP VDDA}
+    LM17 n 0.5  0.13 1  {SP XP VSSA}
+    LM18 p 1    0.13 1  {SN XN VDDA}
+    LM19 n 0.5  0.13 1  {SN XN VSSA}
+    LM20 p 2    0.13 1  {NORP SP VDDA}
+    LM21 p 2    0.13 1  {OUTN OUTP NORP}
+    LM22 n 0.5  0.13 1  {OUTN SP VSSA}
+    LM23 n 0.5  0.13 1  {OUTN OUTP VSSA}
+    LM24 p 2    0.13 1  {NORN SN VDDA}
+    LM25 p 2    0.13 1  {OUTP OUTN NORN}
+    LM26 n 0.5  0.13 1  {OUTP SN VSSA}
+    LM27 n 0.5  0.13 1  {OUTP OUTN VSSA}
+    LM28 p 0.5  1    1  {DLY1 CLK VDDA}
+    LM29 n 0.5  1    1  {DLY1 CLK VSSA}
+    LM30 p 0.5  1    1  {CLKD DLY1 VDDA}
+    LM31 n 0.5  1    1  {CLKD DLY1 VSSA}
+    LM36 p 1    0.13 1  {EQN CLKN VDDA}
+    LM37 p 1    0.13 1  {EQN CLKD VDDA}
+    LM38 n 1    0.13 1  {EQN CLKN EQS}
+    LM39 n 1    0.13 1  {EQS CLKD VSSA}
+    LM40 p 4    0.13 1  {PREN EQN PREP}
+    DMA  n 20   0.5  4  {VSSA VSSA VSSA}
+    DLI  n 4    0.13 2  {VSSA VSSA VSSA}
+    DLX  n 2    0.13 2  {VSSA VSSA VSSA}
+    DLP  p 2    0.13 2  {VDDA VDDA VDDA}
+}
+
+# rows, top to bottom: name, gate side, units (t is a substrate tie), letters
+set rows {
+    load   down {t E L Q R t}                 {E LM40 L M11 Q M10 R M12}
+    res    down {A B}                         {A R1 B R2}
+    aux    down {t d E A B B A F d t}         {d DMA E M13 A M3 B M4 F M14}
+    main   down {t d A B B A A B B A d t}     {d DMA A M1 B M2}
+    tailp  down {t T M K T t}                 {T M5 M M7 K M9}
+    taila  down {t U N U t}                   {U M6 N M8}
+    input  up   {t d A B B A d t}             {d DLI A LM6 B LM7}
+    cross  down {t d A B K B A d t}           {d DLX A LM8 B LM9 K LM5}
+    precharge down {t E C d A B B A d H F t}  {d DLP E LM14 C LM12 A LM10 B LM11 H LM13 F LM15}
+    logicp down {t A B C D E F t G H I J K L t} {A LM1 B LM3 C LM28 D LM30 E LM36 F LM37 G LM16 H LM18 I LM20 J LM21 K LM24 L LM25}
+    logicn up   {t A B C D E F t G H I J K L t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
+}
+
+# channel tracks, top to bottom; a channel lies above each row and one below the last
+set channels {
+    {VSSA PREN VSSA PREP VSSA BLEED VDDA}
+    {EQN BLEED VDDA}
+    {VDDA VSSA PREN VSSA PREP VSSA TAILA}
+    {DACP DACN VSSA PREN VSSA PREP VSSA TAILP}
+    {SHP SHN VSSA TAILP IB_PRE BLEED}
+    {IB_PRE VSSA TAILA IB_AUX}
+    {IB_AUX VSSA PREP VSSA PREN VSSA}
+    {VSSA TAILL DIP DIN VSSA TAILL DIN DIP XP XN}
+    {VSSA CLKB XN XP VDDA DIP DIN XP XN}
+    {CLKB XN XP VDDA CLKN CLKD DLY1 EQN SP SN NORP OUTN NORN OUTP}
+    {CLK CLKN DLY1 CLKD XP XN SP SN OUTP OUTN}
+    {VDDA CLKN CLKB DLY1 CLKD EQN EQS SP SN OUTN OUTP VSSA}
+}
+
+# spines, inner to outer
+set spines_left  {VSSA VDDA TAILL XP XN DIP DIN SP SN OUTP OUTN CLKB CLKN DLY1 CLKD EQN}
+set spines_right {BLEED TAILA TAILP IB_PRE IB_AUX VDDA VSSA PREN VSSA PREP VSSA}
+
+# clock tracks and shields run the full width of their channel
+set full {VSSA VDDA CLK CLKN CLKB CLKD DLY1 EQN EQS}
+set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
+
+# geometry, um
+set unit_gap 0.5
+set tap_width 0.3
+set tap_margin 0.6
+set track_pitch 0.6
+set track_width 0.3
+set channel_margin 0.7
+set spine_pitch 0.9
+set spine_width 0.3
+set spine_margin 1.5
+
+proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    set x1 [grid $x1]; set y1 [grid $y1]; set x2 [grid $x2]; set y2 [grid $y2]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via_at {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+load vigil_core -silent
+box 0 0 0 0
+
+# device table
+foreach {name kind width length fingers nets} $devices {
+    dict set device $name [dict create kind $kind w $width l $length ng $fingers nets $nets]
+}
+
+# draw every unit apart from the others, then move it into its row
+set row_list {}
+set counter 0
+foreach {row side pattern letters} $rows {
+    set row_kind ""
+    set units {}
+    foreach letter $pattern {
+        if {$letter eq "t"} { lappend units [dict create tap 1]; continue }
+        set name [dict get $letters $letter]
+        set count [llength [lsearch -all $pattern $letter]]
+        set info [dict get $device $name]
+        set kind [dict get $info kind]
+        if {$kind ne "r"} { set row_kind $kind }
+        set cell u[incr counter]
+        box [expr {$counter * 100}]um 1000um [expr {$counter * 100}]um 1000um
+        if {$kind eq "r"} {
+            magic::gencell sg13g2::rppd $cell w [dict get $info w] l [dict get $info l] guard 0 bar 0
+            set row_kind r
+        } else {
+            set nf [expr {max(1, [dict get $info ng] / $count)}]
+            set finger [expr {[dict get $info w] / double($nf * $count)}]
+            set gates_top [expr {$side eq "up"}]
+            magic::gencell sg13g2::sg13_lv_[expr {$kind eq "n" ? "nmos" : "pmos"}] $cell \
+                w $finger l [dict get $info l] nf $nf m 1 guard 0 full_metal 1 conn_gates 1 viagate 0 \
+                topc $gates_top botc [expr {!$gates_top}]
+        }
+        select cell $cell
+        set bbox [box values]
+        lappend units [dict create tap 0 cell $cell name $name nf [expr {$kind eq "r" ? 0 : $nf}] \
+                           width [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
+                           height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
+    }
+    # rppd bodies keep their EXTBlock apart
+    set gap [expr {$row_kind eq "r" ? 1.5 : $unit_gap}]
+    lappend row_list [dict create name $row side $side kind $row_kind units $units gap $gap]
+}
+
+# row widths and heights
+set widest 0
+foreach row $row_list {
+    set gap [dict get $row gap]
+    set width [expr {-$gap}]
+    set height 1.0
+    foreach unit [dict get $row units] {
+        set width [expr {$width + $gap + ([dict get $unit tap] ? $tap_width + 2 * $tap_margin : [dict get $unit width])}]
+        if {![dict get $unit tap]} { set height [expr {max($height, [dict get $unit height])}] }
+    }
+    lappend row_sizes [list $width $height]
+    set widest [expr {max($widest, $width)}]
+}
+puts "rows: $row_sizes"
+set left_edge [expr {-$widest / 2.0}]
+set right_edge [expr {$widest / 2.0}]
+
+# vertical plan: channel 0 on top, then row 0, channel 1, ...
+set y 0.0
+set channel_y {}
+set row_y {}
+for {set index 0} {$index <= [llength $row_list]} {incr index} {
+    set tracks [lindex $channels $index]
+    set positions {}
+    set y [expr {$y - $channel_margin}]
+    foreach net $tracks {
+        lappend positions [grid $y]
+        set y [expr {$y - $track_pitch}]
+    }
+    set y [expr {$y + $track_pitch - $channel_margin}]
+    lappend channel_y $positions
+    if {$index < [llength $row_list]} {
+        set height [lindex $row_sizes $index 1]
+        lappend row_y [list $y [expr {$y - $height}]]
+        set y [expr {$y - $height}]
+    }
+}
+set bottom $y
+
+# terminals: {channel x net stub-width stub-start}
+set terminals {}
+set row_index 0
+foreach row $row_list {
+    lassign [lindex $row_sizes $row_index] width height
+    lassign [lindex $row_y $row_index] top low
+    set center_y [expr {($top + $low) / 2.0}]
+    set up $row_index
+    set down [expr {$row_index + 1}]
+    if {[dict get $row side] eq "up"} {
+        set gate_channel $up; set diffusion_channel $down
+    } else {
+        set gate_channel $down; set diffusion_channel $up
+    }
+    set x [expr {-$width / 2.0}]
+    foreach unit [dict get $row units] {
+        if {[dict get $unit tap]} {
+            # substrate or well tie
+            set tie_height [expr {max(1.0, $height - 0.6)}]
+            set x1 [expr {$x + $tap_margin}]
+            set x2 [expr {$x1 + $tap_width}]
+            set y1 [expr {$center_y - $tie_height / 2.0}]
+            set y2 [expr {$y1 + $tie_height}]
+            set well [expr {[dict get $row kind] eq "p"}]
+            paint_box [expr {$well ? "nsd" : "psd"}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+            paint_box [expr {$well ? "nsc" : "psc"}] $x1 $y1 $x2 $y2
+            paint_box metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+            set tie_x [expr {($x1 + $x2) / 2.0}]
+            paint_box via1 [expr {$tie_x - 0.1}] [expr {$y1 + 0.1}] [expr {$tie_x + 0.1}] [expr {$y2 - 0.1}]
+            paint_box metal2 [expr {$tie_x - 0.1}] [expr {$y1 + 0.05}] [expr {$tie_x + 0.1}] [expr {$y2 - 0.05}]
+            set net [expr {[dict get $row kind] eq "p" ? "VDDA" : "VSSA"}]
+            set edge [expr {$diffusion_channel == $up ? $y1 + $tie_height - 0.3 : $y1 + 0.3}]
+            lappend terminals [list $diffusion_channel $tie_x $net 0.2 $edge]
+            set x [expr {$x + $tap_width + 2 * $tap_margin + [dict get $row gap]}]
+            continue
+        }
+        set cell [dict get $unit cell]
+        set info [dict get $device [dict get $unit name]]
+        set unit_width [dict get $unit width]
+        set unit_height [dict get $unit height]
+        set y1 [expr {$center_y - $unit_height / 2.0}]
+        select cell $cell
+        move to [grid $x]um [grid $y1]um
+        set unit_x [expr {$x + $unit_width / 2.0}]
+        set unit_top [expr {$y1 + $unit_height}]
+        lassign [dict get $info nets] drain gate source
+        if {[dict get $info kind] eq "r"} {
+            # resistor heads: top end to the channel above, bottom end below
+            lappend terminals [list $up $unit_x $drain 0.3 [expr {$unit_top - 0.2}]]
+            lappend terminals [list $down $unit_x $gate 0.3 [expr {$y1 + 0.2}]]
+        } else {
+            set nf [dict get $unit nf]
+            set pitch [expr {[dict get $info l] + 0.38}]
+            set diffusion_edge [expr {$diffusion_channel == $up ? $unit_top - 0.45 : $y1 + 0.45}]
+            for {set contact 0} {$contact <= $nf} {incr contact} {
+                set contact_x [expr {$unit_x + ($contact - $nf / 2.0) * $pitch}]
+                set net [expr {$contact % 2 ? $source : $drain}]
+                lappend terminals [list $diffusion_channel $contact_x $net 0.2 $diffusion_edge]
+            }
+            # The generator's Metal2 stripes end 0.15 um from a Metal2 gate strap, under
+            # the Metal2 spacing, so the gate leaves its Metal1 strap and steps up to
+            # Metal2 outside the device.
+            set outward [expr {$gate_channel == $up ? 1 : -1}]
+            set strap_y [expr {$gate_channel == $up ? $unit_top - 0.15 : $y1 + 0.15}]
+            set via_y [expr {$strap_y + $outward * 0.45}]
+            paint_box metal1 [expr {$unit_x - 0.15}] [expr {min($strap_y, $via_y + $outward * 0.15)}] \
+                [expr {$unit_x + 0.15}] [expr {max($strap_y, $via_y + $outward * 0.15)}]
+            via_at via1 $unit_x $via_y
+            lappend terminals [list $gate_channel $unit_x $gate 0.3 [expr {$via_y - $outward * 0.15}]]
+        }
+        set x [expr {$x + $unit_width + [dict get $row gap]}]
+    }
+    if {[dict get $row kind] eq "p"} {
+        paint_box nwell [expr {-$width / 2.0 - 0.6}] [expr {$low - 0.2}] [expr {$width / 2.0 + 0.6}] [expr {$top + 0.2}]
+    }
+    incr row_index
+}
+
+# stubs: each terminal runs to the nearest track of its net in its channel
+set stubs {}
+set landed {}
+foreach terminal $terminals {
+    lassign $terminal channel x net width start
+    set tracks [lindex $channels $channel]
+    set positions [lindex $channel_y $channel]
+    set order [lsort -integer [lsearch -all $tracks $net]]
+    if {![llength $order]} { error "net $net has no track in channel $channel" }
+    set from_above [expr {$start > [lindex $positions 0]}]
+    set pick [expr {$from_above ? [lindex $order 0] : [lindex $order end]}]
+    set track_y [lindex $positions $pick]
+    set end [expr {$from_above ? $track_y - 0.15 : $track_y + 0.15}]
+    lappend stubs [list $x $width [expr {min($start, $end)}] [expr {max($start, $end)}] $net]
+    paint_box metal2 [expr {$x - $width / 2.0}] [expr {min($start, $end)}] [expr {$x + $width / 2.0}] [expr {max($start, $end)}]
+    dict lappend reach $channel,$pick $x
+    # two stubs of one net that land close together share one via
+    set shared 0
+    foreach other [expr {[dict exists $landed $channel,$pick] ? [dict get $landed $channel,$pick] : {}}] {
+        if {abs($other - $x) < 0.45} {
+            paint_box metal2 [expr {min($other, $x) - 0.1}] [expr {$track_y - 0.15}] [expr {max($other, $x) + 0.1}] [expr {$track_y + 0.15}]
+            set shared 1
+        }
+    }
+    if {!$shared} {
+        via_at via2 $x $track_y
+        dict lappend landed $channel,$pick $x
+    }
+}
+
+# two stubs of different nets must keep the Metal2 spacing
+set clashes 0
+for {set first 0} {$first < [llength $stubs]} {incr first} {
+    lassign [lindex $stubs $first] x1 w1 low1 high1 net1
+    for {set second [expr {$first + 1}]} {$second < [llength $stubs]} {incr second} {
+        lassign [lindex $stubs $second] x2 w2 low2 high2 net2
+        set near [expr {abs($x1 - $x2) < ($w1 + $w2) / 2.0 + 0.21 && $low1 < $high2 + 0.21 && $low2 < $high1 + 0.21}]
+        if {$net1 eq $net2} {
+            # close stubs of one net are joined, so no notch is left between them
+            if {$near && $low1 < $high2 && $low2 < $high1} {
+                paint_box metal2 [expr {min($x1, $x2)}] [expr {max($low1, $low2)}] [expr {max($x1, $x2)}] [expr {min($high1, $high2)}]
+            }
+            continue
+        }
+        if {$near} {
+            puts stderr "stub clash: $net1 and $net2 near x=$x1 y=$low1..$high1"
+            incr clashes
+        }
+    }
+}
+if {$clashes} { error "$clashes stub clashes" }
+
+# spine columns
+set spine_x {}
+set index 0
+foreach net $spines_left {
+    dict lappend spine_x $net [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
+    incr index
+}
+set index 0
+foreach net $spines_right {
+    dict lappend spine_x $net [expr {$right_edge + $spine_margin + $index * $spine_pitch}]
+    incr index
+}
+
+# tracks, with a via onto each spine of their net
+set spine_span {}
+for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+    set tracks [lindex $channels $channel]
+    set positions [lindex $channel_y $channel]
+    for {set pick 0} {$pick < [llength $tracks]} {incr pick} {
+        set net [lindex $tracks $pick]
+        set track_y [lindex $positions $pick]
+        set xs [expr {[dict exists $reach $channel,$pick] ? [dict get $reach $channel,$pick] : {}}]
+        if {$net in $full} { lappend xs $left_edge $right_edge }
+        set columns [expr {[dict exists $spine_x $net] ? [dict get $spine_x $net] : {}}]
+        set xs [concat $xs $columns]
+        if {![llength $xs]} { error "track $net in channel $channel reaches nothing" }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        paint_box metal3 $x1 [expr {$track_y - $track_width / 2.0}] $x2 [expr {$track_y + $track_width / 2.0}]
+        foreach column $columns {
+            via_at via3 $column $track_y
+            dict lappend spine_span $column $track_y
+        }
+        if {$net in $ports && ![info exists labelled($net)]} {
+            set labelled($net) 1
+            set label_x [expr {($x1 + $x2) / 2.0}]
+            box [grid $label_x]um [grid [expr {$track_y - 0.1}]]um [grid [expr {$label_x + 0.2}]]um [grid [expr {$track_y + 0.1}]]um
+            label $net c metal3
+            port make
+        }
+    }
+}
+dict for {column ys} $spine_span {
+    if {[llength $ys] < 2} continue
+    paint_box metal4 [expr {$column - $spine_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$column + $spine_width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+foreach net $ports {
+    if {![info exists labelled($net)]} { error "port $net has no track" }
+}
+
+select top cell
+puts "vigil_core: [box values] um"
+gds write $out
+quit -noprompt
