@@ -3,7 +3,7 @@
 # Devices sit in rows of units. Between two rows lies a channel of horizontal
 # Metal3 tracks; every source, drain and gate reaches its net's track with a
 # straight Metal2 stub, and a net that appears in more than one channel runs
-# on a vertical Metal4 spine at the left (latch nets) or right (preamp nets).
+# on a vertical Metal4 spine.
 
 set out [expr {[info exists env(VIGIL_GDS)] ? $env(VIGIL_GDS) : "vigil_core.gds"}]
 
@@ -91,19 +91,33 @@ set channels {
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA PREP VSSA PREN VSSA}
-    {VSSA TAILL DIP DIN VSSA TAILL DIN DIP XP XN}
-    {VSSA CLKB XN XP VDDA DIP DIN XP XN}
-    {CLKB XN XP VDDA CLKN CLKD DLY1 EQN SP SN NORP OUTN NORN OUTP}
+    {VSSA TAILL VSSA DIP VSSA DIN VSSA XP VSSA XN VSSA TAILL VSSA}
+    {VSSA CLKB VSSA XN VSSA XP VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
+    {VSSA XN VSSA XP VSSA CLKB VDDA CLKN CLKD DLY1 EQN SP SN NORP OUTN NORN OUTP}
     {CLK CLKN DLY1 CLKD XP XN SP SN OUTP OUTN}
     {VDDA CLKN CLKB DLY1 CLKD EQN EQS SP SN OUTN OUTP VSSA}
 }
 
-# spines, inner to outer
-set spines_left  {VSSA VDDA TAILL XP XN DIP DIN SP SN OUTP OUTN CLKB CLKN DLY1 CLKD EQN}
-set spines_right {BLEED TAILA TAILP IB_PRE IB_AUX VDDA VSSA PREN VSSA PREP VSSA}
+# supply spines at both edges, inner to outer; supply tracks run the full width
+set spine_power {VSSA VDDA}
 
-# clock tracks and shields run the full width of their channel
-set full {VSSA VDDA CLK CLKN CLKB CLKD DLY1 EQN EQS}
+# spines placed by hand: net, x, first and last channel (empty: all). The preamp
+# outputs run between supply shields, and the latch pairs sit mirrored about
+# the axis with the latch clock on it.
+set spine_fixed {
+    VSSA -3.6 {0 6}
+    PREN -2.7 {0 6}
+    VSSA -1.8 {0 6}
+    VSSA  1.8 {0 6}
+    PREP  2.7 {0 6}
+    VSSA  3.6 {0 6}
+    XP   -0.9 {}
+    XN    0.9 {}
+    DIP  -1.8 {7 11}
+    DIN   1.8 {7 11}
+    CLKB  0   {7 11}
+}
+set pairs {PREP PREN PREN PREP DIP DIN DIN DIP XP XN XN XP SP SN SN SP OUTP OUTN OUTN OUTP}
 set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
 
 # geometry, um
@@ -343,21 +357,55 @@ for {set first 0} {$first < [llength $stubs]} {incr first} {
 }
 if {$clashes} { error "$clashes stub clashes" }
 
-# spine columns
-set spine_x {}
+# spine columns: power at both edges, the listed nets where the table puts them,
+# and every other net of several channels over the mean of its terminals
+set spine_list {}
 set index 0
-foreach net $spines_left {
-    dict lappend spine_x $net [expr {$left_edge - $spine_margin - $index * $spine_pitch}]
+foreach net $spine_power {
+    foreach x [list [expr {$left_edge - $spine_margin - $index * $spine_pitch}] \
+                    [expr {$right_edge + $spine_margin + $index * $spine_pitch}]] {
+        lappend spine_list [list $net $x 0 [llength $channels]]
+    }
     incr index
 }
-set index 0
-foreach net $spines_right {
-    dict lappend spine_x $net [expr {$right_edge + $spine_margin + $index * $spine_pitch}]
-    incr index
+foreach {net x range} $spine_fixed {
+    lassign [expr {[llength $range] ? $range : [list 0 [llength $channels]]}] first last
+    lappend spine_list [list $net $x $first $last]
+}
+set used_channels {}
+set sum {}
+foreach terminal $terminals {
+    lassign $terminal channel x net
+    dict set used_channels $net $channel 1
+    dict lappend sum $net $x
+}
+# a net with two tracks in one channel needs a spine as well
+dict for {net found} $used_channels {
+    set count 0
+    dict for {channel one} $found { incr count [llength [lsearch -all [lindex $channels $channel] $net]] }
+    if {$count < 2 || $net in $spine_power} continue
+    if {[lsearch -index 0 $spine_list $net] >= 0} continue
+    set first [tcl::mathfunc::min {*}[dict keys $found]]
+    set last [tcl::mathfunc::max {*}[dict keys $found]]
+    set xs [dict get $sum $net]
+    set wanted [expr {round(([::tcl::mathop::+ {*}$xs] / [llength $xs]) / $spine_pitch) * $spine_pitch}]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$wanted + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $spine_pitch}]
+        set free 1
+        foreach spine $spine_list {
+            lassign $spine other_net other_x other_first other_last
+            if {abs($other_x - $x) < $spine_pitch - 0.01 && $first <= $other_last && $other_first <= $last} { set free 0; break }
+        }
+        if {$free} break
+    }
+    lappend spine_list [list $net $x $first $last]
 }
 
-# tracks, with a via onto each spine of their net
+# tracks, with a via onto each spine of their net that reaches the channel;
+# the two nets of a pair get tracks of the same extent
 set spine_span {}
+set extent {}
+for {set pass 0} {$pass < 2} {incr pass} {
 for {set channel 0} {$channel < [llength $channels]} {incr channel} {
     set tracks [lindex $channels $channel]
     set positions [lindex $channel_y $channel]
@@ -365,16 +413,33 @@ for {set channel 0} {$channel < [llength $channels]} {incr channel} {
         set net [lindex $tracks $pick]
         set track_y [lindex $positions $pick]
         set xs [expr {[dict exists $reach $channel,$pick] ? [dict get $reach $channel,$pick] : {}}]
-        if {$net in $full} { lappend xs $left_edge $right_edge }
-        set columns [expr {[dict exists $spine_x $net] ? [dict get $spine_x $net] : {}}]
+        if {$net in $spine_power} { lappend xs $left_edge $right_edge }
+        set columns {}
+        foreach spine $spine_list {
+            lassign $spine spine_net x first last
+            if {$spine_net eq $net && $first <= $channel && $channel <= $last} { lappend columns $x }
+        }
+        # a signal track meets its nearest spine only
+        if {[llength $columns] > 1 && $net ni $spine_power} {
+            set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set columns [lindex [lsort -real -command [list apply {{m a b} {expr {abs($a - $m) < abs($b - $m) ? -1 : 1}}} $middle] $columns] 0]
+        }
         set xs [concat $xs $columns]
         if {![llength $xs]} { error "track $net in channel $channel reaches nothing" }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$pass == 0} {
+            foreach key [list $net,$channel [expr {[dict exists $pairs $net] ? "[dict get $pairs $net],$channel" : "$net,$channel"}]] {
+                set old [expr {[dict exists $extent $key] ? [dict get $extent $key] : [list $x1 $x2]}]
+                dict set extent $key [list [expr {min($x1, [lindex $old 0])}] [expr {max($x2, [lindex $old 1])}]]
+            }
+            continue
+        }
+        if {[dict exists $pairs $net]} { lassign [dict get $extent $net,$channel] x1 x2 }
         paint_box metal3 $x1 [expr {$track_y - $track_width / 2.0}] $x2 [expr {$track_y + $track_width / 2.0}]
         foreach column $columns {
             via_at via3 $column $track_y
-            dict lappend spine_span $column $track_y
+            dict lappend spine_span $column,$net $track_y
         }
         if {$net in $ports && ![info exists labelled($net)]} {
             set labelled($net) 1
@@ -385,8 +450,10 @@ for {set channel 0} {$channel < [llength $channels]} {incr channel} {
         }
     }
 }
-dict for {column ys} $spine_span {
-    if {[llength $ys] < 2} continue
+}
+dict for {key ys} $spine_span {
+    set column [lindex [split $key ,] 0]
+    if {[llength $ys] < 2} { error "spine of [lindex [split $key ,] 1] at x=$column meets one track" }
     paint_box metal4 [expr {$column - $spine_width / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
         [expr {$column + $spine_width / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }

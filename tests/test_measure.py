@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from vigil import measure  # noqa: E402
 from vigil.measure import (  # noqa: E402
+    search_trip,
     MeasureError, bisect, cal_cycles, decision_time, decisions, drift_figure,
     edge_delay, falling_edges, format_figure, kickback_peak, latch_offset,
     latch_sigma, quadrature, read_table, residual_offset, rising_edges,
@@ -635,3 +636,28 @@ def test_settle_time_rejects_bad_input():
         measure.settle_time(t, np.linspace(0, 1, 10), 1e-6, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(t, np.full(11, np.nan), 1e-6, 1e-3)
+
+
+# trip point from a bisection record
+
+SEARCH = [-30e-3, 30e-3, 0.0, -15e-3, -7.5e-3, -11.25e-3]
+
+
+def test_search_trip_known_answer():
+    assert search_trip(SEARCH, [0, 1, 1, 0, 1, 0]) == pytest.approx(-9.375e-3)
+    assert search_trip([-30e-3, 30e-3, 0.0, 15e-3, 7.5e-3], [0, 1, 0, 1, 1]) == pytest.approx(3.75e-3)
+
+
+@pytest.mark.parametrize("inputs, bits", [
+    (SEARCH, [1, 1, 1, 0, 1, 0]),
+    (SEARCH, [0, 0, 1, 0, 1, 0]),
+    ([30e-3, -30e-3, 0.0], [0, 1, 1]),
+    (SEARCH, [0, 1, 0, 1, 1, 0]),
+    ([-30e-3, 30e-3, 40e-3], [0, 1, 1]),
+    ([-30e-3, 30e-3], [0, 1]),
+    (SEARCH, [0, 1, 1, 0, 2, 0]),
+    (SEARCH, [0, 1, 1]),
+])
+def test_search_trip_reject(inputs, bits):
+    with pytest.raises(MeasureError):
+        search_trip(inputs, bits)

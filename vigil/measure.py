@@ -398,6 +398,30 @@ def bisect(decide, low, high, steps):
     return (lower + upper) / 2
 
 
+def search_trip(inputs, decisions):
+    """Trip point from the record of a bisection run inside a deck.
+
+    The first run is at the low end of the range and must decide 0, the
+    second at the high end and must decide 1; every later run lies between
+    them. The answer is the midpoint of the highest 0 and the lowest 1, which
+    must keep that order.
+    """
+    x, d = _pair(inputs, decisions)
+    if x.size < 3:
+        raise MeasureError(f"a search needs its two ends and one halving, got {x.size} runs")
+    low, high = x[0], x[1]
+    if not low < high:
+        raise MeasureError(f"the search starts at {low:g} and {high:g}, not low then high")
+    if d[0] != 0 or d[1] != 1:
+        raise MeasureError("the trip point is outside the searched range")
+    if np.any(x[2:] <= low) or np.any(x[2:] >= high):
+        raise MeasureError("a halving lies outside the searched range")
+    below, above = x[d == 0].max(), x[d == 1].min()
+    if not below < above:
+        raise MeasureError(f"decisions are not monotonic: 0 at {below:g}, 1 at {above:g}")
+    return float((below + above) / 2)
+
+
 def _latch_fit(v1, p1, v2, p2):
     low = _number("v1", v1)
     high = _number("v2", v2)
