@@ -67,7 +67,7 @@ set devices {
     DLP  p 2    0.13 2  {VDDA VDDA VDDA}
 }
 
-# rows, top to bottom: name, gate side, units (t is a substrate tie), letters
+# rows, top to bottom: name, gate side, units (t is a substrate tie, | the axis), letters
 set rows {
     load   down {t E L Q R t}                 {E LM40 L M11 Q M10 R M12}
     res    down {A B}                         {A R1 B R2}
@@ -78,30 +78,33 @@ set rows {
     input  up   {t d A B B A d t}             {d DLI A LM6 B LM7}
     cross  down {t d A B K B A d t}           {d DLX A LM8 B LM9 K LM5}
     precharge down {t E C d A B B A d H F t}  {d DLP E LM14 C LM12 A LM10 B LM11 H LM13 F LM15}
-    logicp down {t A B C D E F t G H I J K L t} {A LM1 B LM3 C LM28 D LM30 E LM36 F LM37 G LM16 H LM18 I LM20 J LM21 K LM24 L LM25}
-    logicn up   {t A B C D E F t G H I J K L t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
+    logicp down {t A B C J I G | H K L D E F t} {A LM1 B LM3 C LM28 D LM30 E LM36 F LM37 G LM16 H LM18 I LM20 J LM21 K LM24 L LM25}
+    logicn up   {t A B C J I G | H K L D E F t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
 }
 
-# channel tracks, top to bottom; a channel lies above each row and one below the last
+# channel tracks, top to bottom; a channel lies above each row and one below the last.
+# A stub to the farther track of a pair is longer, so the order of each pair
+# alternates between channels to keep the two sides' Metal2 equal.
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
     {VDDA VSSA PREN VSSA PREP VSSA TAILA}
-    {DACP DACN VSSA PREN VSSA PREP VSSA TAILP}
+    {DACP DACN VSSA PREP VSSA PREN VSSA TAILP}
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA PREP VSSA PREN VSSA}
-    {VSSA TAILL VSSA DIP VSSA DIN VSSA XP VSSA XN VSSA TAILL VSSA}
-    {VSSA CLKB VSSA XN VSSA XP VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
-    {VSSA XN VSSA XP VSSA CLKB VDDA CLKN CLKD DLY1 EQN SP SN NORP OUTN NORN OUTP}
-    {CLK CLKN DLY1 CLKD XP XN SP SN OUTP OUTN}
-    {VDDA CLKN CLKB DLY1 CLKD EQN EQS SP SN OUTN OUTP VSSA}
+    {VSSA TAILL VSSA DIP VSSA DIN VSSA XN VSSA XP VSSA TAILL VSSA}
+    {VSSA CLKB VSSA XP VSSA XN VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
+    {VSSA XN VSSA XP VSSA CLKB CLKN CLKD DLY1 EQN VDDA SP VDDA SN VDDA NORN VDDA NORP VDDA OUTN VDDA OUTP VDDA}
+    {CLK CLKN DLY1 CLKD VSSA XP VSSA XN VSSA SP VSSA SN VSSA OUTP VSSA OUTN VSSA}
+    {VSSA SP VSSA SN VSSA OUTP VSSA OUTN VSSA CLKN CLKB DLY1 CLKD EQN EQS VSSA}
 }
 
 # supply spines at both edges, inner to outer; supply tracks run the full width
 set spine_power {VSSA VDDA}
 
-# spines placed by hand: net, x, first and last channel (empty: all). The preamp
+# spines placed by hand: net, x (or Ln, Rn: outer column n), first and last
+# channel (empty: all). The preamp
 # outputs run between supply shields, and the latch pairs sit mirrored about
 # the axis with the latch clock on it.
 set spine_fixed {
@@ -115,8 +118,18 @@ set spine_fixed {
     XN    0.9 {}
     DIP  -1.8 {7 11}
     DIN   1.8 {7 11}
-    CLKB  0   {7 11}
+    CLKB  0   {8 11}
+    TAILL 0   {7 7}
+    SP   -2.7 {7 11}
+    SN    2.7 {7 11}
+    OUTN -3.6 {7 11}
+    OUTP  3.6 {7 11}
+    EQN   L2  {}
+    DLY1  L3  {}
+    CLKN  L4  {}
+    CLKD  R2  {}
 }
+set aligned {logicp logicn}
 set pairs {PREP PREN PREN PREP DIP DIN DIN DIP XP XN XN XP SP SN SN SP OUTP OUTN OUTN OUTP}
 set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
 
@@ -157,7 +170,9 @@ set counter 0
 foreach {row side pattern letters} $rows {
     set row_kind ""
     set units {}
+    set axis -1
     foreach letter $pattern {
+        if {$letter eq "|"} { set axis [llength $units]; continue }
         if {$letter eq "t"} { lappend units [dict create tap 1]; continue }
         set name [dict get $letters $letter]
         set count [llength [lsearch -all $pattern $letter]]
@@ -185,25 +200,57 @@ foreach {row side pattern letters} $rows {
     }
     # rppd bodies keep their EXTBlock apart
     set gap [expr {$row_kind eq "r" ? 1.5 : $unit_gap}]
-    lappend row_list [dict create name $row side $side kind $row_kind units $units gap $gap]
+    lappend row_list [dict create name $row side $side kind $row_kind units $units gap $gap axis $axis]
 }
 
-# row widths and heights
-set widest 0
+# rows drawn as pairs share slot widths, so a gate above and a gate below at one x are one net
+foreach {upper lower} $aligned {
+    set first [lsearch -index 1 $row_list $upper]
+    set second [lsearch -index 1 $row_list $lower]
+    set top_units [dict get [lindex $row_list $first] units]
+    set bottom_units [dict get [lindex $row_list $second] units]
+    if {[llength $top_units] != [llength $bottom_units]} { error "rows $upper and $lower differ in units" }
+    foreach index {first second} units {top_units bottom_units} {
+        set new {}
+        foreach unit [set $units] partner [expr {$units eq "top_units" ? $bottom_units : $top_units}] {
+            if {![dict get $unit tap]} {
+                dict set unit slot [expr {max([dict get $unit width], [dict get $partner width])}]
+            }
+            lappend new $unit
+        }
+        lset row_list [set $index] [dict replace [lindex $row_list [set $index]] units $new]
+    }
+}
+
+proc slot {unit} {
+    global tap_width tap_margin
+    if {[dict get $unit tap]} { return [expr {$tap_width + 2 * $tap_margin}] }
+    return [expr {[dict exists $unit slot] ? [dict get $unit slot] : [dict get $unit width]}]
+}
+
+# row extents: centred, or with the gap before the axis unit on x = 0
+set left_edge 0
+set right_edge 0
+set row_sizes {}
 foreach row $row_list {
     set gap [dict get $row gap]
     set width [expr {-$gap}]
     set height 1.0
     foreach unit [dict get $row units] {
-        set width [expr {$width + $gap + ([dict get $unit tap] ? $tap_width + 2 * $tap_margin : [dict get $unit width])}]
+        set width [expr {$width + $gap + [slot $unit]}]
         if {![dict get $unit tap]} { set height [expr {max($height, [dict get $unit height])}] }
     }
-    lappend row_sizes [list $width $height]
-    set widest [expr {max($widest, $width)}]
+    set start [expr {-$width / 2.0}]
+    if {[dict get $row axis] >= 0} {
+        set start [expr {$gap / 2.0}]
+        foreach unit [lrange [dict get $row units] 0 [expr {[dict get $row axis] - 1}]] {
+            set start [expr {$start - $gap - [slot $unit]}]
+        }
+    }
+    lappend row_sizes [list $width $height $start]
+    set left_edge [expr {min($left_edge, $start)}]
+    set right_edge [expr {max($right_edge, $start + $width)}]
 }
-puts "rows: $row_sizes"
-set left_edge [expr {-$widest / 2.0}]
-set right_edge [expr {$widest / 2.0}]
 
 # vertical plan: channel 0 on top, then row 0, channel 1, ...
 set y 0.0
@@ -231,7 +278,7 @@ set bottom $y
 set terminals {}
 set row_index 0
 foreach row $row_list {
-    lassign [lindex $row_sizes $row_index] width height
+    lassign [lindex $row_sizes $row_index] width height start
     lassign [lindex $row_y $row_index] top low
     set center_y [expr {($top + $low) / 2.0}]
     set up $row_index
@@ -241,7 +288,7 @@ foreach row $row_list {
     } else {
         set gate_channel $down; set diffusion_channel $up
     }
-    set x [expr {-$width / 2.0}]
+    set x $start
     foreach unit [dict get $row units] {
         if {[dict get $unit tap]} {
             # substrate or well tie
@@ -260,7 +307,7 @@ foreach row $row_list {
             set net [expr {[dict get $row kind] eq "p" ? "VDDA" : "VSSA"}]
             set edge [expr {$diffusion_channel == $up ? $y1 + $tie_height - 0.3 : $y1 + 0.3}]
             lappend terminals [list $diffusion_channel $tie_x $net 0.2 $edge]
-            set x [expr {$x + $tap_width + 2 * $tap_margin + [dict get $row gap]}]
+            set x [expr {$x + [slot $unit] + [dict get $row gap]}]
             continue
         }
         set cell [dict get $unit cell]
@@ -268,9 +315,9 @@ foreach row $row_list {
         set unit_width [dict get $unit width]
         set unit_height [dict get $unit height]
         set y1 [expr {$center_y - $unit_height / 2.0}]
+        set unit_x [expr {$x + [slot $unit] / 2.0}]
         select cell $cell
-        move to [grid $x]um [grid $y1]um
-        set unit_x [expr {$x + $unit_width / 2.0}]
+        move to [grid [expr {$unit_x - $unit_width / 2.0}]]um [grid $y1]um
         set unit_top [expr {$y1 + $unit_height}]
         lassign [dict get $info nets] drain gate source
         if {[dict get $info kind] eq "r"} {
@@ -297,10 +344,10 @@ foreach row $row_list {
             via_at via1 $unit_x $via_y
             lappend terminals [list $gate_channel $unit_x $gate 0.3 [expr {$via_y - $outward * 0.15}]]
         }
-        set x [expr {$x + $unit_width + [dict get $row gap]}]
+        set x [expr {$x + [slot $unit] + [dict get $row gap]}]
     }
     if {[dict get $row kind] eq "p"} {
-        paint_box nwell [expr {-$width / 2.0 - 0.6}] [expr {$low - 0.2}] [expr {$width / 2.0 + 0.6}] [expr {$top + 0.2}]
+        paint_box nwell [expr {$start - 0.6}] [expr {$low - 0.2}] [expr {$start + $width + 0.6}] [expr {$top + 0.2}]
     }
     incr row_index
 }
@@ -369,6 +416,11 @@ foreach net $spine_power {
     incr index
 }
 foreach {net x range} $spine_fixed {
+    if {[string match {[LR][0-9]*} $x]} {
+        set column [string range $x 1 end]
+        set x [expr {[string index $x 0] eq "L" ? $left_edge - $spine_margin - $column * $spine_pitch
+                                                 : $right_edge + $spine_margin + $column * $spine_pitch}]
+    }
     lassign [expr {[llength $range] ? $range : [list 0 [llength $channels]]}] first last
     lappend spine_list [list $net $x $first $last]
 }
