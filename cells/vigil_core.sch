@@ -27,27 +27,6 @@ C {lab_pin.sym} 320 120 0 0 {name=l18 lab=VSSA}
 C {lab_pin.sym} 320 140 0 0 {name=l19 lab=XP}
 C {lab_pin.sym} 320 160 0 0 {name=l20 lab=XN}
 C {lab_pin.sym} 320 180 0 0 {name=l21 lab=CLKB}
-T {estimated wire loads} 0 320 0 0 0.3 0.3 {}
-T {dropped when the drawn core is extracted} 0 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 410 0 0 {name=l22 lab=PREP}
-C {lab_pin.sym} 0 470 0 0 {name=l23 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 100 440 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 100 410 0 0 {name=l24 lab=PREN}
-C {lab_pin.sym} 100 470 0 0 {name=l25 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 200 440 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 410 0 0 {name=l26 lab=BIAS_BLEED}
-C {lab_pin.sym} 200 470 0 0 {name=l27 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 300 440 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 410 0 0 {name=l28 lab=XP}
-C {lab_pin.sym} 300 470 0 0 {name=l29 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 400 440 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 410 0 0 {name=l30 lab=XN}
-C {lab_pin.sym} 400 470 0 0 {name=l31 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 500 440 0 0 {name=C6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 500 410 0 0 {name=l32 lab=CLKB}
-C {lab_pin.sym} 500 470 0 0 {name=l33 lab=VSSA}
-T {preamp outputs to the latch, bleed gate line across both sides, cross-coupled nets, clock line to the tail and precharge} 0 500 0 0 0.15 0.15 {}
 C {iopin.sym} 700 -200 0 0 {name=q1 lab=SHP}
 C {iopin.sym} 700 -180 0 0 {name=q2 lab=SHN}
 C {iopin.sym} 700 -160 0 0 {name=q3 lab=DACP}

@@ -9,8 +9,10 @@ set out [expr {[info exists env(VIGIL_GDS)] ? $env(VIGIL_GDS) : "vigil_core.gds"
 
 # devices: name, kind, total W, L, fingers, nets (drain gate source, or resistor top and bottom)
 set devices {
-    M1   n 40   0.5  8  {PREN SHP TAILP}
-    M2   n 40   0.5  8  {PREP SHN TAILP}
+    M1   n 40   0.5  8  {N1 SHP TAILP}
+    M2   n 40   0.5  8  {N2 SHN TAILP}
+    MC1  n 60   0.25 12 {PREN VCAS N1}
+    MC2  n 60   0.25 12 {PREP VCAS N2}
     M3   n 20   0.5  4  {PREN DACP TAILA}
     M4   n 20   0.5  4  {PREP DACN TAILA}
     M13  n 10   0.5  2  {PREP DACP PREP}
@@ -20,18 +22,21 @@ set devices {
     M7   n 2.5  1    1  {IB_PRE IB_PRE VSSA}
     M8   n 2.5  1    1  {IB_AUX IB_AUX VSSA}
     M9   n 2.5  1    1  {BLEED IB_PRE VSSA}
-    M10  p 2.5  1    1  {BLEED BLEED VDDA}
-    M11  p 27.5 1    11 {PREN BLEED VDDA}
-    M12  p 27.5 1    11 {PREP BLEED VDDA}
-    R1   r 1    19   1  {VDDA PREN}
-    R2   r 1    19   1  {VDDA PREP}
+    M10  p 7.5  1    1  {BLEED BLEED VDDA}
+    M11  p 82.5 1    11 {PREN BLEED VDDA}
+    M12  p 82.5 1    11 {PREP BLEED VDDA}
+    M15  n 2.5  1    1  {VCAS IB_PRE VSSA}
+    MD1  n 80   5    8  {VSSA VCAS VSSA}
+    R1   r 1    26   1  {VDDA PREN}
+    R2   r 1    26   1  {VDDA PREP}
+    R3   r 1    20   1  {VDDA VCAS}
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
     LM3  p 6    0.13 2  {CLKB CLKN VDDA}
     LM4  n 3    0.13 1  {CLKB CLKN VSSA}
     LM5  n 4    0.13 2  {TAILL CLKB VSSA}
-    LM6  n 8    0.13 4  {DIP PREP TAILL}
-    LM7  n 8    0.13 4  {DIN PREN TAILL}
+    LM6  n 4    0.13 2  {DIP PREP TAILL}
+    LM7  n 4    0.13 2  {DIN PREN TAILL}
     LM8  n 2    0.13 1  {XP XN DIP}
     LM9  n 2    0.13 1  {XN XP DIN}
     LM10 p 2    0.13 1  {XP XN VDDA}
@@ -62,6 +67,7 @@ set devices {
     LM39 n 1    0.13 1  {EQS CLKD VSSA}
     LM40 p 4    0.13 1  {PREN EQN PREP}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
+    DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
     DLX  n 2    0.13 2  {VSSA VSSA VSSA}
     DLP  p 2    0.13 2  {VDDA VDDA VDDA}
@@ -70,11 +76,13 @@ set devices {
 # rows, top to bottom: name, gate side, units (t is a substrate tie, | the axis), letters
 set rows {
     load   down {t E L Q R t}                 {E LM40 L M11 Q M10 R M12}
-    res    down {A B}                         {A R1 B R2}
+    res    down {A C B}                       {A R1 B R2 C R3}
     aux    down {t d E A B B A F d t}         {d DMA E M13 A M3 B M4 F M14}
+    casc   up   {t d A B B A A B B A d t}     {d DMC A MC1 B MC2}
     main   down {t d A B B A A B B A d t}     {d DMA A M1 B M2}
     tailp  down {t T M K T t}                 {T M5 M M7 K M9}
     taila  down {t U N U t}                   {U M6 N M8}
+    vcas   down {t D t M t D t}               {D MD1 M M15}
     input  up   {t d A B B A d t}             {d DLI A LM6 B LM7}
     cross  down {t d A B K B A d t}           {d DLX A LM8 B LM9 K LM5}
     precharge down {t E C d A B B A d H F t}  {d DLP E LM14 C LM12 A LM10 B LM11 H LM13 F LM15}
@@ -88,11 +96,13 @@ set rows {
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
-    {VDDA VSSA PREN VSSA PREP VSSA TAILA}
-    {DACP DACN VSSA PREP VSSA PREN VSSA TAILP}
+    {VCAS VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA}
+    {DACP DACN VSSA VCAS VSSA}
+    {VSSA PREN VSSA PREP VSSA N1 N2 VSSA N2 N1 TAILP VSSA}
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
-    {IB_AUX VSSA PREP VSSA PREN VSSA}
+    {IB_AUX VSSA VCAS}
+    {VCAS IB_PRE VSSA PREP VSSA PREN VSSA}
     {VSSA TAILL VSSA DIP VSSA DIN VSSA XN VSSA XP VSSA TAILL VSSA}
     {VSSA CLKB VSSA XP VSSA XN VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
     {VSSA XN VSSA XP VSSA CLKB CLKN CLKD DLY1 EQN VDDA SP VDDA SN VDDA NORN VDDA NORP VDDA OUTN VDDA OUTP VDDA}
@@ -108,29 +118,31 @@ set spine_power {VSSA VDDA}
 # outputs run between supply shields, and the latch pairs sit mirrored about
 # the axis with the latch clock on it.
 set spine_fixed {
-    VSSA -3.6 {0 6}
-    PREN -2.7 {0 6}
-    VSSA -1.8 {0 6}
-    VSSA  1.8 {0 6}
-    PREP  2.7 {0 6}
-    VSSA  3.6 {0 6}
-    XP   -0.9 {}
-    XN    0.9 {}
-    DIP  -1.8 {7 11}
-    DIN   1.8 {7 11}
-    CLKB  0   {8 11}
-    TAILL 0   {7 7}
-    SP   -2.7 {7 11}
-    SN    2.7 {7 11}
-    OUTN -3.6 {7 11}
-    OUTP  3.6 {7 11}
+    VSSA -3.6 {0 8}
+    PREN -2.7 {0 8}
+    VSSA -1.8 {0 8}
+    VSSA  1.8 {0 8}
+    PREP  2.7 {0 8}
+    VSSA  3.6 {0 8}
+    N1   -0.9 {4 4}
+    N2    0.9 {4 4}
+    XP   -0.9 {9 13}
+    XN    0.9 {9 13}
+    DIP  -1.8 {9 13}
+    DIN   1.8 {9 13}
+    CLKB  0   {10 13}
+    TAILL 0   {9 9}
+    SP   -2.7 {9 13}
+    SN    2.7 {9 13}
+    OUTN -3.6 {9 13}
+    OUTP  3.6 {9 13}
     EQN   L2  {}
     DLY1  L3  {}
     CLKN  L4  {}
     CLKD  R2  {}
 }
-set aligned {logicp logicn}
-set pairs {PREP PREN PREN PREP DIP DIN DIN DIP XP XN XN XP SP SN SN SP OUTP OUTN OUTN OUTP}
+set aligned {casc main logicp logicn}
+set pairs {PREP PREN PREN PREP N1 N2 N2 N1 DIP DIN DIN DIP XP XN XN XP SP SN SN SP OUTP OUTN OUTN OUTP}
 set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
 
 # geometry, um
