@@ -84,7 +84,7 @@ set rows {
     taila  down {t U N U t}                   {U M6 N M8}
     vcas   down {t D t M t D t}               {D MD1 M M15}
     input  up   {t d A B B A d t}             {d DLI A LM6 B LM7}
-    cross  down {t d A B K B A d t}           {d DLX A LM8 B LM9 K LM5}
+    cross  down {t d B A K A B d t}           {d DLX A LM8 B LM9 K LM5}
     precharge down {t E C d A B B A d H F t}  {d DLP E LM14 C LM12 A LM10 B LM11 H LM13 F LM15}
     logicp down {t A B C J I G | H K L D E F t} {A LM1 B LM3 C LM28 D LM30 E LM36 F LM37 G LM16 H LM18 I LM20 J LM21 K LM24 L LM25}
     logicn up   {t A B C J I G | H K L D E F t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
@@ -103,7 +103,7 @@ set channels {
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA VCAS}
     {VCAS IB_PRE VSSA PREP VSSA PREN VSSA}
-    {VSSA TAILL VSSA DIP VSSA DIN VSSA XN VSSA XP VSSA TAILL VSSA}
+    {VSSA TAILL VSSA DIP VSSA DIN VSSA DIN VSSA DIP VSSA XN VSSA XP VSSA TAILL VSSA}
     {VSSA CLKB VSSA XP VSSA XN VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
     {VSSA XN VSSA XP VSSA CLKB CLKN CLKD DLY1 EQN VDDA SP VDDA SN VDDA NORN VDDA NORP VDDA OUTN VDDA OUTP VDDA}
     {CLK CLKN DLY1 CLKD VSSA XP VSSA XN VSSA SP VSSA SN VSSA OUTP VSSA OUTN VSSA}
