@@ -4,7 +4,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH_PX = 900
+WIDTH_PX = 420
 
 
 def plot(gds, png, window=None):
@@ -19,7 +19,7 @@ def plot(gds, png, window=None):
         view.zoom_box(db.DBox(*window))
     else:
         view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox() if not window else view.box()
     height = int(WIDTH_PX * box.height() / box.width())
     view.save_image(png, WIDTH_PX, max(height, 200))
 
