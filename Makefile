@@ -7,7 +7,7 @@ CELLS := vigil_shift vigil_core vigil_dac vigil_bias
 
 .PHONY: all netlists rtl layout test chain signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlists
 netlists: $(CELLS:%=build/netlist/%.spice)

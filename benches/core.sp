@@ -2,6 +2,9 @@ VIGIL-COMP extracted core: decision time at 0.6 mV overdrive about its trip poin
 * The trip point is found first by bisection on short runs at a still input,
 * then the input alternates +/-vod about it, so every evaluation flips OUTP.
 
+.include $ROOT/build/netlist/vigil_bias.spice
+.include $ROOT/build/netlist/vigil_shift.spice
+.include $ROOT/build/netlist/vigil_dac.spice
 .param vtrip=0 vod=0 period=5n
 
 * supplies, reference and the project's own leaves around the core

@@ -90,9 +90,13 @@ set rows {
     logicn up   {t A B C J I G | H K L D E F t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
 }
 
-# channel tracks, top to bottom; a channel lies above each row and one below the last.
+# channel tracks, top to bottom; a channel lies above each row and one below the last,
+# and - is an empty slot.
 # A stub to the farther track of a pair is longer, so the order of each pair
-# alternates between channels to keep the two sides' Metal2 equal.
+# alternates between channels to keep the two sides' Metal2 equal. The latch
+# pairs take the tracks nearest their row, each pair between two supply tracks,
+# so a stub of any other net crosses both sides of every pair, and each net of
+# a pair has its mirror and a supply as its neighbours.
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
@@ -103,11 +107,11 @@ set channels {
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA VCAS}
     {VCAS IB_PRE VSSA PREP VSSA PREN VSSA}
-    {VSSA TAILL VSSA DIP VSSA DIN VSSA DIN VSSA DIP VSSA XN VSSA XP VSSA TAILL VSSA}
-    {VSSA CLKB VSSA XP VSSA XN VSSA VDDA VSSA XP VSSA XN VSSA DIP VSSA DIN VSSA}
-    {VSSA XN VSSA XP VSSA CLKB CLKN CLKD DLY1 EQN VDDA SP VDDA SN VDDA NORN VDDA NORP VDDA OUTN VDDA OUTP VDDA}
-    {CLK CLKN DLY1 CLKD VSSA XP VSSA XN VSSA SP VSSA SN VSSA OUTP VSSA OUTN VSSA}
-    {VSSA SP VSSA SN VSSA OUTP VSSA OUTN VSSA CLKN CLKB DLY1 CLKD EQN EQS VSSA}
+    {VSSA DIP DIN VSSA TAILL VSSA DIP DIN VSSA XP XN VSSA}
+    {VSSA XP XN VSSA CLKB VDDA DIP DIN VDDA XP XN VDDA}
+    {VDDA XN XP VDDA CLKB VSSA CLKN CLKB CLKD DLY1 EQN VDDA SP SN NORN NORP OUTN OUTP}
+    {CLK CLKN DLY1 CLKD VSSA XP XN VSSA SP SN OUTP OUTN}
+    {SP SN OUTP OUTN VSSA CLKN CLKB DLY1 CLKD EQN EQS VSSA}
 }
 
 # supply spines at both edges, inner to outer; supply tracks run the full width
@@ -131,7 +135,6 @@ set spine_fixed {
     DIP  -1.8 {9 13}
     DIN   1.8 {9 13}
     CLKB  0   {10 13}
-    TAILL 0   {9 9}
     SP   -2.7 {9 13}
     SN    2.7 {9 13}
     OUTN -3.6 {9 13}
@@ -142,7 +145,7 @@ set spine_fixed {
     CLKD  R2  {}
 }
 set aligned {casc main logicp logicn}
-set pairs {PREP PREN PREN PREP N1 N2 N2 N1 DIP DIN DIN DIP XP XN XN XP SP SN SN SP OUTP OUTN OUTN OUTP}
+set pairs {PREP PREN PREN PREP N1 N2 N2 N1 DIP DIN DIN DIP XP XN XN XP}
 set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
 
 # geometry, um
@@ -475,6 +478,7 @@ for {set channel 0} {$channel < [llength $channels]} {incr channel} {
     set positions [lindex $channel_y $channel]
     for {set pick 0} {$pick < [llength $tracks]} {incr pick} {
         set net [lindex $tracks $pick]
+        if {$net eq "-"} continue
         set track_y [lindex $positions $pick]
         set xs [expr {[dict exists $reach $channel,$pick] ? [dict get $reach $channel,$pick] : {}}]
         if {$net in $spine_power} { lappend xs $left_edge $right_edge }
