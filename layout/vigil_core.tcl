@@ -95,8 +95,9 @@ set rows {
 # A stub to the farther track of a pair is longer, so the order of each pair
 # alternates between channels to keep the two sides' Metal2 equal. The latch
 # pairs take the tracks nearest their row, each pair between two supply tracks,
-# so a stub of any other net crosses both sides of every pair, and each net of
-# a pair has its mirror and a supply as its neighbours.
+# so a stub of any other net crosses both sides of every pair. XP and XN also
+# get a supply track between them: their coupling counts twice while they
+# regenerate.
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
@@ -107,10 +108,10 @@ set channels {
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA VCAS}
     {VCAS IB_PRE VSSA PREP VSSA PREN VSSA}
-    {VSSA DIP DIN VSSA TAILL VSSA DIP DIN VSSA XP XN VSSA}
-    {VSSA XP XN VSSA CLKB VDDA DIP DIN VDDA XP XN VDDA}
-    {VDDA XN XP VDDA CLKB VSSA CLKN CLKB CLKD DLY1 EQN VDDA SP SN NORN NORP OUTN OUTP}
-    {CLK CLKN DLY1 CLKD VSSA XP XN VSSA SP SN OUTP OUTN}
+    {VSSA DIP DIN VSSA TAILL VSSA DIP DIN VSSA XP VSSA XN VSSA}
+    {VSSA XP VSSA XN VSSA CLKB VDDA DIP DIN VDDA XP VDDA XN VDDA}
+    {VDDA XN VDDA XP VDDA CLKB VSSA CLKN CLKB CLKD DLY1 EQN VDDA SP SN NORN NORP OUTN OUTP}
+    {CLK CLKN DLY1 CLKD VSSA XP VSSA XN VSSA SP SN OUTP OUTN}
     {SP SN OUTP OUTN VSSA CLKN CLKB DLY1 CLKD EQN EQS VSSA}
 }
 
