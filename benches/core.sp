@@ -49,11 +49,11 @@ xflopn decn decnn ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
 .control
 * bisection: two evaluations at a still input, the second one read
-let low = -30m
-let high = 30m
+let low = -60m
+let high = 60m
 echo input decision > bisect.txt
 let step = 0
-while step < 13
+while step < 14
   if step = 0
     let vin = low
   else
