@@ -119,9 +119,8 @@ set channels {
 set spine_power {VSSA VDDA}
 
 # spines placed by hand: net, x (or Ln, Rn: outer column n), first and last
-# channel (empty: all). The preamp
-# outputs run between supply shields, and the latch pairs sit mirrored about
-# the axis with the latch clock on it.
+# channel (empty: all). The preamp outputs run between supply shields, and the
+# latch pairs sit mirrored about the axis with the latch clock on it.
 set spine_fixed {
     VSSA -3.6 {0 8}
     PREN -2.7 {0 8}
