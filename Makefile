@@ -41,6 +41,7 @@ test: all
 	$(MAKE) --no-print-directory cosim-smoke
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/vigil_core.toml
 	signoff run signoff/vigil.toml
 
 # the main job: the whole chain at the typical corner
@@ -81,28 +82,24 @@ cosim-smoke: rtl
 	@grep -h -E '^(trip_point_mv|cal_cycles|cal_cycles_after_done|gated_last_pulse_ns|trim_sign|trim_code|expected_trim_code|done|cosim_smoke) =' \
 	  build/cosim_smoke/negative.log build/cosim_smoke/positive.log
 
-# crossings: each block's shortest bench outside the three sign-off corners, by hand
-# signoff's --at changes supply and temperature only, so the crossings of
-# passives against devices run on the block decks alone.
+# crossings: the front end's shortest benches and the block decks at the cases
+# between the sign-off corners, by hand and outside CI
 CROSSINGS := build/crossings
-SIM_CROSS := taskset -c 3-5 signoff sim signoff/vigil.toml kickback decision --samples 0
-NOISE_CROSS := taskset -c 3-5 signoff sim signoff/vigil.toml noise --samples 0
+CROSSING_CASES := ff_low,ss_hot,ss_bcs,ff_wcs
+CROSSING_JOBS ?= 4
 BLOCK_DECKS := dac_ss dac_ff_low dac_ss_hot dac_ss_bcs dac_ff_wcs bias_ss bias_ff_low bias_ss_hot
 
 .PHONY: crossings
-crossings: netlists rtl
+crossings: all
 	@mkdir -p $(CROSSINGS)
-	$(SIM_CROSS) --corner slow --out $(CROSSINGS)/slow > $(CROSSINGS)/slow.log
-	$(SIM_CROSS) --corner fast --at vdd=1.08 --at vddd=1.08 --out $(CROSSINGS)/ff_low > $(CROSSINGS)/ff_low.log
-	$(SIM_CROSS) --corner slow --at temp=85 --out $(CROSSINGS)/ss_hot > $(CROSSINGS)/ss_hot.log
-	$(NOISE_CROSS) --corner fast --at vdd=1.08 --at vddd=1.08 --out $(CROSSINGS)/noise_ff_low > $(CROSSINGS)/noise_ff_low.log
-	$(NOISE_CROSS) --corner slow --at temp=85 --out $(CROSSINGS)/noise_ss_hot > $(CROSSINGS)/noise_ss_hot.log
+	signoff sim signoff/vigil_crossings.toml kickback decision noise trim --samples 0 \
+	  --corner $(CROSSING_CASES) -j $(CROSSING_JOBS) --out $(CROSSINGS)/front_end > $(CROSSINGS)/front_end.log
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi' \
 	  'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )' > benches/blocks/.spiceinit
-	cd benches/blocks && printf '%s\n' $(BLOCK_DECKS) | xargs -P 3 -I{} \
-	  sh -c 'taskset -c 3-5 ngspice -b {}.sp > ../../$(CROSSINGS)/{}.log 2>&1'
-	@grep -h -E '^(kickback|decision|noise) ' $(CROSSINGS)/*.log | cut -c1-160
+	cd benches/blocks && printf '%s\n' $(BLOCK_DECKS) | xargs -P $(CROSSING_JOBS) -I{} \
+	  sh -c 'ngspice -b {}.sp > ../../$(CROSSINGS)/{}.log 2>&1'
+	@grep -h -E '^(kickback|decision|noise|trim) ' $(CROSSINGS)/front_end.log | cut -c1-200
 	@grep -H -E '^(settle_max_ns|settled_before_vote|lsb_mv|full_scale_pos_mv|v_dump_full|v_bus_full|v_bit6_on) =' $(CROSSINGS)/dac_*.log
 	@grep -H -E '^(ib_shift_ua|ib_pre_ua|ib_aux_ua|ib_dac_ua|ib_pre_change_pct|supply_ua) =' $(CROSSINGS)/bias_*.log
