@@ -17,7 +17,7 @@ We split the macro's VDDA current by block in a copy of the kickback deck at tt 
 | reference IREF | 10 uA | |
 | all of VDDA | 640 uA (0.768 mW) | |
 
-The switching part of the core is the difference between the transient average and the operating point (333 uA). 68 uA at 200 MHz and 1.2 V is about 280 fF switched rail to rail each cycle, in the latch, its clock inverters, the SR stage and the equalizer with their wiring. The schematic's estimated wire loads held about a sixth of that wiring.
+The switching part of the core is the difference between the transient average and the operating point (333 uA). 68 uA at 200 MHz and 1.2 V is about 280 fF switched rail to rail each cycle, in the latch, its clock inverters, the SR stage and the equalizer with their wiring.
 
 ## Fix
 
