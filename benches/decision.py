@@ -31,7 +31,10 @@ def decider(vdd, folder):
     def decide(vin):
         bench.run(folder, "search", deck(vin, search=True))
         wave = measure.read_table(folder / "decision.txt", ["clk", "outp", "inp", "inn"])
-        return int(measure.sample_at(wave["time"], wave["outp"], [2.4 * PERIOD])[0] > vdd / 2)
+        # read OUTP after the falling edge, where the SR stage holds it: at ss
+        # devices with bcs rppd the drawn core takes 1.9 ns and a read 2 ns
+        # after the rising edge caught the previous decision
+        return int(measure.sample_at(wave["time"], wave["outp"], [2.58 * PERIOD])[0] > vdd / 2)
     return decide
 
 

@@ -26,6 +26,10 @@ PERIOD = 5e-9
 PREAMP_OUTPUT = 2.7e3
 HEADROOM_CELLS = [("vigil_preamp", "xcore.x1"), ("vigil_shift", "xshift")]
 SHIFT_DEVICES = {"xm7", "xm8", "xm9", "xm10"}
+# the drawn core is flat: its devices are grouped by the nets they touch
+CORE_LATCH_NETS = {"xp", "xn", "clkb", "clk", "outp", "outn"}
+CORE_AUXILIARY_GATES = {"dacp", "dacn", "ib_aux"}
+SCHEMATIC_CORE = Path(__file__).resolve().parent.parent / "build" / "netlist" / "vigil_core.spice"
 GROUPS = [
     ("switches", r"xshift\.xm([1-6]|12|13)\."),
     ("followers", r"xshift\.|xbias\."),
@@ -36,26 +40,65 @@ GROUPS = [
 ]
 
 
-def subcircuit_devices(netlist, cell):
-    """Instance lines (name, nets, parameters, model) of the MOS devices of one subcircuit."""
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?\n(.*?)^\.ends", netlist)
-    if not body:
+def subcircuit_text(netlist, cell):
+    """The .subckt ... .ends block of one cell."""
+    block = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", netlist)
+    if not block:
         raise measure.MeasureError(f"subcircuit {cell} not found in the netlist")
+    return block.group(0)
+
+
+def subcircuit_devices(netlist, cell, mos_only=True):
+    """Instance lines (name, nets, parameters, model) of the devices of one subcircuit."""
+    body = subcircuit_text(netlist, cell).splitlines()[1:-1]
     devices = []
-    for line in body.group(1).splitlines():
+    for line in body:
         words = line.split()
-        models = [word for word in words if word in ("sg13_lv_nmos", "sg13_lv_pmos")]
-        if words and words[0].lower().startswith("x") and models:
-            index = words.index(models[0])
-            parameters = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
-            devices.append((words[0].lower(), words[1:index], parameters, models[0]))
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        named = [index for index, word in enumerate(words) if "=" in word]
+        index = named[0] - 1 if named else len(words) - 1
+        model = words[index]
+        if mos_only and model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        parameters = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
+        devices.append((words[0].lower(), words[1:index], parameters, model))
     return devices
+
+
+def drawn_core(netlist):
+    """True when vigil_core is the flat extracted layout rather than the schematic."""
+    return not re.search(r"(?im)^\.subckt\s+vigil_preamp\b", netlist)
+
+
+def core_groups(netlist):
+    """Noise group of every device of the drawn core, from the nets it touches."""
+    groups = {}
+    for name, nets, _, model in subcircuit_devices(netlist, "vigil_core", mos_only=False):
+        lowered = [net.lower() for net in nets]
+        if any(net in CORE_LATCH_NETS or net.startswith("x2_") for net in lowered):
+            group = "latch_load"
+        elif model.startswith("sg13_lv") and lowered[1] in CORE_AUXILIARY_GATES and lowered[0] != lowered[2]:
+            group = "auxiliary"
+        else:
+            group = "preamp"
+        groups[f"xcore.{name}"] = group
+    if not groups:
+        raise measure.MeasureError("the drawn core has no devices")
+    return groups
 
 
 def headroom_devices(netlist):
     """Preamp devices and follower devices whose Vds less Vdsat the bench prints."""
     chosen = []
-    for cell, path in HEADROOM_CELLS:
+    cells = HEADROOM_CELLS
+    if drawn_core(netlist):
+        groups = core_groups(netlist)
+        for name, nets, _, model in subcircuit_devices(netlist, "vigil_core"):
+            if nets[0] != nets[2] and groups[f"xcore.{name}"] != "latch_load":
+                chosen.append((f"xcore.{name}", model))
+        cells = [cell for cell in HEADROOM_CELLS if cell[0] != "vigil_preamp"]
+    for cell, path in cells:
         for name, nets, _, model in subcircuit_devices(netlist, cell):
             if nets[0] == nets[2]:
                 continue
@@ -65,6 +108,18 @@ def headroom_devices(netlist):
     if not chosen:
         raise measure.MeasureError("no preamp or follower devices found for the headroom report")
     return chosen
+
+
+def core_headroom(netlist, margins):
+    """Per device on the schematic; on the drawn core the smallest margin of the devices on each gate net."""
+    if not drawn_core(netlist):
+        return margins
+    gates = {f"xcore.{name}": nets[1].lower() for name, nets, _, _ in subcircuit_devices(netlist, "vigil_core")}
+    reduced = {}
+    for name, margin in margins.items():
+        key = f"core_gate_{gates[name]}" if name in gates else name
+        reduced[key] = min(margin, reduced.get(key, margin))
+    return reduced
 
 
 def latch_input_device(netlist):
@@ -125,8 +180,12 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def parts(raw):
-    """Integrated output noise (V rms) of each group of devices, and the total."""
+def parts(raw, core_map=None):
+    """Integrated output noise (V rms) of each group of devices, and the total.
+
+    With core_map (the drawn core) every device of xcore takes its group from
+    the map, and one missing from it fails.
+    """
     frequency = raw["frequency"]
     total = raw["onoise_spectrum"]
     devices = [name for name in raw if name.startswith("onoise_") and name != "onoise_spectrum"]
@@ -142,7 +201,13 @@ def parts(raw):
     grouped["other"] = 0.0
     for name in devices:
         instance = name[len("onoise_n."):] if name.startswith("onoise_n.") else name
-        group = next((group for group, pattern in GROUPS if re.match(pattern, instance)), "other")
+        if core_map is not None and instance.startswith("xcore."):
+            key = ".".join(instance.split(".")[:2])
+            if key not in core_map:
+                raise measure.MeasureError(f"noise source {name} is not a device of the drawn core")
+            group = core_map[key]
+        else:
+            group = next((group for group, pattern in GROUPS if re.match(pattern, instance)), "other")
         grouped[group] += np.trapezoid(raw[name] ** 2, frequency)
     return {group: math.sqrt(value) for group, value in grouped.items()}, rms(total)
 
@@ -167,11 +232,12 @@ echo density $&density
 """
 
 
-def latch(vdd, vddd, vcm_latch, sigma, inputs):
+def latch(vdd, vddd, vcm_latch, sigma, inputs, latch_cell=""):
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     stop = (LATCH_CYCLES + 1) * PERIOD
     return f"""VIGIL-COMP latch noise, seeded transient
 {bench.includes(top=False)}
+{latch_cell}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -213,6 +279,16 @@ def main():
     vdd, vddd, folder = bench.corner()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     devices = headroom_devices(netlist)
+
+    # The drawn core is flat, so the latch's own noise comes from its
+    # schematic with the wire loads below; the front end is the drawn core.
+    core_map, latch_source, latch_cell = None, netlist, ""
+    if drawn_core(netlist):
+        core_map = core_groups(netlist)
+        if not SCHEMATIC_CORE.is_file():
+            raise measure.MeasureError(f"{SCHEMATIC_CORE} is missing; run make netlists")
+        latch_source = SCHEMATIC_CORE.read_text()
+        latch_cell = subcircuit_text(latch_source, "vigil_latch")
     output = bench.run(folder, "front_end", front_end(vdd, vddd, devices))
     level = bench.values(output, "preamp_level")
     if len(level) != 1 or len(level[0]) != 2:
@@ -228,17 +304,18 @@ def main():
     if len(gain) != 1:
         raise bench.SimulationError("front-end gain not read")
     gain = gain[0][0]
-    grouped, total = parts(read_raw(folder / "noise1.raw"))
+    grouped, total = parts(read_raw(folder / "noise1.raw"), core_map)
+    margins = core_headroom(netlist, margins)
 
     # latch, referred through the front-end gain
     vcm_latch = sum(level[0]) / 2
-    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch, latch_input_device(netlist)))
+    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch, latch_input_device(latch_source)))
     density = bench.values(output, "density")
     if len(density) != 1 or not density[0][0] > 0:
         raise bench.SimulationError(f"latch input density not read: {density}")
     sigma = density[0][0] / math.sqrt(2 * LATCH_STEP)
     inputs = (-0.15e-3, 0.15e-3)
-    bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs))
+    bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs, latch_cell))
     fractions = []
     for index in range(len(inputs)):
         wave = measure.read_table(folder / f"latch{index}.txt", ["clk", "outp"])

@@ -19,6 +19,8 @@ def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
 
     The first evaluation starts from the operating point's latch state, so
     the second, which follows a decision at the same input, is the one read.
+    It is read after the falling edge, where the SR stage holds it, because
+    the drawn core takes up to 1.9 ns to decide at the slow corner.
 
     With search set the comparator is in its calibration state (inputs on VCM,
     DAC without its half unit), as the controller sees it. Otherwise the
@@ -47,7 +49,7 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 
 .control
 tran 50p {stop + PERIOD / 2} 0 0.5n
-meas tran decision find v(outp) at={stop - 0.1 * PERIOD}
+meas tran decision find v(outp) at={stop + 0.25 * PERIOD}
 echo latched $&decision
 .endc
 .end

@@ -136,3 +136,73 @@ def test_other_errors_still_fail():
     _, rest = bench.cosim_reversals(REVERSED + "Error: unknown subckt: xdut\n")
     with pytest.raises(bench.SimulationError):
         bench.check("chain", rest)
+
+
+# noise bench on the drawn core
+
+import numpy as np  # noqa: E402
+import noise  # noqa: E402
+from vigil.measure import MeasureError  # noqa: E402
+
+DRAWN = """* vigil_core, extracted by Magic
+.subckt vigil_core SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA
+X0 x1_net3 SHP x1_net1 VSSA sg13_lv_nmos ad=0.1p w=5u l=0.5u
+X1 x1_net4 DACN prep VSSA sg13_lv_nmos w=5u l=0.5u
+X2 prep DACP prep VSSA sg13_lv_nmos w=5u l=0.5u
+X3 x2_net1 prep x2_tail VSSA sg13_lv_nmos w=2u l=0.13u
+X4 VDDA clkb xp VDDA sg13_lv_pmos w=1u l=0.13u
+X5 VDDA prep VSSA rppd l=26u w=1u
+X6 x1_net1 SHN x1_net3 VSSA sg13_lv_nmos w=5u l=0.5u
+.ends
+"""
+SCHEMATIC = """.subckt vigil_core SHP SHN
+x1 SHP SHN vigil_preamp
+.ends
+.subckt vigil_preamp SHP SHN
+XM1 N1 SHP TAILP VSSA sg13_lv_nmos w=40u l=0.5u ng=8 m=1
+.ends
+"""
+
+
+def test_drawn_core_is_told_from_the_schematic():
+    assert noise.drawn_core(DRAWN)
+    assert not noise.drawn_core(SCHEMATIC)
+
+
+def test_drawn_core_groups_by_nets():
+    groups = noise.core_groups(DRAWN)
+    assert groups == {"xcore.x0": "preamp", "xcore.x1": "auxiliary", "xcore.x2": "preamp",
+                      "xcore.x3": "latch_load", "xcore.x4": "latch_load", "xcore.x5": "preamp",
+                      "xcore.x6": "preamp"}
+
+
+def test_drawn_core_headroom_keeps_the_smaller_margin():
+    margins = {"xcore.x0": 0.05, "xcore.x6": 0.02, "xcore.x1": 0.3, "xshift.xm9": 0.25}
+    reduced = noise.core_headroom(DRAWN, margins)
+    assert reduced["core_gate_shp"] == pytest.approx(0.05)
+    assert reduced["core_gate_shn"] == pytest.approx(0.02)
+    assert reduced["core_gate_dacn"] == pytest.approx(0.3)
+    assert reduced["xshift.xm9"] == pytest.approx(0.25)
+    assert noise.core_headroom(SCHEMATIC, margins) == margins
+
+
+def test_noise_parts_follow_the_core_map():
+    frequency = np.array([0.0, 1.0])
+    one = np.array([1.0, 1.0])
+    raw = {"frequency": frequency, "onoise_spectrum": np.sqrt(5) * one,
+           "onoise_n.xcore.x1.nsg13_lv_nmos": 2 * one, "onoise_n.xcore.x0.nsg13_lv_nmos": one}
+    grouped, total = noise.parts(raw, noise.core_groups(DRAWN))
+    assert grouped["auxiliary"] == pytest.approx(2.0)
+    assert grouped["preamp"] == pytest.approx(1.0)
+    assert total == pytest.approx(np.sqrt(5))
+
+    raw["onoise_n.xcore.x99.nsg13_lv_nmos"] = 0 * one
+    with pytest.raises(MeasureError):
+        noise.parts(raw, noise.core_groups(DRAWN))
+
+
+def test_noise_netlist_without_the_cell_fails():
+    with pytest.raises(MeasureError):
+        noise.core_groups("* empty\n")
+    with pytest.raises(MeasureError):
+        noise.subcircuit_text(DRAWN, "vigil_latch")
