@@ -11,3 +11,7 @@ A transient at slow with the inner nodes saved showed where the time went after 
 ## Fix
 
 The SR nets lost their shields and their equal-extent rule (2.21 ns at slow), and every latch channel got a supply track between XP and XN, which brought their mutual coupling from 8.1 to 1.8 fF. The slow corner then gave 1.88 ns (`signoff sim signoff/vigil_core.toml core --corner slow`).
+
+## Second attempt, not taken
+
+With the SR stage at twice its width (inverters 2/1 um, NOR devices 4 um PMOS and 1 um NMOS, in both the schematic and the layout script, DRC and LVS clean), the slow corner gave 1.784 ns instead of 1.876 ns (`signoff sim signoff/vigil_core.toml core --corner slow`). We kept the first sizes, because the wider stage adds switching power while the power row has 8 uW of margin at tt (the note on power of the drawn core). At ss devices with bcs rppd and MIM the drawn core gives 1.897 ns in the core bench and 1.968 ns in the decision bench, so the decision time row keeps about 30 ps of margin there.
