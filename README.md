@@ -52,11 +52,11 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 | Cell | Source | Contains |
 |---|---|---|
-| `vigil_shift` | `cells/vigil_shift.sch` | two PMOS followers (n-well on the source), their current sources, series and shunt calibration switches |
-| `vigil_core` | `cells/vigil_core.sch` | `vigil_preamp` and `vigil_latch` |
-| `vigil_preamp` | `cells/vigil_preamp.sch` | main and auxiliary pairs, rppd loads, PMOS bleed sources, neutralizing devices |
+| `vigil_shift` | `cells/vigil_shift.sch` | two PMOS followers (n-well on the source), their current sources, transmission-gate series switches and shunt calibration switches |
+| `vigil_core` | `cells/vigil_core.sch`, drawn by `layout/vigil_core.tcl` | `vigil_preamp` and `vigil_latch`; the one drawn cell, signed off by `signoff/vigil_core.toml` and simulated extracted in every bench |
+| `vigil_preamp` | `cells/vigil_preamp.sch` | cascoded main pair with its own cascode bias, auxiliary pair, rppd loads, PMOS bleed sources, neutralizing devices |
 | `vigil_latch` | `cells/vigil_latch.sch` | StrongARM, clock buffer, SR stage, preamp output equalizer |
-| `vigil_dac` | `cells/vigil_dac.sch` | 127 unit sinks (one instance a device), bit and sign switches, half-unit sink, rppd loads, MIM filter |
+| `vigil_dac` | `cells/vigil_dac.sch` | binary-weighted unit sinks (one stack of 2^k unit fingers a bit), bit and sign switches, half-unit sink, rppd loads and return resistor, MIM filter |
 | `vigil_bias` | `cells/vigil_bias.sch` | 10 uA reference and cascoded outputs for the followers, the two tails and the DAC |
 | `vigil_comp` | `cells/vigil_comp.spice` | the four cells above, hand-written SPICE |
 | `vigil_cal` | `rtl/vigil_cal.sv` | calibration controller, run in ngspice through `cells/vigil_cal_cosim.spice` |

@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners pair slow devices with low supply and cold, and fast devices with high supply and heat. A block can still fail where these meet differently, so we run each block's shortest bench at four more cases: fast devices hot at low supply, slow devices hot, and the passives (rppd and MIM) at the opposite extreme to the devices. `make crossings` runs them all outside CI and writes its logs to build/crossings. Every figure below is from the schematic with no mismatch.
+The three sign-off corners pair slow devices with low supply and cold, and fast devices with high supply and heat. A block can still fail where these meet differently, so we run each block's shortest bench at four more cases: fast devices hot at low supply, slow devices hot, and the passives (rppd and MIM) at the opposite extreme to the devices. `make crossings` runs them all outside CI and writes its logs to build/crossings. Every figure below is without mismatch.
 
 ## Cases
 
@@ -14,31 +14,29 @@ The three sign-off corners pair slow devices with low supply and cold, and fast 
 
 ## Front end
 
-The front-end benches run under signoff, whose `--at` sets supply and temperature but cannot select another resistor or capacitor corner. The two passive crossings are therefore covered only by the DAC's block deck, which carries the DAC's rppd and MIM, and by the estimate of the trim range below.
+The front-end benches run under signoff on the configuration `signoff/vigil_crossings.toml`, which adds the four cases as corners of their own (devices, supplies, temperature and the rppd, MIM and HBT corner) to `signoff/vigil.toml`. The core is the extracted layout, the other leaves their schematics. Every figure is without mismatch.
 
-| Figure | slow | ff low | ss hot | Limit |
-|---|---|---|---|---|
-| kickback, single-ended | 0.047 mV | 0.106 mV | 0.063 mV | 0.6 mV |
-| decision time | 0.838 ns | 0.425 ns | 0.738 ns | 2.0 ns |
-| noise | 0.188 mV | 0.275 mV | 0.261 mV | 0.35 mV |
-| front-end gain | 8.26 | 5.16 | 6.07 | |
-| cascode MC1, Vds less Vdsat | 195 mV | 5 mV | 70 mV | |
-| main pair M1, Vds less Vdsat | 26 mV | 138 mV | 40 mV | |
-| bleed source M11, Vds less Vdsat | 113 mV | 36 mV | 74 mV | |
+| Figure | slow | ff low | ss hot | ss bcs | ff wcs | Limit |
+|---|---|---|---|---|---|---|
+| kickback, single-ended | 0.047 mV | 0.076 mV | 0.034 mV | 0.037 mV | 0.118 mV | 0.6 mV |
+| decision time | 1.844 ns | 0.872 ns | 1.725 ns | 1.968 ns | 0.573 ns | 2.0 ns |
+| trip point of the decision bench | -2.13 mV | -6.46 mV | -7.29 mV | -2.91 mV | -6.00 mV | |
+| noise | | 0.213 mV | 0.200 mV | 0.154 mV | 0.202 mV | 0.35 mV |
+| front-end gain | | 5.16 | 6.07 | 7.02 | 6.10 | |
+| trim range, each sign | 32.3 mV | 31.2 mV | 34.8 mV | 27.7 mV | 39.6 mV | 25 mV min |
+| largest trim step | 0.272 mV | 0.253 mV | 0.286 mV | 0.228 mV | 0.325 mV | 0.4 mV |
 
-The design review found 0.394 mV of noise at ff low and 0.358 mV at ss hot on the first cut. The cascode stays saturated at ff low with only 5 mV to spare, because the low supply brings the outputs down while the cascode's Vgs is at its smallest.
+The slow column comes from the sign-off corner (decision: `signoff sim signoff/vigil.toml decision --corner slow --samples 0` on the extracted core; kickback and trim from the schematic runs of the note on kickback). Every case meets every row. The tightest is decision time with ss devices and bcs rppd and MIM, 1.968 ns against 2.0 ns, because the low-resistance loads lower the preamp's output swing into a slow latch; the core bench gives 1.897 ns there. The first run of that case read each search decision 2 ns after the rising edge, which the drawn core had not yet reached, so the bisection found a wrong trip point and no cycle flipped OUTP. The decision and offset benches now read the decision after the falling edge, where the SR stage holds it.
 
-Commands (the slow figures come from the same runs as the sign-off corner):
+On the schematic, before the core was drawn, the cascode kept only 5 mV of Vds over Vdsat at ff low, and noise was 0.275 mV at ff low and 0.261 mV at ss hot. The design review of the first cut had 0.394 and 0.358 mV there.
 
-    signoff sim signoff/vigil.toml kickback decision --samples 0 --corner slow
-    signoff sim signoff/vigil.toml kickback decision --samples 0 --corner fast --at vdd=1.08 --at vddd=1.08
-    signoff sim signoff/vigil.toml kickback decision --samples 0 --corner slow --at temp=85
-    signoff sim signoff/vigil.toml noise --samples 0 --corner fast --at vdd=1.08 --at vddd=1.08
-    signoff sim signoff/vigil.toml noise --samples 0 --corner slow --at temp=85
+Command:
+
+    make crossings
 
 ## DAC
 
-`ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp. Settling is of DACN - DACP to 1/4 LSB after the worst of four steps, against the first counted vote 19 ns after a code change.
+`ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps, against the first counted vote 19 ns after a code change.
 
 | Figure | slow | ff low | ss hot | ss bcs | ff wcs |
 |---|---|---|---|---|---|
@@ -48,9 +46,11 @@ Commands (the slow figures come from the same runs as the sign-off corner):
 | dump (RET) at full code | 0.790 V | 0.823 V | 0.778 V | 0.841 V | 0.997 V |
 | bus at full code | 0.676 V | 0.748 V | 0.667 V | 0.756 V | 0.914 V |
 | bit node, bit 6 on | 0.361 V | 0.568 V | 0.425 V | 0.387 V | 0.751 V |
-| settling of DACN - DACP, worst step | 17.8 ns | 11.7 ns | 17.1 ns | 11.5 ns | 16.5 ns |
+| settling of DACN - DACP, worst step | 19.0 ns | 12.7 ns | 18.2 ns | 12.7 ns | 17.5 ns |
 
-The first run of ss bcs, with 1/9.4 loads, gave a full scale of 47.6 mV. At the slow corner the trim bench gives 29.6 mV of range at the input for 57.5 mV of full scale, a ratio of 0.515, so ss bcs would have left about 24.5 mV against the 25 mV minimum. The loads are now 1/10.4 and the filter capacitors 19x19 um, which keeps their time constant. The trim bench then gives 32.3 mV of range and a largest step of 0.272 mV at slow (a ratio of 0.509), so ss bcs should leave about 26.7 mV, and at fast 33.5 mV and 0.272 mV, so the largest step at ff wcs should stay near 0.33 mV against 0.4 mV. The trim bench itself cannot run at these two cases, for the reason given above.
+Settling at slow has no margin left: 19.0 ns against the vote at 19 ns. With one instance a unit the same deck gave 17.8 ns, and the step to one stack a bit (the note on DAC instance count) added 1.2 ns. The chain at slow still calibrates every sample to a residual offset of 0.25 mV or less, because a vote within 1/4 LSB of its final value cannot change a bit; the margin belongs on the review list all the same.
+
+The first run of ss bcs, with 1/9.4 loads, gave a full scale of 47.6 mV and would have left about 24.5 mV of trim range against the 25 mV minimum. The loads are now 1/10.4 and the filter capacitors 19x19 um, which keeps their time constant, and the trim bench gives 27.7 mV at ss bcs.
 
 ## Bias
 
