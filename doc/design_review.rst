@@ -204,8 +204,10 @@ every run is named with its bench and corner.
      - moderate
      - The bench finds the trip point by bisection (+/-10 mV, 9 steps) and
        alternates +/-0.6 mV about it.
-     - The decision bench prints ``trip_point_mv`` (-0.098 mV at tt) with
-       ``decision_ns`` (0.435 ns at tt).
+     - The decision bench prints ``trip_point_mv`` with ``decision_ns``:
+       -4.32 mV and 0.873 ns at tt, -2.13 mV and 1.844 ns at slow, on the
+       extracted core (``--samples 0``). The core bench of the drawn core
+       centres the same way (-4.38 mV, 0.875 ns at tt).
    * - R7
      - CI needed 280 CPU-minutes, more than two cores give in 120 minutes.
      - serious

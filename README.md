@@ -58,10 +58,16 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 | `vigil_latch` | `cells/vigil_latch.sch` | StrongARM, clock buffer, SR stage, preamp output equalizer |
 | `vigil_dac` | `cells/vigil_dac.sch` | binary-weighted unit sinks (one stack of 2^k unit fingers a bit), bit and sign switches, half-unit sink, rppd loads and return resistor, MIM filter |
 | `vigil_bias` | `cells/vigil_bias.sch` | 10 uA reference and cascoded outputs for the followers, the two tails and the DAC |
-| `vigil_comp` | `cells/vigil_comp.spice` | the four cells above, hand-written SPICE |
+| `vigil_comp` | `cells/vigil_comp.spice` | the four cells above and the kit's clock gate `sg13g2_lgcp_1`, hand-written SPICE |
 | `vigil_cal` | `rtl/vigil_cal.sv` | calibration controller, run in ngspice through `cells/vigil_cal_cosim.spice` |
 
 `vigil_comp` ports: INP INN VCM CLK CLK_CAL OUTP OUTN CAL TRIM_S TRIM_M6..TRIM_M0 IREF VDDA VDDD VSSA. CAL also sets the DAC's half unit, so the top level has no port of its own for it. CAL is also the enable of the kit's clock gate `sg13g2_lgcp_1`, placed in `vigil_comp` on VDDD, whose output CLK_CAL clocks the controller. The gate shuts once the search ends and opens again on reset (see the note on the controller clock gate).
+
+## Layout
+
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes, auxiliary pair, latch input pair and both cross-coupled pairs are common-centroid with dummies, the preamp outputs run between supply tracks alike on both sides, and the latch clock runs on the axis. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+
+![vigil_core layout](doc/vigil_core_layout.png)
 
 ## Calibration
 
@@ -71,22 +77,23 @@ After power-up the DAC's gate line carries about 42 pF and takes about 6 us at t
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` under `/usr/bin/time -v`, with three such runs sharing the machine with other work.
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
-| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 7.2 min from the operating point, 7.4 min with the power-up |
-| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 2.7 min |
-| `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.7 min |
-| `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs | noise_mv, front_end_gain, part_*_mv | 3.6 min |
-| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv | 0.3 min |
-| `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.3 min |
-| `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 3.1 min |
+| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
+| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.9 min |
+| `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.3 min |
+| `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs (on the latch schematic, since the drawn core is flat) | noise_mv, front_end_gain, part_*_mv, headroom_*_mv (Vds less Vdsat) | 2.9 min |
+| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
+| `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
+| `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
+| `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 
-The whole sign-off run takes about 26 minutes on eight cores. The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off.
+The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), outside CI.
 
-Figures in the results table come from the schematic netlists with estimated wire loads. Noise is an estimate: ngspice has no periodic noise analysis, so the front end comes from `.noise` referred to the input by its DC gain, and the latch from a seeded transient whose noise sources are sized from `.noise` of its input device.
+Noise is an estimate: ngspice has no periodic noise analysis, so the front end comes from `.noise` referred to the input by its DC gain, and the latch from a seeded transient whose noise sources are sized from `.noise` of its input device.
 
 Design notes, including each failure met on the way, are in `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
