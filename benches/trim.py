@@ -24,8 +24,11 @@ def deck(vdd, vddd, codes, guess=None):
         levels = bench.code_levels(code, vddd)
         sweep += [f"alter vtrim_s dc={levels[0]}"]
         sweep += [f"alter v{bit} dc={level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
-        sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null"]
-    body = "\n".join(sweep)
+        sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null", "destroy all"]
+    # No transient operating point: where every stepping method fails, a
+    # code must fail at once and go to the retry below. At slow one code ran
+    # for more than 30 minutes in ngspice's transient fallback.
+    body = "\n".join([f"optran {0 if guess is None else 1} 1 1 0 1u 0", *sweep])
     if guess is None:
         start = ".option noopiter"
     else:

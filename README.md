@@ -82,7 +82,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
 | `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
-| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.9 min |
+| `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
 | `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.3 min |
 | `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs (on the latch schematic, since the drawn core is flat) | noise_mv, front_end_gain, part_*_mv, headroom_*_mv (Vds less Vdsat) | 2.9 min |
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
