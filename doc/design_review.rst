@@ -218,7 +218,9 @@ every run is named with its bench and corner.
      - ``.ci/run`` prints its CPU time; the README gives each bench's time.
        The DAC's bits as one stack each cut the chain from 442 s to 170 s
        a run on the schematic (the note on DAC instance count); on the
-       extracted core a chain run takes 301 s at tt.
+       extracted core a chain run takes 301 s at tt. ``.ci/run`` on a clean
+       clone with the drawn core: 124.5 CPU-minutes (user 7423 s, system
+       47 s), 17.9 minutes on eight cores.
    * - R8
      - Lowering the DAC's return node takes the headroom of its bit
        switches and its PMOS sign switches, and settling would grow back to

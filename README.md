@@ -13,26 +13,27 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-All figures are from the schematic netlists (estimated wire loads, no layout yet) at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C) with four fixed-seed mismatch samples where the row asks for them. They come from the `spec/table.md` of `signoff run signoff/vigil.toml` as `.ci/run` ran it on a clean clone on 2026-12-24 (26 minutes on eight cores, verdict SIGNOFF OPEN).
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit "Trim bench: no transient operating point, a failed code retried from its neighbours"): `signoff run signoff/vigil_core.toml` ended SIGNOFF PASS and `signoff run signoff/vigil.toml` SIGNOFF OPEN, with only the rows of the next step open. The run took 124.5 CPU-minutes (user 7423 s, system 47 s), 17.9 minutes on eight cores. Every bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
-| Wrong decisions at +/-1.17 mV (and after +/-300 mV), every corner | 0 | 0 | every sample | 0 | met |
-| Residual offset after calibration | 0.5 mV | 0.125 mV | tt sample 4 | 0.025 to 0.125 mV | met |
+| Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V), every corner | 0 | 0 | every sample | 0 | met |
+| Residual offset after calibration | 0.5 mV | 0.25 mV | slow sample 3 | 0.05 to 0.25 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz | 0.8 mW | 0.748 mW | tt sample 3 | 0.715 to 0.748 mW | met |
-| Trim range at the input, each sign | 25 mV min | 28.7 mV | slow sample 2 | 28.7 to 33.0 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.325 mV | slow sample 1 | 0.253 to 0.325 mV | met |
-| Decision time at 0.6 mV overdrive | 2.0 ns | 0.842 ns | slow | 0.293 to 0.842 ns | met |
-| Input-referred noise (estimate) | 0.35 mV | 0.380 mV | fast | 0.253 to 0.380 mV | missed, open |
-| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 5.16 mV | fast | 2.76 to 5.16 mV | missed, open |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.30 mV | tt sample 2 | 0.63 to 1.30 mV | met |
-| Systematic offset before trim (stretch) | 0.3 mV | 0.015 mV | tt | | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 4.57 mV | tt | | reported |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.792 mW | tt sample 3 | 0.758 to 0.792 mW | met, 8 uW of margin |
+| Trim range at the input, each sign | 25 mV min | 31.66 mV | slow sample 4 | 31.66 to 33.82 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.299 mV | slow sample 3 | 0.279 to 0.299 mV | met |
+| Decision time at 0.6 mV overdrive | 2.0 ns | 1.844 ns | slow | 0.576 to 1.844 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.872 ns | slow | 0.577 to 1.872 ns | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.221 mV | fast | 0.143 to 0.221 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.122 mV | fast | 0.033 to 0.122 mV | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | missed, open |
+| Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | missed, open |
+| Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | reported |
 | Model trim step, controller bench, reset test, flow | | | | | not built yet |
 
-The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The open rows and parts are listed with their reasons in `signoff/pending`.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 10774 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The drawn core's own offset (up to 7.2 mV at fast) is trimmed out by the controller, but it misses the two stretch rows and moves with temperature. The open rows and parts are listed with their reasons in `signoff/pending`.
 
 ## Running it
 
