@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= /usr/bin/python3
 CELLS := vigil_shift vigil_core vigil_dac vigil_bias
 
-.PHONY: all netlists rtl layout test chain signoff clean
+.PHONY: all netlists rtl layout flow test chain signoff clean
 
 all: netlists rtl layout
 
@@ -34,6 +34,18 @@ build/gds/vigil_core.gds: layout/vigil_core.tcl layout/extblock.py
 
 doc/vigil_core_layout.png: build/gds/vigil_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# controller: Yosys and the ORFS flow on its own, into build/flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/vigil_cal/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS): rtl/vigil_cal.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+	flow/run.sh build/flow
+
+doc/vigil_cal_routed.png: $(FLOW_GDS) flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $< $@
 
 # tests and sign-off
 test: all
