@@ -71,6 +71,16 @@ build/rtl/vigil_cal_dcosim.spice: build/rtl/vigil_cal.vvp Makefile
 	  '.model vigil_cal_dcosim d_cosim simulation="ivlng"' \
 	  '+ sim_args=["$(RUNTIME)/vigil_cal.vvp"] delay=10p' > $@
 
+# the controller's own testbench around the model, and its reset test
+.PHONY: logic reset-test
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+reset-test:
+	@mkdir -p build/reset
+	SIGNOFF_DIR=build/reset $(PYTHON) benches/reset.py
+
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models
 KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

@@ -89,6 +89,8 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
+| `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model` with typical parameters (`tests/cases/logic/typical_params.txt`): every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done | failures | 4 s |
+| `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still | unknown_outputs | 1 s |
 | `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
