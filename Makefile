@@ -81,6 +81,36 @@ reset-test:
 	@mkdir -p build/reset
 	SIGNOFF_DIR=build/reset $(PYTHON) benches/reset.py
 
+# sweeps on the model, by hand and outside CI, each writing doc/sweeps/NAME.md.
+# The corners' parameters come from the model bench; SWEEP_SOURCE=case runs the
+# sweeps on the testbench's typical figures instead.
+SWEEPS := build/sweeps
+SWEEP_SOURCE ?= model
+SWEEP_DRAWS ?= 10000
+SWEEP_RUN = $(PYTHON) -m vigil.sweeps --draws $(SWEEP_DRAWS) --work $(SWEEPS)
+ifeq ($(SWEEP_SOURCE),case)
+SWEEP_PARAMS := --case tests/cases/logic/typical_params.txt
+SWEEP_MODEL :=
+else
+SWEEP_PARAMS := --model-run $(SWEEPS)/model
+SWEEP_MODEL := sweep-model
+endif
+
+.PHONY: sweeps sweep-model sweep-calibration sweep-offset sweep-dnl
+sweeps: sweep-calibration sweep-offset sweep-dnl
+
+sweep-model:
+	signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 --out $(SWEEPS)/model
+
+sweep-calibration: $(SWEEP_MODEL)
+	$(SWEEP_RUN) calibration $(SWEEP_PARAMS) --out doc/sweeps/calibration.md
+
+sweep-offset: $(SWEEP_MODEL)
+	$(SWEEP_RUN) offset $(SWEEP_PARAMS) --out doc/sweeps/offset.md
+
+sweep-dnl:
+	$(SWEEP_RUN) dnl --out doc/sweeps/dnl.md
+
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models
 KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

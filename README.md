@@ -76,6 +76,10 @@ The controller samples the flop's decision on each rising CLK edge. After reset 
 
 After power-up the DAC's gate line carries about 42 pF and takes about 6 us at tt to settle within 0.1 %. Reset must stay asserted, and CLK may stay still, until then. The chain bench's full power-up releases reset 12 us after the supply ramp and prints the measured settling time (`bias_settle_us`).
 
+The controller's own testbench (`logic` bench) runs `vigil_cal` in Icarus around the real-number model `vigil_comp_model`, wired as in the macro with a flop on the falling CLK edge and the clock gate. It judges every end code by the rule of the search on the model's trip points: for TRIM_S = 1 the residual trip point must stay below zero and the next code up must cross it, for TRIM_S = 0 it must stay at or above zero. Exact ties come from scripted votes, because a noise-free model never ties. The `reset` bench reads every output bit for X and Z around reset, with the clock running and still, and `tests/test_rtl.py` shows that it counts on copies of the controller with one reset assignment removed. The planted fault `tests/faults/cal_tie_kept.patch` keeps a bit on a tie when TRIM_S is 1, and the `logic` bench catches it.
+
+The sweeps on the model (`make sweeps`, by hand and outside CI) calibrate 10,000 mismatch draws with and without noise, and write `doc/sweeps/calibration.md`, `offset.md` (the offset sigma derived from the kit's device mismatch, against the transistors) and `dnl.md` (the DAC's DNL over the same draws). They take each corner's parameters from the model bench, and `make sweeps SWEEP_SOURCE=case` runs them on the testbench's typical figures instead.
+
 ## Benches
 
 Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
