@@ -5,11 +5,13 @@
 // which is the input-referred offset plus the trim, and adds a seeded Gaussian
 // noise sample. The decision reaches outp and outn after a delay that grows with
 // the log of the inverse overdrive. While cal is high the input is shorted to
-// the common mode, as in the follower cells.
+// the common mode, as in the follower cells, and the DAC is in its search state.
 //
-// Trim transfer. The DAC puts v_aux = sign * lsb * sum(bit_k * weight_k) across
-// the auxiliary gates, the auxiliary pair compresses it as vc * tanh(v_aux / vc),
-// and the preamp refers it to the input through the main pair and the followers:
+// Trim transfer. The DAC puts v_aux = sign * lsb * (sum(bit_k * weight_k) + half)
+// across the auxiliary gates, where half is dac_weight_half while cal is low (the
+// DAC's half unit joins the bus) and 0 during the search. The auxiliary pair
+// compresses it as vc * tanh(v_aux / vc), and the preamp refers it to the input
+// through the main pair and the followers:
 //   v_trim = -(gm_ratio / follower_gain) * vc * tanh(v_aux / vc)
 //   v_trip = vos + v_trim
 // Decision delay against the overdrive v_od = v_in - v_trip + noise:
@@ -22,7 +24,7 @@ module vigil_comp_model (
     input  real        inp,
     input  real        inn,
     input  logic       clk,
-    input  logic       cal,        // 1 shorts the input to the common mode
+    input  logic       cal,        // 1 shorts the input to the common mode and drops the half unit
     input  logic       trim_sign,  // 1 raises the trip point
     input  logic [6:0] trim_mag,
     output logic       outp,
@@ -33,6 +35,7 @@ module vigil_comp_model (
     real vos_v;           // input-referred offset at code 0 (core alone, over the follower gain)
     real lsb_v;           // DAC output difference per unit of positive code (DAC alone)
     real dac_weight [7];  // weight of each magnitude bit in units (DAC alone)
+    real dac_weight_half; // weight of the half unit on the bus while cal is low (DAC alone)
     real gm_ratio;        // auxiliary to main pair transconductance, signed (preamp alone)
     real vc_v;            // compression voltage of the auxiliary pair (preamp alone)
     real follower_gain;   // differential gain of the shift cell (shift cell alone)
@@ -43,12 +46,12 @@ module vigil_comp_model (
     real vswing_v;        // output swing that ends a decision
     integer seed;         // noise seed
 
-    localparam int COUNT = 18;
+    localparam int COUNT = 19;
     bit given [COUNT];
     string names [COUNT] = '{"vos_v", "lsb_v", "dac_weight_0", "dac_weight_1", "dac_weight_2",
                              "dac_weight_3", "dac_weight_4", "dac_weight_5", "dac_weight_6",
-                             "gm_ratio", "vc_v", "follower_gain", "preamp_gain", "noise_v",
-                             "t0_ns", "tau_ns", "vswing_v", "seed"};
+                             "dac_weight_half", "gm_ratio", "vc_v", "follower_gain", "preamp_gain",
+                             "noise_v", "t0_ns", "tau_ns", "vswing_v", "seed"};
 
     task automatic set_param(input string name, input real value);
         int index;
@@ -60,15 +63,16 @@ module vigil_comp_model (
             0:  vos_v = value;
             1:  lsb_v = value;
             2, 3, 4, 5, 6, 7, 8: dac_weight[index - 2] = value;
-            9:  gm_ratio = value;
-            10: vc_v = value;
-            11: follower_gain = value;
-            12: preamp_gain = value;
-            13: noise_v = value;
-            14: t0_ns = value;
-            15: tau_ns = value;
-            16: vswing_v = value;
-            17: seed = integer'(value);
+            9:  dac_weight_half = value;
+            10: gm_ratio = value;
+            11: vc_v = value;
+            12: follower_gain = value;
+            13: preamp_gain = value;
+            14: noise_v = value;
+            15: t0_ns = value;
+            16: tau_ns = value;
+            17: vswing_v = value;
+            18: seed = integer'(value);
         endcase
         given[index] = 1'b1;
     endtask
@@ -95,9 +99,9 @@ module vigil_comp_model (
     endtask
 
     // trim transfer
-    function automatic real dac_voltage(input logic sign, input logic [6:0] magnitude);
+    function automatic real dac_voltage(input logic sign, input logic [6:0] magnitude, input logic search);
         real units;
-        units = 0.0;
+        units = search ? 0.0 : dac_weight_half;
         for (int k = 0; k < 7; k++)
             if (magnitude[k]) units += dac_weight[k];
         return (sign ? 1.0 : -1.0) * lsb_v * units;
@@ -109,12 +113,12 @@ module vigil_comp_model (
         return ((x < 0.0) ? -1.0 : 1.0) * (1.0 - e) / (1.0 + e);
     endfunction
 
-    function automatic real trim_voltage(input logic sign, input logic [6:0] magnitude);
-        return -(gm_ratio / follower_gain) * vc_v * tanh(dac_voltage(sign, magnitude) / vc_v);
+    function automatic real trim_voltage(input logic sign, input logic [6:0] magnitude, input logic search);
+        return -(gm_ratio / follower_gain) * vc_v * tanh(dac_voltage(sign, magnitude, search) / vc_v);
     endfunction
 
-    function automatic real trip_point(input logic sign, input logic [6:0] magnitude);
-        return vos_v + trim_voltage(sign, magnitude);
+    function automatic real trip_point(input logic sign, input logic [6:0] magnitude, input logic search);
+        return vos_v + trim_voltage(sign, magnitude, search);
     endfunction
 
     // decision delay
@@ -145,7 +149,7 @@ module vigil_comp_model (
     real overdrive, wait_ns;
     logic decision;
     always @(posedge clk) begin
-        overdrive = (cal ? 0.0 : inp - inn) - trip_point(trim_sign, trim_mag) + noise_v * gaussian();
+        overdrive = (cal ? 0.0 : inp - inn) - trip_point(trim_sign, trim_mag, cal) + noise_v * gaussian();
         decision  = (overdrive > 0.0);
         wait_ns   = delay_ns(overdrive);
         outp <= #(wait_ns) decision;

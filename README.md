@@ -31,7 +31,7 @@ These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run
 | Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | missed, open |
 | Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | missed, open |
 | Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | reported |
-| Model trim step, controller bench, reset test, flow | | | | | not built yet |
+| Controller bench, reset test, flow | | | | | not built yet |
 
 The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 10774 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The drawn core's own offset (up to 7.2 mV at fast) is trimmed out by the controller, but it misses the two stretch rows and moves with temperature. The open rows and parts are listed with their reasons in `signoff/pending`.
 
@@ -89,6 +89,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
+| `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min |
 | `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
