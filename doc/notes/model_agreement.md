@@ -1,0 +1,73 @@
+# Model against the transistors
+
+The real-number model `vigil_comp_model` takes its parameters from the model bench (`benches/model.py`), which simulates one block at a time at the corner it is run at. The bench writes them to `vigil_comp_model.params` in its run folder (for `signoff sim signoff/vigil.toml model --corner tt` that is `build/signoff/vigil.sim.model/spec/model/tt/vigil_comp_model.params`), runs the model in Icarus, and compares the model's trim step with the trim step of the whole front end.
+
+## Parameters
+
+Every block sits on its own copy of the bias cell with the 10 uA reference. Differences are echoed by ngspice as one number, because `echo` prints six digits.
+
+| Parameter | Block and state | Measurement |
+|---|---|---|
+| `follower_gain` | shift cell, CAL low, inputs through 2 kohm about 0.3 V | slope of SHP - SHN over a 2 mV input step |
+| `lsb_v`, `dac_weight_0..6` | DAC, CAL high (search state), loaded by the extracted core and 20 fF wires | DACP - DACN at +/-2^k and +/-127, each taken as half the difference of a code and its negative; the unit is the full scale over 127 |
+| `dac_weight_half` | the same DAC with CAL low | DACP - DACN at +0 and -0, in units |
+| `preamp_gain` | extracted core, clock low, main inputs at the followers' output common mode, auxiliary inputs at the DAC's at code 0 | slope of PREP - PREN over a 2 mV main input step |
+| `gm_ratio` | the same core with a bench servo on the main inputs that holds PREP - PREN at zero | minus the slope of the null over a 2 mV auxiliary step |
+| `vc_v` | the same servo at half and full DAC scale of each sign | least-squares fit of vc tanh(v / vc) to the null over -gm_ratio |
+| `vos_v` | extracted core alone, clock through a kit buffer, kit flops on its outputs, inputs from bench sources | trip point by bisection (+/-40 mV, 11 steps, two evaluations a point), over the follower gain |
+| `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (gain x overdrive)) |
+| `vswing_v` | | the supply |
+| `noise_v` | the noise bench's front-end `.noise`, and a latch term (below) | root sum of squares of the parts over the front-end gain |
+
+The auxiliary pair and the main pair drive the preamp outputs the same way round (DACP and SHP both pull PREN down), so `gm_ratio` is positive, and a positive code pulls DACP down, so `lsb_v` is negative. The trip point sits where the preamp output is balanced, which is why `gm_ratio` and `vc_v` come from the servo's null rather than from the open-loop output. The open-loop ratio is printed beside it as `gm_ratio_open_loop` and agrees to 0.03 %.
+
+The noise bench's seeded latch transient takes minutes, so the model bench estimates the latch term instead. One latch input device's white density passes a single pole of the fitted regeneration constant tau (noise bandwidth 1/(4 tau)), which gives density / sqrt(2 tau) across the pair. At tt this gave 0.0331 mV at the input, and `signoff sim signoff/vigil.toml noise --corner tt` gave the same 0.0331 mV from its transient and the same total of 0.1772 mV. The match is closer than the transient's 99 decisions an input can resolve, so part of it is luck.
+
+## Trim step
+
+The front end's step comes from the DC null of the whole front end through `cells/vigil_comp.spice`, found by the trim bench's servo at codes +/-5, 10, 20 and 40. CAL must be low there, because CAL high shorts the followers' inputs. With CAL low the DAC's half unit joins the bus of the code's sign, which moves the nulls of each sign by half a step and leaves their slope alone. The fit therefore shares one slope between the signs and gives each sign its own intercept. The model testbench (`tb/vigil_comp_model_step_tb.sv`) bisects the model's trip point at the same codes with cal low and noise off (40 halvings), and the same fit gives the model's step. The figure is |model - front end| / |front end| in percent, so a reversed slope gives about 200 %.
+
+The fit also prints the jump between the two signs' lines in steps (`model_half_step`, `front_end_half_step`). Both exceed `dac_weight_half`, because the fitted lines bend with the compression and meet code 0 away from the true intercepts. The model's jump is 0.023 steps (about 6 uV at the input) below the transistors' at tt. We have not traced that difference.
+
+## Results
+
+`signoff sim signoff/vigil.toml model --corner tt` and `signoff sim signoff/vigil.toml model --corner slow,fast -j 2 --out build/signoff/vigil.sim.model_corners` printed:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| trim_step_error_pct | 0.307 | 0.352 | 0.243 |
+| model_step_mv | 0.27298 | 0.27040 | 0.26996 |
+| front_end_step_mv | 0.27214 | 0.26945 | 0.26931 |
+| model_half_step | 0.524 | 0.559 | 0.511 |
+| front_end_half_step | 0.547 | 0.585 | 0.526 |
+| vos_v | -4.17 mV | -1.98 mV | -7.17 mV |
+| lsb_v | -0.4818 mV | -0.4967 mV | -0.4548 mV |
+| dac_weight_0..6 | 1.0010 to 64.025 | 1.0011 to 64.039 | 1.0026 to 64.021 |
+| dac_weight_half | 0.4851 | 0.4898 | 0.4841 |
+| gm_ratio | 0.5507 | 0.5240 | 0.5780 |
+| vc_v | 0.197 | 0.151 | 0.242 |
+| follower_gain | 0.9687 | 0.9566 | 0.9721 |
+| preamp_gain | 6.742 | 8.632 | 5.147 |
+| noise_v | 0.177 mV | 0.142 mV | 0.222 mV |
+| t0_ns | 0.478 | 0.544 | 0.358 |
+| tau_ns | 0.068 | 0.240 | 0.035 |
+| model_delay_ns at 0.6 mV | 0.868 | 1.834 | 0.572 |
+| core_delay_ns at 0.6 mV | 0.869 | 1.865 | 0.573 |
+
+The 0.6 mV delay is one of the three fitted points, so the check shows how well the log law holds over the three. At slow it holds least well (1.86, 1.39 and 1.09 ns at 0.6, 3 and 15 mV).
+
+A run took 88 s of CPU at tt (user time of `signoff sim` under `/usr/bin/time`, pinned to one core), and 191 s for slow and fast together. The two core transients take about two thirds of it.
+
+With `tests/faults/aux_inputs_crossed.patch` applied to a copy of the project, `signoff sim signoff/vigil.toml model --corner tt` in the copy printed 200.3 %, with the model's step at 0.27298 mV and the front end's at -0.27214 mV.
+
+## Attempts
+
+| Attempt | Change | tt | slow | fast |
+|---|---|---|---|---|
+| first cut | | 0.294 % | | |
+| 1 | differences echoed as one number | 0.321 % | 0.377 % | 0.251 % |
+| 2 | half unit in the model | 0.307 % | 0.352 % | 0.243 % |
+
+The first cut echoed each node on its own, and with six digits the follower gain came out as exactly 0.969 from a 2 mV step and bit 0's weight carried up to 0.2 % of rounding. It met the row, but its precision was the echo's, not the simulation's.
+
+The model first had no half unit, so with cal low its trip points at +n and -n differed from the transistors' by the half unit on one side. The slope was not affected, since the fit gives each sign its own intercept, but the model's calibrated offset would have been off by half a step. The model now has `dac_weight_half`, which it adds to the magnitude while cal is low, and the bench measures it from the DAC alone.
