@@ -79,16 +79,19 @@ module vigil_comp_model (
 
     task automatic load_params(input string path);
         int file, count;
-        string name;
+        string line, name, extra;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "vigil_comp_model: cannot open %s", path);
         for (int i = 0; i < COUNT; i++) given[i] = 1'b0;
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
-            if (count == 2) set_param(name, value);
-            else if (count > 0 || !$feof(file))
-                $fatal(1, "vigil_comp_model: unreadable line in %s", path);
+        while ($fgets(line, file)) begin
+            // blank lines and # notes are skipped
+            count = $sscanf(line, "%s", name);
+            if (count == 1 && name.substr(0, 0) != "#") begin
+                count = $sscanf(line, "%s %f %s", name, value, extra);
+                if (count != 2) $fatal(1, "vigil_comp_model: unreadable line in %s: %s", path, line);
+                set_param(name, value);
+            end
         end
         $fclose(file);
         for (int i = 0; i < COUNT; i++)
@@ -145,15 +148,25 @@ module vigil_comp_model (
         if ($value$plusargs("vigil_params=%s", path)) load_params(path);
     end
 
+    // A decision still resolving when the next evaluation starts is dropped, so
+    // an older decision never lands after a newer one at tiny overdrive.
+    int evaluation = 0;
+    task automatic resolve(input int number, input logic decision, input real wait_ns);
+        #(wait_ns);
+        if (number == evaluation) begin
+            outp = decision;
+            outn = !decision;
+        end
+    endtask
+
     // one decision a rising edge
-    real overdrive, wait_ns;
-    logic decision;
+    real overdrive;
     always @(posedge clk) begin
         overdrive = (cal ? 0.0 : inp - inn) - trip_point(trim_sign, trim_mag, cal) + noise_v * gaussian();
-        decision  = (overdrive > 0.0);
-        wait_ns   = delay_ns(overdrive);
-        outp <= #(wait_ns) decision;
-        outn <= #(wait_ns) !decision;
+        evaluation++;
+        fork
+            resolve(evaluation, overdrive > 0.0, delay_ns(overdrive));
+        join_none
     end
 
 endmodule

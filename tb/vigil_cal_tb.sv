@@ -94,7 +94,7 @@ module vigil_cal_tb;
 
     // trim transfer of the model
     function automatic real trip(input logic sign, input int magnitude);
-        return model.trip_point(sign, 7'(magnitude));
+        return model.trip_point(sign, 7'(magnitude), 1'b1);
     endfunction
 
     function automatic real step_max(input logic sign);
@@ -112,8 +112,8 @@ module vigil_cal_tb;
     // the middle of the interval where code m holds and m + 1 flips
     function automatic real offset_for(input logic sign, input int magnitude);
         real low, high;
-        low  = model.trim_voltage(sign, 7'(magnitude));
-        high = model.trim_voltage(sign, 7'(magnitude + 1));
+        low  = model.trim_voltage(sign, 7'(magnitude), 1'b1);
+        high = model.trim_voltage(sign, 7'(magnitude + 1), 1'b1);
         return -(low + high) / 2.0;
     endfunction
 
@@ -263,7 +263,7 @@ module vigil_cal_tb;
                             sign, magnitude, magnitude + 1, following * 1e3));
         end
         step  = step_max(sign);
-        reach = model.trim_voltage(sign, 7'd127);
+        reach = model.trim_voltage(sign, 7'd127, 1'b1);
         if ((vos < 0.0 ? -vos : vos) <= (reach < 0.0 ? -reach : reach))
             check(residual <= step + tolerance && residual >= -step - tolerance,
                   $sformatf("residual %.4f mV beyond one step of %.4f mV", residual * 1e3, step * 1e3));
@@ -392,8 +392,8 @@ module vigil_cal_tb;
 
         // offset exactly at the trip point of a code
         for (int m = 1; m < 128; m += 21) begin
-            model_case($sformatf("trip point at code -%0d exactly", m), -model.trim_voltage(1'b1, 7'(m)));
-            model_case($sformatf("trip point at code +%0d exactly", m), -model.trim_voltage(1'b0, 7'(m)));
+            model_case($sformatf("trip point at code -%0d exactly", m), -model.trim_voltage(1'b1, 7'(m), 1'b1));
+            model_case($sformatf("trip point at code +%0d exactly", m), -model.trim_voltage(1'b0, 7'(m), 1'b1));
         end
 
         // beyond the trim range: full scale of the offset's sign

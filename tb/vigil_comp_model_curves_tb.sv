@@ -14,9 +14,9 @@ module vigil_comp_model_curves_tb;
     initial begin
         #1;
 
-        // trip point at every signed code
+        // trip point at every signed code, in the search state as the trim bench sees it
         for (int code = -127; code <= 127; code++)
-            $display("transfer %0d %.6e", code, model.trip_point(code > 0, 7'((code < 0) ? -code : code)));
+            $display("transfer %0d %.6e", code, model.trip_point(code > 0, 7'((code < 0) ? -code : code), 1'b1));
 
         // delay from 10 uV to 100 mV, 20 points a decade
         for (int point = 0; point <= 80; point++) begin
