@@ -32,20 +32,15 @@ build/gds/vigil_core.gds: layout/vigil_core.tcl layout/extblock.py
 	  $(abspath layout/vigil_core.tcl) > vigil_core.log 2>&1 || { tail -20 vigil_core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-doc/vigil_core_layout.png: build/gds/vigil_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
-
 # controller: Yosys and the ORFS flow on its own, into build/flow
-FLOW_GDS := build/flow/results/ihp-sg13g2/vigil_cal/base/6_final.gds
-
 flow:
 	flow/run.sh build/flow
 
-$(FLOW_GDS): rtl/vigil_cal.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
-	flow/run.sh build/flow
-
-doc/vigil_cal_routed.png: $(FLOW_GDS) flow/plot.py
-	$(PYTHON_EXE) flow/plot.py $< $@
+# the datasheet's plots, from the bench folders of the last whole sign-off run
+SIGNOFF_RUN ?= build/signoff/vigil/spec
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUN) doc
 
 # tests and sign-off
 test: all

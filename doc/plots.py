@@ -4,6 +4,7 @@ Usage: plots.py RUN OUT, where RUN is the run's spec folder (build/signoff/vigil
 after `signoff run signoff/vigil.toml`) and OUT the folder for the PNGs.
 """
 
+import importlib.util
 import re
 import subprocess
 import sys
@@ -16,9 +17,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "layout"))
-from vigil import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -92,27 +90,34 @@ def model_curves(params):
 
 
 def model_params(run, corner):
-    path = run / "model" / corner / "model_params.txt"
+    path = run / "model" / corner / "vigil_comp_model.params"
     if not path.is_file():
         raise PlotError(f"missing {path}")
     return path
 
 
 def plot_trim(run, out):
-    figure, axes = plt.subplots(**FIGURE)
+    figure, (transfer_axes, step_axes) = plt.subplots(2, 1, sharex=True, figsize=(5.2, 5.0), dpi=110,
+                                                      gridspec_kw={"height_ratios": [3, 2]})
     codes = list(range(-127, 128))
-    for index, folder in enumerate(folders(run, "trim", "tt")):
-        nulls = trim_nulls(folder)
-        axes.plot(codes, [(nulls[c] - nulls[0]) * 1e3 for c in codes], color="tab:blue", lw=0.8,
-                  label="transistors, tt samples" if index == 0 else None)
     for corner in CORNERS:
-        transfer, _ = model_curves(model_params(run, corner))
-        axes.plot(codes, [(transfer[c] - transfer[0]) * 1e3 for c in codes], "--", color=COLOURS[corner],
-                  lw=1.2, label=f"model, {corner}")
-    axes.set_xlabel("signed trim code")
-    axes.set_ylabel("null input less its value at code 0 (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+        nulls = trim_nulls(folders(run, "trim", corner)[0])
+        model, _ = model_curves(model_params(run, corner))
+        transfer_axes.plot(codes, [(nulls[c] - nulls[0]) * 1e3 for c in codes], color=COLOURS[corner], lw=1.0,
+                           label=f"transistors, {corner}")
+        transfer_axes.plot(codes, [(model[c] - model[0]) * 1e3 for c in codes], "--", color=COLOURS[corner],
+                           lw=1.0, label=f"model, {corner}")
+        step_axes.plot(codes[1:], [(nulls[c] - nulls[c - 1]) * 1e3 for c in codes[1:]], color=COLOURS[corner],
+                       lw=0.7)
+        step_axes.plot(codes[1:], [(model[c] - model[c - 1]) * 1e3 for c in codes[1:]], "--",
+                       color=COLOURS[corner], lw=0.7)
+    transfer_axes.set_ylabel("null less null at 0 (mV)")
+    transfer_axes.grid(alpha=0.3)
+    transfer_axes.legend(fontsize=6, ncol=2)
+    step_axes.set_xlabel("signed trim code")
+    step_axes.set_ylabel("step (mV)")
+    step_axes.axhline(0.4, color="grey", lw=0.8, ls=":")
+    step_axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "trim_transfer.png")
     plt.close(figure)
@@ -164,12 +169,32 @@ def plot_noise(run, out):
     plt.close(figure)
 
 
+def renderer(script):
+    """The plot() of a layout script, loaded by path (both scripts are called plot.py)."""
+    spec = importlib.util.spec_from_file_location(f"render_{script.parent.name}", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.plot
+
+
+def plot_layouts(run, out):
+    core = ROOT / "build/gds/vigil_core.gds"
+    routed = [path for path in run.glob("flow/*/orfs/results/ihp-sg13g2/vigil_cal/base/6_final.gds")]
+    if not core.is_file():
+        raise PlotError(f"missing {core}")
+    if len(routed) != 1:
+        raise PlotError(f"{len(routed)} routed layouts of vigil_cal under {run / 'flow'}, expected one")
+    renderer(ROOT / "layout/plot.py")(str(core), str(out / "vigil_core_layout.png"))
+    renderer(ROOT / "flow/plot.py")(str(routed[0]), str(out / "vigil_cal_routed.png"))
+
+
 def main():
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
     plot_trim(run, out)
     plot_decision(run, out)
     plot_noise(run, out)
+    plot_layouts(run, out)
 
 
 if __name__ == "__main__":

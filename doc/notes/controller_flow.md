@@ -63,7 +63,7 @@ The worst setup path at slow starts at dec, which arrives at 3.1 ns, and runs th
 
 ![vigil_cal routed](../vigil_cal_routed.png)
 
-The picture was written by `make doc/vigil_cal_routed.png`, which renders the flow's 6_final.gds from build/flow with `flow/plot.py` and the platform's layer properties.
+The picture is written by `make plots` (the script `doc/plots.py`), which renders the final GDS of the sign-off run's flow bench with `flow/plot.py` and the platform's layer properties.
 
 ## Failures and tool notes
 
