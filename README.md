@@ -61,6 +61,7 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 | `vigil_bias` | `cells/vigil_bias.sch` | 10 uA reference and cascoded outputs for the followers, the two tails and the DAC |
 | `vigil_comp` | `cells/vigil_comp.spice` | the four cells above and the kit's clock gate `sg13g2_lgcp_1`, hand-written SPICE |
 | `vigil_cal` | `rtl/vigil_cal.sv` | calibration controller, run in ngspice through `cells/vigil_cal_cosim.spice` |
+| `vigil_comp_model` | `rtl/vigil_comp_model.sv` | real-number model of the comparator (offset, trim transfer with the auxiliary pair's compression and the half unit, seeded noise, decision delay against overdrive), with parameters from the `model` bench at each corner |
 
 `vigil_comp` ports: INP INN VCM CLK CLK_CAL OUTP OUTN CAL TRIM_S TRIM_M6..TRIM_M0 IREF VDDA VDDD VSSA. CAL also sets the DAC's half unit, so the top level has no port of its own for it. CAL is also the enable of the kit's clock gate `sg13g2_lgcp_1`, placed in `vigil_comp` on VDDD, whose output CLK_CAL clocks the controller. The gate shuts once the search ends and opens again on reset (see the note on the controller clock gate).
 
@@ -96,6 +97,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model` with typical parameters (`tests/cases/logic/typical_params.txt`): every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done | failures | 4 s |
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still | unknown_outputs | 1 s |
 | `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min |
+| `flow` | `flow/run.sh`, run by `benches/flow.py` | `vigil_cal` through Yosys (slang) and the stock OpenROAD flow scripts on ihp-sg13g2 at 200 MHz, slow and fast Liberty corners, 5 % derate (the note on the controller flow) | route_violations, setup and hold slack at slow and fast | 1.6 min |
 | `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
