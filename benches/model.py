@@ -22,7 +22,8 @@ VCM = 0.3
 SMALL = 1e-3
 STEP_CODES = [5, 10, 20, 40, -5, -10, -20, -40]
 DAC_CODES = [0, 127, -127] + [sign * unit for unit in agreement.UNITS for sign in (1, -1)]
-OVERDRIVES = [0.6e-3, 3e-3, 15e-3]
+OVERDRIVES = [0.6e-3, 1e-3, 3e-3, 15e-3]
+# The fit leaves 0.6 mV out, so that the delay there checks the model.
 CHECK_OVERDRIVE = 0.6e-3
 PERIOD = 5e-9
 WARM_CYCLES = 2
@@ -466,7 +467,8 @@ def main():
 
     # a decision ends when the output has swung to the supply
     vswing = vdd
-    t0, tau = agreement.delay_fit(list(delays), list(delays.values()), follower_gain * preamp_gain, vswing)
+    fitted = {overdrive: delay for overdrive, delay in delays.items() if overdrive != CHECK_OVERDRIVE}
+    t0, tau = agreement.delay_fit(list(fitted), list(fitted.values()), follower_gain * preamp_gain, vswing)
     noise_v, latch_part = front_end_noise(vdd, vddd, tau, folder)
 
     params = {

@@ -15,7 +15,7 @@ Every block sits on its own copy of the bias cell with the 10 uA reference. Diff
 | `gm_ratio` | the same core with a bench servo on the main inputs that holds PREP - PREN at zero | minus the slope of the null over a 2 mV auxiliary step |
 | `vc_v` | the same servo at half and full DAC scale of each sign | least-squares fit of vc tanh(v / vc) to the null over -gm_ratio |
 | `vos_v` | extracted core alone, clock through a kit buffer, kit flops on its outputs, inputs from bench sources | trip point by bisection (+/-40 mV, 11 steps, two evaluations a point), over the follower gain |
-| `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (gain x overdrive)) |
+| `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-1, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (gain x overdrive)) over 1, 3 and 15 mV |
 | `vswing_v` | | the supply |
 | `noise_v` | the noise bench's front-end `.noise`, and a latch term (below) | root sum of squares of the parts over the front-end gain |
 
@@ -51,10 +51,10 @@ The fit also prints the jump between the two signs' lines in steps (`model_half_
 | noise_v | 0.177 mV | 0.142 mV | 0.222 mV |
 | t0_ns | 0.478 | 0.544 | 0.358 |
 | tau_ns | 0.068 | 0.240 | 0.035 |
-| model_delay_ns at 0.6 mV | 0.868 | 1.834 | 0.572 |
+| model_delay_ns at 0.6 mV (fit over 0.6, 3 and 15 mV) | 0.868 | 1.834 | 0.572 |
 | core_delay_ns at 0.6 mV | 0.869 | 1.865 | 0.573 |
 
-The 0.6 mV delay is one of the three fitted points, so the check shows how well the log law holds over the three. At slow it holds least well (1.86, 1.39 and 1.09 ns at 0.6, 3 and 15 mV).
+In this first version the 0.6 mV delay was one of the three fitted points, so it checked only how well the log law held over them. The bench now fits t0 and tau to 1, 3 and 15 mV alone and leaves 0.6 mV as the check. At slow, `signoff sim signoff/vigil.toml model --corner slow` then gave 1.768 ns from the model against 1.865 ns on the core (1.68, 1.39 and 1.09 ns at 1, 3 and 15 mV), so the log law underestimates the slow corner's delay near the trip point by about 5 %. The other figures of that run were those of the table.
 
 A run took 88 s of CPU at tt (user time of `signoff sim` under `/usr/bin/time`, pinned to one core), and 191 s for slow and fast together. The two core transients take about two thirds of it.
 
