@@ -94,7 +94,8 @@ reset-test:
 SWEEPS := build/sweeps
 SWEEP_SOURCE ?= model
 SWEEP_DRAWS ?= 10000
-SWEEP_RUN = $(PYTHON) -m vigil.sweeps --draws $(SWEEP_DRAWS) --work $(SWEEPS)
+SWEEP_JOBS ?= 3
+SWEEP_RUN = $(PYTHON) -m vigil.sweeps --draws $(SWEEP_DRAWS) --jobs $(SWEEP_JOBS) --work $(SWEEPS)
 ifeq ($(SWEEP_SOURCE),case)
 SWEEP_PARAMS := --case tests/cases/logic/typical_params.txt
 SWEEP_MODEL :=
@@ -107,7 +108,7 @@ endif
 sweeps: sweep-calibration sweep-offset sweep-dnl
 
 sweep-model:
-	signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 --out $(SWEEPS)/model
+	signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)/model
 
 sweep-calibration: $(SWEEP_MODEL)
 	$(SWEEP_RUN) calibration $(SWEEP_PARAMS) --out doc/sweeps/calibration.md

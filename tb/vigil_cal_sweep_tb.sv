@@ -65,11 +65,18 @@ module vigil_cal_sweep_tb;
             $fatal(1, "vigil_cal_sweep_tb: needs +sweep_params, +sweep_draws, +sweep_out and +sweep_seed");
         model.load_params(params);
         noise = model.noise_v;
+
+        // reach of the search at the corner's own weights
+        $display("trim_range_v = %.9e %.9e", model.trim_voltage(1'b1, 7'd127, 1'b1),
+                 model.trim_voltage(1'b0, 7'd127, 1'b1));
+        $display("half_unit = %.9e", model.dac_weight_half);
+
         input_file = $fopen(draws, "r");
         output_file = $fopen(results, "w");
         if (input_file == 0 || output_file == 0) $fatal(1, "vigil_cal_sweep_tb: cannot open %s or %s", draws, results);
-        $fdisplay(output_file, "# draw sign_clean mag_clean cycles_clean sign_noisy mag_noisy cycles_noisy trip_clean_v trip_noisy_v");
+        $fdisplay(output_file, "# draw sign_clean mag_clean cycles_clean sign_noisy mag_noisy cycles_noisy residual_clean_v residual_noisy_v search_noisy_v");
 
+        index = -1;
         forever begin
             count = $fscanf(input_file, "%d %f %f %f %f %f %f %f %f\n", index, vos,
                             weight[0], weight[1], weight[2], weight[3], weight[4], weight[5], weight[6]);
@@ -92,9 +99,13 @@ module vigil_cal_sweep_tb;
             sign_noisy = trim_sign;
             magnitude_noisy = trim_mag;
 
-            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %.9e %.9e", index,
+            // Residuals are taken with CAL low, where the half unit has joined the
+            // bus; the last column is the trip point the search itself saw.
+            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %.9e %.9e %.9e", index,
                       sign_clean, magnitude_clean, cycles_clean, sign_noisy, magnitude_noisy, cycles_noisy,
-                      model.trip_point(sign_clean, magnitude_clean), model.trip_point(sign_noisy, magnitude_noisy));
+                      model.trip_point(sign_clean, magnitude_clean, 1'b0),
+                      model.trip_point(sign_noisy, magnitude_noisy, 1'b0),
+                      model.trip_point(sign_noisy, magnitude_noisy, 1'b1));
         end
 
         $fclose(input_file);

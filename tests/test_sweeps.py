@@ -1,4 +1,4 @@
-"""Tests for vigil.sweeps: trim transfer, budget, draws, DNL and sweep results."""
+"""Tests for vigil.sweeps: parameter files, budget, draws, DNL, the testbench and its results."""
 
 import math
 import sys
@@ -10,37 +10,49 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vigil import sweeps  # noqa: E402
+from vigil import rtl, sweeps  # noqa: E402
 from vigil.measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PARAMS = sweeps.read_params(CASES / "logic" / "typical_params.txt")
 
 
-# trim transfer
+# parameter files
 
-def test_trim_voltage_known_answer():
-    # one unit: 0.5 / 0.85 * 0.481 mV, nearly linear at this size
-    assert sweeps.trim_voltage(PARAMS, True, 1) == pytest.approx(0.5 / 0.85 * 0.481e-3, rel=1e-4)
-    # full scale is compressed by tanh(61.1 mV / 120 mV)
-    full = 0.5 / 0.85 * 0.12 * math.tanh(127 * 0.481e-3 / 0.12)
-    assert sweeps.trim_voltage(PARAMS, True, 127) == pytest.approx(full, rel=1e-9)
-    assert sweeps.trim_voltage(PARAMS, False, 127) == pytest.approx(-full, rel=1e-9)
+def test_read_params_takes_every_model_name():
+    assert len(PARAMS) == 19
+    assert PARAMS["dac_weight_half"] == pytest.approx(0.485)
+    assert PARAMS["gm_ratio"] == pytest.approx(-0.5)
 
 
-def test_code_units_follow_the_bits():
-    weights = [1, 2, 4, 8, 16, 32, 64]
-    assert sweeps.code_units(weights, 5) == 5
-    assert sweeps.code_units([1.1, 2, 4, 8, 16, 32, 64.5], 65) == pytest.approx(65.6)
+def test_read_params_skips_notes(tmp_path):
+    noted = tmp_path / "noted.params"
+    text = (CASES / "logic" / "typical_params.txt").read_text()
+    noted.write_text("# from the model bench\n" + text.replace("vc_v 0.12", "vc_v 0.12   # tt"))
+    assert sweeps.read_params(noted) == PARAMS
 
 
-def test_read_params_rejects(tmp_path):
+@pytest.mark.parametrize("change", ["missing file", "garbled value", "missing name", "unknown name",
+                                    "repeated name", "not finite", "empty"])
+def test_read_params_rejects(tmp_path, change):
+    text = (CASES / "logic" / "typical_params.txt").read_text()
+    if change == "garbled value":
+        text = text.replace("vos_v 0", "vos_v zero")
+    elif change == "missing name":
+        text = text.replace("dac_weight_half 0.485\n", "")
+    elif change == "unknown name":
+        text += "dac_weight_7 128\n"
+    elif change == "repeated name":
+        text += "noise_v 0.2e-3\n"
+    elif change == "not finite":
+        text = text.replace("vc_v 0.12", "vc_v nan")
+    elif change == "empty":
+        text = "# nothing here\n"
+    path = tmp_path / "params.txt"
+    if change != "missing file":
+        path.write_text(text)
     with pytest.raises(MeasureError):
-        sweeps.read_params(tmp_path / "missing.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("vos_v zero\n")
-    with pytest.raises(MeasureError):
-        sweeps.read_params(garbled)
+        sweeps.read_params(path)
 
 
 # kit mismatch and budget
@@ -139,59 +151,78 @@ def test_worst_keeps_the_sign_in_either_order():
 
 # sweep results
 
-def test_read_results(tmp_path):
+def test_read_results():
     table = sweeps.read_results(CASES / "sweeps" / "results.txt", 3)
-    assert list(table["mag_noisy"]) == [16, 2, 40]
-    # TRIM_S high raises the trip point, so it is the positive code
-    assert list(sweeps.signed(table["sign_noisy"], table["mag_noisy"])) == [-16, -2, 40]
+    assert list(table["mag_noisy"]) == [16, 0, 40]
+    assert table["residual_noisy"][0] == pytest.approx(-1.431263905e-4)
+    assert table["search_noisy"][2] == pytest.approx(-1e-4)
 
 
-@pytest.mark.parametrize("change", ["short", "count", "garbled", "order"])
+@pytest.mark.parametrize("change", ["short", "count", "garbled", "order", "nan", "missing"])
 def test_read_results_rejects(tmp_path, change):
     lines = (CASES / "sweeps" / "results.txt").read_text().splitlines()
     count = 3
     if change == "short":
-        lines[1] = " ".join(lines[1].split()[:8])
+        lines[1] = " ".join(lines[1].split()[:9])
     elif change == "count":
         count = 4
     elif change == "garbled":
         lines[2] = lines[2].replace("155", "x55", 1)
-    else:
+    elif change == "order":
         lines[1], lines[2] = lines[2], lines[1]
+    elif change == "nan":
+        lines[3] = lines[3].replace("3.648912231e-05", "nan", 1)
     path = tmp_path / "results.txt"
-    path.write_text("\n".join(lines) + "\n")
+    if change != "missing":
+        path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         sweeps.read_results(path, count)
 
 
-def test_calibration_figures_count_codes_off_and_limits():
-    weights = np.tile(2.0 ** np.arange(7), (3, 1))
-    offsets = np.array([-5e-3, 1e-3, 12e-3])
-    table = {"sign_clean": np.array([1, 0, 0]), "mag_clean": np.array([17, 3, 42]),
-             "sign_noisy": np.array([1, 0, 0]), "mag_noisy": np.array([18, 3, 40]),
-             "cycles_clean": np.array([155, 155, 155]), "cycles_noisy": np.array([155, 155, 170])}
-    table["trip_noisy"] = np.array([o + sweeps.trim_voltage(PARAMS, s, m) for o, s, m in
-                                    zip(offsets, table["sign_noisy"], table["mag_noisy"])])
-    table["trip_clean"] = table["trip_noisy"]
-    figures = sweeps.calibration_figures(PARAMS, offsets, weights, table)
-    assert list(figures["code_off"]) == [1, 0, 2]
-    assert figures["unfinished"] == 1
-    assert figures["over_limit"] == int(np.count_nonzero(np.abs(table["trip_noisy"]) > 0.5e-3))
+def test_code_index_puts_zero_codes_a_step_apart():
+    # TRIM_S high raises the trip point, so it is the positive side
+    assert list(sweeps.code_index([1, 1, 0, 0], [3, 0, 0, 2])) == [3, 0, -1, -3]
 
-    # a model whose trip points disagree with the transfer here must not pass
-    table["trip_noisy"] = -table["trip_noisy"]
+
+LOG = "trim_range_v = 3.3e-02 -3.3e-02\nhalf_unit = 4.850000000e-01\nsweep done\n"
+
+
+def test_read_log():
+    assert sweeps.read_log(LOG, 0.485) == (pytest.approx(0.033), pytest.approx(-0.033))
+
+
+@pytest.mark.parametrize("text, half", [
+    (LOG, 0.97),                                         # another half unit than the file's
+    (LOG.replace("half_unit = 4.850000000e-01\n", ""), 0.485),
+    (LOG + "trim_range_v = 3.3e-02 -3.3e-02\n", 0.485),  # printed twice
+    (LOG.replace("3.3e-02 -3.3e-02", "-3.3e-02 3.3e-02"), 0.485),
+    (LOG.replace("3.3e-02 -3.3e-02", "3.3e-02 x"), 0.485),
+])
+def test_read_log_rejects(text, half):
     with pytest.raises(MeasureError):
-        sweeps.calibration_figures(PARAMS, offsets, weights, table)
+        sweeps.read_log(text, half)
 
 
-def test_half_unit_moves_towards_the_code_side():
-    offset = np.array([-1e-3])
-    weights = np.array([2.0 ** np.arange(7)])
-    plain = sweeps.half_unit_residual(PARAMS, offset, weights, [1], [3], half=0.0)[0]
-    half = sweeps.half_unit_residual(PARAMS, offset, weights, [1], [3])[0]
-    assert half - plain == pytest.approx(0.485 * 0.5 / 0.85 * 0.481e-3, rel=1e-3)
-    low = sweeps.half_unit_residual(PARAMS, -offset, weights, [0], [3])[0]
-    assert low == pytest.approx(-half, rel=1e-9)
+def test_calibration_figures_count_codes_off_and_limits():
+    table = {"sign_clean": np.array([1, 0, 0, 1]), "mag_clean": np.array([17, 3, 42, 127]),
+             "sign_noisy": np.array([1, 0, 1, 1]), "mag_noisy": np.array([18, 3, 0, 127]),
+             "cycles_clean": np.array([155, 155, 155, 155]), "cycles_noisy": np.array([155, 155, 170, -1]),
+             "residual_clean": np.array([1e-4, -2e-4, 0.6e-3, -6e-3]),
+             "residual_noisy": np.array([-0.7e-3, -2e-4, 0.1e-3, -6e-3]),
+             "search_noisy": np.array([-0.8e-3, -1e-4, 0.2e-3, -6.1e-3])}
+    offsets = np.array([-5e-3, 1e-3, 12e-3, -40e-3])
+    figures = sweeps.calibration_figures(table, offsets, (33e-3, -33e-3))
+    # -42 is index -43 and +0 is index 0
+    assert list(figures["code_off"]) == [1, 0, 43, 0]
+    assert list(figures["unfinished"]) == [2, 3]
+    assert list(figures["over_limit"]) == [0, 3]
+    assert figures["over_limit_clean"] == 2
+    assert figures["over_limit_search"] == 2
+    assert figures["full_scale"] == 1
+    # only -40 mV lies beyond +/-33 mV, and an uneven range must be read the right way round
+    assert list(figures["beyond"]) == [False, False, False, True]
+    uneven = sweeps.calibration_figures(table, offsets, (50e-3, -10e-3))
+    assert list(uneven["beyond"]) == [False, False, True, False]
 
 
 def test_find_params_needs_one_file_a_corner(tmp_path):
@@ -200,8 +231,64 @@ def test_find_params_needs_one_file_a_corner(tmp_path):
     with pytest.raises(MeasureError):
         sweeps.find_params(tmp_path, "tt")
     (folder / "model_params.txt").write_text("vos_v 0\n")
-    assert sweeps.find_params(tmp_path, "tt") == folder / "model_params.txt"
-    (folder / "sub").mkdir()
-    (folder / "sub" / "model_params_2.txt").write_text("vos_v 0\n")
     with pytest.raises(MeasureError):
         sweeps.find_params(tmp_path, "tt")
+    (folder / "vigil_comp_model.params").write_text("vos_v 0\n")
+    assert sweeps.find_params(tmp_path, "tt") == folder / "vigil_comp_model.params"
+    (folder / "sub").mkdir()
+    (folder / "sub" / "vigil_comp_model.params").write_text("vos_v 0\n")
+    with pytest.raises(MeasureError):
+        sweeps.find_params(tmp_path, "tt")
+
+
+def test_main_fails_without_the_model_run(tmp_path):
+    out = tmp_path / "calibration.md"
+    status = sweeps.main(["calibration", "--model-run", str(tmp_path / "none"), "--draws", "3",
+                          "--work", str(tmp_path / "work"), "--out", str(out)])
+    assert status == 1 and not out.exists()
+
+
+# the testbench on the typical figures
+
+def typical_trim(units):
+    """The typical figures' trim at the input: 0.5 / 0.85 of 0.12 V tanh(0.481 mV x units / 0.12 V)."""
+    return 0.5 / 0.85 * 0.12 * math.tanh(units * 0.481e-3 / 0.12)
+
+
+def test_testbench_residual_includes_the_half_unit(tmp_path):
+    # without noise the noisy search repeats the clean one, and its search-state trip is known
+    quiet = tmp_path / "quiet.params"
+    quiet.write_text((CASES / "logic" / "typical_params.txt").read_text().replace("noise_v 0.18e-3", "noise_v 0"))
+    offsets = np.array([-1e-3, 1e-3, 0.1e-3])
+    weights = np.tile(2.0 ** np.arange(7), (3, 1))
+    prepared = {"case": {"path": quiet, "params": sweeps.read_params(quiet), "offsets": offsets, "weights": weights}}
+    sweeps.run_testbench(prepared, tmp_path, jobs=1)
+    entry = prepared["case"]
+    assert entry["trim_range"] == (pytest.approx(typical_trim(127), rel=1e-6),
+                                   pytest.approx(-typical_trim(127), rel=1e-6))
+    results = entry["results"]
+
+    # -1 mV needs about +3.5 units of 0.283 mV, so the search stops at +3
+    assert list(results["sign_clean"][:2]) == [1, 0]
+    assert list(results["mag_clean"][:2]) == [3, 3]
+    assert results["search_noisy"][0] == pytest.approx(-1e-3 + typical_trim(3), rel=1e-6)
+    assert results["residual_clean"][0] == pytest.approx(-1e-3 + typical_trim(3.485), rel=1e-6)
+    assert results["residual_clean"][1] == pytest.approx(1e-3 - typical_trim(3.485), rel=1e-6)
+
+    # 0.1 mV lies within half a step of zero: the search ends on -0, and the half
+    # unit takes the trip point to 0.1 mV less 0.485 of a unit
+    assert (results["sign_clean"][2], results["mag_clean"][2]) == (0, 0)
+    assert results["residual_clean"][2] == pytest.approx(0.1e-3 - typical_trim(0.485), rel=1e-6)
+    assert np.array_equal(results["residual_noisy"], results["residual_clean"])
+    assert list(results["cycles_clean"]) == [155, 155, 155]
+
+
+def test_testbench_rejects_a_garbled_draw(tmp_path):
+    program = rtl.build([sweeps.TESTBENCH, ROOT / "rtl/vigil_cal.sv", sweeps.MODEL], "vigil_cal_sweep_tb",
+                        tmp_path / "sweep.vvp", tmp_path)
+    draws = tmp_path / "draws.txt"
+    draws.write_text("0 -1e-3 1 2 4 8 16 32 64\n1 -1e-3 1 2 x 8 16 32 64\n")
+    with pytest.raises(rtl.RtlError):
+        rtl.simulate(program, tmp_path, [f"+sweep_params={CASES / 'logic' / 'typical_params.txt'}",
+                                         f"+sweep_draws={draws}", f"+sweep_out={tmp_path / 'out.txt'}",
+                                         "+sweep_seed=1"])

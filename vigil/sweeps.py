@@ -10,29 +10,33 @@ from pathlib import Path
 
 import numpy as np
 
-from vigil import rtl
+from vigil import agreement, rtl
 from vigil.measure import MeasureError
 
 ROOT = rtl.ROOT
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_MISMATCH = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 CASE = ROOT / "tests/cases/logic/typical_params.txt"
+MODEL = ROOT / "rtl/vigil_comp_model.sv"
+TESTBENCH = ROOT / "tb/vigil_cal_sweep_tb.sv"
+PARAMS_NAME = "vigil_comp_model.params"
+MODEL_BENCH = "signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 --out {run}"
 
 DRAW_SEED = 2024
 NOISE_SEED = 700000
 UNIT_SIGMA = 0.0085     # DAC unit current, 50 mismatch samples of the whole DAC
-HALF_UNIT = 0.485       # the DAC's half unit in LSB at tt
 TRANSISTOR_SIGMA = 5.02e-3
 TRANSISTOR_SAMPLES = 8
 RESIDUAL_LIMIT = 0.5e-3
 CYCLE_LIMIT = 160
 CORNERS = ["tt", "slow", "fast"]
+LISTED = 10
 
 
-# model parameters and trim transfer
+# parameter files
 
-def read_params(path):
-    """A parameter file as a dict, comments dropped, every value a float."""
+def read_params(path, names=None):
+    """A model parameter file as a dict of floats, with every name of the model given once."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -41,18 +45,17 @@ def read_params(path):
         plain = rtl.plain_params(text)
     except rtl.RtlError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return {name: float(value) for name, value in (line.split() for line in plain.splitlines())}
-
-
-def trim_voltage(params, sign, units):
-    """Input-referred trim of the model for a code worth `units` DAC units."""
-    dac = (1.0 if sign else -1.0) * params["lsb_v"] * units
-    vc = params["vc_v"]
-    return -(params["gm_ratio"] / params["follower_gain"]) * vc * math.tanh(dac / vc)
-
-
-def code_units(weights, magnitude):
-    return sum(weight for bit, weight in enumerate(weights) if (magnitude >> bit) & 1)
+    params = {name: float(value) for name, value in (line.split() for line in plain.splitlines())}
+    if names is None:
+        names = agreement.model_names(MODEL.read_text())
+    missing = [name for name in names if name not in params]
+    unknown = [name for name in params if name not in names]
+    if missing or unknown:
+        raise MeasureError(f"{path}: parameters missing {missing}, unknown {unknown}")
+    bad = [name for name, value in params.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"{path}: not finite: {bad}")
+    return params
 
 
 # kit mismatch and the offset budget
@@ -216,60 +219,95 @@ def worst(values):
     return array[np.arange(array.shape[0]), index]
 
 
-# results of the Icarus sweep
+# the sweep testbench
+
+RESULT_NAMES = ["draw", "sign_clean", "mag_clean", "cycles_clean", "sign_noisy", "mag_noisy", "cycles_noisy",
+                "residual_clean", "residual_noisy", "search_noisy"]
+
 
 def read_results(path, count):
+    """The testbench's table of one corner, one row a draw, every draw in order."""
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
-        if len(words) != 9:
-            raise MeasureError(f"{path}:{number}: {len(words)} fields, expected 9")
+        if len(words) != len(RESULT_NAMES):
+            raise MeasureError(f"{path}:{number}: {len(words)} fields, expected {len(RESULT_NAMES)}")
         try:
-            rows.append([float(word) for word in words])
+            values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    table = np.array(rows)
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite in {line.strip()!r}")
+        rows.append(values)
+    table = np.array(rows).reshape(-1, len(RESULT_NAMES))
     if table.shape[0] != count or not np.array_equal(table[:, 0], np.arange(count)):
         raise MeasureError(f"{path}: {table.shape[0]} draws, expected {count} in order")
-    names = ["draw", "sign_clean", "mag_clean", "cycles_clean", "sign_noisy", "mag_noisy",
-             "cycles_noisy", "trip_clean", "trip_noisy"]
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return {name: table[:, index] for index, name in enumerate(RESULT_NAMES)}
 
 
-def signed(sign, magnitude):
-    return np.where(np.asarray(sign) > 0, 1, -1) * np.asarray(magnitude)
+def read_log(text, half_unit):
+    """Trim range (positive and negative reach, V) that the testbench printed once.
+
+    The testbench also prints the half unit that the model loaded, which must
+    be the corner's `dac_weight_half`.
+    """
+    ranges = re.findall(r"(?m)^trim_range_v = (\S+) (\S+)\s*$", text)
+    halves = re.findall(r"(?m)^half_unit = (\S+)\s*$", text)
+    if len(ranges) != 1 or len(halves) != 1:
+        raise MeasureError(f"testbench printed the trim range {len(ranges)} and the half unit {len(halves)} times")
+    try:
+        positive, negative = (float(value) for value in ranges[0])
+        printed = float(halves[0])
+    except ValueError:
+        raise MeasureError(f"unreadable trim range {ranges[0]} or half unit {halves[0]}") from None
+    if not positive > 0 > negative:
+        raise MeasureError(f"trim range {positive:g} V and {negative:g} V do not straddle zero")
+    if not math.isclose(printed, half_unit, rel_tol=1e-6, abs_tol=1e-12):
+        raise MeasureError(f"the model loaded a half unit of {printed:g}, the parameter file gives {half_unit:g}")
+    return positive, negative
 
 
-def half_unit_residual(params, offsets, weights, sign, magnitude, half=HALF_UNIT):
-    """Trip point once CAL falls and the half unit joins the code's side."""
-    return np.array([offset + trim_voltage(params, s, code_units(row, int(m)) + half)
-                     for offset, row, s, m in zip(offsets, weights, sign, magnitude)])
+def code_index(sign, magnitude):
+    """Position of a code on the calibrated levels: +m is m and -m is -m - 1.
+
+    With the half unit on the bus, -0 and +0 sit one step apart, so TRIM_S
+    alone can move a code by a step.
+    """
+    magnitude = np.asarray(magnitude)
+    return np.where(np.asarray(sign) > 0, magnitude, -magnitude - 1)
 
 
-def calibration_figures(params, offsets, weights, results):
-    """Summary of one corner's sweep; also checks the model's trip against this module's."""
-    check = np.array([offset + trim_voltage(params, s, code_units(row, int(m)))
-                      for offset, row, s, m in zip(offsets, weights, results["sign_noisy"], results["mag_noisy"])])
-    if not np.allclose(check, results["trip_noisy"], rtol=1e-6, atol=1e-9):
-        raise MeasureError("the model's trip points differ from the transfer in vigil.sweeps")
-    residual = results["trip_noisy"]
-    centred = half_unit_residual(params, offsets, weights, results["sign_noisy"], results["mag_noisy"])
-    off = signed(results["sign_noisy"], results["mag_noisy"]) - signed(results["sign_clean"], results["mag_clean"])
+def calibration_figures(results, offsets, trim_range):
+    """Summary of one corner's sweep."""
+    residual = results["residual_noisy"]
+    clean = results["residual_clean"]
+    off = (code_index(results["sign_noisy"], results["mag_noisy"])
+           - code_index(results["sign_clean"], results["mag_clean"]))
     cycles = np.concatenate([results["cycles_clean"], results["cycles_noisy"]])
+    positive, negative = trim_range
+    # a positive code raises the trip point, so it nulls a negative offset
+    beyond = (offsets < -positive) | (offsets > -negative)
     return {
         "draws": residual.size,
         "residual": residual,
-        "centred": centred,
-        "clean": results["trip_clean"],
-        "over_limit": int(np.count_nonzero(np.abs(residual) > RESIDUAL_LIMIT)),
-        "over_limit_centred": int(np.count_nonzero(np.abs(centred) > RESIDUAL_LIMIT)),
+        "clean": clean,
+        "search": results["search_noisy"],
+        "over_limit": np.flatnonzero(np.abs(residual) > RESIDUAL_LIMIT),
+        "over_limit_clean": int(np.count_nonzero(np.abs(clean) > RESIDUAL_LIMIT)),
+        "over_limit_search": int(np.count_nonzero(np.abs(results["search_noisy"]) > RESIDUAL_LIMIT)),
         "code_off": off,
         "cycles_min": int(cycles.min()),
         "cycles_max": int(cycles.max()),
-        "unfinished": int(np.count_nonzero((cycles < 0) | (cycles > CYCLE_LIMIT))),
+        "unfinished": np.flatnonzero((results["cycles_clean"] < 0) | (results["cycles_clean"] > CYCLE_LIMIT)
+                                     | (results["cycles_noisy"] < 0) | (results["cycles_noisy"] > CYCLE_LIMIT)),
         "full_scale": int(np.count_nonzero(results["mag_clean"] == 127)),
+        "beyond": beyond,
     }
 
 
@@ -290,8 +328,12 @@ def histogram_table(values, edges, unit, scale=1.0):
     return "\n".join(lines)
 
 
-def command_line(arguments):
-    words = f"make sweep-{arguments.sweep}"
+def draw_count(number):
+    return {0: "no draw", 1: "one draw"}.get(number, f"{number} draws")
+
+
+def make_command(arguments):
+    words = "make sweeps"
     if arguments.case:
         words += " SWEEP_SOURCE=case"
     if arguments.draws != 10000:
@@ -299,13 +341,42 @@ def command_line(arguments):
     return words
 
 
+def sweep_command(arguments):
+    return " ".join(["python3 -m vigil.sweeps"] + arguments.argv)
+
+
+def revision():
+    """Short commit of the tree, and whether files other than the sweep results differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/sweeps"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"cannot read the commit of {ROOT}: {error}") from None
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
+def generated_line(arguments):
+    return (f"Generated by `{make_command(arguments)}` on {revision()}, through "
+            f"`{sweep_command(arguments)}`. Edit vigil/sweeps.py or tb/vigil_cal_sweep_tb.sv, not this file.")
+
+
+def source_words(arguments):
+    if arguments.case:
+        return ("the testbench's typical figures (tests/cases/logic/typical_params.txt), which are "
+                "not a corner's measurement")
+    return (f"the model bench, `{MODEL_BENCH.format(run=arguments.model_run)}`, which wrote each corner's "
+            f"{PARAMS_NAME}")
+
+
 # runs
 
 def find_params(run, corner):
     """The parameter file that the model bench left for one corner under a signoff sim folder."""
-    found = sorted(Path(run).glob(f"spec/model/{corner}/**/model_params*.txt"))
+    found = sorted(Path(run).glob(f"spec/model/{corner}/**/{PARAMS_NAME}"))
     if len(found) != 1:
-        raise MeasureError(f"{run}: {len(found)} model_params files for corner {corner}, expected one")
+        raise MeasureError(f"{run}: {len(found)} {PARAMS_NAME} files for corner {corner}, expected one")
     return found[0]
 
 
@@ -313,14 +384,6 @@ def corner_params(arguments):
     if arguments.case:
         return {"case": Path(arguments.case)}
     return {corner: find_params(arguments.model_run, corner) for corner in CORNERS}
-
-
-def derived_sigma(params, work):
-    """Offset sigma from the budget, with the preamp loads' mismatch run on the kit."""
-    kit = kit_mismatch()
-    load_sigma, load_drop = rppd_mismatch(work)
-    rows = budget_rows(kit, params, load_sigma, load_drop)
-    return budget_total(rows), rows, kit, load_sigma, load_drop
 
 
 RPPD_COUNT = 200
@@ -350,27 +413,44 @@ def rppd_mismatch(work):
     return float(array.std(ddof=1) / array.mean()), float(array.mean())
 
 
-def run_calibration(params_files, count, work):
-    """Build the sweep testbench once and run every corner, two at a time."""
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    program = rtl.build([ROOT / "tb/vigil_cal_sweep_tb.sv", ROOT / "rtl/vigil_cal.sv", ROOT / "rtl/vigil_comp_model.sv"],
-                        "vigil_cal_sweep_tb", work / "vigil_cal_sweep_tb.vvp", work)
+def prepare(params_files, count, work):
+    """Each corner's parameters, derived offset sigma, budget rows and draws."""
+    kit = kit_mismatch()
+    load_sigma, load_drop = rppd_mismatch(work)
     prepared = {}
     for corner, path in params_files.items():
         params = read_params(path)
-        sigma, *_ = derived_sigma(params, work)
+        rows = budget_rows(kit, params, load_sigma, load_drop)
+        sigma = budget_total(rows)
         offsets, weights = draws(count, DRAW_SEED, sigma, params["vos_v"])
-        plain = work / f"{corner}_params.txt"
-        plain.write_text(rtl.plain_params(Path(path).read_text()))
-        write_draws(work / f"{corner}_draws.txt", offsets, weights)
-        prepared[corner] = (params, sigma, offsets, weights)
+        prepared[corner] = {"path": Path(path), "params": params, "rows": rows, "sigma": sigma,
+                            "offsets": offsets, "weights": weights}
+    return prepared, kit, load_sigma, load_drop
+
+
+def run_testbench(prepared, work, jobs, with_draws=True):
+    """Build the sweep testbench once and run it at every corner, `jobs` at a time.
+
+    Without draws each run only prints the corner's trim range.
+    """
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    program = rtl.build([TESTBENCH, ROOT / "rtl/vigil_cal.sv", MODEL], "vigil_cal_sweep_tb",
+                        work / "vigil_cal_sweep_tb.vvp", work)
     pending = list(prepared)
     running = []
     while pending or running:
-        while pending and len(running) < 2:
+        while pending and len(running) < max(1, jobs):
             corner = pending.pop(0)
-            arguments = [f"+sweep_params={work / (corner + '_params.txt')}", f"+sweep_draws={work / (corner + '_draws.txt')}",
+            entry = prepared[corner]
+            plain = work / f"{corner}_params.txt"
+            plain.write_text(rtl.plain_params(entry["path"].read_text()))
+            draws_file = work / f"{corner}_draws.txt"
+            if with_draws:
+                write_draws(draws_file, entry["offsets"], entry["weights"])
+            else:
+                draws_file.write_text("")
+            arguments = [f"+sweep_params={plain}", f"+sweep_draws={draws_file}",
                          f"+sweep_out={work / (corner + '_results.txt')}", f"+sweep_seed={NOISE_SEED}"]
             log = open(work / f"{corner}_sweep.log", "w")
             running.append((corner, subprocess.Popen(["vvp", "-n", str(program)] + arguments, cwd=work,
@@ -380,68 +460,98 @@ def run_calibration(params_files, count, work):
         log.close()
         text = (work / f"{corner}_sweep.log").read_text()
         if process.returncode != 0 or "sweep done" not in text or rtl.RUNTIME_PROBLEM.search(text):
+            for _, other, other_log in running:
+                other.kill()
+                other.wait()
+                other_log.close()
             raise MeasureError(f"sweep of {corner} failed; see {work / (corner + '_sweep.log')}")
-    return {corner: (params, sigma, offsets, weights, read_results(work / f"{corner}_results.txt", count))
-            for corner, (params, sigma, offsets, weights) in prepared.items()}
+        entry = prepared[corner]
+        entry["trim_range"] = read_log(text, entry["params"]["dac_weight_half"])
+        if with_draws:
+            entry["results"] = read_results(work / f"{corner}_results.txt", entry["offsets"].size)
+    return prepared
 
 
-def source_words(arguments):
-    if arguments.case:
-        return ("the testbench's typical figures (tests/cases/logic/typical_params.txt), which are "
-                "not a corner's measurement; the model bench's parameter files were not yet available")
-    return f"the model bench's parameter files from `signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 --out {arguments.model_run}`"
-
-
-def calibration_report(arguments, runs):
+def calibration_report(arguments, prepared):
     out = [
         "# Calibration sweep on the model",
         "",
-        f"Each draw gives the comparator an offset and the DAC its seven bit weights, and vigil_cal calibrates the model twice in one Icarus run: once without noise and once with the corner's noise (`noise_v`). The parameters come from {source_words(arguments)}. The residual is the model's noise-free trip point at the code that the noisy search ended on. The model has no half unit, so the centred residual adds the DAC's half unit ({HALF_UNIT} LSB, the tt figure in the results of Trim DAC) to that code, as the DAC does when CAL falls.",
+        generated_line(arguments),
         "",
-        f"Made by `{command_line(arguments)}` (testbench tb/vigil_cal_sweep_tb.sv, summary vigil/sweeps.py) with draw seed {DRAW_SEED} (numpy default_rng) and noise seeds {NOISE_SEED} plus the draw's index. Offsets are drawn about the corner's `vos_v` with the sigma derived as in the offset sweep from that corner's gains, and each bit of 2^k units with a relative sigma of {UNIT_SIGMA * 100:g} % over the root of 2^k.",
+        f"Each draw gives the comparator an offset and the DAC its seven bit weights, and vigil_cal calibrates the model twice in one Icarus run, once without noise and once with the corner's noise (`noise_v`). The parameters come from {source_words(arguments)}. The residual is the model's own noise-free trip point at the code that the search ended on, taken with CAL low, so the DAC's half unit (the corner's `dac_weight_half`) has joined the bus of the code's sign. The search-state column gives the same trip point without the half unit, as the controller saw it during the search.",
         "",
-        "| Corner | Draws | Noise (mV) | Residual sigma (mV) | Worst residual (mV) | Above 0.5 mV | Centred sigma (mV) | Centred above 0.5 mV | Codes off by noise | Cycles to done | Unfinished or over 160 |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        f"Offsets are drawn about the corner's `vos_v` with the sigma derived from that corner's gains as in the offset sweep, and each bit of 2^k units with a relative sigma of {UNIT_SIGMA * 100:g} % over the root of 2^k. The half unit is not drawn. The draws come from numpy default_rng with seed {DRAW_SEED}, and the noisy search of draw n seeds the model with {NOISE_SEED} + n.",
+        "",
+        "| Corner | Noise (mV) | Half unit (LSB) | Offset sigma (mV) | Residual sigma (mV) | Worst residual (mV) | Above 0.5 mV | Above 0.5 mV without noise | Search-state sigma (mV) | Codes off by noise | Cycles to done | Unfinished or over 160 |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     details = []
-    for corner, (params, sigma, offsets, weights, results) in runs.items():
-        figures = calibration_figures(params, offsets, weights, results)
+    failures = []
+    for corner, entry in prepared.items():
+        params = entry["params"]
+        figures = calibration_figures(entry["results"], entry["offsets"], entry["trim_range"])
         off = figures["code_off"]
         cycles = (f"{figures['cycles_min']}" if figures["cycles_min"] == figures["cycles_max"]
                   else f"{figures['cycles_min']} to {figures['cycles_max']}")
-        out.append(f"| {corner} | {figures['draws']} | {params['noise_v'] * 1e3:.3f} | "
-                   f"{figures['residual'].std() * 1e3:.3f} | {np.abs(figures['residual']).max() * 1e3:.3f} | "
-                   f"{figures['over_limit']} | {figures['centred'].std() * 1e3:.3f} | {figures['over_limit_centred']} | "
-                   f"{np.count_nonzero(off)} | {cycles} | {figures['unfinished']} |")
+        out.append(f"| {corner} | {params['noise_v'] * 1e3:.3f} | {params['dac_weight_half']:.4f} | "
+                   f"{entry['sigma'] * 1e3:.2f} | {figures['residual'].std() * 1e3:.3f} | "
+                   f"{np.abs(figures['residual']).max() * 1e3:.3f} | {figures['over_limit'].size} | "
+                   f"{figures['over_limit_clean']} | {figures['search'].std() * 1e3:.3f} | "
+                   f"{np.count_nonzero(off)} | {cycles} | {figures['unfinished'].size} |")
         values, counts = np.unique(off, return_counts=True)
         spread = ", ".join(f"{int(v):+d}: {c}" for v, c in zip(values, counts) if v != 0) or "none"
+        positive, negative = entry["trim_range"]
         edges = np.round(np.arange(-0.5, 0.5001, 0.05), 3)
         details += [
             "",
             f"## {corner}",
             "",
-            f"Offset sigma of the draws {sigma * 1e3:.2f} mV about {params['vos_v'] * 1e3:.2f} mV. {figures['full_scale']} draws ended at full scale without noise. Noisy code minus noise-free code, in signed steps, with the number of draws: {spread}.",
+            f"Parameters from {entry['path']}. The draws' offsets have a sigma of {entry['sigma'] * 1e3:.2f} mV about {params['vos_v'] * 1e3:.2f} mV, and the search reaches {negative * 1e3:.2f} to {positive * 1e3:.2f} mV at the corner's own weights, and {draw_count(int(np.count_nonzero(figures['beyond'])))} lay beyond it. Without noise, {draw_count(figures['full_scale'])} ended at full scale. Noisy code minus noise-free code, in steps on the calibrated levels (where -0 and +0 are one step apart), with the number of draws: {spread}.",
             "",
-            "Residual at the noisy end code, without and with the half unit:",
+            "Residual at the noisy end code with CAL low:",
             "",
             histogram_table(figures["residual"], edges, "mV", 1e3),
             "",
-            histogram_table(figures["centred"], edges, "mV", 1e3),
+            "The same code in the search state, without the half unit:",
+            "",
+            histogram_table(figures["search"], edges, "mV", 1e3),
         ]
-    return "\n".join(out + details) + "\n"
+        for label, indices in (("above 0.5 mV", figures["over_limit"]), ("unfinished or over 160 cycles", figures["unfinished"])):
+            if indices.size:
+                failures.append((corner, label, indices, entry, figures))
+
+    out += ["", "## Failures", ""]
+    if not failures:
+        out.append("No draw at any corner ended above 0.5 mV or took more than 160 cycles.")
+    for corner, label, indices, entry, figures in failures:
+        results = entry["results"]
+        out += [f"{indices.size} draws at {corner} {label}, {int(np.count_nonzero(figures['beyond'][indices]))} of them with an offset beyond the trim range. The first {min(LISTED, indices.size)}:", "",
+                "| Draw | Offset (mV) | Code | Residual (mV) | Cycles |", "|---|---|---|---|---|"]
+        for index in indices[:LISTED]:
+            code = f"{'+' if results['sign_noisy'][index] else '-'}{int(results['mag_noisy'][index])}"
+            out.append(f"| {index} | {entry['offsets'][index] * 1e3:.3f} | {code} | "
+                       f"{results['residual_noisy'][index] * 1e3:.3f} | {int(results['cycles_noisy'][index])} |")
+        out.append("")
+    return "\n".join(out + details).rstrip("\n") + "\n"
 
 
-def offset_report(arguments, params_files, work):
-    first = next(iter(params_files))
-    params = read_params(params_files[first])
-    sigma, rows, kit, load_sigma, load_drop = derived_sigma(params, work)
+def offset_report(arguments, prepared, kit, load_sigma, load_drop):
+    reference = "tt" if "tt" in prepared else next(iter(prepared))
+    entry = prepared[reference]
+    params, rows, sigma = entry["params"], entry["rows"], entry["sigma"]
     low, high = sigma_interval(TRANSISTOR_SIGMA, TRANSISTOR_SAMPLES)
     out = [
         "# Untrimmed offset of the model",
         "",
-        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Each matched pair contributes the kit's threshold mismatch (`delvto`) over the root of its gate area, and its current-factor mismatch (`factuo` over the root of the area, with the per-device width and length errors `dw` and `dl`), weighted by what one volt or one part of current at that pair is worth at the comparator input. The kit's coefficients are read from {KIT_MISMATCH.name}: nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, dw {kit['nmos']['dw'] * 1e9:g} nm and dl {kit['nmos']['dl'] * 1e9:g} nm a device. Device sizes come from the schematics. The gains are the model's own parameters from {source_words(arguments)} (follower {params['follower_gain']:g}, preamp {params['preamp_gain']:g}, auxiliary to main gm {abs(params['gm_ratio']):g}).",
+        generated_line(arguments),
         "",
-        f"The preamp loads were run on the kit: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (deck written and run by the sweep under build/sweeps/rppd).",
+        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Each matched pair contributes the kit's threshold mismatch (`delvto`) over the root of its gate area, and its current-factor mismatch (`factuo` over the root of the area, with the per-device width and length errors `dw` and `dl`), weighted by what one volt or one part of current at that pair is worth at the comparator input. The kit's coefficients are read from {KIT_MISMATCH.name}: nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, dw {kit['nmos']['dw'] * 1e9:g} nm and dl {kit['nmos']['dl'] * 1e9:g} nm a device. Device sizes come from the schematics. The follower and preamp gains and the auxiliary to main gm ratio are the model's own parameters at each corner, from {source_words(arguments)}.",
+        "",
+        f"The preamp loads were run on the kit: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (deck written and run by the sweep under {Path(arguments.work) / 'offset' / 'rppd'}). The same figure serves every corner.",
+        "",
+        f"## Budget at {reference}",
+        "",
+        f"With a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}:",
         "",
         "| Pair | Devices | Threshold part (mV) | Current-factor part (mV) |",
         "|---|---|---|---|",
@@ -451,7 +561,7 @@ def offset_report(arguments, params_files, work):
     out += [
         f"| total | root sum of squares | {sigma * 1e3:.2f} | |",
         "",
-        "The operating figures behind the weights, with their sources:",
+        "The operating figures behind the weights are taken at tt and used at every corner:",
         "",
         "| Figure | Value | Source |",
         "|---|---|---|",
@@ -464,19 +574,31 @@ def offset_report(arguments, params_files, work):
         "",
         "## Against the transistors",
         "",
-        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt (the Results table of the VIGIL-COMP overview). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
+        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt (the Results table of the VIGIL-COMP overview). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
         + ("It lies inside that interval." if low <= sigma <= high else
-           "It lies outside that interval, so the budget misses part of the offset or weights a part too lightly. The comparison is open: the latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
+           "It lies outside that interval, so the budget misses part of the offset or weights a part too lightly. This comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
+        "",
+        "## Corners",
+        "",
+        f"{arguments.draws} draws a corner (seed {DRAW_SEED}, numpy default_rng) about the corner's `vos_v`. The trim range is the search's reach at full scale with the corner's own weights, printed by the model in tb/vigil_cal_sweep_tb.sv.",
+        "",
+        "| Corner | Follower gain | Preamp gain | gm ratio | Derived sigma (mV) | vos_v (mV) | Draws' sigma (mV) | Largest draw (mV) | Trim range (mV) | Draws beyond it |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    offsets, _ = draws(arguments.draws, DRAW_SEED, sigma, params["vos_v"])
-    reach = abs(trim_voltage(params, True, 127))
+    for corner, item in prepared.items():
+        figures = item["params"]
+        offsets = item["offsets"]
+        positive, negative = item["trim_range"]
+        beyond = int(np.count_nonzero((offsets < -positive) | (offsets > -negative)))
+        out.append(f"| {corner} | {figures['follower_gain']:.4f} | {figures['preamp_gain']:.3f} | "
+                   f"{abs(figures['gm_ratio']):.4f} | {item['sigma'] * 1e3:.2f} | {figures['vos_v'] * 1e3:.2f} | "
+                   f"{offsets.std() * 1e3:.2f} | {np.abs(offsets).max() * 1e3:.2f} | "
+                   f"{negative * 1e3:.2f} to {positive * 1e3:.2f} | {beyond} |")
     out += [
         "",
-        "## Distribution",
+        f"Distribution of the draws at {reference}:",
         "",
-        f"{arguments.draws} draws (seed {DRAW_SEED}, numpy default_rng) about the `vos_v` of {first} ({params['vos_v'] * 1e3:.2f} mV) have a sigma of {offsets.std() * 1e3:.2f} mV and a largest magnitude of {np.abs(offsets).max() * 1e3:.2f} mV. {int(np.count_nonzero(np.abs(offsets) > reach))} lie beyond the trim range of {reach * 1e3:.1f} mV. Made by `{command_line(arguments)}`.",
-        "",
-        histogram_table(offsets, np.arange(-16, 16.001, 2.0), "mV", 1e3),
+        histogram_table(entry["offsets"], np.arange(-16, 16.001, 2.0), "mV", 1e3),
     ]
     return "\n".join(out) + "\n"
 
@@ -489,12 +611,13 @@ def dnl_report(arguments):
     edges = np.round(np.arange(-0.5, 0.5001, 0.05), 3)
     worst_edges = np.round(np.arange(-0.6, 0.6001, 0.1), 3)
     position = np.unravel_index(np.argmax(np.abs(values)), values.shape)
+    monotonic_failures = int(np.count_nonzero((values <= -1).any(axis=1)))
     out = [
         "# DNL of the trim DAC",
         "",
-        f"Each bit of 2^k units is one stack of fingers, so its weight is drawn with a relative sigma of {UNIT_SIGMA * 100:g} % (the unit sigma from 50 mismatch samples of the whole DAC) over the root of 2^k. The DNL is taken at every magnitude transition m to m + 1 (127 of them, the same for both signs), against the end-point LSB of the draw.",
+        generated_line(arguments),
         "",
-        f"Made by `{command_line(arguments)}` with {arguments.draws} draws, seed {DRAW_SEED} (numpy default_rng), the same draws as the calibration sweep.",
+        f"Each bit of 2^k units is one stack of fingers, so its weight is drawn with a relative sigma of {UNIT_SIGMA * 100:g} % (the unit sigma from 50 mismatch samples of the whole DAC) over the root of 2^k. The DNL is taken at every magnitude transition m to m + 1 (127 of them, the same for both signs), against the end-point LSB of the draw. The draws are the weights of the calibration sweep, {arguments.draws} of them from numpy default_rng with seed {DRAW_SEED}, and need no corner.",
         "",
         "| Figure | Value |",
         "|---|---|",
@@ -503,7 +626,10 @@ def dnl_report(arguments):
         f"| 3 sigma at the 63 to 64 carry | {3 * carry.std():.3f} LSB |",
         f"| worst DNL of all draws | {values[position]:+.3f} LSB (draw {position[0]}, transition {position[1]} to {position[1] + 1}) |",
         f"| draws with a worst DNL beyond 0.3 LSB | {int(np.count_nonzero(np.abs(worst_each) > 0.3))} |",
-        f"| draws with a step below zero (non-monotonic) | {int(np.count_nonzero((values <= -1).any(axis=1)))} |",
+        f"| draws with a step below zero (non-monotonic) | {monotonic_failures} |",
+        "",
+        ("No draw is non-monotonic." if not monotonic_failures else
+         f"{monotonic_failures} draws are non-monotonic, and the search can end a step off on them."),
         "",
         "Every transition of every draw:",
         "",
@@ -523,20 +649,26 @@ def main(argv=None):
     source.add_argument("--case", help="one parameter file in place of the model bench's corners")
     source.add_argument("--model-run", help="the signoff sim folder of the model bench")
     parser.add_argument("--draws", type=int, default=10000)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--work", default="build/sweeps")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
+    arguments.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         if arguments.sweep == "dnl":
             text = dnl_report(arguments)
         else:
             if not arguments.case and not arguments.model_run:
                 parser.error("give --case or --model-run")
-            params_files = corner_params(arguments)
-            if arguments.sweep == "offset":
-                text = offset_report(arguments, params_files, arguments.work)
+            # each sweep in its own folder, so that make -j can run them side by side
+            work = Path(arguments.work) / arguments.sweep
+            prepared, kit, load_sigma, load_drop = prepare(corner_params(arguments), arguments.draws, work)
+            calibrating = arguments.sweep == "calibration"
+            run_testbench(prepared, work, arguments.jobs, with_draws=calibrating)
+            if calibrating:
+                text = calibration_report(arguments, prepared)
             else:
-                text = calibration_report(arguments, run_calibration(params_files, arguments.draws, arguments.work))
+                text = offset_report(arguments, prepared, kit, load_sigma, load_drop)
     except (MeasureError, rtl.RtlError, OSError, subprocess.SubprocessError) as error:
         print(f"sweep {arguments.sweep}: {error}", file=sys.stderr)
         return 1
