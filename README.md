@@ -79,7 +79,7 @@ After power-up the DAC's gate line carries about 42 pF and takes about 6 us at t
 
 The controller's own testbench (`logic` bench) runs `vigil_cal` in Icarus around the real-number model `vigil_comp_model`, wired as in the macro with a flop on the falling CLK edge and the clock gate. It judges every end code by the rule of the search on the model's trip points: for TRIM_S = 1 the residual trip point must stay below zero and the next code up must cross it, for TRIM_S = 0 it must stay at or above zero. Exact ties come from scripted votes, because a noise-free model never ties. The `reset` bench reads every output bit for X and Z around reset, with the clock running and still, and `tests/test_rtl.py` shows that it counts on copies of the controller with one reset assignment removed. The planted fault `tests/faults/cal_tie_kept.patch` keeps a bit on a tie when TRIM_S is 1, and the `logic` bench catches it.
 
-The sweeps on the model (`make sweeps`, by hand and outside CI) calibrate 10,000 mismatch draws with and without noise, and write `doc/sweeps/calibration.md`, `offset.md` (the offset sigma derived from the kit's device mismatch, against the transistors) and `dnl.md` (the DAC's DNL over the same draws). They take each corner's parameters from the model bench, and `make sweeps SWEEP_SOURCE=case` runs them on the testbench's typical figures instead.
+The sweeps on the model (`make sweeps`, by hand and outside CI) run the model bench at tt, slow and fast, then calibrate 10,000 mismatch draws at each corner on that corner's parameters, once without noise and once with it. The residual is the model's own trip point at the end code with CAL low, so it includes the corner's half unit (`dac_weight_half`). The three reports under doc/sweeps (Calibration sweep on the model, Untrimmed offset of the model, DNL of the trim DAC) name the commit and seeds that made them. In the run on commit 2a8ac1c no draw at any corner ended above 0.5 mV (residual sigma 0.096, 0.089 and 0.104 mV at tt, slow and fast), and every search took 155 cycles. The offset sigma derived from device mismatch and the model's gains, 2.76 mV at tt, lies below the 95 % interval of the transistors' 5.02 mV, so that budget is still open. `make sweeps SWEEP_SOURCE=case` runs the sweeps on the testbench's typical figures instead.
 
 ## Benches
 
