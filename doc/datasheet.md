@@ -90,7 +90,23 @@ RESULTS_TABLE
 
 ## Curves
 
-PLOTS
+The plots are drawn by `make plots` (the script `doc/plots.py`) from the bench folders of the sign-off run that the results table names.
+
+The trim transfer is the DC null input of the front end at each signed code (trim bench, first mismatch sample of each corner) beside the model with that corner's parameters, both less their value at code 0, in the search state. The lower panel gives the step of each code.
+
+![trim transfer](trim_transfer.png)
+
+The decision time is the delay from the CLK edge to OUTP. The points are the core alone (model bench, worst of both signs at each overdrive) and the whole front end at 0.6 mV (decision bench), and the lines are the model, fitted at 1, 3 and 15 mV. The dotted line is the 2.0 ns limit.
+
+![decision time against overdrive](decision_time.png)
+
+The noise parts are the noise bench's estimate at each corner, referred to the input. ngspice has no periodic noise analysis, so the front end comes from `.noise` referred by its DC gain and the latch from a seeded transient of its input devices.
+
+![noise parts](noise_parts.png)
+
+The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed controller (`vigil_cal`, the stock OpenROAD flow):
+
+![vigil_core layout](vigil_core_layout.png) ![vigil_cal routed](vigil_cal_routed.png)
 
 ## Open and stretch rows
 
