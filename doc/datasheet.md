@@ -1,6 +1,6 @@
 # VIGIL-COMP datasheet
 
-VIGIL-COMP is a clocked comparator macro on IHP SG13G2 (sg13_lv devices only) for a 10-bit, 1.2 Vpp differential SAR ADC at 200 MHz. It resolves half an LSB (0.59 mV) after a power-up calibration that it runs by itself. PMOS source followers lift the 0.3 V input common mode, a resistively loaded NMOS preamp amplifies, and a StrongARM latch with an SR stage decides once a clock. An auxiliary NMOS pair beside the preamp's input pair takes a trim voltage from an 8-bit sign-magnitude current-steering DAC. At power-up the controller `vigil_cal` shorts the inputs to VCM and searches the DAC code with the followers, the preamp and the latch inside the loop, so the offset of every stage is cancelled.
+VIGIL-COMP is a clocked comparator macro on IHP SG13G2 (sg13_lv devices only) for a 10-bit, 1.2 Vpp differential SAR ADC at 200 MHz. It resolves half an LSB (0.59 mV) after a power-up calibration that it runs by itself. PMOS source followers lift the 0.3 V input common mode, a resistively loaded NMOS preamp amplifies, and a StrongARM latch with an SR stage decides once a clock. An auxiliary NMOS pair beside the preamp's input pair takes a trim voltage from an 8-bit sign-magnitude DAC whose binary-weighted current sinks are switched between its two outputs and a dump. At power-up the controller `vigil_cal` shorts the inputs to VCM and searches the DAC code with the followers, the preamp and the latch inside the loop, so the offset of every stage is cancelled.
 
 ```
  INP ──[series]──┬──►┌────────┐   ┌──────────────┐   ┌────────────┐
