@@ -70,7 +70,7 @@ M40 is now one 8u finger, so both outputs see the same diffusion, and the noise 
 
 The drift no longer follows the code. Samples 1 and 4 (codes 4 and -1) drift as much as sample 3 (code 31), and at small codes what is left is about the 0.77 mV by which the systematic offset grows at 85 C.
 
-At the slow corner the chain bench then counted 6, 7, 8 and 8 wrong decisions, every one in the recovery cycles after +/-0.3 V and +/-0.6 V (`signoff sim signoff/vigil.toml chain --corner slow`). The recovery transient (the offset bench's deck with -0.6 V and then +1.17 mV) at slow, with the first sample's header of that run and code 0, shows the cause:
+At the slow corner the chain bench then counted 6, 7, 8 and 8 wrong decisions, every one in the recovery cycles after +/-0.3 V and +/-0.6 V (`signoff sim signoff/vigil.toml chain decision kickback noise --corner slow,fast`). The fast corner decided every cycle right, and decision time (1.63 ns at slow), noise (0.216 mV at fast) and kickback (0.117 mV at fast) held their limits. The recovery transient (the offset bench's deck with -0.6 V and then +1.17 mV) at slow, with the first sample's header of that run and code 0, shows the cause:
 
 | Equalizer | Pulse | Preamp outputs 1 ns after the input step | At the rising edge, against the static case |
 |---|---|---|---|
