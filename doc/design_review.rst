@@ -220,7 +220,10 @@ every run is named with its bench and corner.
        a run on the schematic (the note on DAC instance count); on the
        extracted core a chain run takes 301 s at tt. ``.ci/run`` on a clean
        clone with the drawn core: 124.5 CPU-minutes (user 7423 s, system
-       47 s), 17.9 minutes on eight cores.
+       47 s), 17.9 minutes on eight cores. With the model bench, the
+       controller's bench, reset test and flow and all four faults added:
+       172.6 CPU-minutes (user 10279 s, system 77 s), 26.3 minutes on
+       eight cores (commit "Datasheet wording").
    * - R8
      - Lowering the DAC's return node takes the headroom of its bit
        switches and its PMOS sign switches, and settling would grow back to

@@ -13,7 +13,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit "Trim bench: no transient operating point, a failed code retried from its neighbours"): `signoff run signoff/vigil_core.toml` ended SIGNOFF PASS and `signoff run signoff/vigil.toml` SIGNOFF OPEN, with only the rows of the next step open. The run took 124.5 CPU-minutes (user 7423 s, system 47 s), 17.9 minutes on eight cores. Every bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit "Datasheet wording"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, and only the two stretch rows below stay open. The run took 172.6 CPU-minutes (user 10279 s, system 77 s), 26.3 minutes on eight cores. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -31,9 +31,14 @@ These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run
 | Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | missed, open |
 | Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | missed, open |
 | Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | reported |
-| Controller bench, reset test, flow | | | | | not built yet |
+| Model trim step against the transistors | 10 % | 0.35 % | slow | 0.24 to 0.35 % | met |
+| Controller bench around the model, failed checks | 0 | 0 | | | met |
+| Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
+| Routing violations of the controller | 0 | 0 | | | met |
+| Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
+| Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 10774 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The drawn core's own offset (up to 7.2 mV at fast) is trimmed out by the controller, but it misses the two stretch rows and moves with temperature. The open rows and parts are listed with their reasons in `signoff/pending`.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 10774 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The drawn core's own offset (up to 7.2 mV at fast) is trimmed out by the controller, but it misses the two stretch rows and moves with temperature (the note on offset drift over temperature gives the cause and three attempts). The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run. The open rows are listed with their reasons in `signoff/pending`.
 
 ## Running it
 
@@ -47,7 +52,15 @@ The tests (netlists and the controller built from source, measurement tests, the
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
+The datasheet's plots are drawn from the bench folders of the last whole sign-off run (matplotlib, outside CI):
+
+    make plots SIGNOFF_RUN=build/signoff/vigil/spec
+
+The model's long sweeps (10,000 calibrations a corner, the untrimmed offset, the DAC's DNL) run outside CI and write doc/sweeps:
+
+    make sweeps
+
+The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
 
 ## Cells
 

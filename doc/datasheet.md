@@ -82,11 +82,55 @@ CLK_CAL  running while CAL is 1 ............................ still after done
 
 ### Power-up and the reset hold
 
-The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias needs several microseconds after the supplies come up. Reset must be held, and CLK may stay still, until the bias lines are within 0.1 % of their final values: RESET_HOLD_SETTLE. A reset later in operation needs no such hold, because the bias is already settled, and it restarts the search at once (the gate opens with CAL).
+The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias needs several microseconds after the supplies come up. Reset must be held, and CLK may stay still, until the bias lines are within 0.1 % of their final values. The chain bench measured 6.1 us at tt, 5.2 us at slow and 7.1 us at fast (`bias_settle_us`, first mismatch sample of each corner, the run below), so reset must be held for at least 10 us after the supplies reach their level, which the chain bench does with 12 us. A reset later in operation needs no such hold, because the bias is already settled, and it restarts the search at once (the gate opens with CAL).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `.ci/run` on a clean clone of commit "Datasheet wording" (2026-12-25): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+
+| Row | Limit | Worst | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|
+| Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
+| Wrong decisions at +/-1.17 mV, and after +/-0.3 V and +/-0.6 V, every corner | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
+| Residual offset after calibration | 0.5 mV | 0.25 mV | slow sample 3 | 0.05 to 0.25 mV | extracted core, controller under d_cosim | met |
+| Clock cycles from reset release to done | 160 | 155 | every sample | 155 | extracted core, controller under d_cosim | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.792 mW | tt sample 3 | 0.758 to 0.792 mW | extracted core | met, 8 uW margin |
+| Trim range at the input, each sign | 25 mV min | 31.66 mV | slow sample 4 | 31.66 to 33.82 mV | extracted core | met |
+| Largest trim step at the input | 0.4 mV | 0.299 mV | slow sample 3 | 0.279 to 0.299 mV | extracted core | met |
+| Decision time at 0.6 mV overdrive | 2.0 ns | 1.844 ns | slow | 0.576 to 1.844 ns | extracted core | met |
+| Decision time of the drawn core alone | 2.0 ns | 1.872 ns | slow | 0.577 to 1.872 ns | extracted core | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.221 mV | fast | 0.143 to 0.221 mV | extracted core, `.noise` and a seeded latch transient | met |
+| Kickback at the input through 2 kohm, peak | 0.6 mV | 0.122 mV | fast | 0.033 to 0.122 mV | extracted core | met |
+| Model trim step against the transistors | 10 % | 0.35 % | slow | 0.24 to 0.35 % | model and extracted core | met |
+| Controller bench, failed checks | 0 | 0 | | | model and RTL in Icarus | met |
+| Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | met |
+| Routing violations of the controller | 0 | 0 | | | OpenROAD flow | met |
+| Setup slack, slow / fast | 0 ns min | 0.492 / 1.349 ns | | | OpenROAD flow, 5 % derate | met |
+| Hold slack, slow / fast | 0 ns min | 0.300 / 0.126 ns | | | OpenROAD flow, 5 % derate | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | extracted core | missed, open |
+| Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | extracted core | missed, open |
+| Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | extracted core | reported |
+
+The model's parameters in the same run, each from its block alone at the corner:
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| Trim step, model / front end (mV a code) | 0.2730 / 0.2721 | 0.2704 / 0.2694 | 0.2700 / 0.2693 |
+| Offset at code 0 (`vos_v`) | -4.17 mV | -1.98 mV | -7.17 mV |
+| DAC output per unit (`lsb_v`) | -0.482 mV | -0.497 mV | -0.455 mV |
+| Auxiliary to main gm ratio | 0.551 | 0.524 | 0.578 |
+| Compression voltage (`vc_v`) | 0.197 V | 0.151 V | 0.242 V |
+| Follower gain | 0.969 | 0.957 | 0.972 |
+| Preamp gain | 6.74 | 8.63 | 5.15 |
+| Noise (`noise_v`) | 0.177 mV | 0.142 mV | 0.222 mV |
+| t0, tau (fitted at 1, 3 and 15 mV) | 0.479, 0.068 ns | 0.615, 0.214 ns | 0.359, 0.035 ns |
+| Delay at 0.6 mV, model / core alone (check) | 0.867 / 0.869 ns | 1.768 / 1.865 ns | 0.572 / 0.573 ns |
+
+The signs are kept: the DAC's output per unit is negative and the gm ratio positive, so a positive code raises the trip point. Crossing the auxiliary inputs at the top level reverses the front end's step while the blocks keep theirs, which the planted fault shows as an error of about 200 %.
+
+### Calibration statistics on the model
+
+`make sweeps` calibrates 10,000 mismatch draws at each corner on the model with the controller (seeds and method in the sweep reports under doc/sweeps). No draw ended above 0.5 mV: the residual sigma was 0.096, 0.089 and 0.104 mV at tt, slow and fast, and the worst 0.33, 0.26 and 0.37 mV. Noisy votes left 16 %, 12 % and 21 % of the draws one step from the noise-free code (never two), more often one step low than high, and every search took 155 cycles. The DAC's DNL at the mid-scale carry has a sigma of 0.096 LSB (worst -0.38 LSB of 10,000 draws, none non-monotonic). The untrimmed offset derived from device mismatch (2.76 mV at tt) falls short of the transistors' 5.02 mV, and that comparison is open: the latch's weights in the budget are estimates, not simulations.
 
 ## Curves
 
@@ -110,7 +154,12 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 ## Open and stretch rows
 
-OPEN_ROWS
+Two stretch rows are missed and stay open. They gate nothing in the sign-off and are listed in `signoff/pending` with their attempts.
+
+- Systematic offset before trim: 7.22 mV at fast, 4.20 mV at tt and 2.04 mV at slow against 0.3 mV. It comes from the latch's leftover coupling of its regenerating nodes to its inner nets in the drawn core. Calibration removes it, so it costs trim range only.
+- Offset drift with the code frozen at 27 C: 8.69 mV worst over the four tt samples against 1.5 mV. The equalizing pulse on the preamp outputs ends late in the drawn core, so the preamp's gain at the moment of decision is small and falls with temperature, and the latch's offset referred to the input grows at 85 C. A shorter pulse brought the drift to 1.20 mV at tt but broke the recovery after a full-scale input at slow, so it was not taken. The converter must recalibrate after a large temperature change.
+
+Power meets its row with 8 uW of margin (0.792 mW against 0.8 mW), and the decision time at slow with 0.13 ns (the core alone) to 0.16 ns (the whole front end).
 
 ## Stability and start-up
 

@@ -39,3 +39,5 @@ On the schematic, with 12 chain, 12 trim, 11 offset, 4 drift and 3 decision runs
 The first CI run with the drawn core failed trim_range and trim_step: at slow, mismatch sample 3, the trim command had not finished after 30 minutes. Code 35 failed dynamic gmin, true gmin and source stepping, and ngspice then started its transient operating point, which did not end with the bench servo in the loop. A first fix, eight codes a deck seeded with the last null, moved the hang to sample 2. The deck now turns the transient fallback off (`optran ... 0 1u 0`, a step size of zero), so such a code fails at once, and clears the plots after each code (`destroy all`), so a failed code prints no null from the code before it. The retry then solves it alone from its neighbours' null. At slow the four samples gave the same ranges as before, with three codes retried in sample 3 (`signoff sim signoff/vigil.toml trim --corner slow`, 527 s of CPU for the four), and at tt the run takes 89 s with the same figures.
 
 With every cut above, the DAC's stack a bit and the drawn core, `.ci/run` on a clean clone took 124.5 CPU-minutes (user 7423 s, system 47 s) and 17.9 minutes on eight cores, both sign-off runs included.
+
+With the model bench at three corners, the controller's bench, reset test and flow, and the two new planted faults (the crossed auxiliary inputs rerun the model bench at every corner), `.ci/run` on a clean clone of commit "Datasheet wording" took 172.6 CPU-minutes (user 10279 s, system 77 s) and 26.3 minutes on eight cores. A run of the model bench takes about 1.5 CPU-minutes and one of the flow about 1.6. An earlier clean-clone run of nearly the same code as the 124.5-minute one took 161.5 CPU-minutes, so the figure moves by about a quarter between runs on this machine with what else it is doing, and the margin to 200 CPU-minutes is smaller than it looks.
