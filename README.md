@@ -60,7 +60,7 @@ The model's long sweeps (10,000 calibrations a corner, the untrimmed offset, the
 
     make sweeps
 
-The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met and every part is built the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
+The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. A stretch row is printed and gates nothing, so the two stretch rows that the design misses leave the verdict at SIGNOFF PASS. `signoff/pending` lists them with their figures and recorded attempts, and CI prints that list.
 
 ## Cells
 
