@@ -32,20 +32,6 @@ SEARCH_SPAN = 40e-3
 SEARCH_STEPS = 11
 
 
-def code_sources(vddd, code=0):
-    levels = bench.code_levels(code, vddd)
-    lines = [f"vtrim_s trim_s 0 {levels[0]}"]
-    lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
-    return "\n".join(lines)
-
-
-def code_alters(vddd, code):
-    levels = bench.code_levels(code, vddd)
-    lines = [f"alter vtrim_s dc={levels[0]}"]
-    lines += [f"alter v{bit} dc={level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
-    return "\n".join(lines)
-
-
 def supplies(vdd):
     return "\n".join([
         f"vdda vdda 0 {vdd}",
@@ -96,11 +82,11 @@ def shift_cell(vdd, folder):
 def dac_deck(vdd, vddd, shift_common):
     points = []
     for code in DAC_CODES:
-        points += [code_alters(vddd, code), "op", "let difference = v(dacp) - v(dacn)",
+        points += [bench.code_alters(code, vddd), "op", "let difference = v(dacp) - v(dacn)",
                    "let common = (v(dacp) + v(dacn)) / 2", f"echo dac {code} $&difference $&common", "destroy all"]
 
     # half unit: CAL low at +0 and -0
-    points += [code_alters(vddd, 0), "alter vcal dc=0"]
+    points += [bench.code_alters(0, vddd), "alter vcal dc=0"]
     for sign in (1, -1):
         points += [f"alter vtrim_s dc={vddd if sign > 0 else 0}", "op",
                    "let difference = v(dacp) - v(dacn)", f"echo half {sign} $&difference", "destroy all"]
@@ -110,7 +96,7 @@ def dac_deck(vdd, vddd, shift_common):
 
 {supplies(vdd)}
 vcal cal 0 {vddd}
-{code_sources(vddd)}
+{bench.code_lines(0, vddd)}
 xdac trim_s {" ".join(bench.CODE_BITS)} cal dacp dacn ib_dac vdda 0 vigil_dac
 
 * the macro's load: the core's auxiliary gates and the wires to them
@@ -143,6 +129,8 @@ def dac_alone(vdd, vddd, shift_common, folder):
 # preamp alone
 
 def preamp_core(vdd, shift_common, dac_common):
+    # DC operating points only, with the clock still: the sources hold the
+    # gates at the levels that the shift cell and the DAC gave alone.
     return f"""{supplies(vdd)}
 xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
 vclk clk 0 0
@@ -223,15 +211,35 @@ def preamp_alone(vdd, shift_common, dac_common, full_scale, folder):
 
 # core alone
 
-def core_deck(vdd, vddd, shift_common, dac_common, source):
-    return f"""VIGIL-COMP model: core alone, inputs from bench sources
+def core_deck(vdd, vddd, source):
+    """The core driven as in the macro: followers on 2 kohm sources, DAC at code 0 in its search state.
+
+    Ideal sources on SHP, SHN, DACP and DACN would absorb the latch's kick,
+    which moves both the trip point and the delay, so the core sees the
+    project's own shift cell and DAC, as in the core bench.
+    """
+    return f"""VIGIL-COMP model: core driven by the shift cell and the DAC
 {bench.includes(top=False)}
 
 {supplies(vdd)}
+vcm vcm 0 {VCM}
+vcal_shift cal_shift 0 0
+vcal_dac cal_dac 0 {vddd}
+{bench.code_lines(0, vddd)}
+xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
+xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
 xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
-vdacp dacp 0 {dac_common}
-vdacn dacn 0 {dac_common}
+
+* estimated wires between the blocks, as in the top level
+xwshp shp 0 cparasitic C=15f
+xwshn shn 0 cparasitic C=15f
+xwdacp dacp 0 cparasitic C=20f
+xwdacn dacn 0 cparasitic C=20f
+
+* inputs through 2 kohm
 {source}
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k
 
 * clock through a kit buffer, flops on the outputs as in the macro
 vck ck 0 pulse(0 {vddd} {PERIOD} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
@@ -240,14 +248,14 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 """
 
 
-def core_search_deck(vdd, vddd, shift_common, dac_common):
+def core_search_deck(vdd, vddd):
     source = "\n".join([
         ".param vdiff=0",
-        f"vshp shp 0 {{{shift_common}+vdiff/2}}",
-        f"vshn shn 0 {{{shift_common}-vdiff/2}}",
+        f"vsrcp srcp 0 {{{VCM}+vdiff/2}}",
+        f"vsrcn srcn 0 {{{VCM}-vdiff/2}}",
     ])
     read = 2.58 * PERIOD
-    return f"""{core_deck(vdd, vddd, shift_common, dac_common, source)}
+    return f"""{core_deck(vdd, vddd, source)}
 .control
 * two evaluations at a still input, the second one read after the falling
 * edge, where the SR stage holds it
@@ -290,23 +298,23 @@ def overdrive_sequence():
     return [magnitude * (-1) ** (index + 1) for index, magnitude in enumerate(magnitudes)]
 
 
-def core_delay_deck(vdd, vddd, shift_common, dac_common, trip, follower_gain):
+def core_delay_deck(vdd, vddd, trip):
     """Each value holds from half a period before its rising edge to half a period after."""
     sequence = overdrive_sequence()
     points = {"p": [], "n": []}
     for index, overdrive in enumerate(sequence):
-        level = trip + follower_gain * overdrive
+        level = trip + overdrive
         start = (index + 0.5) * PERIOD + (50e-12 if index else 0)
         end = (index + 1.5) * PERIOD
         for side, sign in (("p", 1), ("n", -1)):
-            value = shift_common + sign * level / 2
+            value = VCM + sign * level / 2
             points[side] += [f"{start:.6g} {value:.9g}", f"{end:.6g} {value:.9g}"]
     stop = (len(sequence) + 0.9) * PERIOD
     source = "\n".join([
-        f"vshp shp 0 pwl(0 {points['p'][1].split()[1]} {' '.join(points['p'])})",
-        f"vshn shn 0 pwl(0 {points['n'][1].split()[1]} {' '.join(points['n'])})",
+        f"vsrcp srcp 0 pwl(0 {points['p'][1].split()[1]} {' '.join(points['p'])})",
+        f"vsrcn srcn 0 pwl(0 {points['n'][1].split()[1]} {' '.join(points['n'])})",
     ])
-    return f"""{core_deck(vdd, vddd, shift_common, dac_common, source)}
+    return f"""{core_deck(vdd, vddd, source)}
 .control
 tran 20p {stop:.6g}
 wrdata model_core.txt v(clk) v(outp)
@@ -315,14 +323,14 @@ wrdata model_core.txt v(clk) v(outp)
 """
 
 
-def core_alone(vdd, vddd, shift_common, dac_common, follower_gain, folder):
-    output = bench.run(folder, "model_core_search", core_search_deck(vdd, vddd, shift_common, dac_common))
+def core_alone(vdd, vddd, folder):
+    output = bench.run(folder, "model_core_search", core_search_deck(vdd, vddd))
     rows = agreement.echo_rows(output, "search", 2)
     if len(rows) != SEARCH_STEPS + 2:
         raise measure.MeasureError(f"core: {len(rows)} search points, expected {SEARCH_STEPS + 2}")
     trip = measure.search_trip(rows[:, 0], rows[:, 1])
 
-    bench.run(folder, "model_core_delay", core_delay_deck(vdd, vddd, shift_common, dac_common, trip, follower_gain))
+    bench.run(folder, "model_core_delay", core_delay_deck(vdd, vddd, trip))
     wave = measure.read_table(folder / "model_core.txt", ["clk", "outp"])
     sequence = overdrive_sequence()
     settle = (WARM_CYCLES + 0.5) * PERIOD
@@ -382,7 +390,7 @@ def front_end_noise(vdd, vddd, tau, folder):
 def front_end_deck(vdd, vddd, codes, guess=None):
     points = []
     for code in codes:
-        points += [code_alters(vddd, code), "op", f"echo null {code} $&v(srcd)", "destroy all"]
+        points += [bench.code_alters(code, vddd), "op", f"echo null {code} $&v(srcd)", "destroy all"]
     body = "\n".join(points)
     start = ".option noopiter" if guess is None else f".nodeset v(srcd)={guess:.9g}"
     return f"""VIGIL-COMP model: DC null of the whole front end at a few codes
@@ -398,7 +406,7 @@ vcm vcm 0 {VCM}
 vclk clk 0 0
 vclk_cal clk_cal 0 0
 vcal cal 0 0
-{code_sources(vddd)}
+{bench.code_lines(0, vddd)}
 xdut inp inn vcm clk clk_cal outp outn cal trim_s {" ".join(bench.CODE_BITS)} iref vdda vddd 0 vigil_comp
 {bench.flop_loads(vddd)}
 
@@ -463,7 +471,7 @@ def main():
     follower_gain, shift_common = shift_cell(vdd, folder)
     lsb, weights, half, full_scale, dac_common = dac_alone(vdd, vddd, shift_common, folder)
     preamp_gain, gm_ratio, vc, gm_ratio_open = preamp_alone(vdd, shift_common, dac_common, full_scale, folder)
-    trip, delays = core_alone(vdd, vddd, shift_common, dac_common, follower_gain, folder)
+    trip, delays = core_alone(vdd, vddd, folder)
 
     # a decision ends when the output has swung to the supply
     vswing = vdd
@@ -472,7 +480,7 @@ def main():
     noise_v, latch_part = front_end_noise(vdd, vddd, tau, folder)
 
     params = {
-        "vos_v": trip / follower_gain,
+        "vos_v": trip,
         "lsb_v": lsb,
         **{f"dac_weight_{bit}": weight for bit, weight in enumerate(weights)},
         "dac_weight_half": half,

@@ -21,9 +21,7 @@ def deck(vdd, vddd, codes, guess=None):
     """
     sweep = []
     for code in codes:
-        levels = bench.code_levels(code, vddd)
-        sweep += [f"alter vtrim_s dc={levels[0]}"]
-        sweep += [f"alter v{bit} dc={level}" for bit, level in zip(bench.CODE_BITS, levels[1:])]
+        sweep += [bench.code_alters(code, vddd)]
         sweep += ["op", "let null = v(srcd)", f"echo null {code} $&null", "destroy all"]
     # No transient operating point: where every stepping method fails, a
     # code must fail at once and go to the retry below. At slow one code ran

@@ -135,7 +135,7 @@ def plot_decision(run, out):
         if not points:
             raise PlotError(f"no core delays in the model bench's output at {corner}")
         axes.semilogx([v for v, _ in points], [t for _, t in points], "o", color=COLOURS[corner], ms=4,
-                      label=f"core alone, {corner}")
+                      label=f"core, {corner}")
         decision = figures(folders(run, "decision", corner)[0] / "command.log")["decision_ns"]
         axes.semilogx([0.6], [decision], "s", mfc="none", color=COLOURS[corner], ms=6,
                       label=f"front end, {corner}")

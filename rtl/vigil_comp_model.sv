@@ -32,7 +32,7 @@ module vigil_comp_model (
 );
 
     // parameters, from a block simulation at one corner each
-    real vos_v;           // input-referred offset at code 0 (core alone, over the follower gain)
+    real vos_v;           // input-referred offset at code 0 (core driven by the shift cell and DAC)
     real lsb_v;           // DAC output difference per unit of positive code (DAC alone)
     real dac_weight [7];  // weight of each magnitude bit in units (DAC alone)
     real dac_weight_half; // weight of the half unit on the bus while cal is low (DAC alone)
@@ -41,8 +41,8 @@ module vigil_comp_model (
     real follower_gain;   // differential gain of the shift cell (shift cell alone)
     real preamp_gain;     // differential gain of the preamp (preamp alone)
     real noise_v;         // input-referred rms noise (the noise bench's parts)
-    real t0_ns;           // decision delay at large overdrive (core alone)
-    real tau_ns;          // regeneration time constant (core alone)
+    real t0_ns;           // decision delay at large overdrive (the same core)
+    real tau_ns;          // regeneration time constant (the same core)
     real vswing_v;        // output swing that ends a decision
     integer seed;         // noise seed
 

@@ -86,7 +86,6 @@ def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3, code_sources=True):
     to the bench. CAL of the shift cell and of the DAC are set apart, so a
     bench can hold the DAC in its search state while the input is connected.
     """
-    levels = code_levels(code, vddd)
     bits = " ".join(CODE_BITS)
     lines = [
         f"vdda vdda 0 {vdd}",
@@ -98,11 +97,25 @@ def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3, code_sources=True):
         "xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core",
         f"vcal_shift cal_shift 0 {vddd if cal_shift else 0}",
         f"vcal_dac cal_dac 0 {vddd if cal_dac else 0}",
-        f"vtrim_s trim_s 0 {levels[0]}",
     ]
+    if code_sources:
+        lines.append(code_lines(code, vddd))
+    return "\n".join(lines)
+
+
+def code_lines(code, vddd):
+    """Sources of TRIM_S and TRIM_M6..0 at a signed code."""
+    levels = code_levels(code, vddd)
+    lines = [f"vtrim_s trim_s 0 {levels[0]}"]
     lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(CODE_BITS, levels[1:])]
-    if not code_sources:
-        lines = [line for line in lines if not line.startswith("vtrim_")]
+    return "\n".join(lines)
+
+
+def code_alters(code, vddd):
+    """alter lines that move those sources to another code."""
+    levels = code_levels(code, vddd)
+    lines = [f"alter vtrim_s dc={levels[0]}"]
+    lines += [f"alter v{bit} dc={level}" for bit, level in zip(CODE_BITS, levels[1:])]
     return "\n".join(lines)
 
 

@@ -140,7 +140,7 @@ The trim transfer is the DC null input of the front end at each signed code (tri
 
 ![trim transfer](trim_transfer.png)
 
-The decision time is the delay from the CLK edge to OUTP. The points are the core alone (model bench, worst of both signs at each overdrive) and the whole front end at 0.6 mV (decision bench), and the lines are the model, fitted at 1, 3 and 15 mV. The dotted line is the 2.0 ns limit.
+The decision time is the delay from the CLK edge to OUTP. The points are the extracted core driven by the shift cell and DAC (model bench, worst of both signs at each overdrive) and the whole front end at 0.6 mV (decision bench), and the lines are the model, fitted at 1, 3 and 15 mV. The dotted line is the 2.0 ns limit.
 
 ![decision time against overdrive](decision_time.png)
 

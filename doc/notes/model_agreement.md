@@ -14,7 +14,7 @@ Every block sits on its own copy of the bias cell with the 10 uA reference. Diff
 | `preamp_gain` | extracted core, clock low, main inputs at the followers' output common mode, auxiliary inputs at the DAC's at code 0 | slope of PREP - PREN over a 2 mV main input step |
 | `gm_ratio` | the same core with a bench servo on the main inputs that holds PREP - PREN at zero | minus the slope of the null over a 2 mV auxiliary step |
 | `vc_v` | the same servo at half and full DAC scale of each sign | least-squares fit of vc tanh(v / vc) to the null over -gm_ratio |
-| `vos_v` | extracted core alone, clock through a kit buffer, kit flops on its outputs, inputs from bench sources | trip point by bisection (+/-40 mV, 11 steps, two evaluations a point), over the follower gain |
+| `vos_v` | extracted core driven by the shift cell (CAL low, inputs through 2 kohm) and the DAC at code 0 in its search state, clock through a kit buffer, kit flops on its outputs | trip point at the input by bisection (+/-40 mV, 11 steps, two evaluations a point) |
 | `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-1, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (gain x overdrive)) over 1, 3 and 15 mV |
 | `vswing_v` | | the supply |
 | `noise_v` | the noise bench's front-end `.noise`, and a latch term (below) | root sum of squares of the parts over the front-end gain |
@@ -71,3 +71,7 @@ With `tests/faults/aux_inputs_crossed.patch` applied to a copy of the project, `
 The first cut echoed each node on its own, and with six digits the follower gain came out as exactly 0.969 from a 2 mV step and bit 0's weight carried up to 0.2 % of rounding. It met the row, but its precision was the echo's, not the simulation's.
 
 The model first had no half unit, so with cal low its trip points at +n and -n differed from the transistors' by the half unit on one side. The slope was not affected, since the fit gives each sign its own intercept, but the model's calibrated offset would have been off by half a step. The model now has `dac_weight_half`, which it adds to the magnitude while cal is low, and the bench measures it from the DAC alone.
+
+## Core driven by ideal sources
+
+The first version drove the core's main and auxiliary inputs straight from ideal bench sources for its trip point and delays, and divided the trip point by the follower gain. Ideal sources absorb the latch's kick onto SHP, SHN, DACP and DACN, which the followers and the DAC's loads do not. The core is now driven by the shift cell through 2 kohm and by the DAC, as in the core bench. At tt, slow and fast `signoff sim signoff/vigil.toml model --corner tt,slow,fast -j 3` then gave `vos_v` of -4.20, -1.97 and -7.21 mV (against -4.17, -1.98 and -7.17 mV), delays at 0.6 mV of 0.870, 1.876 and 0.573 ns (against 0.869, 1.865 and 0.573 ns) and the same trim-step errors, so the kick mattered little here. The DC characterisation of the preamp (gain, gm ratio, compression) still holds its gates from DC sources at the levels that the shift cell and DAC gave alone, since an operating point draws no gate current.
