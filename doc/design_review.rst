@@ -223,7 +223,9 @@ every run is named with its bench and corner.
        47 s), 17.9 minutes on eight cores. With the model bench, the
        controller's bench, reset test and flow and all four faults added:
        172.6 CPU-minutes (user 10279 s, system 77 s), 26.3 minutes on
-       eight cores (commit "Datasheet wording").
+       eight cores (commit "Datasheet wording"), and 158.3 CPU-minutes
+       (user 9426 s, system 73 s), about 24 minutes, for the commit that
+       drives the model bench's core through the shift cell and DAC.
    * - R8
      - Lowering the DAC's return node takes the headroom of its bit
        switches and its PMOS sign switches, and settling would grow back to

@@ -86,7 +86,7 @@ The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone of commit "Datasheet wording" (2026-12-25): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+All figures come from `.ci/run` on a clean clone (2026-12-25, commit "Model bench: the core's trip point and delays with the shift cell and DAC driving it through 2 kohm, not ideal sources; code sources shared in vigil/bench.py"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -111,20 +111,20 @@ All figures come from `.ci/run` on a clean clone of commit "Datasheet wording" (
 | Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | extracted core | missed, open |
 | Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | extracted core | reported |
 
-The model's parameters in the same run, each from its block alone at the corner:
+The model's parameters in the same run, each from its block alone at the corner (the core's trip point and delays with the shift cell and DAC driving it):
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | Trim step, model / front end (mV a code) | 0.2730 / 0.2721 | 0.2704 / 0.2694 | 0.2700 / 0.2693 |
-| Offset at code 0 (`vos_v`) | -4.17 mV | -1.98 mV | -7.17 mV |
+| Offset at code 0 (`vos_v`) | -4.20 mV | -1.97 mV | -7.21 mV |
 | DAC output per unit (`lsb_v`) | -0.482 mV | -0.497 mV | -0.455 mV |
 | Auxiliary to main gm ratio | 0.551 | 0.524 | 0.578 |
 | Compression voltage (`vc_v`) | 0.197 V | 0.151 V | 0.242 V |
 | Follower gain | 0.969 | 0.957 | 0.972 |
 | Preamp gain | 6.74 | 8.63 | 5.15 |
 | Noise (`noise_v`) | 0.177 mV | 0.142 mV | 0.222 mV |
-| t0, tau (fitted at 1, 3 and 15 mV) | 0.479, 0.068 ns | 0.615, 0.214 ns | 0.359, 0.035 ns |
-| Delay at 0.6 mV, model / core alone (check) | 0.867 / 0.869 ns | 1.768 / 1.865 ns | 0.572 / 0.573 ns |
+| t0, tau (fitted at 1, 3 and 15 mV) | 0.479, 0.068 ns | 0.618, 0.213 ns | 0.359, 0.035 ns |
+| Delay at 0.6 mV, model / core (check) | 0.868 / 0.870 ns | 1.765 / 1.876 ns | 0.572 / 0.573 ns |
 
 The signs are kept: the DAC's output per unit is negative and the gm ratio positive, so a positive code raises the trip point. Crossing the auxiliary inputs at the top level reverses the front end's step while the blocks keep theirs, which the planted fault shows as an error of about 200 %.
 
