@@ -197,64 +197,41 @@ C {lab_pin.sym} 1540 60 0 1 {name=l70 lab=VSSA}
 C {lab_pin.sym} 1420 -160 0 1 {name=l71 lab=VDDA}
 C {lab_pin.sym} 1420 -60 0 1 {name=l72 lab=VDDA}
 T {preamp output equalizer} -1000 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 600 0 0 {name=M28 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two slow stages, L 1u, set the equalizing pulse near 1 ns at tt} -860 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 700 0 0 {name=M29 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -880 630 -880 650 {}
-N -880 650 -880 670 {}
-N -920 600 -940 600 {}
-N -940 600 -940 650 {}
-N -940 650 -940 700 {}
-N -940 700 -920 700 {}
-N -940 650 -960 650 {}
-C {lab_pin.sym} -960 650 0 0 {name=l73 lab=CLK}
-N -880 650 -840 650 {}
-C {lab_pin.sym} -840 650 0 1 {name=l74 lab=DLY1}
-C {lab_pin.sym} -880 570 0 1 {name=l75 lab=VDDA}
-C {lab_pin.sym} -880 600 0 1 {name=l76 lab=VDDA}
-C {lab_pin.sym} -880 730 0 1 {name=l77 lab=VSSA}
-C {lab_pin.sym} -880 700 0 1 {name=l78 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -650 600 0 0 {name=M30 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -650 700 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -630 630 -630 650 {}
-N -630 650 -630 670 {}
-N -670 600 -690 600 {}
-N -690 600 -690 650 {}
-N -690 650 -690 700 {}
-N -690 700 -670 700 {}
-N -690 650 -710 650 {}
-C {lab_pin.sym} -710 650 0 0 {name=l79 lab=DLY1}
-N -630 650 -590 650 {}
-C {lab_pin.sym} -590 650 0 1 {name=l80 lab=CLKD}
-C {lab_pin.sym} -630 570 0 1 {name=l81 lab=VDDA}
-C {lab_pin.sym} -630 600 0 1 {name=l82 lab=VDDA}
-C {lab_pin.sym} -630 730 0 1 {name=l83 lab=VSSA}
-C {lab_pin.sym} -630 700 0 1 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND of CLKN and CLKD, 1u devices, low from the falling CLK edge until CLKD follows} -260 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 600 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR of SP and SN as two stacks with the inputs in opposite order, so SP and SN see the same load; 2u PMOS open the equalizer as the precharge lifts XP and XN} -260 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 690 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 600 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 690 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 810 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u each, fast pull-down: the equalizer closes one gate after the SR stage flips} -260 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 810 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 630 -280 660 {}
-N -280 660 -280 690 {}
-N -120 630 -120 660 {}
-N -120 660 -280 660 {}
-N -280 750 -280 810 {}
-N -120 660 -60 660 {}
-C {lab_pin.sym} -60 660 0 1 {name=l85 lab=EQN}
-C {lab_pin.sym} -280 570 0 1 {name=l86 lab=VDDA}
-C {lab_pin.sym} -120 570 0 1 {name=l87 lab=VDDA}
-C {lab_pin.sym} -280 870 0 1 {name=l88 lab=VSSA}
-C {lab_pin.sym} -320 600 0 0 {name=l89 lab=CLKN}
-C {lab_pin.sym} -160 600 0 0 {name=l90 lab=CLKD}
-C {lab_pin.sym} -320 720 0 0 {name=l91 lab=CLKN}
-C {lab_pin.sym} -320 840 0 0 {name=l92 lab=CLKD}
-C {lab_pin.sym} -280 600 0 1 {name=l93 lab=VDDA}
-C {lab_pin.sym} -120 600 0 1 {name=l94 lab=VDDA}
-C {lab_pin.sym} -280 720 0 1 {name=l95 lab=VSSA}
-C {lab_pin.sym} -280 840 0 1 {name=l96 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS 4u, under 300 ohm at the preamp's output level, shorts the preamp outputs after each decision, so a full-scale input leaves no memory} 240 645 0 0 0.15 0.15 {}
+N -80 630 -80 660 {}
+N -280 720 -280 750 {}
+N -80 720 -80 750 {}
+N -280 750 -80 750 {}
+N -80 750 0 750 {}
+N -280 750 -280 780 {}
+N -80 750 -80 780 {}
+C {lab_pin.sym} 0 750 0 1 {name=l101 lab=EQN}
+C {lab_pin.sym} -280 570 0 1 {name=l102 lab=VDDA}
+C {lab_pin.sym} -280 600 0 1 {name=l103 lab=VDDA}
+C {lab_pin.sym} -280 690 0 1 {name=l104 lab=VDDA}
+C {lab_pin.sym} -80 570 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} -80 600 0 1 {name=l106 lab=VDDA}
+C {lab_pin.sym} -80 690 0 1 {name=l107 lab=VDDA}
+C {lab_pin.sym} -320 600 0 0 {name=l108 lab=SP}
+C {lab_pin.sym} -320 690 0 0 {name=l109 lab=SN}
+C {lab_pin.sym} -120 600 0 0 {name=l110 lab=SN}
+C {lab_pin.sym} -120 690 0 0 {name=l111 lab=SP}
+C {lab_pin.sym} -320 810 0 0 {name=l112 lab=SP}
+C {lab_pin.sym} -120 810 0 0 {name=l113 lab=SN}
+C {lab_pin.sym} -280 810 0 1 {name=l114 lab=VSSA}
+C {lab_pin.sym} -280 840 0 1 {name=l115 lab=VSSA}
+C {lab_pin.sym} -80 810 0 1 {name=l116 lab=VSSA}
+C {lab_pin.sym} -80 840 0 1 {name=l117 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M40 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 8u in one finger, so both outputs see the same diffusion; shorts the preamp outputs from the decision to the next precharge, so the preamp amplifies for the whole low phase from zero} 240 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 670 0 1 {name=l97 lab=INP}
 C {lab_pin.sym} 220 730 0 1 {name=l98 lab=INN}
 C {lab_pin.sym} 180 700 0 0 {name=l99 lab=EQN}
