@@ -4,6 +4,10 @@
 # Metal3 tracks; every source, drain and gate reaches its net's track with a
 # straight Metal2 stub, and a net that appears in more than one channel runs
 # on a vertical Metal4 spine.
+#
+# The latch is drawn as its left half (the PREN side) and that half's mirror
+# image about x = 0, with every net renamed by the mirror table; the clock
+# buffer, the tail and the axis nets sit on the axis.
 
 set out [expr {[info exists env(VIGIL_GDS)] ? $env(VIGIL_GDS) : "vigil_core.gds"}]
 
@@ -33,12 +37,12 @@ set devices {
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
     LM3  p 6    0.13 2  {CLKB CLKN VDDA}
-    LM4  n 3    0.13 1  {CLKB CLKN VSSA}
+    LM4  n 3    0.13 2  {CLKB CLKN VSSA}
     LM5  n 4    0.13 2  {TAILL CLKB VSSA}
     LM6  n 4    0.13 2  {DIP PREP TAILL}
     LM7  n 4    0.13 2  {DIN PREN TAILL}
-    LM8  n 2    0.13 1  {XP XN DIP}
-    LM9  n 2    0.13 1  {XN XP DIN}
+    LM8  n 2    0.13 2  {XP XN DIP}
+    LM9  n 2    0.13 2  {XN XP DIN}
     LM10 p 2    0.13 1  {XP XN VDDA}
     LM11 p 2    0.13 1  {XN XP VDDA}
     LM12 p 1    0.13 1  {XP CLKB VDDA}
@@ -57,15 +61,13 @@ set devices {
     LM25 p 2    0.13 1  {OUTP OUTN NORN}
     LM26 n 0.5  0.13 1  {OUTP SN VSSA}
     LM27 n 0.5  0.13 1  {OUTP OUTN VSSA}
-    LM28 p 0.5  1    1  {DLY1 CLK VDDA}
-    LM29 n 0.5  1    1  {DLY1 CLK VSSA}
-    LM30 p 0.5  1    1  {CLKD DLY1 VDDA}
-    LM31 n 0.5  1    1  {CLKD DLY1 VSSA}
-    LM36 p 1    0.13 1  {EQN CLKN VDDA}
-    LM37 p 1    0.13 1  {EQN CLKD VDDA}
-    LM38 n 1    0.13 1  {EQN CLKN EQS}
-    LM39 n 1    0.13 1  {EQS CLKD VSSA}
-    LM40 p 4    0.13 1  {PREN EQN PREP}
+    LM28 p 2    0.13 1  {EQX SP VDDA}
+    LM29 p 2    0.13 1  {EQN SN EQX}
+    LM30 p 2    0.13 1  {EQY SN VDDA}
+    LM31 p 2    0.13 1  {EQN SP EQY}
+    LM38 n 1    0.13 1  {EQN SP VSSA}
+    LM39 n 1    0.13 1  {EQN SN VSSA}
+    LM40 p 8    0.13 1  {PREN EQN PREP}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
@@ -73,7 +75,9 @@ set devices {
     DLP  p 2    0.13 2  {VDDA VDDA VDDA}
 }
 
-# rows, top to bottom: name, gate side, units (t is a substrate tie, | the axis), letters
+# rows, top to bottom: name, gate side, units (t is a substrate tie, - an
+# empty slot), letters. In a latch row the units before | are the left half
+# and those after it sit on the axis; the right half is the left one mirrored.
 set rows {
     load   down {t E L Q R t}                 {E LM40 L M11 Q M10 R M12}
     res    down {A C B}                       {A R1 B R2 C R3}
@@ -83,21 +87,23 @@ set rows {
     tailp  down {t T M K T t}                 {T M5 M M7 K M9}
     taila  down {t U N U t}                   {U M6 N M8}
     vcas   down {t D t M t D t}               {D MD1 M M15}
-    input  up   {t d A B B A d t}             {d DLI A LM6 B LM7}
-    cross  down {t d B A K A B d t}           {d DLX A LM8 B LM9 K LM5}
-    precharge down {t E C d A B B A d H F t}  {d DLP E LM14 C LM12 A LM10 B LM11 H LM13 F LM15}
-    logicp down {t A B C J I G | H K L D E F t} {A LM1 B LM3 C LM28 D LM30 E LM36 F LM37 G LM16 H LM18 I LM20 J LM21 K LM24 L LM25}
-    logicn up   {t A B C J I G | H K L D E F t} {A LM2 B LM4 C LM29 D LM31 E LM38 F LM39 G LM17 H LM19 I LM22 J LM23 K LM26 L LM27}
+    input  up   {t d B | -}                   {d DLI B LM7}
+    cross  down {t d B | K}                   {d DLX B LM9 K LM5}
+    precharge up {t d F C B |}                {d DLP F LM15 C LM13 B LM11}
+    logicp down {t F E I J G A | B}           {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
+    logicn up   {t - E I J G A | B}           {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
 }
+
+# nets of the latch's two halves
+set mirror_nets {PREP PREN DIP DIN XP XN SP SN OUTP OUTN NORP NORN EQX EQY}
 
 # channel tracks, top to bottom; a channel lies above each row and one below the last,
 # and - is an empty slot.
-# A stub to the farther track of a pair is longer, so the order of each pair
-# alternates between channels to keep the two sides' Metal2 equal. The latch
-# pairs take the tracks nearest their row, each pair between two supply tracks,
-# so a stub of any other net crosses both sides of every pair. XP and XN also
-# get a supply track between them: their coupling counts twice while they
-# regenerate.
+# From the first latch channel on, a track of a half's net is drawn on the
+# left and its mirror net's track on the right at the same height. A net
+# marked * runs the full width: the two nets of a cross-coupled pair meet
+# their gates in the other half on such tracks.
+set latch_channel 8
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
@@ -107,20 +113,20 @@ set channels {
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA VCAS}
-    {VCAS IB_PRE VSSA PREP VSSA PREN VSSA}
-    {VSSA DIP DIN VSSA TAILL VSSA DIP DIN VSSA XP VSSA XN VSSA}
-    {VSSA XP VSSA XN VSSA CLKB VDDA DIP DIN VDDA XP VDDA XN VDDA}
-    {VDDA XN VDDA XP VDDA CLKB VSSA CLKN CLKB CLKD DLY1 EQN VDDA SP SN NORN NORP OUTN OUTP}
-    {CLK CLKN DLY1 CLKD VSSA XP VSSA XN VSSA SP SN OUTP OUTN}
-    {SP SN OUTP OUTN VSSA CLKN CLKB DLY1 CLKD EQN EQS VSSA}
+    {VCAS IB_PRE VSSA PREN VSSA}
+    {VSSA DIN TAILL VSSA XN VSSA}
+    {VSSA XP* VSSA XN* VSSA CLKB VDDA}
+    {VDDA XN DIN CLKB CLKN EQN EQX* EQY* SN NORN OUTP VDDA}
+    {CLKN CLK XN SN OUTN* OUTP*}
+    {CLKB CLKN SN OUTP EQN VSSA}
 }
 
 # supply spines at both edges, inner to outer; supply tracks run the full width
 set spine_power {VSSA VDDA}
 
 # spines placed by hand: net, x (or Ln, Rn: outer column n), first and last
-# channel (empty: all). The preamp outputs run between supply shields, and the
-# latch pairs sit mirrored about the axis with the latch clock on it.
+# channel (empty: all). The preamp outputs run between supply shields. A latch
+# spine off the axis gets its mirror image.
 set spine_fixed {
     VSSA -3.6 {0 8}
     PREN -2.7 {0 8}
@@ -130,22 +136,18 @@ set spine_fixed {
     VSSA  3.6 {0 8}
     N1   -0.9 {4 4}
     N2    0.9 {4 4}
-    XP   -0.9 {9 13}
-    XN    0.9 {9 13}
-    DIP  -1.8 {9 13}
-    DIN   1.8 {9 13}
-    CLKB  0   {10 13}
-    SP   -2.7 {9 13}
-    SN    2.7 {9 13}
-    OUTN -3.6 {9 13}
-    OUTP  3.6 {9 13}
-    EQN   L2  {}
-    DLY1  L3  {}
-    CLKN  L4  {}
-    CLKD  R2  {}
+    EQN   0   {1 13}
+}
+set spine_latch {
+    CLKB -0.9 {10 13}
+    XN   -1.8 {9 12}
+    DIN  -2.7 {9 11}
+    CLKN -3.6 {11 13}
+    SN   -4.5 {11 13}
+    OUTP -5.4 {11 13}
 }
 set aligned {casc main logicp logicn}
-set pairs {PREP PREN PREN PREP N1 N2 N2 N1 DIP DIN DIN DIP XP XN XN XP}
+set pairs {PREP PREN PREN PREP N1 N2 N2 N1}
 set ports {SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA}
 
 # geometry, um
@@ -179,27 +181,60 @@ foreach {name kind width length fingers nets} $devices {
     dict set device $name [dict create kind $kind w $width l $length ng $fingers nets $nets]
 }
 
+# mirror images: a half's net and its partner, and for each latch device the
+# device with the same size whose nets are its own mirrored
+set mirror_of {}
+foreach {first second} $mirror_nets { dict set mirror_of $first $second; dict set mirror_of $second $first }
+proc mirror_net {net} {
+    global mirror_of
+    return [expr {[dict exists $mirror_of $net] ? [dict get $mirror_of $net] : $net}]
+}
+proc mirror_device {name} {
+    global device
+    set info [dict get $device $name]
+    lassign [lmap net [dict get $info nets] {mirror_net $net}] drain gate source
+    dict for {other found} $device {
+        if {[dict get $found kind] ne [dict get $info kind] || [dict get $found w] != [dict get $info w] ||
+            [dict get $found l] != [dict get $info l] || [dict get $found ng] != [dict get $info ng]} continue
+        if {[dict get $found nets] in [list [list $drain $gate $source] [list $source $gate $drain]]} { return $other }
+    }
+    error "device $name has no mirror image"
+}
+
 # draw every unit apart from the others, then move it into its row
 set row_list {}
 set counter 0
 foreach {row side pattern letters} $rows {
+    set entries {}
+    set axis [lsearch $pattern "|"]
+    foreach letter [expr {$axis < 0 ? $pattern : [lrange $pattern 0 [expr {$axis - 1}]]}] {
+        lappend entries [expr {$letter in {t -} ? $letter : [dict get $letters $letter]}] 0
+    }
+    if {$axis >= 0} {
+        set left $entries
+        foreach letter [lrange $pattern [expr {$axis + 1}] end] {
+            lappend entries [expr {$letter in {t -} ? $letter : [dict get $letters $letter]}] 0
+        }
+        for {set index [expr {[llength $left] - 2}]} {$index >= 0} {incr index -2} {
+            set name [lindex $left $index]
+            lappend entries [expr {$name in {t -} ? $name : [mirror_device $name]}] 1
+        }
+    }
     set row_kind ""
     set units {}
-    set axis -1
-    foreach letter $pattern {
-        if {$letter eq "|"} { set axis [llength $units]; continue }
-        if {$letter eq "t"} { lappend units [dict create tap 1]; continue }
-        set name [dict get $letters $letter]
-        set count [llength [lsearch -all $pattern $letter]]
+    foreach {name flip} $entries {
+        if {$name eq "t"} { lappend units [dict create tap 1]; continue }
+        if {$name eq "-"} { lappend units [dict create tap 0 blank 1 width 0.0 height 0.0]; continue }
+        set count [llength [lsearch -all $entries $name]]
         set info [dict get $device $name]
         set kind [dict get $info kind]
-        if {$kind ne "r"} { set row_kind $kind }
         set cell u[incr counter]
         box [expr {$counter * 100}]um 1000um [expr {$counter * 100}]um 1000um
         if {$kind eq "r"} {
             magic::gencell sg13g2::rppd $cell w [dict get $info w] l [dict get $info l] guard 0 bar 0
             set row_kind r
         } else {
+            set row_kind $kind
             set nf [expr {max(1, [dict get $info ng] / $count)}]
             set finger [expr {[dict get $info w] / double($nf * $count)}]
             set gates_top [expr {$side eq "up"}]
@@ -209,13 +244,13 @@ foreach {row side pattern letters} $rows {
         }
         select cell $cell
         set bbox [box values]
-        lappend units [dict create tap 0 cell $cell name $name nf [expr {$kind eq "r" ? 0 : $nf}] \
+        lappend units [dict create tap 0 blank 0 cell $cell name $name nf [expr {$kind eq "r" ? 0 : $nf}] flip $flip \
                            width [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
                            height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
     }
     # rppd bodies keep their EXTBlock apart
     set gap [expr {$row_kind eq "r" ? 1.5 : $unit_gap}]
-    lappend row_list [dict create name $row side $side kind $row_kind units $units gap $gap axis $axis]
+    lappend row_list [dict create name $row side $side kind $row_kind units $units gap $gap]
 }
 
 # rows drawn as pairs share slot widths, so a gate above and a gate below at one x are one net
@@ -243,7 +278,7 @@ proc slot {unit} {
     return [expr {[dict exists $unit slot] ? [dict get $unit slot] : [dict get $unit width]}]
 }
 
-# row extents: centred, or with the gap before the axis unit on x = 0
+# row extents, centred on x = 0
 set left_edge 0
 set right_edge 0
 set row_sizes {}
@@ -256,12 +291,6 @@ foreach row $row_list {
         if {![dict get $unit tap]} { set height [expr {max($height, [dict get $unit height])}] }
     }
     set start [expr {-$width / 2.0}]
-    if {[dict get $row axis] >= 0} {
-        set start [expr {$gap / 2.0}]
-        foreach unit [lrange [dict get $row units] 0 [expr {[dict get $row axis] - 1}]] {
-            set start [expr {$start - $gap - [slot $unit]}]
-        }
-    }
     lappend row_sizes [list $width $height $start]
     set left_edge [expr {min($left_edge, $start)}]
     set right_edge [expr {max($right_edge, $start + $width)}]
@@ -288,6 +317,24 @@ for {set index 0} {$index <= [llength $row_list]} {incr index} {
     }
 }
 set bottom $y
+
+# tracks of each channel: net, side (left, right or both) and slot
+set tracks_of {}
+for {set channel 0} {$channel < [llength $channels]} {incr channel} {
+    set found {}
+    set slot 0
+    foreach name [lindex $channels $channel] {
+        set net [string trimright $name *]
+        if {$name eq "-"} {
+        } elseif {$channel < $latch_channel || $net ne $name || ![dict exists $mirror_of $net]} {
+            lappend found [list $net both $slot]
+        } else {
+            lappend found [list $net left $slot] [list [mirror_net $net] right $slot]
+        }
+        incr slot
+    }
+    dict set tracks_of $channel $found
+}
 
 # terminals: {channel x net stub-width stub-start}
 set terminals {}
@@ -325,6 +372,10 @@ foreach row $row_list {
             set x [expr {$x + [slot $unit] + [dict get $row gap]}]
             continue
         }
+        if {[dict get $unit blank]} {
+            set x [expr {$x + [slot $unit] + [dict get $row gap]}]
+            continue
+        }
         set cell [dict get $unit cell]
         set info [dict get $device [dict get $unit name]]
         set unit_width [dict get $unit width]
@@ -335,6 +386,8 @@ foreach row $row_list {
         move to [grid [expr {$unit_x - $unit_width / 2.0}]]um [grid $y1]um
         set unit_top [expr {$y1 + $unit_height}]
         lassign [dict get $info nets] drain gate source
+        # a mirrored single finger has its drain on the other side
+        if {[dict get $unit flip] && [dict get $unit nf] % 2} { lassign [list $source $drain] drain source }
         if {[dict get $info kind] eq "r"} {
             # resistor heads: top end to the channel above, bottom end below
             lappend terminals [list $up $unit_x $drain 0.3 [expr {$unit_top - 0.2}]]
@@ -372,13 +425,19 @@ set stubs {}
 set landed {}
 foreach terminal $terminals {
     lassign $terminal channel x net width start
-    set tracks [lindex $channels $channel]
     set positions [lindex $channel_y $channel]
-    set order [lsort -integer [lsearch -all $tracks $net]]
-    if {![llength $order]} { error "net $net has no track in channel $channel" }
+    set order {}
+    set index 0
+    foreach track [dict get $tracks_of $channel] {
+        lassign $track track_net side slot
+        if {$track_net eq $net && ($side eq "both" || ($side eq "left") == ($x < 0))} { lappend order [list $slot $index] }
+        incr index
+    }
+    if {![llength $order]} { error "net $net has no track in channel $channel at x=$x" }
+    set order [lsort -integer -index 0 $order]
     set from_above [expr {$start > [lindex $positions 0]}]
-    set pick [expr {$from_above ? [lindex $order 0] : [lindex $order end]}]
-    set track_y [lindex $positions $pick]
+    lassign [expr {$from_above ? [lindex $order 0] : [lindex $order end]}] slot pick
+    set track_y [lindex $positions $slot]
     set end [expr {$from_above ? $track_y - 0.15 : $track_y + 0.15}]
     lappend stubs [list $x $width [expr {min($start, $end)}] [expr {max($start, $end)}] $net]
     paint_box metal2 [expr {$x - $width / 2.0}] [expr {min($start, $end)}] [expr {$x + $width / 2.0}] [expr {max($start, $end)}]
@@ -439,6 +498,9 @@ foreach {net x range} $spine_fixed {
     lassign [expr {[llength $range] ? $range : [list 0 [llength $channels]]}] first last
     lappend spine_list [list $net $x $first $last]
 }
+foreach {net x range} $spine_latch {
+    lappend spine_list [list $net $x {*}$range] [list [mirror_net $net] [expr {-$x}] {*}$range]
+}
 set used_channels {}
 set sum {}
 foreach terminal $terminals {
@@ -449,9 +511,12 @@ foreach terminal $terminals {
 # a net with two tracks in one channel needs a spine as well
 dict for {net found} $used_channels {
     set count 0
-    dict for {channel one} $found { incr count [llength [lsearch -all [lindex $channels $channel] $net]] }
+    dict for {channel one} $found { incr count [llength [lsearch -all -index 0 [dict get $tracks_of $channel] $net]] }
     if {$count < 2 || $net in $spine_power} continue
     if {[lsearch -index 0 $spine_list $net] >= 0} continue
+    if {[dict exists $mirror_of $net] || [tcl::mathfunc::min {*}[dict keys $found]] > $latch_channel} {
+        error "latch net $net needs a spine in the table"
+    }
     set first [tcl::mathfunc::min {*}[dict keys $found]]
     set last [tcl::mathfunc::max {*}[dict keys $found]]
     set xs [dict get $sum $net]
@@ -468,27 +533,28 @@ dict for {net found} $used_channels {
     lappend spine_list [list $net $x $first $last]
 }
 
-# tracks, with a via onto each spine of their net that reaches the channel;
-# the two nets of a pair get tracks of the same extent
+# tracks, with a via onto each spine of their net that reaches the channel
+# (on their own side); the two nets of a preamp pair get tracks of the same extent
 set spine_span {}
 set extent {}
 for {set pass 0} {$pass < 2} {incr pass} {
 for {set channel 0} {$channel < [llength $channels]} {incr channel} {
-    set tracks [lindex $channels $channel]
     set positions [lindex $channel_y $channel]
-    for {set pick 0} {$pick < [llength $tracks]} {incr pick} {
-        set net [lindex $tracks $pick]
-        if {$net eq "-"} continue
-        set track_y [lindex $positions $pick]
+    set pick 0
+    foreach track [dict get $tracks_of $channel] {
+        lassign $track net side slot
+        set track_y [lindex $positions $slot]
         set xs [expr {[dict exists $reach $channel,$pick] ? [dict get $reach $channel,$pick] : {}}]
+        incr pick
         if {$net in $spine_power} { lappend xs $left_edge $right_edge }
         set columns {}
         foreach spine $spine_list {
             lassign $spine spine_net x first last
-            if {$spine_net eq $net && $first <= $channel && $channel <= $last} { lappend columns $x }
+            if {$spine_net eq $net && $first <= $channel && $channel <= $last &&
+                ($side eq "both" || ($side eq "left") == ($x < 0))} { lappend columns $x }
         }
-        # a signal track meets its nearest spine only
-        if {[llength $columns] > 1 && $net ni $spine_power} {
+        # a preamp signal track meets its nearest spine only
+        if {[llength $columns] > 1 && $net ni $spine_power && $channel < $latch_channel} {
             set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
             set columns [lindex [lsort -real -command [list apply {{m a b} {expr {abs($a - $m) < abs($b - $m) ? -1 : 1}}} $middle] $columns] 0]
         }
@@ -496,14 +562,18 @@ for {set channel 0} {$channel < [llength $channels]} {incr channel} {
         if {![llength $xs]} { error "track $net in channel $channel reaches nothing" }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {($side eq "left" && $x2 > -0.11) || ($side eq "right" && $x1 < 0.11)} {
+            error "track $net in channel $channel crosses the axis"
+        }
+        set paired [expr {[dict exists $pairs $net] && $channel < $latch_channel}]
         if {$pass == 0} {
-            foreach key [list $net,$channel [expr {[dict exists $pairs $net] ? "[dict get $pairs $net],$channel" : "$net,$channel"}]] {
+            foreach key [list $net,$channel [expr {$paired ? "[dict get $pairs $net],$channel" : "$net,$channel"}]] {
                 set old [expr {[dict exists $extent $key] ? [dict get $extent $key] : [list $x1 $x2]}]
                 dict set extent $key [list [expr {min($x1, [lindex $old 0])}] [expr {max($x2, [lindex $old 1])}]]
             }
             continue
         }
-        if {[dict exists $pairs $net]} { lassign [dict get $extent $net,$channel] x1 x2 }
+        if {$paired} { lassign [dict get $extent $net,$channel] x1 x2 }
         paint_box metal3 $x1 [expr {$track_y - $track_width / 2.0}] $x2 [expr {$track_y + $track_width / 2.0}]
         foreach column $columns {
             via_at via3 $column $track_y
