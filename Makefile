@@ -32,6 +32,13 @@ build/gds/vigil_core.gds: layout/vigil_core.tcl layout/extblock.py
 	  $(abspath layout/vigil_core.tcl) > vigil_core.log 2>&1 || { tail -20 vigil_core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# the latch's own trip point at its inputs, beside the offset bench's, at tt, slow and fast
+LATCH_TRIP ?= build/latch_trip/run
+.PHONY: latch-trip
+latch-trip: all
+	signoff sim signoff/vigil.toml offset --corner tt,slow,fast --samples 0 -j 3 --out $(LATCH_TRIP)
+	$(PYTHON) benches/latch_trip.py $(LATCH_TRIP)
+
 # controller: Yosys and the ORFS flow on its own, into build/flow
 flow:
 	flow/run.sh build/flow

@@ -79,7 +79,7 @@ def offset_figure(log):
     rows = [line for line in log.splitlines() if line.startswith("offset_mv")]
     if len(rows) != 1:
         raise measure.MeasureError(f"the offset bench printed {len(rows)} offset_mv lines, not one")
-    match = re.fullmatch(r"offset_mv = (\S+)", rows[0].strip())
+    match = re.fullmatch(r"offset_mv = ([-+]?\d+(\.\d*)?([eE][-+]?\d+)?)", rows[0].strip())
     if not match:
         raise measure.MeasureError(f"unreadable line {rows[0]!r}")
     return float(match.group(1))

@@ -6,8 +6,9 @@ from collections import defaultdict
 
 # extracted names of the latch's mirrored nets (x2 is the latch instance)
 PAIRS = [("prep", "pren"), ("x2_net1", "x2_net2"), ("xp", "xn"), ("x2_sp", "x2_sn"),
-         ("outp", "outn"), ("x2_net4", "x2_net5"), ("x2_net6", "x2_net7")]
-NAMES = {"x2_net1": "DIP", "x2_net2": "DIN", "x2_net3": "TAILL", "x2_sp": "SP", "x2_sn": "SN",
+         ("outp", "outn"), ("x2_net4", "x2_net5"), ("x2_net6", "x2_net7"),
+         ("x1_net1", "x1_net2"), ("dacp", "dacn"), ("shp", "shn")]
+NAMES = {"x1_net1": "N1", "x1_net2": "N2", "x2_net1": "DIP", "x2_net2": "DIN", "x2_net3": "TAILL", "x2_sp": "SP", "x2_sn": "SN",
          "x2_net4": "NORP", "x2_net5": "NORN", "x2_net6": "EQX", "x2_net7": "EQY", "x2_eqn": "EQN",
          "x2_clkn": "CLKN"}
 
@@ -51,8 +52,31 @@ def imbalances(found):
                   key=lambda row: -abs(row[1] - row[2]))
 
 
+def device_key(words, rename):
+    """A MOS line as model, size, gate and its two diffusions with their areas."""
+    size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    drain, gate, source = (rename(net.lower()) for net in words[1:4])
+    sides = sorted([(drain, size.get("ad"), size.get("pd")), (source, size.get("as"), size.get("ps"))])
+    return (words[5], size.get("w"), size.get("l"), gate, tuple(sides))
+
+
+def unmatched_devices(text):
+    """MOS devices on mirrored nets whose mirror image is missing or drawn differently."""
+    own, image = defaultdict(int), defaultdict(int)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or "mos" not in words[5]:
+            continue
+        own[device_key(words, lambda net: net)] += 1
+        image[device_key(words, mirror)] += 1
+    return [key for key in set(own) | set(image) if own[key] != image[key]]
+
+
 def main(path, least_af):
-    found = couplings(open(path).read())
+    text = open(path).read()
+    for key in sorted(unmatched_devices(text), key=str):
+        print(f"device without its mirror image: {key}")
+    found = couplings(text)
     totals = defaultdict(float)
     for (first, second), value in found.items():
         totals[first] += value
