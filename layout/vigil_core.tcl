@@ -102,7 +102,11 @@ set mirror_nets {PREP PREN DIP DIN XP XN SP SN OUTP OUTN NORP NORN EQX EQY}
 # From the first latch channel on, a track of a half's net is drawn on the
 # left and its mirror net's track on the right at the same height. A net
 # marked * runs the full width: the two nets of a cross-coupled pair meet
-# their gates in the other half on such tracks.
+# their gates in the other half on such tracks. The two tracks of such a pair
+# lie at different heights, so each pair sits between tracks that are alike
+# above and below (XP and XN between two CLKB tracks, the SR and equalizer
+# pairs between supply tracks); a CLKB track on one side only set the latch's
+# trip point 1.8 mV off.
 set latch_channel 8
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
@@ -124,9 +128,8 @@ set channels {
 # supply spines at both edges, inner to outer; supply tracks run the full width
 set spine_power {VSSA VDDA}
 
-# spines placed by hand: net, x (or Ln, Rn: outer column n), first and last
-# channel (empty: all). The preamp outputs run between supply shields. A latch
-# spine off the axis gets its mirror image.
+# spines placed by hand: net, x, first and last channel. The preamp outputs
+# run between supply shields. A latch spine gets its mirror image.
 set spine_fixed {
     VSSA -3.6 {0 8}
     PREN -2.7 {0 8}
@@ -490,13 +493,7 @@ foreach net $spine_power {
     incr index
 }
 foreach {net x range} $spine_fixed {
-    if {[string match {[LR][0-9]*} $x]} {
-        set column [string range $x 1 end]
-        set x [expr {[string index $x 0] eq "L" ? $left_edge - $spine_margin - $column * $spine_pitch
-                                                 : $right_edge + $spine_margin + $column * $spine_pitch}]
-    }
-    lassign [expr {[llength $range] ? $range : [list 0 [llength $channels]]}] first last
-    lappend spine_list [list $net $x $first $last]
+    lappend spine_list [list $net $x {*}$range]
 }
 foreach {net x range} $spine_latch {
     lappend spine_list [list $net $x {*}$range] [list [mirror_net $net] [expr {-$x}] {*}$range]

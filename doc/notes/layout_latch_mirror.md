@@ -1,0 +1,76 @@
+# The latch drawn as one half and its mirror image
+
+## Design
+
+The latch part of the core layout is drawn as its left half and that half's mirror image about x = 0. The left half is the PREN side: the input device LM7, the cross-coupled devices LM9 and LM11, the precharge devices LM13 and LM15, the inverter that makes SN, the NOR that drives OUTP and the equalizer devices whose gates are on SN. The layout script builds the right half by renaming every net through a mirror table (PREP and PREN, DIP and DIN, XP and XN, SP and SN, OUTP and OUTN, and the inner nodes of the NOR and of the equalizer stacks) and drawing, for each left device, the device of the same size whose nets are the mirrored ones. A single-finger device on the right has its drain and source swapped, so the two halves are mirror images down to the diffusions. The clock buffer (LM1 to LM4, each on the axis or split into two mirrored units), the tail LM5 and EQN sit on the axis.
+
+In a latch channel, a track of a half's net is drawn on the left and its mirror net's track at the same height on the right, and every latch spine has its mirror image. No net of one half reaches a spine or track in the other half, with three exceptions that the circuit forces:
+
+| Pair | Why it crosses | Channel |
+|---|---|---|
+| XP, XN | the cross-coupled gates | between the cross-coupled and precharge rows |
+| OUTP, OUTN | the SR stage's cross-coupling | gates of the SR and equalizer rows |
+| EQX, EQY | the node between the two devices of an equalizer stack | above the SR and equalizer rows |
+
+Each of these pairs runs on two full-width tracks in one channel. The equalizer stacks are split across the axis (M29 and M30 with their gates on SN on the left, M31 and M28 on the right), so that SP and SN stay in their own halves and only the stack nodes cross. Two crossing tracks lie at different heights, so they can't be exact mirror images. Each pair is therefore placed between tracks that are alike above and below: XP and XN between two CLKB tracks with supply tracks in between, OUTP and OUTN and EQX and EQY between supply tracks.
+
+The equalizer of the latch schematic is drawn as it stands there: the two PMOS stacks (2u each) and the two NMOS pull-downs (1u) in the SR rows, and the switch M40 as one 8u finger in the load row of the preamp, where the 4u switch was before. EQN reaches it on a spine on the axis. The device table gives each device once, so a size change is one line in the table, and a new pair of devices needs one letter in a latch row.
+
+Two helpers check the result. `layout/symmetry.py` lists the couplings of the extracted core that differ from their mirror image, and every latch device whose mirror image is missing or has other diffusion areas. `make latch-trip` runs the offset bench at tt, slow and fast without mismatch and then finds the latch's own trip point in each run folder, with a DC source in series with the gates of the latch input pair (followers at zero, otherwise the offset bench's deck), and prints both with their ratio, the gain at the decision.
+
+## Results
+
+The figures before the redraw come from the previous core and the previous latch schematic (delay stages and NAND), because the old layout no longer matches the new schematic. The latch trip point and offset come from `make latch-trip` (for the first column the same two steps by hand on the previous schematic), decision time from `signoff sim signoff/vigil_core.toml core --corner tt,slow,fast` and, for the second attempt, from `signoff run signoff/vigil_core.toml`. XP and XN are the totals from `layout/symmetry.py`. Every figure is on the extracted core, without mismatch.
+
+| Figure | Before | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| Latch trip point at its inputs, tt / slow / fast | -12.47 / -6.18 / -20.21 mV | +1.83 / +1.01 / +2.71 mV | +0.44 / +0.26 / +0.48 mV |
+| Offset bench, tt / slow / fast (0.3 mV aim) | -4.20 / -2.04 / -7.22 mV | +0.31 / +0.16 / +0.57 mV | +0.073 / +0.044 / +0.103 mV |
+| Gain at the decision, tt / slow / fast | 2.97 / 3.04 / 2.80 | 5.94 / 6.24 / 4.74 | 6.0 / 6.0 / 4.67 |
+| Core decision time, tt / slow / fast | | 0.70 / 1.34 / 0.47 ns | 0.73 / 1.40 / 0.50 ns |
+| XP / XN | 28 / 27 fF | 13.85 / 13.81 fF | 14.83 / 14.83 fF |
+
+The drawn core passes DRC and LVS in both attempts, and `signoff run signoff/vigil_core.toml` ended SIGNOFF PASS on the second, with both planted faults caught. Its area is 9158 um².
+
+### Attempt 1: the crossing pair beside CLKB
+
+The first mirrored core put XP and XN on full-width tracks between supply tracks, with a single CLKB track below them. The latch's trip point fell from -12.47 to +1.83 mV at tt, and the offset bench gave 0.31 mV at tt and 0.57 mV at fast, just above the aim.
+
+`layout/symmetry.py` showed every latch coupling within a few aF of its mirror image except CLKB to XP (1.964 fF) against CLKB to XN (1.919 fF): the XN track lay nearer the CLKB track. To find what the trip point hangs on, we removed groups of capacitors from a copy of the extracted core and ran the trip search at tt again:
+
+| Capacitors removed | Latch trip point |
+|---|---|
+| none | +1.83 mV |
+| every capacitor of the core | -0.03 mV |
+| every one that touches CLK, CLKN or CLKB | +0.17 mV |
+| every one that touches DIP, DIN or the tail | +1.92 mV |
+| every one that touches SP or SN | +1.85 mV |
+| every one that touches OUTP, OUTN or the NOR nodes | +1.85 mV |
+| every one that touches the equalizer nodes and EQN | +1.49 mV |
+
+So 45 aF of clock coupling set about 1.7 mV at the latch's inputs, because CLKB rises by the full supply while XP and XN are still balanced.
+
+### Attempt 2: clock tracks on both sides
+
+The channel now holds CLKB, XP, XN and CLKB again, with supply tracks between, so each node sees one CLKB track at one pitch and the other at three pitches. The OUTP and OUTN tracks and the EQX and EQY tracks got supply tracks on both sides. CLKB to XP and XN now differ by 4 aF, and every other latch coupling by less. The latch's trip point is +0.44, +0.26 and +0.48 mV at tt, slow and fast, and the offset bench gives at most 0.10 mV.
+
+Of what is left at tt, removing the clock capacitors takes it from 0.44 to 0.26 mV, and removing those of the equalizer nodes changes nothing. We stopped there, because the offset bench is now at a third of its aim.
+
+## Planted faults
+
+Both planted faults had to be rewritten for the new script, and one had to change. The tail at a tenth of its width (0.4 um in two fingers, in the schematic and the layout table) gave 1.88 ns at slow on the mirrored core, inside the 2.0 ns limit (`signoff sim signoff/vigil_core.toml core --corner slow` on a patched copy), so it would no longer be caught. The patch now types the tail as one 0.2 um finger, which gave 1.36, 2.45 and 0.95 ns at tt, slow and fast. The slow figure lies close to the 2.5 ns at which the core bench no longer sees a decision, so a faster or slower core can move this fault out of the window.
+
+The layout slip now types the XN spine as -81 um instead of -1.8 um, and the mirror rule moves XP's spine with it. XP and XN then carry about 47 fF, and the core bench gave 1.06, 2.13 and 0.71 ns. A spine at -18 um (the decimal point lost) gave only 1.70 ns at slow, and -45 um 1.97 ns, both on the core bench's deck with the patched extracted core swapped in.
+
+## Drift
+
+The drift bench on the second attempt (`signoff sim signoff/vigil.toml drift --corner tt`, four mismatch samples) gave at most 0.77 mV against the 1.5 mV aim:
+
+| Sample | Code at 27 C | Offset at -40 C | Offset at 85 C |
+|---|---|---|---|
+| 1 | 11 | +0.42 mV | -0.58 mV |
+| 2 | -9 | +0.05 mV | +0.36 mV |
+| 3 | -14 | -0.17 mV | +0.39 mV |
+| 4 | -17 | -0.61 mV | +0.77 mV |
+
+The offset and drift benches also depend on the equalizer's timing, so these figures hold for the equalizer as drawn here (the NOR of SP and SN with the 8u switch). The slow and fast corners of the drift bench were not run.
