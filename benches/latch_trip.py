@@ -1,12 +1,4 @@
-"""Trip point of the latch at its own inputs, on the extracted core of an offset run.
-
-Usage: latch_trip.py RUN, where RUN is the --out folder of
-`signoff sim signoff/vigil.toml offset --samples 0`. Each corner folder of that
-run gives its model header and extracted cells. A copy of the cells has a DC
-source in series with the gates of the latch input pair, and the offset
-bench's deck with the followers at zero finds the source's trip value by
-bisection.
-"""
+"""Trip point of the latch at its own inputs, in the corner folders of an offset run: latch_trip.py RUN."""
 
 import re
 import sys

@@ -4,7 +4,8 @@ import re
 import sys
 from collections import defaultdict
 
-# extracted names of the latch's mirrored nets (x2 is the latch instance)
+# extracted names of the mirrored nets (x1 is the preamp, x2 the latch); the netN names follow the
+# schematic netlist's numbering, so check them there after a schematic change
 PAIRS = [("prep", "pren"), ("x2_net1", "x2_net2"), ("xp", "xn"), ("x2_sp", "x2_sn"),
          ("outp", "outn"), ("x2_net4", "x2_net5"), ("x2_net6", "x2_net7"),
          ("x1_net1", "x1_net2"), ("dacp", "dacn"), ("shp", "shn")]
