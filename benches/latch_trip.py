@@ -1,8 +1,8 @@
 """Trip point of the latch at its own inputs, in the corner folders of an offset run: latch_trip.py RUN."""
 
+import os
 import re
 import sys
-import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
