@@ -22,6 +22,10 @@ VIGIL-COMP chain: power-up, calibration by vigil_cal under d_cosim, decisions
 .param stop={stimulus_start + (stimulus_cycles + 0.6) * period}
 .csparam stop={stop}
 
+* device under test first, so that its mismatch draws match every other bench's
+xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m6 trim_m5 trim_m4 trim_m3 trim_m2 trim_m1
++ trim_m0 iref vdda vddd 0 vigil_comp
+
 * supplies ramp up with CLK still and reset held
 vdda vdda 0 pwl(0 {supply_start * vdd} {ramp} {vdd})
 vddd vddd 0 pwl(0 {supply_start * vddd} {ramp} {vddd})
@@ -42,9 +46,6 @@ xckbuf clk ck vbench 0 sg13g2_buf_4
 * inputs through 2 kohm; the sources come from the stimulus file
 rsrcp srcp inp 2k
 rsrcn srcn inn 2k
-
-xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m6 trim_m5 trim_m4 trim_m3 trim_m2 trim_m1
-+ trim_m0 iref vdda vddd 0 vigil_comp
 
 * kit flops load both outputs, clocked on the falling edge
 xckinv ckn clk vbench 0 sg13g2_inv_1

@@ -7,15 +7,17 @@ VIGIL-COMP extracted core: decision time at 0.6 mV overdrive about its trip poin
 .include $ROOT/build/netlist/vigil_dac.spice
 .param vtrip=0 vod=0 period=5n
 
-* supplies, reference and the project's own leaves around the core
+* the core first, as in the top level, then the project's own leaves around it
+xdut shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
+xdac trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m cal dacp dacn ib_dac vdda 0 vigil_dac
+xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
+
+* supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 10u
 vcm vcm 0 0.3
-xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias
-xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
-xdac trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m cal dacp dacn ib_dac vdda 0 vigil_dac
-xdut shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
 
 * estimated wires between the blocks, as in the top level
 xwshp shp 0 cparasitic C=15f

@@ -14,6 +14,10 @@ VIGIL-COMP decision time at 0.6 mV overdrive about the trip point
 .csparam stop={(cycles + 0.6) * period}
 .csparam tmax={tmax}
 
+* device under test first, so that its mismatch draws match every other bench's
+xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m
++ iref vdda vddd 0 vigil_comp
+
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -35,9 +39,6 @@ xckbuf clk ck vbench 0 sg13g2_buf_4
 vcal cal 0 0
 vts trim_s 0 0
 vtm trim_m 0 0
-
-xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m
-+ iref vdda vddd 0 vigil_comp
 
 * flop loads, clocked on the falling edge
 xckinv ckn clk vbench 0 sg13g2_inv_1

@@ -5,6 +5,9 @@ VIGIL-COMP kickback at the input pins through 2 kohm
 .include cells/vigil_comp.spice
 .param period=5n
 
+* device under test first, so that its mismatch draws match every other bench's
+xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m iref vdda vddd 0 vigil_comp
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 10u
@@ -22,7 +25,6 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 vcal cal 0 0
 vts trim_s 0 0
 vtm trim_m 0 0
-xdut inp inn vcm clk clk_cal outp outn cal trim_s trim_m trim_m trim_m trim_m trim_m trim_m trim_m iref vdda vddd 0 vigil_comp
 
 xckinv ckn clk vddd 0 sg13g2_inv_1
 xflopp decp decpn ckn outp vddd vddd 0 sg13g2_dfrbp_1

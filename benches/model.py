@@ -52,10 +52,10 @@ def shift_deck(vdd):
     return f"""VIGIL-COMP model: shift cell alone, CAL low
 {bench.includes(top=False)}
 
+xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
 {supplies(vdd)}
 vcm vcm 0 {VCM}
 vcal cal 0 0
-xshift inp inn vcm cal shp shn ib_shift vdda 0 vigil_shift
 vsrcp srcp 0 {VCM}
 vsrcn srcn 0 {VCM}
 rsrcp srcp inp 2k
@@ -94,10 +94,10 @@ def dac_deck(vdd, vddd, shift_common):
     return f"""VIGIL-COMP model: DAC alone in its search state, loaded by the core
 {bench.includes(top=False)}
 
+xdac trim_s {" ".join(bench.CODE_BITS)} cal dacp dacn ib_dac vdda 0 vigil_dac
 {supplies(vdd)}
 vcal cal 0 {vddd}
 {bench.code_lines(0, vddd)}
-xdac trim_s {" ".join(bench.CODE_BITS)} cal dacp dacn ib_dac vdda 0 vigil_dac
 
 * the macro's load: the core's auxiliary gates and the wires to them
 xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
@@ -131,8 +131,8 @@ def dac_alone(vdd, vddd, shift_common, folder):
 def preamp_core(vdd, shift_common, dac_common):
     # DC operating points only, with the clock still: the sources hold the
     # gates at the levels that the shift cell and the DAC gave alone.
-    return f"""{supplies(vdd)}
-xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+    return f"""xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+{supplies(vdd)}
 vclk clk 0 0
 vdacp dacp 0 {dac_common}
 vdacn dacn 0 {dac_common}"""
@@ -221,14 +221,14 @@ def core_deck(vdd, vddd, source):
     return f"""VIGIL-COMP model: core driven by the shift cell and the DAC
 {bench.includes(top=False)}
 
+xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
+xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
+xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
 {supplies(vdd)}
 vcm vcm 0 {VCM}
 vcal_shift cal_shift 0 0
 vcal_dac cal_dac 0 {vddd}
 {bench.code_lines(0, vddd)}
-xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift
-xdac trim_s {" ".join(bench.CODE_BITS)} cal_dac dacp dacn ib_dac vdda 0 vigil_dac
-xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core
 
 * estimated wires between the blocks, as in the top level
 xwshp shp 0 cparasitic C=15f
@@ -395,6 +395,7 @@ def front_end_deck(vdd, vddd, codes, guess=None):
     start = ".option noopiter" if guess is None else f".nodeset v(srcd)={guess:.9g}"
     return f"""VIGIL-COMP model: DC null of the whole front end at a few codes
 {bench.includes(top=True)}
+xdut inp inn vcm clk clk_cal outp outn cal trim_s {" ".join(bench.CODE_BITS)} iref vdda vddd 0 vigil_comp
 
 * CAL low, as in conversion: the followers see the input, and the DAC's half
 * unit sits on the bus of the code's sign. The half unit only shifts each
@@ -407,7 +408,6 @@ vclk clk 0 0
 vclk_cal clk_cal 0 0
 vcal cal 0 0
 {bench.code_lines(0, vddd)}
-xdut inp inn vcm clk clk_cal outp outn cal trim_s {" ".join(bench.CODE_BITS)} iref vdda vddd 0 vigil_comp
 {bench.flop_loads(vddd)}
 
 * bench servo: the input that holds the preamp output at zero is the null

@@ -3,8 +3,11 @@
 .subckt vigil_comp INP INN VCM CLK CLK_CAL OUTP OUTN CAL TRIM_S TRIM_M6 TRIM_M5 TRIM_M4 TRIM_M3
 + TRIM_M2 TRIM_M1 TRIM_M0 IREF VDDA VDDD VSSA
 
-* bias
-xbias IREF ib_shift ib_pre ib_aux ib_dac VDDA VSSA vigil_bias
+* The kit draws mismatch per instance in netlist order, so the core comes
+* first and keeps its draws whatever follows it.
+
+* preamp and latch
+xcore shp shn dacp dacn CLK OUTP OUTN ib_pre ib_aux VDDA VSSA vigil_core
 
 * level shifters
 xshift INP INN VCM CAL shp shn ib_shift VDDA VSSA vigil_shift
@@ -12,8 +15,8 @@ xshift INP INN VCM CAL shp shn ib_shift VDDA VSSA vigil_shift
 * trim DAC
 xdac TRIM_S TRIM_M6 TRIM_M5 TRIM_M4 TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 CAL dacp dacn ib_dac VDDA VSSA vigil_dac
 
-* preamp and latch
-xcore shp shn dacp dacn CLK OUTP OUTN ib_pre ib_aux VDDA VSSA vigil_core
+* bias
+xbias IREF ib_shift ib_pre ib_aux ib_dac VDDA VSSA vigil_bias
 
 * controller clock gate
 * The kit marks sg13g2_lgcp_1 dont_use, so it is placed here by hand and no

@@ -80,7 +80,7 @@ def code_levels(code, vddd):
 
 
 def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3, code_sources=True):
-    """The four leaves placed one by one, with supply, reference, VCM and control sources.
+    """The four leaves placed one by one, core first, with supply, reference, VCM and control sources.
 
     The followers' inputs are inp and inn and the latch clock is clk, all left
     to the bench. CAL of the shift cell and of the DAC are set apart, so a
@@ -88,13 +88,13 @@ def leaves(vdd, vddd, cal_shift, cal_dac, code=0, vcm=0.3, code_sources=True):
     """
     bits = " ".join(CODE_BITS)
     lines = [
+        "xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core",
+        "xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift",
+        f"xdac trim_s {bits} cal_dac dacp dacn ib_dac vdda 0 vigil_dac",
+        "xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias",
         f"vdda vdda 0 {vdd}",
         "iref vdda iref 10u",
         f"vcm vcm 0 {vcm}",
-        "xbias iref ib_shift ib_pre ib_aux ib_dac vdda 0 vigil_bias",
-        "xshift inp inn vcm cal_shift shp shn ib_shift vdda 0 vigil_shift",
-        f"xdac trim_s {bits} cal_dac dacp dacn ib_dac vdda 0 vigil_dac",
-        "xcore shp shn dacp dacn clk outp outn ib_pre ib_aux vdda 0 vigil_core",
         f"vcal_shift cal_shift 0 {vddd if cal_shift else 0}",
         f"vcal_dac cal_dac 0 {vddd if cal_dac else 0}",
     ]
