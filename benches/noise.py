@@ -1,9 +1,11 @@
-"""Noise bench: .noise of the front end and a latch term from a seeded transient.
+"""Noise bench: .noise of the front end, the gain reached at the decision, and a latch term.
 
-The figure is an estimate. ngspice has no periodic noise analysis and its
-devices are silent in a transient, so the front end comes from .noise at the
-preamp output, referred to the input by the DC gain, and the latch noise from
-trrandom sources sized from the .noise density of its input device.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the front end comes from .noise at the preamp output and the
+latch from seeded noise sources sized from the .noise density of its input
+device. The preamp is equalized until the clock falls and amplifies from zero
+up to the decision, so every part is referred to the input through the gain
+that it has reached there (doc: Noise of a reset preamp).
 """
 
 import math
@@ -15,15 +17,34 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vigil import bench, measure  # noqa: E402
+import offset  # noqa: E402
 
 VCM = 0.3
 F_LOW, F_HIGH = 1e3, 100e9
+PERIOD = 5e-9
+EDGE = 50e-12
+PREAMP_OUTPUT = 2.7e3
+
+# gain at the decision
+GAIN_SWING = 2e-3
+GAIN_DELAY = 0.2e-9
+GAIN_WARM = 2
+GAIN_READS = 6
+STILL_HOLD = 4
+TRIP_SPAN, TRIP_STEPS = 16e-3, 6
+WIDE_SPAN, WIDE_STEPS = 30e-3, 7
+
+# latch decisions: a pilot spread about zero, then levels about the pilot's fit
 LATCH_STEP = 50e-12
 LATCH_OFFSET = 7e-12
-LATCH_CYCLES = 100
-PERIOD = 5e-9
-PREAMP_OUTPUT = 2.7e3
+LATCH_WINDOW = (-0.3e-9, 1.2e-9)
+LATCH_WARM = 2
+PILOT_LEVELS = [0.1e-3, 0.2e-3, 0.35e-3, 0.5e-3]
+PILOT_CYCLES = 96
+MAIN_LEVELS = [1.0, 1.5, 2.0]
+MAIN_CYCLES = 600
 HEADROOM_CELLS = [("vigil_preamp", "xcore.x1"), ("vigil_shift", "xshift")]
 SHIFT_DEVICES = {"xm7", "xm8", "xm9", "xm10"}
 # the drawn core is flat: its devices are grouped by the nets they touch
@@ -232,47 +253,218 @@ echo density $&density
 """
 
 
-def latch(vdd, vddd, vcm_latch, sigma, inputs, latch_cell=""):
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    stop = (LATCH_CYCLES + 1) * PERIOD
+# gain at the decision
+
+def gain_levels(trip):
+    """Input of each read: warm-up cycles first, alternating +/-GAIN_SWING about the trip point."""
+    return [trip + GAIN_SWING * (-1) ** (index + 1) for index in range(GAIN_WARM + GAIN_READS)]
+
+
+def gain_schedule(levels, clocked):
+    """Source corners and read times; each level starts at a falling edge and holds `hold` periods.
+
+    The clock (when it runs) rises at every whole period. A level is read
+    GAIN_DELAY after the last rising edge within it, so with the clock still
+    and STILL_HOLD periods a level the read comes after the preamp has settled.
+    """
+    hold = 1 if clocked else STILL_HOLD
+    corners = [(0.0, levels[0])]
+    reads = []
+    for index, level in enumerate(levels):
+        start = (index * hold + 0.5) * PERIOD
+        if index:
+            corners += [(start, levels[index - 1]), (start + EDGE, level)]
+        reads.append((index + 1) * hold * PERIOD)
+    stop = reads[-1] + PERIOD / 4
+    return corners, np.array(reads), stop
+
+
+def gain_deck(vdd, vddd, trip, clocked):
+    corners, _, stop = gain_schedule(gain_levels(trip), clocked)
+    sources = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = " ".join(f"{time:.6g} {VCM + sign * level / 2:.9g}" for time, level in corners)
+        sources.append(f"vsrc{side} src{side} 0 pwl({points})")
+    clock = (f"vck ck 0 pulse(0 {vddd} {PERIOD} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})" if clocked
+             else "vck ck 0 0")
+    return f"""VIGIL-COMP front-end gain at the decision
+{bench.includes(top=True)}
+
+* device under test first, so that its mismatch draws match every other bench's
+xdut inp inn vcm clk clk_cal outp outn cal trim_s {" ".join(bench.CODE_BITS)} iref vdda vddd 0 vigil_comp
+
+vdda vdda 0 {vdd}
+iref vdda iref 10u
+vcm vcm 0 {VCM}
+vcal cal 0 0
+{bench.code_lines(0, vddd)}
+
+* inputs through 2 kohm, changing at the falling CLK edge
+{sources[0]}
+{sources[1]}
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k
+
+* clock through a kit buffer, flop loads on the falling edge
+{clock}
+xckbuf clk ck vddd 0 sg13g2_buf_4
+{bench.flop_loads(vddd)}
+
+.save v(clk) v(srcp) v(srcn) v(xdut.xcore.prep) v(xdut.xcore.pren)
+.control
+tran 20p {stop:.6g} 0 {20e-12 if clocked else 0.2e-9:.3g}
+wrdata gain_{"clocked" if clocked else "still"}.txt v(clk) v(srcp) v(srcn) v(xdut.xcore.prep) v(xdut.xcore.pren)
+.endc
+.end
+"""
+
+
+def gain_reads(wave, vddd, trip, clocked):
+    """Differential output and input at each read after the warm-up."""
+    _, reads, _ = gain_schedule(gain_levels(trip), clocked)
+    output = wave["prep"] - wave["pren"]
+    source = wave["srcp"] - wave["srcn"]
+    if clocked:
+        times = measure.rising_edges(wave["time"], wave["clk"], vddd / 2)
+        values = measure.edge_samples(wave["time"], wave["clk"], output, vddd, GAIN_DELAY, reads)
+        times = measure.sample_at(wave["time"], wave["time"], times) + GAIN_DELAY
+    else:
+        if np.ptp(wave["clk"]) > vddd / 2:
+            raise measure.MeasureError("the clock moved in the still run")
+        times = reads + GAIN_DELAY
+        values = measure.sample_at(wave["time"], output, times)
+    inputs = measure.sample_at(wave["time"], source, times)
+    return values[GAIN_WARM:], inputs[GAIN_WARM:]
+
+
+def trip_point(vdd, vddd, folder):
+    """The untrimmed trip point at code 0, to half a millivolt."""
+    decide = offset.decider(vdd, vddd, folder, "trip", operating=True)
+    try:
+        return measure.bisect(decide, -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
+    except measure.MeasureError:
+        return measure.bisect(decide, -WIDE_SPAN, WIDE_SPAN, WIDE_STEPS)
+
+
+def front_end_gains(vdd, vddd, folder, trip):
+    """The gain 0.2 ns after the rising edge, and with the clock still, about the trip point."""
+    gains = {}
+    for clocked in (True, False):
+        name = "gain_clocked" if clocked else "gain_still"
+        bench.run(folder, name, gain_deck(vdd, vddd, trip, clocked))
+        wave = measure.read_table(folder / f"{name}.txt", ["clk", "srcp", "srcn", "prep", "pren"])
+        gains[clocked] = measure.alternating_gain(*gain_reads(wave, vddd, trip, clocked))
+    return gains[True], gains[False]
+
+
+# latch decisions
+
+def latch_levels(pilot=None):
+    """Differential latch input of each cycle, alternating in sign.
+
+    Without a pilot fit the levels spread about zero; with one they sit at
+    MAIN_LEVELS sigmas about its offset, where a probit fit learns most
+    about sigma.
+    """
+    if pilot is None:
+        magnitudes, centre, count = PILOT_LEVELS, 0.0, PILOT_CYCLES
+    else:
+        centre, sigma = pilot
+        magnitudes, count = [level * sigma for level in MAIN_LEVELS], MAIN_CYCLES
+    levels = [centre + magnitudes[(index // 2) % len(magnitudes)] * (-1) ** (index + 1) for index in range(count)]
+    return [levels[0]] * LATCH_WARM + levels
+
+
+def noise_samples(count, sigma, generator):
+    """Seeded noise of one device: samples every LATCH_STEP in a window about each rising edge."""
+    window = np.arange(LATCH_WINDOW[0], LATCH_WINDOW[1] + LATCH_STEP / 2, LATCH_STEP) + LATCH_OFFSET
+    values = sigma * generator.standard_normal((count, window.size))
+    values[:, [0, -1]] = 0.0
+    return window, values
+
+
+def latch_source(levels, vcm_latch, side, window, noise):
+    """One input's PWL: level steps at the falling edges, noise only near the rising edges."""
+    sign = 1 if side == "p" else -1
+    points = [(0.0, vcm_latch + sign * levels[0] / 2)]
+    for index, level in enumerate(levels):
+        base = vcm_latch + sign * level / 2
+        if index:
+            change = index * PERIOD
+            points += [(change, vcm_latch + sign * levels[index - 1] / 2), (change + EDGE, base)]
+        rising = (index + 0.5) * PERIOD
+        points += [(rising + offset, base + value) for offset, value in zip(window, noise[index])]
+    text = " ".join(f"{time:.6g} {value:.7g}" for time, value in points)
+    return f"vnoise{side} inp_noisy_{side} 0 pwl({text})"
+
+
+def latch(vdd, vddd, vcm_latch, sigma, levels, generator, latch_cell=""):
+    """The latch alone with seeded noise at both inputs and a level each cycle."""
+    stop = len(levels) * PERIOD + PERIOD / 4
+    window, noise_p = noise_samples(len(levels), sigma, generator)
+    _, noise_n = noise_samples(len(levels), sigma, generator)
     return f"""VIGIL-COMP latch noise, seeded transient
 {bench.includes(top=False)}
 {latch_cell}
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vinput input 0 0
-bp inp_source 0 v={vcm_latch}+v(input)/2
-bn inn_source 0 v={vcm_latch}-v(input)/2
-* One Gaussian sample every {LATCH_STEP:g} s, sigma from the device density.
-* The preamp's output resistance follows, because steps straight onto the
-* gates stop the solver at the clock edge. The samples are offset from the
-* clock edges, because coinciding breakpoints stop it as well.
-vnoisep inp_noisy inp_source trrandom(2 {LATCH_STEP} {LATCH_OFFSET} {sigma:.6g} 0)
-vnoisen inn_noisy inn_source trrandom(2 {LATCH_STEP} {LATCH_OFFSET} {sigma:.6g} 0)
-rp inp_noisy inp {PREAMP_OUTPUT}
-rn inn_noisy inn {PREAMP_OUTPUT}
-vck ck 0 pulse(0 {vddd} {PERIOD / 2} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
-xckbuf clk ck vddd 0 sg13g2_buf_4
 xlatch inp inn clk outp outn vdda 0 xp xn clkb vigil_latch
 * the latch's share of the wire loads that vigil_core places
 xwxp xp 0 cparasitic C=3f
 xwxn xn 0 cparasitic C=3f
 xwclkb clkb 0 cparasitic C=6f
-xckinv ckn clk vddd 0 sg13g2_inv_1
-xflopp dec decn ckn outp vddd vddd 0 sg13g2_dfrbp_1
-xflopn spare sparen ckn outn vddd vddd 0 sg13g2_dfrbp_1
 
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* One seeded Gaussian sample of each input device every {LATCH_STEP:g} s near
+* the rising edge, sigma from the device density, and none elsewhere, where
+* the latch is precharged or has decided. The preamp's output resistance
+* follows, because steps straight onto the gates stop the solver at the
+* clock edge, and the samples are offset from the clock edges, because
+* coinciding breakpoints stop it as well.
+{latch_source(levels, vcm_latch, "p", window, noise_p)}
+{latch_source(levels, vcm_latch, "n", window, noise_n)}
+rp inp_noisy_p inp {PREAMP_OUTPUT}
+rn inp_noisy_n inn {PREAMP_OUTPUT}
+vck ck 0 pulse(0 {vddd} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+xckbuf clk ck vddd 0 sg13g2_buf_4
+* The flops' D pins (1.55 fF in the kit's typical Liberty) stand in for the
+* flops, which took two thirds of each time point; they load only the SR
+* stage, after the decision.
+xloadp outp 0 cparasitic C=1.55f
+xloadn outn 0 cparasitic C=1.55f
+
+.save v(clk) v(outp)
 .control
-setseed {seed}
-{"".join(f'''alter vinput dc={value}
-tran 20p {stop:.6e}
-wrdata latch{index}.txt v(clk) v(outp)
-reset
-''' for index, value in enumerate(inputs))}
+tran 20p {stop:.6e} 0 0.1n
+wrdata latch.txt v(clk) v(outp)
 .endc
 .end
 """
+
+
+def latch_decisions(folder, name, text, levels, vddd):
+    bench.run(folder, name, text)
+    wave = measure.read_table(folder / "latch.txt", ["clk", "outp"])
+    ones = measure.decisions(wave["time"], wave["clk"], wave["outp"], vddd, "fall")
+    if len(ones) != len(levels):
+        raise measure.MeasureError(f"{name}: {len(ones)} decisions for {len(levels)} cycles")
+    return list(levels[LATCH_WARM:]), list(ones[LATCH_WARM:])
+
+
+def latch_noise(vdd, vddd, vcm_latch, sigma, latch_cell, folder):
+    """The latch's input-referred sigma, its standard error and offset, from a pilot and a main run."""
+    generator = np.random.default_rng(int(os.environ.get("SIGNOFF_SEED") or 1))
+    levels = latch_levels()
+    inputs, ones = latch_decisions(folder, "latch_pilot", latch(vdd, vddd, vcm_latch, sigma, levels, generator,
+                                                                latch_cell), levels, vddd)
+    pilot, pilot_sigma, _ = measure.probit_fit(inputs, ones)
+    levels = latch_levels((pilot, pilot_sigma))
+    more_inputs, more_ones = latch_decisions(folder, "latch_main", latch(vdd, vddd, vcm_latch, sigma, levels,
+                                                                          generator, latch_cell), levels, vddd)
+    inputs += more_inputs
+    ones += more_ones
+    vos, fitted, error = measure.probit_fit(inputs, ones)
+    return fitted, error, vos, len(inputs)
 
 
 def main():
@@ -282,13 +474,13 @@ def main():
 
     # The drawn core is flat, so the latch's own noise comes from its
     # schematic with the wire loads below; the front end is the drawn core.
-    core_map, latch_source, latch_cell = None, netlist, ""
+    core_map, latch_source_text, latch_cell = None, netlist, ""
     if drawn_core(netlist):
         core_map = core_groups(netlist)
         if not SCHEMATIC_CORE.is_file():
             raise measure.MeasureError(f"{SCHEMATIC_CORE} is missing; run make netlists")
-        latch_source = SCHEMATIC_CORE.read_text()
-        latch_cell = subcircuit_text(latch_source, "vigil_latch")
+        latch_source_text = SCHEMATIC_CORE.read_text()
+        latch_cell = subcircuit_text(latch_source_text, "vigil_latch")
     output = bench.run(folder, "front_end", front_end(vdd, vddd, devices))
     level = bench.values(output, "preamp_level")
     if len(level) != 1 or len(level[0]) != 2:
@@ -307,33 +499,37 @@ def main():
     grouped, total = parts(read_raw(folder / "noise1.raw"), core_map)
     margins = core_headroom(netlist, margins)
 
-    # latch, referred through the front-end gain
+    trip = trip_point(vdd, vddd, folder)
+    decision_gain, settled_gain = front_end_gains(vdd, vddd, folder, trip)
+
+    # latch, from its input device's density
     vcm_latch = sum(level[0]) / 2
-    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch, latch_input_device(latch_source)))
+    output = bench.run(folder, "latch_device", input_density(vdd, vcm_latch, latch_input_device(latch_source_text)))
     density = bench.values(output, "density")
     if len(density) != 1 or not density[0][0] > 0:
         raise bench.SimulationError(f"latch input density not read: {density}")
     sigma = density[0][0] / math.sqrt(2 * LATCH_STEP)
-    inputs = (-0.15e-3, 0.15e-3)
-    bench.run(folder, "latch", latch(vdd, vddd, vcm_latch, sigma, inputs, latch_cell))
-    fractions = []
-    for index in range(len(inputs)):
-        wave = measure.read_table(folder / f"latch{index}.txt", ["clk", "outp"])
-        ones = measure.decisions(wave["time"], wave["clk"], wave["outp"], vddd, "fall")[1:]
-        fractions.append(float(np.mean(ones)))
-    latch_sigma = measure.latch_sigma(inputs[0], fractions[0], inputs[1], fractions[1])
+    latch_sigma, latch_error, latch_vos, count = latch_noise(vdd, vddd, vcm_latch, sigma, latch_cell, folder)
 
-    contributions = {group: value / gain for group, value in grouped.items()}
-    contributions["latch"] = latch_sigma / gain
+    dc_parts = {group: value / gain for group, value in grouped.items()}
+    dc_parts["latch"] = latch_sigma / gain
+    contributions, growth = measure.reset_referral(grouped, latch_sigma, gain, settled_gain, decision_gain)
     noise = measure.quadrature(contributions)
     print(measure.format_figure("noise_mv", noise * 1e3))
+    print(measure.format_figure("noise_dc_gain_mv", measure.quadrature(dc_parts) * 1e3))
+    print(measure.format_figure("decision_gain", decision_gain))
+    print(measure.format_figure("settled_gain", settled_gain))
     print(measure.format_figure("front_end_gain", gain))
-    print(measure.format_figure("front_end_mv", total / gain * 1e3))
+    print(measure.format_figure("front_end_growth", growth))
+    print(measure.format_figure("gain_trip_point_mv", trip * 1e3))
+    print(measure.format_figure("front_end_mv", total / gain * growth * 1e3))
     for group, value in contributions.items():
         print(measure.format_figure(f"part_{group}_mv", value * 1e3))
     print(measure.format_figure("latch_input_sigma_mv", latch_sigma * 1e3))
-    print(measure.format_figure("latch_ones_low", fractions[0]))
-    print(measure.format_figure("latch_ones_high", fractions[1]))
+    print(measure.format_figure("latch_input_sigma_error_mv", latch_error * 1e3))
+    print(measure.format_figure("latch_part_error_mv", latch_error / decision_gain * 1e3))
+    print(measure.format_figure("latch_input_offset_mv", latch_vos * 1e3))
+    print(measure.format_figure("latch_decisions", count))
     print(measure.format_figure("preamp_level_v", vcm_latch))
     for name, margin in margins.items():
         print(measure.format_figure("headroom_" + name.replace(".", "_") + "_mv", margin * 1e3))

@@ -206,3 +206,56 @@ def test_noise_netlist_without_the_cell_fails():
         noise.core_groups("* empty\n")
     with pytest.raises(MeasureError):
         noise.subcircuit_text(DRAWN, "vigil_latch")
+
+
+# noise bench: gain reads and latch levels
+
+def test_gain_reads_fall_inside_their_levels():
+    levels = noise.gain_levels(-1e-3)
+    assert len(levels) == noise.GAIN_WARM + noise.GAIN_READS
+    assert all(abs(abs(level + 1e-3) - noise.GAIN_SWING) < 1e-12 for level in levels)
+    assert all(a * b < 0 for a, b in zip(np.subtract(levels, -1e-3)[:-1], np.subtract(levels, -1e-3)[1:]))
+    for clocked in (True, False):
+        corners, reads, stop = noise.gain_schedule(levels, clocked)
+        hold = 1 if clocked else noise.STILL_HOLD
+        for index, read in enumerate(reads + noise.GAIN_DELAY):
+            start = (index * hold + 0.5) * noise.PERIOD + noise.EDGE
+            assert start < read < start + hold * noise.PERIOD - noise.EDGE
+            # the source holds the level at the read
+            times, values = zip(*corners)
+            assert np.interp(read, times, values) == pytest.approx(levels[index])
+        assert stop > reads[-1] + noise.GAIN_DELAY
+    # a still read comes at least three periods after its change
+    _, reads, _ = noise.gain_schedule(levels, False)
+    assert reads[0] - 0.5 * noise.PERIOD >= 3 * noise.PERIOD
+
+
+def test_latch_levels_alternate_about_the_pilot():
+    pilot = noise.latch_levels()
+    assert len(pilot) == noise.LATCH_WARM + noise.PILOT_CYCLES
+    body = np.array(pilot[noise.LATCH_WARM:])
+    assert np.all(body[:-1] * body[1:] < 0)
+    levels = np.array(noise.latch_levels((0.1e-3, 0.2e-3))[noise.LATCH_WARM:]) - 0.1e-3
+    assert len(levels) == noise.MAIN_CYCLES
+    assert sorted(set(np.round(np.abs(levels) / 0.2e-3, 9))) == noise.MAIN_LEVELS
+    assert np.all(levels[:-1] * levels[1:] < 0)
+
+
+def test_latch_source_puts_noise_near_the_rising_edge_only():
+    levels = [1e-4, -1e-4, 2e-4]
+    window, values = noise.noise_samples(len(levels), 1e-3, np.random.default_rng(1))
+    line = noise.latch_source(levels, 0.9, "p", window, values)
+    numbers = np.array(line[line.index("pwl(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    time, value = numbers[:, 0], numbers[:, 1]
+    assert np.all(np.diff(time) > 0)
+    # at each falling edge the level steps, with no noise on it
+    for index in range(1, len(levels)):
+        after = np.interp(index * noise.PERIOD + 2 * noise.EDGE, time, value)
+        assert after == pytest.approx(0.9 + levels[index] / 2)
+    # the noise sits within the window about each rising edge
+    for index in range(len(levels)):
+        rising = (index + 0.5) * noise.PERIOD
+        inside = (time > rising + window[0]) & (time < rising + window[-1])
+        assert np.std(value[inside] - 0.9 - levels[index] / 2) > 0.3e-3
+    negative = noise.latch_source(levels, 0.9, "n", window, values)
+    assert negative.startswith("vnoisen inp_noisy_n 0 pwl(0 0.89995 ")

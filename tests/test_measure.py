@@ -744,3 +744,162 @@ def test_search_trip_known_answer():
 def test_search_trip_reject(inputs, bits):
     with pytest.raises(MeasureError):
         search_trip(inputs, bits)
+
+
+# noise of a reset preamp
+
+def single_pole_run(gain, tau, release, delay, levels, period=5e-9, step=2e-12):
+    """Clock and output of a stage reset to zero at each release and amplifying the cycle's input.
+
+    The clock rises one period after each release minus the delay, so the
+    output `delay` after the edge has amplified for `release` seconds.
+    """
+    time = np.arange(0, (len(levels) + 1) * period, step)
+    clock = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        edge = (index + 1) * period
+        start = edge + delay - release
+        span = (time >= start) & (time < start + period)
+        output[span] = gain * level * (1 - np.exp(-(time[span] - start) / tau))
+        clock[(time >= edge) & (time < edge + period / 2)] = VDD
+    return time, clock, output
+
+
+def test_single_pole_gain_at_the_decision():
+    gain, tau, release, delay = 6.5, 0.9e-9, 2.7e-9, 0.2e-9
+    levels = [2e-3 * (-1) ** (index + 1) for index in range(8)]
+    time, clock, output = single_pole_run(gain, tau, release, delay, levels)
+    nominal = [(index + 1) * 5e-9 for index in range(len(levels))]
+    reads = measure.edge_samples(time, clock, output, VDD, delay, nominal)
+    found = measure.alternating_gain(reads, levels)
+    assert found == pytest.approx(gain * (1 - math.exp(-release / tau)), rel=2e-3)
+
+    # the same reads a half nanosecond early see less of the gain
+    early = measure.edge_samples(time, clock, output, VDD, delay - 0.5e-9, nominal)
+    assert measure.alternating_gain(early, levels) == pytest.approx(
+        gain * (1 - math.exp(-(release - 0.5e-9) / tau)), rel=2e-3)
+
+
+def test_gain_with_a_swapped_sign_fails():
+    levels = [2e-3 * (-1) ** (index + 1) for index in range(6)]
+    time, clock, output = single_pole_run(6.5, 0.9e-9, 2.7e-9, 0.2e-9, levels)
+    nominal = [(index + 1) * 5e-9 for index in range(len(levels))]
+    reads = measure.edge_samples(time, clock, -output, VDD, 0.2e-9, nominal)
+    with pytest.raises(MeasureError):
+        measure.alternating_gain(reads, levels)
+
+
+def test_gain_with_a_missing_or_extra_edge_fails():
+    levels = [2e-3 * (-1) ** (index + 1) for index in range(6)]
+    time, clock, output = single_pole_run(6.5, 0.9e-9, 2.7e-9, 0.2e-9, levels)
+    nominal = [(index + 1) * 5e-9 for index in range(len(levels))]
+    missing = clock.copy()
+    missing[(time >= 15e-9) & (time < 17.5e-9)] = 0
+    with pytest.raises(MeasureError):
+        measure.edge_samples(time, missing, output, VDD, 0.2e-9, nominal)
+    with pytest.raises(MeasureError):
+        measure.edge_samples(time, clock, output, VDD, 0.2e-9, nominal[:-1])
+    with pytest.raises(MeasureError):
+        measure.edge_samples(time, clock, output, VDD, 0.2e-9, [value + 1e-9 for value in nominal])
+
+
+@pytest.mark.parametrize("outputs, inputs", [
+    ([0.01, -0.01, 0.01], [2e-3, -2e-3]),
+    ([0.01, 0.011, 0.012], [2e-3, 2.1e-3, 2.2e-3]),
+    ([0.013, -0.013, 0.004, -0.013], [2e-3, -2e-3, 2e-3, -2e-3]),
+    ([0.013], [2e-3]),
+    ([0.013, math.nan], [2e-3, -2e-3]),
+])
+def test_gain_rejects_unusable_reads(outputs, inputs):
+    with pytest.raises(MeasureError):
+        measure.alternating_gain(outputs, inputs)
+
+
+def test_reset_noise_grows_as_the_single_pole_says():
+    # a discrete single pole with white noise, reset to zero, against 1 - exp(-2x)
+    generator = np.random.default_rng(7)
+    steps, per_tau, paths = 200, 100, 20000
+    decay = math.exp(-1 / per_tau)
+    state = np.zeros(paths)
+    for _ in range(steps):
+        state = decay * state + math.sqrt(1 - decay ** 2) * generator.standard_normal(paths)
+    x = steps / per_tau
+    assert state.var() == pytest.approx(1 - math.exp(-2 * x), rel=0.03)
+
+    # input-referred, the reset stage is noisier by sqrt((2 - g) / g)
+    g = 1 - math.exp(-x)
+    assert math.sqrt(state.var()) / g == pytest.approx(math.sqrt((2 - g) / g), rel=0.02)
+
+
+def test_reset_referral_at_full_gain_is_the_dc_figure():
+    front_end = {"followers": 1.0e-3, "preamp": 0.8e-3}
+    parts, growth = measure.reset_referral(front_end, 0.27e-3, 6.5, 6.5, 6.5)
+    assert growth == 1.0
+    assert parts == pytest.approx({"followers": 1.0e-3 / 6.5, "preamp": 0.8e-3 / 6.5, "latch": 0.27e-3 / 6.5})
+
+
+def test_reset_referral_at_half_gain():
+    parts, growth = measure.reset_referral({"preamp": 1e-3}, 0.3e-3, 6.0, 8.0, 4.0)
+    assert growth == pytest.approx(math.sqrt(3))
+    assert parts["preamp"] == pytest.approx(1e-3 / 6.0 * math.sqrt(3))
+    assert parts["latch"] == pytest.approx(0.3e-3 / 4.0)
+    # the decision and settled gains are not interchangeable
+    swapped, _ = measure.reset_referral({"preamp": 1e-3}, 0.3e-3, 6.0, 4.0, 8.0 * 0.5)
+    assert swapped["latch"] == pytest.approx(0.3e-3 / 4.0)
+
+
+@pytest.mark.parametrize("dc, settled, decision", [
+    (6.5, 6.5, 8.0), (6.5, 6.5, 0.0), (6.5, 0.0, 3.0), (0.0, 6.5, 3.0), (6.5, 6.5, -3.0), (6.5, math.nan, 3.0),
+])
+def test_reset_referral_rejects_bad_gains(dc, settled, decision):
+    with pytest.raises(MeasureError):
+        measure.reset_referral({"preamp": 1e-3}, 0.3e-3, dc, settled, decision)
+
+
+# probit fit of single decisions
+
+def probit_decisions(offset, sigma, levels, repeats, seed):
+    generator = np.random.default_rng(seed)
+    inputs = np.repeat(levels, repeats)
+    ones = (inputs + sigma * generator.standard_normal(inputs.size) > offset).astype(int)
+    return inputs, ones
+
+
+@pytest.mark.parametrize("offset, sigma", [(0.0, 0.2e-3), (0.05e-3, 0.1e-3), (-0.3e-3, 0.4e-3)])
+def test_probit_fit_finds_offset_and_sigma(offset, sigma):
+    levels = offset + sigma * np.array([-2, -1.5, -1, 1, 1.5, 2])
+    inputs, ones = probit_decisions(offset, sigma, levels, 2000, 11)
+    vos, fitted, error = measure.probit_fit(inputs, ones)
+    assert fitted == pytest.approx(sigma, rel=0.05)
+    assert vos == pytest.approx(offset, abs=0.05 * sigma)
+    # 12000 decisions near +/-1.5 sigma leave about 1 % on sigma
+    assert error / sigma == pytest.approx(1 / math.sqrt(12000 * 0.52), rel=0.15)
+
+
+def test_probit_error_shrinks_as_the_root_of_the_count():
+    levels = 0.2e-3 * np.array([-2, -1.5, -1, 1, 1.5, 2])
+    small = measure.probit_fit(*probit_decisions(0.0, 0.2e-3, levels, 100, 3))[2]
+    large = measure.probit_fit(*probit_decisions(0.0, 0.2e-3, levels, 400, 3))[2]
+    assert small / large == pytest.approx(2, rel=0.25)
+
+
+@pytest.mark.parametrize("inputs, ones", [
+    ([1e-4, 2e-4, 3e-4], [1, 1, 1]),
+    ([1e-4, 2e-4, 3e-4], [0, 0, 0]),
+    ([1e-4, 1e-4, 1e-4], [0, 1, 0]),
+    ([-2e-4, -1e-4, 1e-4, 2e-4], [1, 1, 0, 0]),
+    ([-2e-4, -1e-4, 1e-4, 2e-4], [0, 0, 1, 1]),
+    ([-2e-4, -1e-4, 1e-4], [0, 1]),
+    ([-2e-4, -1e-4, 1e-4], [0, 2, 1]),
+])
+def test_probit_fit_rejects_unusable_decisions(inputs, ones):
+    with pytest.raises(MeasureError):
+        measure.probit_fit(inputs, ones)
+
+
+def test_probit_fit_with_reversed_decisions_fails():
+    levels = 0.2e-3 * np.array([-2, -1, 1, 2])
+    inputs, ones = probit_decisions(0.0, 0.2e-3, levels, 200, 5)
+    with pytest.raises(MeasureError):
+        measure.probit_fit(inputs, 1 - ones)

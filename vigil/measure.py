@@ -453,6 +453,128 @@ def latch_offset(v1, p1, v2, p2):
     return _latch_fit(v1, p1, v2, p2)[1]
 
 
+def probit_fit(inputs, decisions, iterations=50):
+    """Offset, sigma and the standard error of sigma from single decisions at known inputs.
+
+    Maximum likelihood for P(1 | v) = Phi((v - vos) / sigma), fitted by
+    Newton steps on a = -vos / sigma and b = 1 / sigma. The errors come from
+    the inverse of the Fisher information at the fit.
+    """
+    x, d = _pair(inputs, decisions)
+    if np.unique(x).size < 2:
+        raise MeasureError("a probit fit needs at least two input levels")
+    if d.min() == d.max():
+        raise MeasureError(f"every decision is {d[0]}, so the fit has nothing to work with")
+    ones, zeros = x[d == 1], x[d == 0]
+    if ones.max() < zeros.min():
+        raise MeasureError("the decisions fall as the input rises")
+    if zeros.max() < ones.min():
+        raise MeasureError("the decisions separate without overlap, so sigma has no estimate")
+
+    normal = NormalDist()
+    cdf = np.vectorize(normal.cdf)
+    spread = float(np.std(x)) or 1.0
+    a, b = -float(np.mean(x)) / spread, 1.0 / spread
+    design = np.column_stack([np.ones_like(x), x])
+    for _ in range(iterations):
+        z = a + b * x
+        p = np.clip(cdf(z), 1e-12, 1 - 1e-12)
+        density = np.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+        weight = density ** 2 / (p * (1 - p))
+        score = design.T @ ((d - p) * density / (p * (1 - p)))
+        information = design.T @ (design * weight[:, None])
+        step = np.linalg.solve(information, score)
+        a, b = a + step[0], b + step[1]
+        if abs(step[1]) < 1e-10 * abs(b) and abs(step[0]) < 1e-10:
+            break
+    else:
+        raise MeasureError("the probit fit did not converge")
+    if not b > 0:
+        raise MeasureError("the fitted slope is not positive")
+    covariance = np.linalg.inv(information)
+    sigma = 1 / b
+    return -a / b, sigma, math.sqrt(covariance[1, 1]) / b ** 2
+
+
+def edge_samples(t, clk, v, vdd, delay, nominal, tolerance=0.25e-9):
+    """v at `delay` after the rising clk edge found near each nominal time.
+
+    Every nominal time must have exactly one edge within the tolerance, so a
+    missing or extra edge fails.
+    """
+    time, clock, signal = _trace(t, clk, v)
+    after = _number("delay", delay)
+    window = _positive("tolerance", tolerance)
+    expected = _vector("nominal", nominal)
+    edges = rising_edges(time, clock, _positive("vdd", vdd) / 2)
+    found = []
+    for when in expected:
+        near = edges[np.abs(edges - when) <= window]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} rising edges within {window:g} s of {when:g} s, expected one")
+        found.append(near[0])
+    if edges.size != expected.size:
+        raise MeasureError(f"{edges.size} rising edges against {expected.size} expected")
+    return sample_at(time, signal, np.array(found) + after)
+
+
+def alternating_gain(outputs, inputs, spread=0.1):
+    """Gain from outputs read at inputs that alternate in sign about a centre.
+
+    Each pair of neighbouring reads gives (out_k - out_k-1) / (in_k - in_k-1),
+    and the figure is their mean. The input must change at every read, the
+    gain must be positive, and the pairs must agree within `spread` of their
+    mean, or the reads are not those of a linear stage.
+    """
+    y = _vector("outputs", outputs)
+    x = _vector("inputs", inputs)
+    if y.size != x.size:
+        raise MeasureError(f"{y.size} outputs against {x.size} inputs")
+    if x.size < 2:
+        raise MeasureError("a gain needs at least two reads")
+    step = np.diff(x)
+    if np.any(np.abs(step) < 1e-3 * np.max(np.abs(step))) or np.any(step[1:] * step[:-1] >= 0):
+        raise MeasureError("the input does not alternate at every read")
+    gains = np.diff(y) / step
+    gain = float(np.mean(gains))
+    if not gain > 0:
+        raise MeasureError(f"gain {gain:g} is not positive")
+    if np.max(np.abs(gains - gain)) > spread * gain:
+        raise MeasureError(f"gains {gains.min():g} to {gains.max():g} disagree by more than {spread:g} of their mean")
+    return gain
+
+
+def reset_referral(front_end, latch, dc_gain, settled_gain, decision_gain):
+    """Input-referred parts for a preamp reset to zero and released before the decision.
+
+    front_end maps each part to its output rms from .noise (V) and latch is
+    the latch's own rms at its inputs. With g the decision gain over the
+    settled gain, a single pole released x time constants earlier passes
+    signal as 1 - exp(-x) = g and its own white noise as sqrt(1 - exp(-2x)),
+    so every front-end part over the DC gain grows by sqrt((2 - g) / g). The
+    latch is divided by the decision gain itself.
+    """
+    gain = _positive("dc_gain", dc_gain)
+    settled = _positive("settled_gain", settled_gain)
+    reached = _positive("decision_gain", decision_gain)
+    fraction = reached / settled
+    if fraction > 1.1:
+        raise MeasureError(f"decision gain {reached:g} exceeds the settled gain {settled:g}")
+    # within the reads' tolerance of settling, the reset costs nothing
+    fraction = min(fraction, 1.0)
+    growth = math.sqrt((2 - fraction) / fraction)
+    parts = {}
+    for name, value in front_end.items():
+        number = _number(str(name), value)
+        if number < 0:
+            raise MeasureError(f"{name}: negative part {number:g}")
+        parts[name] = number / gain * growth
+    parts["latch"] = _number("latch", latch) / reached
+    if parts["latch"] < 0:
+        raise MeasureError("latch: negative part")
+    return parts, growth
+
+
 def quadrature(parts):
     """Root sum of squares of a dict of named, non-negative parts."""
     if not parts:
