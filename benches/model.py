@@ -363,7 +363,7 @@ def latch_estimate(vdd, vcm_latch, tau, netlist, folder):
     return density[0][0] / math.sqrt(2 * tau)
 
 
-def front_end_noise(vdd, vddd, tau, folder):
+def front_end_noise(vdd, vddd, tau, settled_gain, decision_gain, folder):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     devices = noise.headroom_devices(netlist)
     core_map, latch_source = None, netlist
@@ -379,10 +379,9 @@ def front_end_noise(vdd, vddd, tau, folder):
         raise measure.MeasureError("front-end noise: preamp level or gain not read once")
     gain = gain[0][0]
     grouped, _ = noise.parts(noise.read_raw(folder / "noise1.raw"), core_map)
-    contributions = {group: value / gain for group, value in grouped.items()}
     latch = latch_estimate(vdd, sum(level[0]) / 2, tau, latch_source, folder)
-    contributions["latch"] = latch / gain
-    return measure.quadrature(contributions), latch / gain
+    contributions, _ = measure.reset_referral(grouped, latch, gain, settled_gain, decision_gain)
+    return measure.quadrature(contributions), contributions["latch"]
 
 
 # front end through the top level
@@ -472,12 +471,13 @@ def main():
     lsb, weights, half, full_scale, dac_common = dac_alone(vdd, vddd, shift_common, folder)
     preamp_gain, gm_ratio, vc, gm_ratio_open = preamp_alone(vdd, shift_common, dac_common, full_scale, folder)
     trip, delays = core_alone(vdd, vddd, folder)
+    decision_gain, settled_gain = noise.front_end_gains(vdd, vddd, folder, trip)
 
     # a decision ends when the output has swung to the supply
     vswing = vdd
     fitted = {overdrive: delay for overdrive, delay in delays.items() if overdrive != CHECK_OVERDRIVE}
-    t0, tau = agreement.delay_fit(list(fitted), list(fitted.values()), follower_gain * preamp_gain, vswing)
-    noise_v, latch_part = front_end_noise(vdd, vddd, tau, folder)
+    t0, tau = agreement.delay_fit(list(fitted), list(fitted.values()), decision_gain, vswing)
+    noise_v, latch_part = front_end_noise(vdd, vddd, tau, settled_gain, decision_gain, folder)
 
     params = {
         "vos_v": trip,
@@ -488,6 +488,7 @@ def main():
         "vc_v": vc,
         "follower_gain": follower_gain,
         "preamp_gain": preamp_gain,
+        "decision_gain": decision_gain,
         "noise_v": noise_v,
         "t0_ns": t0 * 1e9,
         "tau_ns": tau * 1e9,
@@ -508,6 +509,7 @@ def main():
     for name, value in params.items():
         print(measure.format_figure(name, value))
     print(measure.format_figure("gm_ratio_open_loop", gm_ratio_open))
+    print(measure.format_figure("settled_gain", settled_gain))
     print(measure.format_figure("dac_full_scale_mv", full_scale * 1e3))
     print(measure.format_figure("shift_common_v", shift_common))
     print(measure.format_figure("dac_common_v", dac_common))

@@ -15,7 +15,9 @@
 //   v_trim = -(gm_ratio / follower_gain) * vc * tanh(v_aux / vc)
 //   v_trip = vos + v_trim
 // Decision delay against the overdrive v_od = v_in - v_trip + noise:
-//   t_d = t0 + tau * ln(vswing / (follower_gain * preamp_gain * |v_od|)), never below t0
+//   t_d = t0 + tau * ln(vswing / (decision_gain * |v_od|)), never below t0
+// where decision_gain is the front end's gain when the latch fires, which the
+// preamp reaches from zero after the equalizer opens.
 //
 // The parameters come from a file of "name value" lines (volts, seconds as ns)
 // named by +vigil_params=PATH or loaded with load_params(); every name below
@@ -40,18 +42,19 @@ module vigil_comp_model (
     real vc_v;            // compression voltage of the auxiliary pair (preamp alone)
     real follower_gain;   // differential gain of the shift cell (shift cell alone)
     real preamp_gain;     // differential gain of the preamp (preamp alone)
+    real decision_gain;   // front-end gain 0.2 ns after the rising clock edge (whole front end)
     real noise_v;         // input-referred rms noise (the noise bench's parts)
     real t0_ns;           // decision delay at large overdrive (the same core)
     real tau_ns;          // regeneration time constant (the same core)
     real vswing_v;        // output swing that ends a decision
     integer seed;         // noise seed
 
-    localparam int COUNT = 19;
+    localparam int COUNT = 20;
     bit given [COUNT];
     string names [COUNT] = '{"vos_v", "lsb_v", "dac_weight_0", "dac_weight_1", "dac_weight_2",
                              "dac_weight_3", "dac_weight_4", "dac_weight_5", "dac_weight_6",
                              "dac_weight_half", "gm_ratio", "vc_v", "follower_gain", "preamp_gain",
-                             "noise_v", "t0_ns", "tau_ns", "vswing_v", "seed"};
+                             "decision_gain", "noise_v", "t0_ns", "tau_ns", "vswing_v", "seed"};
 
     task automatic set_param(input string name, input real value);
         int index;
@@ -68,11 +71,12 @@ module vigil_comp_model (
             11: vc_v = value;
             12: follower_gain = value;
             13: preamp_gain = value;
-            14: noise_v = value;
-            15: t0_ns = value;
-            16: tau_ns = value;
-            17: vswing_v = value;
-            18: seed = integer'(value);
+            14: decision_gain = value;
+            15: noise_v = value;
+            16: t0_ns = value;
+            17: tau_ns = value;
+            18: vswing_v = value;
+            19: seed = integer'(value);
         endcase
         given[index] = 1'b1;
     endtask
@@ -96,7 +100,7 @@ module vigil_comp_model (
         $fclose(file);
         for (int i = 0; i < COUNT; i++)
             if (!given[i]) $fatal(1, "vigil_comp_model: %s has no %s", path, names[i]);
-        if (follower_gain <= 0.0 || preamp_gain <= 0.0 || vc_v <= 0.0 || vswing_v <= 0.0
+        if (follower_gain <= 0.0 || preamp_gain <= 0.0 || decision_gain <= 0.0 || vc_v <= 0.0 || vswing_v <= 0.0
             || tau_ns < 0.0 || t0_ns < 0.0 || noise_v < 0.0)
             $fatal(1, "vigil_comp_model: a gain, vc_v, vswing_v, a delay or noise_v in %s is out of range", path);
     endtask
@@ -127,7 +131,7 @@ module vigil_comp_model (
     // decision delay
     function automatic real delay_ns(input real overdrive);
         real drive;
-        drive = follower_gain * preamp_gain * ((overdrive < 0.0) ? -overdrive : overdrive);
+        drive = decision_gain * ((overdrive < 0.0) ? -overdrive : overdrive);
         if (drive >= vswing_v) return t0_ns;
         if (drive < vswing_v * 1e-12) drive = vswing_v * 1e-12;
         return t0_ns + tau_ns * $ln(vswing_v / drive);

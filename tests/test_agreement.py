@@ -54,7 +54,7 @@ def test_model_names_from_the_model():
     names = agreement.model_names((ROOT / "rtl" / "vigil_comp_model.sv").read_text())
     assert names[0] == "vos_v" and names[-1] == "seed"
     assert {"lsb_v", "gm_ratio", "vc_v", "dac_weight_6", "tau_ns"} <= set(names)
-    assert len(names) == 19 and "dac_weight_half" in names
+    assert len(names) == 20 and "dac_weight_half" in names
     with pytest.raises(MeasureError):
         agreement.model_names("module m; endmodule")
 

@@ -42,7 +42,7 @@ def test_count_rejects(output):
 def test_case_file_gives_every_model_parameter():
     text = rtl.plain_params((CASES / "typical_params.txt").read_text())
     names = [line.split()[0] for line in text.splitlines()]
-    assert len(names) == 19 and "#" not in text
+    assert len(names) == 20 and "#" not in text
     assert dict(line.split() for line in text.splitlines())["gm_ratio"] == "-0.5"
 
 

@@ -20,7 +20,7 @@ PARAMS = sweeps.read_params(CASES / "logic" / "typical_params.txt")
 # parameter files
 
 def test_read_params_takes_every_model_name():
-    assert len(PARAMS) == 19
+    assert len(PARAMS) == 20
     assert PARAMS["dac_weight_half"] == pytest.approx(0.485)
     assert PARAMS["gm_ratio"] == pytest.approx(-0.5)
 
@@ -97,13 +97,19 @@ def test_budget_weights_follow_the_gains():
     rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)}
     main_threshold = sweeps.pair_sigmas(kit, "nmos", 40, 0.5)[0]
     assert rows["main pair"][2] == pytest.approx(main_threshold / 0.85, rel=1e-9)
-    # the latch input pair is divided by the whole front end, 0.85 * 4
+    # the latch input pair is divided by the gain at the decision, the loads by the settled 0.85 * 4
     latch = sweeps.pair_sigmas(kit, "nmos", 4, 0.13)[0]
     assert rows["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
     assert rows["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 3.4, rel=1e-9)
     doubled = dict(PARAMS, preamp_gain=8.0)
     rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, 0.004, 0.27)}
-    assert rows_doubled["latch input pair"][2] == pytest.approx(latch / 6.8, rel=1e-9)
+    assert rows_doubled["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
+    assert rows_doubled["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 6.8, rel=1e-9)
+    halved = dict(PARAMS, decision_gain=1.7)
+    rows_halved = {row[0]: row for row in sweeps.budget_rows(kit, halved, 0.004, 0.27)}
+    assert rows_halved["latch input pair"][2] == pytest.approx(latch / 1.7, rel=1e-9)
+    assert rows_halved["latch PMOS cross pair"][2] == pytest.approx(2 * rows["latch PMOS cross pair"][2], rel=1e-9)
+    assert rows_halved["main pair"][2] == pytest.approx(rows["main pair"][2], rel=1e-9)
     total = sweeps.budget_total(list(rows.values()))
     assert 2e-3 < total < 6e-3
 

@@ -25,7 +25,8 @@ MODEL_BENCH = "signoff sim signoff/vigil.toml model --corner tt,slow,fast --samp
 DRAW_SEED = 2024
 NOISE_SEED = 700000
 UNIT_SIGMA = 0.0085     # DAC unit current, 50 mismatch samples of the whole DAC
-TRANSISTOR_SIGMA = 5.02e-3
+TRANSISTOR_SIGMA = 1.48e-3
+TRANSISTOR_SOURCE = "the schematic core with the equalizer that closes on the decision, in the note on mismatch samples across benches"
 TRANSISTOR_SAMPLES = 8
 RESIDUAL_LIMIT = 0.5e-3
 CYCLE_LIMIT = 160
@@ -122,13 +123,16 @@ OPERATING = {
 def budget_rows(kit, params, load_sigma, load_drop_v, operating=OPERATING):
     """Input-referred sigma of each matched pair (V), as (label, devices, threshold part, factor part).
 
-    params gives follower_gain, preamp_gain and gm_ratio (the model's own
-    figures), load_sigma is the relative sigma of one preamp load resistor and
-    load_drop_v the drop across it.
+    params gives follower_gain, preamp_gain, decision_gain and gm_ratio (the
+    model's own figures), load_sigma is the relative sigma of one preamp load
+    resistor and load_drop_v the drop across it. The latch pairs are referred
+    through the gain that the front end has reached when the latch fires, the
+    others through the settled gain.
     """
     value = {key: figure for key, (figure, _) in operating.items()}
     follower = params["follower_gain"]
     front_end = follower * params["preamp_gain"]
+    decision = params["decision_gain"]
     auxiliary = abs(params["gm_ratio"])
     latch = value["latch_pair_weight"]
     entries = [
@@ -141,9 +145,9 @@ def budget_rows(kit, params, load_sigma, load_drop_v, operating=OPERATING):
         ("bleed sources", "vigil_preamp", "M11", "M12",
          value["gm_id_bleed"] * value["bleed_over_main_current"] / (value["gm_id_main"] * follower),
          value["bleed_over_main_current"] / (value["gm_id_main"] * follower)),
-        ("latch input pair", "vigil_latch", "M6", "M7", 1.0 / front_end, value["latch_overdrive_half_v"] / front_end),
-        ("latch NMOS cross pair", "vigil_latch", "M8", "M9", latch / front_end, latch * value["latch_overdrive_half_v"] / front_end),
-        ("latch PMOS cross pair", "vigil_latch", "M10", "M11", latch / front_end, latch * value["latch_overdrive_half_v"] / front_end),
+        ("latch input pair", "vigil_latch", "M6", "M7", 1.0 / decision, value["latch_overdrive_half_v"] / decision),
+        ("latch NMOS cross pair", "vigil_latch", "M8", "M9", latch / decision, latch * value["latch_overdrive_half_v"] / decision),
+        ("latch PMOS cross pair", "vigil_latch", "M10", "M11", latch / decision, latch * value["latch_overdrive_half_v"] / decision),
     ]
     rows = []
     for label, cell, first, second, threshold_weight, factor_weight in entries:
@@ -545,13 +549,13 @@ def offset_report(arguments, prepared, kit, load_sigma, load_drop):
         "",
         generated_line(arguments),
         "",
-        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Each matched pair contributes the kit's threshold mismatch (`delvto`) over the root of its gate area, and its current-factor mismatch (`factuo` over the root of the area, with the per-device width and length errors `dw` and `dl`), weighted by what one volt or one part of current at that pair is worth at the comparator input. The kit's coefficients are read from {KIT_MISMATCH.name}: nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, dw {kit['nmos']['dw'] * 1e9:g} nm and dl {kit['nmos']['dl'] * 1e9:g} nm a device. Device sizes come from the schematics. The follower and preamp gains and the auxiliary to main gm ratio are the model's own parameters at each corner, from {source_words(arguments)}.",
+        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Each matched pair contributes the kit's threshold mismatch (`delvto`) over the root of its gate area, and its current-factor mismatch (`factuo` over the root of the area, with the per-device width and length errors `dw` and `dl`), weighted by what one volt or one part of current at that pair is worth at the comparator input. The kit's coefficients are read from {KIT_MISMATCH.name}: nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, dw {kit['nmos']['dw'] * 1e9:g} nm and dl {kit['nmos']['dl'] * 1e9:g} nm a device. Device sizes come from the schematics. The follower and preamp gains, the front end's gain when the latch fires (`decision_gain`, which refers the three latch pairs to the input) and the auxiliary to main gm ratio are the model's own parameters at each corner, from {source_words(arguments)}.",
         "",
         f"The preamp loads were run on the kit: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (deck written and run by the sweep under {Path(arguments.work) / 'offset' / 'rppd'}). The same figure serves every corner.",
         "",
         f"## Budget at {reference}",
         "",
-        f"With a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}:",
+        f"With a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g}, a gain at the decision of {params['decision_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}:",
         "",
         "| Pair | Devices | Threshold part (mV) | Current-factor part (mV) |",
         "|---|---|---|---|",
@@ -574,16 +578,18 @@ def offset_report(arguments, prepared, kit, load_sigma, load_drop):
         "",
         "## Against the transistors",
         "",
-        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt (the Results table of the VIGIL-COMP overview). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
-        + ("It lies inside that interval." if low <= sigma <= high else
-           "It lies outside that interval, so the budget misses part of the offset or weights a part too lightly. This comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
+        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt ({TRANSISTOR_SOURCE}). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
+        + ("It lies inside that interval" if low <= sigma <= high else
+           "It lies outside that interval, so the budget misses part of the offset or weights a part too lightly")
+        + (", and within 20 % of the transistors' figure." if abs(sigma / TRANSISTOR_SIGMA - 1) <= 0.2 else
+           ", and more than 20 % from the transistors' figure, so this comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
         "",
         "## Corners",
         "",
         f"{arguments.draws} draws a corner (seed {DRAW_SEED}, numpy default_rng) about the corner's `vos_v`. The trim range is the search's reach at full scale with the corner's own weights, printed by the model in tb/vigil_cal_sweep_tb.sv.",
         "",
-        "| Corner | Follower gain | Preamp gain | gm ratio | Derived sigma (mV) | vos_v (mV) | Draws' sigma (mV) | Largest draw (mV) | Trim range (mV) | Draws beyond it |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Follower gain | Preamp gain | Gain at the decision | gm ratio | Derived sigma (mV) | vos_v (mV) | Draws' sigma (mV) | Largest draw (mV) | Trim range (mV) | Draws beyond it |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, item in prepared.items():
         figures = item["params"]
@@ -591,7 +597,7 @@ def offset_report(arguments, prepared, kit, load_sigma, load_drop):
         positive, negative = item["trim_range"]
         beyond = int(np.count_nonzero((offsets < -positive) | (offsets > -negative)))
         out.append(f"| {corner} | {figures['follower_gain']:.4f} | {figures['preamp_gain']:.3f} | "
-                   f"{abs(figures['gm_ratio']):.4f} | {item['sigma'] * 1e3:.2f} | {figures['vos_v'] * 1e3:.2f} | "
+                   f"{figures['decision_gain']:.3f} | {abs(figures['gm_ratio']):.4f} | {item['sigma'] * 1e3:.2f} | {figures['vos_v'] * 1e3:.2f} | "
                    f"{offsets.std() * 1e3:.2f} | {np.abs(offsets).max() * 1e3:.2f} | "
                    f"{negative * 1e3:.2f} to {positive * 1e3:.2f} | {beyond} |")
     out += [
