@@ -119,6 +119,25 @@ sweep-offset: $(SWEEP_MODEL)
 sweep-dnl:
 	$(SWEEP_RUN) dnl --out doc/sweeps/dnl.md
 
+# calibration yield: the offset and trim benches' mismatch samples at the
+# sign-off corners and two hot crossings, by hand and outside CI. The report
+# is written before the target fails on a margin that is not positive.
+YIELD := build/yield
+YIELD_CONFIG ?= signoff/vigil_crossings.toml
+YIELD_CASES ?= tt,slow,fast,ss_hot,ff_low
+YIELD_SAMPLES ?= 8
+YIELD_JOBS ?= 3
+YIELD_REPORT ?= doc/sweeps/calibration_yield.md
+YIELD_SIM = signoff sim $(YIELD_CONFIG) offset trim --corner $(YIELD_CASES) --samples $(YIELD_SAMPLES) \
+  -j $(YIELD_JOBS) --out $(YIELD)/run
+
+.PHONY: yield
+yield: all
+	@mkdir -p $(YIELD)
+	$(YIELD_SIM) > $(YIELD)/run.log
+	$(PYTHON) -m vigil.calibration_yield --run $(YIELD)/run --cases $(YIELD_CASES) --samples $(YIELD_SAMPLES) \
+	  --command "$(strip $(YIELD_SIM))" --out $(YIELD_REPORT)
+
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models
 KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
