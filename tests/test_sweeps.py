@@ -298,3 +298,21 @@ def test_testbench_rejects_a_garbled_draw(tmp_path):
         rtl.simulate(program, tmp_path, [f"+sweep_params={CASES / 'logic' / 'typical_params.txt'}",
                                          f"+sweep_draws={draws}", f"+sweep_out={tmp_path / 'out.txt'}",
                                          "+sweep_seed=1"])
+
+
+def test_offset_report_judges_the_transistors_figure(monkeypatch, tmp_path):
+    kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
+    rows = sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)
+    sigma = sweeps.budget_total(rows)
+    entry = {"path": tmp_path / "p", "params": PARAMS, "rows": rows, "sigma": sigma,
+             "offsets": np.zeros(4), "weights": None, "trim_range": (0.03, -0.03)}
+    arguments = type("Arguments", (), {"case": str(CASES / "logic" / "typical_params.txt"), "draws": 4,
+                                       "work": str(tmp_path), "argv": []})()
+    monkeypatch.setattr(sweeps, "revision", lambda: "commit test")
+    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.1)
+    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    assert "It is within 20 % of the transistors' figure." in text
+    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.5)
+    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    assert "more than 20 % from the transistors' figure" in text
+    assert "| Gain at the decision |" in text and "| 3.400 |" in text

@@ -579,10 +579,10 @@ def offset_report(arguments, prepared, kit, load_sigma, load_drop):
         "## Against the transistors",
         "",
         f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt ({TRANSISTOR_SOURCE}). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
-        + ("It lies inside that interval" if low <= sigma <= high else
-           "It lies outside that interval, so the budget misses part of the offset or weights a part too lightly")
-        + (", and within 20 % of the transistors' figure." if abs(sigma / TRANSISTOR_SIGMA - 1) <= 0.2 else
-           ", and more than 20 % from the transistors' figure, so this comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
+        + ("It lies inside that interval. " if low <= sigma <= high else
+           "It lies outside that interval, so the budget misses part of the offset or weights a part wrongly. ")
+        + ("It is within 20 % of the transistors' figure." if abs(sigma / TRANSISTOR_SIGMA - 1) <= 0.2 else
+           "It is more than 20 % from the transistors' figure, so this comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
         "",
         "## Corners",
         "",
