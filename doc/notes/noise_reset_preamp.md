@@ -73,7 +73,18 @@ On the schematic core (a local copy of `signoff/vigil.toml` without the drawn co
 | latch part at the input | 0.032 mV | 0.029 mV | 0.050 mV |
 | latch decisions | 696 | 696 | 696 |
 
-With the preamp amplifying for the whole low phase, it reaches 94 % or more of its settled gain 0.2 ns after the edge, so the estimate moves from the DC figure by 6 % at slow and not at all at tt and fast. At tt and fast the gain 0.2 ns after the edge is 2 % and 5 % above the settled gain. We have not traced this. The latch has started to integrate by then, and its input pair's gate-drain capacitance kicks the preamp outputs in the direction of the decision, which would look like extra gain.
+At the two hot crossings of the note on crossings, `signoff sim signoff/vigil_crossings_schematic.toml noise --corner ss_hot,ff_low --samples 0 -j 2` (the crossings configuration on the same local copy) gave:
+
+| Figure | ss_hot | ff_low |
+|---|---|---|
+| noise_mv | 0.280 | 0.279 |
+| noise_dc_gain_mv | 0.266 | 0.279 |
+| decision_gain | 5.76 | 5.28 |
+| settled_gain | 6.07 | 5.16 |
+| front_end_growth | 1.053 | 1 |
+| latch input sigma | 0.316 +/- 0.018 mV | 0.246 +/- 0.014 mV |
+
+With the preamp amplifying for the whole low phase, it reaches 94 % or more of its settled gain 0.2 ns after the edge at every case, so the estimate moves from the DC figure by 6 % at slow, 5 % at ss_hot and not at all at tt, fast and ff_low. At tt, fast and ff_low the gain 0.2 ns after the edge is 2 %, 5 % and 2 % above the settled gain. We have not traced this. The latch has started to integrate by then, and its input pair's gate-drain capacitance kicks the preamp outputs in the direction of the decision, which would look like extra gain.
 
 The model bench measures the same two gains about its own trip point and refers its `noise_v` the same way, with its latch term still estimated from the input device's density over the regeneration time constant. In `signoff sim signoff/vigil_schematic.toml model --corner tt,slow,fast --samples 0` it gave 0.239, 0.204 and 0.296 mV.
 
