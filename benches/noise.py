@@ -325,9 +325,8 @@ def gain_reads(wave, vddd, trip, clocked):
     output = wave["prep"] - wave["pren"]
     source = wave["srcp"] - wave["srcn"]
     if clocked:
-        times = measure.rising_edges(wave["time"], wave["clk"], vddd / 2)
         values = measure.edge_samples(wave["time"], wave["clk"], output, vddd, GAIN_DELAY, reads)
-        times = measure.sample_at(wave["time"], wave["time"], times) + GAIN_DELAY
+        times = measure.rising_edges(wave["time"], wave["clk"], vddd / 2) + GAIN_DELAY
     else:
         if np.ptp(wave["clk"]) > vddd / 2:
             raise measure.MeasureError("the clock moved in the still run")

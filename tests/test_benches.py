@@ -142,6 +142,7 @@ def test_other_errors_still_fail():
 
 import numpy as np  # noqa: E402
 import noise  # noqa: E402
+from vigil import measure  # noqa: E402
 from vigil.measure import MeasureError  # noqa: E402
 
 DRAWN = """* vigil_core, extracted by Magic
@@ -259,3 +260,38 @@ def test_latch_source_puts_noise_near_the_rising_edge_only():
         assert np.std(value[inside] - 0.9 - levels[index] / 2) > 0.3e-3
     negative = noise.latch_source(levels, 0.9, "n", window, values)
     assert negative.startswith("vnoisen inp_noisy_n 0 pwl(0 0.89995 ")
+
+
+def synthetic_gain_run(trip, clocked, gain, step=5e-12):
+    """The gain decks' waveforms for a stage that follows the source at once with a known gain."""
+    levels = noise.gain_levels(trip)
+    corners, reads, stop = noise.gain_schedule(levels, clocked)
+    time = np.arange(0, stop, step)
+    times, values = zip(*corners)
+    source = np.interp(time, times, values)
+    clock = np.zeros_like(time)
+    if clocked:
+        for edge in reads:
+            clock[(time >= edge + 40e-12) & (time < edge + noise.PERIOD / 2)] = 1.2
+    output = gain * (source - trip) + 0.01
+    return {"time": time, "clk": clock, "srcp": 0.3 + source / 2, "srcn": 0.3 - source / 2,
+            "prep": 0.9 + output / 2, "pren": 0.9 - output / 2}
+
+
+@pytest.mark.parametrize("clocked", [True, False])
+def test_gain_reads_give_a_known_gain(clocked):
+    wave = synthetic_gain_run(-1e-3, clocked, 5.5)
+    outputs, inputs = noise.gain_reads(wave, 1.2, -1e-3, clocked)
+    assert len(outputs) == noise.GAIN_READS
+    assert measure.alternating_gain(outputs, inputs) == pytest.approx(5.5, rel=1e-3)
+
+
+def test_gain_reads_with_a_stray_clock_or_swapped_outputs_fail():
+    still = synthetic_gain_run(0.0, False, 5.5)
+    still["clk"][(still["time"] > 20e-9) & (still["time"] < 22.5e-9)] = 1.2
+    with pytest.raises(MeasureError):
+        noise.gain_reads(still, 1.2, 0.0, False)
+    swapped = synthetic_gain_run(0.0, True, 5.5)
+    swapped["prep"], swapped["pren"] = swapped["pren"], swapped["prep"]
+    with pytest.raises(MeasureError):
+        measure.alternating_gain(*noise.gain_reads(swapped, 1.2, 0.0, True))
