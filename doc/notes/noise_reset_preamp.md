@@ -49,11 +49,11 @@ The inputs alternate in sign every cycle. The pilot spreads them over +/-0.1 to 
 ## What it leaves out
 
 - The switch's kT/C at release. The equalizer's noise is held on the output capacitance when it opens and then decays as e^-x while the preamp's own noise builds. At g close to 1 it has gone by the decision, but at g = 0.44 it would add about (kT/C) e^-2x at the output.
-- Flicker noise. The factor treats every part as white. Noise well below 1 / tau passes like the signal, so its factor is 1 and the estimate overstates it.
+- Flicker noise. The factor treats every part as white. Noise well below the preamp's bandwidth passes like the signal, so its factor is 1 and the estimate overstates it.
 - A second pole. The followers' pole makes the early response S-shaped. The signal is measured, so g is right, but the noise's build-up is taken from the single-pole law.
 - The latch's own dynamics against the preamp's. The latch term uses the gain 0.2 ns after the edge, where the latch is integrating, and treats the preamp's output as still during that time.
 - The drawn latch. The latch term comes from the latch's schematic with the wire loads of the core, because the extracted core is flat.
-- Correlation between cycles, since the equalizer resets the preamp every cycle.
+- Correlation between decisions. The probit fit takes every decision as independent, which holds for the white noise because the equalizer resets the preamp and the precharge resets the latch each cycle.
 
 ## Results
 
