@@ -12,9 +12,10 @@ PERIOD = 5e-9
 CYCLES = 2
 SPAN = 30e-3
 STEPS = 11
+RETRY_STEP = 0.2e-9
 
 
-def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False):
+def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False, max_step=0.5e-9):
     """One short transient at a fixed input; the last evaluation is the decision.
 
     The first evaluation starts from the operating point's latch state, so
@@ -48,7 +49,7 @@ xckbuf clk ck vddd 0 sg13g2_buf_4
 {bench.flop_loads(vddd)}
 
 .control
-tran 50p {stop + PERIOD / 2} 0 0.5n
+tran 50p {stop + PERIOD / 2} 0 {max_step:.3g}
 meas tran decision find v(outp) at={stop + 0.25 * PERIOD}
 echo latched $&decision
 .endc
@@ -57,9 +58,19 @@ echo latched $&decision
 
 
 def decider(vdd, vddd, folder, name, **options):
-    """A function vin -> 0/1 that runs one transient a call."""
+    """A function vin -> 0/1 that runs one transient a call.
+
+    A run that stops with a timestep too small is run once more on a finer
+    maximum step. At ff, 1.08 V and 85 C one mismatch sample stopped this way
+    while the equalizer closed on a slow decision.
+    """
     def decide(vin):
-        output = bench.run(folder, name, deck(vdd, vddd, vin, **options))
+        try:
+            output = bench.run(folder, name, deck(vdd, vddd, vin, **options))
+        except bench.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            output = bench.run(folder, name, deck(vdd, vddd, vin, max_step=RETRY_STEP, **options))
         rows = bench.values(output, "latched")
         if len(rows) != 1 or len(rows[0]) != 1:
             raise bench.SimulationError(f"{name}: no decision read")

@@ -295,3 +295,42 @@ def test_gain_reads_with_a_stray_clock_or_swapped_outputs_fail():
     swapped["prep"], swapped["pren"] = swapped["pren"], swapped["prep"]
     with pytest.raises(MeasureError):
         measure.alternating_gain(*noise.gain_reads(swapped, 1.2, 0.0, True))
+
+
+# offset bench: one retry on a finer step
+
+import offset  # noqa: E402
+
+
+def scripted_runs(monkeypatch, answers):
+    decks = []
+
+    def run(folder, name, text, allow_errors=False):
+        decks.append(text)
+        answer = answers[len(decks) - 1]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(offset.bench, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    return decks
+
+
+def test_offset_retries_a_stopped_run_on_a_finer_step(monkeypatch):
+    stopped = bench.SimulationError("offset: Timestep too small; see offset.log")
+    decks = scripted_runs(monkeypatch, [stopped, "latched 1.1\n"])
+    assert offset.decider(1.2, 1.2, ".", "offset")(1e-3) == 1
+    assert " 0 5e-10\n" in decks[0] and " 0 2e-10\n" in decks[1]
+
+
+@pytest.mark.parametrize("answers", [
+    [bench.SimulationError("offset: Timestep too small"), bench.SimulationError("offset: Timestep too small")],
+    [bench.SimulationError("offset: Error: unknown subckt"), "latched 1.1\n"],
+    ["no decision here\n"],
+])
+def test_offset_fails_when_the_retry_cannot_help(monkeypatch, answers):
+    scripted_runs(monkeypatch, answers)
+    with pytest.raises(bench.SimulationError):
+        offset.decider(1.2, 1.2, ".", "offset")(1e-3)
