@@ -142,6 +142,7 @@ def test_other_errors_still_fail():
 
 import numpy as np  # noqa: E402
 import noise  # noqa: E402
+from vigil import measure  # noqa: E402
 from vigil.measure import MeasureError  # noqa: E402
 
 DRAWN = """* vigil_core, extracted by Magic
@@ -206,3 +207,130 @@ def test_noise_netlist_without_the_cell_fails():
         noise.core_groups("* empty\n")
     with pytest.raises(MeasureError):
         noise.subcircuit_text(DRAWN, "vigil_latch")
+
+
+# noise bench: gain reads and latch levels
+
+def test_gain_reads_fall_inside_their_levels():
+    levels = noise.gain_levels(-1e-3)
+    assert len(levels) == noise.GAIN_WARM + noise.GAIN_READS
+    assert all(abs(abs(level + 1e-3) - noise.GAIN_SWING) < 1e-12 for level in levels)
+    assert all(a * b < 0 for a, b in zip(np.subtract(levels, -1e-3)[:-1], np.subtract(levels, -1e-3)[1:]))
+    for clocked in (True, False):
+        corners, reads, stop = noise.gain_schedule(levels, clocked)
+        hold = 1 if clocked else noise.STILL_HOLD
+        for index, read in enumerate(reads + noise.GAIN_DELAY):
+            start = (index * hold + 0.5) * noise.PERIOD + noise.EDGE
+            assert start < read < start + hold * noise.PERIOD - noise.EDGE
+            # the source holds the level at the read
+            times, values = zip(*corners)
+            assert np.interp(read, times, values) == pytest.approx(levels[index])
+        assert stop > reads[-1] + noise.GAIN_DELAY
+    # a still read comes at least three periods after its change
+    _, reads, _ = noise.gain_schedule(levels, False)
+    assert reads[0] - 0.5 * noise.PERIOD >= 3 * noise.PERIOD
+
+
+def test_latch_levels_alternate_about_the_pilot():
+    pilot = noise.latch_levels()
+    assert len(pilot) == noise.LATCH_WARM + noise.PILOT_CYCLES
+    body = np.array(pilot[noise.LATCH_WARM:])
+    assert np.all(body[:-1] * body[1:] < 0)
+    levels = np.array(noise.latch_levels((0.1e-3, 0.2e-3))[noise.LATCH_WARM:]) - 0.1e-3
+    assert len(levels) == noise.MAIN_CYCLES
+    assert sorted(set(np.round(np.abs(levels) / 0.2e-3, 9))) == noise.MAIN_LEVELS
+    assert np.all(levels[:-1] * levels[1:] < 0)
+
+
+def test_latch_source_puts_noise_near_the_rising_edge_only():
+    levels = [1e-4, -1e-4, 2e-4]
+    window, values = noise.noise_samples(len(levels), 1e-3, np.random.default_rng(1))
+    line = noise.latch_source(levels, 0.9, "p", window, values)
+    numbers = np.array(line[line.index("pwl(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    time, value = numbers[:, 0], numbers[:, 1]
+    assert np.all(np.diff(time) > 0)
+    # at each falling edge the level steps, with no noise on it
+    for index in range(1, len(levels)):
+        after = np.interp(index * noise.PERIOD + 2 * noise.EDGE, time, value)
+        assert after == pytest.approx(0.9 + levels[index] / 2)
+    # the noise sits within the window about each rising edge
+    for index in range(len(levels)):
+        rising = (index + 0.5) * noise.PERIOD
+        inside = (time > rising + window[0]) & (time < rising + window[-1])
+        assert np.std(value[inside] - 0.9 - levels[index] / 2) > 0.3e-3
+    negative = noise.latch_source(levels, 0.9, "n", window, values)
+    assert negative.startswith("vnoisen inp_noisy_n 0 pwl(0 0.89995 ")
+
+
+def synthetic_gain_run(trip, clocked, gain, step=5e-12):
+    """The gain decks' waveforms for a stage that follows the source at once with a known gain."""
+    levels = noise.gain_levels(trip)
+    corners, reads, stop = noise.gain_schedule(levels, clocked)
+    time = np.arange(0, stop, step)
+    times, values = zip(*corners)
+    source = np.interp(time, times, values)
+    clock = np.zeros_like(time)
+    if clocked:
+        for edge in reads:
+            clock[(time >= edge + 40e-12) & (time < edge + noise.PERIOD / 2)] = 1.2
+    output = gain * (source - trip) + 0.01
+    return {"time": time, "clk": clock, "srcp": 0.3 + source / 2, "srcn": 0.3 - source / 2,
+            "prep": 0.9 + output / 2, "pren": 0.9 - output / 2}
+
+
+@pytest.mark.parametrize("clocked", [True, False])
+def test_gain_reads_give_a_known_gain(clocked):
+    wave = synthetic_gain_run(-1e-3, clocked, 5.5)
+    outputs, inputs = noise.gain_reads(wave, 1.2, -1e-3, clocked)
+    assert len(outputs) == noise.GAIN_READS
+    assert measure.alternating_gain(outputs, inputs) == pytest.approx(5.5, rel=1e-3)
+
+
+def test_gain_reads_with_a_stray_clock_or_swapped_outputs_fail():
+    still = synthetic_gain_run(0.0, False, 5.5)
+    still["clk"][(still["time"] > 20e-9) & (still["time"] < 22.5e-9)] = 1.2
+    with pytest.raises(MeasureError):
+        noise.gain_reads(still, 1.2, 0.0, False)
+    swapped = synthetic_gain_run(0.0, True, 5.5)
+    swapped["prep"], swapped["pren"] = swapped["pren"], swapped["prep"]
+    with pytest.raises(MeasureError):
+        measure.alternating_gain(*noise.gain_reads(swapped, 1.2, 0.0, True))
+
+
+# offset bench: one retry on a finer step
+
+import offset  # noqa: E402
+
+
+def scripted_runs(monkeypatch, answers):
+    decks = []
+
+    def run(folder, name, text, allow_errors=False):
+        decks.append(text)
+        answer = answers[len(decks) - 1]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(offset.bench, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    return decks
+
+
+def test_offset_retries_a_stopped_run_on_a_finer_step(monkeypatch):
+    stopped = bench.SimulationError("offset: Timestep too small; see offset.log")
+    decks = scripted_runs(monkeypatch, [stopped, "latched 1.1\n"])
+    assert offset.decider(1.2, 1.2, ".", "offset")(1e-3) == 1
+    assert " 0 5e-10\n" in decks[0] and " 0 2e-10\n" in decks[1]
+
+
+@pytest.mark.parametrize("answers", [
+    [bench.SimulationError("offset: Timestep too small"), bench.SimulationError("offset: Timestep too small")],
+    [bench.SimulationError("offset: Error: unknown subckt"), "latched 1.1\n"],
+    ["no decision here\n"],
+])
+def test_offset_fails_when_the_retry_cannot_help(monkeypatch, answers):
+    scripted_runs(monkeypatch, answers)
+    with pytest.raises(bench.SimulationError):
+        offset.decider(1.2, 1.2, ".", "offset")(1e-3)

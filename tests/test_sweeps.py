@@ -20,7 +20,7 @@ PARAMS = sweeps.read_params(CASES / "logic" / "typical_params.txt")
 # parameter files
 
 def test_read_params_takes_every_model_name():
-    assert len(PARAMS) == 19
+    assert len(PARAMS) == 20
     assert PARAMS["dac_weight_half"] == pytest.approx(0.485)
     assert PARAMS["gm_ratio"] == pytest.approx(-0.5)
 
@@ -97,13 +97,19 @@ def test_budget_weights_follow_the_gains():
     rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)}
     main_threshold = sweeps.pair_sigmas(kit, "nmos", 40, 0.5)[0]
     assert rows["main pair"][2] == pytest.approx(main_threshold / 0.85, rel=1e-9)
-    # the latch input pair is divided by the whole front end, 0.85 * 4
+    # the latch input pair is divided by the gain at the decision, the loads by the settled 0.85 * 4
     latch = sweeps.pair_sigmas(kit, "nmos", 4, 0.13)[0]
     assert rows["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
     assert rows["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 3.4, rel=1e-9)
     doubled = dict(PARAMS, preamp_gain=8.0)
     rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, 0.004, 0.27)}
-    assert rows_doubled["latch input pair"][2] == pytest.approx(latch / 6.8, rel=1e-9)
+    assert rows_doubled["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
+    assert rows_doubled["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 6.8, rel=1e-9)
+    halved = dict(PARAMS, decision_gain=1.7)
+    rows_halved = {row[0]: row for row in sweeps.budget_rows(kit, halved, 0.004, 0.27)}
+    assert rows_halved["latch input pair"][2] == pytest.approx(latch / 1.7, rel=1e-9)
+    assert rows_halved["latch PMOS cross pair"][2] == pytest.approx(2 * rows["latch PMOS cross pair"][2], rel=1e-9)
+    assert rows_halved["main pair"][2] == pytest.approx(rows["main pair"][2], rel=1e-9)
     total = sweeps.budget_total(list(rows.values()))
     assert 2e-3 < total < 6e-3
 
@@ -292,3 +298,21 @@ def test_testbench_rejects_a_garbled_draw(tmp_path):
         rtl.simulate(program, tmp_path, [f"+sweep_params={CASES / 'logic' / 'typical_params.txt'}",
                                          f"+sweep_draws={draws}", f"+sweep_out={tmp_path / 'out.txt'}",
                                          "+sweep_seed=1"])
+
+
+def test_offset_report_judges_the_transistors_figure(monkeypatch, tmp_path):
+    kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
+    rows = sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)
+    sigma = sweeps.budget_total(rows)
+    entry = {"path": tmp_path / "p", "params": PARAMS, "rows": rows, "sigma": sigma,
+             "offsets": np.zeros(4), "weights": None, "trim_range": (0.03, -0.03)}
+    arguments = type("Arguments", (), {"case": str(CASES / "logic" / "typical_params.txt"), "draws": 4,
+                                       "work": str(tmp_path), "argv": []})()
+    monkeypatch.setattr(sweeps, "revision", lambda: "commit test")
+    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.1)
+    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    assert "It is within 20 % of the transistors' figure." in text
+    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.5)
+    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    assert "more than 20 % from the transistors' figure" in text
+    assert "| Gain at the decision |" in text and "| 3.400 |" in text
