@@ -198,17 +198,21 @@ C {lab_pin.sym} 1420 -160 0 1 {name=l71 lab=VDDA}
 C {lab_pin.sym} 1420 -60 0 1 {name=l72 lab=VDDA}
 T {preamp output equalizer} -1000 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NOR of SP and SN as two stacks with the inputs in opposite order, so SP and SN see the same load; 2u PMOS open the equalizer as the precharge lifts XP and XN} -260 520 0 0 0.15 0.15 {}
+T {NOR of SP and SN as two stacks with the inputs in opposite order, so SP and SN see the same load; 2u PMOS, M41 sets the opening delay} -260 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 690 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 600 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 690 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 600 0 0 {name=M41 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 0.5/1, always on: slows the rise of EQN, so the equalizer opens 0.9 ns after the falling edge at slow (0.6 ns at fast), once the front end is back from a full-scale input. Closing still goes through M38 and M39 at full speed} -760 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} -580 600 0 0 {name=l118 lab=VSSA}
+C {lab_pin.sym} -540 570 0 1 {name=l119 lab=EQR}
+C {lab_pin.sym} -540 600 0 1 {name=l120 lab=VDDA}
+C {lab_pin.sym} -540 630 0 1 {name=l121 lab=EQN}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 810 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1u each, fast pull-down: the equalizer closes one gate after the SR stage flips} -260 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 810 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 630 -280 660 {}
 N -80 630 -80 660 {}
-N -280 720 -280 750 {}
-N -80 720 -80 750 {}
 N -280 750 -80 750 {}
 N -80 750 0 750 {}
 N -280 750 -280 780 {}
@@ -226,12 +230,14 @@ C {lab_pin.sym} -120 600 0 0 {name=l110 lab=SN}
 C {lab_pin.sym} -120 690 0 0 {name=l111 lab=SP}
 C {lab_pin.sym} -320 810 0 0 {name=l112 lab=SP}
 C {lab_pin.sym} -120 810 0 0 {name=l113 lab=SN}
+C {lab_pin.sym} -280 720 0 1 {name=l122 lab=EQR}
+C {lab_pin.sym} -80 720 0 1 {name=l123 lab=EQR}
 C {lab_pin.sym} -280 810 0 1 {name=l114 lab=VSSA}
 C {lab_pin.sym} -280 840 0 1 {name=l115 lab=VSSA}
 C {lab_pin.sym} -80 810 0 1 {name=l116 lab=VSSA}
 C {lab_pin.sym} -80 840 0 1 {name=l117 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M40 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS 8u in one finger, so both outputs see the same diffusion; shorts the preamp outputs from the decision to the next precharge, so the preamp amplifies for the whole low phase from zero} 240 645 0 0 0.15 0.15 {}
+T {PMOS 8u in one finger, so both outputs see the same diffusion; shorts the preamp outputs from the decision until shortly after the next precharge, so the preamp amplifies for most of the low phase from zero} 240 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 670 0 1 {name=l97 lab=INP}
 C {lab_pin.sym} 220 730 0 1 {name=l98 lab=INN}
 C {lab_pin.sym} 180 700 0 0 {name=l99 lab=EQN}
