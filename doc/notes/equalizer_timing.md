@@ -16,7 +16,7 @@ With the NOR as first drawn (four 2u/0.13 PMOS) the chain bench on the schematic
 
 ## Measuring it
 
-Two hand decks were built from the decision bench (inputs through 2 kohm, changing at the falling clock edge, kit clock buffer and flop loads, code 0) and run as extra command benches of that local configuration.
+Two hand decks were built from the decision bench (inputs through 2 kohm, changing at the falling clock edge, kit clock buffer and flop loads, code 0) and run as extra command benches of that local configuration. They are design aids and not part of the project's benches.
 
 - Gain at the decision. The input alternates +/-2 mV each cycle. The decision gain is the step of the differential preamp output 0.2 ns after each rising edge over the step of the input. The settled gain is the same ratio with the clock held low and the input held 20 ns a level.
 - Recovery. Four cycles at +/-1.17 mV, then +0.6 V, -1.17 mV, -0.6 V, +1.17 mV, +0.3 V, -1.17 mV, -0.3 V, +1.17 mV, the same sequence as the chain bench after calibration. The deck runs it once with the overload cycles and once with +/-1.17 mV in their place, saves the pins, follower gates and outputs, the preamp's cascode sources and tail, the DAC lines, the bias lines and EQN, and prints the preamp output 0.2 ns after each rising edge for both. The residue below is the difference between the two for the cycle after +0.6 V. The correct output there is about -8 mV at slow, -7 mV at tt and -6 mV at fast.
@@ -31,7 +31,7 @@ A DC sweep of the input at slow (clock held low) shows the order in which device
 
 ## Attempts
 
-Every attempt was first run on the recovery deck. Residue is in mV at the preamp output, for the cycles after +0.6, -0.6, +0.3 and -0.3 V; wrong counts those four cycles. Attempts marked diagnostic used ideal elements or changed the bench and were never candidates.
+Every attempt was first run on the recovery deck. Residue is in mV at the preamp output, for the cycles after +0.6, -0.6, +0.3 and -0.3 V; wrong counts those four cycles. Attempts marked diagnostic used ideal elements (a behavioural current source of 50 mS beyond the clamp voltage) or changed the bench, and were never candidates.
 
 | Attempt | Corner | Release | Residue | Wrong |
 |---|---|---|---|---|
@@ -78,4 +78,25 @@ M41 (PMOS, W/L 0.5/1, one finger, source EQR, drain EQN, gate VSSA, body VDDA) n
 | decision time, NOR as drawn | 0.445 ns | 0.869 ns | 0.306 ns |
 | decision time, with M41 | 0.440 ns | 0.861 ns | 0.304 ns |
 
-The decision gain can exceed the settled gain at tt and fast because the latch's input pair starts to pull the preamp outputs apart as soon as the tail turns on. The gains come from the gain deck (`signoff sim signoff/vigil_schematic.toml gain --corner tt --samples 0`, the same at slow and fast) and the decision times from the decision bench run the same way. The settled gains agree with the 6.51, 8.25 and 4.97 measured on the drawn core with the clock still.
+At the rising edge itself the gain is 6.18, 7.77 and 4.74. It keeps growing for the next 0.2 ns and ends slightly above the settled gain at tt and fast, probably because the latch's input pair starts to pull the preamp outputs apart once its tail turns on (not checked). The gains come from the gain deck (`signoff sim signoff/vigil_schematic.toml gain --corner tt --samples 0`, the same at slow and fast) and the decision times from the decision bench run the same way. The settled gains agree with the 6.51, 8.25 and 4.97 measured on the drawn core with the clock still.
+
+Wiring on EQN will open the equalizer later in the drawn core. With 15 fF added on EQN and 5 fF on EQR in the schematic netlist, the decision gain fell to 0.90 of the settled gain at slow and 0.99 at fast, and the recovery deck still decided every cycle right at both corners, with the outputs after the overloads 0.8 to 3.7 mV beyond the static case, in the direction of the new input. That residue would count against a small input of the same sign as the overload before it, an order that the chain bench does not apply.
+
+## Results on the schematic core
+
+Every figure below comes from the schematic core (preamp and latch from `cells/vigil_core.sch`, with no wire loads) and the schematics of the other leaves, through the local configuration described above.
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| chain wrong_decisions (recovery, full scale) | 0 (0, 0) | 0 (0, 0) in each of 4 samples | 0 (0, 0) |
+| residual offset | 0.15 mV | 0.05 to 0.15 mV | 0.15 mV |
+| calibration cycles | 155 | 155 | 155 |
+| power | 0.726 mW | 0.595 to 0.610 mW | 0.846 mW |
+| decision time | 0.440 ns | 0.861 ns | 0.304 ns |
+| noise (estimate) | 0.237 mV | | 0.284 mV |
+| kickback, single-ended | 0.095 mV | | 0.143 mV |
+| trim range, largest step | 33.40 mV, 0.274 mV | 32.28 mV, 0.272 mV | |
+
+The chain ran with `signoff sim signoff/vigil_schematic.toml chain --corner slow` (four mismatch samples) and with `--samples 0` at tt and fast, the other rows with `--samples 0` at the corners shown. Power at tt is the same as with the NOR as drawn (0.725 mW), because M41 carries no static current and EQN swings as before. With the NOR as drawn the noise at fast was the same 0.284 mV and the kickback at fast 0.154 mV. The power row applies at tt only.
+
+Not run: the drawn core (its layout is being redrawn and M41 is not in it yet), the offset and drift benches, the model bench and mismatch samples at tt and fast.
