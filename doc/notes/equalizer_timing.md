@@ -80,7 +80,7 @@ M41 (PMOS, W/L 0.5/1, one finger, source EQR, drain EQN, gate VSSA, body VDDA) n
 
 At the rising edge itself the gain is 6.18, 7.77 and 4.74. It keeps growing for the next 0.2 ns and ends slightly above the settled gain at tt and fast, probably because the latch's input pair starts to pull the preamp outputs apart once its tail turns on (not checked). The gains come from the gain deck (`signoff sim signoff/vigil_schematic.toml gain --corner tt --samples 0`, the same at slow and fast) and the decision times from the decision bench run the same way. The settled gains agree with the 6.51, 8.25 and 4.97 measured on the drawn core with the clock still.
 
-Wiring on EQN will open the equalizer later in the drawn core. With 15 fF added on EQN and 5 fF on EQR in the schematic netlist, the decision gain fell to 0.90 of the settled gain at slow and 0.99 at fast, and the recovery deck still decided every cycle right at both corners, with the outputs after the overloads 0.8 to 3.7 mV beyond the static case, in the direction of the new input. That residue counts against a small input of the same sign as the overload before it, an order that the chain bench does not apply, so we ran the recovery deck with +/-1.17 mV of the same sign after each overload as well. Every cycle was right at the three corners without the added wiring, with the output within 1.9 mV of the static case. With the 15 fF it was still right at slow and fast, but after -0.6 V at slow the output was -3.8 mV against -7.6 mV. The residue of that sign comes from the input network. The follower that was pulled down lags its gate while it slews back, and its Cgs lifts the gate and the pin 8 mV past their final level at 1 ns, which then decays with the pin's time constant. The later the equalizer opens, the more of the preamp's time goes to this tail instead of the overload.
+Wiring on EQN will open the equalizer later in the drawn core. With 15 fF added on EQN and 5 fF on EQR in the schematic netlist, the decision gain fell to 0.90 of the settled gain at slow and 0.99 at fast, and the recovery deck still decided every cycle right at both corners, with the outputs after the overloads 0.8 to 3.7 mV beyond the static case, in the direction of the new input. That residue counts against a small input of the same sign as the overload before it, an order that the chain bench does not apply, so we ran the recovery deck with +/-1.17 mV of the same sign after each overload as well. Every cycle was right at the three corners without the added wiring, with the output within 1.9 mV of the static case. With the 15 fF it was still right at slow and fast, but after -0.6 V at slow the output was -3.8 mV against -7.6 mV. The residue of that sign starts in the input network. The pins swing 8 mV past their final level at 1 ns and the follower outputs about 3 mV at 1.5 ns, which we put down to the slewing follower's Cgs lifting its gate (not checked separately). The later the equalizer opens, the more of the preamp's time goes to this tail instead of the overload.
 
 ## Results on the schematic core
 
