@@ -1,6 +1,6 @@
 # Noise of a reset preamp
 
-The preamp does not run at its settled gain. The equalizer shorts its outputs once the latch has decided and opens them again at the falling clock edge, so the preamp starts each low phase from zero and has amplified for about 2.7 ns when the latch fires. The noise bench used to refer every part to the input through the DC gain of `.noise`. That is right only when the preamp has settled by the decision, so the bench now measures the gain that the front end has reached there and refers every part through it.
+The preamp does not run at its settled gain. The equalizer shorts its outputs once the latch has decided and opens them again 0.6 to 0.9 ns after the falling clock edge, so the preamp starts each low phase from zero and has amplified for about 1.8 to 2.1 ns when the latch fires. The noise bench used to refer every part to the input through the DC gain of `.noise`. That is right only when the preamp has settled by the decision, so the bench now measures the gain that the front end has reached there and refers every part through it.
 
 ## The estimate
 

@@ -10,7 +10,7 @@ With 300 mV at the input the preamp is fully steered and its outputs swing about
 
 ## Fix
 
-Two cross-coupled neutralizing devices (half the width of an auxiliary device, drain and source on the opposite output) cancel the auxiliary pair's overlap capacitance for differential swings, and the kick on the DAC fell to 0.8 mV. A PMOS switch in the latch cell now shorts the preamp outputs for about 0.7 ns after each falling clock edge (a two-stage delay and a NAND), so the preamp starts every reset phase from zero. In the same transient the preamp output then reached -4.7 mV of its final -4.2 mV at the rising edge, with the right sign, and the latch decided correctly. The chain bench counts these cycles in wrong_decisions at every corner.
+Two cross-coupled neutralizing devices (half the width of an auxiliary device, drain and source on the opposite output) cancel the auxiliary pair's overlap capacitance for differential swings, and the kick on the DAC fell to 0.8 mV. A PMOS switch in the latch cell shorted the preamp outputs for about 0.7 ns after each falling clock edge (a two-stage delay and a NAND), so the preamp started every reset phase from zero. That pulse has since been replaced by an equalizer that closes on the latch's decision and opens 0.6 to 0.9 ns after the falling edge (see the note on equalizer timing and recovery from a full-scale input). In the same transient the preamp output then reached -4.7 mV of its final -4.2 mV at the rising edge, with the right sign, and the latch decided correctly. The chain bench counts these cycles in wrong_decisions at every corner.
 
 ## Full-scale input
 
