@@ -10,7 +10,7 @@ PAIRS = [("prep", "pren"), ("x2_net1", "x2_net2"), ("xp", "xn"), ("x2_sp", "x2_s
          ("outp", "outn"), ("x2_net4", "x2_net5"), ("x2_net6", "x2_net7"),
          ("x1_net1", "x1_net2"), ("dacp", "dacn"), ("shp", "shn")]
 NAMES = {"x1_net1": "N1", "x1_net2": "N2", "x2_net1": "DIP", "x2_net2": "DIN", "x2_net3": "TAILL", "x2_sp": "SP", "x2_sn": "SN",
-         "x2_net4": "NORP", "x2_net5": "NORN", "x2_net6": "EQX", "x2_net7": "EQY", "x2_eqn": "EQN",
+         "x2_net4": "NORP", "x2_net5": "NORN", "x2_net6": "EQX", "x2_net7": "EQY", "x2_eqn": "EQN", "x2_eqr": "EQR",
          "x2_clkn": "CLKN"}
 
 

@@ -62,12 +62,13 @@ set devices {
     LM26 n 0.5  0.13 1  {OUTP SN VSSA}
     LM27 n 0.5  0.13 1  {OUTP OUTN VSSA}
     LM28 p 2    0.13 1  {EQX SP VDDA}
-    LM29 p 2    0.13 1  {EQN SN EQX}
+    LM29 p 2    0.13 1  {EQR SN EQX}
     LM30 p 2    0.13 1  {EQY SN VDDA}
-    LM31 p 2    0.13 1  {EQN SP EQY}
+    LM31 p 2    0.13 1  {EQR SP EQY}
     LM38 n 1    0.13 1  {EQN SP VSSA}
     LM39 n 1    0.13 1  {EQN SN VSSA}
     LM40 p 8    0.13 1  {PREN EQN PREP}
+    LM41 p 0.5  1    1  {EQN VSSA EQR}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
@@ -89,7 +90,7 @@ set rows {
     vcas   down {t D t M t D t}               {D MD1 M M15}
     input  up   {t d B | -}                   {d DLI B LM7}
     cross  down {t d B | K}                   {d DLX B LM9 K LM5}
-    precharge up {t d F C B |}                {d DLP F LM15 C LM13 B LM11}
+    precharge up {t d F C B | K}              {d DLP F LM15 C LM13 B LM11 K LM41}
     logicp down {t F E I J G A | B}           {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
     logicn up   {t - E I J G A | B}           {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
 }
@@ -120,7 +121,7 @@ set channels {
     {VCAS IB_PRE VSSA PREN VSSA}
     {VSSA DIN TAILL VSSA XN VSSA}
     {VSSA CLKB VSSA XP* VSSA XN* VSSA CLKB VDDA}
-    {VDDA XN DIN CLKB CLKN EQN VDDA EQX* VDDA EQY* VDDA SN NORN OUTP VDDA}
+    {VDDA XN DIN EQN EQR CLKB CLKN VDDA EQX* VDDA EQY* VDDA SN NORN OUTP VDDA}
     {CLKN CLK XN SN VSSA OUTN* VSSA OUTP* VSSA}
     {CLKB CLKN SN OUTP EQN VSSA}
 }
