@@ -58,7 +58,7 @@ Of what is left at tt, removing the clock capacitors takes it from 0.44 to 0.26 
 
 ## Planted faults
 
-Both planted faults had to be rewritten for the new script, and one had to change. The tail at a tenth of its width (0.4 um in two fingers, in the schematic and the layout table) gave 1.88 ns at slow on the mirrored core, inside the 2.0 ns limit (`signoff sim signoff/vigil_core.toml core --corner slow` on a patched copy), so it would no longer be caught. The patch now types the tail as one 0.2 um finger, which gave 1.36, 2.45 and 0.95 ns at tt, slow and fast. The slow figure lies close to the 2.5 ns at which the core bench no longer sees a decision, so a faster or slower core can move this fault out of the window.
+Both planted faults had to be rewritten for the new script, and one had to change. The tail at a tenth of its width (0.4 um in two fingers, in the schematic and the layout table) gave 1.88 ns at slow on the mirrored core, inside the 2.0 ns limit (`signoff sim signoff/vigil_core.toml core --corner slow` on a patched copy), so it would no longer be caught. The patch then typed the tail as one 0.2 um finger, which gave 1.36, 2.45 and 0.95 ns at tt, slow and fast. The slow figure lies close to the 2.5 ns at which the core bench no longer sees a decision, so a faster or slower core can move this fault out of the window.
 
 The layout slip now types the XN spine as -81 um instead of -1.8 um, and the mirror rule moves XP's spine with it. XP and XN then carry about 47 fF, and the core bench gave 1.06, 2.13 and 0.71 ns. A spine at -18 um (the decimal point lost) gave only 1.70 ns at slow, and -45 um 1.97 ns, both on the core bench's deck with the patched extracted core swapped in.
 
@@ -74,3 +74,32 @@ The drift bench on the second attempt (`signoff sim signoff/vigil.toml drift --c
 | 4 | -17 | -0.61 mV | +0.77 mV |
 
 The offset and drift benches also depend on the equalizer's timing, so these figures hold for the equalizer as drawn here (the NOR of SP and SN with the 8u switch). The slow and fast corners of the drift bench were not run.
+
+## The core with M41
+
+The equalizer's delay device M41 (PMOS, W/L 0.5/1, one finger, gate on VSSA) is drawn as LM41 on the axis of the precharge row, between LM11 and its mirror image LM10. Its drain is EQN and its source EQR, the new common output of the two NOR stacks (the drains of LM29 on the left and LM31 on the right). EQR is an axis net like EQN. It has one full-width track in the channel below the precharge row, symmetric about the axis, and needs no spine, because LM29, LM31 and LM41 all reach that channel. The EQN and EQR tracks lie above the CLKB track of that channel, so that LM41's stubs coming down do not meet those of the clock buffer LM3 coming up at the same x.
+
+A single finger on the axis puts EQN's diffusion on the left and EQR's on the right, as M40 does with the preamp outputs. XP and XN couple to EQN and to EQR with differences of about 25 aF in opposite directions, and their totals differ by 8 aF. Both EQN and EQR have risen well before the latch decides, so these couplings load XP and XN without kicking them. The totals rose by 0.55 fF, and DIP and DIN by 0.31 fF, because the precharge row is wider now, which moves its devices outward and lengthens the tracks next to them.
+
+| Figure | Attempt 2 | With M41 |
+|---|---|---|
+| Latch trip point at its inputs, tt / slow / fast | +0.44 / +0.26 / +0.48 mV | +0.19 / +0.05 / +0.15 mV |
+| Offset bench, tt / slow / fast | +0.073 / +0.044 / +0.103 mV | +0.044 / +0.015 / +0.044 mV |
+| Core decision time, tt / slow / fast | 0.73 / 1.40 / 0.50 ns | 0.75 / 1.45 / 0.51 ns |
+| XP / XN | 14.83 / 14.83 fF | 15.39 / 15.38 fF |
+| Area | 9158 um² | 9194 um² |
+
+The trip point and offset come from `make latch-trip`, the decision time and area from `signoff run signoff/vigil_core.toml`, which ended SIGNOFF PASS with DRC clean, LVS matched and both planted faults caught, and XP and XN from `layout/symmetry.py` on the extracted core. Every figure is without mismatch. The offset bench's figures are now one to three steps of 0.0146 mV, its resolution, so the gain at the decision that `make latch-trip` prints (4.2, 3.3 and 3.3) says little.
+
+The tail fault at one 0.2 um finger no longer gave a decision within half a period at slow on this core, so the sign-off run could not judge it. `signoff sim signoff/vigil_core.toml core --corner slow` on patched copies gave 2.44, 2.36 and 2.27 ns for one finger of 0.22, 0.25 and 0.28 um (at 0.3 um the layout script stops on a stub clash). The patch now types 0.28 um, which gave 1.25, 2.27 and 0.88 ns at tt, slow and fast, so slow sits near the middle of the window between the 2.0 ns limit and about 2.5 ns. The layout slip gave 1.09, 2.21 and 0.73 ns in the fault check of the sign-off run.
+
+The drift bench with M41 (`signoff sim signoff/vigil.toml drift --corner tt`, four mismatch samples) gave at most 1.23 mV against the 1.5 mV aim:
+
+| Sample | Code at 27 C | Offset at -40 C | Offset at 85 C |
+|---|---|---|---|
+| 1 | 13 | -0.20 mV | +0.20 mV |
+| 2 | -15 | -0.73 mV | +0.89 mV |
+| 3 | 9 | +0.33 mV | -0.11 mV |
+| 4 | -12 | -0.86 mV | +1.23 mV |
+
+These are not the same four parts as in the run before. LM41 is one more device in the extracted netlist, and the extraction orders the devices differently, so each device takes another of the seeded mismatch draws (sample 3 moved from code -14 to +9). The two runs therefore do not show whether M41 itself changed the drift. The slow and fast corners of the drift bench were not run.
