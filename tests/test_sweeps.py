@@ -86,32 +86,170 @@ def test_pair_sigmas_known_answer():
 
 
 def test_device_reads_the_schematic():
-    assert sweeps.device("vigil_preamp", "M1") == {"kind": "nmos", "w": 40.0, "l": 0.5, "m": 1}
+    assert sweeps.device("vigil_preamp", "M1") == {"kind": "nmos", "w": 40.0, "l": 0.5, "ng": 8, "m": 1}
     assert sweeps.device("vigil_shift", "M7")["kind"] == "pmos"
     with pytest.raises(MeasureError):
         sweeps.device("vigil_preamp", "M99")
 
 
+def figure(current, gm_id, gate):
+    return {"current": current, "gm_id": gm_id, "relative": gate * gm_id, "gate": gate}
+
+
+FIGURES = {
+    "followers": figure(90e-6, 15.0, 1.2e-3),
+    "follower current sources": figure(90e-6, 12.0, 0.8e-3),
+    "main pair": figure(100e-6, 16.0, 1.3e-3),
+    "auxiliary pair": figure(50e-6, 16.0, 1.7e-3),
+    "bleed sources": figure(110e-6, 10.0, 0.4e-3),
+    "latch input pair": figure(130e-6, 8.0, 7.7e-3),
+    "latch NMOS cross pair": figure(50e-6, 9.0, 11e-3),
+    "latch PMOS cross pair": figure(45e-6, 7.0, 7.5e-3),
+}
+
+
 def test_budget_weights_follow_the_gains():
     kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
-    rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)}
-    main_threshold = sweeps.pair_sigmas(kit, "nmos", 40, 0.5)[0]
-    assert rows["main pair"][2] == pytest.approx(main_threshold / 0.85, rel=1e-9)
+    rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27)}
+    assert rows["followers"][-1] == pytest.approx(1.2e-3, rel=1e-9)
+    # a current source's error over the follower's gm: 0.8 mV x 12 / 15
+    assert rows["follower current sources"][-1] == pytest.approx(0.8e-3 * 12 / 15, rel=1e-9)
+    assert rows["main pair"][-1] == pytest.approx(1.3e-3 / 0.85, rel=1e-9)
+    assert rows["auxiliary pair"][-1] == pytest.approx(1.7e-3 * 0.5 / 0.85, rel=1e-9)
+    # bleed current error 0.4 mV x 10 x 110 uA over the main gm of 16 x 100 uA, then the follower
+    assert rows["bleed sources"][-1] == pytest.approx(0.4e-3 * 10 * 110 / (16 * 100 * 0.85), rel=1e-9)
     # the latch input pair is divided by the gain at the decision, the loads by the settled 0.85 * 4
-    latch = sweeps.pair_sigmas(kit, "nmos", 4, 0.13)[0]
-    assert rows["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
-    assert rows["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 3.4, rel=1e-9)
+    assert rows["latch input pair"][-1] == pytest.approx(7.7e-3 / 3.4, rel=1e-9)
+    assert rows["latch PMOS cross pair"][-1] == pytest.approx(7.5e-3 * 0.35 / 3.4, rel=1e-9)
+    assert rows["preamp loads"][-1] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 3.4, rel=1e-9)
+    # the Pelgrom reading of the main pair at its gm/Id of 16
+    threshold, factor = sweeps.pair_sigmas(kit, "nmos", 40, 0.5)
+    assert rows["main pair"][4] == pytest.approx(math.hypot(threshold, factor / 16), rel=1e-9)
     doubled = dict(PARAMS, preamp_gain=8.0)
-    rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, 0.004, 0.27)}
-    assert rows_doubled["latch input pair"][2] == pytest.approx(latch / 3.4, rel=1e-9)
-    assert rows_doubled["preamp loads"][3] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 6.8, rel=1e-9)
+    rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, FIGURES, 0.004, 0.27)}
+    assert rows_doubled["latch input pair"][-1] == pytest.approx(7.7e-3 / 3.4, rel=1e-9)
+    assert rows_doubled["preamp loads"][-1] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 6.8, rel=1e-9)
     halved = dict(PARAMS, decision_gain=1.7)
-    rows_halved = {row[0]: row for row in sweeps.budget_rows(kit, halved, 0.004, 0.27)}
-    assert rows_halved["latch input pair"][2] == pytest.approx(latch / 1.7, rel=1e-9)
-    assert rows_halved["latch PMOS cross pair"][2] == pytest.approx(2 * rows["latch PMOS cross pair"][2], rel=1e-9)
-    assert rows_halved["main pair"][2] == pytest.approx(rows["main pair"][2], rel=1e-9)
+    rows_halved = {row[0]: row for row in sweeps.budget_rows(kit, halved, FIGURES, 0.004, 0.27)}
+    assert rows_halved["latch NMOS cross pair"][-1] == pytest.approx(2 * rows["latch NMOS cross pair"][-1], rel=1e-9)
+    assert rows_halved["main pair"][-1] == pytest.approx(rows["main pair"][-1], rel=1e-9)
     total = sweeps.budget_total(list(rows.values()))
+    assert total == pytest.approx(math.sqrt(sum(row[-1] ** 2 for row in rows.values())), rel=1e-12)
     assert 2e-3 < total < 6e-3
+    assert sweeps.pelgrom_total(list(rows.values())) > 0
+
+
+def test_budget_rows_need_every_pair():
+    kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
+    for label in ("main pair", "latch PMOS cross pair"):
+        short = {key: value for key, value in FIGURES.items() if key != label}
+        with pytest.raises(MeasureError):
+            sweeps.budget_rows(kit, PARAMS, short, 0.004, 0.27)
+
+
+# kit runs of the pairs
+
+OUTPUT = """Circuit: pairs
+v(shp) = 7.724224691e-01
+v(xcore.x1.net3) = 3.894238725e-01
+i(vmp0n) = 1.000000000e-04
+i(vmp0t) = -1.015113065e-04
+"""
+
+
+def test_printed_reads_each_value_once():
+    assert sweeps.printed(OUTPUT, "v", ["shp", "xcore.x1.net3"]) == {
+        "shp": pytest.approx(0.7724224691), "xcore.x1.net3": pytest.approx(0.3894238725)}
+    assert sweeps.printed(OUTPUT, "i", ["vmp0t"])["vmp0t"] == pytest.approx(-1.015113065e-4)
+
+
+@pytest.mark.parametrize("text, names", [
+    (OUTPUT, ["shp", "dacp"]),                                       # missing
+    (OUTPUT + "v(shp) = 7.7e-01\n", ["shp"]),                       # twice
+    (OUTPUT.replace("7.724224691e-01", "7.72x"), ["shp"]),           # garbled
+    (OUTPUT.replace("7.724224691e-01", "nan"), ["shp"]),             # not finite
+    ("", ["shp"]),
+])
+def test_printed_rejects(text, names):
+    with pytest.raises(MeasureError):
+        sweeps.printed(text, "v", names)
+
+
+def synthetic_currents(pairs, count, nominal, gm_id, spread, seed=1):
+    """Currents that a pair deck would print: a and b differ by a known relative sigma."""
+    generator = np.random.default_rng(seed)
+    currents = {}
+    for index in range(len(pairs)):
+        currents[f"vmp{index}n"] = nominal
+        currents[f"vmp{index}t"] = -nominal * math.exp(gm_id * sweeps.GATE_STEP)
+        half = spread / 2 * generator.standard_normal(count)
+        for copy in range(count):
+            currents[f"vmp{index}_{copy}a"] = nominal * (1 + half[copy])
+            currents[f"vmp{index}_{copy}b"] = nominal * (1 - half[copy])
+    return currents
+
+
+def test_pair_figures_known_answer():
+    pairs = sweeps.PAIRS[:2]
+    currents = synthetic_currents(pairs, 4000, 90e-6, 15.0, 0.02)
+    figures = sweeps.pair_figures(currents, pairs, 4000)
+    main = figures["followers"]
+    assert main["current"] == pytest.approx(90e-6)
+    assert main["gm_id"] == pytest.approx(15.0, rel=1e-9)
+    # a and b of 1 +/- x / 2 differ by x over their mean, so the sigma is the drawn 2 %
+    assert main["relative"] == pytest.approx(0.02, rel=0.05)
+    assert main["gate"] == pytest.approx(main["relative"] / 15.0, rel=1e-12)
+
+
+def test_pair_figures_reject_bad_runs():
+    pairs = sweeps.PAIRS[:1]
+    currents = synthetic_currents(pairs, 10, 90e-6, 15.0, 0.02)
+    flat = dict(currents, vmp0t=90e-6)
+    with pytest.raises(MeasureError):
+        sweeps.pair_figures(flat, pairs, 10)
+    missing = {key: value for key, value in currents.items() if key != "vmp0_3b"}
+    with pytest.raises(KeyError):
+        sweeps.pair_figures(missing, pairs, 10)
+
+
+def test_pair_deck_holds_every_device_at_its_terminals():
+    voltages = {node: 0.5 for node in sweeps.operating_nodes()}
+    voltages.update({"vdda": 1.2, "shp": 0.77, "xshift.net1": 0.3})
+    text, names = sweeps.pair_deck(sweeps.PAIRS, voltages, count=3, seed=9)
+    assert ".options seed=9" in text and "mos_tt_mismatch" in text
+    assert len(names) == len(sweeps.PAIRS) * (2 + 2 * 3)
+    assert text.count("mm_ok=0") == 2 * len(sweeps.PAIRS)
+    # the followers: drain at ground, gate at 0.3 V, source and n-well at 0.77 V, and the
+    # PMOS gate step goes down, towards more current
+    assert "vd0 d0 0 0\n" in text and "vg0 g0 0 0.3\n" in text and "vt0 t0 0 0.299\n" in text
+    assert "vs0 s0 0 0.77\n" in text and "vb0 b0 0 0.77\n" in text
+    assert "xp0_2b mp0_2b g0 s0 b0 sg13_lv_pmos w=40u l=0.2u ng=8 m=1\n" in text
+    # the main pair steps its gate up
+    assert "vt2 t2 0 0.771\n" in text
+    with pytest.raises(KeyError):
+        sweeps.pair_deck(sweeps.PAIRS, {"shp": 0.77}, count=3)
+
+
+def test_operating_nodes_are_the_named_terminals():
+    nodes = sweeps.operating_nodes()
+    assert "xcore.x1.net3" in nodes and "xshift.net1" in nodes and "0" not in nodes
+    assert len(nodes) == len(set(nodes))
+
+
+def test_core_of_run(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        sweeps.core_of_run(tmp_path)
+    (folder / "cells.spice").write_text("* The cells of bench model\n* vigil_shift\n* vigil_core\n")
+    assert sweeps.core_of_run(tmp_path) == "schematic"
+    other = tmp_path / "spec" / "model" / "slow"
+    other.mkdir()
+    (other / "cells.spice").write_text("* The cells of bench model\n* vigil_core, extracted by Magic\n")
+    with pytest.raises(MeasureError):
+        sweeps.core_of_run(tmp_path)
+    (folder / "cells.spice").write_text((other / "cells.spice").read_text())
+    assert sweeps.core_of_run(tmp_path) == "extracted"
 
 
 def test_sigma_interval_brackets_the_estimate():
@@ -302,17 +440,19 @@ def test_testbench_rejects_a_garbled_draw(tmp_path):
 
 def test_offset_report_judges_the_transistors_figure(monkeypatch, tmp_path):
     kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
-    rows = sweeps.budget_rows(kit, PARAMS, 0.004, 0.27)
+    rows = sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27)
     sigma = sweeps.budget_total(rows)
     entry = {"path": tmp_path / "p", "params": PARAMS, "rows": rows, "sigma": sigma,
              "offsets": np.zeros(4), "weights": None, "trim_range": (0.03, -0.03)}
+    runs = {"kit": kit, "load_sigma": 0.004, "load_drop": 0.27, "voltages": {"shp": 0.772}, "figures": FIGURES}
     arguments = type("Arguments", (), {"case": str(CASES / "logic" / "typical_params.txt"), "draws": 4,
-                                       "work": str(tmp_path), "argv": []})()
+                                       "work": str(tmp_path), "argv": [], "sweep": "offset"})()
     monkeypatch.setattr(sweeps, "revision", lambda: "commit test")
     monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.1)
-    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    text = sweeps.offset_report(arguments, {"tt": entry}, runs)
     assert "It is within 20 % of the transistors' figure." in text
+    assert "| shp | 0.7720 |" in text
     monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.5)
-    text = sweeps.offset_report(arguments, {"tt": entry}, kit, 0.004, 0.27)
+    text = sweeps.offset_report(arguments, {"tt": entry}, runs)
     assert "more than 20 % from the transistors' figure" in text
     assert "| Gain at the decision |" in text and "| 3.400 |" in text

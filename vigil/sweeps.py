@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vigil import agreement, rtl
+from vigil import agreement, bench, rtl
 from vigil.measure import MeasureError
 
 ROOT = rtl.ROOT
@@ -21,13 +21,19 @@ MODEL = ROOT / "rtl/vigil_comp_model.sv"
 TESTBENCH = ROOT / "tb/vigil_cal_sweep_tb.sv"
 PARAMS_NAME = "vigil_comp_model.params"
 MODEL_BENCH = "signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 --out {run}"
+MODEL_BENCH_SCHEMATIC = ("signoff sim signoff/vigil_schematic.toml model --corner tt,slow,fast --samples 0 -j 3 "
+                         "--out {run}")
+SCHEMATIC_CONFIG = ("signoff/vigil_schematic.toml is a local copy of the sign-off configuration without the "
+                    "drawn core's cell entry, so the core is simulated from its schematic")
 
 DRAW_SEED = 2024
 NOISE_SEED = 700000
 UNIT_SIGMA = 0.0085     # DAC unit current, 50 mismatch samples of the whole DAC
-TRANSISTOR_SIGMA = 1.48e-3
-TRANSISTOR_SOURCE = "the schematic core with the equalizer that closes on the decision, in the note on mismatch samples across benches"
-TRANSISTOR_SAMPLES = 8
+TRANSISTOR_SIGMA = 2.925e-3
+TRANSISTOR_SAMPLES = 32
+TRANSISTOR_RUN = "signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32"
+TRANSISTOR_SOURCE = ("the schematic core, through a local copy of the sign-off configuration without the drawn "
+                     "core's cell entry")
 RESIDUAL_LIMIT = 0.5e-3
 CYCLE_LIMIT = 160
 CORNERS = ["tt", "slow", "fast"]
@@ -92,13 +98,14 @@ def device(cell, name):
             fields = dict(item.split("=", 1) for item in match.group(3).split() if "=" in item)
             width = float(fields["w"].rstrip("u"))
             length = float(fields["l"].rstrip("u"))
-            return {"kind": match.group(1), "w": width, "l": length, "m": int(fields.get("m", 1))}
+            return {"kind": match.group(1), "w": width, "l": length, "ng": int(fields.get("ng", 1)),
+                    "m": int(fields.get("m", 1))}
     raise MeasureError(f"{path}: no device {name}")
 
 
 def pair_sigmas(kit, kind, width, length, multiplier=1):
     """Sigma of the threshold difference (V) and of the relative current-factor
-    difference of two equal devices, W and L in um."""
+    difference of two equal devices, W and L in um, as a Pelgrom reading of the kit's coefficients."""
     coefficients = kit[kind]
     area = width * length * multiplier
     threshold = math.sqrt(2) * coefficients["delvto"] / math.sqrt(area)
@@ -108,62 +115,222 @@ def pair_sigmas(kit, kind, width, length, multiplier=1):
     return threshold, factor
 
 
-# Operating figures at tt for the weights of the budget, each with its source.
-OPERATING = {
-    "gm_id_follower": (14.7, "Follower operating point at the corners, tt, 90 uA"),
-    "gm_id_source": (12.0, "reasoned: W/L 45/0.5 at 90 uA, drawn wide for a low saturation voltage; no operating point recorded"),
-    "gm_id_main": (15.0, "preamp schematic, 100 uA a side at gm/Id 15"),
-    "gm_id_bleed": (8.0, "reasoned: strong inversion, Vdsat 0.22 V at fast in the preamp schematic, so 2/0.25 V at tt"),
-    "bleed_over_main_current": (1.1, "preamp schematic, 110 uA of bleed against 100 uA of main pair a side"),
-    "latch_overdrive_half_v": (0.125, "reasoned: the latch pair starts near 0.5 V of overdrive and integrates down; half of a mean 0.25 V"),
-    "latch_pair_weight": (0.35, "reasoned: cross-coupled pairs referred to the latch input, taken as 0.35 within a likely 0.2 to 0.5"),
+# matched pairs and their operating points
+
+# Terminals are (drain, gate, source, bulk): a node name is read from the
+# front end's operating point at tt, a number is a voltage.
+LATCH_TERMINALS = {
+    "latch input pair": (0.6, "xcore.prep", 0.25, 0.0),
+    "latch NMOS cross pair": (0.9, 0.9, 0.25, 0.0),
+    "latch PMOS cross pair": (0.3, 0.55, 1.2, 1.2),
 }
+PAIRS = [
+    ("followers", "vigil_shift", "M7", "M8", ("0", "xshift.net1", "shp", "shp")),
+    ("follower current sources", "vigil_shift", "M9", "M10", ("shp", "ib_shift", "vdda", "vdda")),
+    ("main pair", "vigil_preamp", "M1", "M2", ("xcore.x1.net1", "shp", "xcore.x1.net3", "0")),
+    ("auxiliary pair", "vigil_preamp", "M3", "M4", ("xcore.pren", "dacp", "xcore.x1.net4", "0")),
+    ("bleed sources", "vigil_preamp", "M11", "M12", ("xcore.pren", "xcore.bias_bleed", "vdda", "vdda")),
+] + [(label, "vigil_latch", first, second, LATCH_TERMINALS[label]) for label, first, second in (
+    ("latch input pair", "M6", "M7"), ("latch NMOS cross pair", "M8", "M9"), ("latch PMOS cross pair", "M10", "M11"))]
+
+# What is still reasoned rather than simulated, with its reason.
+REASONED = {
+    "latch bias": ("tail node at 0.25 V, input gates at the preamp output common mode, cross pairs at 0.65 V across gate and source",
+                   "the latch has no DC operating point; the figures stand for the middle of the integration"),
+    "latch_pair_weight": (0.35, "cross-coupled pairs referred to the latch input, taken within a likely 0.2 to 0.5"),
+}
+LATCH_PAIR_WEIGHT = REASONED["latch_pair_weight"][0]
+
+PAIR_COUNT = 200
+PAIR_SEED = 4712
+GATE_STEP = 1e-3
+VDD_TT = 1.2
+NETLISTS = ROOT / "build" / "netlist"
+CELLS = ["vigil_core", "vigil_shift", "vigil_dac", "vigil_bias"]
 
 
-def budget_rows(kit, params, load_sigma, load_drop_v, operating=OPERATING):
-    """Input-referred sigma of each matched pair (V), as (label, devices, threshold part, factor part).
+def kit_environment():
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2",
+                SPICE_USERINIT_DIR=str(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice"))
 
-    params gives follower_gain, preamp_gain, decision_gain and gm_ratio (the
-    model's own figures), load_sigma is the relative sigma of one preamp load
-    resistor and load_drop_v the drop across it. The latch pairs are referred
-    through the gain that the front end has reached when the latch fires, the
-    others through the settled gain.
+
+def run_deck(folder, name, text):
+    """Write and run one deck in its own folder; ngspice's output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=kit_environment(), timeout=600)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit code {result.returncode}; see {folder / (name + '.log')}")
+    return output
+
+
+def printed(output, kind, names):
+    """Values that `print v(NAME)` or `print i(NAME)` gave, each name exactly once and finite."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^{kind}\((\S+)\)\s*=\s*(\S+)\s*$", output):
+        found.setdefault(name.lower(), []).append(value)
+    values = {}
+    for name in names:
+        text = found.get(name.lower(), [])
+        if len(text) != 1:
+            raise MeasureError(f"{kind}({name}) printed {len(text)} times, expected once")
+        try:
+            value = float(text[0])
+        except ValueError:
+            raise MeasureError(f"{kind}({name}) = {text[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{kind}({name}) is not finite")
+        values[name] = value
+    return values
+
+
+def operating_nodes(pairs=PAIRS):
+    return sorted({terminal for *_, terminals in pairs for terminal in terminals
+                   if isinstance(terminal, str) and terminal != "0"})
+
+
+def operating_deck(nodes):
+    """Nominal operating point of the front end at tt: shift cell with CAL low and the inputs at 0.3 V,
+    DAC at code 0 in its search state, core with the clock low."""
+    missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
+    if missing:
+        raise MeasureError(f"no netlist of {missing} under {NETLISTS}; run make netlists")
+    lines = ["VIGIL-COMP front-end operating point at tt",
+             ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+             ".temp 27"]
+    lines += [f".include {NETLISTS / cell}.spice" for cell in CELLS]
+    lines += [bench.leaves(VDD_TT, VDD_TT, cal_shift=False, cal_dac=True),
+              "vinp inp 0 0.3", "vinn inn 0 0.3", "vclk clk 0 0",
+              ".control", "set numdgt=10", "op"] + [f"print v({node})" for node in nodes] + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def terminal_voltage(terminal, voltages):
+    if isinstance(terminal, str):
+        return 0.0 if terminal == "0" else voltages[terminal]
+    return float(terminal)
+
+
+def pair_deck(pairs, voltages, count=PAIR_COUNT, seed=PAIR_SEED):
+    """Every pair alone on the kit's mismatch models at its terminal voltages.
+
+    Pair p has a nominal device (mm_ok=0), a nominal device with the gate
+    moved by GATE_STEP towards more current, then `count` pairs a and b with
+    mismatch. Each drain hangs on its own 0 V source, so i(vmP_K) is its current.
     """
-    value = {key: figure for key, (figure, _) in operating.items()}
+    lines = [f"VIGIL-COMP matched pairs alone, {count} of each with mismatch",
+             f".options seed={seed}", ".lib cornerMOSlv.lib mos_tt_mismatch", ".temp 27"]
+    names = []
+    for index, (label, cell, first, _, terminals) in enumerate(pairs):
+        size = device(cell, first)
+        drain, gate, source, bulk = (terminal_voltage(terminal, voltages) for terminal in terminals)
+        step = GATE_STEP if size["kind"] == "nmos" else -GATE_STEP
+        model = (f"sg13_lv_{size['kind']} w={size['w']:g}u l={size['l']:g}u ng={size['ng']} m={size['m']}")
+        lines += [f"* {label}, {cell} {first}",
+                  f"vd{index} d{index} 0 {drain:.9g}", f"vg{index} g{index} 0 {gate:.9g}",
+                  f"vt{index} t{index} 0 {gate + step:.9g}",
+                  f"vs{index} s{index} 0 {source:.9g}", f"vb{index} b{index} 0 {bulk:.9g}"]
+        devices = [(f"p{index}n", f"g{index}", " mm_ok=0"), (f"p{index}t", f"t{index}", " mm_ok=0")]
+        devices += [(f"p{index}_{copy}{side}", f"g{index}", "") for copy in range(count) for side in "ab"]
+        for name, gate_node, option in devices:
+            lines += [f"vm{name} d{index} m{name} 0", f"x{name} m{name} {gate_node} s{index} b{index} {model}{option}"]
+            names.append(f"vm{name}")
+    lines += [".control", "set numdgt=10", "op"] + [f"print i({name})" for name in names] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def pair_figures(currents, pairs, count=PAIR_COUNT):
+    """Per pair: nominal current (A), gm/Id (1/V), sigma of the relative current difference of
+    a and b at equal terminals, and that sigma over gm/Id, the gate-voltage difference at equal currents (V)."""
+    figures = {}
+    for index, (label, *_) in enumerate(pairs):
+        nominal = abs(currents[f"vmp{index}n"])
+        stepped = abs(currents[f"vmp{index}t"])
+        if nominal <= 0 or stepped <= nominal:
+            raise MeasureError(f"{label}: the gate step gave {stepped:g} A from {nominal:g} A")
+        gm_id = math.log(stepped / nominal) / GATE_STEP
+        first = np.abs([currents[f"vmp{index}_{copy}a"] for copy in range(count)])
+        second = np.abs([currents[f"vmp{index}_{copy}b"] for copy in range(count)])
+        if np.any(first + second <= 0):
+            raise MeasureError(f"{label}: a copy without current")
+        relative = (first - second) / ((first + second) / 2)
+        spread = float(relative.std(ddof=1))
+        figures[label] = {"current": nominal, "gm_id": gm_id, "relative": spread, "gate": spread / gm_id}
+    return figures
+
+
+def pair_mismatch(work, pairs=PAIRS, count=PAIR_COUNT):
+    """The front end's operating point, then every pair alone at it; voltages and pair figures."""
+    folder = Path(work) / "pairs"
+    nodes = operating_nodes(pairs)
+    voltages = printed(run_deck(folder, "operating", operating_deck(nodes)), "v", nodes)
+    text, names = pair_deck(pairs, voltages, count)
+    currents = printed(run_deck(folder, "pairs", text), "i", names)
+    return voltages, pair_figures(currents, pairs, count)
+
+
+def budget_rows(kit, params, figures, load_sigma, load_drop_v, pairs=PAIRS):
+    """Input-referred sigma of each matched pair (V).
+
+    Each row is (label, devices, current, gm/Id, Pelgrom reading at the gate,
+    kit run at the gate, weight to the input, input-referred sigma from the
+    kit run), with the gate figures in V. figures comes from pair_figures;
+    params gives follower_gain, preamp_gain, decision_gain and gm_ratio (the
+    model's own figures). The latch pairs are referred through the gain that
+    the front end has reached when the latch fires, the others through the
+    settled gain. load_sigma is the relative sigma of one preamp load resistor
+    and load_drop_v the drop across it.
+    """
     follower = params["follower_gain"]
     front_end = follower * params["preamp_gain"]
     decision = params["decision_gain"]
     auxiliary = abs(params["gm_ratio"])
-    latch = value["latch_pair_weight"]
-    entries = [
-        ("followers", "vigil_shift", "M7", "M8", 1.0, 1.0 / value["gm_id_follower"]),
-        ("follower current sources", "vigil_shift", "M9", "M10",
-         value["gm_id_source"] / value["gm_id_follower"], 1.0 / value["gm_id_follower"]),
-        ("main pair", "vigil_preamp", "M1", "M2", 1.0 / follower, 1.0 / (value["gm_id_main"] * follower)),
-        ("auxiliary pair", "vigil_preamp", "M3", "M4", auxiliary / follower,
-         auxiliary / (value["gm_id_main"] * follower)),
-        ("bleed sources", "vigil_preamp", "M11", "M12",
-         value["gm_id_bleed"] * value["bleed_over_main_current"] / (value["gm_id_main"] * follower),
-         value["bleed_over_main_current"] / (value["gm_id_main"] * follower)),
-        ("latch input pair", "vigil_latch", "M6", "M7", 1.0 / decision, value["latch_overdrive_half_v"] / decision),
-        ("latch NMOS cross pair", "vigil_latch", "M8", "M9", latch / decision, latch * value["latch_overdrive_half_v"] / decision),
-        ("latch PMOS cross pair", "vigil_latch", "M10", "M11", latch / decision, latch * value["latch_overdrive_half_v"] / decision),
-    ]
+    try:
+        follower_gm_id = figures["followers"]["gm_id"]
+        main = figures["main pair"]
+        bleed = figures["bleed sources"]
+    except KeyError as missing:
+        raise MeasureError(f"no kit run of the {missing.args[0]}") from None
+    main_gm = main["gm_id"] * main["current"]
+    weights = {
+        "followers": 1.0,
+        "follower current sources": figures["follower current sources"]["gm_id"] / follower_gm_id,
+        "main pair": 1.0 / follower,
+        "auxiliary pair": auxiliary / follower,
+        "bleed sources": bleed["gm_id"] * bleed["current"] / (main_gm * follower),
+        "latch input pair": 1.0 / decision,
+        "latch NMOS cross pair": LATCH_PAIR_WEIGHT / decision,
+        "latch PMOS cross pair": LATCH_PAIR_WEIGHT / decision,
+    }
     rows = []
-    for label, cell, first, second, threshold_weight, factor_weight in entries:
+    for label, cell, first, second, _ in pairs:
         a, b = device(cell, first), device(cell, second)
-        if (a["kind"], a["w"], a["l"], a["m"]) != (b["kind"], b["w"], b["l"], b["m"]):
+        if a != b:
             raise MeasureError(f"{cell} {first} and {second} are not a matched pair")
+        if label not in figures:
+            raise MeasureError(f"no kit run of the {label}")
+        figure = figures[label]
         threshold, factor = pair_sigmas(kit, a["kind"], a["w"], a["l"], a["m"])
-        size = f"{a['kind']} {a['w']:g}/{a['l']:g}"
-        rows.append((label, f"{cell} {first}/{second}, {size}", threshold * threshold_weight, factor * factor_weight))
+        pelgrom = math.hypot(threshold, factor / figure["gm_id"])
+        size = f"{a['kind']} {a['w']:g}/{a['l']:g}, {a['ng']} finger{'s' if a['ng'] > 1 else ''}"
+        rows.append((label, f"{cell} {first}/{second}, {size}", figure["current"], figure["gm_id"], pelgrom,
+                     figure["gate"], weights[label], figure["gate"] * weights[label]))
     load = math.sqrt(2) * load_sigma * load_drop_v / front_end
-    rows.append(("preamp loads", "vigil_preamp R1/R2, rppd 1/26", 0.0, load))
+    rows.append(("preamp loads", "vigil_preamp R1/R2, rppd 1/26", None, None, None, None, None, load))
     return rows
 
 
 def budget_total(rows):
-    return math.sqrt(sum(threshold ** 2 + factor ** 2 for _, _, threshold, factor in rows))
+    return math.sqrt(sum(row[-1] ** 2 for row in rows))
+
+
+def pelgrom_total(rows):
+    """The same total with each pair's Pelgrom reading in place of its kit run."""
+    return math.sqrt(sum((row[-1] if row[4] is None else row[4] * row[6]) ** 2 for row in rows))
 
 
 def sigma_interval(sigma, samples):
@@ -338,6 +505,9 @@ def draw_count(number):
 
 def make_command(arguments):
     words = "make sweeps"
+    if not arguments.case and core_of_run(arguments.model_run) == "schematic":
+        # the model bench ran by hand on the schematic, so make must not rerun it on the drawn core
+        words = f"make sweep-{arguments.sweep} SWEEP_MODEL="
     if arguments.case:
         words += " SWEEP_SOURCE=case"
     if arguments.draws != 10000:
@@ -370,8 +540,22 @@ def source_words(arguments):
     if arguments.case:
         return ("the testbench's typical figures (tests/cases/logic/typical_params.txt), which are "
                 "not a corner's measurement")
-    return (f"the model bench, `{MODEL_BENCH.format(run=arguments.model_run)}`, which wrote each corner's "
-            f"{PARAMS_NAME}")
+    if core_of_run(arguments.model_run) == "schematic":
+        return (f"the model bench on the schematic core, `{MODEL_BENCH_SCHEMATIC.format(run=arguments.model_run)}`, "
+                f"which wrote each corner's {PARAMS_NAME} ({SCHEMATIC_CONFIG})")
+    return (f"the model bench on the drawn core, `{MODEL_BENCH.format(run=arguments.model_run)}`, which wrote "
+            f"each corner's {PARAMS_NAME}")
+
+
+def core_of_run(run):
+    """Whether a signoff sim folder simulated the drawn core (extracted) or its schematic."""
+    found = sorted(Path(run).glob("spec/*/*/cells.spice"))
+    if not found:
+        raise MeasureError(f"{run}: no cells.spice of any bench")
+    kinds = {"extracted" if "* vigil_core, extracted" in path.read_text() else "schematic" for path in found}
+    if len(kinds) != 1:
+        raise MeasureError(f"{run}: both the drawn core and its schematic were simulated")
+    return kinds.pop()
 
 
 # runs
@@ -418,18 +602,21 @@ def rppd_mismatch(work):
 
 
 def prepare(params_files, count, work):
-    """Each corner's parameters, derived offset sigma, budget rows and draws."""
+    """Each corner's parameters, derived offset sigma, budget rows and draws, and the kit runs behind them."""
     kit = kit_mismatch()
     load_sigma, load_drop = rppd_mismatch(work)
+    voltages, figures = pair_mismatch(work)
     prepared = {}
     for corner, path in params_files.items():
         params = read_params(path)
-        rows = budget_rows(kit, params, load_sigma, load_drop)
+        rows = budget_rows(kit, params, figures, load_sigma, load_drop)
         sigma = budget_total(rows)
         offsets, weights = draws(count, DRAW_SEED, sigma, params["vos_v"])
         prepared[corner] = {"path": Path(path), "params": params, "rows": rows, "sigma": sigma,
                             "offsets": offsets, "weights": weights}
-    return prepared, kit, load_sigma, load_drop
+    runs = {"kit": kit, "load_sigma": load_sigma, "load_drop": load_drop, "voltages": voltages,
+            "figures": figures}
+    return prepared, runs
 
 
 def run_testbench(prepared, work, jobs, with_draws=True):
@@ -539,50 +726,72 @@ def calibration_report(arguments, prepared):
     return "\n".join(out + details).rstrip("\n") + "\n"
 
 
-def offset_report(arguments, prepared, kit, load_sigma, load_drop):
+def offset_report(arguments, prepared, runs):
     reference = "tt" if "tt" in prepared else next(iter(prepared))
     entry = prepared[reference]
     params, rows, sigma = entry["params"], entry["rows"], entry["sigma"]
+    kit, load_sigma, load_drop = runs["kit"], runs["load_sigma"], runs["load_drop"]
     low, high = sigma_interval(TRANSISTOR_SIGMA, TRANSISTOR_SAMPLES)
+    pairs_folder = Path(arguments.work) / "offset" / "pairs"
+    ratio = sigma / TRANSISTOR_SIGMA
     out = [
         "# Untrimmed offset of the model",
         "",
         generated_line(arguments),
         "",
-        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Each matched pair contributes the kit's threshold mismatch (`delvto`) over the root of its gate area, and its current-factor mismatch (`factuo` over the root of the area, with the per-device width and length errors `dw` and `dl`), weighted by what one volt or one part of current at that pair is worth at the comparator input. The kit's coefficients are read from {KIT_MISMATCH.name}: nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, dw {kit['nmos']['dw'] * 1e9:g} nm and dl {kit['nmos']['dl'] * 1e9:g} nm a device. Device sizes come from the schematics. The follower and preamp gains, the front end's gain when the latch fires (`decision_gain`, which refers the three latch pairs to the input) and the auxiliary to main gm ratio are the model's own parameters at each corner, from {source_words(arguments)}.",
+        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Every matched pair of the front end is simulated alone on the kit's mismatch models at its own operating point, and its offset at its own gate is weighted by what one volt there is worth at the comparator input. The weights use the model's own parameters at each corner (follower gain, preamp gain, the auxiliary to main gm ratio, and `decision_gain`, the front end's gain when the latch fires, which refers the three latch pairs to the input), from {source_words(arguments)}.",
         "",
-        f"The preamp loads were run on the kit: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (deck written and run by the sweep under {Path(arguments.work) / 'offset' / 'rppd'}). The same figure serves every corner.",
+        f"The sweep first runs the nominal operating point of the schematic front end at tt (the netlists under build/netlist, shift cell with CAL low and both inputs at 0.3 V, DAC at code 0 in its search state, latch clock low) and reads the voltage at each pair's terminals. It then places {PAIR_COUNT} copies of every pair in one deck on mos_tt_mismatch with ngspice seed {PAIR_SEED}, with the four terminals of each device held at those voltages, and takes the sigma of the relative current difference within a copy. A nominal device (`mm_ok=0`) at the same voltages gives the current, and one with its gate moved by {GATE_STEP * 1e3:g} mV gives gm/Id. The current sigma over gm/Id is the gate-voltage difference at equal currents, the pair's offset at its gate. Both decks are written and run by the sweep under {pairs_folder}.",
+        "",
+        f"The preamp loads were run on the kit the same way: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (under {Path(arguments.work) / 'offset' / 'rppd'}). The kit runs are made at tt and serve every corner.",
         "",
         f"## Budget at {reference}",
         "",
         f"With a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g}, a gain at the decision of {params['decision_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}:",
         "",
-        "| Pair | Devices | Threshold part (mV) | Current-factor part (mV) |",
-        "|---|---|---|---|",
+        "| Pair | Devices | Current (uA) | gm/Id (1/V) | Pelgrom reading at the gate (mV) | Kit run at the gate (mV) | Weight to the input | At the input (mV) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for label, devices, threshold, factor in rows:
-        out.append(f"| {label} | {devices} | {threshold * 1e3:.3f} | {factor * 1e3:.3f} |")
+    for label, devices, current, gm_id, pelgrom, gate, weight, referred in rows:
+        if gate is None:
+            out.append(f"| {label} | {devices} | | | | | | {referred * 1e3:.3f} |")
+        else:
+            out.append(f"| {label} | {devices} | {current * 1e6:.1f} | {gm_id:.2f} | {pelgrom * 1e3:.3f} | "
+                       f"{gate * 1e3:.3f} | {weight:.4f} | {referred * 1e3:.3f} |")
     out += [
-        f"| total | root sum of squares | {sigma * 1e3:.2f} | |",
+        f"| total | root sum of squares | | | | | | {sigma * 1e3:.2f} |",
         "",
-        "The operating figures behind the weights are taken at tt and used at every corner:",
+        f"The Pelgrom reading is the kit's coefficients taken as sigma of `delvto` and `factuo` over the root of the gate area (nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, from {KIT_MISMATCH.name}) with the width and length errors `dw` {kit['nmos']['dw'] * 1e9:g} nm and `dl` {kit['nmos']['dl'] * 1e9:g} nm a device, the current-factor part over the pair's simulated gm/Id. With those readings in place of the kit runs, the same weights give {pelgrom_total(rows) * 1e3:.2f} mV.",
         "",
-        "| Figure | Value | Source |",
+        "The weights are 1 for the followers, the ratio of the current sources' gm/Id to the followers' for their current sources, one over the follower gain for the main pair and the gm ratio over the follower gain for the auxiliary pair. The bleed sources' current error is divided by the main pair's gm and the follower gain. The latch input pair is divided by the gain at the decision, and the cross pairs also take a reasoned weight against the input pair.",
+        "",
+        "Terminal voltages from the operating point:",
+        "",
+        "| Node | Voltage (V) |",
+        "|---|---|",
+    ]
+    for node, voltage in sorted(runs["voltages"].items()):
+        out.append(f"| {node} | {voltage:.4f} |")
+    out += [
+        "",
+        "Still reasoned, not simulated:",
+        "",
+        "| Figure | Value | Reason |",
         "|---|---|---|",
     ]
-    for key, (value, source) in OPERATING.items():
-        out.append(f"| {key} | {value:g} | {source} |")
+    for key, (value, reason) in REASONED.items():
+        out.append(f"| {key} | {value} | {reason} |")
     out += [
         "",
         "Parts left out: cascodes (their offset is divided by their own gain), tail and bias mirrors (common to both sides), the switches (no DC current), the DAC at code 0 (no current in its loads), the latch's precharge and SR stage, and any systematic layout offset, which the model takes from `vos_v`. The width and length errors are drawn once a device, as the schematics have them. Where the drawn core splits a device into several instances, those errors average out and its current-factor part is smaller.",
         "",
         "## Against the transistors",
         "",
-        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt ({TRANSISTOR_SOURCE}). With so few samples its 95 % interval is {low * 1e3:.1f} to {high * 1e3:.1f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {sigma / TRANSISTOR_SIGMA:.2f} times the transistors' figure. "
-        + ("It lies inside that interval. " if low <= sigma <= high else
-           "It lies outside that interval, so the budget misses part of the offset or weights a part wrongly. ")
-        + ("It is within 20 % of the transistors' figure." if abs(sigma / TRANSISTOR_SIGMA - 1) <= 0.2 else
-           "It is more than 20 % from the transistors' figure, so this comparison fails and stays open. The latch weights are reasoned, not simulated, and a mismatch run of the latch alone would settle them."),
+        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt ({TRANSISTOR_SOURCE}, `{TRANSISTOR_RUN}`). Its 95 % interval is {low * 1e3:.2f} to {high * 1e3:.2f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {ratio:.2f} times the transistors' figure. "
+        + ("It lies inside that interval. " if low <= sigma <= high else "It lies outside that interval. ")
+        + ("It is within 20 % of the transistors' figure." if abs(ratio - 1) <= 0.2 else
+           "It is more than 20 % from the transistors' figure, so this comparison fails and stays open.")
+        + f" The interval itself reaches {(low / TRANSISTOR_SIGMA - 1) * 100:.0f} to {(high / TRANSISTOR_SIGMA - 1) * 100:+.0f} % about the transistors' figure, so this is a comparison of two estimates.",
         "",
         "## Corners",
         "",
@@ -668,13 +877,13 @@ def main(argv=None):
                 parser.error("give --case or --model-run")
             # each sweep in its own folder, so that make -j can run them side by side
             work = Path(arguments.work) / arguments.sweep
-            prepared, kit, load_sigma, load_drop = prepare(corner_params(arguments), arguments.draws, work)
+            prepared, runs = prepare(corner_params(arguments), arguments.draws, work)
             calibrating = arguments.sweep == "calibration"
             run_testbench(prepared, work, arguments.jobs, with_draws=calibrating)
             if calibrating:
                 text = calibration_report(arguments, prepared)
             else:
-                text = offset_report(arguments, prepared, kit, load_sigma, load_drop)
+                text = offset_report(arguments, prepared, runs)
     except (MeasureError, rtl.RtlError, OSError, subprocess.SubprocessError) as error:
         print(f"sweep {arguments.sweep}: {error}", file=sys.stderr)
         return 1
