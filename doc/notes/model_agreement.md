@@ -75,3 +75,23 @@ The model first had no half unit, so with cal low its trip points at +n and -n d
 ## Core driven by ideal sources
 
 The first version drove the core's main and auxiliary inputs straight from ideal bench sources for its trip point and delays, and divided the trip point by the follower gain. Ideal sources absorb the latch's kick onto SHP, SHN, DACP and DACN, which the followers and the DAC's loads do not. The core is now driven by the shift cell through 2 kohm and by the DAC, as in the core bench. At tt, slow and fast `signoff sim signoff/vigil.toml model --corner tt,slow,fast -j 3` then gave `vos_v` of -4.20, -1.97 and -7.21 mV (against -4.17, -1.98 and -7.17 mV), delays at 0.6 mV of 0.870, 1.876 and 0.573 ns (against 0.869, 1.865 and 0.573 ns) and the same trim-step errors, so the kick mattered little here. The DC characterisation of the preamp (gain, gm ratio, compression) still holds its gates from DC sources at the levels that the shift cell and DAC gave alone, since an operating point draws no gate current.
+
+## Untrimmed offset
+
+The model draws its untrimmed offset with a sigma derived from device mismatch, and the offset sweep derives it (the sweep report "Untrimmed offset of the model", section "Budget at tt"). We run every matched pair of the front end alone on the kit's mismatch models, at the voltages that the nominal operating point of the schematic front end puts on its terminals at tt, and weight its offset at the gate to the input with the model's own gains. Currents and gm/Id are simulated in the same runs. The latch has no DC operating point, so its bias (tail node at 0.25 V, cross pairs at 0.65 V across gate and source) and the cross pairs' weight against the input pair (0.35) are still reasoned. The offset bench gives the transistors' figure.
+
+Both sides were run on the schematic core, through `signoff/vigil_schematic.toml`, a local copy of `signoff/vigil.toml` without the drawn core's `[[cell]]` block that is not committed. The drawn core does not have the equalizer's delay device M41 yet.
+
+| Figure at tt | Value | Run |
+|---|---|---|
+| transistors' sigma | 2.93 mV over 32 samples, 95 % interval 2.34 to 3.89 mV | `signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32` |
+| derived sigma from the kit runs | 2.58 mV, 0.88 times the transistors' | `signoff sim signoff/vigil_schematic.toml model --corner tt,slow,fast --samples 0 -j 3 --out build/sweeps/model`, then `make sweep-offset SWEEP_MODEL=` |
+| derived sigma from the Pelgrom reading, same weights | 2.74 mV, 0.94 times | the same sweep |
+
+The derived sigma is within 20 % of the transistors' figure. With 32 samples, though, the transistors' figure is itself only known to -20 to +33 %, so the two agree as estimates and the 20 % is not a tight test. The samples' mean is +0.62 mV against 0.015 mV without mismatch, which is 1.2 standard errors.
+
+The earlier comparison used 1.48 mV from eight samples (the note "Mismatch samples across benches", section "Check"). That run was made before the latch gained M41. The kit draws mismatch per instance in netlist order, so the one new device gave every device after it (the rest of the equalizer, the shift cell, the DAC and the bias) new draws, and those eight parts are not the first eight of the new run, which give 2.54 mV. At a true sigma of 2.9 mV, eight samples come out at 1.48 mV or less about one time in 34, so it was a low draw rather than a sign that the budget overstated the offset.
+
+The kit's model sets the sigma of `delvto` and `factuo` by the root of m times l times w, where w is the total width of all fingers, so a multi-finger device follows the Pelgrom reading of its whole gate area. The kit runs agree with that reading within 14 % for every pair, and 200 copies leave each run about 5 % of uncertainty of its own. The largest difference is at the followers (1.27 against 1.47 mV at the gate, L of 0.2 um), where the reading takes the kit's 2 nm length error as a 1 % current error and PSP gives less. The simulated gm/Id differ little from the figures the budget used before: 14.7 for the followers (14.7 before), 11.2 for their current sources (12), 16.3 for the main pair (15) and 9.5 for the bleed sources (8), with 117 uA of bleed against 100 uA in the main pair (110 uA).
+
+The reasoned latch figures are not fitted. With a cross-pair weight of 0.2 or 0.5 instead of 0.35 the derived sigma would be 2.51 or 2.67 mV. A transient mismatch run of the latch alone, with mismatch on one pair at a time, would replace them. The bench parts the budget leaves out (switches, the equalizer PMOS, precharge devices, the DAC at code 0) are also not checked, and a larger sample of the offset bench would tell whether the 12 % gap is real.
