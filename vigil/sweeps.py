@@ -29,11 +29,14 @@ SCHEMATIC_CONFIG = ("signoff/vigil_schematic.toml is a local copy of the sign-of
 DRAW_SEED = 2024
 NOISE_SEED = 700000
 UNIT_SIGMA = 0.0085     # DAC unit current, 50 mismatch samples of the whole DAC
-TRANSISTOR_SIGMA = 2.925e-3
-TRANSISTOR_SAMPLES = 32
-TRANSISTOR_RUN = "signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32"
+TRANSISTOR_SIGMA = 2.759e-3
+TRANSISTOR_SAMPLES = 96
+TRANSISTOR_RUN = ("signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32` "
+                  "and `signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 64 --seed 2 -j 3 "
+                  "--out build/offset64s2")
 TRANSISTOR_SOURCE = ("the schematic core, through a local copy of the sign-off configuration without the drawn "
-                     "core's cell entry")
+                     "core's cell entry, as the standard deviation of the trip points of two runs with seeds 1 to 32 "
+                     "and 20001 to 20064, which printed 2.93 and 2.60 mV")
 RESIDUAL_LIMIT = 0.5e-3
 CYCLE_LIMIT = 160
 CORNERS = ["tt", "slow", "fast"]
