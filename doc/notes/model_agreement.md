@@ -84,14 +84,14 @@ Both sides were run on the schematic core, through `signoff/vigil_schematic.toml
 
 | Figure at tt | Value | Run |
 |---|---|---|
-| transistors' sigma | 2.93 mV over 32 samples, 95 % interval 2.34 to 3.89 mV | `signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32` |
-| derived sigma from the kit runs | 2.58 mV, 0.88 times the transistors' | `signoff sim signoff/vigil_schematic.toml model --corner tt,slow,fast --samples 0 -j 3 --out build/sweeps/model`, then `make sweep-offset SWEEP_MODEL=` |
-| derived sigma from the Pelgrom reading, same weights | 2.74 mV, 0.94 times | the same sweep |
+| transistors' sigma | 2.76 mV over 96 samples, 95 % interval 2.42 to 3.22 mV | `signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32` (2.93 mV, seeds 1 to 32) and the same with `--samples 64 --seed 2 --out build/offset64s2` (2.60 mV, seeds 20001 to 20064) |
+| derived sigma from the kit runs | 2.58 mV, 0.93 times the transistors' | `signoff sim signoff/vigil_schematic.toml model --corner tt,slow,fast --samples 0 -j 3 --out build/sweeps/model`, then `make sweep-offset SWEEP_MODEL=` |
+| derived sigma from the Pelgrom reading, same weights | 2.74 mV, 0.99 times | the same sweep |
 
-The derived sigma is within 20 % of the transistors' figure. With 32 samples, though, the transistors' figure is itself only known to -20 to +33 %, so the two agree as estimates and the 20 % is not a tight test. The samples' mean is +0.62 mV against 0.015 mV without mismatch, which is 1.2 standard errors.
+The 2.76 mV is the standard deviation of the 96 trip points of both runs together, which the bench printed one a sample. The derived sigma is within 20 % of the transistors' figure. The transistors' figure is itself known to -12 to +17 % at 96 samples, so the 7 % gap is within what the sampling leaves open. The samples' mean is -0.18 mV against 0.015 mV without mismatch.
 
-The earlier comparison used 1.48 mV from eight samples (the note "Mismatch samples across benches", section "Check"). That run was made before the latch gained M41. The kit draws mismatch per instance in netlist order, so the one new device gave every device after it (the rest of the equalizer, the shift cell, the DAC and the bias) new draws, and those eight parts are not the first eight of the new run, which give 2.54 mV. At a true sigma of 2.9 mV, eight samples come out at 1.48 mV or less about one time in 34, so it was a low draw rather than a sign that the budget overstated the offset.
+The earlier comparison used 1.48 mV from eight samples (the note "Mismatch samples across benches", section "Check"). That run was made before the latch gained M41. The kit draws mismatch per instance in netlist order, so the one new device gave every device after it (the rest of the equalizer, the shift cell, the DAC and the bias) new draws, and those eight parts are not the first eight of the new runs, which give 2.54 mV. At a true sigma of 2.8 mV, eight samples come out at 1.48 mV or less about one time in 25, so it was a low draw rather than a sign that the budget overstated the offset.
 
 The kit's model sets the sigma of `delvto` and `factuo` by the root of m times l times w, where w is the total width of all fingers, so a multi-finger device follows the Pelgrom reading of its whole gate area. The kit runs agree with that reading within 14 % for every pair, and 200 copies leave each run about 5 % of uncertainty of its own. The largest difference is at the followers (1.27 against 1.47 mV at the gate, L of 0.2 um), where the reading takes the kit's 2 nm length error as a 1 % current error and PSP gives less. The simulated gm/Id differ little from the figures the budget used before: 14.7 for the followers (14.7 before), 11.2 for their current sources (12), 16.3 for the main pair (15) and 9.5 for the bleed sources (8), with 117 uA of bleed against 100 uA in the main pair (110 uA).
 
-The reasoned latch figures are not fitted. With a cross-pair weight of 0.2 or 0.5 instead of 0.35 the derived sigma would be 2.51 or 2.67 mV. A transient mismatch run of the latch alone, with mismatch on one pair at a time, would replace them. The bench parts the budget leaves out (switches, the equalizer PMOS, precharge devices, the DAC at code 0) are also not checked, and a larger sample of the offset bench would tell whether the 12 % gap is real.
+The reasoned latch figures are not fitted. With a cross-pair weight of 0.2 or 0.5 instead of 0.35 the derived sigma would be 2.51 or 2.67 mV. A transient mismatch run of the latch alone, with mismatch on one pair at a time, would replace them. The parts that the budget leaves out (switches, the equalizer PMOS, precharge devices, the DAC at code 0) are not checked either.
