@@ -163,7 +163,7 @@ def run_deck(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=kit_environment(), timeout=600)
+                            env=kit_environment())
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
