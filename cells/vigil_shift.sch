@@ -39,8 +39,8 @@ C {lab_pin.sym} -280 -70 0 1 {name=l10 lab=VSSA}
 N -320 -100 -520 -100 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 0 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {series NMOS, under 150 ohm at 0.45 V and ss 1.08 V -40 C} -1040 -55 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 140 0 0 {name=M12 l=0.13u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {series PMOS, 2 kohm at 0.6 V and ss 1.08 V -40 C, where the NMOS is cut off; n-well at VDDA} -1080 85 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 140 0 0 {name=M12 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series PMOS 10u, 7 kohm at 0.6 V and ss 1.08 V -40 C, where the NMOS is cut off; a wider one adds pin capacitance that slows the return from a full-scale input; n-well at VDDA} -1080 85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 60 0 1 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shunt to VCM, only settles the gate during calibration} -400 5 0 0 0.15 0.15 {}
 N -520 -100 -600 -100 {}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 280 -70 0 0 {name=l22 lab=VSSA}
 N 320 -100 520 -100 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 1 {name=M4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M3} 680 -55 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 140 0 1 {name=M13 l=0.13u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 140 0 1 {name=M13 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M12} 680 85 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M5} 140 5 0 0 0.15 0.15 {}

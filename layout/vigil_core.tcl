@@ -68,7 +68,7 @@ set devices {
     LM38 n 1    0.13 1  {EQN SP VSSA}
     LM39 n 1    0.13 1  {EQN SN VSSA}
     LM40 p 8    0.13 1  {PREN EQN PREP}
-    LM41 p 0.5  1    1  {EQN VSSA EQR}
+    LM41 p 0.5  0.3  1  {EQN VSSA EQR}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
