@@ -99,4 +99,26 @@ Every figure below comes from the schematic core (preamp and latch from `cells/v
 
 The chain ran with `signoff sim signoff/vigil_schematic.toml chain --corner slow` (four mismatch samples) and with `--samples 0` at tt and fast, the other rows with `--samples 0` at the corners shown. Power at tt is the same as with the NOR as drawn (0.725 mW), because M41 carries no static current and EQN swings as before. With the NOR as drawn the noise at fast was the same 0.284 mV and the kickback at fast 0.154 mV. The power row applies at tt only.
 
-Not run: the drawn core (its layout is being redrawn and M41 is not in it yet), the offset and drift benches, the model bench and mismatch samples at tt and fast.
+Not run on the schematic core: the offset and drift benches, the model bench and mismatch samples at tt and fast.
+
+## On the drawn core
+
+The drawn core with M41 at W/L 0.5/1 (commit dcc45de) opened the equalizer much later than the schematic: 1.40, 1.78 and 1.15 ns after the falling edge at tt, slow and fast. Its EQN carries 29.6 fF of wiring (the extracted netlist's capacitors on that net), because the switch M40 sits in the preamp's load row and EQN runs down the axis to the latch's SR rows, against the 15 fF that we had allowed for above. The preamp outputs also carry about 95 fF of wiring each, so their time constant is longer than in the schematic. The noise bench on that core gave a decision gain of 4.25 against a settled gain of 6.53 at tt (`signoff sim signoff/vigil.toml noise --corner tt --samples 0`), 0.65 of it.
+
+We ran the recovery deck of this note on a copy of that run's extracted netlist, with M41's size and the width of the shift cell's series PMOS edited in the copy, at the three corners without mismatch. The gain is the step of the preamp output 0.2 ns after the edge over the step of a +/-1.17 mV input, and the ratio is taken against the settled gains above (6.53, 8.26 and 5.00). Wrong counts the cycles after +/-0.6 V and +/-0.3 V. The last column is the preamp output 0.2 ns after the edge in the cycle after +0.6 V (input -1.17 mV), with the static case in parentheses.
+
+| M41 W/L | Series PMOS | Release (ns), tt / slow / fast | Gain, tt / slow / fast | Over settled | Wrong, tt / slow / fast | After +0.6 V (static), tt / fast (mV) |
+|---|---|---|---|---|---|---|
+| 0.5/1 | 36u | 1.40 / 1.78 / 1.15 | 4.17 / 5.49 / 3.23 | 0.64 / 0.66 / 0.65 | 0 / 0 / 0 | -5.79 (-4.73) / -4.59 (-3.81) |
+| 0.5/0.5 | 36u | 0.93 / 1.30 / 0.74 | 5.10 / 6.20 / 4.24 | 0.78 / 0.75 / 0.85 | 0 / 0 / 0 | -4.73 (-5.75) / -4.28 (-4.91) |
+| 0.5/0.3 | 36u | 0.76 / 1.10 / 0.57 | 5.34 / 6.42 / 4.45 | 0.82 / 0.78 / 0.89 | 2 / 0 / 2 | +3.16 (-5.96) / +4.81 (-5.08) |
+| 1/0.5 | 36u | not run / 1.04 / not run | not run / 6.49 / not run | not run / 0.79 / not run | not run / 0 / not run | not run |
+| 0.5/0.4 | 10u | 0.85 / 1.20 / 0.65 | 5.24 / 6.32 / 4.37 | 0.80 / 0.77 / 0.87 | 0 / 0 / 0 | -6.30 (-5.88) / -5.13 (-5.03) |
+| 0.5/0.3 | 10u | 0.76 / 1.10 / 0.57 | 5.36 / 6.43 / 4.47 | 0.82 / 0.78 / 0.89 | 0 / 0 / 0 | -4.20 (-5.99) / -2.22 (-5.11) |
+| 0.5/0.25 | 10u | 0.72 / 1.06 / 0.53 | 5.41 / 6.48 / 4.52 | 0.83 / 0.78 / 0.90 | 0 / 0 / 1 | -2.52 (-6.03) / +0.10 (-5.13) |
+| 0.5/0.25 | 6u | 0.72 / 1.06 / 0.53 | 5.41 / 6.48 / 4.52 | 0.83 / 0.78 / 0.90 | 0 / 0 / 0 | -3.39 (-6.03) / -0.83 (-5.14) |
+
+The narrower series PMOS is what lets the equalizer open earlier. With 36u, an opening at 0.76 ns at tt and 0.57 ns at fast decided two recovery cycles wrong, and with 10u the same opening decided every one right, because the pins and follower gates then carry less capacitance behind the 2 kohm source. At slow the ratio stops near 0.78 whatever the release, because the preamp outputs' time constant there is about 1 ns with the drawn wiring, so slow misses the aim of 0.8. We took M41 at W/L 0.5/0.3 with the series PMOS at 10u, which leaves the preamp output 2.2 mV on the right side after +0.6 V at fast. A 10u PMOS has about 7 kohm at 0.6 V at slow (the note on recovery after a full-scale input), where the NMOS beside it is cut off. That only slows the follower gate on its way to a full-scale level, a decision with more than enough overdrive.
+
+Still open: the aim of 0.8 at slow. Closing it needs a faster preamp output at slow (less capacitance on PREP and PREN or a lower load), which is a change to the preamp and its layout.
+
