@@ -65,8 +65,8 @@ set devices {
     LM29 p 2    0.13 1  {EQR SN EQX}
     LM30 p 2    0.13 1  {EQY SN VDDA}
     LM31 p 2    0.13 1  {EQR SP EQY}
-    LM38 n 1    0.13 1  {EQN SP VSSA}
-    LM39 n 1    0.13 1  {EQN SN VSSA}
+    LM38 n 0.5  0.3  1  {EQN SP VSSA}
+    LM39 n 0.5  0.3  1  {EQN SN VSSA}
     LM40 p 8    0.13 1  {PREN EQN PREP}
     LM41 p 0.5  0.3  1  {EQN VSSA EQR}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
