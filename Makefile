@@ -141,9 +141,10 @@ YIELD_SIM = signoff sim $(YIELD_CONFIG) offset trim --corner $(YIELD_CASES) --sa
 .PHONY: yield
 yield: all
 	@mkdir -p $(YIELD)
+	$(PYTHON) -c 'from vigil.calibration_yield import revision; print(revision())' > $(YIELD)/source.txt
 	$(YIELD_SIM) > $(YIELD)/run.log
 	$(PYTHON) -m vigil.calibration_yield --run $(YIELD)/run --cases $(YIELD_CASES) --samples $(YIELD_SAMPLES) \
-	  --command "$(strip $(YIELD_SIM))" --out $(YIELD_REPORT)
+	  --command "$(strip $(YIELD_SIM))" --source-file $(YIELD)/source.txt --out $(YIELD_REPORT)
 
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models

@@ -115,3 +115,25 @@ def test_fewer_samples_make_a_trial(tmp_path):
     assert "a trial of the flow, not the calibration yield" in out.read_text()
     assert calibration_yield.main(["--run", str(run), "--cases", "tt", "--samples", "1", "--command", "c",
                                    "--out", str(tmp_path / "other.md")]) == 1
+
+
+def test_report_names_the_revision_stamped_before_the_run(tmp_path):
+    run = write_run(tmp_path, calibration_yield.CASES)
+    stamp = tmp_path / "source.txt"
+    stamp.write_text("commit 1234abc\n")
+    out = tmp_path / "yield.md"
+    arguments = ["--run", str(run), "--command", "signoff sim x", "--out", str(out), "--source-file", str(stamp)]
+    assert calibration_yield.main(arguments) == 0
+    assert "on commit 1234abc, through" in out.read_text()
+
+
+@pytest.mark.parametrize("text", [None, "", "1234abc\n", "commit 1234abc\ncommit 5678def\n"])
+def test_missing_or_garbled_stamp_fails(tmp_path, text):
+    run = write_run(tmp_path, calibration_yield.CASES)
+    stamp = tmp_path / "source.txt"
+    if text is not None:
+        stamp.write_text(text)
+    out = tmp_path / "yield.md"
+    arguments = ["--run", str(run), "--command", "signoff sim x", "--out", str(out), "--source-file", str(stamp)]
+    assert calibration_yield.main(arguments) == 1
+    assert not out.exists()

@@ -101,6 +101,17 @@ def revision():
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
+def read_source(path):
+    """The revision that a run was made on, as stamped before its simulations."""
+    try:
+        text = Path(path).read_text().strip()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's revision from {path}: {error}") from None
+    if not text.startswith("commit ") or "\n" in text:
+        raise MeasureError(f"{path} does not hold one revision line: {text[:60]!r}")
+    return text
+
+
 def report(results, run, command, source):
     failing = [case for case, item in results.items() if item["margin"] <= 0]
     out = [
@@ -141,6 +152,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=MINIMUM_SAMPLES, help="fewest samples a case may have")
     parser.add_argument("--command", required=True, help="the signoff sim command that made the run")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--source-file", help="the revision stamped before the run; default: the tree now")
     arguments = parser.parse_args(argv)
     cases = [case for case in arguments.cases.split(",") if case]
     try:
@@ -149,7 +161,8 @@ def main(argv=None):
         offsets = samples(arguments.run, "offset", cases, arguments.samples)
         ranges = samples(arguments.run, "trim", cases, arguments.samples)
         results = {case: case_figures(offsets[case], ranges[case]) for case in cases}
-        text, failing = report(results, arguments.run, arguments.command, revision())
+        source = read_source(arguments.source_file) if arguments.source_file else revision()
+        text, failing = report(results, arguments.run, arguments.command, source)
     except (MeasureError, OSError) as error:
         print(f"calibration yield: {error}", file=sys.stderr)
         return 1

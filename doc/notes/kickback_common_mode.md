@@ -36,3 +36,22 @@ The decision bench gives 0.86 ns at slow with the smaller latch pair (0.79 ns be
 `signoff sim signoff/vigil.toml kickback --corner CORNER --samples 0` for each corner and step, and `signoff sim signoff/vigil.toml decision --corner slow --samples 0`. Steps 1 and 2 were first screened with copies of the kickback deck on candidate netlists, and the table gives the sign-off figures where they were run.
 
 The layout must keep this. The preamp outputs need the same shielding on both sides from XP, XN, DIP, DIN and the clock, and VCAS needs its decoupling device close to the cascodes.
+
+## The equalizer's closing edge
+
+The equalizer that closes on the latch's decision (the note on equalizer timing) brought the kick back. `.ci/run` on a clean clone of commit fa3450f failed the kickback row at fast with 0.669 mV (0.302 mV at tt, 0.509 mV at slow), every other row met. The common-mode swing of the preamp outputs was 45.6 mV at fast and that of SHP and SHN 1.52 mV, against 39.2 and 0.42 mV above.
+
+Two things had changed. The NMOS pull-downs of EQN (M38, M39, 1u/0.13) drop M40's gate by the full supply within a few tens of ps after the SR stage flips, and M40's overlap and channel charge come out of both preamp outputs at once. The series PMOS of the shift cell had gone from 36u to 10u to let the pins return sooner from a full-scale input, which also took capacitance off the follower gates. We reran the bench's deck from that run's folder by hand at fast, with its extracted netlist edited in a copy:
+
+| Change in the copy | Kickback at fast | Preamp common mode |
+|---|---|---|
+| none (the failed run) | 0.669 mV | 45.6 mV |
+| series PMOS back at 36u | 0.511 mV | 45.5 mV |
+| M40 at 4u | 0.692 mV | 38.3 mV |
+| pull-downs 0.5/0.13 | 0.389 mV | 40.2 mV |
+| pull-downs 0.5/0.2 | 0.329 mV | 38.5 mV |
+| pull-downs 0.3/0.13 | 0.245 mV | 34.9 mV |
+| pull-downs 0.5/0.3 | 0.265 mV | |
+| pull-downs 0.5/0.4 | 0.239 mV | |
+
+The edge matters more than the charge. A narrower M40 takes less charge out of the outputs but gives the same peak at the pins, while a slower fall of EQN spreads the same charge over a time that the 2 kohm source and the pin capacitance can follow. The pull-downs are now W/L 0.5/0.3 (a 0.3u device leaves its Metal1 pads below the kit's minimum area). The recovery deck of the note on equalizer timing, on the same edited netlist, gave the same gains at the decision and every recovery cycle right at tt, slow and fast, because EQN still falls long before the falling clock edge.

@@ -26,3 +26,5 @@ The first decision of a conversion can see a pin at 0.6 V. The series switch in 
 | PMOS 10/0.13, gate at ground, n-well at VDDA | 1.9 kohm | 7.0 kohm | 1.0 kohm |
 
 The 36 um PMOS therefore passes 0.6 V at slow with about 2 kohm, the same as the signal source, while the NMOS still carries the lower half of the range. The extra capacitance on the follower gates also lowered the kickback at every corner (see the note on kickback through the preamp's common mode). The chain bench's recovery cycles at +/-0.6 V check the whole path.
+
+The series PMOS is now 10u (7.0 kohm at 0.6 V at slow in the table above). With the equalizer that opens shortly after the falling edge, the pins' return through 2 kohm decides how early it may open, and the 36u device's capacitance held the overload at the follower gates too long at tt and fast (the note on equalizer timing, section on the drawn core). A full-scale level reaches the follower gate more slowly through 7 kohm, but that decision has hundreds of mV of overdrive, and the chain bench's full-scale cycles check it at every corner.
