@@ -60,6 +60,14 @@ The model's long sweeps (10,000 calibrations a corner, the untrimmed offset, the
 
     make sweeps
 
+The latch's own trip point at its inputs on the extracted core, beside the offset bench's trip point, at tt, slow and fast without mismatch (outside CI):
+
+    make latch-trip
+
+The calibration yield, the offset and trim benches with eight mismatch samples at tt, slow, fast and the crossings ss_hot and ff_low, writes doc/sweeps/calibration_yield.md (outside CI):
+
+    make yield
+
 The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. A stretch row is printed and gates nothing, so the two stretch rows that the design misses leave the verdict at SIGNOFF PASS. `signoff/pending` lists them with their figures and recorded attempts, and CI prints that list.
 
 ## Cells
@@ -69,7 +77,7 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 | `vigil_shift` | `cells/vigil_shift.sch` | two PMOS followers (n-well on the source), their current sources, transmission-gate series switches and shunt calibration switches |
 | `vigil_core` | `cells/vigil_core.sch`, drawn by `layout/vigil_core.tcl` | `vigil_preamp` and `vigil_latch`; the one drawn cell, signed off by `signoff/vigil_core.toml` and simulated extracted in every bench |
 | `vigil_preamp` | `cells/vigil_preamp.sch` | cascoded main pair with its own cascode bias, auxiliary pair, rppd loads, PMOS bleed sources, neutralizing devices |
-| `vigil_latch` | `cells/vigil_latch.sch` | StrongARM, clock buffer, SR stage, preamp output equalizer |
+| `vigil_latch` | `cells/vigil_latch.sch` | StrongARM, clock buffer, SR stage, preamp output equalizer closed by the decision (NOR of SP and SN, opening delay M41) |
 | `vigil_dac` | `cells/vigil_dac.sch` | binary-weighted unit sinks (one stack of 2^k unit fingers a bit), bit and sign switches, half-unit sink, rppd loads and return resistor, MIM filter |
 | `vigil_bias` | `cells/vigil_bias.sch` | 10 uA reference and cascoded outputs for the followers, the two tails and the DAC |
 | `vigil_comp` | `cells/vigil_comp.spice` | the four cells above and the kit's clock gate `sg13g2_lgcp_1`, hand-written SPICE |
@@ -80,9 +88,13 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 ## Layout
 
-The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes, auxiliary pair, latch input pair and both cross-coupled pairs are common-centroid with dummies, the preamp outputs run between supply tracks alike on both sides, and the latch clock runs on the axis. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides. The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
 
 ![vigil_core layout](doc/vigil_core_layout.png)
+
+## Preamp reset
+
+An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
 
 ## Calibration
 
@@ -117,6 +129,6 @@ The chain's stimulus after calibration is the committed file `benches/chain_stim
 
 The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), outside CI.
 
-Noise is an estimate: ngspice has no periodic noise analysis, so the front end comes from `.noise` referred to the input by its DC gain, and the latch from a seeded transient whose noise sources are sized from `.noise` of its input device.
+Noise is an estimate, because ngspice has no periodic noise analysis. The front end's parts come from `.noise` at the preamp outputs. A short transient of the whole front end gives the gain reached 0.2 ns after the rising edge (`decision_gain`), and the same deck with the clock still gives the settled gain. Every front-end part is referred to the input through the settled gain and then grows by sqrt((2 - g) / g), with g the ratio of the two gains, as for a single-pole stage released from zero (the note on the noise of a reset preamp). The latch's own noise comes from a seeded transient of the latch schematic with noise sources sized from `.noise` of its input devices, fitted over about 700 decisions (standard error printed beside it), and is referred to the input through `decision_gain`. The bench also prints `noise_dc_gain_mv`, every part over the DC gain, as before.
 
 Design notes, including each failure met on the way, are in `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
