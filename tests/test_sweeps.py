@@ -456,3 +456,11 @@ def test_offset_report_judges_the_transistors_figure(monkeypatch, tmp_path):
     text = sweeps.offset_report(arguments, {"tt": entry}, runs)
     assert "more than 20 % from the transistors' figure" in text
     assert "| Gain at the decision |" in text and "| 3.400 |" in text
+
+
+def test_make_command_of_the_dnl_sweep_needs_no_model_run():
+    import argparse
+    arguments = argparse.Namespace(case=None, draws=10000, sweep="dnl")
+    assert sweeps.make_command(arguments) == "make sweeps"
+    arguments.draws = 500
+    assert sweeps.make_command(arguments) == "make sweeps SWEEP_DRAWS=500"

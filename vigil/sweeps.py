@@ -508,7 +508,8 @@ def draw_count(number):
 
 def make_command(arguments):
     words = "make sweeps"
-    if not arguments.case and core_of_run(arguments.model_run) == "schematic":
+    model_run = getattr(arguments, "model_run", None)
+    if not arguments.case and model_run and core_of_run(model_run) == "schematic":
         # the model bench ran by hand on the schematic, so make must not rerun it on the drawn core
         words = f"make sweep-{arguments.sweep} SWEEP_MODEL="
     if arguments.case:
