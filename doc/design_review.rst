@@ -262,6 +262,84 @@ every run is named with its bench and corner.
        high). ``make cosim-smoke`` resets during the search and after done
        and checks that the gated clock runs again.
 
+Review of the built specification
+---------------------------------
+
+Both sign-off runs had ended SIGNOFF PASS when the built specification was
+reviewed with the preamp outputs saved in the decision deck, eight and more
+mismatch samples of the offset bench and a few cases outside the sign-off
+set. Four of its findings concern the moment at which the latch decides.
+Figures marked schematic come from the schematic core, the others from the
+extracted core, and every run is named with its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The equalizer released the preamp outputs at or just before the
+       rising edge, so the latch decided on 2.21, 1.27 and 2.42 times the
+       input at tt, slow and fast against a settled gain of 6.51, 8.25 and
+       4.97. The latch's own offset reached the input almost unamplified.
+     - serious
+     - The equalizer closes one gate after the latch decides (a NOR of SP
+       and SN) and opens about 0.8, 1.1 and 0.6 ns after the falling edge
+       through a long PMOS (M41, W/L 0.5/0.3), once the pins and followers
+       are back from a full-scale input. The shift cell's series PMOS went
+       from 36 to 10 um so that the pins return sooner. The drawn core's
+       EQN wiring (30 fF) and preamp output wiring (95 fF) set the sizes.
+       Slow stays just under the aim of 0.8 of the settled gain.
+     - The noise bench prints ``decision_gain`` and ``settled_gain``:
+       5.39 against 6.53 at tt, 6.49 against 8.26 at slow and 4.50 against 5.00 at fast in the clean-clone run of commit f9ae14d. The chain's recovery cycles after +/-0.3 V and
+       +/-0.6 V at every corner and sample. The attempts are in the note on
+       equalizer timing.
+   * - R12
+     - The noise bench referred every part through the settled gain, which a
+       preamp released shortly before the decision has not reached, and the
+       latch term rested on about 200 decisions (18 % of one sigma).
+     - serious
+     - Each front-end part is referred through the settled gain and grows
+       by sqrt((2 - g) / g) with g the ratio of the gain at the decision to
+       the settled gain, and the latch term is referred through the gain at
+       the decision. The latch term is fitted over about 700 decisions
+       (standard error 5.4 to 5.7 %, printed beside it).
+     - The noise row at every corner: 0.210, 0.177 and 0.239 mV at tt, slow and fast (0.176, 0.142 and 0.216 mV by the DC gain) in the clean-clone run of commit f9ae14d, with
+       ``noise_dc_gain_mv`` beside it. Tests of the gain reads and the
+       referral on a synthetic single-pole stage in tests/test_measure.py.
+   * - R13
+     - Untrimmed offset of -8.3 mV mean and 6.8 mV sigma at fast, and a part
+       at a hot, low-supply case beyond the trim range. The model's
+       untrimmed sigma (2.76 mV) missed the transistors' (5.0 mV).
+     - serious
+     - With the gain at the decision restored the latch's offset counts for
+       little at the input. ``make yield`` runs the offset and trim benches
+       with eight samples at tt, slow, fast, ss_hot and ff_low and writes the
+       margin of the trim range over the mean and 4.5 sigma. The model's
+       budget runs every matched pair alone on the kit's mismatch models
+       and refers the latch through ``decision_gain``. The device under test
+       comes first in every deck, so sample k is the same part in every
+       bench.
+     - ``make yield`` on commit fa3450f (before the equalizer's pull-downs were resized) gave a positive margin at every case, the smallest 10.3 mV at fast (mean 2.41 mV, sigma 4.41 mV over eight samples), in the report Calibration yield. The model's derived sigma at tt is 2.75 mV against 2.76 mV
+       over 96 samples of the schematic core (the report Untrimmed offset of
+       the model). The note on mismatch samples across benches compares the
+       chain's code with the offset bench's trip point for the same samples.
+   * - R16
+     - The latch tripped at -12.5 mV at its own inputs without mismatch,
+       from one-sided couplings of tenths of a fF to a shared spine.
+     - serious
+     - The latch is drawn as one half and its mirror image, with the clock
+       buffer, tail, EQN and M41 on the axis, the crossing pairs on
+       full-width tracks between like neighbours, and CLKB on both sides of
+       XP and XN.
+     - ``make latch-trip`` prints the latch's own trip point. The
+       systematic offset and drift stretch rows: systematic offset 0.044 to 0.073 mV at the three corners and drift 1.39 mV worst over four tt samples in the clean-clone run of commit f9ae14d. Both
+       planted core faults are still caught.
+
 Rules that the sign-off checks
 ------------------------------
 

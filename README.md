@@ -13,24 +13,24 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit "Model bench: the core's trip point and delays with the shift cell and DAC driving it through 2 kohm, not ideal sources; code sources shared in vigil/bench.py"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, and only the two stretch rows below stay open. The run took 158.3 CPU-minutes (user 9426 s, system 73 s), about 24 minutes on eight cores. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit f9ae14d, "Equalizer pull-downs at W/L 0.5/0.3"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every row met, the two stretch rows included. The run took 118.5 CPU-minutes (user 7054 s, system 56 s), about 21 minutes on eight cores. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
 | Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V), every corner | 0 | 0 | every sample | 0 | met |
-| Residual offset after calibration | 0.5 mV | 0.25 mV | slow sample 3 | 0.05 to 0.25 mV | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | slow sample 1 | 0.05 to 0.15 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.792 mW | tt sample 3 | 0.758 to 0.792 mW | met, 8 uW of margin |
-| Trim range at the input, each sign | 25 mV min | 31.66 mV | slow sample 4 | 31.66 to 33.82 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.299 mV | slow sample 3 | 0.279 to 0.299 mV | met |
-| Decision time at 0.6 mV overdrive | 2.0 ns | 1.844 ns | slow | 0.576 to 1.844 ns | met |
-| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.872 ns | slow | 0.577 to 1.872 ns | met |
-| Input-referred noise (estimate) | 0.35 mV | 0.221 mV | fast | 0.143 to 0.221 mV | met |
-| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.122 mV | fast | 0.033 to 0.122 mV | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | missed, open |
-| Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | missed, open |
-| Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | reported |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.764 mW | tt sample 1 | 0.745 to 0.764 mW | met |
+| Trim range at the input, each sign | 25 mV min | 30.28 mV | slow sample 2 | 30.28 to 33.64 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.280 mV | slow sample 1 | 0.268 to 0.280 mV | met |
+| Decision time at 0.6 mV overdrive | 2.0 ns | 1.411 ns | slow | 0.499 to 1.411 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.408 ns | slow | 0.498 to 1.408 ns | met |
+| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.239 mV | fast | 0.177 to 0.239 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.271 mV | fast | 0.123 to 0.271 mV | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.39 mV | tt sample 4 | 0.02 to 1.39 mV | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.073 mV | tt | 0.044 to 0.073 mV | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 2.47 mV | tt | | reported |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.24 to 0.35 % | met |
 | Controller bench around the model, failed checks | 0 | 0 | | | met |
 | Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
@@ -38,7 +38,7 @@ These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 10774 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The drawn core's own offset (up to 7.2 mV at fast) is trimmed out by the controller, but it misses the two stretch rows and moves with temperature (the note on offset drift over temperature gives the cause and three attempts). The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run. The open rows are listed with their reasons in `signoff/pending`.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The preamp now reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 5.39 against 6.53 at tt (0.83), 6.49 against 8.26 at slow (0.79) and 4.50 against 5.00 at fast (0.90), 0.2 ns after the rising edge. Slow misses the aim of 0.8 by a little, and that aim stays open in `signoff/pending` (the note on equalizer timing gives the attempts). The latch, drawn as one half and its mirror image, trips within 0.2 mV of zero at its own inputs, so the systematic offset and the drift with the code frozen meet their stretch rows. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -68,7 +68,7 @@ The calibration yield, the offset and trim benches with eight mismatch samples a
 
     make yield
 
-The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. A stretch row is printed and gates nothing, so the two stretch rows that the design misses leave the verdict at SIGNOFF PASS. `signoff/pending` lists them with their figures and recorded attempts, and CI prints that list.
+The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. A stretch row is printed and gates nothing. `signoff/pending` lists what is still open with its figures and recorded attempts, and CI prints that list.
 
 ## Cells
 
@@ -104,7 +104,7 @@ After power-up the DAC's gate line carries about 42 pF and takes about 6 us at t
 
 The controller's own testbench (`logic` bench) runs `vigil_cal` in Icarus around the real-number model `vigil_comp_model`, wired as in the macro with a flop on the falling CLK edge and the clock gate. It judges every end code by the rule of the search on the model's trip points: for TRIM_S = 1 the residual trip point must stay below zero and the next code up must cross it, for TRIM_S = 0 it must stay at or above zero. Exact ties come from scripted votes, because a noise-free model never ties. The `reset` bench reads every output bit for X and Z around reset, with the clock running and still, and `tests/test_rtl.py` shows that it counts on copies of the controller with one reset assignment removed. The planted fault `tests/faults/cal_tie_kept.patch` keeps a bit on a tie when TRIM_S is 1, and the `logic` bench catches it.
 
-The sweeps on the model (`make sweeps`, by hand and outside CI) run the model bench at tt, slow and fast, then calibrate 10,000 mismatch draws at each corner on that corner's parameters, once without noise and once with it. The residual is the model's own trip point at the end code with CAL low, so it includes the corner's half unit (`dac_weight_half`). The three reports under doc/sweeps (Calibration sweep on the model, Untrimmed offset of the model, DNL of the trim DAC) name the commit and seeds that made them. In the run on commit 2a8ac1c no draw at any corner ended above 0.5 mV (residual sigma 0.096, 0.089 and 0.104 mV at tt, slow and fast), and every search took 155 cycles. The offset sigma derived from device mismatch and the model's gains, 2.76 mV at tt, lies below the 95 % interval of the transistors' 5.02 mV, so that budget is still open. `make sweeps SWEEP_SOURCE=case` runs the sweeps on the testbench's typical figures instead.
+The sweeps on the model (`make sweeps`, by hand and outside CI) run the model bench at tt, slow and fast, then calibrate 10,000 mismatch draws at each corner on that corner's parameters, once without noise and once with it. The residual is the model's own trip point at the end code with CAL low, so it includes the corner's half unit (`dac_weight_half`). The three reports under doc/sweeps (Calibration sweep on the model, Untrimmed offset of the model, DNL of the trim DAC) name the commit and seeds that made them. In the run on commit d663b92 no draw at any corner ended above 0.5 mV (residual sigma 0.104, 0.097 and 0.111 mV at tt, slow and fast, worst 0.49 mV at fast), and every search took 155 cycles. The offset sigma derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch referred through `decision_gain`, is 2.75 mV at tt, against 2.76 mV over 96 samples of the offset bench on the schematic core (95 % interval 2.42 to 3.22 mV). `make sweeps SWEEP_SOURCE=case` runs the sweeps on the testbench's typical figures instead.
 
 ## Benches
 
@@ -115,13 +115,13 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
 | `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
 | `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.3 min |
-| `noise` | `benches/noise.py` | `.noise` of the front end, latch transient with seeded noise at two inputs (on the latch schematic, since the drawn core is flat) | noise_mv, front_end_gain, part_*_mv, headroom_*_mv (Vds less Vdsat) | 2.9 min |
+| `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
 | `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model` with typical parameters (`tests/cases/logic/typical_params.txt`): every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done | failures | 4 s |
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still | unknown_outputs | 1 s |
-| `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min |
+| `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min, before the two gain runs (about 14 s) were added |
 | `flow` | `flow/run.sh`, run by `benches/flow.py` | `vigil_cal` through Yosys (slang) and the stock OpenROAD flow scripts on ihp-sg13g2 at 200 MHz, slow and fast Liberty corners, 5 % derate (the note on the controller flow) | route_violations, setup and hold slack at slow and fast | 1.6 min |
 | `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 

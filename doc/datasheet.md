@@ -82,55 +82,66 @@ CLK_CAL  running while CAL is 1 ............................ still after done
 
 ### Power-up and the reset hold
 
-The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias needs several microseconds after the supplies come up. Reset must be held, and CLK may stay still, until the bias lines are within 0.1 % of their final values. The chain bench measured 6.1 us at tt, 5.2 us at slow and 7.1 us at fast (`bias_settle_us`, first mismatch sample of each corner, the run below), so reset must be held for at least 10 us after the supplies reach their level, which the chain bench does with 12 us. A reset later in operation needs no such hold, because the bias is already settled, and it restarts the search at once (the gate opens with CAL).
+The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias needs several microseconds after the supplies come up. Reset must be held, and CLK may stay still, until the bias lines are within 0.1 % of their final values. The chain bench measured 6.1 us at tt, 5.2 us at slow and 7.2 us at fast (`bias_settle_us`, first mismatch sample of each corner, the run below), so reset must be held for at least 10 us after the supplies reach their level, which the chain bench does with 12 us. A reset later in operation needs no such hold, because the bias is already settled, and it restarts the search at once (the gate opens with CAL).
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone (2026-12-25, commit "Model bench: the core's trip point and delays with the shift cell and DAC driving it through 2 kohm, not ideal sources; code sources shared in vigil/bench.py"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+All figures come from `.ci/run` on a clean clone (2026-12-25, commit f9ae14d, "Equalizer pull-downs at W/L 0.5/0.3"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
 | Wrong decisions at +/-1.17 mV, and after +/-0.3 V and +/-0.6 V, every corner | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
-| Residual offset after calibration | 0.5 mV | 0.25 mV | slow sample 3 | 0.05 to 0.25 mV | extracted core, controller under d_cosim | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | slow sample 1 | 0.05 to 0.15 mV | extracted core, controller under d_cosim | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | extracted core, controller under d_cosim | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.792 mW | tt sample 3 | 0.758 to 0.792 mW | extracted core | met, 8 uW margin |
-| Trim range at the input, each sign | 25 mV min | 31.66 mV | slow sample 4 | 31.66 to 33.82 mV | extracted core | met |
-| Largest trim step at the input | 0.4 mV | 0.299 mV | slow sample 3 | 0.279 to 0.299 mV | extracted core | met |
-| Decision time at 0.6 mV overdrive | 2.0 ns | 1.844 ns | slow | 0.576 to 1.844 ns | extracted core | met |
-| Decision time of the drawn core alone | 2.0 ns | 1.872 ns | slow | 0.577 to 1.872 ns | extracted core | met |
-| Input-referred noise (estimate) | 0.35 mV | 0.221 mV | fast | 0.143 to 0.221 mV | extracted core, `.noise` and a seeded latch transient | met |
-| Kickback at the input through 2 kohm, peak | 0.6 mV | 0.122 mV | fast | 0.033 to 0.122 mV | extracted core | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.764 mW | tt sample 1 | 0.745 to 0.764 mW | extracted core | met |
+| Trim range at the input, each sign | 25 mV min | 30.28 mV | slow sample 2 | 30.28 to 33.64 mV | extracted core | met |
+| Largest trim step at the input | 0.4 mV | 0.280 mV | slow sample 1 | 0.268 to 0.280 mV | extracted core | met |
+| Decision time at 0.6 mV overdrive | 2.0 ns | 1.411 ns | slow | 0.499 to 1.411 ns | extracted core | met |
+| Decision time of the drawn core alone | 2.0 ns | 1.408 ns | slow | 0.498 to 1.408 ns | extracted core | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.239 mV | fast | 0.177 to 0.239 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
+| Kickback at the input through 2 kohm, peak | 0.6 mV | 0.271 mV | fast | 0.123 to 0.271 mV | extracted core | met |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.24 to 0.35 % | model and extracted core | met |
 | Controller bench, failed checks | 0 | 0 | | | model and RTL in Icarus | met |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | met |
 | Routing violations of the controller | 0 | 0 | | | OpenROAD flow | met |
 | Setup slack, slow / fast | 0 ns min | 0.492 / 1.349 ns | | | OpenROAD flow, 5 % derate | met |
 | Hold slack, slow / fast | 0 ns min | 0.300 / 0.126 ns | | | OpenROAD flow, 5 % derate | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 8.69 mV | tt sample 1 | 1.02 to 8.69 mV | extracted core | missed, open |
-| Systematic offset before trim (stretch) | 0.3 mV | 7.22 mV | fast | 2.04 to 7.22 mV | extracted core | missed, open |
-| Untrimmed offset, sigma of 8 samples (reported) | | 5.02 mV | tt | | extracted core | reported |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.39 mV | tt sample 4 | 0.02 to 1.39 mV | extracted core | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.073 mV | tt | 0.044 to 0.073 mV | extracted core | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 2.47 mV | tt | | extracted core | reported |
+
+The front end's gain at the decision, 0.2 ns after the rising edge, against its gain with the clock still (noise bench, same run):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Gain at the decision (`decision_gain`) | 5.39 | 6.49 | 4.50 |
+| Settled gain (`settled_gain`) | 6.53 | 8.26 | 5.00 |
+| Ratio | 0.83 | 0.79 | 0.90 |
+| Noise, estimate for a reset preamp | 0.210 mV | 0.177 mV | 0.239 mV |
+| Noise, every part over the DC gain | 0.176 mV | 0.142 mV | 0.216 mV |
 
 The model's parameters in the same run, each from its block alone at the corner (the core's trip point and delays with the shift cell and DAC driving it):
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | Trim step, model / front end (mV a code) | 0.2730 / 0.2721 | 0.2704 / 0.2694 | 0.2700 / 0.2693 |
-| Offset at code 0 (`vos_v`) | -4.20 mV | -1.97 mV | -7.21 mV |
+| Offset at code 0 (`vos_v`) | 0.06 mV | 0.02 mV | 0.06 mV |
 | DAC output per unit (`lsb_v`) | -0.482 mV | -0.497 mV | -0.455 mV |
 | Auxiliary to main gm ratio | 0.551 | 0.524 | 0.578 |
 | Compression voltage (`vc_v`) | 0.197 V | 0.151 V | 0.242 V |
 | Follower gain | 0.969 | 0.957 | 0.972 |
 | Preamp gain | 6.74 | 8.63 | 5.15 |
-| Noise (`noise_v`) | 0.177 mV | 0.142 mV | 0.222 mV |
-| t0, tau (fitted at 1, 3 and 15 mV) | 0.479, 0.068 ns | 0.618, 0.213 ns | 0.359, 0.035 ns |
-| Delay at 0.6 mV, model / core (check) | 0.868 / 0.870 ns | 1.765 / 1.876 ns | 0.572 / 0.573 ns |
+| Gain at the decision (`decision_gain`) | 5.40 | 6.50 | 4.50 |
+| Noise (`noise_v`) | 0.212 mV | 0.176 mV | 0.250 mV |
+| t0, tau (fitted at 1, 3 and 15 mV) | 0.470, 0.044 ns | 0.686, 0.116 ns | 0.351, 0.024 ns |
+| Delay at 0.6 mV, model / core (check) | 0.731 / 0.735 ns | 1.339 / 1.410 ns | 0.497 / 0.497 ns |
 
 The signs are kept: the DAC's output per unit is negative and the gm ratio positive, so a positive code raises the trip point. Crossing the auxiliary inputs at the top level reverses the front end's step while the blocks keep theirs, which the planted fault shows as an error of about 200 %.
 
 ### Calibration statistics on the model
 
-`make sweeps` calibrates 10,000 mismatch draws at each corner on the model with the controller (seeds and method in the sweep reports under doc/sweeps). No draw ended above 0.5 mV: the residual sigma was 0.096, 0.089 and 0.104 mV at tt, slow and fast, and the worst 0.33, 0.26 and 0.37 mV. Noisy votes left 16 %, 12 % and 21 % of the draws one step from the noise-free code (never two), more often one step low than high, and every search took 155 cycles. The DAC's DNL at the mid-scale carry has a sigma of 0.096 LSB (worst -0.38 LSB of 10,000 draws, none non-monotonic). The untrimmed offset derived from device mismatch (2.76 mV at tt) falls short of the transistors' 5.02 mV, and that comparison is open: the latch's weights in the budget are estimates, not simulations.
+`make sweeps` calibrates 10,000 mismatch draws at each corner on the model with the controller, on the parameters of the model bench of the current core (commit d663b92, seeds and method in the sweep reports under doc/sweeps). No draw ended above 0.5 mV: the residual sigma was 0.104, 0.097 and 0.111 mV at tt, slow and fast, and the worst 0.37, 0.32 and 0.49 mV. Noisy votes left 19 %, 17 % and 23 % of the draws one step from the noise-free code (three draws at fast two steps), and every search took 155 cycles. The DAC's DNL at the mid-scale carry has a sigma of 0.096 LSB (worst -0.38 LSB of 10,000 draws, none non-monotonic). The untrimmed offset derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch referred through the gain at the decision, is 2.75 mV at tt, against 2.76 mV over 96 samples of the schematic core.
 
 ## Curves
 
@@ -144,7 +155,7 @@ The decision time is the delay from the CLK edge to OUTP. The points are the ext
 
 ![decision time against overdrive](decision_time.png)
 
-The noise parts are the noise bench's estimate at each corner, referred to the input. ngspice has no periodic noise analysis, so the front end comes from `.noise` referred by its DC gain and the latch from a seeded transient of its input devices.
+The noise parts are the noise bench's estimate at each corner, referred to the input. ngspice has no periodic noise analysis, so the front end comes from `.noise` at the preamp outputs, referred through the settled gain and grown by sqrt((2 - g) / g) for a preamp released from zero that has reached a fraction g of its settled gain at the decision, and the latch comes from a seeded transient of its input devices, referred through the gain at the decision (the note on the noise of a reset preamp).
 
 ![noise parts](noise_parts.png)
 
@@ -152,14 +163,11 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 ![vigil_core layout](vigil_core_layout.png) ![vigil_cal routed](vigil_cal_routed.png)
 
-## Open and stretch rows
+## Open items and margins
 
-Two stretch rows are missed and stay open. They gate nothing in the sign-off and are listed in `signoff/pending` with their attempts.
+Every row of the specification is met, the two stretch rows included. One design aim stays open in `signoff/pending`: the front end's gain 0.2 ns after the rising edge is 0.79 of its settled gain at slow, against an aim of 0.8 (0.83 at tt and 0.90 at fast). With the drawn wiring the preamp outputs settle with about 1 ns at slow, and an earlier opening of the equalizer would cost the recovery after a full-scale input (the note on equalizer timing).
 
-- Systematic offset before trim: 7.22 mV at fast, 4.20 mV at tt and 2.04 mV at slow against 0.3 mV. It comes from the latch's leftover coupling of its regenerating nodes to its inner nets in the drawn core. Calibration removes it, so it costs trim range only.
-- Offset drift with the code frozen at 27 C: 8.69 mV worst over the four tt samples against 1.5 mV. The equalizing pulse on the preamp outputs ends late in the drawn core, so the preamp's gain at the moment of decision is small and falls with temperature, and the latch's offset referred to the input grows at 85 C. A shorter pulse brought the drift to 1.20 mV at tt but broke the recovery after a full-scale input at slow, so it was not taken. The converter must recalibrate after a large temperature change.
-
-Power meets its row with 8 uW of margin (0.792 mW against 0.8 mW), and the decision time at slow with 0.13 ns (the core alone) to 0.16 ns (the whole front end).
+Power meets its row with 36 uW of margin (0.764 mW against 0.8 mW), the decision time at slow with 0.59 ns, the kickback at fast with 0.33 mV and the noise at fast with 0.11 mV. The drift with the code frozen at 27 C (1.39 mV worst over four tt samples) uses most of its stretch limit, so the converter should recalibrate after a large temperature change.
 
 ## Stability and start-up
 

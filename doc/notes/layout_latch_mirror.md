@@ -103,3 +103,16 @@ The drift bench with M41 (`signoff sim signoff/vigil.toml drift --corner tt`, fo
 | 4 | -12 | -0.86 mV | +1.23 mV |
 
 These are not the same four parts as in the run before. LM41 is one more device in the extracted netlist, and the extraction orders the devices differently, so each device takes another of the seeded mismatch draws (sample 3 moved from code -14 to +9). The two runs therefore do not show whether M41 itself changed the drift. The slow and fast corners of the drift bench were not run.
+
+## Final sizes
+
+The drawn wiring of EQN (about 30 fF) opened the equalizer too late with M41 at W/L 0.5/1, and the sharp fall of EQN through 1u pull-downs kicked the pins at fast (the notes on equalizer timing and on kickback through the preamp's common mode). LM41 is now W/L 0.5/0.3 and LM38 and LM39 W/L 0.5/0.3, in the same slots, with no other change to the script. The clean-clone run of commit f9ae14d gave:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Latch trip point at its inputs (`make latch-trip`, on the same commit) | +0.34 mV | +0.24 mV | +0.28 mV |
+| Systematic offset, offset bench | 0.073 mV | 0.044 mV | 0.073 mV |
+| Core decision time | 0.74 ns | 1.41 ns | 0.50 ns |
+| Drift with the code frozen at 27 C, four samples | 1.39 mV worst | not run | not run |
+
+Both planted faults were caught in that run, and the core covers 9194 um².

@@ -15,9 +15,10 @@ Every block sits on its own copy of the bias cell with the 10 uA reference. Diff
 | `gm_ratio` | the same core with a bench servo on the main inputs that holds PREP - PREN at zero | minus the slope of the null over a 2 mV auxiliary step |
 | `vc_v` | the same servo at half and full DAC scale of each sign | least-squares fit of vc tanh(v / vc) to the null over -gm_ratio |
 | `vos_v` | extracted core driven by the shift cell (CAL low, inputs through 2 kohm) and the DAC at code 0 in its search state, clock through a kit buffer, kit flops on its outputs | trip point at the input by bisection (+/-40 mV, 11 steps, two evaluations a point) |
-| `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-1, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (gain x overdrive)) over 1, 3 and 15 mV |
+| `decision_gain` | whole front end through `vigil_comp`, inputs through 2 kohm alternating +/-2 mV about the trip point and changing at the falling edge, with the clock running and with it still (the noise bench's gain decks) | preamp output step 0.2 ns after the rising edge over the input step; the still clock gives the settled gain used beside it |
+| `t0_ns`, `tau_ns` | the same core, input alternating by +/-0.6, +/-1, +/-3 and +/-15 mV (input-referred) for four cycles each | worst delay at each overdrive, least squares against ln(vswing / (decision_gain x overdrive)) over 1, 3 and 15 mV |
 | `vswing_v` | | the supply |
-| `noise_v` | the noise bench's front-end `.noise`, and a latch term (below) | root sum of squares of the parts over the front-end gain |
+| `noise_v` | the noise bench's front-end `.noise`, and a latch term (below) | root sum of squares of the parts, the front end's referred through the settled gain and grown by sqrt((2 - g) / g), the latch's referred through `decision_gain` (the note on the noise of a reset preamp) |
 
 The auxiliary pair and the main pair drive the preamp outputs the same way round (DACP and SHP both pull PREN down), so `gm_ratio` is positive, and a positive code pulls DACP down, so `lsb_v` is negative. The trip point sits where the preamp output is balanced, which is why `gm_ratio` and `vc_v` come from the servo's null rather than from the open-loop output. The open-loop ratio is printed beside it as `gm_ratio_open_loop` and agrees to 0.03 %.
 

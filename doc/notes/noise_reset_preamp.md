@@ -98,4 +98,19 @@ User time of `signoff sim signoff/vigil_schematic.toml noise --corner tt --sampl
 | 96 + 300 latch decisions | 104 s |
 | 96 + 600 latch decisions, as committed | 173 s |
 
-The trip search takes about 18 s and the two gain runs about 14 s. The latch decisions cost 0.18 s each now, against 0.95 s before, because the flops are gone and the noise samples sit only near the rising edge. A run at slow and one at fast, side by side, took 355 s together. The model bench's two gain runs add about 14 s a corner to it. The same command on `signoff/vigil.toml` could not be timed, because the drawn core does not yet match the schematic and its extracted netlist has no PREP and PREN.
+The trip search takes about 18 s and the two gain runs about 14 s. The latch decisions cost 0.18 s each now, against 0.95 s before, because the flops are gone and the noise samples sit only near the rising edge. A run at slow and one at fast, side by side, took 355 s together. The model bench's two gain runs add about 14 s a corner to it. On the drawn core of commit f9ae14d, `signoff sim signoff/vigil.toml noise --corner tt --samples 0` took 178 s of user time.
+
+## On the drawn core
+
+The drawn core's wiring slows the preamp outputs and opens the equalizer later than the schematic (the note on equalizer timing), so there g moves well away from 1. The clean-clone run of commit f9ae14d gave:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| noise_mv | 0.210 | 0.177 | 0.239 |
+| noise_dc_gain_mv | 0.176 | 0.142 | 0.216 |
+| decision_gain | 5.39 | 6.49 | 4.50 |
+| settled_gain | 6.53 | 8.26 | 5.00 |
+| front_end_growth | 1.19 | 1.24 | 1.11 |
+| latch input sigma | 0.215 +/- 0.012 mV | 0.221 +/- 0.013 mV | 0.267 +/- 0.015 mV |
+
+The estimate for a reset preamp is 11 to 25 % above the DC figure and holds the 0.35 mV limit at every corner, the worst being 0.239 mV at fast.

@@ -91,3 +91,7 @@ What is left after attempt 3 is mostly the DC gain's 14 % fall at 85 C and its 1
 | rppd 1/13 in series with rsil 0.5/250 | 7.12 / 6.57 / 6.05 | 0.972 / 0.917 V | 28 / 34 mV | 0.14, 0.98, 0.17, 0.42 mV |
 
 The gain then holds within 3 %, but the load drop now follows the resistor, so the preamp level moves by 90 mV over temperature and the cascode's margin at fast halves. Sample 4 got worse, which we put down to the latch's offset moving with its input level (not checked). Each load would be a 500 (or 250) um rsil body that the layout script cannot draw today, so this was not taken. It builds on the short pulse, so it shares the recovery problem at slow, and the rsil body adds capacitance at the preamp outputs.
+
+## Resolution
+
+Two later changes removed the cause instead of trading against it. The equalizer now closes on the latch's decision and opens shortly after the falling edge, once the front end is back from a full-scale input (the note on equalizer timing), so the preamp reaches 0.79 to 0.90 of its settled gain by the decision. The latch is drawn as one half and its mirror image (the note on the latch drawn as one half and its mirror image), and trips within 0.35 mV of zero at its own inputs instead of -12.5 mV. The clean-clone run of commit f9ae14d gave a drift of 1.39 mV worst over the four tt samples (codes 0, -8, 13 and -11) and a systematic offset of 0.044 to 0.073 mV, both within their stretch limits. The recovery cycles after +/-0.3 V and +/-0.6 V were decided right at every corner and sample.

@@ -21,4 +21,4 @@ The runs were
     signoff sim signoff/vigil_schematic.toml chain --corner tt --samples 2 -j 2
     signoff sim signoff/vigil_schematic.toml trim --corner tt --samples 2 -j 1
 
-where `signoff/vigil_schematic.toml` is a local copy of `signoff/vigil.toml` without the drawn core's `[[cell]]` block, because the layout did not yet match the latch with the equalizer that closes on the decision. The offset bench gave a sigma of 1.48 mV over its eight samples (trip points from -2.59 to +1.54 mV) and 0.015 mV without mismatch.
+where `signoff/vigil_schematic.toml` is a local copy of `signoff/vigil.toml` without the drawn core's `[[cell]]` block, because the layout did not yet match the latch with the equalizer that closes on the decision. The offset bench gave a sigma of 1.48 mV over its eight samples (trip points from -2.59 to +1.54 mV) and 0.015 mV without mismatch. Those runs were made before the equalizer gained its delay device M41. One more device in the latch gives every device after it other draws, so these are not the parts of later runs, and 1.48 mV was a low draw: 96 samples of the schematic core with M41 gave 2.76 mV (the note on the model's agreement with the transistors, section Untrimmed offset).
