@@ -3,16 +3,14 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from vigil import rtl
 from vigil.measure import MeasureError
+from vigil.sweeps import revision
 
-ROOT = rtl.ROOT
 CASES = ["tt", "slow", "fast", "ss_hot", "ff_low"]
 MINIMUM_SAMPLES = 8
 SIGMAS = 4.5
@@ -89,17 +87,6 @@ def case_figures(offsets, ranges):
 
 
 # report
-
-def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/sweeps"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"cannot read the commit of {ROOT}: {error}") from None
-    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
-
 
 def read_source(path):
     """The revision that a run was made on, as stamped before its simulations."""

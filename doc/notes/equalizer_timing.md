@@ -122,3 +122,7 @@ The narrower series PMOS is what lets the equalizer open earlier. With 36u, an o
 
 Still open: the aim of 0.8 at slow. Closing it needs a faster preamp output at slow (less capacitance on PREP and PREN or a lower load), which is a change to the preamp and its layout.
 
+
+## Result on the drawn core
+
+With M41 at W/L 0.5/0.3, the series PMOS at 10u and the pull-downs of EQN at W/L 0.5/0.3 (the note on kickback through the preamp's common mode), the clean-clone run of commit f9ae14d gave a decision gain of 5.39, 6.49 and 4.50 against settled gains of 6.53, 8.26 and 5.00 at tt, slow and fast (0.83, 0.79 and 0.90), every chain row met at every corner and sample with the recovery cycles decided right, a decision time of 1.41 ns at slow and kickback of 0.27 mV at fast.
