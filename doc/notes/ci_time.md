@@ -43,3 +43,4 @@ With every cut above, the DAC's stack a bit and the drawn core, `.ci/run` on a c
 With the model bench at three corners, the controller's bench, reset test and flow, and the two new planted faults (the crossed auxiliary inputs rerun the model bench at every corner), `.ci/run` on a clean clone of commit "Datasheet wording" took 172.6 CPU-minutes (user 10279 s, system 77 s) and 26.3 minutes on eight cores. A run of the model bench takes about 1.5 CPU-minutes and one of the flow about 1.6. An earlier clean-clone run of nearly the same code as the 124.5-minute one took 161.5 CPU-minutes, so the figure moves by about a quarter between runs on this machine with what else it is doing, and the margin to 200 CPU-minutes is smaller than it looks. The next clean-clone run, after the model bench's core was driven through the shift cell and DAC, took 158.3 CPU-minutes (user 9426 s, system 73 s) and about 24 minutes.
 
 After the preamp's reset was moved to the latch's decision, the latch redrawn as mirror halves and the noise bench's latch term fitted over about 700 decisions (0.18 CPU-seconds each, with kit capacitors for the flops' D pins in that deck), the clean-clone run of commit f9ae14d took 118.5 CPU-minutes (user 7054 s, system 56 s) and about 21 minutes on eight cores, with another job of ours on two of the cores. The noise bench takes 178 s of user time at tt.
+A second clean-clone run, of commit 6737923, gave the same figures in 120.8 CPU-minutes (user 7188 s, system 60 s).
