@@ -108,7 +108,7 @@ The sweeps on the model (`make sweeps`, by hand and outside CI) run the model be
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. The one exception is the noise bench's latch transient, which runs the latch schematic alone for about 700 decisions and loads its outputs with kit capacitors of the flops' D-pin capacitance (1.55 fF), because the flops took two thirds of its time. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
