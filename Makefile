@@ -55,8 +55,21 @@ test: all
 	$(MAKE) --no-print-directory cosim-smoke
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	$(MAKE) --no-print-directory decision-gain
 	signoff run signoff/vigil_core.toml
 	signoff run signoff/vigil.toml
+
+# the stand-in for the decision-gain item of signoff/pending: the front end's
+# gain at the decision on a copy of the extracted core whose tied neutralizer
+# fingers keep the junctions they draw, against 0.8 of the settled gain
+JUNCTION := build/junction
+.PHONY: decision-gain
+decision-gain: netlists layout
+	signoff extract signoff/vigil_core.toml vigil_core --to $(JUNCTION)/extracted
+	$(PYTHON) layout/junction.py $(JUNCTION)/extracted/vigil_core.spice $(JUNCTION)/vigil_core.spice
+	rm -rf $(JUNCTION)/run
+	signoff sim signoff/vigil_junction.toml gain --corner tt,slow,fast --samples 0 -j 3 --out $(JUNCTION)/run
+	$(PYTHON) benches/gain_check.py $(JUNCTION)/run 0.8
 
 # the main job: the whole chain at the typical corner
 chain: all
