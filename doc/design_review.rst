@@ -293,11 +293,19 @@ extracted core, and every run is named with its bench and corner.
        are back from a full-scale input. The shift cell's series PMOS went
        from 36 to 10 um so that the pins return sooner. The drawn core's
        EQN wiring (30 fF) and preamp output wiring (95 fF) set the sizes.
-       Slow stays just under the aim of 0.8 of the settled gain.
+       Slow stays just under the aim of 0.8 of the settled gain on
+       signoff's netlist, which books the whole Metal1 of each preamp output
+       as junction on one neutralizer finger (a tool item in the pending
+       list).
      - The noise bench prints ``decision_gain`` and ``settled_gain``:
-       5.39 against 6.53 at tt, 6.49 against 8.26 at slow and 4.50 against 5.00 at fast in the clean-clone run of commit f9ae14d. The chain's recovery cycles after +/-0.3 V and
-       +/-0.6 V at every corner and sample. The attempts are in the note on
-       equalizer timing.
+       5.39 against 6.53 at tt, 6.49 against 8.26 at slow and 4.50 against
+       5.00 at fast in the clean-clone run of commit f9ae14d. The stand-in
+       ``make decision-gain`` runs the same gain measurement on a copy with
+       that finger's junction as drawn, in CI, and fails below 0.8: 0.864,
+       0.832 and 0.938 at tt, slow and fast. The chain's recovery cycles
+       after +/-0.3 V and +/-0.6 V at every corner and sample. The attempts
+       are in the note on equalizer timing, the junction in the note on the
+       neutralizers' junction.
    * - R12
      - The noise bench referred every part through the settled gain, which a
        preamp released shortly before the decision has not reached, and the

@@ -38,7 +38,7 @@ These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The preamp now reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 5.39 against 6.53 at tt (0.83), 6.49 against 8.26 at slow (0.79) and 4.50 against 5.00 at fast (0.90), 0.2 ns after the rising edge. Slow misses the aim of 0.8 by a little, and that aim stays open in `signoff/pending` (the note on equalizer timing gives the attempts). The latch, drawn as one half and its mirror image, trips within 0.2 mV of zero at its own inputs, so the systematic offset and the drift with the code frozen meet their stretch rows. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The preamp now reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 5.39 against 6.53 at tt (0.83), 6.49 against 8.26 at slow (0.79) and 4.50 against 5.00 at fast (0.90), 0.2 ns after the rising edge. Slow misses the project's aim of 0.8 on signoff's netlist, because the extraction books the whole Metal1 of each preamp output as junction on one finger of its neutralizer. On a copy with that junction as drawn the ratio is 0.864, 0.832 and 0.938 (`make decision-gain`, run by `make test`). The aim stays in `signoff/pending` as a tool item, and the note on the neutralizers' junction gives the evidence. The latch, drawn as one half and its mirror image, trips within 0.2 mV of zero at its own inputs, so the systematic offset and the drift with the code frozen meet their stretch rows. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -46,11 +46,15 @@ The main job, the whole chain at the typical corner (power-up, calibration by th
 
     make chain
 
-The tests (netlists and the controller built from source, measurement tests, the controller's d_cosim smoke test, then the whole sign-off):
+The tests (netlists and the controller built from source, measurement tests, the controller's d_cosim smoke test, the decision-gain stand-in, then the whole sign-off):
 
     make test
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
+
+The front end's gain at the decision against its settled gain at tt, slow and fast on a copy of the extracted core whose neutralizers keep the junctions they draw, failing below 0.8 (the stand-in for the tool item in `signoff/pending`, also run by `make test`):
+
+    make decision-gain
 
 The datasheet's plots are drawn from the bench folders of the last whole sign-off run (matplotlib, outside CI):
 
@@ -123,6 +127,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still | unknown_outputs | 1 s |
 | `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min, before the two gain runs (about 14 s) were added |
 | `flow` | `flow/run.sh`, run by `benches/flow.py` | `vigil_cal` through Yosys (slang) and the stock OpenROAD flow scripts on ihp-sg13g2 at 200 MHz, slow and fast Liberty corners, 5 % derate (the note on the controller flow) | route_violations, setup and hold slack at slow and fast | 1.6 min |
+| `gain` | `benches/gain.py`, in `signoff/vigil_junction.toml` (`make decision-gain`) | the noise bench's trip point and its two gain transients, on a copy of the extracted core with the neutralizers' junctions as drawn (`layout/junction.py`); `benches/gain_check.py` fails any corner below 0.8 | decision_gain, settled_gain, decision_gain_ratio | 0.8 min |
 | `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.

@@ -127,4 +127,4 @@ Still open: the aim of 0.8 at slow. Closing it needs a faster preamp output at s
 
 With M41 at W/L 0.5/0.3, the series PMOS at 10u and the pull-downs of EQN at W/L 0.5/0.3 (the note on kickback through the preamp's common mode), the clean-clone run of commit f9ae14d gave a decision gain of 5.39, 6.49 and 4.50 against settled gains of 6.53, 8.26 and 5.00 at tt, slow and fast (0.83, 0.79 and 0.90), every chain row met at every corner and sample with the recovery cycles decided right, a decision time of 1.41 ns at slow and kickback of 0.27 mV at fast.
 
-One lead for slow is left unchecked. The extracted netlist gives each neutralizing device (M13 and M14, drain and source both on a preamp output) a source junction of 38.1 pm² and 269 um of perimeter, where every other device on those nets has 1 to 2 pm². With that junction set to the device's own strip (1.7 pm², 10.7 um) in a copy of the extracted netlist of commit f9ae14d, the recovery deck gave a decision gain of 6.82 at slow (0.83 of the settled gain), with every recovery cycle right. Whether the 38 pm² is diffusion that the layout really draws on those nets or the way the extraction books a device whose drain and source are one net has not been checked.
+The shortfall at slow comes from the extraction rather than the layout. The extracted netlist gives one finger of each neutralizing device (M13 and M14, drain and source both on a preamp output) a source junction of 38.1 pm² and 269 um of perimeter, which is the Metal1 of that output booked as diffusion. With those fingers' junctions as drawn, the gain bench gives 0.864, 0.832 and 0.938 of the settled gain at tt, slow and fast. The note on the neutralizers' junction gives the evidence and the stand-in check that CI runs.
