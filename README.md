@@ -13,7 +13,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit f9ae14d, "Equalizer pull-downs at W/L 0.5/0.3"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every row met, the two stretch rows included. The run took 118.5 CPU-minutes (user 7054 s, system 56 s), about 21 minutes on eight cores. A second clean-clone run, of commit 6737923 (only tests, the sweep and yield report writers and docs changed), gave the same table in 120.8 CPU-minutes. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit f9ae14d, "Equalizer pull-downs at W/L 0.5/0.3"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every row met, the two stretch rows included. The run took 118.5 CPU-minutes (user 7054 s, system 56 s), about 21 minutes on eight cores. A second clean-clone run, of commit 6737923 (only tests, the sweep and yield report writers and docs changed), gave the same table in 120.8 CPU-minutes. A third, of commit 0d063b3, which adds the decision-gain stand-in to `make test` and changes no circuit, gave the same table again in 126.3 CPU-minutes (user 7513 s, system 68 s), about 20 minutes on eight cores, and the stand-in's figures below. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|

@@ -44,3 +44,4 @@ With the model bench at three corners, the controller's bench, reset test and fl
 
 After the preamp's reset was moved to the latch's decision, the latch redrawn as mirror halves and the noise bench's latch term fitted over about 700 decisions (0.18 CPU-seconds each, with kit capacitors for the flops' D pins in that deck), the clean-clone run of commit f9ae14d took 118.5 CPU-minutes (user 7054 s, system 56 s) and about 21 minutes on eight cores, with another job of ours on two of the cores. The noise bench takes 178 s of user time at tt.
 A second clean-clone run, of commit 6737923, gave the same figures in 120.8 CPU-minutes (user 7188 s, system 60 s).
+The decision-gain stand-in (the gain bench at three corners on the amended copy of the extracted core, about 0.8 CPU-minutes a corner) joined `make test` in commit 0d063b3, whose clean-clone run took 126.3 CPU-minutes (user 7513 s, system 68 s) and about 20 minutes on eight cores.

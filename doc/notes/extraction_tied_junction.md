@@ -24,4 +24,4 @@ The neutralizer cannot be drawn without that tie, because its overlap must sit o
 | decision gain, junctions as drawn | 5.640 | 6.866 | 4.691 |
 | ratio, junctions as drawn | 0.864 | 0.832 | 0.938 |
 
-The figures with the junctions as drawn come from `make decision-gain` on the tree committed as 7d0f91f, which has the circuits and layout of f9ae14d. The noise bench on the same copy at slow gave 0.180 mV against 0.177 mV on signoff's netlist, and its decision gain agreed with the gain bench's to four digits. Every other bench still runs on signoff's netlist, so their figures carry the extra junction and err on the slow side.
+The figures with the junctions as drawn come from `make decision-gain` in the clean-clone `.ci/run` of commit 0d063b3, which has the circuits and layout of f9ae14d and gave the same sign-off table. The noise bench on the same copy at slow gave 0.180 mV against 0.177 mV on signoff's netlist, and its decision gain agreed with the gain bench's to four digits. Every other bench still runs on signoff's netlist, so their figures carry the extra junction and err on the slow side.
