@@ -302,7 +302,8 @@ extracted core, and every run is named with its bench and corner.
        5.00 at fast in the clean-clone run of commit f9ae14d. The stand-in
        ``make decision-gain`` runs the same gain measurement on a copy with
        that finger's junction as drawn, in CI, and fails below 0.8: 0.864,
-       0.832 and 0.938 at tt, slow and fast. The chain's recovery cycles
+       0.832 and 0.938 at tt, slow and fast in the clean-clone run of
+       commit 0d063b3. The chain's recovery cycles
        after +/-0.3 V and +/-0.6 V at every corner and sample. The attempts
        are in the note on equalizer timing, the junction in the note on the
        neutralizers' junction.

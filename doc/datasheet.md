@@ -165,7 +165,7 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 ## Open items and margins
 
-Every row of the specification is met, the two stretch rows included. One design aim stays open in `signoff/pending` as a tool item. On signoff's extracted netlist the front end's gain 0.2 ns after the rising edge is 0.79 of its settled gain at slow, against an aim of 0.8 (0.83 at tt and 0.90 at fast). That netlist books the whole Metal1 of each preamp output as n+ junction on one finger of its neutralizer, 38 pm² that is not drawn. With that finger's junction as drawn the ratio is 0.864, 0.832 and 0.938 at tt, slow and fast (`make decision-gain`, the note on the neutralizers' junction). Every other figure here comes from signoff's netlist and carries the extra junction.
+Every row of the specification is met, the two stretch rows included. One design aim stays open in `signoff/pending` as a tool item. On signoff's extracted netlist the front end's gain 0.2 ns after the rising edge is 0.79 of its settled gain at slow, against an aim of 0.8 (0.83 at tt and 0.90 at fast). That netlist books the whole Metal1 of each preamp output as n+ junction on one finger of its neutralizer, 38 pm² that is not drawn. With that finger's junction as drawn the ratio is 0.864, 0.832 and 0.938 at tt, slow and fast (`make decision-gain` in the clean-clone run of commit 0d063b3, the note on the neutralizers' junction). Every other figure here comes from signoff's netlist and carries the extra junction.
 
 Power meets its row with 36 uW of margin (0.764 mW against 0.8 mW), the decision time at slow with 0.59 ns, the kickback at fast with 0.33 mV and the noise at fast with 0.11 mV. The drift with the code frozen at 27 C (1.39 mV worst over four tt samples) uses most of its stretch limit, so the converter should recalibrate after a large temperature change.
 

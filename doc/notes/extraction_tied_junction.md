@@ -8,7 +8,7 @@ The front end's gain 0.2 ns after the rising edge reached 0.787 of its settled g
 
 The extracted netlist that signoff simulates gives one finger of each neutralizer (M13 and M14, gate on DACP or DACN, drain and source both on a preamp output) a source junction of 38.07 pm² with 268.9 um of perimeter. The other finger of the same device gets none, and every other finger on those nets gets the strip that it draws (1.7 pm² at an end, 0.95 pm² for half of an inner strip, at W = 5 um).
 
-The 38.07 pm² is not diffusion. We extracted the flattened GDS with Magic by hand (`extract all` on a flattened copy, the same Magic and kit tech) and read the `.ext` file. The node of each preamp output carries 38.0736 um² and 268.94 um in the Metal1 resistance class, and these are exactly the area and perimeter on the neutralizer finger. The same holds for a PMOS dummy with drain and source on VDDA, which is booked with the 45.44 um² of Metal1 on VDDA. So wherever a finger's drain and source are one net, the extraction puts that net's whole Metal1 on the finger as n+ junction. On a supply this is harmless. On each preamp output it adds roughly as much junction as all the drains on that net together, and the settling time constant grows with it.
+The 38.07 pm² is not diffusion. We extracted the flattened GDS with Magic by hand (`extract all` on a flattened copy, with the kit's Magic tech) and read the `.ext` file. The node of each preamp output carries 38.0736 um² and 268.94 um in the Metal1 resistance class, and these are exactly the area and perimeter on the neutralizer finger. The same holds for a PMOS dummy with drain and source on VDDA, which is booked with the 45.44 um² of Metal1 on VDDA. So wherever a finger's drain and source are one net, the extraction puts that net's whole Metal1 on the finger as n+ junction. On a supply this is harmless. On each preamp output it adds roughly as much junction as all the drains on that net together, and the settling time constant grows with it.
 
 The neutralizer cannot be drawn without that tie, because its overlap must sit on the far output and nowhere else. We did not redraw the preamp around the tool's booking. The figure stands in `signoff/pending` with a reason that starts with `tool:`.
 
@@ -24,4 +24,4 @@ The neutralizer cannot be drawn without that tie, because its overlap must sit o
 | decision gain, junctions as drawn | 5.640 | 6.866 | 4.691 |
 | ratio, junctions as drawn | 0.864 | 0.832 | 0.938 |
 
-The figures with the junctions as drawn come from `make decision-gain` in the clean-clone `.ci/run` of commit 0d063b3, which has the circuits and layout of f9ae14d and gave the same sign-off table. The noise bench on the same copy at slow gave 0.180 mV against 0.177 mV on signoff's netlist, and its decision gain agreed with the gain bench's to four digits. Every other bench still runs on signoff's netlist, so their figures carry the extra junction and err on the slow side.
+The figures with the junctions as drawn come from `make decision-gain` in the clean-clone `.ci/run` of commit 0d063b3, which has the circuits and layout of f9ae14d and gave the same sign-off table. The noise bench run by hand on the same copy at slow (`signoff sim` of that configuration with the noise bench in place of the gain bench, on the tree before commit 7d0f91f) gave 0.180 mV against 0.177 mV on signoff's netlist, and its decision gain agreed with the gain bench's to four digits. Every other bench still runs on signoff's netlist, so their figures carry the extra junction and err on the slow side.
