@@ -98,6 +98,21 @@ build/rtl/vigil_cal_dcosim.spice: build/rtl/vigil_cal.vvp Makefile
 	  '.model vigil_cal_dcosim d_cosim simulation="ivlng"' \
 	  '+ sim_args=["$(RUNTIME)/vigil_cal.vvp"] delay=10p' > $@
 
+# the controller testbench's parameters: the model bench at tt, slow and fast on
+# the drawn core, written into tests/cases/logic as one file a corner
+LOGIC_PARAMS := build/logic_params
+LOGIC_PARAMS_JOBS ?= 2
+LOGIC_PARAMS_SIM = signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 \
+  -j $(LOGIC_PARAMS_JOBS) --out $(LOGIC_PARAMS)/model
+
+.PHONY: logic-params
+logic-params: all
+	@mkdir -p $(LOGIC_PARAMS)
+	$(PYTHON) -c 'from vigil.sweeps import revision; print(revision())' > $(LOGIC_PARAMS)/source.txt
+	$(LOGIC_PARAMS_SIM) > $(LOGIC_PARAMS)/model.log
+	$(PYTHON) -m vigil.logic_params --model-run $(LOGIC_PARAMS)/model --command "$(strip $(LOGIC_PARAMS_SIM))" \
+	  --source-file $(LOGIC_PARAMS)/source.txt --out tests/cases/logic
+
 # the controller's own testbench around the model, and its reset test
 .PHONY: logic reset-test
 logic:
