@@ -4,13 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vigil import measure  # noqa: E402
 
 SETTLE = 14e-9
 PERIOD = 5e-9
+OVERDRIVE = 0.6e-3
 
 
 def main():
@@ -18,18 +17,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     search = measure.read_table(folder / "bisect.txt", ["decision"])
     trip = measure.search_trip(search["time"], search["decision"])
-    wave = measure.read_table(folder / "core.txt", ["clk", "outp", "inp", "inn"])
-    keep = wave["time"] > SETTLE
-    time, clock, output = wave["time"][keep], wave["clk"][keep], wave["outp"][keep]
-
-    # each evaluation must flip OUTP, or the delay is not a decision
-    delays = measure.edge_delay(time, clock, output, vdd, "rise", period=PERIOD / 2)
-    overdrive = measure.sample_at(wave["time"], wave["inp"] - wave["inn"] - trip,
-                                  measure.rising_edges(time, clock, vdd / 2) - 0.1e-9)
-    wrong = measure.wrong_decisions(overdrive, measure.decisions(time, clock, output, vdd, "fall", before=20e-12))
-    print(measure.format_figure("decision_ns", float(np.max(delays)) * 1e9))
-    print(measure.format_figure("decision_wrong", wrong))
+    wave = measure.read_table(folder / "core.txt", ["clk", "outp", "outn", "inp", "inn"])
+    figures = measure.decision_figures(wave, trip, vdd, OVERDRIVE, PERIOD, SETTLE)
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"core bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 VIGIL-COMP extracted core: decision time at 0.6 mV overdrive about its trip point
 * The trip point is found first by bisection on short runs at a still input,
-* then the input alternates +/-vod about it, so every evaluation flips OUTP.
+* then the input alternates +/-vod about it, so every evaluation flips OUTP and OUTN.
 
 .include $ROOT/build/netlist/vigil_bias.spice
 .include $ROOT/build/netlist/vigil_shift.spice
@@ -90,6 +90,6 @@ alterparam vtrip = $&trip
 alterparam vod = 0.6m
 reset
 tran 20p 63n
-wrdata core.txt v(clk) v(outp) v(inp) v(inn)
+wrdata core.txt v(clk) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

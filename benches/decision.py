@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from vigil import bench, measure  # noqa: E402
@@ -12,8 +10,10 @@ from vigil import bench, measure  # noqa: E402
 DECK = ROOT / "benches" / "decision.sp"
 PERIOD = 5e-9
 SETTLE = 14e-9
+OVERDRIVE = 0.6e-3
 SPAN = 10e-3
 STEPS = 9
+COLUMNS = ["clk", "outp", "outn", "inp", "inn"]
 
 
 def deck(trip, search=False):
@@ -30,7 +30,7 @@ def decider(vdd, folder):
     """A function vin -> 0/1: OUTP in the second evaluation at a still input."""
     def decide(vin):
         bench.run(folder, "search", deck(vin, search=True))
-        wave = measure.read_table(folder / "decision.txt", ["clk", "outp", "inp", "inn"])
+        wave = measure.read_table(folder / "decision.txt", COLUMNS)
         # read OUTP after the falling edge, where the SR stage holds it: at ss
         # devices with bcs rppd the drawn core takes 1.9 ns and a read 2 ns
         # after the rising edge caught the previous decision
@@ -43,20 +43,16 @@ def main():
     trip = measure.bisect(decider(vddd, folder), -SPAN, SPAN, STEPS)
 
     bench.run(folder, "decision", deck(trip))
-    wave = measure.read_table(folder / "decision.txt", ["clk", "outp", "inp", "inn"])
-    keep = wave["time"] > SETTLE
-    time, clock, output = wave["time"][keep], wave["clk"][keep], wave["outp"][keep]
-
-    # each evaluation must flip OUTP, or the delay is not a decision
-    delays = measure.edge_delay(time, clock, output, vddd, "rise", period=PERIOD / 2)
-    applied = measure.sample_at(wave["time"], wave["inp"] - wave["inn"],
-                                measure.rising_edges(time, clock, vddd / 2) - 0.1e-9)
-    wrong = measure.wrong_decisions(applied - trip,
-                                    measure.decisions(time, clock, output, vddd, "fall", before=20e-12))
-    print(measure.format_figure("decision_ns", float(np.max(delays)) * 1e9))
-    print(measure.format_figure("decision_wrong", wrong))
+    wave = measure.read_table(folder / "decision.txt", COLUMNS)
+    figures = measure.decision_figures(wave, trip, vddd, OVERDRIVE, PERIOD, SETTLE)
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
     print(measure.format_figure("trip_point_mv", trip * 1e3))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (measure.MeasureError, bench.SimulationError) as error:
+        print(f"decision bench: {error}", file=sys.stderr)
+        sys.exit(1)

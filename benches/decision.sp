@@ -1,7 +1,7 @@
 VIGIL-COMP decision time at 0.6 mV overdrive about the trip point
 * benches/decision.py first finds the trip point vtrip with vod=0 and two
 * evaluations, then alternates the input by +/-vod about it every cycle, so
-* every evaluation flips OUTP and each rising CLK edge gives one delay.
+* every evaluation flips OUTP and OUTN and each rising CLK edge gives one delay.
 
 .include header.spice
 .include cells.spice
@@ -47,6 +47,6 @@ xflopn decn decnn ckn outn vbench vbench 0 sg13g2_dfrbp_1
 
 .control
 tran 20p $&stop 0 $&tmax
-wrdata decision.txt v(clk) v(outp) v(inp) v(inn)
+wrdata decision.txt v(clk) v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import chain  # noqa: E402
 import chain_stimulus  # noqa: E402
+import decision  # noqa: E402
 from vigil import bench  # noqa: E402
 
 
@@ -106,6 +107,19 @@ def test_committed_decks_take_their_replacements(monkeypatch):
     text = chain.deck(False)
     assert ".param powerup=0\n" in text and ".include /run/header.spice\n" in text
     assert ".include header.spice" not in text
+
+
+
+# decision and core benches
+
+def test_decision_deck_saves_both_outputs_in_its_column_order(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    saved = " ".join(f"v({name})" for name in decision.COLUMNS)
+    assert f"wrdata decision.txt {saved}\n" in decision.deck(1e-3)
+    assert f"wrdata decision.txt {saved}\n" in decision.deck(1e-3, search=True)
+    assert "wrdata core.txt v(clk) v(outp) v(outn) v(inp) v(inn)\n" in (ROOT / "benches" / "core.sp").read_text()
+
 
 
 # d_cosim time reversals

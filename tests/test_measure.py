@@ -421,6 +421,109 @@ def test_edge_delay_reject(change):
         edge_delay(*trace, VDD)
 
 
+# decision runs
+
+TIMED = [0.30e-9, 0.31e-9, 0.30e-9, 0.52e-9, 0.30e-9, 0.30e-9, 0.30e-9, 0.30e-9]
+LATER = [0.36e-9, 0.33e-9, 0.45e-9, 0.35e-9, 0.36e-9, 0.33e-9, 0.36e-9, 0.33e-9]
+
+
+def decision_run(positive, negative, overdrive=0.6e-3, trip=2e-3, inverted=False, period=5e-9):
+    """Inputs alternating about the trip point from one falling clock edge to the next, and
+    OUTP and OUTN each crossing at its own delay after every rising edge."""
+    edges = [(k + 1) * period for k in range(len(positive))]
+    stop = edges[-1] + 0.6 * period
+    time, clk = pwl(clock(edges, period, stop), 5e-12)
+    signs = [1 if k % 2 == 0 else -1 for k in range(len(edges))]
+    points = [(0.0, trip + signs[0] * overdrive)]
+    for edge, sign, after in zip(edges, signs, signs[1:] + [-signs[-1]]):
+        points += [(edge + period / 2 - 25e-12, trip + sign * overdrive),
+                   (edge + period / 2 + 25e-12, trip + after * overdrive)]
+    points.append((stop, trip - signs[-1] * overdrive))
+    difference = np.interp(time, *np.array(points).T)
+
+    # the first decision is positive, so an output that rises on it starts low
+    def output(delays, rises_first):
+        level = 0.0 if rises_first else VDD
+        points = [(0.0, level)]
+        for edge, delay in zip(edges, delays):
+            points += [(edge + delay - 10e-12, level), (edge + delay + 10e-12, VDD - level)]
+            level = VDD - level
+        points.append((stop, level))
+        return np.interp(time, *np.array(points).T)
+
+    return {"time": time, "clk": clk, "outp": output(positive, not inverted),
+            "outn": output(negative, inverted), "inp": 0.3 + difference / 2, "inn": 0.3 - difference / 2}
+
+
+def figures_of(wave, trip=2e-3, overdrive=0.6e-3):
+    return measure.decision_figures(wave, trip, VDD, overdrive, 5e-9, 4e-9)
+
+
+@pytest.mark.parametrize("positive, negative", [(TIMED, LATER), (LATER, TIMED)])
+def test_decision_takes_the_later_output(positive, negative):
+    figures = figures_of(decision_run(positive, negative))
+    assert figures["decision_ns"] == pytest.approx(0.52, abs=1e-3)
+    assert figures["decision_outp_ns"] == pytest.approx(max(positive) * 1e9, abs=1e-3)
+    assert figures["decision_outn_ns"] == pytest.approx(max(negative) * 1e9, abs=1e-3)
+    assert figures["decision_wrong"] == 0
+
+
+@pytest.mark.parametrize("late_output", ["outn", "outp"])
+def test_decision_counts_the_gate_after_a_negative_decision(late_output):
+    # one output follows the other by 0.12 ns, only when the decision is negative
+    late = [0.42e-9 if k % 2 else 0.30e-9 for k in range(8)]
+    early = [0.30e-9] * 8
+    wave = decision_run(*((early, late) if late_output == "outn" else (late, early)))
+    figures = figures_of(wave)
+    assert figures["decision_ns"] == pytest.approx(0.42, abs=1e-3)
+    assert figures[f"decision_{late_output}_ns"] == pytest.approx(0.42, abs=1e-3)
+    other = "outp" if late_output == "outn" else "outn"
+    assert figures[f"decision_{other}_ns"] == pytest.approx(0.30, abs=1e-3)
+
+
+def test_decision_counts_wrong_signs():
+    figures = figures_of(decision_run(TIMED, LATER, inverted=True))
+    assert figures["decision_wrong"] == 8
+
+
+@pytest.mark.parametrize("overdrive", [0.6e-3, 0.575e-3, 0.625e-3])
+def test_decision_overdrive_within_five_percent(overdrive):
+    figures = figures_of(decision_run(TIMED, LATER, overdrive=overdrive))
+    assert figures["overdrive_low_mv"] == pytest.approx(overdrive * 1e3, abs=1e-4)
+    assert figures["overdrive_high_mv"] == pytest.approx(overdrive * 1e3, abs=1e-4)
+
+
+@pytest.mark.parametrize("overdrive, trip", [(0.5e-3, 2e-3), (0.7e-3, 2e-3), (0.56e-3, 2e-3),
+                                             (0.64e-3, 2e-3), (0.6e-3, 2.1e-3), (0.6e-3, 1.9e-3)])
+def test_decision_overdrive_off_fails(overdrive, trip):
+    wave = decision_run(TIMED, LATER, overdrive=overdrive)
+    with pytest.raises(MeasureError, match="overdrive"):
+        figures_of(wave, trip=trip)
+
+
+@pytest.mark.parametrize("change", ["no outn", "outn still", "outn late", "outputs agree"])
+def test_decision_broken_outputs_fail(change):
+    wave = decision_run(TIMED, LATER)
+    if change == "no outn":
+        del wave["outn"]
+    elif change == "outn still":
+        wave["outn"] = np.zeros_like(wave["outn"])
+    elif change == "outn late":
+        # a crossing 2.6 ns after the edge falls outside the half period
+        wave["outn"] = decision_run(TIMED, [2.6e-9] * 8)["outn"]
+    else:
+        wave["outn"] = wave["outp"].copy()
+    with pytest.raises(MeasureError):
+        figures_of(wave)
+
+
+def test_decision_file_without_outn_fails():
+    with pytest.raises(MeasureError):
+        read_table(CASES / "decision_four_vectors.txt", ["clk", "outp", "outn", "inp", "inn"])
+    assert set(read_table(CASES / "decision_four_vectors.txt", ["clk", "outp", "inp", "inn"])) == \
+        {"time", "clk", "outp", "inp", "inn"}
+
+
 # kickback
 
 def kickback_trace(spike, dip):

@@ -346,6 +346,60 @@ def edge_delay(t, clk, out, vdd, edge="rise", period=None):
     return np.array(delays)
 
 
+def overdrive_range(overdrives, nominal, tolerance=0.05):
+    """Smallest and largest |overdrive|, each within `tolerance` of nominal, or MeasureError."""
+    values = np.abs(_vector("overdrives", overdrives))
+    target = _positive("nominal", nominal)
+    share = _positive("tolerance", tolerance)
+    low, high = float(values.min()), float(values.max())
+    if low < target * (1 - share) or high > target * (1 + share):
+        raise MeasureError(f"overdrive {low:.4g} to {high:.4g} at the decisions, "
+                           f"not {target:.4g} within {share:.0%}")
+    return low, high
+
+
+def decision_figures(wave, trip, vdd, overdrive, period, settle):
+    """Figures of a run whose input alternates by +/-overdrive about the trip point every cycle.
+
+    wave holds time, clk, outp, outn, inp and inn; only the rising clock edges
+    after `settle` are timed. Each one must be followed within half a period
+    by a crossing of both outputs, and the overdrive is read from the inputs
+    0.1 ns before the edge. The decision is read from both outputs 20 ps
+    before the falling edge, where the SR stage holds them.
+    """
+    missing = [name for name in ("time", "clk", "outp", "outn", "inp", "inn") if name not in wave]
+    if missing:
+        raise MeasureError(f"the run saved no {', '.join(missing)}")
+    half = _positive("vdd", vdd) / 2
+    window = _positive("period", period) / 2
+    time = _vector("time", wave["time"])
+    keep = time > _number("settle", settle)
+    clock, positive, negative = (_vector(name, wave[name])[keep] for name in ("clk", "outp", "outn"))
+    timed = time[keep]
+
+    # the SR stage sets one output a gate after the other, so the later crossing ends the decision
+    positive_delay = edge_delay(timed, clock, positive, vdd, "rise", window)
+    negative_delay = edge_delay(timed, clock, negative, vdd, "rise", window)
+    delays = np.maximum(positive_delay, negative_delay)
+
+    edges = rising_edges(timed, clock, half)
+    applied = sample_at(time, _vector("inp", wave["inp"]) - _vector("inn", wave["inn"]), edges - 0.1e-9)
+    applied = applied - _number("trip", trip)
+    low, high = overdrive_range(applied, overdrive)
+
+    read = decisions(timed, clock, positive, vdd, "fall", before=20e-12)
+    if not np.array_equal(read, 1 - decisions(timed, clock, negative, vdd, "fall", before=20e-12)):
+        raise MeasureError("OUTP and OUTN agree at a decision")
+    return {
+        "decision_ns": float(np.max(delays)) * 1e9,
+        "decision_outp_ns": float(np.max(positive_delay)) * 1e9,
+        "decision_outn_ns": float(np.max(negative_delay)) * 1e9,
+        "decision_wrong": wrong_decisions(applied, read),
+        "overdrive_low_mv": low * 1e3,
+        "overdrive_high_mv": high * 1e3,
+    }
+
+
 def decision_time(t, clk, out, vdd, edge="rise", period=None):
     """Largest clock-to-output delay over all edges, in seconds."""
     return float(np.max(edge_delay(t, clk, out, vdd, edge, period)))
