@@ -11,8 +11,8 @@ DECK = ROOT / "benches" / "decision.sp"
 PERIOD = 5e-9
 SETTLE = 14e-9
 OVERDRIVE = 0.6e-3
-SPAN = 10e-3
-STEPS = 9
+SPAN = 60e-3
+STEPS = 12
 COLUMNS = ["clk", "outp", "outn", "inp", "inn"]
 
 

@@ -121,6 +121,24 @@ def test_decision_deck_saves_both_outputs_in_its_column_order(monkeypatch):
     assert "wrdata core.txt v(clk) v(outp) v(outn) v(inp) v(inn)\n" in (ROOT / "benches" / "core.sp").read_text()
 
 
+def test_decision_and_core_search_the_same_span():
+    text = (ROOT / "benches" / "core.sp").read_text()
+    assert "let low = -60m\n" in text and "let high = 60m\n" in text
+    assert decision.SPAN == pytest.approx(60e-3)
+
+
+@pytest.mark.parametrize("trip", [-52.37e-3, -8.2e-3, 0.41e-3, 45.31e-3])
+def test_decision_search_finds_a_far_trip_point_finely(trip):
+    found = measure.bisect(lambda vin: int(vin > trip), -decision.SPAN, decision.SPAN, decision.STEPS)
+    # no coarser than the earlier +/-10 mV search in 9 steps
+    assert abs(found - trip) <= 20e-3 / 2 ** 9 / 2
+
+
+@pytest.mark.parametrize("trip", [-61e-3, 61e-3])
+def test_decision_search_outside_its_span_fails(trip):
+    with pytest.raises(measure.MeasureError):
+        measure.bisect(lambda vin: int(vin > trip), -decision.SPAN, decision.SPAN, decision.STEPS)
+
 
 # d_cosim time reversals
 
