@@ -14,8 +14,13 @@ def unknown_outputs(controller, folder):
     program = rtl.build([rtl.ROOT / "tb/vigil_cal_reset_tb.sv", Path(controller).resolve()],
                         "vigil_cal_reset_tb", folder / "vigil_cal_reset_tb.vvp", folder)
     output = rtl.simulate(program, folder, timeout=300)
-    rtl.count(output, "reads")
-    return rtl.count(output, "unknown_outputs"), output
+    return tally(output), output
+
+
+def tally(output):
+    """Unknown outputs of one run; a run that read no output fails."""
+    rtl.positive_count(output, "reads")
+    return rtl.count(output, "unknown_outputs")
 
 
 def main():

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import logic  # noqa: E402
 import reset  # noqa: E402
 from vigil import rtl  # noqa: E402
 from vigil.rtl import RtlError  # noqa: E402
@@ -35,6 +36,64 @@ def test_count_reads_its_line():
 def test_count_rejects(output):
     with pytest.raises(RtlError):
         rtl.count(output, "failures")
+
+
+
+def test_positive_count_rejects_zero():
+    assert rtl.positive_count("checks = 12\n", "checks") == 12
+    for output in ("checks = 0\n", "checks =\n", "failures = 0\n"):
+        with pytest.raises(RtlError):
+            rtl.positive_count(output, "checks")
+
+
+# controller bench and reset test: a run that checked nothing fails
+
+def test_logic_tally_reads_failures_and_checks():
+    assert logic.tally("FAIL a: b\nchecks = 120\nfailures = 3\n") == (3, 120)
+    assert logic.tally("checks = 7\nfailures = 0\n") == (0, 7)
+
+
+@pytest.mark.parametrize("output", [
+    "checks = 0\nfailures = 0\n",
+    "failures = 0\n",
+    "checks = 120\n",
+    "checks = 12\nfailures = 13\n",
+    "checks = twelve\nfailures = 0\n",
+    "checks = 12\nfailures = 0 of 12\n",
+    "",
+])
+def test_logic_tally_rejects(output):
+    with pytest.raises(RtlError):
+        logic.tally(output)
+
+
+def test_reset_tally_reads_unknown_outputs():
+    assert reset.tally("UNKNOWN x\nreads = 40\nunknown_outputs = 2\n") == 2
+    assert reset.tally("reads = 40\nunknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("output", [
+    "reads = 0\nunknown_outputs = 0\n",
+    "unknown_outputs = 0\n",
+    "reads = 40\n",
+    "reads = 40\nunknown_outputs = none\n",
+    "reads = -4\nunknown_outputs = 0\n",
+])
+def test_reset_tally_rejects(output):
+    with pytest.raises(RtlError):
+        reset.tally(output)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled"])
+def test_logic_bench_needs_every_corner_file(tmp_path, change):
+    params = {corner: CASES / f"{corner}_params.txt" for corner in logic.CORNERS}
+    if change == "missing":
+        params["slow"] = tmp_path / "slow_params.txt"
+    else:
+        params["fast"] = tmp_path / "fast_params.txt"
+        params["fast"].write_text((CASES / "typical_params.txt").read_text().replace("tau_ns 0.09", "tau_ns 0.09 ns"))
+    with pytest.raises((RtlError, OSError)):
+        logic.run(tmp_path, params)
 
 
 # parameter files

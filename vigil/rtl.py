@@ -66,6 +66,14 @@ def count(output, name):
     return int(match.group(1))
 
 
+def positive_count(output, name):
+    """count() of a line that must be above zero, such as a testbench's number of checks."""
+    value = count(output, name)
+    if value == 0:
+        raise RtlError(f"'{name} = 0': the testbench checked nothing")
+    return value
+
+
 def plain_params(text):
     """A parameter file without its comments, as the model's loader reads it.
 
