@@ -35,6 +35,7 @@ def main():
         print(line)
     if len(shown) > 40:
         print(f"... {len(shown) - 40} more lines like these in the run's log")
+    print(f"reads = {rtl.count(output, 'reads')}")
     print(f"unknown_outputs = {count}")
 
 
