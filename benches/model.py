@@ -317,7 +317,7 @@ def core_delay_deck(vdd, vddd, trip):
     return f"""{core_deck(vdd, vddd, source)}
 .control
 tran 20p {stop:.6g}
-wrdata model_core.txt v(clk) v(outp)
+wrdata model_core.txt v(clk) v(outp) v(outn)
 .endc
 .end
 """
@@ -331,12 +331,14 @@ def core_alone(vdd, vddd, folder):
     trip = measure.search_trip(rows[:, 0], rows[:, 1])
 
     bench.run(folder, "model_core_delay", core_delay_deck(vdd, vddd, trip))
-    wave = measure.read_table(folder / "model_core.txt", ["clk", "outp"])
+    wave = measure.read_table(folder / "model_core.txt", ["clk", "outp", "outn"])
     sequence = overdrive_sequence()
     settle = (WARM_CYCLES + 0.5) * PERIOD
     keep = wave["time"] > settle
-    delays = measure.edge_delay(wave["time"][keep], wave["clk"][keep], wave["outp"][keep], vdd, "rise",
-                                period=PERIOD / 2)
+
+    # the SR stage sets one output a gate after the other, so the later crossing ends the decision
+    delays = np.maximum(*(measure.edge_delay(wave["time"][keep], wave["clk"][keep], wave[side][keep], vdd,
+                                             "rise", period=PERIOD / 2) for side in ("outp", "outn")))
     if len(delays) != len(sequence) - WARM_CYCLES:
         raise measure.MeasureError(f"core: {len(delays)} decisions, expected {len(sequence) - WARM_CYCLES}")
     labels = [abs(value) for value in sequence[WARM_CYCLES:]]
