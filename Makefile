@@ -189,5 +189,5 @@ crossings: all
 	cd benches/blocks && printf '%s\n' $(BLOCK_DECKS) | xargs -P $(CROSSING_JOBS) -I{} \
 	  sh -c 'ngspice -b {}.sp > ../../$(CROSSINGS)/{}.log 2>&1'
 	@grep -h -E '^(kickback|decision|noise|trim) ' $(CROSSINGS)/front_end.log | cut -c1-200
-	@grep -H -E '^(settle_max_ns|settled_before_vote|lsb_mv|full_scale_pos_mv|v_dump_full|v_bus_full|v_bit6_on) =' $(CROSSINGS)/dac_*.log
+	@grep -H -E '^(settle_max_ns|settled_within_12ns|lsb_mv|full_scale_pos_mv|v_dump_full|v_bus_full|v_bit6_on) =' $(CROSSINGS)/dac_*.log
 	@grep -H -E '^(ib_shift_ua|ib_pre_ua|ib_aux_ua|ib_dac_ua|ib_pre_change_pct|supply_ua) =' $(CROSSINGS)/bias_*.log

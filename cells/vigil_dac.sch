@@ -392,20 +392,20 @@ C {lab_pin.sym} 2300 370 0 0 {name=l135 lab=VDDA}
 N 2300 430 2300 480 {}
 N 2300 480 2300 530 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 480 0 0 {name=MDRIVE l=5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MOS decoupling, 300 um2, takes the drivers gate charge; at 200 um2 the settling at fast stretches from 11 to 21 ns, at 600 um2 at slow from 17 to 21 ns} 2460 425 0 0 0.15 0.15 {}
+T {MOS decoupling, 300 um2, takes the drivers gate charge; its dip and the recoil of RET leave tails of opposite sign that cancel here. At 200 um2 the full-scale step takes 12.0 ns with ff devices and wcs passives, at 600 um2 11.9 ns at slow, against 8.6 ns} 2460 425 0 0 0.15 0.15 {}
 N 2300 480 2400 480 {}
 C {lab_pin.sym} 2300 480 0 0 {name=l136 lab=DRIVE}
 C {lab_pin.sym} 2440 450 0 1 {name=l137 lab=VSSA}
 C {lab_pin.sym} 2440 510 0 1 {name=l138 lab=VSSA}
 C {lab_pin.sym} 2440 480 0 1 {name=l139 lab=VSSA}
 N 2300 590 2300 660 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 N 2300 660 2300 720 {}
 C {lab_pin.sym} 2300 780 0 0 {name=l140 lab=VSSA}
-T {MIM 26x26 um, 1 pF, takes the charge that a closing bit switch draws} 2340 720 0 0 0.15 0.15 {}
+T {MIM 40x40 um, 2.4 pF, takes the charge that a closing bit switch draws and slows the recoil of RET after a step, which reaches DACN - DACP through the bus capacitance on one side; 26x26 um left a 0.4 LSB tail 12 ns after the full-scale step at slow} 2340 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {rppd W/L 1/10.4, 2.8 kohm, 0.44 mV per unit at tt; 1/9.4 left 24.5 mV of range at the input with ss devices and bcs rppd} 2720 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 N 2700 660 2700 720 {}
 C {lab_pin.sym} 2900 780 0 0 {name=l141 lab=RET}
 N 2700 780 2700 840 {}
@@ -415,7 +415,7 @@ N 2800 690 2900 690 {}
 N 2900 690 2900 720 {}
 C {lab_pin.sym} 2800 840 0 1 {name=l142 lab=DACP}
 C {sg13g2_pr/rppd.sym} 3200 750 0 0 {name=RN w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3400 750 0 0 {name=CN model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 750 0 0 {name=CN model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 N 3200 660 3200 720 {}
 C {lab_pin.sym} 3400 780 0 0 {name=l143 lab=RET}
 N 3200 780 3200 840 {}
@@ -424,7 +424,7 @@ N 3300 840 3300 690 {}
 N 3300 690 3400 690 {}
 N 3400 690 3400 720 {}
 C {lab_pin.sym} 3300 840 0 1 {name=l144 lab=DACN}
-T {MIM 19x19 um, 0.55 pF to RET, tau near 1.6 ns with the load; returned to RET so a code step draws no current from the return resistor} 2900 900 0 0 0.15 0.15 {}
+T {MIM 9x9 um, 0.12 pF to RET, tau near 0.8 ns with the load and the auxiliary gates, so the full-scale step settles to 1/4 LSB in 6.2 tau well inside 12 ns; 19x19 um took 19 ns at slow. Returned to RET so a code step draws no current from the return resistor} 2900 900 0 0 0.15 0.15 {}
 N 2300 660 2700 660 {}
 N 2700 660 3200 660 {}
 C {lab_pin.sym} 3200 660 0 1 {name=l145 lab=RET}

@@ -175,8 +175,9 @@ foreach step fullscale down midscale sign
 end
 echo "settle_max_ns = $&worst"
 echo "settle_max_dacp_ns = $&worst_single"
-* The controller counts its first vote 19 ns after a code change (three
-* discarded votes at 5 ns, less the preamp's own settling).
-let settled_before_vote = worst lt 19
-echo "settled_before_vote = $&settled_before_vote"
+* The first counted decision is made on the third rising edge after a code
+* change, 15 ns later at 5 ns a cycle. The DAC gets 12 ns of that and the
+* preamp the rest to follow its auxiliary gates.
+let settled_within_12ns = worst lt 12
+echo "settled_within_12ns = $&settled_within_12ns"
 .endc
