@@ -295,6 +295,104 @@ def test_cal_cycles_reject(change):
         cal_cycles(*trace, VDD)
 
 
+# trim DAC settling during calibration
+
+SEARCH = [0, 64, 96, 80, 72, 76, 78, 79]   # code of each step, sign first
+DAC_LSB = 0.5e-3
+DAC_OFFSET = 3e-3
+
+
+def search_trace(codes=SEARCH, tau=2.567e-9, delay=0.2e-9, sign=1, final=78, slope=DAC_LSB):
+    """A search with 19 edges a step, the sign step starting on the second edge
+    after the release. The code changes `delay` after its edge, and DACN - DACP
+    follows it with one time constant."""
+    period = 5e-9
+    release = 12.3e-9
+    edges = 1e-9 + period * np.arange(175)
+    after = edges[edges > release]
+    starts = [after[1 + 19 * step] for step in range(len(codes))]
+    done_at = after[1 + 19 * len(codes) + 1] + 150e-12
+    stop = edges[-1] + period
+    time, clk = pwl(clock(edges, period, stop), 10e-12)
+
+    changes = [(start + delay, code) for start, code in zip(starts[1:], codes[1:])]
+    changes.append((starts[-1] + 19 * period + delay, final))
+    level = np.zeros_like(time)
+    target = np.zeros_like(time)
+    previous = 0.0
+    for moment, code in changes:
+        later = time >= moment
+        level[later] = code
+        step = np.exp(-(time[later] - moment) / tau)
+        target[later] = sign * slope * code + (previous - sign * slope * code) * step
+        previous = sign * slope * code
+    difference = DAC_OFFSET + target
+
+    def line(values):
+        return VDD * values.astype(float)
+
+    magnitude = [line((level.astype(int) >> bit) & 1 == 1) for bit in range(6, -1, -1)]
+    trim_s = line((time >= changes[0][0]) & (sign > 0))
+    rst_n = np.interp(time, [0, release - 50e-12, release + 50e-12, stop], [0, 0, VDD, VDD])
+    done = np.interp(time, [0, done_at - 25e-12, done_at + 25e-12, stop], [0, 0, VDD, VDD])
+    return time, clk, difference, rst_n, done, trim_s, magnitude
+
+
+def test_dac_unsettled_known_answer():
+    # the first counted decision comes 14.8 ns after each change
+    worst, lsb, steps = measure.dac_unsettled(*search_trace(), VDD, 3)
+    assert lsb == pytest.approx(DAC_LSB, rel=1e-4)
+    left = math.exp(-14.8e-9 / 2.567e-9)
+    assert worst == pytest.approx(64 * left, rel=2e-3)
+    assert steps == pytest.approx([0, 64 * left, 32 * left, 16 * left, 8 * left, 4 * left, 2 * left, left],
+                                  rel=2e-3, abs=1e-6)
+
+
+def test_dac_unsettled_counts_discards_and_sign():
+    # one edge later leaves exp(-5 / 2.567) of the answer; a negative sign gives the same distance
+    worst, _, _ = measure.dac_unsettled(*search_trace(), VDD, 4)
+    assert worst == pytest.approx(64 * math.exp(-19.8e-9 / 2.567e-9), rel=2e-3)
+    worst, lsb, _ = measure.dac_unsettled(*search_trace(sign=-1), VDD, 3)
+    assert lsb == pytest.approx(DAC_LSB, rel=1e-4)
+    assert worst == pytest.approx(64 * math.exp(-14.8e-9 / 2.567e-9), rel=2e-3)
+
+
+def test_dac_unsettled_final_change_is_no_step():
+    _, _, steps = measure.dac_unsettled(*search_trace(final=79), VDD, 3)
+    assert steps.size == 8
+
+
+@pytest.mark.parametrize("fault", ["no_done", "flat", "reversed", "mid_cycle", "no_bits", "nan", "discard",
+                                   "missing_step", "short"])
+def test_dac_unsettled_rejects(fault):
+    time, clk, difference, rst_n, done, trim_s, magnitude = search_trace()
+    discard = 3
+    if fault == "no_done":
+        done = np.zeros_like(done)
+    elif fault == "flat":
+        difference = np.full_like(difference, DAC_OFFSET)
+    elif fault == "reversed":
+        difference = 2 * DAC_OFFSET - difference
+    elif fault == "mid_cycle":
+        time, clk, difference, rst_n, done, trim_s, magnitude = search_trace(delay=3e-9)
+    elif fault == "no_bits":
+        magnitude = []
+    elif fault == "nan":
+        difference = difference.copy()
+        difference[500] = np.nan
+    elif fault == "discard":
+        discard = 0
+    elif fault == "missing_step":
+        time, clk, difference, rst_n, done, trim_s, magnitude = search_trace(codes=SEARCH[:-1], final=76)
+    else:
+        keep = time < 700e-9
+        time, clk, difference, rst_n, done, trim_s = (
+            signal[keep] for signal in (time, clk, difference, rst_n, done, trim_s))
+        magnitude = [line[keep] for line in magnitude]
+    with pytest.raises(MeasureError):
+        measure.dac_unsettled(time, clk, difference, rst_n, done, trim_s, magnitude, VDD, discard)
+
+
 # trim DAC
 
 CODES = np.arange(-127, 128)

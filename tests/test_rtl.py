@@ -37,6 +37,23 @@ def test_count_rejects(output):
         rtl.count(output, "failures")
 
 
+# localparams of the controller
+
+def test_localparam_reads_the_controller():
+    assert rtl.localparam((ROOT / "rtl" / "vigil_cal.sv").read_text(), "DISCARD") == 3
+
+
+@pytest.mark.parametrize("text", [
+    "localparam int unsigned VOTES = 16;\n",
+    "localparam int unsigned DISCARD = three;\n",
+    "// localparam int unsigned DISCARD = 3;\n",
+    "localparam int unsigned DISCARD = 3;\nlocalparam int unsigned DISCARD = 4;\n",
+])
+def test_localparam_rejects(text):
+    with pytest.raises(RtlError):
+        rtl.localparam(text, "DISCARD")
+
+
 # parameter files
 
 def test_case_file_gives_every_model_parameter():

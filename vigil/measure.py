@@ -272,6 +272,89 @@ def cal_cycles(t, clk, rst_n, done, vdd):
     return int(np.argmax(high)) + 1
 
 
+def _logic_changes(time, signal, half):
+    """Times where a logic signal crosses half the supply, either way."""
+    above = signal > half
+    index = np.flatnonzero(above[:-1] != above[1:])
+    fraction = (half - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def dac_unsettled(t, clk, difference, rst_n, done, sign, magnitude, vdd, discard):
+    """How far the trim DAC still is from its settled value at each step's first counted decision.
+
+    difference is DACN - DACP, sign the TRIM_S line and magnitude the list of
+    TRIM_M lines, most significant first. A bit step starts at the rising
+    edge of clk that precedes a change of the code during calibration. Its
+    first counted decision is made `discard` rising edges later and its last
+    vote on the edge before the next step starts. The sign step changes no
+    code, so it is placed one step length before the first bit step, which
+    must leave it after the reset release.
+
+    The LSB is the slope of the settled difference at the last votes against
+    the signed code there, with TRIM_S high counted positive. The result is
+    (largest distance in LSB, LSB in volts, distance of every step in LSB).
+    """
+    time, clock, diff, reset, finished, code_sign, *bits = _trace(t, clk, difference, rst_n, done, sign,
+                                                                  *magnitude)
+    if not bits:
+        raise MeasureError("no magnitude bits given")
+    half = _positive("vdd", vdd) / 2
+    if isinstance(discard, (bool, np.bool_)) or not isinstance(discard, (int, np.integer)) or discard < 1:
+        raise MeasureError(f"discard must be a whole number of at least 1, got {discard!r}")
+
+    release = rising_edges(time, reset, half)[0]
+    finish = rising_edges(time, finished, half)
+    finish = finish[finish > release]
+    if finish.size == 0:
+        raise MeasureError("done never rises after reset release")
+    edges = rising_edges(time, clock, half)
+    edges = edges[edges > release]
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges after reset release")
+    period = float(np.median(np.diff(edges)))
+
+    # code changes during calibration, each to the clock edge before it
+    changes = np.concatenate([_logic_changes(time, line, half) for line in (code_sign, *bits)])
+    changes = np.sort(changes[(changes > release) & (changes < finish[0])])
+    starts = []
+    for moment in changes:
+        before = np.flatnonzero(edges < moment)
+        if before.size == 0 or moment - edges[before[-1]] > period / 2:
+            raise MeasureError(f"code change at {moment:g} s follows no clock edge")
+        if not starts or before[-1] != starts[-1]:
+            starts.append(int(before[-1]))
+    if len(starts) < max(len(bits), 2):
+        raise MeasureError(f"{len(starts)} code changes for {len(bits)} bit steps")
+    bit_steps = np.array(starts[:len(bits)])
+    length = int(bit_steps[1] - bit_steps[0])
+    if length <= discard or np.any(np.diff(bit_steps) != length):
+        raise MeasureError(f"code changes at clock edges {starts} are not evenly spaced steps")
+    # the last bit step may clear its bit where it ends
+    if starts[len(bits):] not in ([], [int(bit_steps[-1]) + length]):
+        raise MeasureError(f"code changes at clock edges {starts[len(bits):]} after the last bit step")
+    steps = np.concatenate(([bit_steps[0] - length], bit_steps))
+    if steps[0] < 0:
+        raise MeasureError("the sign step would start before the reset release")
+    if steps[-1] + length - 1 >= edges.size:
+        raise MeasureError("the trace ends before the last step's last vote")
+
+    first = edges[steps + discard]
+    last = edges[steps + length - 1]
+    unsettled = sample_at(time, diff, first) - sample_at(time, diff, last)
+    settled = sample_at(time, diff, last)
+    weights = 2 ** np.arange(len(bits) - 1, -1, -1)
+    levels = np.array([sample_at(time, line, last) > half for line in bits]).astype(int)
+    codes = np.where(sample_at(time, code_sign, last) > half, 1, -1) * (weights @ levels)
+    if np.unique(codes).size < 2:
+        raise MeasureError("the steps hold fewer than two codes, so there is no LSB")
+    lsb = float(np.polyfit(codes, settled, 1)[0])
+    if lsb <= 0:
+        raise MeasureError(f"the DAC difference falls with the code (slope {lsb:g} V)")
+    distance = np.abs(unsettled) / lsb
+    return float(distance.max()), lsb, distance
+
+
 def trim_figures(codes, nulls):
     """Trim DAC figures from the input null voltage at every signed code.
 

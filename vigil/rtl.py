@@ -92,3 +92,14 @@ def plain_params(text):
     if repeated:
         raise RtlError(f"parameters given twice: {', '.join(repeated)}")
     return "\n".join(lines) + "\n"
+
+
+def localparam(text, name):
+    """The value of `localparam int unsigned NAME = N;`, which must appear exactly once."""
+    pattern = rf"^\s*localparam\s+int\s+unsigned\s+{re.escape(name)}\s*=\s*(\d+)\s*;"
+    found = re.findall(pattern, text, re.M)
+    if not found:
+        raise RtlError(f"no 'localparam int unsigned {name} = N;' in the source")
+    if len(found) > 1:
+        raise RtlError(f"localparam {name} is declared {len(found)} times")
+    return int(found[0])
