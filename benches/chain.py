@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from vigil import bench, measure  # noqa: E402
+from vigil import bench, measure, rtl  # noqa: E402
 import chain_stimulus  # noqa: E402
 
 PERIOD = chain_stimulus.PERIOD
@@ -20,7 +20,7 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_MARGIN = 1e-6
 BIAS_NODES = ["ib_dac", "ib_pre", "ib_aux", "ib_shift"]
 COLUMNS = ["clk", "clk_cal", "dec", "rst_n", "done", "cal", "srcp", "srcn", "ivdda", "ivddd", "trim_s",
-           *bench.CODE_BITS, *BIAS_NODES]
+           *bench.CODE_BITS, *BIAS_NODES, "dacp", "dacn"]
 
 # ngspice falls back to a transient operating point without an error
 FALLBACK = re.compile(r"transient op|source stepping failed", re.I)
@@ -66,7 +66,12 @@ def bias_figures(wave, powerup, clock_start):
     return [("bias_drift_ppm", drift * 1e6)]
 
 
-def figures(wave, vdd, vddd, powerup, cycles):
+def discarded_votes():
+    """Decisions the controller throws away after each code change."""
+    return rtl.localparam((ROOT / "rtl" / "vigil_cal.sv").read_text(), "DISCARD")
+
+
+def figures(wave, vdd, vddd, powerup, cycles, discard):
     time = wave["time"]
     clock_start = CLOCK_START[powerup]
     start = clock_start + STIMULUS_CYCLE * PERIOD
@@ -77,6 +82,10 @@ def figures(wave, vdd, vddd, powerup, cycles):
     done_at = release + count * PERIOD
     if done_at > start - 2 * PERIOD:
         raise measure.MeasureError("calibration ran into the stimulus")
+
+    unsettled, lsb, _ = measure.dac_unsettled(
+        time, wave["clk"], wave["dacn"] - wave["dacp"], wave["rst_n"], wave["done"], wave["trim_s"],
+        [wave[bit] for bit in bench.CODE_BITS], vddd, discard)
 
     # no gated edge may follow done, and the last one must be whole
     gate = measure.gated_clock(time, wave["clk"], wave["clk_cal"], wave["done"], vddd)
@@ -124,6 +133,8 @@ def figures(wave, vdd, vddd, powerup, cycles):
         ("trip_up_mv", trip_up * 1e3),
         ("trip_down_mv", trip_down * 1e3),
         ("cal_cycles", count),
+        ("dac_unsettled_lsb", unsettled),
+        ("dac_lsb_mv", lsb * 1e3),
         ("power_mw", (analog + digital) * 1e3),
         ("power_vdda_mw", analog * 1e3),
         ("power_vddd_mw", digital * 1e3),
@@ -141,6 +152,7 @@ def main():
     vdd, vddd, folder = bench.corner()
     powerup = full_power_up(os.environ.get("SIGNOFF_SEED"))
     cycles = chain_stimulus.read()
+    discard = discarded_votes()
     output = bench.run(folder, "chain", deck(powerup), allow_errors=True)
     reversals, output = bench.cosim_reversals(output)
     bench.check("chain", output)
@@ -149,7 +161,8 @@ def main():
         raise bench.SimulationError(f"chain: the operating point failed ({fallback.group(0)})")
 
     wave = measure.read_table(folder / "chain.txt", COLUMNS)
-    for name, value in figures(wave, vdd, vddd, powerup, cycles) + [("cosim_time_reversals", reversals)]:
+    results = figures(wave, vdd, vddd, powerup, cycles, discard) + [("cosim_time_reversals", reversals)]
+    for name, value in results:
         print(measure.format_figure(name, value))
 
 

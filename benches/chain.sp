@@ -65,12 +65,12 @@ xwcal clk_cal 0 cparasitic C=80f
 .options reltol=1e-3
 .save v(clk) v(clk_cal) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) i(vddd)
 + v(trim_s) v(trim_m6) v(trim_m5) v(trim_m4) v(trim_m3) v(trim_m2) v(trim_m1) v(trim_m0)
-+ v(xdut.ib_dac) v(xdut.ib_pre) v(xdut.ib_aux) v(xdut.ib_shift)
++ v(xdut.ib_dac) v(xdut.ib_pre) v(xdut.ib_aux) v(xdut.ib_shift) v(xdut.dacp) v(xdut.dacn)
 
 .control
 * The clock sets the step while it runs; 5 ns only bounds the still period.
 tran 100p $&stop 0 5n
 set wr_singlescale
-wrdata chain.txt v(clk) v(clk_cal) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) i(vddd) v(trim_s) v(trim_m6) v(trim_m5) v(trim_m4) v(trim_m3) v(trim_m2) v(trim_m1) v(trim_m0) v(xdut.ib_dac) v(xdut.ib_pre) v(xdut.ib_aux) v(xdut.ib_shift)
+wrdata chain.txt v(clk) v(clk_cal) v(dec) v(rst_n) v(done) v(cal) v(srcp) v(srcn) i(vdda) i(vddd) v(trim_s) v(trim_m6) v(trim_m5) v(trim_m4) v(trim_m3) v(trim_m2) v(trim_m1) v(trim_m0) v(xdut.ib_dac) v(xdut.ib_pre) v(xdut.ib_aux) v(xdut.ib_shift) v(xdut.dacp) v(xdut.dacn)
 .endc
 .end
