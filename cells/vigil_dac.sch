@@ -402,7 +402,7 @@ N 2300 590 2300 660 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 N 2300 660 2300 720 {}
 C {lab_pin.sym} 2300 780 0 0 {name=l140 lab=VSSA}
-T {MIM 40x40 um, 2.4 pF, takes the charge that a closing bit switch draws and slows the recoil of RET after a step, which reaches DACN - DACP through the bus capacitance on one side; 26x26 um left a 0.4 LSB tail 12 ns after the full-scale step at slow} 2340 720 0 0 0.15 0.15 {}
+T {MIM 40x40 um, 2.4 pF, takes the charge that a closing bit switch draws and slows the recoil of RET after a step, which reaches DACN - DACP through the bus capacitance on one side; 26x26 um left a 0.3 LSB tail 12 ns after the full-scale step at slow} 2340 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {rppd W/L 1/10.4, 2.8 kohm, 0.44 mV per unit at tt; 1/9.4 left 24.5 mV of range at the input with ss devices and bcs rppd} 2720 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
