@@ -83,7 +83,7 @@ def figures(wave, vdd, vddd, powerup, cycles, discard):
     if done_at > start - 2 * PERIOD:
         raise measure.MeasureError("calibration ran into the stimulus")
 
-    unsettled, lsb, _ = measure.dac_unsettled(
+    unsettled, lsb, _, spread = measure.dac_unsettled(
         time, wave["clk"], wave["dacn"] - wave["dacp"], wave["rst_n"], wave["done"], wave["trim_s"],
         [wave[bit] for bit in bench.CODE_BITS], vddd, discard)
 
@@ -135,6 +135,7 @@ def figures(wave, vdd, vddd, powerup, cycles, discard):
         ("cal_cycles", count),
         ("dac_unsettled_lsb", unsettled),
         ("dac_lsb_mv", lsb * 1e3),
+        ("dac_vote_spread_lsb", float(spread.max())),
         ("power_mw", (analog + digital) * 1e3),
         ("power_vdda_mw", analog * 1e3),
         ("power_vddd_mw", digital * 1e3),

@@ -340,25 +340,40 @@ def search_trace(codes=SEARCH, tau=2.567e-9, delay=0.2e-9, sign=1, final=78, slo
 
 def test_dac_unsettled_known_answer():
     # the first counted decision comes 14.8 ns after each change
-    worst, lsb, steps = measure.dac_unsettled(*search_trace(), VDD, 3)
+    worst, lsb, steps, spread = measure.dac_unsettled(*search_trace(), VDD, 3)
     assert lsb == pytest.approx(DAC_LSB, rel=1e-4)
     left = math.exp(-14.8e-9 / 2.567e-9)
     assert worst == pytest.approx(64 * left, rel=2e-3)
     assert steps == pytest.approx([0, 64 * left, 32 * left, 16 * left, 8 * left, 4 * left, 2 * left, left],
                                   rel=2e-3, abs=1e-6)
+    # the votes of a step settle monotonically, so they spread by the first one's distance
+    assert spread == pytest.approx(steps, rel=2e-3, abs=1e-6)
+
+
+def test_dac_unsettled_spread_catches_a_kick():
+    # one vote kicked by 0.4 LSB in the middle of the last step leaves the distance alone
+    time, clk, difference, rst_n, done, trim_s, magnitude = search_trace()
+    kicked = difference.copy()
+    edges = rising_edges(time, clk, VDD / 2)
+    edges = edges[edges > 12.3e-9]
+    vote = edges[1 + 19 * 7 + 10]
+    kicked[np.abs(time - vote) < 0.5e-9] += 0.4 * DAC_LSB
+    worst, _, steps, spread = measure.dac_unsettled(time, clk, kicked, rst_n, done, trim_s, magnitude, VDD, 3)
+    assert worst == pytest.approx(64 * math.exp(-14.8e-9 / 2.567e-9), rel=2e-3)
+    assert spread[-1] == pytest.approx(0.4, rel=1e-2)
 
 
 def test_dac_unsettled_counts_discards_and_sign():
     # one edge later leaves exp(-5 / 2.567) of the answer; a negative sign gives the same distance
-    worst, _, _ = measure.dac_unsettled(*search_trace(), VDD, 4)
+    worst, _, _, _ = measure.dac_unsettled(*search_trace(), VDD, 4)
     assert worst == pytest.approx(64 * math.exp(-19.8e-9 / 2.567e-9), rel=2e-3)
-    worst, lsb, _ = measure.dac_unsettled(*search_trace(sign=-1), VDD, 3)
+    worst, lsb, _, _ = measure.dac_unsettled(*search_trace(sign=-1), VDD, 3)
     assert lsb == pytest.approx(DAC_LSB, rel=1e-4)
     assert worst == pytest.approx(64 * math.exp(-14.8e-9 / 2.567e-9), rel=2e-3)
 
 
 def test_dac_unsettled_final_change_is_no_step():
-    _, _, steps = measure.dac_unsettled(*search_trace(final=79), VDD, 3)
+    _, _, steps, _ = measure.dac_unsettled(*search_trace(final=79), VDD, 3)
     assert steps.size == 8
 
 

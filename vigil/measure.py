@@ -293,7 +293,9 @@ def dac_unsettled(t, clk, difference, rst_n, done, sign, magnitude, vdd, discard
 
     The LSB is the slope of the settled difference at the last votes against
     the signed code there, with TRIM_S high counted positive. The result is
-    (largest distance in LSB, LSB in volts, distance of every step in LSB).
+    (largest distance in LSB, LSB in volts, distance of every step in LSB,
+    spread of the difference over every step's counted decisions in LSB).
+    The spread shows what the comparator's own kick does to the reference.
     """
     time, clock, diff, reset, finished, code_sign, *bits = _trace(t, clk, difference, rst_n, done, sign,
                                                                   *magnitude)
@@ -342,6 +344,7 @@ def dac_unsettled(t, clk, difference, rst_n, done, sign, magnitude, vdd, discard
     first = edges[steps + discard]
     last = edges[steps + length - 1]
     unsettled = sample_at(time, diff, first) - sample_at(time, diff, last)
+    counted = np.array([sample_at(time, diff, edges[step + discard:step + length]) for step in steps])
     settled = sample_at(time, diff, last)
     weights = 2 ** np.arange(len(bits) - 1, -1, -1)
     levels = np.array([sample_at(time, line, last) > half for line in bits]).astype(int)
@@ -352,7 +355,8 @@ def dac_unsettled(t, clk, difference, rst_n, done, sign, magnitude, vdd, discard
     if lsb <= 0:
         raise MeasureError(f"the DAC difference falls with the code (slope {lsb:g} V)")
     distance = np.abs(unsettled) / lsb
-    return float(distance.max()), lsb, distance
+    spread = np.ptp(counted, axis=1) / lsb
+    return float(distance.max()), lsb, distance, spread
 
 
 def trim_figures(codes, nulls):
