@@ -36,7 +36,7 @@ Command:
 
 ## DAC
 
-`ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps, against the first counted vote 19 ns after a code change.
+`ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps. The first counted decision is made 15 ns after a code change, and the DAC must settle within 12 ns of it.
 
 | Figure | slow | ff low | ss hot | ss bcs | ff wcs |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Command:
 | dump (RET) at full code | 0.790 V | 0.823 V | 0.778 V | 0.841 V | 0.997 V |
 | bus at full code | 0.676 V | 0.748 V | 0.667 V | 0.756 V | 0.914 V |
 | bit node, bit 6 on | 0.361 V | 0.568 V | 0.425 V | 0.387 V | 0.751 V |
-| settling of DACN - DACP, worst step | 19.0 ns | 12.7 ns | 18.2 ns | 12.7 ns | 17.5 ns |
+| settling of DACN - DACP, worst step | 8.6 ns | 5.8 ns | 8.1 ns | 5.7 ns | 7.6 ns |
 
-Settling at slow has no margin left: 19.0 ns against the vote at 19 ns. With one instance a unit the same deck gave 17.8 ns, and the step to one stack a bit (the note on DAC instance count) added 1.2 ns. The chain at slow still calibrates every sample to a residual offset of 0.25 mV or less, because a vote within 1/4 LSB of its final value cannot change a bit; the margin belongs on the review list all the same.
+The slowest case is the slow corner itself, 8.6 ns against 12 ns. An earlier version of this table judged settling against a vote at 19 ns, which was wrong, and took 19.0 ns at slow and 18.2 ns with slow devices hot. The note on DAC settling has the cause and the fix, which made the output filter smaller and the RET capacitor larger.
 
-The first run of ss bcs, with 1/9.4 loads, gave a full scale of 47.6 mV and would have left about 24.5 mV of trim range against the 25 mV minimum. The loads are now 1/10.4 and the filter capacitors 19x19 um, which keeps their time constant, and the trim bench gives 27.7 mV at ss bcs.
+The first run of ss bcs, with 1/9.4 loads, gave a full scale of 47.6 mV and would have left about 24.5 mV of trim range against the 25 mV minimum. The loads are now 1/10.4, and the trim bench gives 27.7 mV at ss bcs.
 
 ## Bias
 

@@ -8,7 +8,7 @@ Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.
 
 When CAL is low, a half-unit sink (four 2/10 devices in series, about 0.48 LSB at tt) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
 
-A 0.55 pF MIM capacitor from each output to RET sets a time constant near 1.6 ns with the load, and RET and DRIVE have their own decoupling. Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
+A 0.12 pF MIM capacitor from each output to RET sets a time constant near 0.8 ns with the load and the auxiliary gates. RET has a 2.4 pF MIM capacitor and DRIVE a 300 um2 MOS capacitor, sized together so that the two slow tails they leave after a code step cancel (see the note on DAC settling). Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
 
 ## Ports
 
@@ -33,7 +33,7 @@ The decks are run from benches/blocks with `ngspice -b <deck>` after `make build
 | Monotonic | yes | yes | yes |
 | Half unit | 0.485 LSB | 0.490 LSB | 0.482 LSB |
 | Step -1/2 to +1/2 with CAL low | 0.970 LSB | 0.980 LSB | 0.968 LSB |
-| Settling of DACN - DACP to 1/4 LSB, worst step | 13.7 ns | 17.8 ns | 11.5 ns |
+| Settling of DACN - DACP to 1/4 LSB, worst step | 6.5 ns | 8.6 ns | 5.7 ns |
 | IB_DAC voltage | 0.281 V | 0.344 V | 0.219 V |
 | Supply current, full code | 24.9 uA | 23.8 uA | 26.2 uA |
 
@@ -43,4 +43,4 @@ The mismatch deck dac_mc.sp draws 50 samples with the mos_tt_mismatch models. It
 
 The gate line carries about 42 pF of unit gate capacitance and its small-signal time constant is 1.75 us. At power-up the 2.5 uA reference needs roughly 10 us to charge it, so calibration must not start before the bias has settled.
 
-The code transition from +63 to +64 shows a glitch of about 4 mV on DACP for about 1 ns. The controller counts its first vote 19 ns after a code change, after the 18 ns worst-case settling.
+The first counted decision after a code change is made 15 ns later, and DACN - DACP must be within 1/4 LSB by 12 ns. The worst step takes 8.6 ns at slow and 8.1 ns with slow devices hot. The chain bench checks the same thing on the whole macro and prints it as dac_unsettled_lsb. The +63 to +64 step shows a glitch of about 13 mV in DACN - DACP at tt, 0.7 ns after the change, which is below 1 mV after 1.5 ns. It falls in the cycle whose decision is thrown away.

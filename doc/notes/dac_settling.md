@@ -44,8 +44,83 @@ The trim acts through DACN less DACP, so the bench now judges the difference and
 | settling of DACN - DACP to 1/4 LSB, worst step | 13.7 ns | 17.8 ns | 11.7 ns | 11.5 ns |
 | settling of DACP alone, worst step | 95.3 ns | 95.2 ns | 94.5 ns | 95.2 ns |
 
-The controller counts its first vote 19 ns after a code change, so the DAC settles in time at all four.
+We judged these figures against a first counted vote 19 ns after a code change, which was wrong. The first counted decision is made 15 ns after the change, and the DAC gets 12 ns of that (see the next section), so this version was too slow at every corner.
 
 ## Run
 
 `ngspice -b dac_dc.sp` (and dac_ss.sp, dac_ff_low.sp, dac_ff.sp) in benches/blocks after `make build/netlist/vigil_dac.spice`, with a .spiceinit that loads the kit's OSDI models and puts the kit's model folder on the source path.
+
+# Settling within the vote schedule
+
+## What failed
+
+The controller changes the code on a rising clock edge and throws away the next three decisions. The first counted decision is made by the comparator on the third rising edge after the change, 15 ns later at 200 MHz, and the preamp needs part of that to follow its auxiliary gates, so DACN - DACP must be within 1/4 LSB of its final value 12 ns after a code step. The version above took 14.7 ns at tt and 19.0 ns at slow for the full-scale step.
+
+| Case | Deck | Before | After |
+|---|---|---|---|
+| tt | dac_dc.sp | 14.7 ns | 6.5 ns |
+| slow | dac_ss.sp | 19.0 ns | 8.6 ns |
+| fast | dac_ff.sp | 12.4 ns | 5.7 ns |
+| ff low | dac_ff_low.sp | 12.7 ns | 5.8 ns |
+| ss hot | dac_ss_hot.sp | 18.2 ns | 8.1 ns |
+| ss bcs | dac_ss_bcs.sp | 12.7 ns | 5.7 ns |
+| ff wcs | dac_ff_wcs.sp | 17.5 ns | 7.6 ns |
+
+The figures are the worst of the four steps of the block decks (`settle_max_ns`), before and after the fix.
+
+## Cause
+
+Most of the time went into the output filter. The 0.55 pF capacitor, the 0.1 pF of auxiliary gates and the wires gave the 2.8 kohm loads a time constant of about 2.4 ns at slow, and a 127 LSB step needs ln(4 x 127) = 6.2 time constants to come within 1/4 LSB, which is 15 ns before any glitch is counted.
+
+With the filter made smaller, two slow tails of opposite sign were left on the full-scale step. After a code step RET recoils by about 5 mV and takes some 100 ns to return through the return resistor. Both outputs follow RET, but the output on the bus also carries the bus capacitance to ground, so it lags RET a little and the difference keeps a share of RET's slope. The dip of DRIVE from the drivers' gate charge leaves a tail of the other sign through the bit nodes.
+
+## Fix
+
+We made three recorded attempts. Each was the transient part of the block decks (dac_bench.sp with the four steps) on a copy of the netlist with the sizes changed, and the figures are the worst step.
+
+| Attempt | Change | tt | slow | ff wcs | left 12 ns after the full-scale step at slow |
+|---|---|---|---|---|---|
+| 1 | filter capacitors 13x13 um (0.26 pF) | 10.3 ns | 14.5 ns | 12.0 ns | -0.44 LSB |
+| 2 | filter capacitors 9x9 um (0.12 pF) | not run | 13.1 ns | 9.7 ns | -0.30 LSB |
+| 3 | as 2, and the RET capacitor 40x40 um (2.4 pF) instead of 26x26 um | 6.5 ns | 8.6 ns | 7.6 ns | -0.04 LSB |
+
+In attempt 2 the sign step already settled in 5.3 ns at slow, but the full-scale step kept a tail that decayed with about 5 ns. We tried three things on it at slow before attempt 3:
+
+- An ideal 50 pF on DRIVE made the full-scale step worse (17.7 ns, -0.42 LSB at 12 ns), so the dip of DRIVE had been cancelling part of the tail.
+- An ideal 100 pF on RET gave 8.4 ns at slow but 14.3 ns at tt, with +0.31 LSB left at 12 ns, which is the DRIVE tail on its own.
+- Drivers four times wider, for a shorter break-before-make, gave 15.1 ns and stretched the mid-scale step to 12.6 ns.
+
+A larger RET capacitor lowers RET's recoil and slows its return, so its slope falls about as the square of the capacitance. At 52x52 um (4 pF) the worst step took 8.0 ns at slow, and the DRIVE tail was left on its own (+0.12 to +0.14 LSB at 12 ns at every case). 40x40 um balances the two tails within 0.07 LSB at all seven cases. The 300 um2 decoupling on DRIVE still suits: with attempt 3, 200 um2 gave 12.0 ns with ff devices and wcs passives, and 600 um2 gave 11.9 ns at slow.
+
+The filter capacitors are now 9x9 um and the outputs' time constant, fitted to the sign step, is 0.81 ns at tt, 0.93 ns at slow and 0.70 ns at fast. The transfer figures are unchanged, because the capacitors carry no current at DC. The smaller filter lets more of the DAC's noise reach the auxiliary gates. The noise bench puts the DAC's part at fast at 0.080 mV, against 0.062 mV in the note on noise at the fast corner, and the total stays well inside 0.35 mV.
+
+| Figure after the fix | tt | slow | fast |
+|---|---|---|---|
+| noise, DAC part | 0.075 mV | 0.065 mV | 0.080 mV |
+| noise, total | 0.215 mV | 0.182 mV | 0.244 mV |
+| trim range, each sign, 4 samples | | 30.3 to 32.7 mV | |
+| largest trim step, 4 samples | | 0.268 to 0.280 mV | |
+| model trim step against the transistors | 0.31 % | 0.35 % | 0.24 % |
+
+## Settling in the chain
+
+The chain bench now prints dac_unsettled_lsb. For each step of the search (the sign step and the seven bit steps) it takes DACN - DACP at the rising clock edge of the step's first counted decision, three edges after the code change, and compares it with the value at the step's last vote. The largest distance over the steps is given in LSB, where the LSB is the slope of the settled difference against the code at the steps. The bit steps start on the clock edges where the code changes, and the sign step, which changes no code, starts one step length before the first of them. The discard count is read from the controller's source. The project row dac_unsettled holds it to 1/4 LSB at the three sign-off corners.
+
+| Corner, sample | dac_unsettled_lsb | dac_vote_spread_lsb | wrong_decisions | residual_offset_mv | cal_cycles | power_mw |
+|---|---|---|---|---|---|---|
+| tt, 1 | 0.015 | 0.025 | 0 | 0.15 | 155 | 0.764 |
+| tt, 2 | 0.037 | 0.047 | 0 | 0.15 | 155 | 0.748 |
+| tt, 3 | 0.029 | 0.040 | 0 | 0.05 | 155 | 0.745 |
+| tt, 4 | 0.018 | 0.020 | 0 | 0.05 | 155 | 0.752 |
+| slow, 1 | 0.035 | 0.035 | 0 | 0.05 | 155 | 0.632 |
+| slow, 2 | 0.283 | 0.416 | 0 | 0.15 | 155 | 0.617 |
+| slow, 3 | 0.038 | 0.044 | 0 | 0.05 | 155 | 0.614 |
+| slow, 4 | 0.029 | 0.029 | 0 | 0.15 | 155 | 0.620 |
+
+dac_vote_spread_lsb is the largest spread of DACN - DACP over the counted decisions of one step. Every step at tt, and every step of three samples at slow, is within 0.05 LSB. Sample 2 at slow misses the row with 0.283 LSB in the bit 0 step, and the DAC is not the cause. In that step the comparator sits at its trip point and its decisions alternate. The auxiliary pair's gates then pick up a kick from the preamp that changes from one cycle to the next, and DACN - DACP moves by up to 0.42 LSB between counted decisions. The first counted decision lies 0.10 LSB from the median of that step's votes, but the last vote, which is the reference, lies 0.2 LSB from it. In every other step of that sample the spread is below 0.06 LSB. The row is listed in signoff/pending until the reference is chosen again, for example as the median of the step's counted decisions.
+
+With the old sizes (0.55 pF filter, 1 pF on RET) the first two samples at slow gave 0.264 and 0.335 LSB, both in the bit 6 step, where the first counted decision was 0.27 and 0.34 LSB from the median of the votes. That is the settling tail that the fix removes. With those sizes the bit 0 step spread by only 0.01 LSB in both samples.
+
+## Runs
+
+The settling figures before and after are from `ngspice -b DECK` in benches/blocks, before and after the commit that resized the capacitors. The attempts are from the same bench circuit with hand-edited copies of the netlist, run the same way. The other figures are from `signoff sim signoff/vigil.toml BENCH --corner CORNER` on the resized DAC: noise and model with `--samples 0`, trim with `--samples 4`, and the chain with `--samples 4 -j 2`. The run with the old sizes was `signoff sim signoff/vigil.toml chain --corner slow --samples 2 -j 2` on the schematic of the commit before the fix.
