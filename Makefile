@@ -159,6 +159,30 @@ yield: all
 	$(PYTHON) -m vigil.calibration_yield --run $(YIELD)/run --cases $(YIELD_CASES) --samples $(YIELD_SAMPLES) \
 	  --command "$(strip $(YIELD_SIM))" --source-file $(YIELD)/source.txt --out $(YIELD_REPORT)
 
+# power over mismatch: the chain at tt on CI's four samples and on eight of
+# another seed, by hand and outside CI. The report is written before the target
+# fails on a sample above the power_margin row or on a chain run that failed.
+POWER_SPREAD := build/power_spread
+POWER_SEED ?= 1
+POWER_JOBS ?= 3
+POWER_REPORT ?= doc/notes/power_spread_runs.md
+POWER_CI = signoff sim signoff/vigil.toml chain --corner tt -j $(POWER_JOBS) --out $(POWER_SPREAD)/ci
+POWER_SEEDED = signoff sim signoff/vigil.toml chain --corner tt --samples 8 --seed $(POWER_SEED) \
+  -j $(POWER_JOBS) --out $(POWER_SPREAD)/seeded
+
+.PHONY: power-spread
+power-spread: all
+	@mkdir -p $(POWER_SPREAD)
+	$(PYTHON) -c 'from vigil.sweeps import revision; print(revision())' > $(POWER_SPREAD)/source.txt
+	$(POWER_CI) > $(POWER_SPREAD)/ci.log 2>&1; echo $$? > $(POWER_SPREAD)/ci.status
+	$(POWER_SEEDED) > $(POWER_SPREAD)/seeded.log 2>&1; echo $$? > $(POWER_SPREAD)/seeded.status
+	$(PYTHON) -m vigil.power_spread --source-file $(POWER_SPREAD)/source.txt \
+	  --set 0 4 $(POWER_SPREAD)/ci "$(strip $(POWER_CI))" \
+	  --set $(POWER_SEED) 8 $(POWER_SPREAD)/seeded "$(strip $(POWER_SEEDED))" --out $(POWER_REPORT)
+	@for run in ci seeded; do \
+	  test "$$(cat $(POWER_SPREAD)/$$run.status)" = 0 || { echo "power-spread: $(POWER_SPREAD)/$$run.log ended in failure"; exit 1; }; \
+	done
+
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models
 KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
