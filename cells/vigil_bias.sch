@@ -32,13 +32,13 @@ C {lab_pin.sym} 620 270 0 1 {name=l13 lab=NX_PREF}
 C {lab_pin.sym} 620 330 0 1 {name=l14 lab=VSSA}
 C {lab_pin.sym} 580 300 0 0 {name=l15 lab=IREF}
 C {lab_pin.sym} 620 300 0 1 {name=l16 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNC_SHIFT l=2u w=40u ng=8 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNC_SHIFT l=2u w=40u ng=8 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l17 lab=IB_SHIFT}
 C {lab_pin.sym} 1020 180 0 1 {name=l18 lab=NX_SHIFT}
 C {lab_pin.sym} 980 150 0 0 {name=l19 lab=IREF}
 C {lab_pin.sym} 1020 150 0 1 {name=l20 lab=VSSA}
-T {four units, 20 uA sink} 1120 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNM_SHIFT l=8u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {two units, 10 uA sink} 1120 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNM_SHIFT l=8u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l21 lab=NX_SHIFT}
 C {lab_pin.sym} 1020 330 0 1 {name=l22 lab=VSSA}
 C {lab_pin.sym} 980 300 0 0 {name=l23 lab=IREF}
