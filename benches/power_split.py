@@ -54,7 +54,7 @@ def deck(clock):
     names = [f"vs_{block}" for block, _, _ in BLOCKS.values()]
     names += [f"vi_{pin}" for _, _, pins in BLOCKS.values() for pin in pins]
     measures = [f"meas tran {name} avg i(v.xdut.{name}) from={WINDOW[0]} to={WINDOW[1]}" for name in names]
-    measures += [f"meas tran {name} avg i({name}) from={WINDOW[0]} to={WINDOW[1]}" for name in ("vdda", "iref")]
+    measures.append(f"meas tran vdda avg i(vdda) from={WINDOW[0]} to={WINDOW[1]}")
     return "\n".join(["VIGIL-COMP supply current by block", bench.includes(top=False), top_level(), *kept,
                       ".control", "tran 20p 25n", *measures, ".endc", ".end", ""])
 
@@ -82,6 +82,7 @@ def main():
     for _, _, pins in BLOCKS.values():
         for pin in pins:
             print(measure.format_figure(f"{pin}_ua", running[f"vi_{pin}"]))
+    # VDDA's total includes the 10 uA of IREF, which the deck draws from VDDA
     print(measure.format_figure("vdda_ua", running["vdda"]))
     print(measure.format_figure("power_mw", (running["vdda"] * vdd + running["vs_clock_gate"] * vddd) * 1e-3))
 
