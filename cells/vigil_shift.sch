@@ -22,10 +22,10 @@ C {lab_pin.sym} -880 -330 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} -880 -300 0 1 {name=l4 lab=VDDA}
 C {lab_pin.sym} -880 -170 0 1 {name=l5 lab=VSSA}
 C {lab_pin.sym} -880 -200 0 1 {name=l6 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=M9 l=0.5u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {16 fingers of M11's, 80 uA; 2.5u fingers for a low saturation voltage. At 60 uA the follower slews back too slowly after a full-scale input at ff 1.32 V 85 C} -720 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=M9 l=0.5u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18 fingers of M11's, 90 uA; 2.5u fingers for a low saturation voltage. At 60 and 80 uA the follower slews back too slowly after a full-scale input at ff 1.32 V 85 C} -720 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M7 l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 40/0.2, n-well on its source; gm/Id about 15 at tt} -760 -155 0 0 0.15 0.15 {}
+T {W/L 40/0.2, gm/Id 15 at tt and 17 at ss -40 C, output 0.85 V at ss; n-well on its source} -760 -155 0 0 0.15 0.15 {}
 N -280 -330 -280 -420 {}
 N -280 -270 -280 -200 {}
 N -280 -200 -280 -130 {}
@@ -59,7 +59,7 @@ C {lab_pin.sym} -640 0 0 0 {name=l15 lab=CALN}
 C {lab_pin.sym} -640 140 0 0 {name=l16 lab=CAL}
 C {lab_pin.sym} -600 0 0 1 {name=l17 lab=VSSA}
 C {lab_pin.sym} -600 140 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 1 {name=M10 l=0.5u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 1 {name=M10 l=0.5u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M9} 360 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 1 {name=M8 l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M7, own n-well} 360 -155 0 0 0.15 0.15 {}
