@@ -12,8 +12,8 @@ from vigil import power_spread  # noqa: E402
 from vigil.measure import MeasureError  # noqa: E402
 
 
-def write_run(folder, powers, extra=""):
-    for index, power in enumerate(powers, start=1):
+def write_run(folder, powers, extra="", seed=0):
+    for index, power in enumerate(powers, start=10000 * seed + 1):
         path = folder / "spec" / "chain" / f"tt_sample_{index}"
         path.mkdir(parents=True, exist_ok=True)
         (path / "command.log").write_text(f"wrong_decisions = 0\npower_mw = {power}\npower_vdda_mw = 0.6\n{extra}")
@@ -30,7 +30,7 @@ def run_main(tmp_path, first, second):
     out = tmp_path / "report.md"
     code = power_spread.main(["--source-file", str(source),
                               "--set", "0", str(len(first)), str(write_run(tmp_path / "ci", first)), "sim ci",
-                              "--set", "1", str(len(second)), str(write_run(tmp_path / "seeded", second)), "sim seeded",
+                              "--set", "1", str(len(second)), str(write_run(tmp_path / "seeded", second, seed=1)), "sim seeded",
                               "--out", str(out)])
     return code, out
 
@@ -64,6 +64,10 @@ def test_missing_and_repeated_figures_fail(tmp_path):
     run = write_run(tmp_path / "b", [0.7, 0.7], extra="power_mw = 0.71\n")
     with pytest.raises(MeasureError):
         power_spread.samples(run, 2)
+    run = write_run(tmp_path / "d", [0.7, 0.7], seed=1)
+    with pytest.raises(MeasureError):
+        power_spread.samples(run, 2)
+    assert power_spread.samples(run, 2, seed=1) == {1: 0.7, 2: 0.7}
     (tmp_path / "c" / "spec" / "chain" / "tt_sample_1").mkdir(parents=True)
     (tmp_path / "c" / "spec" / "chain" / "tt_sample_1" / "command.log").write_text("wrong_decisions = 0\n")
     with pytest.raises(MeasureError):

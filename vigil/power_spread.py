@@ -49,8 +49,13 @@ def figure(path):
     return values[0]
 
 
-def samples(run, count):
-    """Power by sample number from spec/chain/tt_sample_K/command.log; exactly 1 to count."""
+def samples(run, count, seed=0):
+    """Power by sample number from spec/chain/tt_sample_K/command.log; exactly 1 to count.
+
+    signoff numbers the folders of another seed from 10000 times the seed, so
+    sample 1 of seed 1 is tt_sample_10001.
+    """
+    first = 10000 * seed
     folder = Path(run) / "spec" / "chain"
     if not folder.is_dir():
         raise MeasureError(f"{folder} is missing")
@@ -58,9 +63,9 @@ def samples(run, count):
     for entry in sorted(folder.iterdir()):
         match = SAMPLE.match(entry.name)
         if match:
-            found[int(match.group(1))] = figure(entry / "command.log")
+            found[int(match.group(1)) - first] = figure(entry / "command.log")
     if sorted(found) != list(range(1, count + 1)):
-        raise MeasureError(f"{folder}: samples {sorted(found)}, expected 1 to {count}")
+        raise MeasureError(f"{folder}: samples {sorted(found)} after {first}, expected 1 to {count}")
     return found
 
 
@@ -107,7 +112,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         bound = limit()
-        sets = [(seed, command, run, samples(run, int(count))) for seed, count, run, command in arguments.set]
+        sets = [(seed, command, run, samples(run, int(count), int(seed)))
+                for seed, count, run, command in arguments.set]
         if sum(len(found) for *_, found in sets) < 2:
             raise MeasureError("a sigma needs at least two samples")
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
