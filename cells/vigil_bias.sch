@@ -32,13 +32,13 @@ C {lab_pin.sym} 620 270 0 1 {name=l13 lab=NX_PREF}
 C {lab_pin.sym} 620 330 0 1 {name=l14 lab=VSSA}
 C {lab_pin.sym} 580 300 0 0 {name=l15 lab=IREF}
 C {lab_pin.sym} 620 300 0 1 {name=l16 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNC_SHIFT l=2u w=40u ng=8 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MNC_SHIFT l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l17 lab=IB_SHIFT}
 C {lab_pin.sym} 1020 180 0 1 {name=l18 lab=NX_SHIFT}
 C {lab_pin.sym} 980 150 0 0 {name=l19 lab=IREF}
 C {lab_pin.sym} 1020 150 0 1 {name=l20 lab=VSSA}
-T {two units, 10 uA sink} 1120 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNM_SHIFT l=8u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {one unit, 5 uA sink} 1120 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNM_SHIFT l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l21 lab=NX_SHIFT}
 C {lab_pin.sym} 1020 330 0 1 {name=l22 lab=VSSA}
 C {lab_pin.sym} 980 300 0 0 {name=l23 lab=IREF}
@@ -58,28 +58,28 @@ C {lab_pin.sym} -20 -150 0 0 {name=l31 lab=PREF}
 C {lab_pin.sym} 20 -150 0 1 {name=l32 lab=VDDA}
 T {W/L 20/1 cascode in 4 fingers on the
 mirror's gate. 5 uA reference, 2 units} 120 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPM_PRE l=8u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPM_PRE l=8u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=l33 lab=PX_PRE}
 C {lab_pin.sym} 620 -330 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 580 -300 0 0 {name=l35 lab=PREF}
 C {lab_pin.sym} 620 -300 0 1 {name=l36 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPC_PRE l=1u w=20u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPC_PRE l=1u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -120 0 1 {name=l37 lab=IB_PRE}
 C {lab_pin.sym} 620 -180 0 1 {name=l38 lab=PX_PRE}
 C {lab_pin.sym} 580 -150 0 0 {name=l39 lab=PREF}
 C {lab_pin.sym} 620 -150 0 1 {name=l40 lab=VDDA}
-T {eight units, 20 uA} 720 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPM_AUX l=8u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {four units, 10 uA} 720 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPM_AUX l=8u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=l41 lab=PX_AUX}
 C {lab_pin.sym} 1020 -330 0 1 {name=l42 lab=VDDA}
 C {lab_pin.sym} 980 -300 0 0 {name=l43 lab=PREF}
 C {lab_pin.sym} 1020 -300 0 1 {name=l44 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MPC_AUX l=1u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MPC_AUX l=1u w=20u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -120 0 1 {name=l45 lab=IB_AUX}
 C {lab_pin.sym} 1020 -180 0 1 {name=l46 lab=PX_AUX}
 C {lab_pin.sym} 980 -150 0 0 {name=l47 lab=PREF}
 C {lab_pin.sym} 1020 -150 0 1 {name=l48 lab=VDDA}
-T {four units, 10 uA} 1120 -170 0 0 0.15 0.15 {}
+T {two units, 5 uA} 1120 -170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPM_DAC l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l49 lab=PX_DAC}
 C {lab_pin.sym} 1420 -330 0 1 {name=l50 lab=VDDA}

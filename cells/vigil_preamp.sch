@@ -28,13 +28,13 @@ T {W/L 20/0.5, half of M1 at its density, gm ratio 1/2 over PVT} -900 -255 0 0 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M3} 660 -255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=M5 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 x M7 at equal finger width, 200 uA, L 1u for mirror accuracy} 20 -115 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 1 {name=M7 l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for IB_PRE, 20 uA in two of M5's fingers; one finger alone set the tail's current to 3.5 %} -360 -115 0 0 0.15 0.15 {}
+T {20 x M7 at equal finger width, 200 uA, L 1u for mirror accuracy} 20 -115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 1 {name=M7 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for IB_PRE, 10 uA} -360 -115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=M6 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 x M8, 100 uA} 20 65 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for IB_AUX, 10 uA in two of M6's fingers} -360 65 0 0 0.15 0.15 {}
+T {20 x M8, 100 uA} 20 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for IB_AUX, 5 uA} -360 65 0 0 0.15 0.15 {}
 T {neutralization} 560 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV} 640 285 0 0 0.15 0.15 {}
@@ -44,12 +44,12 @@ T {bleed bias} -1060 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -460 0 0 {name=M10 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS diode, 10 uA, same finger as M11} -960 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -300 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one finger of M7, 10 uA into M10} -960 -355 0 0 0.15 0.15 {}
+T {copy of M7, 10 uA into M10} -960 -355 0 0 0.15 0.15 {}
 T {cascode bias} 960 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1000 -460 0 0 {name=R3 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {rppd 1/20 with 10 uA puts VCAS 65 mV under VDDA, so M1 keeps 26 mV over its Vdsat at slow and MC1 39 mV at fast} 1020 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one finger of M7, 10 uA} 1020 -355 0 0 0.15 0.15 {}
+T {copy of M7, 10 uA} 1020 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS decoupling, 400 um2, holds VCAS within 0.4 mV when the latch fires; a quarter of it doubles the kickback through the cascodes} 1140 -455 0 0 0.15 0.15 {}
 N -980 -490 -980 -540 {}

@@ -23,7 +23,7 @@ C {lab_pin.sym} -880 -300 0 1 {name=l4 lab=VDDA}
 C {lab_pin.sym} -880 -170 0 1 {name=l5 lab=VSSA}
 C {lab_pin.sym} -880 -200 0 1 {name=l6 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=M9 l=0.5u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {18 fingers of M11's, 90 uA; 2.5u fingers for a low saturation voltage. At 60 and 80 uA the follower slews back too slowly after a full-scale input at ff 1.32 V 85 C} -720 -355 0 0 0.15 0.15 {}
+T {18 x M11, 90 uA, wide for a low saturation voltage} -720 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=M7 l=0.2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {W/L 40/0.2, gm/Id 15 at tt and 17 at ss -40 C, output 0.85 V at ss; n-well on its source} -760 -155 0 0 0.15 0.15 {}
 N -280 -330 -280 -420 {}
@@ -99,8 +99,8 @@ C {lab_pin.sym} 600 140 0 0 {name=l30 lab=VDDA}
 N -320 -420 320 -420 {}
 C {lab_pin.sym} -320 -420 0 0 {name=l31 lab=VDDA}
 T {follower bias} -120 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=M11 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode for IB_SHIFT, 10 uA in two fingers like M9's; one finger alone set the followers' current to 2.7 %} 20 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=M11 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode for IB_SHIFT, 5 uA} 20 -355 0 0 0.15 0.15 {}
 N 0 -330 0 -420 {}
 N 0 -270 0 -240 {}
 N 0 -240 -60 -240 {}

@@ -23,8 +23,8 @@ set devices {
     M14  n 10   0.5  2  {PREN DACN PREN}
     M5   n 50   1    20 {TAILP IB_PRE VSSA}
     M6   n 50   1    20 {TAILA IB_AUX VSSA}
-    M7   n 5    1    2  {IB_PRE IB_PRE VSSA}
-    M8   n 5    1    2  {IB_AUX IB_AUX VSSA}
+    M7   n 2.5  1    1  {IB_PRE IB_PRE VSSA}
+    M8   n 2.5  1    1  {IB_AUX IB_AUX VSSA}
     M9   n 2.5  1    1  {BLEED IB_PRE VSSA}
     M10  p 7.5  1    1  {BLEED BLEED VDDA}
     M11  p 82.5 1    11 {PREN BLEED VDDA}
