@@ -6,19 +6,20 @@ With the extracted core in the chain, supply power at tt rose from 0.729 mW on t
 
 ## Cause
 
-We split the macro's VDDA current by block in a copy of the kickback deck at tt (clock running, CAL low, code 0, extracted core), with a 0 V source in each block's supply, averaged over 20 ns:
+We split the macro's supply current by block with the `power_split` bench, a copy of the kickback deck at tt (clock running, CAL low, code 0, extracted core) with a 0 V source in each block's supply, averaged over 20 ns. The figures below come from `signoff sim signoff/vigil.toml power_split --corner tt --samples 0` on commit 5c4a4a5, whose circuits are those of abebd96:
 
-| Block | Current | Of it, switching |
-|---|---|---|
-| vigil_core (preamp, auxiliary pair, latch) | 401 uA | 68 uA |
-| vigil_shift (two followers) | 184 uA | |
-| vigil_bias | 22.5 uA | |
-| vigil_dac | 22.5 uA | |
-| reference IREF | 10 uA | |
-| all of VDDA | 640 uA (0.768 mW) | |
+| Block | Supply | Current | Of it, switching |
+|---|---|---|---|
+| vigil_core (preamp, auxiliary pair, latch) | VDDA | 383.4 uA | 50.2 uA |
+| vigil_shift (two followers and their diode) | VDDA | 183.9 uA | |
+| vigil_bias | VDDA | 22.5 uA | |
+| vigil_dac | VDDA | 22.5 uA | |
+| reference IREF | VDDA | 10 uA | |
+| clock gate | VDDD | 2.5 uA | |
+| all | | 624.8 uA (0.750 mW) | |
 
-The switching part of the core is the difference between the transient average and the operating point (333 uA). 68 uA at 200 MHz and 1.2 V is about 280 fF switched rail to rail each cycle, in the latch, its clock inverters, the SR stage and the equalizer with their wiring.
+The switching part of the core is the difference between this average and the same deck with CLK held low. 50 uA at 200 MHz and 1.2 V is about 210 fF switched rail to rail each cycle, in the latch, its clock inverters, the SR stage and the equalizer with their wiring. The previous version of this table, measured on an earlier revision, gave 401 uA for the core with 68 uA switching.
 
 ## Fix
 
-None yet. The static part is set by noise and trim range (main tail 200 uA, auxiliary tail 100 uA, followers about 92 uA each), so the next step is the latch's switched capacitance: shorter clock and SR wiring in the layout and smaller clock inverters in the latch.
+None yet. The spread over mismatch and the attempts to cut the static currents are in the note on power over mismatch. The static part is set by noise, trim range and the followers' recovery from a full-scale input (main tail 200 uA, auxiliary tail 100 uA, followers about 92 uA each), so the next step is the latch's switched capacitance: shorter clock and SR wiring in the layout and smaller clock inverters in the latch.
