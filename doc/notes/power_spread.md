@@ -1,0 +1,52 @@
+# Power over mismatch
+
+The macro's supply power at tt is set almost entirely by static currents: the preamp's two tails (200 uA and 100 uA), the two follower current sources of the shift cell (90 uA each), the bias cell and the DAC. Each of these is a mirror of a small diode. A mirror's output carries the mismatch of its diode multiplied by the ratio, so a single small diode in front of a 20x mirror moves the whole tail current with it.
+
+## What failed
+
+The power row held 0.745 to 0.764 mW over CI's four tt samples, and the design review's finding R15 added eight more samples at 0.741 to 0.798 mW, a sigma of 17 uW over twelve. That is within the specification's 0.8 mW, but about one part in twenty would exceed it. The project now asks for 0.72 mW or less in every tt sample (the power_margin row in `signoff/vigil.toml`, and twelve samples recorded by `make power-spread`).
+
+The bound is not met. The design is unchanged, and the row is in `signoff/pending`.
+
+## Cause of the spread
+
+We split VDDA by block on the kickback deck (clock running, CAL low, code 0, extracted core) with a 0 V source in each block's supply, averaged over 20 ns. To see which devices move the total, a hand copy of that deck set `mm_ok=0` on every kit device outside one group, so only that group kept its mismatch, and ran 30 seeds at tt for each group, on commit abebd96. The deck itself is now the `power_split` bench.
+
+| Mismatch kept in | Sigma of VDDA current |
+|---|---|
+| every device | 7.9 uA (608 to 638 uA) |
+| core mirror diodes (M7, M8 and the single-finger copies M9, M10, M15) | 8.4 uA |
+| every other core device | 2.3 uA |
+| shift cell diode M11 | 4.9 uA |
+| every other shift cell device | 1.1 uA |
+| bias cell | 3.1 uA |
+
+The diodes dominate. The kit draws mismatch once per device instance, with a threshold sigma of 3.9 mV um / sqrt(WL) for sg13_lv_nmos and 2.2 mV um / sqrt(WL) for sg13_lv_pmos. The extracted core has one instance per finger, so the 20 fingers of each tail average their own draws, while the one 2.5/1 finger of M7 (sigma about 2.5 mV) sets the ratio alone, about 3.5 % of the tail. The shift cell's diode M11 (2.5/0.5 PMOS, one finger) does the same to the 180 uA of the followers.
+
+Note that the sigma of the chain's power_mw over samples is larger than this deck's, because the chain also sees each part's trim code and decisions.
+
+## What we tried
+
+Each diode was given more fingers of its output's own unit (same W, L and current per finger), with the bias outputs scaled to match: M7 and M8 in two fingers (IB_PRE 20 uA, IB_AUX 10 uA), M11 in two or four fingers (IB_SHIFT 10 or 20 uA). That costs 15 to 30 uA, and the plan was to take it, and more, back from the followers.
+
+| Step | Change | Figures | Run |
+|---|---|---|---|
+| 1 | followers at 50 uA, M11 in four fingers, IB_SHIFT 20 uA | decision time 0.742 / 1.407 / 0.501 ns, noise 0.221 / 0.183 / 0.253 mV, kickback 0.232 / 0.136 / 0.318 mV (tt / slow / fast) | `signoff sim signoff/vigil.toml kickback decision noise --corner tt,slow,fast --samples 0` on the shift and bias change alone |
+| 2 | step 1, and M7 and M8 in two fingers | VDDA 572.0 uA mean, sigma 5.0 uA, 559 to 581 uA over 30 seeds (about 0.70 mW at worst); the short rows held (below) | the hand split deck, 30 seeds at tt; the benches on commit 44e0826 |
+| 3 | step 2 in the chain | wrong decisions after the +/-0.6 V cycles in every fast sample (4 to 7 wrong) and in two slow samples of four | `signoff sim signoff/vigil.toml chain --corner slow,fast` on commit 44e0826 |
+| 4 | followers at 60 uA | fast sample 2 still 4 wrong, slow sample 1 0 wrong | benches/chain.py by hand on step 3's run folders, the shift cell edited in their cells.spice |
+| 5 | followers at 80 uA | fast samples 2 and 4 and slow sample 1 0 wrong | as step 4 |
+| 6 | followers at 80 uA, M11 in two fingers, IB_SHIFT 10 uA | fast sample 1 one wrong after +/-0.6 V, the seven other samples 0 wrong | `signoff sim signoff/vigil.toml chain --corner slow,fast` on commit 04d4b6c |
+| 7 | followers back at 90 uA | fast 0 wrong in four samples, slow 0 wrong in three, and slow sample 4 stopped with a timestep too small at 0.72 us, during calibration; tt power 0.760 to 0.789 mW over CI's four samples | the same on commit e90392e, and `make power-spread` on it, stopped after CI's four |
+
+Step 2 passed every short row at the three corners on commit 44e0826: decision time 0.741 / 1.406 / 0.501 ns, noise 0.221 / 0.183 / 0.253 mV, kickback 0.203 / 0.124 / 0.285 mV, systematic offset 0.044 mV, trim range at least 30.91 mV and trim step at most 0.314 mV over four samples a corner, drift 0.33 to 0.95 mV over four tt samples, and gain at the decision 0.860 / 0.829 / 0.934 of the settled gain (`make decision-gain`). The drawn core with two-finger diodes passed `signoff run signoff/vigil_core.toml` (DRC, LVS, decision time 1.403 ns at slow).
+
+The followers are what stopped it. After a full-scale input the follower whose gate was at 0 V comes back up only on its current source, which charges its own output and the preamp's input gates (the note on equalizer timing describes the same slew). Below 90 uA it is still low in some parts when the latch decides on the next small input. With the followers at 90 uA the wider diodes only add their 20 uA, and the chain's four tt samples rose to 0.760 to 0.789 mW, closer to the specification's 0.8 mW than before. We therefore put every circuit back as it was on abebd96 (commit 5c4a4a5).
+
+## What it takes
+
+Reaching 0.72 mW needs about 40 uA less on the mean and the diodes sized for the spread, about 60 uA in all. The only current large enough is the preamp's main tail (200 uA). Cutting it means scaling the bleed sources (M11 and M12 of the preamp, 110 uA each) with it, so the loads keep their 40 uA and the cascodes keep their headroom (45 mV at fast for the cascode and 16 mV for the bleed's own gate on the noise bench), all in the drawn core. The trim step and the latch's offset referred to the input then grow by the gain lost, and the recovery after full-scale inputs must be checked again, because the followers already have no current to spare.
+
+## Twelve samples of the design
+
+`make power-spread` on commit 5c4a4a5 (circuits of abebd96) gave 0.744 to 0.767 mW over CI's four samples and eight of seed 1, mean 0.755 mW and sigma 8.0 uW, with no wrong decision in any of them. The report it writes, Power over mismatch samples, lists each figure. CI's four repeat the 0.745 to 0.764 mW of the last clean-clone run. Every sample is above the bound of 0.72 mW. The review does not name the seed of its eight samples, so its 0.798 mW is not among these.
