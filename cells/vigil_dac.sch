@@ -391,8 +391,8 @@ T {RTOP and RBOTTOM, rppd 1/24 each, carry all 127.5 units whatever the code, so
 C {lab_pin.sym} 2300 370 0 0 {name=l135 lab=VDDA}
 N 2300 430 2300 480 {}
 N 2300 480 2300 530 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 480 0 0 {name=MDRIVE l=5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MOS decoupling, 300 um2, takes the drivers gate charge; its dip and the recoil of RET leave tails of opposite sign that cancel here. At 200 um2 the full-scale step takes 12.0 ns with ff devices and wcs passives, at 600 um2 11.9 ns at slow, against 8.6 ns} 2460 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 480 0 0 {name=MDRIVE l=5u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS decoupling, 600 um2, takes the drivers' gate charge, whose dip of DRIVE reaches the unit currents through the bit nodes and is the last tail of the full-scale step. At 300 um2 that step took 10.5 ns at tt once the dummy bus had removed the opposite tail of RET, at 900 um2 9.4 ns at slow} 2460 425 0 0 0.15 0.15 {}
 N 2300 480 2400 480 {}
 C {lab_pin.sym} 2300 480 0 0 {name=l136 lab=DRIVE}
 C {lab_pin.sym} 2440 450 0 1 {name=l137 lab=VSSA}
@@ -402,7 +402,7 @@ N 2300 590 2300 660 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 750 0 0 {name=CRET model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 N 2300 660 2300 720 {}
 C {lab_pin.sym} 2300 780 0 0 {name=l140 lab=VSSA}
-T {MIM 40x40 um, 2.4 pF, takes the charge that a closing bit switch draws and slows the recoil of RET after a step, which reaches DACN - DACP through the bus capacitance on one side; 26x26 um left a 0.3 LSB tail 12 ns after the full-scale step at slow} 2340 720 0 0 0.15 0.15 {}
+T {MIM 40x40 um, 2.4 pF, takes the charge that a closing bit switch draws and slows the recoil of RET after a step} 2340 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2700 750 0 0 {name=RP w=1e-6 l=10.4e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {rppd W/L 1/10.4, 2.8 kohm, 0.44 mV per unit at tt; 1/9.4 left 24.5 mV of range at the input with ss devices and bcs rppd} 2720 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 750 0 0 {name=CP model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
@@ -441,7 +441,32 @@ C {lab_pin.sym} 4200 430 0 0 {name=l151 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 4300 400 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 4300 370 0 0 {name=l152 lab=DACN}
 C {lab_pin.sym} 4300 430 0 0 {name=l153 lab=VSSA}
-T {estimated routing: gate line, bus, outputs} 4000 460 0 0 0.15 0.15 {}
+T {estimated routing: gate line, bus, outputs, dummy bus} 4000 460 0 0 0.15 0.15 {}
+T {dummy bus} 3960 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=MSPX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -300 0 0 {name=MSNX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4020 -270 4080 -270 {}
+N 4080 -270 4080 -420 {}
+C {lab_pin.sym} 4020 -330 0 0 {name=l160 lab=DACP}
+C {lab_pin.sym} 4020 -300 0 1 {name=l161 lab=RET}
+N 4220 -270 4280 -270 {}
+N 4280 -270 4280 -420 {}
+C {lab_pin.sym} 4220 -330 0 0 {name=l162 lab=DACN}
+C {lab_pin.sym} 4220 -300 0 1 {name=l163 lab=RET}
+C {lab_pin.sym} 3980 -300 0 0 {name=l164 lab=SIGNP}
+C {lab_pin.sym} 4180 -300 0 0 {name=l165 lab=SIGNN}
+N 4080 -420 4280 -420 {}
+N 4280 -420 4440 -420 {}
+C {lab_pin.sym} 4080 -420 0 0 {name=l166 lab=BUSX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -300 0 0 {name=MBX l=0.13u w=0.3u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+N 4440 -420 4440 -330 {}
+C {lab_pin.sym} 4400 -300 0 0 {name=l167 lab=VSSA}
+C {lab_pin.sym} 4440 -270 0 1 {name=l168 lab=VSSA}
+C {lab_pin.sym} 4440 -300 0 1 {name=l169 lab=VSSA}
+T {A copy of the bus loads on the output that does not carry the bus: sign switches as MSP and MSN, the drains of the 128 bit switches held off, and the bus wire. With the bus on one side only, the common-mode kick of the preamp's reset (about 2.5 mV on DACP and DACN at slow) left 0.26 of itself in DACN - DACP, 0.4 LSB when a cycle near the trip point skips that reset; with the copy 0.03} 3960 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 4400 400 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 4400 370 0 0 {name=l170 lab=BUSX}
+C {lab_pin.sym} 4400 430 0 0 {name=l171 lab=VSSA}
 C {ipin.sym} -400 -400 0 0 {name=q1 lab=TRIM_S}
 C {ipin.sym} -400 -380 0 0 {name=q2 lab=TRIM_M[6:0]}
 C {ipin.sym} -400 -360 0 0 {name=q3 lab=CAL}
