@@ -458,12 +458,12 @@ C {lab_pin.sym} 4180 -300 0 0 {name=l165 lab=SIGNN}
 N 4080 -420 4280 -420 {}
 N 4280 -420 4440 -420 {}
 C {lab_pin.sym} 4080 -420 0 0 {name=l166 lab=BUSX}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -300 0 0 {name=MBX l=0.13u w=0.3u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4420 -300 0 0 {name=MBX l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 N 4440 -420 4440 -330 {}
 C {lab_pin.sym} 4400 -300 0 0 {name=l167 lab=VSSA}
-C {lab_pin.sym} 4440 -270 0 1 {name=l168 lab=VSSA}
+C {lab_pin.sym} 4440 -270 0 1 {name=l168 lab=BUSX}
 C {lab_pin.sym} 4440 -300 0 1 {name=l169 lab=VSSA}
-T {A copy of the bus loads on the output that does not carry the bus: sign switches as MSP and MSN, the drains of the 128 bit switches held off, and the bus wire. With the bus on one side only, the common-mode kick of the preamp's reset (about 2.5 mV on DACP and DACN at slow) left 0.26 of itself in DACN - DACP, 0.4 LSB when a cycle near the trip point skips that reset; with the copy 0.03} 3960 -200 0 0 0.15 0.15 {}
+T {A copy of the bus loads on the output that does not carry the bus: sign switches as MSP and MSN, 64 off unit switches with drain and source on it for the 128 bit-switch drains, and the bus wire. With the source on VSSA they leaked 52 nA at fast and took 0.32 LSB off the first step. With the bus on one side only, the common-mode kick of the preamp's reset (about 2.5 mV on DACP and DACN at slow) left 0.26 of itself in DACN - DACP, 0.4 LSB when a cycle near the trip point skips that reset} 3960 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 4400 400 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 4400 370 0 0 {name=l170 lab=BUSX}
 C {lab_pin.sym} 4400 430 0 0 {name=l171 lab=VSSA}
