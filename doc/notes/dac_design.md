@@ -8,7 +8,9 @@ Every bit has its own pair of NMOS switches, built as 2^k copies of a W/L 0.3/0.
 
 When CAL is low, a half-unit sink (four 2/10 devices in series, about 0.48 LSB at tt) joins the bus. The binary search runs with CAL high, and releasing CAL afterwards shifts the result by half a step, so the residual offset is centred on zero instead of lying between zero and one step.
 
-A 0.12 pF MIM capacitor from each output to RET sets a time constant near 0.8 ns with the load and the auxiliary gates. RET has a 2.4 pF MIM capacitor and DRIVE a 300 um2 MOS capacitor, sized together so that the two slow tails they leave after a code step cancel (see the note on DAC settling). Wire loads from cap_cpara are placed on the gate line (50 fF), the bus (30 fF) and each output (20 fF).
+A 0.12 pF MIM capacitor from each output to RET sets a time constant near 0.8 ns with the load and the auxiliary gates. RET has a 2.4 pF MIM capacitor and DRIVE a 600 um2 MOS capacitor.
+
+The bus loads whichever output it is switched to. A dummy bus BUSX carries a copy of those loads (two sign switches like MSP and MSN, 64 off unit switches with drain and source on it, which match the 128 bit-switch drains, and the same wire) and is switched to the other output, so DACP and DACN always see the same capacitance. Without it the preamp's common-mode kick turned into a differential one (see the note on DAC settling). Wire loads from cap_cpara are placed on the gate line (50 fF), the bus and the dummy bus (30 fF each) and each output (20 fF).
 
 ## Ports
 
@@ -33,7 +35,7 @@ The decks are run from benches/blocks with `ngspice -b <deck>` after `make build
 | Monotonic | yes | yes | yes |
 | Half unit | 0.485 LSB | 0.490 LSB | 0.482 LSB |
 | Step -1/2 to +1/2 with CAL low | 0.970 LSB | 0.980 LSB | 0.968 LSB |
-| Settling of DACN - DACP to 1/4 LSB, worst step | 6.5 ns | 8.6 ns | 5.7 ns |
+| Settling of DACN - DACP to 1/4 LSB, worst step | 6.9 ns | 9.1 ns | 6.0 ns |
 | IB_DAC voltage | 0.281 V | 0.344 V | 0.219 V |
 | Supply current, full code | 24.9 uA | 23.8 uA | 26.2 uA |
 

@@ -117,10 +117,85 @@ The chain bench now prints dac_unsettled_lsb. For each step of the search (the s
 | slow, 3 | 0.038 | 0.044 | 0 | 0.05 | 155 | 0.614 |
 | slow, 4 | 0.029 | 0.029 | 0 | 0.15 | 155 | 0.620 |
 
-dac_vote_spread_lsb is the largest spread of DACN - DACP over the counted decisions of one step. Every step at tt, and every step of three samples at slow, is within 0.05 LSB. Sample 2 at slow misses the row with 0.283 LSB in the bit 0 step, and the DAC is not the cause. In that step the comparator sits at its trip point and its decisions alternate. The auxiliary pair's gates then pick up a kick from the preamp that changes from one cycle to the next, and DACN - DACP moves by up to 0.42 LSB between counted decisions. The first counted decision lies 0.10 LSB from the median of that step's votes, but the last vote, which is the reference, lies 0.2 LSB from it. In every other step of that sample the spread is below 0.06 LSB. The row is listed in signoff/pending until the reference is chosen again, for example as the median of the step's counted decisions.
+dac_vote_spread_lsb is the largest spread of DACN - DACP over the counted decisions of one step. Every step at tt, and every step of three samples at slow, is within 0.05 LSB. Sample 2 at slow misses the row with 0.283 LSB in the bit 0 step. In that step the comparator sits at its trip point and its decisions alternate. The auxiliary pair's gates then pick up a kick from the preamp that changes from one cycle to the next, and DACN - DACP moves by up to 0.42 LSB between counted decisions. The first counted decision lies 0.10 LSB from the median of that step's votes, but the last vote, which is the reference, lies 0.2 LSB from it. In every other step of that sample the spread is below 0.06 LSB. The DAC turned out to be the cause after all, through the bus on one output, as the next section shows.
 
-With the old sizes (0.55 pF filter, 1 pF on RET) the first two samples at slow gave 0.264 and 0.335 LSB, both in the bit 6 step, where the first counted decision was 0.27 and 0.34 LSB from the median of the votes. That is the settling tail that the fix removes. With those sizes the bit 0 step spread by only 0.01 LSB in both samples.
+With the old sizes (0.55 pF filter, 1 pF on RET) the first two samples at slow gave 0.264 and 0.335 LSB, both in the bit 6 step, where the first counted decision was 0.27 and 0.34 LSB from the median of the votes. That is the settling tail that the fix removes. With those sizes the bit 0 step spread by only 0.01 LSB in both samples, but there its decisions did not alternate (all 19 were high in sample 2), so the comparison says nothing about the kick.
 
 ## Runs
 
 The settling figures before and after are from `ngspice -b DECK` in benches/blocks, before and after the commit that resized the capacitors. The attempts are from the same bench circuit with hand-edited copies of the netlist, run the same way. The other figures are from `signoff sim signoff/vigil.toml BENCH --corner CORNER` on the resized DAC: noise and model with `--samples 0`, trim with `--samples 4`, and the chain with `--samples 4 -j 2`. The run with the old sizes was `signoff sim signoff/vigil.toml chain --corner slow --samples 2 -j 2` on the schematic of the commit before the fix.
+
+# The comparator's kick through the bus
+
+## What failed
+
+With the 9x9 um filter, the bit 0 step of sample 2 at slow gave dac_unsettled_lsb = 0.283 against 0.25, with a spread of 0.42 LSB over its counted decisions. In that step the code sits at the trip point and the decisions alternate. DACN - DACP at a rising edge was within 0.13 LSB of its usual value after a firm decision, but 0.4 LSB off after a cycle whose decision came late.
+
+## Cause
+
+We looked at it on a short deck: the chain's netlist of slow sample 2 (header and cells from the run), the controller replaced by a fixed code of -9 (the code of that step), CAL high for the DAC, and the level shifter's input switches released so that a differential input could be stepped through the trip point by under 1 uV a cycle, changed at the falling edge. A run of 160 cycles takes about 80 s.
+
+Every cycle moves both outputs in common mode. The clock's rising edge pulls them down by about 1.2 mV, and the falling edge, where the preamp's outputs are equalized and their common mode rises by about 35 mV, pushes them up by about 2.5 mV at slow. A firm decision hardly matters, since the value at the next rising edge after a high and after a low decision differs by 0.002 LSB. What matters is that DACN - DACP carries 0.26 to 0.30 of the common-mode kick. The bus, with its 128 bit-switch drains, both sign switches and 30 fF of wire, hangs on one output only (DACN for a negative code), so the two outputs answer the common-mode kick differently. When a decision comes late, its preamp outputs are not equalized at the falling edge (the difference stays near 5 mV instead of falling to 0.4 mV), the common-mode kick is smaller and ends differently, and the next rising edge finds DACN - DACP up to 0.4 LSB away from its usual value. That in turn moves the next decision, which is the memory of about 0.1 mV at the input, and in the short deck it spreads the region where the decisions alternate over some 40 uV of input.
+
+The size of the filter sets the common-mode kick but not the share that turns differential:
+
+| Filter capacitors | Common-mode kick at the falling edge | Share in DACN - DACP | Largest offset of DACN - DACP at a rising edge |
+|---|---|---|---|
+| 6x6 um | 3.1 mV | 0.30 | 0.37 LSB |
+| 9x9 um (as built) | 2.3 to 2.5 mV | 0.26 to 0.30 | 0.35 to 0.41 LSB |
+| 13x13 um | 1.5 mV | 0.26 | 0.21 LSB |
+
+We did not vary the load resistance. It sets the recovery after the kick, but a late decision changes the kick up to the next rising edge, so the offset at that edge falls about as the capacitance on the outputs rises, and halving the load with twice the unit current would cost about 21 uA from VDDA for a factor of about two.
+
+## Fix
+
+We made three more attempts on the row dac_unsettled, numbered after the three above. The settling figures are `settle_max_ns` of the block decks.
+
+| Attempt | Change | slow | ss hot | ff wcs | Short deck |
+|---|---|---|---|---|---|
+| 4 | filter capacitors 13x13 um, RET 48x48 um (12x12 um with RET 44x44 um) | 10.8 ns (10.3 ns) | 10.5 ns (9.9 ns) | 10.0 ns (9.4 ns) | 0.21 LSB with 13x13 um |
+| 5 | 9x9 um, and a dummy bus on the other output | 7.8 ns | 7.8 ns | 7.3 ns | 0.012 LSB, share 0.033 |
+| 6 | as 5, with 600 um2 on DRIVE instead of 300 um2, and no leakage path in the dummy bus | 9.1 ns | 8.6 ns | 7.9 ns | as 5 |
+
+Attempt 4 was not run in the chain. It would have left about 1.5 ns of margin at slow and, at 0.21 LSB, little against the row. With 13x13 um and RET at 40x40 um the slow deck took 11.4 ns.
+
+The dummy bus BUSX copies the bus loads: two PMOS switches like MSP and MSN, which connect it to the output that does not carry the bus, unit bit switches held off, and 30 fF of wire. Both outputs then carry the same load, and the share of the common-mode kick in DACN - DACP falls from 0.26 to 0.033. In the short deck the decisions now alternate over a few microvolts instead of some 40 uV.
+
+The dummy bus also removes the tail that RET's recoil left through the bus capacitance on one side, which used to cancel the tail of DRIVE. In attempt 5 the full-scale step then took 10.5 ns at tt, 10.5 ns at fast and 10.3 ns with ss devices and bcs passives. A larger decoupling device on DRIVE makes its dip smaller, and with nothing to cancel it that is now what we want. 900 um2 gave 9.4 ns at slow and 7.1 ns at tt, and 600 um2 is the better of the two.
+
+In attempt 5 the off switches of the dummy bus were 128 unit switches with their sources on VSSA, like the drains of the bit switches. At fast (ff, 85 C) they leaked about 52 nA from the output, so the model bench gave a bit 0 weight of 0.68 LSB and dac_ff.sp a step of 0.32 LSB from -1/2 to +1/2 with CAL low. They are now 64 unit switches with drain and source both on BUSX, which give the same junctions and no path for current. The bit 0 weight is back to 1.0006 LSB at fast, and the settling figures did not change.
+
+| Case | Deck | Attempt 3 | Attempt 6 |
+|---|---|---|---|
+| tt | dac_dc.sp | 6.5 ns | 6.9 ns |
+| slow | dac_ss.sp | 8.6 ns | 9.1 ns |
+| fast | dac_ff.sp | 5.7 ns | 6.0 ns |
+| ff low | dac_ff_low.sp | 5.8 ns | 6.1 ns |
+| ss hot | dac_ss_hot.sp | 8.1 ns | 8.6 ns |
+| ss bcs | dac_ss_bcs.sp | 5.7 ns | 6.1 ns |
+| ff wcs | dac_ff_wcs.sp | 7.6 ns | 7.9 ns |
+
+The dummy bus carries no current, so the LSB, the transfer and the supply current are unchanged.
+
+## Chain with the dummy bus
+
+The table is from attempt 5 with the 600 um2 decoupling, before the leakage path of the dummy bus was removed. That leakage is about 1 nA at slow (-40 C) and a few nA at tt.
+
+| Corner, sample | dac_unsettled_lsb | dac_vote_spread_lsb | wrong_decisions | residual_offset_mv | cal_cycles | power_mw | trim_code |
+|---|---|---|---|---|---|---|---|
+| slow, 1 | 0.050 | 0.050 | 0 | 0.15 | 155 | 0.639 | 3 |
+| slow, 2 | 0.030 | 0.030 | 0 | 0.05 | 155 | 0.628 | -8 |
+| slow, 3 | 0.023 | 0.023 | 0 | 0.15 | 155 | 0.630 | 11 |
+| slow, 4 | 0.049 | 0.049 | 0 | 0.05 | 155 | 0.621 | -1 |
+| tt, 1 | 0.027 | 0.028 | 0 | 0.05 | 155 | 0.772 | 0 |
+| tt, 2 | 0.027 | 0.027 | 0 | 0.05 | 155 | 0.759 | -8 |
+| tt, 3 | 0.022 | 0.022 | 0 | 0.05 | 155 | 0.762 | 12 |
+| tt, 4 | 0.028 | 0.029 | 0 | 0.15 | 155 | 0.753 | -10 |
+
+Samples 1 and 2 at slow, run again with attempt 6 as committed, gave the same figures to four digits. Every step of every sample is now within 0.05 LSB. Note that no step of these runs sits at the trip point. Sample 2 at slow now ends at -8 instead of -9, and its bit 0 step decides high 16 times out of 16, so the chain alone does not show the alternating case again, and the short deck is the evidence for it.
+
+The power moves by up to 0.017 mW at tt against the runs before the change, although the dummy bus carries no current. The kit draws mismatch in netlist order and vigil_bias follows vigil_dac in the macro, so the four new devices give the bias cell other draws. The bias lines at the end of the run moved by up to 2.5 mV in the same samples.
+
+## Runs for the kick
+
+The short deck is the chain's deck of slow sample 2 from `signoff sim signoff/vigil.toml chain --corner slow --samples 2 -j 2` at the commit before the dummy bus, rewritten by hand as described above and run with `ngspice -b`, once for each filter size and each dummy bus. The settling figures are from the block decks, run as the crossings target runs them, on hand-edited copies of the netlist for the attempts and on the schematic for attempt 6. The chain tables come from `signoff sim signoff/vigil.toml chain --corner slow --samples 4 -j 2` and `--corner tt --samples 4 -j 2`, and noise and model from `signoff sim signoff/vigil.toml noise model --corner fast --samples 0`.
