@@ -159,7 +159,7 @@ We made three more attempts on the row dac_unsettled, numbered after the three a
 
 Attempt 4 was not run in the chain. It would have left about 1.5 ns of margin at slow and, at 0.21 LSB, little against the row. With 13x13 um and RET at 40x40 um the slow deck took 11.4 ns.
 
-The dummy bus BUSX copies the bus loads: two PMOS switches like MSP and MSN, which connect it to the output that does not carry the bus, unit bit switches held off, and 30 fF of wire. Both outputs then carry the same load, and the share of the common-mode kick in DACN - DACP falls from 0.26 to 0.033. In the short deck the decisions now alternate over a few microvolts instead of some 40 uV.
+The dummy bus BUSX copies the bus loads: two PMOS switches like MSP and MSN, which connect it to the output that does not carry the bus, unit bit switches held off, and 30 fF of wire. Both outputs then carry the same load, and the share of the common-mode kick in DACN - DACP falls from 0.26 to 0.033. In the short deck the decisions now alternate over a few microvolts instead of some 40 uV. With attempt 6 as committed, the share is still 0.033, and an input held at the trip point for 60 cycles, where the decisions change 8 times, leaves DACN - DACP at most 0.057 LSB from its median at a rising edge.
 
 The dummy bus also removes the tail that RET's recoil left through the bus capacitance on one side, which used to cancel the tail of DRIVE. In attempt 5 the full-scale step then took 10.5 ns at tt, 10.5 ns at fast and 10.3 ns with ss devices and bcs passives. A larger decoupling device on DRIVE makes its dip smaller, and with nothing to cancel it that is now what we want. 900 um2 gave 9.4 ns at slow and 7.1 ns at tt, and 600 um2 is the better of the two.
 
