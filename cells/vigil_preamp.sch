@@ -10,11 +10,11 @@ T {main pair} -60 -250 0 0 0.3 0.3 {}
 T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
 T {tails} -300 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/26, about 7 kohm; its drop (0.26 V at tt, 0.24 V at fast) is what the cascode leaves, and the bleed stays saturated in it} -160 -470 0 0 0.15 0.15 {}
+T {rppd 1/26, about 7 kohm, carries the 36 uA a side that the bleed leaves; its drop is what the cascode leaves, and the bleed stays saturated in it} -160 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {matched to R1} 200 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {11 x M10, 110 uA of the 150 uA a side; 7.5u fingers for a Vdsat of 0.22 V at fast, 23 mV under the drop} -740 -515 0 0 0.15 0.15 {}
+T {11 x M10, 89 uA of the 125 uA a side; 7.5u fingers keep its Vdsat 12 mV under the drop at fast} -740 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M11} 380 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -22,19 +22,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 160 -320 0 0 {name=MC2 l=0.25u w=60u ng=12 m=1 mo
 T {W/L 60/0.25 in 5u fingers like M1, keeps the latch's common-mode kick off the main pairs Cgd; L 0.25u for a Vth high enough to stay saturated at fast, matched to MC1} 200 -375 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 1 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 40/0.5, 100 uA at gm/Id 15, matched to M1} 260 -255 0 0 0.15 0.15 {}
+T {W/L 40/0.5, 81 uA, matched to M1} 260 -255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -200 0 0 {name=M3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 20/0.5, half of M1 at its density, gm ratio 1/2 over PVT} -900 -255 0 0 0.15 0.15 {}
+T {W/L 20/0.5, half of M1 at about its density (44 against 81 uA), gm ratio near 1/2 over PVT} -900 -255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 1 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M3} 660 -255 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=M5 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 x M7 at equal finger width, 200 uA, L 1u for mirror accuracy} 20 -115 0 0 0.15 0.15 {}
+T {20 x M7 at equal finger width, 163 uA, L 1u for mirror accuracy} 20 -115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 1 {name=M7 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for IB_PRE, 10 uA} -360 -115 0 0 0.15 0.15 {}
+T {diode for IB_PRE, 8.1 uA} -360 -115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=M6 l=1u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 x M8, 100 uA} 20 65 0 0 0.15 0.15 {}
+T {20 x M8, 88 uA} 20 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for IB_AUX, 5 uA} -360 65 0 0 0.15 0.15 {}
+T {diode for IB_AUX, 4.4 uA} -360 65 0 0 0.15 0.15 {}
 T {neutralization} 560 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV} 640 285 0 0 0.15 0.15 {}
@@ -42,14 +42,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model
 T {matched to M13} 640 425 0 0 0.15 0.15 {}
 T {bleed bias} -1060 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -460 0 0 {name=M10 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS diode, 10 uA, same finger as M11} -960 -515 0 0 0.15 0.15 {}
+T {PMOS diode, 8.1 uA, same finger as M11} -960 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -300 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of M7, 10 uA into M10} -960 -355 0 0 0.15 0.15 {}
+T {copy of M7, 8.1 uA into M10} -960 -355 0 0 0.15 0.15 {}
 T {cascode bias} 960 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1000 -460 0 0 {name=R3 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/20 with 10 uA puts VCAS 65 mV under VDDA, so M1 keeps 26 mV over its Vdsat at slow and MC1 39 mV at fast} 1020 -470 0 0 0.15 0.15 {}
+T {rppd 1/20 with 8.1 uA puts VCAS about 53 mV under VDDA, so M1 keeps 39 mV over its Vdsat at slow and MC1 44 mV at fast} 1020 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of M7, 10 uA} 1020 -355 0 0 0.15 0.15 {}
+T {copy of M7, 8.1 uA} 1020 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS decoupling, 400 um2, holds VCAS within 0.4 mV when the latch fires; a quarter of it doubles the kickback through the cascodes} 1140 -455 0 0 0.15 0.15 {}
 N -980 -490 -980 -540 {}
