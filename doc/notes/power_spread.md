@@ -6,7 +6,7 @@ The macro's supply power at tt is set almost entirely by static currents: the pr
 
 The power row held 0.745 to 0.764 mW over CI's four tt samples, and the design review's finding R15 added eight more samples at 0.741 to 0.798 mW, a sigma of 17 uW over twelve. That is within the specification's 0.8 mW, but about one part in twenty would exceed it. The project now asks for 0.72 mW or less in every tt sample (the power_margin row in `signoff/vigil.toml`, and twelve samples recorded by `make power-spread`).
 
-The bound is not met. The design is unchanged, and the row is in `signoff/pending`.
+The followers' current could not be cut, so the bias cell now feeds the preamp's tails less (below).
 
 ## Cause of the spread
 
@@ -43,9 +43,19 @@ Step 2 passed every short row at the three corners on commit 44e0826: decision t
 
 The followers are what stopped it. After a full-scale input the follower whose gate was at 0 V comes back up only on its current source, which charges its own output and the preamp's input gates (the note on equalizer timing describes the same slew). Below 90 uA it is still low in some parts when the latch decides on the next small input. With the followers at 90 uA the wider diodes only add their 20 uA, and the chain's four tt samples rose to 0.760 to 0.789 mW, closer to the specification's 0.8 mW than before. We therefore put every circuit back as it was on abebd96 (commit 5c4a4a5).
 
-## What it takes
+## Cutting the tails from the bias cell
 
-Reaching 0.72 mW needs about 40 uA less on the mean and the diodes sized for the spread, about 60 uA in all. The only current large enough is the preamp's main tail (200 uA). Cutting it means scaling the bleed sources (M11 and M12 of the preamp, 110 uA each) with it, so the loads keep their 40 uA and the cascodes keep their headroom (45 mV at fast for the cascode and 16 mV for the bleed's own gate on the noise bench), all in the drawn core. The trim step and the latch's offset referred to the input then grow by the gain lost, and the recovery after full-scale inputs must be checked again, because the followers already have no current to spare.
+The followers cannot give current back, so the cut has to come from the preamp. Its tails, bleed sources and cascode bias are all mirrors in the drawn core of two bias lines, IB_PRE (main tail, bleed and VCAS) and IB_AUX (auxiliary tail), and these come from the PMOS mirror of the bias cell, which is a schematic. We gave that mirror a finer unit (0.625 uA at W/L 4/8, eight units for the 5 uA reference) and chose the number of units for each line, so no drawn device changed. The bleed follows IB_PRE, so cutting the main tail alone leaves the loads their current, while cutting the auxiliary tail takes it from the loads and squeezes the bleed's headroom at fast. Every figure below is at tt unless named, without mismatch except the chain's four tt samples, on the DAC with the smaller filter (commit 40a440f) and the bias lines edited in a copy of the tree.
+
+| Attempt | IB_PRE, IB_AUX (main, auxiliary tail) | Chain power, tt samples 1 to 4 | Fast: noise, gain at the decision over settled, bleed and cascode headroom | Slow: trim range, 4 samples (nominal) | Outcome |
+|---|---|---|---|---|---|
+| A | 8.75, 3.75 uA (175, 75 uA) | 0.700, 0.686, 0.683, 0.689 mW | 0.243 mV, 3.78 / 3.98, bleed -23 mV (triode), cascode 78 mV | 26.8 to 29.2 mV | the bleed in triode at fast and 1.8 mV of trim range to spare |
+| B | 7.5, 5 uA (150, 100 uA) | 0.699, 0.683, 0.681, 0.686 mW | 0.266 mV, 3.96 / 4.57, bleed 54 mV, cascode 4 mV | not run (fast nominal 40.6 mV, step 0.327 mV) | the cascode at the edge of saturation at fast |
+| E | 8.125, 4.375 uA (163, 88 uA) | 0.700, 0.685, 0.683, 0.688 mW | 0.255 mV, 3.99 / 4.48, bleed 12 mV, cascode 44 mV | (33.8 mV, step 0.286 mV) | taken |
+
+Attempt E keeps 36 uA a side in the loads (40 uA before), so the bleed keeps about the headroom it had (16 mV at fast before) and the cascodes keep theirs (45 mV before). The trim range grows a little, because the main pair loses more gm than the auxiliary pair. The gain at the decision over the settled gain on the stand-in copy of `make decision-gain` is 0.854, 0.814 and 0.930 at tt, slow and fast, against 0.8. Decision time at slow was 1.433 ns in attempt A and the noise at slow 0.189 mV in attempt E (`signoff sim signoff/vigil.toml noise decision trim --corner fast,slow --samples 0` and `chain --corner tt` in the copies of the tree).
+
+The cut is about 57 uA: 37 uA of main tail, 12 uA of auxiliary tail and the copies of IB_PRE in the core. The diodes still set the spread, because no drawn device changed.
 
 ## Twelve samples of the design
 
