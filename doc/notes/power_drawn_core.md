@@ -22,4 +22,16 @@ The switching part of the core is the difference between this average and the sa
 
 ## Fix
 
-None yet. The spread over mismatch and the attempts to cut the static currents are in the note on power over mismatch. The static part is set by noise, trim range and the followers' recovery from a full-scale input (main tail 200 uA, auxiliary tail 100 uA, followers about 92 uA each), so the next step is the latch's switched capacitance: shorter clock and SR wiring in the layout and smaller clock inverters in the latch.
+The bias cell now feeds the preamp's tails less: main tail 163 uA and auxiliary tail 88 uA instead of 200 and 100 uA, with the bleed sources scaled alike so the loads keep 36 uA a side (attempt E in the note on power over mismatch, which gives the attempts and the rows they were checked against). The followers keep their 90 uA, which their recovery from a full-scale input needs. `make power-split` on commit 45f5adc gives:
+
+| Block | Supply | Current | Of it, switching |
+|---|---|---|---|
+| vigil_core (preamp, auxiliary pair, latch) | VDDA | 333.0 uA | 50.4 uA |
+| vigil_shift (two followers and their diode) | VDDA | 183.9 uA | |
+| vigil_dac | VDDA | 22.6 uA | |
+| vigil_bias | VDDA | 20.1 uA | |
+| reference IREF | VDDA | 10 uA | |
+| clock gate | VDDD | 2.45 uA | |
+| all | | 572.1 uA (0.687 mW) | |
+
+The chain's twelve tt samples on the same commit gave 0.686 to 0.707 mW (`make power-spread`). The latch's switched capacitance is unchanged and is the next place to look if power must fall further.

@@ -59,4 +59,10 @@ The cut is about 57 uA: 37 uA of main tail, 12 uA of auxiliary tail and the copi
 
 ## Twelve samples of the design
 
-`make power-spread` on commit 5c4a4a5 (circuits of abebd96) gave 0.744 to 0.767 mW over CI's four samples and eight of seed 1, mean 0.755 mW and sigma 8.0 uW, with no wrong decision in any of them. The report it writes, Power over mismatch samples, lists each figure. CI's four repeat the 0.745 to 0.764 mW of the last clean-clone run. Every sample is above the bound of 0.72 mW. The review does not name the seed of its eight samples, so its 0.798 mW is not among these.
+`make power-spread` on commit 5c4a4a5 (circuits of abebd96) gave 0.744 to 0.767 mW over CI's four samples and eight of seed 1, mean 0.755 mW and sigma 8.0 uW, with no wrong decision in any of them. CI's four repeat the 0.745 to 0.764 mW of the last clean-clone run. Every sample was above the bound of 0.72 mW. The review does not name the seed of its eight samples, so its 0.798 mW is not among these.
+
+`make power-spread` on commit 45f5adc (attempt E, with the DAC's dummy bus) gave 0.686 to 0.707 mW over the same twelve samples, mean 0.695 mW and sigma 5.4 uW, so every sample meets the bound, the worst by 13 uW. The report it writes, Power over mismatch samples, lists each figure. The sigma fell from 8.0 to 5.4 uW although no drawn diode changed: the bias cell's PMOS mirror now has eight units in its reference and seven to thirteen in each output, where it had one to four units of twice the current before, so its own share of the spread averages down. The chain at slow and fast on the same commit (`signoff sim signoff/vigil.toml chain --corner slow,fast --samples 4 -j 3`) made no wrong decision in any sample, the cycles after +/-0.3 V and +/-0.6 V included, with dac_unsettled_lsb 0.023 to 0.050 at slow and 0.016 to 0.023 at fast.
+
+## Current of each block
+
+`make power-split` on commit 45f5adc (tt, no mismatch, clock running, code 0) gives the core 333 uA of VDDA (50.4 uA of it switching), the shift cell 183.9 uA, the DAC 22.6 uA, the bias cell 20.1 uA and the 10 uA reference, 569.7 uA of VDDA in all, and the clock gate 2.45 uA of VDDD: 0.687 mW. The bias lines measure 8.16 uA (IB_PRE), 4.40 uA (IB_AUX), 5.03 uA (IB_SHIFT) and 2.52 uA (IB_DAC). The note on power of the drawn core has the split before the cut.
