@@ -229,7 +229,8 @@ every run is named with its bench and corner.
    * - R8
      - Lowering the DAC's return node takes the headroom of its bit
        switches and its PMOS sign switches, and settling would grow back to
-       30 ns against 19 ns before the first counted vote.
+       30 ns against the 19 ns that the plan then allowed before the
+       first counted vote (15 ns in fact, finding R14).
      - serious
      - The switch drivers run from DRIVE, a tap halfway down the return
        resistor, and the sign switches have their n-well on RET, so every
@@ -269,6 +270,9 @@ Both sign-off runs had ended SIGNOFF PASS when the built specification was
 reviewed with the preamp outputs saved in the decision deck, eight and more
 mismatch samples of the offset bench and a few cases outside the sign-off
 set. Four of its findings concern the moment at which the latch decides.
+Three more, R14, R15 and R17 (the DAC's settling against the vote
+schedule, power over mismatch and what the benches measure), were fixed
+after the others.
 Figures marked schematic come from the schematic core, the others from the
 extracted core, and every run is named with its bench and corner.
 
@@ -337,6 +341,44 @@ extracted core, and every run is named with its bench and corner.
        over 96 samples of the schematic core (the report Untrimmed offset of
        the model). The note on mismatch samples across benches compares the
        chain's code with the offset bench's trip point for the same samples.
+   * - R14
+     - A code change on rising edge j is followed by three discarded
+       decisions, so the first counted one is the decision made at edge
+       j+3, 15 ns after the change, not the 19 ns that the plan assumed.
+       DACN - DACP took 17.8 to 19.0 ns to settle within 1/4 LSB at slow,
+       18.2 ns at ss 1.08 V 85 C and 17.5 ns with ff devices and wcs
+       passives, so the first counted votes saw an unsettled trim.
+     - serious
+     - The DAC's output filter went from 0.55 pF to 9x9 um MIM capacitors
+       and its return capacitor from 26x26 to 40x40 um, which balances the
+       two slow tails that a full-scale step leaves (the return node's
+       recoil and the dip of DRIVE). A dummy bus on the output without the
+       bus (two switches and 64 off unit switches) gives both outputs the
+       same load, so the preamp's common-mode kick at the equalizer stays
+       common. The block decks judge settling 12 ns after the worst code
+       step, which leaves the preamp 3 ns to follow its auxiliary gates.
+     - The DAC's block decks in ``make crossings`` (``settle_max_ns``,
+       ``settled_within_12ns``): 6.9, 9.1 and 6.0 ns at tt, slow and fast,
+       and 6.1, 8.6, 6.1 and 7.9 ns at ff low, ss hot, ss bcs and ff wcs.
+       The chain prints ``dac_unsettled_lsb`` for every step of the search,
+       held to 1/4 LSB by the project row dac_unsettled at the three
+       corners: 0.016 to 0.050 LSB over the four samples of each corner in the clean-clone run of commit fb82fe4. The note on DAC settling has the attempts.
+   * - R15
+     - Power held 0.758 to 0.792 mW over CI's four tt samples and 0.741 to
+       0.798 mW over eight more, a sigma of 17 uW, so about one part in
+       twenty would exceed 0.8 mW.
+     - serious
+     - The preamp's tails come from a finer PMOS unit in the bias cell
+       (0.625 uA): main tail 163 uA and auxiliary tail 88 uA instead of 200
+       and 100 uA, with the bleed sources scaled alike so the loads keep
+       36 uA a side. The followers keep their 90 uA, which their recovery
+       from a full-scale input needs (50 to 80 uA gave wrong decisions
+       after +/-0.6 V at fast). The datasheet gives each block's current.
+     - The project row power_margin holds every tt sample of CI to
+       0.72 mW: 0.690 to 0.707 mW in the clean-clone run of commit fb82fe4. ``make power-spread`` on commit 45f5adc gave
+       0.686 to 0.707 mW over CI's four samples and eight of seed 1 (sigma
+       5.4 uW), in the report Power over mismatch samples. The attempts are
+       in the note on power over mismatch.
    * - R16
      - The latch tripped at -12.5 mV at its own inputs without mismatch,
        from one-sided couplings of tenths of a fF to a shared spine.
@@ -346,8 +388,30 @@ extracted core, and every run is named with its bench and corner.
        full-width tracks between like neighbours, and CLKB on both sides of
        XP and XN.
      - ``make latch-trip`` prints the latch's own trip point. The
-       systematic offset and drift stretch rows: systematic offset 0.044 to 0.073 mV at the three corners and drift 1.39 mV worst over four tt samples in the clean-clone run of commit f9ae14d. Both
+       systematic offset and drift stretch rows: systematic offset 0.044 to 0.073 mV at the three corners and drift 1.39 mV worst over four tt samples in the clean-clone run of commit f9ae14d. After the tails were cut for the power bound (R15) the drift reached 1.70 mV in one tt sample (clean-clone run of commit fb82fe4), and that stretch row is in the pending list. Both
        planted core faults are still caught.
+   * - R17
+     - The decision and core benches timed OUTP alone, so a decision whose
+       later edge was OUTN counted as complete early, and neither checked
+       the applied overdrive. The decision bench searched its trip point
+       within +/-10 mV and failed with no crossing at a corner where it lay
+       beyond. The controller bench ran the model on typed figures (gain
+       4.0, noise 0.18 mV) instead of the measured ones, and the controller
+       and reset benches passed a run that made no check.
+     - moderate
+     - Both benches take the later of OUTP and OUTN at every timed edge
+       and fail unless INP - INN less the trip point lies within 5 % of
+       0.6 mV at every timed edge. The decision bench searches +/-60 mV in
+       12 halvings. ``make logic-params`` writes one parameter file a
+       corner from the model bench on the drawn core, and the controller
+       bench counts its failures over the three. The controller and reset
+       benches fail on zero, missing or garbled counts.
+     - The decision bench prints ``decision_outp_ns``,
+       ``decision_outn_ns``, ``overdrive_low_mv`` and
+       ``overdrive_high_mv``: 1.428 ns at slow, OUTP the later edge, with the overdrive between 0.598 and 0.602 mV, in the clean-clone run of commit fb82fe4. The controller bench made 3426
+       checks on each corner's file with no failure. Tests in
+       tests/test_measure.py and tests/test_benches.py. The note on the
+       repairs to the benches gives the runs.
 
 Rules that the sign-off checks
 ------------------------------

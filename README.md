@@ -13,32 +13,34 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 ## Results
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-25 (commit f9ae14d, "Equalizer pull-downs at W/L 0.5/0.3"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every row met, the two stretch rows included. The run took 118.5 CPU-minutes (user 7054 s, system 56 s), about 21 minutes on eight cores. A second clean-clone run, of commit 6737923 (only tests, the sweep and yield report writers and docs changed), gave the same table in 120.8 CPU-minutes. A third, of commit 0d063b3, which adds the decision-gain stand-in to `make test` and changes no circuit, gave the same table again in 126.3 CPU-minutes (user 7513 s, system 68 s), about 20 minutes on eight cores, and the stand-in's figures below. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
-
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
 | Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V), every corner | 0 | 0 | every sample | 0 | met |
-| Residual offset after calibration | 0.5 mV | 0.15 mV | slow sample 1 | 0.05 to 0.15 mV | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.764 mW | tt sample 1 | 0.745 to 0.764 mW | met |
-| Trim range at the input, each sign | 25 mV min | 30.28 mV | slow sample 2 | 30.28 to 33.64 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.280 mV | slow sample 1 | 0.268 to 0.280 mV | met |
-| Decision time at 0.6 mV overdrive | 2.0 ns | 1.411 ns | slow | 0.499 to 1.411 ns | met |
-| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.408 ns | slow | 0.498 to 1.408 ns | met |
-| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.239 mV | fast | 0.177 to 0.239 mV | met |
-| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.271 mV | fast | 0.123 to 0.271 mV | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.39 mV | tt sample 4 | 0.02 to 1.39 mV | met |
-| Systematic offset before trim (stretch) | 0.3 mV | 0.073 mV | tt | 0.044 to 0.073 mV | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 2.47 mV | tt | | reported |
-| Model trim step against the transistors | 10 % | 0.35 % | slow | 0.24 to 0.35 % | met |
-| Controller bench around the model, failed checks | 0 | 0 | | | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.707 mW | tt sample 1 | 0.690 to 0.707 mW | met |
+| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.707 mW | tt sample 1 | 0.690 to 0.707 mW | met |
+| Trim range at the input, each sign | 25 mV min | 32.17 mV | slow sample 2 | 32.17 to 36.22 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.302 mV | tt sample 3 | 0.286 to 0.302 mV | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.428 ns | slow | 0.503 to 1.428 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.423 ns | slow | 0.501 to 1.423 ns | met |
+| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.254 mV | fast | 0.189 to 0.254 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.236 mV | fast | 0.117 to 0.236 mV | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.050 LSB | slow sample 1 | 0.016 to 0.050 LSB | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.70 mV | tt sample 4 | 0.08 to 1.70 mV | missed, pending |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.073 mV | slow | 0.044 to 0.073 mV | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 2.75 mV | tt | | reported |
+| Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | met |
+| Controller bench around the model at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | met |
 | Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
 | Routing violations of the controller | 0 | 0 | | | met |
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input. The preamp now reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 5.39 against 6.53 at tt (0.83), 6.49 against 8.26 at slow (0.79) and 4.50 against 5.00 at fast (0.90), 0.2 ns after the rising edge. Slow misses the project's aim of 0.8 on signoff's netlist, because the extraction books the whole Metal1 of each preamp output as junction on one finger of its neutralizer. On a copy with that junction as drawn the ratio is 0.864, 0.832 and 0.938 (`make decision-gain`, run by `make test`). The aim stays in `signoff/pending` as a tool item, and the note on the neutralizers' junction gives the evidence. The latch, drawn as one half and its mirror image, trips within 0.2 mV of zero at its own inputs, so the systematic offset and the drift with the code frozen meet their stretch rows. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (commit fb82fe4, "Power: twelve tt samples at 0.686 to 0.707 mW"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row and both project rows met. The stretch row of the drift with the code frozen missed its 1.5 mV in one sample (1.70 mV), so it stands in `signoff/pending`. The run took 156.1 CPU-minutes (user 9289 s, system 75 s), about 31 minutes of wall time while three other simulation jobs shared the eight cores, against 126.3 CPU-minutes for the last run on an idle machine (commit 0d063b3). Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input, and the DAC had settled within 0.05 LSB at the first counted decision of every search step. Power was cut to 0.690 to 0.707 mW at tt by feeding the preamp's tails less from the bias cell (main tail 163 uA, auxiliary tail 88 uA), and twelve tt samples recorded by `make power-spread` on commit 45f5adc lie between 0.686 and 0.707 mW. The preamp reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 4.78 against 5.87 at tt (0.81), 5.77 against 7.52 at slow (0.77) and 3.99 against 4.48 at fast (0.89), 0.2 ns after the rising edge. Slow misses the project's aim of 0.8 on signoff's netlist, because the extraction books the whole Metal1 of each preamp output as junction on one finger of its neutralizer. On a copy with that junction as drawn the ratio is 0.854, 0.814 and 0.930 (`make decision-gain`, run by `make test`, same run). The aim stays in `signoff/pending` as a tool item, and the note on the neutralizers' junction gives the evidence. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -67,6 +69,15 @@ The model's long sweeps (10,000 calibrations a corner, the untrimmed offset, the
 The latch's own trip point at its inputs on the extracted core, beside the offset bench's trip point, at tt, slow and fast without mismatch (outside CI):
 
     make latch-trip
+
+The controller bench's three parameter files, from the model bench on the drawn core at tt, slow and fast (outside CI; commit the files it writes):
+
+    make logic-params
+
+Power over twelve tt mismatch samples (CI's four and eight of seed 1), against the project's 0.72 mW, written to the report Power over mismatch samples in doc/notes, and each block's supply current at tt (both outside CI):
+
+    make power-spread
+    make power-split
 
 The calibration yield, the offset and trim benches with eight mismatch samples at tt, slow, fast and the crossings ss_hot and ff_low, writes doc/sweeps/calibration_yield.md (outside CI):
 
@@ -116,19 +127,19 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
-| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
+| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, dac_unsettled_lsb (DACN - DACP at each search step's first counted decision against its value at the step's last vote), dac_lsb_mv, dac_vote_spread_lsb, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
 | `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
-| `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-10 mV, 9 steps), then +/-0.6 mV about it alternating each cycle, code 0 | decision_ns, decision_wrong, trip_point_mv | 1.3 min |
+| `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-60 mV, 12 halvings), then +/-0.6 mV about it alternating each cycle, code 0; every timed edge is the later of OUTP and OUTN, and the run fails unless the applied overdrive is within 5 % of 0.6 mV | decision_ns, decision_outp_ns, decision_outn_ns, overdrive_low_mv, overdrive_high_mv, decision_wrong, trip_point_mv | 1.6 min (on commit fb82fe4, with eight other jobs on the machine) |
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
-| `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model` with typical parameters (`tests/cases/logic/typical_params.txt`): every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done | failures | 4 s |
-| `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still | unknown_outputs | 1 s |
+| `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model`, once on each of the parameter files `tests/cases/logic/{tt,slow,fast}_params.txt` written by `make logic-params`: every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done; a run with no check fails | failures, failures_CORNER, checks_CORNER | 9 s (on commit fb82fe4) |
+| `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still; a run that read nothing fails | unknown_outputs, reads | 1 s |
 | `model` | `benches/model.py`, with `tb/vigil_comp_model_step_tb.sv` in Icarus | each block alone gives the real-number model's parameters (written to `vigil_comp_model.params` in the run folder), then the model's trim step against the DC null of the whole front end through `vigil_comp` at +/-5, 10, 20 and 40 | trim_step_error_pct, model_step_mv, front_end_step_mv, every parameter, model_delay_ns beside core_delay_ns | 1.5 min, before the two gain runs (about 14 s) were added |
 | `flow` | `flow/run.sh`, run by `benches/flow.py` | `vigil_cal` through Yosys (slang) and the stock OpenROAD flow scripts on ihp-sg13g2 at 200 MHz, slow and fast Liberty corners, 5 % derate (the note on the controller flow) | route_violations, setup and hold slack at slow and fast | 1.6 min |
 | `gain` | `benches/gain.py`, in `signoff/vigil_junction.toml` (`make decision-gain`) | the noise bench's trip point and its two gain transients, on a copy of the extracted core with the neutralizers' junctions as drawn (`layout/junction.py`); `benches/gain_check.py` fails any corner below 0.8 | decision_gain, settled_gain, decision_gain_ratio | 0.8 min |
-| `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it | decision_ns, decision_wrong, trip_point_mv | 1.5 min |
+| `core` | `benches/core.sp`, run by `benches/core.py`, in `signoff/vigil_core.toml` | the extracted core alone, driven by the project's shift, DAC and bias cells: trip point by bisection (+/-60 mV), then +/-0.6 mV about it, timing the later of OUTP and OUTN and checking the applied overdrive as the decision bench does | decision_ns, decision_wrong, trip_point_mv | 1.6 min (on commit fb82fe4, with eight other jobs on the machine) |
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 

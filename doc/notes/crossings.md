@@ -26,7 +26,7 @@ The front-end benches run under signoff on the configuration `signoff/vigil_cros
 | trim range, each sign | 32.3 mV | 31.2 mV | 34.8 mV | 27.7 mV | 39.6 mV | 25 mV min |
 | largest trim step | 0.272 mV | 0.253 mV | 0.286 mV | 0.228 mV | 0.325 mV | 0.4 mV |
 
-The slow column comes from the sign-off corner (decision: `signoff sim signoff/vigil.toml decision --corner slow --samples 0` on the extracted core; kickback and trim from the schematic runs of the note on kickback). Every case meets every row. The tightest is decision time with ss devices and bcs rppd and MIM, 1.968 ns against 2.0 ns, because the low-resistance loads lower the preamp's output swing into a slow latch; the core bench gives 1.897 ns there. The first run of that case read each search decision 2 ns after the rising edge, which the drawn core had not yet reached, so the bisection found a wrong trip point and no cycle flipped OUTP. The decision and offset benches now read the decision after the falling edge, where the SR stage holds it.
+These figures predate the cut of the preamp's tails for the power bound (commit 9ec0b8a) and the repairs to the decision bench, and `make crossings` has not been run since. The repaired decision bench gave 1.428 ns at ss bcs on commit a66a8c8 (the note on the repairs to the benches), where this table has 1.968 ns from the old bench. The slow column comes from the sign-off corner (decision: `signoff sim signoff/vigil.toml decision --corner slow --samples 0` on the extracted core; kickback and trim from the schematic runs of the note on kickback). Every case meets every row. The tightest is decision time with ss devices and bcs rppd and MIM, 1.968 ns against 2.0 ns, because the low-resistance loads lower the preamp's output swing into a slow latch; the core bench gives 1.897 ns there. The first run of that case read each search decision 2 ns after the rising edge, which the drawn core had not yet reached, so the bisection found a wrong trip point and no cycle flipped OUTP. The decision and offset benches now read the decision after the falling edge, where the SR stage holds it.
 
 On the schematic, before the core was drawn, the cascode kept only 5 mV of Vds over Vdsat at ff low, and noise was 0.275 mV at ff low and 0.261 mV at ss hot. The design review of the first cut had 0.394 and 0.358 mV there.
 
@@ -48,7 +48,7 @@ Command:
 | bit node, bit 6 on | 0.361 V | 0.568 V | 0.425 V | 0.387 V | 0.751 V |
 | settling of DACN - DACP, worst step | 8.6 ns | 5.8 ns | 8.1 ns | 5.7 ns | 7.6 ns |
 
-The slowest case is the slow corner itself, 8.6 ns against 12 ns. An earlier version of this table judged settling against a vote at 19 ns, which was wrong, and took 19.0 ns at slow and 18.2 ns with slow devices hot. The note on DAC settling has the cause and the fix, which made the output filter smaller and the RET capacitor larger.
+The slowest case is the slow corner itself, 8.6 ns against 12 ns. With the dummy bus that evens the preamp's kick on the two outputs (the note on DAC settling) the block decks give 9.1 ns at slow, 6.1 ns at ff low, 8.6 ns at ss hot, 6.1 ns at ss bcs and 7.9 ns at ff wcs, and the other figures of this table are from the version before it. An earlier version of this table judged settling against a vote at 19 ns, which was wrong, and took 19.0 ns at slow and 18.2 ns with slow devices hot. The note on DAC settling has the cause and the fix, which made the output filter smaller and the RET capacitor larger.
 
 The first run of ss bcs, with 1/9.4 loads, gave a full scale of 47.6 mV and would have left about 24.5 mV of trim range against the 25 mV minimum. The loads are now 1/10.4, and the trim bench gives 27.7 mV at ss bcs.
 

@@ -14,4 +14,4 @@ The SR nets lost their shields and their equal-extent rule (2.21 ns at slow), an
 
 ## Second attempt, not taken
 
-With the SR stage at twice its width (inverters 2/1 um, NOR devices 4 um PMOS and 1 um NMOS, in both the schematic and the layout script, DRC and LVS clean), the slow corner gave 1.784 ns instead of 1.876 ns (`signoff sim signoff/vigil_core.toml core --corner slow`). We kept the first sizes, because the wider stage adds switching power while the power row has 8 uW of margin at tt (the note on power of the drawn core). At ss devices with bcs rppd and MIM the drawn core gives 1.897 ns in the core bench and 1.968 ns in the decision bench, so the decision time row keeps about 30 ps of margin there.
+With the SR stage at twice its width (inverters 2/1 um, NOR devices 4 um PMOS and 1 um NMOS, in both the schematic and the layout script, DRC and LVS clean), the slow corner gave 1.784 ns instead of 1.876 ns (`signoff sim signoff/vigil_core.toml core --corner slow`). We kept the first sizes, because the wider stage adds switching power while the power row has 8 uW of margin at tt (the note on power of the drawn core). At ss devices with bcs rppd and MIM the drawn core gives 1.897 ns in the core bench and 1.968 ns in the decision bench, so the decision time row keeps about 30 ps of margin there. That decision bench timed OUTP alone and searched only +/-10 mV. Repaired, it gives 1.428 ns at ss bcs (the note on the repairs to the benches).
