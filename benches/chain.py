@@ -121,14 +121,17 @@ def figures(wave, vdd, vddd, powerup, cycles, discard):
     magnitude = sum(int(measure.sample_at(time, wave[bit], [end])[0] > vddd / 2) << (6 - index)
                     for index, bit in enumerate(bench.CODE_BITS))
 
-    def wrong_in(kind):
-        chosen = kinds == kind
+    def wrong_in(*chosen_kinds):
+        chosen = np.isin(kinds, chosen_kinds)
+        if not chosen.any():
+            raise measure.MeasureError(f"no cycle of kind {', '.join(chosen_kinds)} in the stimulus")
         return measure.wrong_decisions(expected[chosen], decided[chosen])
 
     return result + [
         ("wrong_decisions", wrong),
-        ("recovery_wrong", wrong_in("half_scale_recovery")),
-        ("full_scale_recovery_wrong", wrong_in("full_scale_recovery")),
+        ("recovery_wrong", wrong_in("half_scale_recovery", "half_scale_recovery_same")),
+        ("full_scale_recovery_wrong", wrong_in("full_scale_recovery", "full_scale_recovery_same")),
+        ("same_sign_recovery_wrong", wrong_in("half_scale_recovery_same", "full_scale_recovery_same")),
         ("residual_offset_mv", residual * 1e3),
         ("trip_up_mv", trip_up * 1e3),
         ("trip_down_mv", trip_down * 1e3),

@@ -21,10 +21,12 @@ def cycles():
     table += [(value, "down") for value in ramp[::-1]]
     table += [(value, "fixed") for value in [SMALL, -SMALL] * 8]
 
-    # the SAR's first decision sees up to full scale (pins at 0.6 and 0.0 V)
+    # the SAR's first decision sees up to full scale (pins at 0.6 and 0.0 V),
+    # and its second a small input of either sign
     for large, kind in [(0.3, "half_scale"), (0.6, "full_scale")]:
         for sign in (1, -1, 1, -1):
             table += [(sign * large, kind), (-sign * SMALL, f"{kind}_recovery")]
+            table += [(sign * large, kind), (sign * SMALL, f"{kind}_recovery_same")]
     return table
 
 

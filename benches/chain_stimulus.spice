@@ -54,20 +54,36 @@
 * 51 fixed -0.00117
 * 52 half_scale 0.3
 * 53 half_scale_recovery -0.00117
-* 54 half_scale -0.3
-* 55 half_scale_recovery 0.00117
-* 56 half_scale 0.3
-* 57 half_scale_recovery -0.00117
+* 54 half_scale 0.3
+* 55 half_scale_recovery_same 0.00117
+* 56 half_scale -0.3
+* 57 half_scale_recovery 0.00117
 * 58 half_scale -0.3
-* 59 half_scale_recovery 0.00117
-* 60 full_scale 0.6
-* 61 full_scale_recovery -0.00117
-* 62 full_scale -0.6
-* 63 full_scale_recovery 0.00117
-* 64 full_scale 0.6
-* 65 full_scale_recovery -0.00117
-* 66 full_scale -0.6
-* 67 full_scale_recovery 0.00117
+* 59 half_scale_recovery_same -0.00117
+* 60 half_scale 0.3
+* 61 half_scale_recovery -0.00117
+* 62 half_scale 0.3
+* 63 half_scale_recovery_same 0.00117
+* 64 half_scale -0.3
+* 65 half_scale_recovery 0.00117
+* 66 half_scale -0.3
+* 67 half_scale_recovery_same -0.00117
+* 68 full_scale 0.6
+* 69 full_scale_recovery -0.00117
+* 70 full_scale 0.6
+* 71 full_scale_recovery_same 0.00117
+* 72 full_scale -0.6
+* 73 full_scale_recovery 0.00117
+* 74 full_scale -0.6
+* 75 full_scale_recovery_same -0.00117
+* 76 full_scale 0.6
+* 77 full_scale_recovery -0.00117
+* 78 full_scale 0.6
+* 79 full_scale_recovery_same 0.00117
+* 80 full_scale -0.6
+* 81 full_scale_recovery 0.00117
+* 82 full_scale -0.6
+* 83 full_scale_recovery_same -0.00117
 vsrcp srcp 0 pwl(
 + 0 0.3
 + 2.500000e-09 0.3 2.550000e-09 0.2996
@@ -124,20 +140,36 @@ vsrcp srcp 0 pwl(
 + 2.575000e-07 0.300585 2.575500e-07 0.299415
 + 2.625000e-07 0.299415 2.625500e-07 0.45
 + 2.675000e-07 0.45 2.675500e-07 0.299415
-+ 2.725000e-07 0.299415 2.725500e-07 0.15
-+ 2.775000e-07 0.15 2.775500e-07 0.300585
-+ 2.825000e-07 0.300585 2.825500e-07 0.45
-+ 2.875000e-07 0.45 2.875500e-07 0.299415
-+ 2.925000e-07 0.299415 2.925500e-07 0.15
-+ 2.975000e-07 0.15 2.975500e-07 0.300585
-+ 3.025000e-07 0.300585 3.025500e-07 0.6
-+ 3.075000e-07 0.6 3.075500e-07 0.299415
-+ 3.125000e-07 0.299415 3.125500e-07 0
-+ 3.175000e-07 0 3.175500e-07 0.300585
-+ 3.225000e-07 0.300585 3.225500e-07 0.6
-+ 3.275000e-07 0.6 3.275500e-07 0.299415
-+ 3.325000e-07 0.299415 3.325500e-07 0
-+ 3.375000e-07 0 3.375500e-07 0.300585
++ 2.725000e-07 0.299415 2.725500e-07 0.45
++ 2.775000e-07 0.45 2.775500e-07 0.300585
++ 2.825000e-07 0.300585 2.825500e-07 0.15
++ 2.875000e-07 0.15 2.875500e-07 0.300585
++ 2.925000e-07 0.300585 2.925500e-07 0.15
++ 2.975000e-07 0.15 2.975500e-07 0.299415
++ 3.025000e-07 0.299415 3.025500e-07 0.45
++ 3.075000e-07 0.45 3.075500e-07 0.299415
++ 3.125000e-07 0.299415 3.125500e-07 0.45
++ 3.175000e-07 0.45 3.175500e-07 0.300585
++ 3.225000e-07 0.300585 3.225500e-07 0.15
++ 3.275000e-07 0.15 3.275500e-07 0.300585
++ 3.325000e-07 0.300585 3.325500e-07 0.15
++ 3.375000e-07 0.15 3.375500e-07 0.299415
++ 3.425000e-07 0.299415 3.425500e-07 0.6
++ 3.475000e-07 0.6 3.475500e-07 0.299415
++ 3.525000e-07 0.299415 3.525500e-07 0.6
++ 3.575000e-07 0.6 3.575500e-07 0.300585
++ 3.625000e-07 0.300585 3.625500e-07 0
++ 3.675000e-07 0 3.675500e-07 0.300585
++ 3.725000e-07 0.300585 3.725500e-07 0
++ 3.775000e-07 0 3.775500e-07 0.299415
++ 3.825000e-07 0.299415 3.825500e-07 0.6
++ 3.875000e-07 0.6 3.875500e-07 0.299415
++ 3.925000e-07 0.299415 3.925500e-07 0.6
++ 3.975000e-07 0.6 3.975500e-07 0.300585
++ 4.025000e-07 0.300585 4.025500e-07 0
++ 4.075000e-07 0 4.075500e-07 0.300585
++ 4.125000e-07 0.300585 4.125500e-07 0
++ 4.175000e-07 0 4.175500e-07 0.299415
 + ) td={stimulus_delay}
 vsrcn srcn 0 pwl(
 + 0 0.3
@@ -195,19 +227,35 @@ vsrcn srcn 0 pwl(
 + 2.575000e-07 0.299415 2.575500e-07 0.300585
 + 2.625000e-07 0.300585 2.625500e-07 0.15
 + 2.675000e-07 0.15 2.675500e-07 0.300585
-+ 2.725000e-07 0.300585 2.725500e-07 0.45
-+ 2.775000e-07 0.45 2.775500e-07 0.299415
-+ 2.825000e-07 0.299415 2.825500e-07 0.15
-+ 2.875000e-07 0.15 2.875500e-07 0.300585
-+ 2.925000e-07 0.300585 2.925500e-07 0.45
-+ 2.975000e-07 0.45 2.975500e-07 0.299415
-+ 3.025000e-07 0.299415 3.025500e-07 0
-+ 3.075000e-07 0 3.075500e-07 0.300585
-+ 3.125000e-07 0.300585 3.125500e-07 0.6
-+ 3.175000e-07 0.6 3.175500e-07 0.299415
-+ 3.225000e-07 0.299415 3.225500e-07 0
-+ 3.275000e-07 0 3.275500e-07 0.300585
-+ 3.325000e-07 0.300585 3.325500e-07 0.6
-+ 3.375000e-07 0.6 3.375500e-07 0.299415
++ 2.725000e-07 0.300585 2.725500e-07 0.15
++ 2.775000e-07 0.15 2.775500e-07 0.299415
++ 2.825000e-07 0.299415 2.825500e-07 0.45
++ 2.875000e-07 0.45 2.875500e-07 0.299415
++ 2.925000e-07 0.299415 2.925500e-07 0.45
++ 2.975000e-07 0.45 2.975500e-07 0.300585
++ 3.025000e-07 0.300585 3.025500e-07 0.15
++ 3.075000e-07 0.15 3.075500e-07 0.300585
++ 3.125000e-07 0.300585 3.125500e-07 0.15
++ 3.175000e-07 0.15 3.175500e-07 0.299415
++ 3.225000e-07 0.299415 3.225500e-07 0.45
++ 3.275000e-07 0.45 3.275500e-07 0.299415
++ 3.325000e-07 0.299415 3.325500e-07 0.45
++ 3.375000e-07 0.45 3.375500e-07 0.300585
++ 3.425000e-07 0.300585 3.425500e-07 0
++ 3.475000e-07 0 3.475500e-07 0.300585
++ 3.525000e-07 0.300585 3.525500e-07 0
++ 3.575000e-07 0 3.575500e-07 0.299415
++ 3.625000e-07 0.299415 3.625500e-07 0.6
++ 3.675000e-07 0.6 3.675500e-07 0.299415
++ 3.725000e-07 0.299415 3.725500e-07 0.6
++ 3.775000e-07 0.6 3.775500e-07 0.300585
++ 3.825000e-07 0.300585 3.825500e-07 0
++ 3.875000e-07 0 3.875500e-07 0.300585
++ 3.925000e-07 0.300585 3.925500e-07 0
++ 3.975000e-07 0 3.975500e-07 0.299415
++ 4.025000e-07 0.299415 4.025500e-07 0.6
++ 4.075000e-07 0.6 4.075500e-07 0.299415
++ 4.125000e-07 0.299415 4.125500e-07 0.6
++ 4.175000e-07 0.6 4.175500e-07 0.300585
 + ) td={stimulus_delay}
-.param stimulus_cycles=68
+.param stimulus_cycles=84

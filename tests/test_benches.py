@@ -30,13 +30,23 @@ def test_stimulus_crosses_both_ways_and_recovers():
     assert up[0] < -0.5e-3 and up[-1] > 0.5e-3
     assert all(round(b - a, 9) == 0.1e-3 for a, b in zip(up, up[1:]))
 
-    # every overload is followed by a small input of the opposite sign
+    # every overload is followed by a small input, of the opposite sign and of the same sign
     for large in ("half_scale", "full_scale"):
+        orders = {"opposite": 0, "same": 0}
         for index, kind in enumerate(kinds):
             if kind == large:
                 value, after = table[index], table[index + 1]
-                assert after[1] == f"{large}_recovery"
-                assert after[0] * value[0] < 0 and abs(after[0]) == pytest.approx(1.17e-3)
+                assert abs(after[0]) == pytest.approx(1.17e-3)
+                if after[0] * value[0] < 0:
+                    assert after[1] == f"{large}_recovery"
+                    orders["opposite"] += 1
+                else:
+                    assert after[1] == f"{large}_recovery_same"
+                    orders["same"] += 1
+        assert orders == {"opposite": 4, "same": 4}
+        after_positive = {table[index + 1][1] for index, kind in enumerate(kinds)
+                          if kind == large and table[index][0] > 0}
+        assert after_positive == {f"{large}_recovery", f"{large}_recovery_same"}
     assert max(abs(value) for value, kind in table if kind == "full_scale") == pytest.approx(0.6)
     assert kinds.count("fixed") == 16
 
