@@ -15,11 +15,11 @@ STEPS = 11
 RETRY_STEP = 0.2e-9
 
 
-def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False, max_step=0.5e-9):
-    """One short transient at a fixed input; the last evaluation is the decision.
+def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False, max_step=0.5e-9, cycles=CYCLES):
+    """One short transient at a fixed input; the last of `cycles` evaluations is the decision.
 
     The first evaluation starts from the operating point's latch state, so
-    the second, which follows a decision at the same input, is the one read.
+    at least the second, which follows a decision at the same input, is read.
     It is read after the falling edge, where the SR stage holds it, because
     the drawn core takes up to 1.9 ns to decide at the slow corner.
 
@@ -31,7 +31,9 @@ def deck(vdd, vddd, vin, code=0, header=None, search=False, operating=False, max
     """
     models = (f"{header}\n.include {os.environ['SIGNOFF_NETLIST']}" if header
               else bench.includes(top=False))
-    stop = CYCLES * PERIOD
+    if cycles < 2:
+        raise ValueError(f"the decision read must follow one at the same input, not {cycles} cycles")
+    stop = cycles * PERIOD
     return f"""VIGIL-COMP trip point at one input
 {models}
 
@@ -80,7 +82,9 @@ def decider(vdd, vddd, folder, name, **options):
 
 def main():
     vdd, vddd, folder = bench.corner()
-    trip = measure.bisect(decider(vdd, vddd, folder, "offset"), -SPAN, SPAN, STEPS)
+    # signoff sim ... --at cycles=16 reads a later decision
+    cycles = int(os.environ.get("SIGNOFF_CYCLES", CYCLES))
+    trip = measure.bisect(decider(vdd, vddd, folder, "offset", cycles=cycles), -SPAN, SPAN, STEPS)
     print(measure.format_figure("offset_mv", trip * 1e3))
     print(measure.format_figure("offset_abs_mv", abs(trip) * 1e3))
 

@@ -1,0 +1,59 @@
+"""Overload bench: trip point in the cycle right after a large input, against the running trip point."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vigil import bench, measure, trip  # noqa: E402
+from vigil.trip import Evaluation  # noqa: E402
+
+SPAN = 30e-3
+WINDOW = 2e-3
+RESOLUTION = 30e-6
+RUNNING = 3
+OVERLOADS = {"p300": 0.3, "m300": -0.3, "p600": 0.6, "m600": -0.6}
+
+
+def schedules():
+    """The reference and each overload case run the same cycles; an overload takes the one before the read."""
+    reference = trip.Schedule(trip.running(RUNNING + 2))
+    cases = {name: trip.Schedule(trip.running(RUNNING, read_last=False) + [Evaluation(vin=level), Evaluation(read=True)])
+             for name, level in OVERLOADS.items()}
+    return reference, cases
+
+
+def main():
+    vdd, vddd, folder = bench.corner()
+    trials = trip.Trials(vdd, vddd, folder)
+    reference, cases = schedules()
+
+    # wide search on two cycles, which also fits the latch law
+    search = trip.Bracket("search", -SPAN, SPAN)
+    short = trip.Schedule(trip.running(2))
+    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION / 3, refit=True)
+    latch = trip.fit_latch(search)
+
+    running = trip.Bracket("running", guess - WINDOW, guess + WINDOW)
+    level = trip.close(running, lambda vin: trials("running", reference, vin)[0], RESOLUTION, latch, guess)
+
+    shifts = {}
+    for name, schedule in cases.items():
+        bracket = trip.Bracket(name, level - WINDOW, level + WINDOW)
+        found = trip.close(bracket, lambda vin: trials(name, schedule, vin)[0], RESOLUTION, latch, level)
+        shifts[name] = found - level
+    trials.write(Path(folder) / "trials.txt")
+
+    worst, _ = trip.largest(shifts)
+    print(measure.format_figure("overload_shift_mv", worst * 1e3))
+    for name, shift in shifts.items():
+        print(measure.format_figure(f"overload_shift_{name}_mv", shift * 1e3))
+    print(measure.format_figure("running_trip_mv", level * 1e3))
+    print(measure.format_figure("trials", len(trials.record)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, bench.SimulationError) as error:
+        print(f"overload bench: {error}", file=sys.stderr)
+        sys.exit(1)

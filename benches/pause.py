@@ -1,0 +1,85 @@
+"""Pause bench: the first decision after CLK stood still, against the running trip point."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vigil import bench, measure, trip  # noqa: E402
+from vigil.trip import PERIOD, Evaluation  # noqa: E402
+
+SPAN = 30e-3
+WINDOW = 2e-3
+RESOLUTION = 30e-6
+RUNNING = 16
+PAUSE = 20e-9
+
+
+def schedules():
+    """Sixteen running cycles, the last read, then the pause and the read decision."""
+    low = trip.running(RUNNING) + [Evaluation(low=PERIOD / 2 + PAUSE, read=True)]
+    high = trip.running(RUNNING - 1, read_last=False) + [Evaluation(high=PERIOD / 2 + PAUSE, read=True),
+                                                        Evaluation(read=True)]
+    return {"low": trip.Schedule(low), "high": trip.Schedule(high)}
+
+
+def main():
+    vdd, vddd, folder = bench.corner()
+    trials = trip.Trials(vdd, vddd, folder)
+    try:
+        figures = measure_shifts(trials)
+    finally:
+        trials.write(Path(folder) / "trials.txt")
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
+
+
+def measure_shifts(trials):
+    # wide search on two cycles, which also fits the latch law
+    search = trip.Bracket("search", -SPAN, SPAN)
+    short = trip.Schedule(trip.running(2))
+    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION / 3, refit=True)
+    latch = trip.fit_latch(search)
+
+    # every pause run also reads the running decision just before its pause
+    running = trip.Bracket("running", guess - WINDOW, guess + WINDOW)
+    paused = {level: trip.Bracket(level, guess - WINDOW, guess + WINDOW) for level in ("low", "high")}
+    plan = schedules()
+
+    def trial(level, target):
+        def decide(vin):
+            before, after = trials(level, plan[level], vin)
+            if target is running:
+                paused[level].add(vin, *after)
+                return before
+            running.add(vin, *before)
+            return after
+        return decide
+
+    for level in ("low", "high"):
+        proposal = trip.propose(running, RESOLUTION, latch, guess)
+        if proposal is None:
+            break
+        vin, expected = proposal
+        running.add(vin, *trial(level, running)(vin), expected)
+    for level, bracket in paused.items():
+        trip.close(bracket, trial(level, bracket), RESOLUTION, latch, guess)
+    trip.close(running, trial("low", running), RESOLUTION, latch, guess)
+
+    level = running.trip(RESOLUTION)
+    shifts = {level_name: bracket.trip(RESOLUTION) - level for level_name, bracket in paused.items()}
+    worst, _ = trip.largest(shifts)
+    return {
+        "pause_shift_mv": worst * 1e3,
+        "pause_low_shift_mv": shifts["low"] * 1e3,
+        "pause_high_shift_mv": shifts["high"] * 1e3,
+        "running_trip_mv": level * 1e3,
+        "trials": len(trials.record),
+    }
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, bench.SimulationError) as error:
+        print(f"pause bench: {error}", file=sys.stderr)
+        sys.exit(1)
