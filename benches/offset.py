@@ -80,10 +80,19 @@ def decider(vdd, vddd, folder, name, **options):
     return decide
 
 
+def cycle_count(text):
+    """Cycles of each transient, from `signoff sim ... --at cycles=16`, which passes 16.0."""
+    if text is None:
+        return CYCLES
+    value = float(text)
+    if value != int(value) or value < 2:
+        raise ValueError(f"cycles must be a whole number of 2 or more, not {text}")
+    return int(value)
+
+
 def main():
     vdd, vddd, folder = bench.corner()
-    # signoff sim ... --at cycles=16 reads a later decision
-    cycles = int(os.environ.get("SIGNOFF_CYCLES", CYCLES))
+    cycles = cycle_count(os.environ.get("SIGNOFF_CYCLES"))
     trip = measure.bisect(decider(vdd, vddd, folder, "offset", cycles=cycles), -SPAN, SPAN, STEPS)
     print(measure.format_figure("offset_mv", trip * 1e3))
     print(measure.format_figure("offset_abs_mv", abs(trip) * 1e3))

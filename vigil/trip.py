@@ -1,6 +1,7 @@
 """Trip points of the front end after a history of clock cycles."""
 
 import math
+import numbers
 import os
 from dataclasses import dataclass
 
@@ -16,6 +17,7 @@ READ_AFTER = PERIOD / 4
 MAX_STEP = 0.5e-9
 RETRY_STEP = 0.2e-9
 COLUMNS = ["clk", "outp", "outn", "xp", "xn"]
+VECTORS = ["v(clk)", "v(outp)", "v(outn)", "v(xcore.xp)", "v(xcore.xn)"]
 
 
 @dataclass(frozen=True)
@@ -97,10 +99,12 @@ vck ck 0 {pwl(schedule.clock(vddd))}
 xckbuf clk ck vddd 0 sg13g2_buf_4
 {bench.flop_loads(vddd)}
 
-.save v(clk) v(outp) v(outn) v(xcore.xp) v(xcore.xn)
+.save {" ".join(VECTORS)}
 .control
+set wr_singlescale
+set wr_vecnames
 tran 50p {schedule.stop:.12g} 0 {max_step:.3g}
-wrdata {name}.txt v(clk) v(outp) v(outn) v(xcore.xp) v(xcore.xn)
+wrdata {name}.txt {" ".join(VECTORS)}
 .endc
 .end
 """
@@ -152,8 +156,19 @@ def run(vdd, vddd, folder, name, schedule, vin):
         if "Timestep too small" not in str(error):
             raise
         bench.run(folder, name, deck(vdd, vddd, schedule, vin, name, max_step=RETRY_STEP))
-    wave = measure.read_table(os.path.join(folder, f"{name}.txt"), COLUMNS)
-    return read_run(wave, schedule, vdd)
+    return read_run(read_wave(os.path.join(folder, f"{name}.txt")), schedule, vdd)
+
+
+def read_wave(path):
+    """The saved vectors of a run, which must carry exactly the names the deck asked for."""
+    try:
+        with open(path) as file:
+            names = file.readline().split()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if names != ["time", *VECTORS]:
+        raise MeasureError(f"{path}: vectors {names}, expected time and {VECTORS}")
+    return measure.read_table(path, COLUMNS)
 
 
 # trip search
@@ -332,9 +347,11 @@ def largest(shifts):
     """The shift of largest magnitude as (magnitude, name); shifts maps names to signed values."""
     if not shifts:
         raise MeasureError("no shifts given")
-    values = {name: measure._number(name, value) for name, value in shifts.items()}
-    name = max(values, key=lambda key: abs(values[key]))
-    return abs(values[name]), name
+    for name, value in shifts.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"shift {name}: {value!r} is not a number")
+    name = max(shifts, key=lambda key: abs(shifts[key]))
+    return abs(float(shifts[name])), name
 
 
 class Trials:
