@@ -30,11 +30,12 @@ def main():
     # wide search on two cycles, which also fits the latch law
     search = trip.Bracket("search", -SPAN, SPAN)
     short = trip.Schedule(trip.running(2))
-    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION / 3, refit=True)
+    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION, refit=True)
     latch = trip.fit_latch(search)
 
     running = trip.Bracket("running", guess - WINDOW, guess + WINDOW)
     level = trip.close(running, lambda vin: trials("running", reference, vin)[0], RESOLUTION, latch, guess)
+    latch = trip.refit_offset(latch, running)
 
     shifts = {}
     for name, schedule in cases.items():

@@ -12,6 +12,7 @@ WINDOW = 2e-3
 RESOLUTION = 30e-6
 RUNNING = 16
 PAUSE = 20e-9
+LIMIT = 40
 
 
 def schedules():
@@ -37,7 +38,7 @@ def measure_shifts(trials):
     # wide search on two cycles, which also fits the latch law
     search = trip.Bracket("search", -SPAN, SPAN)
     short = trip.Schedule(trip.running(2))
-    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION / 3, refit=True)
+    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION, refit=True)
     latch = trip.fit_latch(search)
 
     # every pause run also reads the running decision just before its pause
@@ -55,24 +56,24 @@ def measure_shifts(trials):
             return after
         return decide
 
-    for level in ("low", "high"):
+    # the running trip point first, from runs of both pauses in turn
+    for count in range(LIMIT):
         proposal = trip.propose(running, RESOLUTION, latch, guess)
         if proposal is None:
             break
         vin, expected = proposal
-        running.add(vin, *trial(level, running)(vin), expected)
-    for level, bracket in paused.items():
-        trip.close(bracket, trial(level, bracket), RESOLUTION, latch, guess)
-    trip.close(running, trial("low", running), RESOLUTION, latch, guess)
+        running.add(vin, *trial(("low", "high")[count % 2], running)(vin), expected)
+    reference = running.trip(RESOLUTION)
 
-    level = running.trip(RESOLUTION)
-    shifts = {level_name: bracket.trip(RESOLUTION) - level for level_name, bracket in paused.items()}
+    latch = trip.refit_offset(latch, running)
+    shifts = {level: trip.close(bracket, trial(level, bracket), RESOLUTION, latch, reference) - reference
+              for level, bracket in paused.items()}
     worst, _ = trip.largest(shifts)
     return {
         "pause_shift_mv": worst * 1e3,
         "pause_low_shift_mv": shifts["low"] * 1e3,
         "pause_high_shift_mv": shifts["high"] * 1e3,
-        "running_trip_mv": level * 1e3,
+        "running_trip_mv": reference * 1e3,
         "trials": len(trials.record),
     }
 

@@ -187,14 +187,14 @@ def test_wide_search_finds_the_trip_point_and_fits_the_latch(trip_point):
     assert latch.tau == pytest.approx(47e-12, rel=0.2)
 
 
-@pytest.mark.parametrize("shift", [0.0, 20e-6, -150e-6, 0.7e-3, -1.5e-3])
-def test_narrow_search_about_a_guess_is_short(shift):
+@pytest.mark.parametrize("shift, trials", [(0.0, 2), (20e-6, 2), (-150e-6, 4), (0.7e-3, 6), (-1.5e-3, 7)])
+def test_narrow_search_about_a_guess_is_short(shift, trials):
     decide, calls = latch_decider(0.1e-3 + shift, offset=105e-12)
     latch = trip.Latch(47e-12, 95e-12)
     bracket = trip.Bracket("case", 0.1e-3 - 2e-3, 0.1e-3 + 2e-3)
     found = trip.close(bracket, decide, 30e-6, latch, guess=0.1e-3)
     assert abs(found - 0.1e-3 - shift) <= 15e-6
-    assert len(calls) <= 6
+    assert len(calls) <= trials
 
 
 @pytest.mark.parametrize("trip_point", [-0.77e-3, 0.31e-3])

@@ -278,6 +278,42 @@ def interpolate(below, above, tau):
     return below.vin + (above.vin - below.vin) * weights[0] / sum(weights)
 
 
+def one_sided(bracket, latch):
+    """Trip point beyond trials that all decided alike, from their latch delays, or None.
+
+    Two trials on the same side give the distance from tau alone, since the
+    delay grows by tau ln(d1/d2) between distances d1 and d2. A single trial
+    needs the latch's offset as well, which is known less well.
+    """
+    decision = 0 if bracket.above is None else 1
+    side = sorted((point for point in bracket.points if point.decision == decision and point.delay is not None),
+                  key=lambda point: point.vin, reverse=decision == 0)
+    if not side:
+        return None
+    direction = 1 if decision == 0 else -1
+    near = side[0]
+    if len(side) > 1:
+        ratio = math.exp((near.delay - side[1].delay) / latch.tau)
+        if ratio > 1.05:
+            return near.vin + direction * abs(side[1].vin - near.vin) / (ratio - 1)
+    return near.vin + direction * latch.distance(near.delay)
+
+
+def refit_offset(latch, bracket, near=1e-3):
+    """The latch law with its offset taken from a closed bracket's trials within `near` of the trip point.
+
+    The wide search fits the offset over millivolts, where the law starts
+    to bend, so a closed bracket near the trip point gives a better one.
+    """
+    if latch is None or bracket.below is None or bracket.above is None:
+        return latch
+    low, high = bracket.span()
+    trip = (low + high) / 2
+    offsets = [point.delay + latch.tau * math.log(abs(point.vin - trip)) for point in bracket.points
+               if point.delay is not None and high - low < abs(point.vin - trip) < near]
+    return Latch(latch.tau, float(np.median(offsets))) if offsets else latch
+
+
 def propose(bracket, resolution, latch=None, guess=None):
     """Next trial input and the decision expected there (None for a halving), or None when closed.
 
@@ -298,10 +334,7 @@ def propose(bracket, resolution, latch=None, guess=None):
         if below and above:
             estimate = interpolate(below, above, latch.tau)
         else:
-            point = below or above
-            if point.delay is not None:
-                step = latch.distance(point.delay)
-                estimate = point.vin + step if point is below else point.vin - step
+            estimate = one_sided(bracket, latch)
 
     if estimate is not None:
         margin = 0.4 * resolution
