@@ -203,6 +203,31 @@ power-spread: all
 	  test "$$(cat $(POWER_SPREAD)/$$run.status)" = 0 || { echo "power-spread: $(POWER_SPREAD)/$$run.log ended in failure"; exit 1; }; \
 	done
 
+# trip point after a clock pause over mismatch: the pause bench at tt on eight
+# samples and at slow and fast on four, by hand and outside CI. The report is
+# written before the target fails on a sample above the pause_shift row or on a
+# run that failed.
+PAUSE_SPREAD := build/pause_spread
+PAUSE_JOBS ?= 3
+PAUSE_REPORT ?= doc/notes/pause_spread_runs.md
+PAUSE_TT = signoff sim signoff/vigil.toml pause --corner tt --samples 8 -j $(PAUSE_JOBS) --out $(PAUSE_SPREAD)/tt
+PAUSE_CORNERS = signoff sim signoff/vigil.toml pause --corner slow,fast --samples 4 -j $(PAUSE_JOBS) \
+  --out $(PAUSE_SPREAD)/corners
+
+.PHONY: pause-spread
+pause-spread: all
+	@mkdir -p $(PAUSE_SPREAD)
+	$(PYTHON) -c 'from vigil.sweeps import revision; print(revision())' > $(PAUSE_SPREAD)/source.txt
+	$(PAUSE_TT) > $(PAUSE_SPREAD)/tt.log 2>&1; echo $$? > $(PAUSE_SPREAD)/tt.status
+	$(PAUSE_CORNERS) > $(PAUSE_SPREAD)/corners.log 2>&1; echo $$? > $(PAUSE_SPREAD)/corners.status
+	$(PYTHON) -m vigil.pause_spread --source-file $(PAUSE_SPREAD)/source.txt \
+	  --set tt 8 $(PAUSE_SPREAD)/tt "$(strip $(PAUSE_TT))" \
+	  --set slow 4 $(PAUSE_SPREAD)/corners "$(strip $(PAUSE_CORNERS))" \
+	  --set fast 4 $(PAUSE_SPREAD)/corners "$(strip $(PAUSE_CORNERS))" --out $(PAUSE_REPORT)
+	@for run in tt corners; do \
+	  test "$$(cat $(PAUSE_SPREAD)/$$run.status)" = 0 || { echo "pause-spread: $(PAUSE_SPREAD)/$$run.log ended in failure"; exit 1; }; \
+	done
+
 # the controller under d_cosim on the kit's clock gate, at a negative and a
 # positive trip point; the kit's start-up file loads its models
 KIT_SPICE := PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
@@ -215,9 +240,11 @@ cosim-smoke: rtl
 	  build/cosim_smoke/negative.log build/cosim_smoke/positive.log
 
 # crossings: the front end's shortest benches and the block decks at the cases
-# between the sign-off corners, by hand and outside CI
+# between the sign-off corners, by hand and outside CI; the overload bench at
+# ff 1.32 V -40 C, where the equalizer opens earliest
 CROSSINGS := build/crossings
 CROSSING_CASES := ff_low,ss_hot,ss_bcs,ff_wcs
+OVERLOAD_CASES := ff_cold
 CROSSING_JOBS ?= 4
 BLOCK_DECKS := dac_ss dac_ff_low dac_ss_hot dac_ss_bcs dac_ff_wcs bias_ss bias_ff_low bias_ss_hot
 
@@ -226,6 +253,8 @@ crossings: all
 	@mkdir -p $(CROSSINGS)
 	signoff sim signoff/vigil_crossings.toml kickback decision noise trim --samples 0 \
 	  --corner $(CROSSING_CASES) -j $(CROSSING_JOBS) --out $(CROSSINGS)/front_end > $(CROSSINGS)/front_end.log
+	signoff sim signoff/vigil_crossings.toml overload --samples 0 --corner $(OVERLOAD_CASES) \
+	  --out $(CROSSINGS)/overload > $(CROSSINGS)/overload.log 2>&1; echo $$? > $(CROSSINGS)/overload.status
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi' \
@@ -233,5 +262,7 @@ crossings: all
 	cd benches/blocks && printf '%s\n' $(BLOCK_DECKS) | xargs -P $(CROSSING_JOBS) -I{} \
 	  sh -c 'ngspice -b {}.sp > ../../$(CROSSINGS)/{}.log 2>&1'
 	@grep -h -E '^(kickback|decision|noise|trim) ' $(CROSSINGS)/front_end.log | cut -c1-200
+	@grep -h -E '^overload ' $(CROSSINGS)/overload.log | cut -c1-300
 	@grep -H -E '^(settle_max_ns|settled_within_12ns|lsb_mv|full_scale_pos_mv|v_dump_full|v_bus_full|v_bit6_on) =' $(CROSSINGS)/dac_*.log
 	@grep -H -E '^(ib_shift_ua|ib_pre_ua|ib_aux_ua|ib_dac_ua|ib_pre_change_pct|supply_ua) =' $(CROSSINGS)/bias_*.log
+	@test "$$(cat $(CROSSINGS)/overload.status)" = 0 || { echo "crossings: $(CROSSINGS)/overload.log ended in failure"; exit 1; }
