@@ -25,31 +25,37 @@ def schedules():
 def main():
     vdd, vddd, folder = bench.corner()
     trials = trip.Trials(vdd, vddd, folder)
+    try:
+        figures = measure_shifts(trials)
+    finally:
+        trials.write(Path(folder) / "trials.txt")
+    for name, value in figures.items():
+        print(measure.format_figure(name, value))
+
+
+def measure_shifts(trials):
     reference, cases = schedules()
 
     # wide search on two cycles, which also fits the latch law
     search = trip.Bracket("search", -SPAN, SPAN)
     short = trip.Schedule(trip.running(2))
-    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION, refit=True)
+    guess = trip.close(search, trials.first("search", short), RESOLUTION, refit=True)
     latch = trip.fit_latch(search)
 
     running = trip.Bracket("running", guess - WINDOW, guess + WINDOW)
-    level = trip.close(running, lambda vin: trials("running", reference, vin)[0], RESOLUTION, latch, guess)
+    level = trip.close(running, trials.first("running", reference), RESOLUTION, latch, guess)
     latch = trip.refit_offset(latch, running)
 
     shifts = {}
     for name, schedule in cases.items():
         bracket = trip.Bracket(name, level - WINDOW, level + WINDOW)
-        found = trip.close(bracket, lambda vin: trials(name, schedule, vin)[0], RESOLUTION, latch, level)
-        shifts[name] = found - level
-    trials.write(Path(folder) / "trials.txt")
+        shifts[name] = trip.close(bracket, trials.first(name, schedule), RESOLUTION, latch, level) - level
 
     worst, _ = trip.largest(shifts)
-    print(measure.format_figure("overload_shift_mv", worst * 1e3))
-    for name, shift in shifts.items():
-        print(measure.format_figure(f"overload_shift_{name}_mv", shift * 1e3))
-    print(measure.format_figure("running_trip_mv", level * 1e3))
-    print(measure.format_figure("trials", len(trials.record)))
+    figures = {"overload_shift_mv": worst * 1e3}
+    figures.update({f"overload_shift_{name}_mv": shift * 1e3 for name, shift in shifts.items()})
+    figures.update(running_trip_mv=level * 1e3, trials=len(trials.record), retried_runs=trials.retried())
+    return figures
 
 
 if __name__ == "__main__":

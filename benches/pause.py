@@ -38,7 +38,7 @@ def measure_shifts(trials):
     # wide search on two cycles, which also fits the latch law
     search = trip.Bracket("search", -SPAN, SPAN)
     short = trip.Schedule(trip.running(2))
-    guess = trip.close(search, lambda vin: trials("search", short, vin)[0], RESOLUTION, refit=True)
+    guess = trip.close(search, trials.first("search", short), RESOLUTION, refit=True)
     latch = trip.fit_latch(search)
 
     # every pause run also reads the running decision just before its pause
@@ -75,6 +75,7 @@ def measure_shifts(trials):
         "pause_high_shift_mv": shifts["high"] * 1e3,
         "running_trip_mv": reference * 1e3,
         "trials": len(trials.record),
+        "retried_runs": trials.retried(),
     }
 
 

@@ -287,8 +287,9 @@ def test_a_stopped_run_is_retried_once_on_a_finer_step(monkeypatch, tmp_path, ru
         (Path(folder) / f"{name}.txt").write_text((CASES / "three_cycles.txt").read_text())
         return ""
     monkeypatch.setattr(trip.bench, "run", run)
-    reads = trip.run(VDD, VDD, tmp_path, "case", EVERY_CYCLE, 0.0)
+    reads, step = trip.run(VDD, VDD, tmp_path, "case", EVERY_CYCLE, 0.0)
     assert [decision for decision, _ in reads] == [1, 0, 1]
+    assert step == pytest.approx(0.2e-9)
     assert " 0 5e-10\n" in decks[0] and " 0 2e-10\n" in decks[1]
 
 

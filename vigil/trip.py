@@ -149,14 +149,20 @@ def read_run(wave, schedule, vdd):
 
 
 def run(vdd, vddd, folder, name, schedule, vin):
-    """One transient; a run that stops with a timestep too small is run once more on a finer step."""
+    """One transient, as the reads and the maximum step that ran.
+
+    A run that stops with a timestep too small is run once more on a finer
+    maximum step, and a second stop fails.
+    """
+    step = MAX_STEP
     try:
         bench.run(folder, name, deck(vdd, vddd, schedule, vin, name))
     except bench.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-        bench.run(folder, name, deck(vdd, vddd, schedule, vin, name, max_step=RETRY_STEP))
-    return read_run(read_wave(os.path.join(folder, f"{name}.txt")), schedule, vdd)
+        step = RETRY_STEP
+        bench.run(folder, name, deck(vdd, vddd, schedule, vin, name, max_step=step))
+    return read_run(read_wave(os.path.join(folder, f"{name}.txt")), schedule, vdd), step
 
 
 def read_wave(path):
@@ -395,15 +401,22 @@ class Trials:
         self.record = []
 
     def __call__(self, name, schedule, vin):
-        reads = run(self.vdd, self.vddd, self.folder, name, schedule, vin)
-        self.record.append((name, vin, reads))
+        reads, step = run(self.vdd, self.vddd, self.folder, name, schedule, vin)
+        self.record.append((name, vin, reads, step))
         return reads
 
+    def first(self, name, schedule):
+        """A function vin -> (decision, delay) of the schedule's first read."""
+        return lambda vin: self(name, schedule, vin)[0]
+
     def write(self, path):
-        lines = ["schedule input_mv decisions delays_ps"]
-        for name, vin, reads in self.record:
+        lines = ["schedule input_mv decisions delays_ps max_step_ns"]
+        for name, vin, reads, step in self.record:
             decisions = ",".join(str(decision) for decision, _ in reads)
             delays = ",".join("none" if delay is None else f"{delay * 1e12:.2f}" for _, delay in reads)
-            lines.append(f"{name} {vin * 1e3:.6f} {decisions} {delays}")
+            lines.append(f"{name} {vin * 1e3:.6f} {decisions} {delays} {step * 1e9:g}")
         with open(path, "w") as file:
             file.write("\n".join(lines) + "\n")
+
+    def retried(self):
+        return sum(step != MAX_STEP for *_, step in self.record)
