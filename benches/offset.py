@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vigil import bench, measure  # noqa: E402
+from vigil import bench, measure, trip  # noqa: E402
 
 VCM = 0.3
 PERIOD = 5e-9
@@ -81,13 +81,8 @@ def decider(vdd, vddd, folder, name, **options):
 
 
 def cycle_count(text):
-    """Cycles of each transient, from `signoff sim ... --at cycles=16`, which passes 16.0."""
-    if text is None:
-        return CYCLES
-    value = float(text)
-    if value != int(value) or value < 2:
-        raise ValueError(f"cycles must be a whole number of 2 or more, not {text}")
-    return int(value)
+    """Cycles of each transient, from `signoff sim ... --at cycles=16`."""
+    return trip.count(text, CYCLES, 2)
 
 
 def main():

@@ -1,5 +1,6 @@
 """Pause bench: the first decision after CLK stood still, against the running trip point."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,26 +16,28 @@ PAUSE = 20e-9
 LIMIT = 40
 
 
-def schedules():
-    """Sixteen running cycles, the last read, then the pause and the read decision."""
-    low = trip.running(RUNNING) + [Evaluation(low=PERIOD / 2 + PAUSE, read=True)]
-    high = trip.running(RUNNING - 1, read_last=False) + [Evaluation(high=PERIOD / 2 + PAUSE, read=True),
-                                                        Evaluation(read=True)]
+def schedules(cycles=RUNNING):
+    """Running cycles, the last read, then the pause and the read decision."""
+    low = trip.running(cycles) + [Evaluation(low=PERIOD / 2 + PAUSE, read=True)]
+    high = trip.running(cycles - 1, read_last=False) + [Evaluation(high=PERIOD / 2 + PAUSE, read=True),
+                                                       Evaluation(read=True)]
     return {"low": trip.Schedule(low), "high": trip.Schedule(high)}
 
 
 def main():
     vdd, vddd, folder = bench.corner()
     trials = trip.Trials(vdd, vddd, folder)
+    # signoff sim ... --at running=8 runs fewer cycles before the pause
+    cycles = trip.count(os.environ.get("SIGNOFF_RUNNING"), RUNNING, 2)
     try:
-        figures = measure_shifts(trials)
+        figures = measure_shifts(trials, cycles)
     finally:
         trials.write(Path(folder) / "trials.txt")
     for name, value in figures.items():
         print(measure.format_figure(name, value))
 
 
-def measure_shifts(trials):
+def measure_shifts(trials, cycles):
     # wide search on two cycles, which also fits the latch law
     search = trip.Bracket("search", -SPAN, SPAN)
     short = trip.Schedule(trip.running(2))
@@ -44,7 +47,7 @@ def measure_shifts(trials):
     # every pause run also reads the running decision just before its pause
     running = trip.Bracket("running", guess - WINDOW, guess + WINDOW)
     paused = {level: trip.Bracket(level, guess - WINDOW, guess + WINDOW) for level in ("low", "high")}
-    plan = schedules()
+    plan = schedules(cycles)
 
     def trial(level, target):
         def decide(vin):

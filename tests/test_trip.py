@@ -300,3 +300,9 @@ def test_a_run_that_stops_again_or_otherwise_fails(monkeypatch, tmp_path, run_fi
     monkeypatch.setattr(trip.bench, "run", run)
     with pytest.raises(bench.SimulationError):
         trip.run(VDD, VDD, tmp_path, "case", EVERY_CYCLE, 0.0)
+
+
+def test_pause_schedules_take_the_running_cycles():
+    plan = pause.schedules(8)
+    assert len(plan["low"].rises) == 9 and len(plan["high"].rises) == 9
+    assert plan["low"].read_rises[0] == pytest.approx(plan["low"].rises[7])

@@ -33,6 +33,16 @@ class Evaluation:
     read: bool = False
 
 
+def count(text, default, least):
+    """A whole number of cycles from `signoff sim ... --at NAME=16`, which passes 16.0; default when unset."""
+    if text is None:
+        return default
+    value = float(text)
+    if value != int(value) or value < least:
+        raise ValueError(f"cycles must be a whole number of {least} or more, not {text}")
+    return int(value)
+
+
 def running(cycles, read_last=True):
     """Cycles at the trial input, the last one read."""
     if cycles < 1:
