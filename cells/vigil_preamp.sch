@@ -9,13 +9,13 @@ T {cascodes} -60 -360 0 0 0.3 0.3 {}
 T {main pair} -60 -250 0 0 0.3 0.3 {}
 T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
 T {tails} -300 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/26, about 7 kohm, carries the 36 uA a side that the bleed leaves; its drop is what the cascode leaves, and the bleed stays saturated in it} -160 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=13.8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd 1/13.8, about 3.4 kohm, carries the 68 uA a side that the bleed leaves; half the old load so the outputs settle within the low phase (tau 0.7 ns at slow), same drop as before} -160 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=13.8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {matched to R1} 200 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {11 x M10, 89 uA of the 125 uA a side; 7.5u fingers keep its Vdsat 12 mV under the drop at fast} -740 -515 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=52.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7 x M10, 57 uA of the 125 uA a side; fewer fingers put less junction and overlap on the output} -740 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=52.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M11} 380 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -320 0 0 {name=MC2 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=2.5u ng=1 m=1 model=
 T {diode for IB_AUX, 4.4 uA} -360 65 0 0 0.15 0.15 {}
 T {neutralization} 560 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV} 640 285 0 0 0.15 0.15 {}
+T {half of M3, gate on the far output and drain and source on DACP, so its overlap cancels the Cgd of M3; turned over so its junction sits on DACP and not on the output} 640 285 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M13} 640 425 0 0 0.15 0.15 {}
 T {bleed bias} -1060 -640 0 0 0.3 0.3 {}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 620 -200 0 1 {name=l10 lab=DACN}
 N 620 310 640 310 {}
 N 620 370 640 370 {}
 N 640 310 640 370 {}
-C {lab_pin.sym} 640 340 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 580 340 0 0 {name=l12 lab=DACP}
+C {lab_pin.sym} 640 340 0 1 {name=l11 lab=DACP}
+C {lab_pin.sym} 580 340 0 0 {name=l12 lab=OUTP}
 N 620 450 640 450 {}
 N 620 510 640 510 {}
 N 640 450 640 510 {}
-C {lab_pin.sym} 640 480 0 1 {name=l13 lab=OUTN}
-C {lab_pin.sym} 580 480 0 0 {name=l14 lab=DACN}
+C {lab_pin.sym} 640 480 0 1 {name=l13 lab=DACN}
+C {lab_pin.sym} 580 480 0 0 {name=l14 lab=OUTN}
 N -980 -430 -980 -420 {}
 N -980 -420 -980 -330 {}
 N -980 -420 -1040 -420 {}

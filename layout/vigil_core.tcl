@@ -19,20 +19,20 @@ set devices {
     MC2  n 60   0.25 12 {PREP VCAS N2}
     M3   n 20   0.5  4  {PREN DACP TAILA}
     M4   n 20   0.5  4  {PREP DACN TAILA}
-    M13  n 10   0.5  2  {PREP DACP PREP}
-    M14  n 10   0.5  2  {PREN DACN PREN}
+    M13  n 10   0.5  2  {DACP PREP DACP}
+    M14  n 10   0.5  2  {DACN PREN DACN}
     M5   n 50   1    20 {TAILP IB_PRE VSSA}
     M6   n 50   1    20 {TAILA IB_AUX VSSA}
     M7   n 2.5  1    1  {IB_PRE IB_PRE VSSA}
     M8   n 2.5  1    1  {IB_AUX IB_AUX VSSA}
     M9   n 2.5  1    1  {BLEED IB_PRE VSSA}
     M10  p 7.5  1    1  {BLEED BLEED VDDA}
-    M11  p 82.5 1    11 {PREN BLEED VDDA}
-    M12  p 82.5 1    11 {PREP BLEED VDDA}
+    M11  p 52.5 1    7  {PREN BLEED VDDA}
+    M12  p 52.5 1    7  {PREP BLEED VDDA}
     M15  n 2.5  1    1  {VCAS IB_PRE VSSA}
     MD1  n 80   5    8  {VSSA VCAS VSSA}
-    R1   r 1    26   1  {VDDA PREN}
-    R2   r 1    26   1  {VDDA PREP}
+    R1   r 1    13.8 1  {VDDA PREN}
+    R2   r 1    13.8 1  {VDDA PREP}
     R3   r 1    20   1  {VDDA VCAS}
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
@@ -112,8 +112,8 @@ set latch_channel 8
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA}
     {EQN BLEED VDDA}
-    {VCAS VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA}
-    {DACP DACN VSSA VCAS VSSA}
+    {VCAS VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA DACP DACN}
+    {PREN VSSA DACP DACN VSSA PREP VSSA VCAS VSSA}
     {VSSA PREN VSSA PREP VSSA N1 N2 VSSA N2 N1 TAILP VSSA}
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
