@@ -9,13 +9,13 @@ T {cascodes} -60 -360 0 0 0.3 0.3 {}
 T {main pair} -60 -250 0 0 0.3 0.3 {}
 T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
 T {tails} -300 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=9e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/9, about 2.3 kohm, carries the 100 uA a side that the bleed leaves; the outputs settle with tau 0.47 ns at slow, 0.99 of the settled gain at the decision, same drop as before} -160 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=9e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=10.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd 1/10.6, about 2.7 kohm, carries the 85 uA a side that the bleed leaves; the outputs settle with tau 0.55 ns at slow, so the decision sees 0.98 of the settled gain; 1/9 cost noise at fast} -160 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=10.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {matched to R1} 200 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=22.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3 x M10, 24 uA of the 125 uA a side; few fingers put little junction and overlap on the output} -740 -515 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=22.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=37.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5 x M10, 40 uA of the 125 uA a side; few fingers put little junction and overlap on the output} -740 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=37.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M11} 380 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -320 0 0 {name=MC2 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -27,12 +27,12 @@ set devices {
     M8   n 2.5  1    1  {IB_AUX IB_AUX VSSA}
     M9   n 2.5  1    1  {BLEED IB_PRE VSSA}
     M10  p 7.5  1    1  {BLEED BLEED VDDA}
-    M11  p 22.5 1    3  {PREN BLEED VDDA}
-    M12  p 22.5 1    3  {PREP BLEED VDDA}
+    M11  p 37.5 1    5  {PREN BLEED VDDA}
+    M12  p 37.5 1    5  {PREP BLEED VDDA}
     M15  n 2.5  1    1  {VCAS IB_PRE VSSA}
     MD1  n 80   5    8  {VSSA VCAS VSSA}
-    R1   r 1    9    1  {VDDA PREN}
-    R2   r 1    9    1  {VDDA PREP}
+    R1   r 1    10.6 1  {VDDA PREN}
+    R2   r 1    10.6 1  {VDDA PREP}
     R3   r 1    20   1  {VDDA VCAS}
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
