@@ -171,3 +171,16 @@ C {iopin.sym} 1500 -60 0 0 {name=q8 lab=IB_AUX}
 C {iopin.sym} 1500 -40 0 0 {name=q9 lab=BIAS_BLEED}
 C {iopin.sym} 1500 -20 0 0 {name=q10 lab=VDDA}
 C {iopin.sym} 1500 0 0 0 {name=q11 lab=VSSA}
+T {bias decoupling} -1460 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -60 0 0 {name=MD2 l=5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS decoupling, 200 um2: EQN couples 2 fF into IB_PRE, and the diode rectified the kick into a 2.4 mV rise of the tail bias that a clock pause let decay} -1360 -115 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1420 -60 0 0 {name=l50 lab=IB_PRE}
+C {lab_pin.sym} -1380 -90 0 1 {name=l51 lab=VSSA}
+C {lab_pin.sym} -1380 -60 0 1 {name=l52 lab=VSSA}
+C {lab_pin.sym} -1380 -30 0 1 {name=l53 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 120 0 0 {name=MD3 l=5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the same for IB_AUX} -1360 65 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1420 120 0 0 {name=l54 lab=IB_AUX}
+C {lab_pin.sym} -1380 90 0 1 {name=l55 lab=VSSA}
+C {lab_pin.sym} -1380 120 0 1 {name=l56 lab=VSSA}
+C {lab_pin.sym} -1380 150 0 1 {name=l57 lab=VSSA}

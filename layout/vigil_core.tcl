@@ -31,6 +31,8 @@ set devices {
     M12  p 37.5 1    5  {PREP BLEED VDDA}
     M15  n 2.5  1    1  {VCAS IB_PRE VSSA}
     MD1  n 80   5    8  {VSSA VCAS VSSA}
+    MD2  n 40   5    4  {VSSA IB_PRE VSSA}
+    MD3  n 40   5    4  {VSSA IB_AUX VSSA}
     R1   r 1    10.6 1  {VDDA PREN}
     R2   r 1    10.6 1  {VDDA PREP}
     R3   r 1    20   1  {VDDA VCAS}
@@ -87,7 +89,7 @@ set rows {
     main   down {t d A B B A A B B A d t}     {d DMA A M1 B M2}
     tailp  down {t T M K T t}                 {T M5 M M7 K M9}
     taila  down {t U N U t}                   {U M6 N M8}
-    vcas   down {t D t M t D t}               {D MD1 M M15}
+    vcas   down {t P t D t M t D t Q t}       {P MD2 D MD1 M M15 Q MD3}
     input  up   {t d B | -}                   {d DLI B LM7}
     cross  down {t d B | K}                   {d DLX B LM9 K LM5}
     precharge up {t d F C B | K}              {d DLP F LM15 C LM13 B LM11 K LM41}
@@ -118,7 +120,7 @@ set channels {
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
     {IB_AUX VSSA VCAS}
-    {VCAS IB_PRE VSSA PREN VSSA}
+    {VCAS IB_PRE VSSA PREN VSSA IB_AUX}
     {VSSA DIN TAILL VSSA XN VSSA}
     {VSSA CLKB VSSA XP* VSSA XN* VSSA CLKB VDDA}
     {VDDA XN DIN EQN EQR CLKB CLKN VDDA EQX* VDDA EQY* VDDA SN NORN OUTP VDDA}
