@@ -9,13 +9,13 @@ T {cascodes} -60 -360 0 0 0.3 0.3 {}
 T {main pair} -60 -250 0 0 0.3 0.3 {}
 T {auxiliary pair} -660 -260 0 0 0.3 0.3 {}
 T {tails} -300 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/26, about 7 kohm, carries the 36 uA a side that the bleed leaves; its drop is what the cascode leaves, and the bleed stays saturated in it} -160 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=26e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -460 0 0 {name=R1 w=1e-6 l=10.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {rppd 1/10.6, about 2.7 kohm, carries the 85 uA a side that the bleed leaves; the outputs settle with tau 0.55 ns at slow, so the decision sees 0.98 of the settled gain; 1/9 cost noise at fast} -160 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 180 -460 0 0 {name=R2 w=1e-6 l=10.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 T {matched to R1} 200 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {11 x M10, 89 uA of the 125 uA a side; 7.5u fingers keep its Vdsat 12 mV under the drop at fast} -740 -515 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=82.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -460 0 0 {name=M11 l=1u w=37.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5 x M10, 40 uA of the 125 uA a side; few fingers put little junction and overlap on the output} -740 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -460 0 1 {name=M12 l=1u w=37.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M11} 380 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 1 {name=MC1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -320 0 0 {name=MC2 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -260 120 0 1 {name=M8 l=1u w=2.5u ng=1 m=1 model=
 T {diode for IB_AUX, 4.4 uA} -360 65 0 0 0.15 0.15 {}
 T {neutralization} 560 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of M3 with drain and source on the far output, so its overlap cancels the Cgd of M3; without it a full-scale input kicks DACP by 6 mV} 640 285 0 0 0.15 0.15 {}
+T {half of M3, gate on the far output and drain and source on DACP, so its overlap cancels the Cgd of M3; turned over so its junction sits on DACP and not on the output} 640 285 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M13} 640 425 0 0 0.15 0.15 {}
 T {bleed bias} -1060 -640 0 0 0.3 0.3 {}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 620 -200 0 1 {name=l10 lab=DACN}
 N 620 310 640 310 {}
 N 620 370 640 370 {}
 N 640 310 640 370 {}
-C {lab_pin.sym} 640 340 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 580 340 0 0 {name=l12 lab=DACP}
+C {lab_pin.sym} 640 340 0 1 {name=l11 lab=DACP}
+C {lab_pin.sym} 580 340 0 0 {name=l12 lab=OUTP}
 N 620 450 640 450 {}
 N 620 510 640 510 {}
 N 640 450 640 510 {}
-C {lab_pin.sym} 640 480 0 1 {name=l13 lab=OUTN}
-C {lab_pin.sym} 580 480 0 0 {name=l14 lab=DACN}
+C {lab_pin.sym} 640 480 0 1 {name=l13 lab=DACN}
+C {lab_pin.sym} 580 480 0 0 {name=l14 lab=OUTN}
 N -980 -430 -980 -420 {}
 N -980 -420 -980 -330 {}
 N -980 -420 -1040 -420 {}
@@ -171,3 +171,16 @@ C {iopin.sym} 1500 -60 0 0 {name=q8 lab=IB_AUX}
 C {iopin.sym} 1500 -40 0 0 {name=q9 lab=BIAS_BLEED}
 C {iopin.sym} 1500 -20 0 0 {name=q10 lab=VDDA}
 C {iopin.sym} 1500 0 0 0 {name=q11 lab=VSSA}
+T {bias decoupling} -1460 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -60 0 0 {name=MD2 l=5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS decoupling, 200 um2: EQN couples 2 fF into IB_PRE, and the diode rectified the kick into a 2.4 mV rise of the tail bias that a clock pause let decay} -1360 -115 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1420 -60 0 0 {name=l50 lab=IB_PRE}
+C {lab_pin.sym} -1380 -90 0 1 {name=l51 lab=VSSA}
+C {lab_pin.sym} -1380 -60 0 1 {name=l52 lab=VSSA}
+C {lab_pin.sym} -1380 -30 0 1 {name=l53 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 120 0 0 {name=MD3 l=5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the same for IB_AUX} -1360 65 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1420 120 0 0 {name=l54 lab=IB_AUX}
+C {lab_pin.sym} -1380 90 0 1 {name=l55 lab=VSSA}
+C {lab_pin.sym} -1380 120 0 1 {name=l56 lab=VSSA}
+C {lab_pin.sym} -1380 150 0 1 {name=l57 lab=VSSA}
