@@ -125,18 +125,18 @@ reset-test:
 
 # sweeps on the model, by hand and outside CI, each writing doc/sweeps/NAME.md.
 # The corners' parameters come from the model bench; SWEEP_SOURCE=case runs the
-# sweeps on the testbench's typical figures instead.
+# sweeps on the testbench's typical figures instead. The offset derivation runs
+# on the model bench's drawn core and corners either way.
 SWEEPS := build/sweeps
 SWEEP_SOURCE ?= model
 SWEEP_DRAWS ?= 10000
 SWEEP_JOBS ?= 3
 SWEEP_RUN = $(PYTHON) -m vigil.sweeps --draws $(SWEEP_DRAWS) --jobs $(SWEEP_JOBS) --work $(SWEEPS)
+SWEEP_MODEL := sweep-model
 ifeq ($(SWEEP_SOURCE),case)
-SWEEP_PARAMS := --case tests/cases/logic/typical_params.txt
-SWEEP_MODEL :=
+SWEEP_PARAMS := --case tests/cases/logic/typical_params.txt --model-run $(SWEEPS)/model
 else
 SWEEP_PARAMS := --model-run $(SWEEPS)/model
-SWEEP_MODEL := sweep-model
 endif
 
 .PHONY: sweeps sweep-model sweep-calibration sweep-offset sweep-dnl
@@ -173,6 +173,35 @@ yield: all
 	$(YIELD_SIM) > $(YIELD)/run.log
 	$(PYTHON) -m vigil.calibration_yield --run $(YIELD)/run --cases $(YIELD_CASES) --samples $(YIELD_SAMPLES) \
 	  --command "$(strip $(YIELD_SIM))" --source-file $(YIELD)/source.txt --out $(YIELD_REPORT)
+
+# the model's untrimmed offset sigma against the offset bench's samples on the
+# drawn core at tt, slow and fast, by hand and outside CI. The report is written
+# before the target fails on a corner where the model misses by more than 20 %.
+# OFFSET_SIGMA_RUN=keep reuses the offset run in $(OFFSET_SIGMA)/run, whose
+# revision the report names beside its own.
+OFFSET_SIGMA := build/offset_sigma
+OFFSET_SIGMA_SAMPLES ?= 32
+OFFSET_SIGMA_JOBS ?= 2
+OFFSET_SIGMA_RUN ?= new
+OFFSET_SIGMA_REPORT ?= doc/sweeps/offset_sigma.md
+OFFSET_SIGMA_SIM = signoff sim signoff/vigil.toml offset --corner tt,slow,fast --samples $(OFFSET_SIGMA_SAMPLES) \
+  -j $(OFFSET_SIGMA_JOBS) --out $(OFFSET_SIGMA)/run
+OFFSET_SIGMA_MODEL = signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 \
+  -j $(OFFSET_SIGMA_JOBS) --out $(OFFSET_SIGMA)/model
+
+.PHONY: offset-sigma
+offset-sigma: all
+	@mkdir -p $(OFFSET_SIGMA)
+ifneq ($(OFFSET_SIGMA_RUN),keep)
+	rm -rf $(OFFSET_SIGMA)/run
+	$(PYTHON) -c 'from vigil.sweeps import revision; print(revision())' > $(OFFSET_SIGMA)/source.txt
+	$(OFFSET_SIGMA_SIM) > $(OFFSET_SIGMA)/run.log
+endif
+	rm -rf $(OFFSET_SIGMA)/model
+	$(OFFSET_SIGMA_MODEL) > $(OFFSET_SIGMA)/model.log
+	$(PYTHON) -m vigil.offset_sigma --run $(OFFSET_SIGMA)/run --command "$(strip $(OFFSET_SIGMA_SIM))" \
+	  --source-file $(OFFSET_SIGMA)/source.txt --model-run $(OFFSET_SIGMA)/model \
+	  --model-command "$(strip $(OFFSET_SIGMA_MODEL))" --work $(OFFSET_SIGMA)/sweep --out $(OFFSET_SIGMA_REPORT)
 
 # supply current of each block at tt, no mismatch, by hand and outside CI
 .PHONY: power-split

@@ -83,6 +83,12 @@ def test_pair_sigmas_known_answer():
     assert factor == pytest.approx(expected, rel=1e-9)
     # four times the area halves the threshold part
     assert sweeps.pair_sigmas(kit, "nmos", 80, 1.0)[0] == pytest.approx(threshold / 2, rel=1e-9)
+    # eight instances of 5 um: the width error of each is eight times larger and averages over eight
+    units = sweeps.pair_sigmas(kit, "nmos", 40, 0.5, units=8)
+    assert units[0] == threshold
+    expected = math.sqrt(2) * math.sqrt((0.005 / math.sqrt(20)) ** 2 + (0.004 * 8 / 40) ** 2 / 8
+                                        + (0.002 / 0.5) ** 2 / 8)
+    assert units[1] == pytest.approx(expected, rel=1e-9)
 
 
 def test_device_reads_the_schematic():
@@ -108,9 +114,12 @@ FIGURES = {
 }
 
 
+LATCH = {"latch input pair": 0.3, "latch NMOS cross pair": -0.1, "latch PMOS cross pair": 0.05}
+
+
 def test_budget_weights_follow_the_gains():
     kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
-    rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27)}
+    rows = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27, LATCH)}
     assert rows["followers"][-1] == pytest.approx(1.2e-3, rel=1e-9)
     # a current source's error over the follower's gm: 0.8 mV x 12 / 15
     assert rows["follower current sources"][-1] == pytest.approx(0.8e-3 * 12 / 15, rel=1e-9)
@@ -118,21 +127,28 @@ def test_budget_weights_follow_the_gains():
     assert rows["auxiliary pair"][-1] == pytest.approx(1.7e-3 * 0.5 / 0.85, rel=1e-9)
     # bleed current error 0.4 mV x 10 x 110 uA over the main gm of 16 x 100 uA, then the follower
     assert rows["bleed sources"][-1] == pytest.approx(0.4e-3 * 10 * 110 / (16 * 100 * 0.85), rel=1e-9)
-    # the latch input pair is divided by the gain at the decision, the loads by the settled 0.85 * 4
-    assert rows["latch input pair"][-1] == pytest.approx(7.7e-3 / 3.4, rel=1e-9)
-    assert rows["latch PMOS cross pair"][-1] == pytest.approx(7.5e-3 * 0.35 / 3.4, rel=1e-9)
+    # the latch pairs take their simulated weights whatever the sign, the loads the settled 0.85 * 4
+    assert rows["latch input pair"][-1] == pytest.approx(7.7e-3 * 0.3, rel=1e-9)
+    assert rows["latch NMOS cross pair"][-1] == pytest.approx(11e-3 * 0.1, rel=1e-9)
+    assert rows["latch PMOS cross pair"][-1] == pytest.approx(7.5e-3 * 0.05, rel=1e-9)
     assert rows["preamp loads"][-1] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 3.4, rel=1e-9)
     # the Pelgrom reading of the main pair at its gm/Id of 16
     threshold, factor = sweeps.pair_sigmas(kit, "nmos", 40, 0.5)
     assert rows["main pair"][4] == pytest.approx(math.hypot(threshold, factor / 16), rel=1e-9)
     doubled = dict(PARAMS, preamp_gain=8.0)
-    rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, FIGURES, 0.004, 0.27)}
-    assert rows_doubled["latch input pair"][-1] == pytest.approx(7.7e-3 / 3.4, rel=1e-9)
+    rows_doubled = {row[0]: row for row in sweeps.budget_rows(kit, doubled, FIGURES, 0.004, 0.27, LATCH)}
+    assert rows_doubled["latch input pair"][-1] == pytest.approx(7.7e-3 * 0.3, rel=1e-9)
     assert rows_doubled["preamp loads"][-1] == pytest.approx(math.sqrt(2) * 0.004 * 0.27 / 6.8, rel=1e-9)
-    halved = dict(PARAMS, decision_gain=1.7)
-    rows_halved = {row[0]: row for row in sweeps.budget_rows(kit, halved, FIGURES, 0.004, 0.27)}
-    assert rows_halved["latch NMOS cross pair"][-1] == pytest.approx(2 * rows["latch NMOS cross pair"][-1], rel=1e-9)
-    assert rows_halved["main pair"][-1] == pytest.approx(rows["main pair"][-1], rel=1e-9)
+    doubled_latch = {label: 2 * weight for label, weight in LATCH.items()}
+    rows_latch = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27, doubled_latch)}
+    assert rows_latch["latch NMOS cross pair"][-1] == pytest.approx(2 * rows["latch NMOS cross pair"][-1], rel=1e-9)
+    assert rows_latch["main pair"][-1] == pytest.approx(rows["main pair"][-1], rel=1e-9)
+    # a device drawn as units keeps its threshold term and averages its width and length errors
+    split = {row[0]: row for row in sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27, LATCH,
+                                                       units={"main pair": 8})}
+    assert split["main pair"][-1] == rows["main pair"][-1]
+    assert split["main pair"][4] < rows["main pair"][4]
+    assert "drawn as 8" in split["main pair"][1]
     total = sweeps.budget_total(list(rows.values()))
     assert total == pytest.approx(math.sqrt(sum(row[-1] ** 2 for row in rows.values())), rel=1e-12)
     assert 2e-3 < total < 6e-3
@@ -144,7 +160,10 @@ def test_budget_rows_need_every_pair():
     for label in ("main pair", "latch PMOS cross pair"):
         short = {key: value for key, value in FIGURES.items() if key != label}
         with pytest.raises(MeasureError):
-            sweeps.budget_rows(kit, PARAMS, short, 0.004, 0.27)
+            sweeps.budget_rows(kit, PARAMS, short, 0.004, 0.27, LATCH)
+    for label in LATCH:
+        with pytest.raises(MeasureError):
+            sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27, {key: 0.1 for key in LATCH if key != label})
 
 
 # kit runs of the pairs
@@ -438,24 +457,115 @@ def test_testbench_rejects_a_garbled_draw(tmp_path):
                                          "+sweep_seed=1"])
 
 
-def test_offset_report_judges_the_transistors_figure(monkeypatch, tmp_path):
+def test_offset_report_gives_every_corner(monkeypatch, tmp_path):
     kit = sweeps.kit_mismatch(CASES / "sweeps" / "moslv_mismatch.lib")
-    rows = sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27)
-    sigma = sweeps.budget_total(rows)
-    entry = {"path": tmp_path / "p", "params": PARAMS, "rows": rows, "sigma": sigma,
-             "offsets": np.zeros(4), "weights": None, "trim_range": (0.03, -0.03)}
-    runs = {"kit": kit, "load_sigma": 0.004, "load_drop": 0.27, "voltages": {"shp": 0.772}, "figures": FIGURES}
+    prepared = {}
+    for corner, scale in (("tt", 1.0), ("fast", 2.0)):
+        latch = {label: weight * scale for label, weight in LATCH.items()}
+        rows = sweeps.budget_rows(kit, PARAMS, FIGURES, 0.004, 0.27, latch)
+        prepared[corner] = {"path": tmp_path / "p", "params": PARAMS, "rows": rows,
+                            "sigma": sweeps.budget_total(rows), "offsets": np.zeros(4), "weights": None,
+                            "trim_range": (0.03, -0.03), "units": {"main pair": 8}, "latch": latch,
+                            "conditions": dict(sweeps.TYPICAL), "load_sigma": 0.004, "load_drop": 0.27,
+                            "voltages": {"shp": 0.772 * scale}}
     arguments = type("Arguments", (), {"case": str(CASES / "logic" / "typical_params.txt"), "draws": 4,
                                        "work": str(tmp_path), "argv": [], "sweep": "offset"})()
     monkeypatch.setattr(sweeps, "revision", lambda: "commit test")
-    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.1)
-    text = sweeps.offset_report(arguments, {"tt": entry}, runs)
-    assert "It is within 20 % of the transistors' figure." in text
-    assert "| shp | 0.7720 |" in text
-    monkeypatch.setattr(sweeps, "TRANSISTOR_SIGMA", sigma * 1.5)
-    text = sweeps.offset_report(arguments, {"tt": entry}, runs)
-    assert "more than 20 % from the transistors' figure" in text
-    assert "| Gain at the decision |" in text and "| 3.400 |" in text
+    text = sweeps.offset_report(arguments, prepared, {"kit": kit})
+    assert "## Budget at tt" in text and "## Budget at fast" in text
+    assert "| shp | 0.7720 | 1.5440 |" in text
+    assert "| tt | +0.3000 | -0.1000 | +0.0500 | 0.2941 |" in text
+    assert "| fast | +0.6000 | -0.2000 | +0.1000 | 0.2941 |" in text
+    assert "| main pair | 8 |" in text
+    assert "latch_pair_weight" not in text
+    assert f"| total | root sum of squares | | | | | | {prepared['fast']['sigma'] * 1e3:.2f} |" in text
+
+
+# the drawn core
+
+CORE = """* vigil_core, extracted
+.subckt vigil_core SHP SHN DACP DACN CLK OUTP OUTN IB_PRE IB_AUX VDDA VSSA
+X0 x1_net1 SHP x1_net3 VSSA sg13_lv_nmos w=20u l=0.5u
+X1 x1_net3 SHN x1_net2 VSSA sg13_lv_nmos w=20u l=0.5u
+X2 x1_net3 SHP x1_net1 VSSA sg13_lv_nmos w=20u l=0.5u
+X3 x1_net2 SHN x1_net3 VSSA sg13_lv_nmos w=20u l=0.5u
+X4 pren DACP x1_net4 VSSA sg13_lv_nmos w=20u l=0.5u
+X5 prep DACN x1_net4 VSSA sg13_lv_nmos w=20u l=0.5u
+X6 pren DACN pren VSSA sg13_lv_nmos w=5u l=0.5u
+X7 VDDA bias_bleed pren VDDA sg13_lv_pmos w=82.5u l=1u
+X8 prep bias_bleed VDDA VDDA sg13_lv_pmos w=82.5u l=1u
+X9 bias_bleed bias_bleed VDDA VDDA sg13_lv_pmos w=7.5u l=1u
+X10 x2_net1 prep x2_net3 VSSA sg13_lv_nmos w=2u l=0.13u
+X11 x2_net3 prep x2_net1 VSSA sg13_lv_nmos w=2u l=0.13u
+X12 x2_net2 pren x2_net3 VSSA sg13_lv_nmos w=2u l=0.13u
+X13 x2_net3 pren x2_net2 VSSA sg13_lv_nmos w=2u l=0.13u
+X14 xp xn x2_net1 VSSA sg13_lv_nmos w=1u l=0.13u
+X15 x2_net1 xn xp VSSA sg13_lv_nmos w=1u l=0.13u
+X16 xn xp x2_net2 VSSA sg13_lv_nmos w=1u l=0.13u
+X17 x2_net2 xp xn VSSA sg13_lv_nmos w=1u l=0.13u
+X18 xp xn VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+X19 VDDA xp xn VDDA sg13_lv_pmos w=2u l=0.13u
+X20 VDDA xn x2_sn VDDA sg13_lv_pmos w=1u l=0.13u
+X21 x2_sp xp VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_drawn_units_count_the_instances_of_each_side():
+    units = sweeps.drawn_units(CORE)
+    assert units == {"main pair": 2, "auxiliary pair": 1, "bleed sources": 1, "latch input pair": 2,
+                     "latch NMOS cross pair": 2, "latch PMOS cross pair": 1}
+
+
+@pytest.mark.parametrize("change", [("X3 x1_net2 SHN", "X3 x1_net2 SHP"), ("w=82.5u l=1u\nX8", "w=80u l=1u\nX8"),
+                                    ("X0 x1_net1 SHP x1_net3 VSSA sg13_lv_nmos w=20u",
+                                     "X0 x1_net1 SHP x1_net3 VSSA sg13_lv_nmos w=10u"),
+                                    (".subckt vigil_core", ".subckt vigil_other")])
+def test_drawn_units_reject_unequal_or_missing_sides(change):
+    with pytest.raises(MeasureError):
+        sweeps.drawn_units(CORE.replace(*change))
+
+
+def test_gate_sources_move_one_pair_apart():
+    text = sweeps.with_gate_sources(CORE, "latch NMOS cross pair")
+    lines = text.splitlines()
+    assert "X14 xp sense_a x2_net1 VSSA sg13_lv_nmos w=1u l=0.13u" in lines
+    assert "X15 x2_net1 sense_a xp VSSA sg13_lv_nmos w=1u l=0.13u" in lines
+    assert "X16 xn sense_b x2_net2 VSSA sg13_lv_nmos w=1u l=0.13u" in lines
+    # the PMOS of the cross pair and the SR stage keep their gates
+    assert "X18 xp xn VDDA VDDA sg13_lv_pmos w=2u l=0.13u" in lines
+    assert "X20 VDDA xn x2_sn VDDA sg13_lv_pmos w=1u l=0.13u" in lines
+    assert lines[-3:] == ["vsense_a sense_a xn dc {latch_sense/2}", "vsense_b sense_b xp dc {-latch_sense/2}",
+                          ".ends"]
+    assert text.count(" sense_") == 6
+
+
+def test_corner_conditions(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* fast\n.lib /kit/cornerMOSlv.lib mos_ff\n.lib /kit/cornerMOShv.lib mos_ff\n"
+                      ".lib /kit/cornerRES.lib res_bcs\n.lib /kit/cornerCAP.lib cap_bcs_mismatch\n"
+                      ".temp 85\n.param vdd=1.32\n.param vddd=1.32\n")
+    assert sweeps.corner_conditions(header) == {"mos": "ff", "res": "bcs", "cap": "bcs", "temp": 85.0, "vdd": 1.32}
+    header.write_text(header.read_text().replace(".temp 85\n", ""))
+    with pytest.raises(MeasureError):
+        sweeps.corner_conditions(header)
+    with pytest.raises(MeasureError):
+        sweeps.corner_conditions(tmp_path / "none.spice")
+
+
+def test_pair_deck_at_a_corner_places_the_drawn_units():
+    voltages = {node: 0.5 for node in sweeps.operating_nodes()}
+    voltages.update({"vdda": 1.32, "shp": 0.8, "xshift.net1": 0.3})
+    conditions = {"mos": "ff", "res": "bcs", "cap": "bcs", "temp": 85.0, "vdd": 1.32}
+    text, names = sweeps.pair_deck(sweeps.PAIRS, voltages, count=2, seed=9, conditions=conditions,
+                                   units={"main pair": 8})
+    assert ".lib cornerMOSlv.lib mos_ff_mismatch\n.temp 85\n" in text
+    assert len(names) == len(sweeps.PAIRS) * (2 + 2 * 2)
+    assert "xp2_1a_7 mp2_1a g2 s2 b2 sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n" in text
+    assert "xp2_1a_8 " not in text and text.count("vmp2_1a ") == 1
+    # the latch PMOS cross pair sits 0.65 V below the corner's supply
+    index = [label for label, *_ in sweeps.PAIRS].index("latch PMOS cross pair")
+    assert f"vg{index} g{index} 0 0.67\n" in text and f"vs{index} s{index} 0 1.32\n" in text
 
 
 def test_make_command_of_the_dnl_sweep_needs_no_model_run():

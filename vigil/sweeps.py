@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vigil import agreement, bench, rtl
+from vigil import agreement, bench, measure, rtl
 from vigil.measure import MeasureError
 
 ROOT = rtl.ROOT
@@ -29,14 +29,6 @@ SCHEMATIC_CONFIG = ("signoff/vigil_schematic.toml is a local copy of the sign-of
 DRAW_SEED = 2024
 NOISE_SEED = 700000
 UNIT_SIGMA = 0.0085     # DAC unit current, 50 mismatch samples of the whole DAC
-TRANSISTOR_SIGMA = 2.759e-3
-TRANSISTOR_SAMPLES = 96
-TRANSISTOR_RUN = ("signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 32 -j 3 --out build/offset32` "
-                  "and `signoff sim signoff/vigil_schematic.toml offset --corner tt --samples 64 --seed 2 -j 3 "
-                  "--out build/offset64s2")
-TRANSISTOR_SOURCE = ("the schematic core, through a local copy of the sign-off configuration without the drawn "
-                     "core's cell entry, as the standard deviation of the trip points of two runs with seeds 1 to 32 "
-                     "and 20001 to 20064, which printed 2.93 and 2.60 mV")
 RESIDUAL_LIMIT = 0.5e-3
 CYCLE_LIMIT = 160
 CORNERS = ["tt", "slow", "fast"]
@@ -106,27 +98,33 @@ def device(cell, name):
     raise MeasureError(f"{path}: no device {name}")
 
 
-def pair_sigmas(kit, kind, width, length, multiplier=1):
+def pair_sigmas(kit, kind, width, length, multiplier=1, units=1):
     """Sigma of the threshold difference (V) and of the relative current-factor
-    difference of two equal devices, W and L in um, as a Pelgrom reading of the kit's coefficients."""
+    difference of two equal devices, W and L in um, as a Pelgrom reading of the kit's coefficients.
+
+    A device drawn as `units` equal instances draws its width and length
+    errors once an instance, so they average over the units.
+    """
     coefficients = kit[kind]
     area = width * length * multiplier
     threshold = math.sqrt(2) * coefficients["delvto"] / math.sqrt(area)
     factor = math.sqrt(2) * math.sqrt((coefficients["factuo"] / math.sqrt(area)) ** 2
-                                      + (coefficients["dw"] * 1e6 / width) ** 2
-                                      + (coefficients["dl"] * 1e6 / length) ** 2)
+                                      + (coefficients["dw"] * 1e6 * units / width) ** 2 / units
+                                      + (coefficients["dl"] * 1e6 / length) ** 2 / units)
     return threshold, factor
 
 
 # matched pairs and their operating points
 
 # Terminals are (drain, gate, source, bulk): a node name is read from the
-# front end's operating point at tt, a number is a voltage.
+# front end's operating point at the corner, a number is a voltage, and a
+# (node, number) pair is that node's voltage plus the number.
 LATCH_TERMINALS = {
     "latch input pair": (0.6, "xcore.prep", 0.25, 0.0),
     "latch NMOS cross pair": (0.9, 0.9, 0.25, 0.0),
-    "latch PMOS cross pair": (0.3, 0.55, 1.2, 1.2),
+    "latch PMOS cross pair": (0.3, ("vdda", -0.65), "vdda", "vdda"),
 }
+LATCH_PAIRS = ["latch input pair", "latch NMOS cross pair", "latch PMOS cross pair"]
 PAIRS = [
     ("followers", "vigil_shift", "M7", "M8", ("0", "xshift.net1", "shp", "shp")),
     ("follower current sources", "vigil_shift", "M9", "M10", ("shp", "ib_shift", "vdda", "vdda")),
@@ -140,14 +138,12 @@ PAIRS = [
 REASONED = {
     "latch bias": ("tail node at 0.25 V, input gates at the preamp output common mode, cross pairs at 0.65 V across gate and source",
                    "the latch has no DC operating point; the figures stand for the middle of the integration"),
-    "latch_pair_weight": (0.35, "cross-coupled pairs referred to the latch input, taken within a likely 0.2 to 0.5"),
 }
-LATCH_PAIR_WEIGHT = REASONED["latch_pair_weight"][0]
 
 PAIR_COUNT = 200
 PAIR_SEED = 4712
 GATE_STEP = 1e-3
-VDD_TT = 1.2
+TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "temp": 27.0, "vdd": 1.2}
 NETLISTS = ROOT / "build" / "netlist"
 CELLS = ["vigil_core", "vigil_shift", "vigil_dac", "vigil_bias"]
 
@@ -192,58 +188,194 @@ def printed(output, kind, names):
 
 
 def operating_nodes(pairs=PAIRS):
-    return sorted({terminal for *_, terminals in pairs for terminal in terminals
-                   if isinstance(terminal, str) and terminal != "0"})
+    nodes = set()
+    for *_, terminals in pairs:
+        for terminal in terminals:
+            node = terminal[0] if isinstance(terminal, tuple) else terminal
+            if isinstance(node, str) and node != "0":
+                nodes.add(node)
+    return sorted(nodes | {"vdda", "xcore.prep"})
 
 
-def operating_deck(nodes):
-    """Nominal operating point of the front end at tt: shift cell with CAL low and the inputs at 0.3 V,
+def corner_conditions(header):
+    """Process sections, temperature and supply that a run's model header sets."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise MeasureError(f"{header}: cannot read ({error.strerror})") from None
+    found = {}
+    for library, section in re.findall(r"(?mi)^\.lib\s+\S*corner(MOSlv|RES|CAP)\.lib\s+(\w+)\s*$", text):
+        key = {"moslv": "mos", "res": "res", "cap": "cap"}[library.lower()]
+        found.setdefault(key, []).append(re.sub(r"_mismatch$", "", section.lower()).split("_", 1)[1])
+    for key, pattern in (("temp", r"(?mi)^\.temp\s+(\S+)\s*$"), ("vdd", r"(?mi)^\.param\s+vdd\s*=\s*(\S+)\s*$")):
+        found[key] = re.findall(pattern, text)
+    conditions = {}
+    for key in TYPICAL:
+        if len(found.get(key, [])) != 1:
+            raise MeasureError(f"{header}: {len(found.get(key, []))} settings of {key}, expected one")
+        conditions[key] = found[key][0]
+    try:
+        conditions["temp"] = float(conditions["temp"])
+        conditions["vdd"] = float(conditions["vdd"])
+    except ValueError:
+        raise MeasureError(f"{header}: unreadable temperature or supply") from None
+    return conditions
+
+
+def operating_deck(nodes, conditions=TYPICAL):
+    """Nominal operating point of the front end: shift cell with CAL low and the inputs at 0.3 V,
     DAC at code 0 in its search state, core with the clock low."""
     missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         raise MeasureError(f"no netlist of {missing} under {NETLISTS}; run make netlists")
-    lines = ["VIGIL-COMP front-end operating point at tt",
-             ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-             ".temp 27"]
+    vdd = conditions["vdd"]
+    lines = [f"VIGIL-COMP front-end operating point at mos_{conditions['mos']}, {vdd:g} V, {conditions['temp']:g} C",
+             f".lib cornerMOSlv.lib mos_{conditions['mos']}", f".lib cornerRES.lib res_{conditions['res']}",
+             f".lib cornerCAP.lib cap_{conditions['cap']}", f".temp {conditions['temp']:g}"]
     lines += [f".include {NETLISTS / cell}.spice" for cell in CELLS]
-    lines += [bench.leaves(VDD_TT, VDD_TT, cal_shift=False, cal_dac=True),
+    lines += [bench.leaves(vdd, vdd, cal_shift=False, cal_dac=True),
               "vinp inp 0 0.3", "vinn inn 0 0.3", "vclk clk 0 0",
               ".control", "set numdgt=10", "op"] + [f"print v({node})" for node in nodes] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def terminal_voltage(terminal, voltages):
+    if isinstance(terminal, tuple):
+        node, shift = terminal
+        return terminal_voltage(node, voltages) + float(shift)
     if isinstance(terminal, str):
         return 0.0 if terminal == "0" else voltages[terminal]
     return float(terminal)
 
 
-def pair_deck(pairs, voltages, count=PAIR_COUNT, seed=PAIR_SEED):
+def pair_deck(pairs, voltages, count=PAIR_COUNT, seed=PAIR_SEED, conditions=TYPICAL, units=None):
     """Every pair alone on the kit's mismatch models at its terminal voltages.
 
     Pair p has a nominal device (mm_ok=0), a nominal device with the gate
     moved by GATE_STEP towards more current, then `count` pairs a and b with
     mismatch. Each drain hangs on its own 0 V source, so i(vmP_K) is its current.
+    units gives, by pair, the number of instances that the drawn core splits
+    each device into; each is placed on its own, since the kit draws mismatch
+    once an instance.
     """
     lines = [f"VIGIL-COMP matched pairs alone, {count} of each with mismatch",
-             f".options seed={seed}", ".lib cornerMOSlv.lib mos_tt_mismatch", ".temp 27"]
+             f".options seed={seed}", f".lib cornerMOSlv.lib mos_{conditions['mos']}_mismatch",
+             f".temp {conditions['temp']:g}"]
     names = []
     for index, (label, cell, first, _, terminals) in enumerate(pairs):
         size = device(cell, first)
         drain, gate, source, bulk = (terminal_voltage(terminal, voltages) for terminal in terminals)
         step = GATE_STEP if size["kind"] == "nmos" else -GATE_STEP
-        model = (f"sg13_lv_{size['kind']} w={size['w']:g}u l={size['l']:g}u ng={size['ng']} m={size['m']}")
-        lines += [f"* {label}, {cell} {first}",
+        split = (units or {}).get(label, 1)
+        if split == 1:
+            model = f"sg13_lv_{size['kind']} w={size['w']:g}u l={size['l']:g}u ng={size['ng']} m={size['m']}"
+        else:
+            model = f"sg13_lv_{size['kind']} w={size['w'] * size['m'] / split:g}u l={size['l']:g}u ng=1 m=1"
+        lines += [f"* {label}, {cell} {first}" + (f", {split} instances a device" if split > 1 else ""),
                   f"vd{index} d{index} 0 {drain:.9g}", f"vg{index} g{index} 0 {gate:.9g}",
                   f"vt{index} t{index} 0 {gate + step:.9g}",
                   f"vs{index} s{index} 0 {source:.9g}", f"vb{index} b{index} 0 {bulk:.9g}"]
         devices = [(f"p{index}n", f"g{index}", " mm_ok=0"), (f"p{index}t", f"t{index}", " mm_ok=0")]
         devices += [(f"p{index}_{copy}{side}", f"g{index}", "") for copy in range(count) for side in "ab"]
         for name, gate_node, option in devices:
-            lines += [f"vm{name} d{index} m{name} 0", f"x{name} m{name} {gate_node} s{index} b{index} {model}{option}"]
+            lines.append(f"vm{name} d{index} m{name} 0")
+            lines += [f"x{name}{'' if split == 1 else f'_{unit}'} m{name} {gate_node} s{index} b{index} {model}{option}"
+                      for unit in range(split)]
             names.append(f"vm{name}")
     lines += [".control", "set numdgt=10", "op"] + [f"print i({name})" for name in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
+
+
+# the drawn core
+
+# How each pair of the core appears in its extracted netlist: the kind, then
+# for each side the gate net and a net on the drain or source.
+DRAWN = {
+    "main pair": ("nmos", ("shp", "x1_net1"), ("shn", "x1_net2")),
+    "auxiliary pair": ("nmos", ("dacp", "pren"), ("dacn", "prep")),
+    "bleed sources": ("pmos", ("bias_bleed", "pren"), ("bias_bleed", "prep")),
+    "latch input pair": ("nmos", ("prep", "x2_net1"), ("pren", "x2_net2")),
+    "latch NMOS cross pair": ("nmos", ("xn", "xp"), ("xp", "xn")),
+    "latch PMOS cross pair": ("pmos", ("xn", "xp"), ("xp", "xn")),
+}
+
+
+def core_lines(cells):
+    """Indices of the lines of vigil_core in a cells netlist, between .subckt and .ends."""
+    lines = cells.split("\n")
+    start = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+vigil_core\b", line, re.I)]
+    if len(start) != 1:
+        raise MeasureError(f"the cells hold {len(start)} vigil_core subcircuits, not one")
+    end = next((index for index in range(start[0], len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise MeasureError("vigil_core has no .ends")
+    return lines, start[0], end
+
+
+def drawn_sides(cells, label):
+    """The line numbers of the instances on each side of a pair of the drawn core, and their sizes."""
+    kind, *sides = DRAWN[label]
+    lines, start, end = core_lines(cells)
+    found = []
+    for gate, net in sides:
+        members = []
+        for index in range(start + 1, end):
+            words = lines[index].split()
+            if len(words) < 6 or words[5].lower() != f"sg13_lv_{kind}":
+                continue
+            drain, gate_net, source = (word.lower() for word in words[1:4])
+            if gate_net == gate and net in (drain, source):
+                size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+                members.append((index, size.get("w"), size.get("l"), size.get("m", "1")))
+        found.append(members)
+    first, second = found
+    if not first or sorted(size[1:] for size in first) != sorted(size[1:] for size in second):
+        raise MeasureError(f"{label}: {len(first)} and {len(second)} drawn instances of unequal sizes")
+    return [[member[0] for member in side] for side in found], first[0][1:]
+
+
+def drawn_units(cells, pairs=PAIRS):
+    """By pair of the core, the number of instances that the drawn core splits each device into.
+
+    Every instance must have the same size, and together they must have the
+    schematic's width and length.
+    """
+    units = {}
+    for label, cell, first, _, _ in pairs:
+        if label not in DRAWN:
+            continue
+        (side, _), (width, length, multiplier) = drawn_sides(cells, label)
+        size = device(cell, first)
+        try:
+            drawn_width = float(width.rstrip("u")) * len(side) * float(multiplier)
+            drawn_length = float(length.rstrip("u"))
+        except (AttributeError, ValueError):
+            raise MeasureError(f"{label}: unreadable drawn size w={width} l={length}") from None
+        if not (math.isclose(drawn_width, size["w"] * size["m"], rel_tol=1e-6)
+                and math.isclose(drawn_length, size["l"], rel_tol=1e-6)) or multiplier != "1":
+            raise MeasureError(f"{label}: drawn as {len(side)} x {width}/{length} m={multiplier}, "
+                               f"the schematic has {size['w']:g}u/{size['l']:g}u")
+        units[label] = len(side)
+    return units
+
+
+def with_gate_sources(cells, label):
+    """The cells with the gates of one pair of the drawn core behind a DC source a side.
+
+    The sources put +latch_sense/2 on side a's gates and -latch_sense/2 on
+    side b's, so latch_sense acts as a threshold difference of the pair.
+    """
+    (first, second), _ = drawn_sides(cells, label)
+    lines, _, end = core_lines(cells)
+    _, (gate_a, _), (gate_b, _) = DRAWN[label]
+    for indices, net in ((first, "sense_a"), (second, "sense_b")):
+        for index in indices:
+            words = lines[index].split()
+            words[2] = net
+            lines[index] = " ".join(words)
+    lines[end:end] = [f"vsense_a sense_a {gate_a} dc {{latch_sense/2}}",
+                      f"vsense_b sense_b {gate_b} dc {{-latch_sense/2}}"]
+    return "\n".join(lines)
 
 
 def pair_figures(currents, pairs, count=PAIR_COUNT):
@@ -266,31 +398,86 @@ def pair_figures(currents, pairs, count=PAIR_COUNT):
     return figures
 
 
-def pair_mismatch(work, pairs=PAIRS, count=PAIR_COUNT):
+def pair_mismatch(work, pairs=PAIRS, count=PAIR_COUNT, conditions=TYPICAL, units=None):
     """The front end's operating point, then every pair alone at it; voltages and pair figures."""
     folder = Path(work) / "pairs"
     nodes = operating_nodes(pairs)
-    voltages = printed(run_deck(folder, "operating", operating_deck(nodes)), "v", nodes)
-    text, names = pair_deck(pairs, voltages, count)
+    voltages = printed(run_deck(folder, "operating", operating_deck(nodes, conditions)), "v", nodes)
+    text, names = pair_deck(pairs, voltages, count, conditions=conditions, units=units)
     currents = printed(run_deck(folder, "pairs", text), "i", names)
     return voltages, pair_figures(currents, pairs, count)
 
 
-def budget_rows(kit, params, figures, load_sigma, load_drop_v, pairs=PAIRS):
+# the latch pairs' weights on the drawn core
+
+LATCH_SENSE = 20e-3
+LATCH_SPAN = 12e-3
+LATCH_STEPS = 10
+
+
+def latch_trip(task):
+    """Trip point at the comparator input (V) of one corner of a model run, with one latch pair's
+    gates moved apart by `sense` volts. Runs in a worker process of its own."""
+    folder, header, cells, sense = task
+    sys.path.insert(0, str(ROOT / "benches"))
+    import latch_trip as trip_bench
+    import offset as offset_bench
+    vdd, vddd = trip_bench.corner_supplies(Path(header).read_text())
+    os.environ["SIGNOFF_NETLIST"] = str(cells)
+    decide = offset_bench.decider(vdd, vddd, folder, "trip",
+                                  header=f".include {header}\n.param latch_sense={sense:.9g}")
+    return measure.bisect(decide, -LATCH_SPAN, LATCH_SPAN, LATCH_STEPS)
+
+
+def latch_weights(model_run, corners, work, jobs, labels=LATCH_PAIRS):
+    """By corner and latch pair, the comparator's trip point moved per volt of threshold difference.
+
+    Each pair's gates on the extracted core of the model run's corner folder
+    get +/-LATCH_SENSE/2 and then the opposite, and the offset bench's
+    bisection finds the trip point each way.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    run = Path(model_run).resolve()
+    os.environ["SPICE_USERINIT_DIR"] = str(run / "spice")
+    tasks = []
+    for corner in corners:
+        source = run / "spec" / "model" / corner
+        header, cells = source / "header.spice", source / "cells.spice"
+        if not header.is_file() or not cells.is_file():
+            raise MeasureError(f"{source}: no header.spice or cells.spice")
+        for label in labels:
+            folder = (Path(work) / "latch" / corner / label.replace(" ", "_")).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cells.spice").write_text(with_gate_sources(cells.read_text(), label))
+            for sign in (1, -1):
+                tasks.append(((corner, label, sign), (folder / ("plus" if sign > 0 else "minus"), header,
+                                                     folder / "cells.spice", sign * LATCH_SENSE)))
+    for _, task in tasks:
+        task[0].mkdir(parents=True, exist_ok=True)
+    try:
+        with ProcessPoolExecutor(max(1, jobs)) as pool:
+            trips = dict(zip((key for key, _ in tasks), pool.map(latch_trip, [task for _, task in tasks])))
+    except (bench.SimulationError, MeasureError) as error:
+        raise MeasureError(f"latch weights: {error}") from None
+    return {corner: {label: (trips[(corner, label, 1)] - trips[(corner, label, -1)]) / (2 * LATCH_SENSE)
+                     for label in labels} for corner in corners}
+
+
+def budget_rows(kit, params, figures, load_sigma, load_drop_v, latch, pairs=PAIRS, units=None):
     """Input-referred sigma of each matched pair (V).
 
     Each row is (label, devices, current, gm/Id, Pelgrom reading at the gate,
     kit run at the gate, weight to the input, input-referred sigma from the
     kit run), with the gate figures in V. figures comes from pair_figures;
-    params gives follower_gain, preamp_gain, decision_gain and gm_ratio (the
-    model's own figures). The latch pairs are referred through the gain that
-    the front end has reached when the latch fires, the others through the
-    settled gain. load_sigma is the relative sigma of one preamp load resistor
-    and load_drop_v the drop across it.
+    params gives follower_gain, preamp_gain and gm_ratio (the model's own
+    figures), which refer the front end's pairs through the settled gain.
+    latch gives each latch pair's weight as simulated on the drawn core.
+    load_sigma is the relative sigma of one preamp load resistor and
+    load_drop_v the drop across it. units gives the instances a device of
+    the drawn core is split into.
     """
     follower = params["follower_gain"]
     front_end = follower * params["preamp_gain"]
-    decision = params["decision_gain"]
     auxiliary = abs(params["gm_ratio"])
     try:
         follower_gm_id = figures["followers"]["gm_id"]
@@ -305,10 +492,11 @@ def budget_rows(kit, params, figures, load_sigma, load_drop_v, pairs=PAIRS):
         "main pair": 1.0 / follower,
         "auxiliary pair": auxiliary / follower,
         "bleed sources": bleed["gm_id"] * bleed["current"] / (main_gm * follower),
-        "latch input pair": 1.0 / decision,
-        "latch NMOS cross pair": LATCH_PAIR_WEIGHT / decision,
-        "latch PMOS cross pair": LATCH_PAIR_WEIGHT / decision,
     }
+    for label in LATCH_PAIRS:
+        if label not in latch:
+            raise MeasureError(f"no simulated weight of the {label}")
+        weights[label] = abs(latch[label])
     rows = []
     for label, cell, first, second, _ in pairs:
         a, b = device(cell, first), device(cell, second)
@@ -317,9 +505,12 @@ def budget_rows(kit, params, figures, load_sigma, load_drop_v, pairs=PAIRS):
         if label not in figures:
             raise MeasureError(f"no kit run of the {label}")
         figure = figures[label]
-        threshold, factor = pair_sigmas(kit, a["kind"], a["w"], a["l"], a["m"])
+        split = (units or {}).get(label, 1)
+        threshold, factor = pair_sigmas(kit, a["kind"], a["w"], a["l"], a["m"], split)
         pelgrom = math.hypot(threshold, factor / figure["gm_id"])
         size = f"{a['kind']} {a['w']:g}/{a['l']:g}, {a['ng']} finger{'s' if a['ng'] > 1 else ''}"
+        if split > 1:
+            size += f", drawn as {split}"
         rows.append((label, f"{cell} {first}/{second}, {size}", figure["current"], figure["gm_id"], pelgrom,
                      figure["gate"], weights[label], figure["gate"] * weights[label]))
     load = math.sqrt(2) * load_sigma * load_drop_v / front_end
@@ -582,12 +773,13 @@ RPPD_COUNT = 200
 RPPD_SEED = 4711
 
 
-def rppd_mismatch(work):
+def rppd_mismatch(work, conditions=TYPICAL):
     """Relative sigma and mean drop of the preamp load (rppd 1/26 um at 40 uA) over RPPD_COUNT kit resistors."""
     folder = Path(work) / "rppd"
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"VIGIL-COMP preamp load mismatch, {RPPD_COUNT} rppd 1u x 26u at 40 uA",
-             f".options seed={RPPD_SEED}", ".lib cornerRES.lib res_typ_mismatch"]
+             f".options seed={RPPD_SEED}", f".lib cornerRES.lib res_{conditions['res']}_mismatch",
+             f".temp {conditions['temp']:g}"]
     for index in range(RPPD_COUNT):
         lines += [f"i{index} 0 n{index} 40u", f"xr{index} n{index} 0 0 rppd w=1e-6 l=26e-6 b=0 m=1"]
     lines += [".control", "op"] + [f"print v(n{index})" for index in range(RPPD_COUNT)] + [".endc", ".end"]
@@ -605,22 +797,47 @@ def rppd_mismatch(work):
     return float(array.std(ddof=1) / array.mean()), float(array.mean())
 
 
-def prepare(params_files, count, work):
-    """Each corner's parameters, derived offset sigma, budget rows and draws, and the kit runs behind them."""
+def derive(params_files, work, model_run, jobs=2):
+    """Each corner's parameters, budget rows and derived offset sigma, and the runs behind them.
+
+    The operating point, the pairs and the loads run at the corner's own
+    process, temperature and supply, read from the model run's header of
+    that corner, and the latch pairs' weights on its extracted core.
+    """
     kit = kit_mismatch()
-    load_sigma, load_drop = rppd_mismatch(work)
-    voltages, figures = pair_mismatch(work)
-    prepared = {}
+    # a parameter file of no corner (--case) takes the runs of tt
+    sources = {corner: corner if corner in CORNERS else "tt" for corner in params_files}
+    folders = {corner: Path(model_run) / "spec" / "model" / source for corner, source in sources.items()}
+    if core_of_run(model_run) != "extracted":
+        raise MeasureError(f"{model_run}: the model bench did not simulate the drawn core")
+    weights = latch_weights(model_run, sorted(set(sources.values())), work, jobs)
+    derived = {}
     for corner, path in params_files.items():
         params = read_params(path)
-        rows = budget_rows(kit, params, figures, load_sigma, load_drop)
-        sigma = budget_total(rows)
-        offsets, weights = draws(count, DRAW_SEED, sigma, params["vos_v"])
-        prepared[corner] = {"path": Path(path), "params": params, "rows": rows, "sigma": sigma,
-                            "offsets": offsets, "weights": weights}
-    runs = {"kit": kit, "load_sigma": load_sigma, "load_drop": load_drop, "voltages": voltages,
-            "figures": figures}
-    return prepared, runs
+        conditions = corner_conditions(folders[corner] / "header.spice")
+        try:
+            units = drawn_units((folders[corner] / "cells.spice").read_text())
+        except OSError as error:
+            raise MeasureError(f"{folders[corner]}: no cells.spice ({error.strerror})") from None
+        latch = weights[sources[corner]]
+        folder = Path(work) / corner
+        load_sigma, _ = rppd_mismatch(folder, conditions)
+        voltages, figures = pair_mismatch(folder, conditions=conditions, units=units)
+        load_drop = voltages["vdda"] - voltages["xcore.prep"]
+        rows = budget_rows(kit, params, figures, load_sigma, load_drop, latch, units=units)
+        derived[corner] = {"path": Path(path), "params": params, "rows": rows, "sigma": budget_total(rows),
+                           "conditions": conditions, "units": units, "latch": latch,
+                           "load_sigma": load_sigma, "load_drop": load_drop, "voltages": voltages,
+                           "figures": figures}
+    return derived, kit
+
+
+def prepare(params_files, count, work, model_run, jobs=2):
+    """Each corner's derived offset sigma and budget, and its draws."""
+    derived, kit = derive(params_files, work, model_run, jobs)
+    for entry in derived.values():
+        entry["offsets"], entry["weights"] = draws(count, DRAW_SEED, entry["sigma"], entry["params"]["vos_v"])
+    return derived, {"kit": kit}
 
 
 def run_testbench(prepared, work, jobs, with_draws=True):
@@ -732,50 +949,80 @@ def calibration_report(arguments, prepared):
 
 def offset_report(arguments, prepared, runs):
     reference = "tt" if "tt" in prepared else next(iter(prepared))
-    entry = prepared[reference]
-    params, rows, sigma = entry["params"], entry["rows"], entry["sigma"]
-    kit, load_sigma, load_drop = runs["kit"], runs["load_sigma"], runs["load_drop"]
-    low, high = sigma_interval(TRANSISTOR_SIGMA, TRANSISTOR_SAMPLES)
-    pairs_folder = Path(arguments.work) / "offset" / "pairs"
-    ratio = sigma / TRANSISTOR_SIGMA
+    kit = runs["kit"]
+    work = Path(arguments.work) / "offset"
     out = [
         "# Untrimmed offset of the model",
         "",
         generated_line(arguments),
         "",
-        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Every matched pair of the front end is simulated alone on the kit's mismatch models at its own operating point, and its offset at its own gate is weighted by what one volt there is worth at the comparator input. The weights use the model's own parameters at each corner (follower gain, preamp gain, the auxiliary to main gm ratio, and `decision_gain`, the front end's gain when the latch fires, which refers the three latch pairs to the input), from {source_words(arguments)}.",
+        f"The model's offset sigma is derived from device mismatch, not set to the transistors' figure. Every matched pair of the front end is simulated alone on the kit's mismatch models at its own operating point, and its offset at its own gate is weighted by what one volt there is worth at the comparator input. The weights of the followers and the preamp use the model's own parameters at each corner (follower gain, preamp gain and the auxiliary to main gm ratio), from {source_words(arguments)}. The weights of the three latch pairs are simulated on the drawn core at each corner.",
         "",
-        f"The sweep first runs the nominal operating point of the schematic front end at tt (the netlists under build/netlist, shift cell with CAL low and both inputs at 0.3 V, DAC at code 0 in its search state, latch clock low) and reads the voltage at each pair's terminals. It then places {PAIR_COUNT} copies of every pair in one deck on mos_tt_mismatch with ngspice seed {PAIR_SEED}, with the four terminals of each device held at those voltages, and takes the sigma of the relative current difference within a copy. A nominal device (`mm_ok=0`) at the same voltages gives the current, and one with its gate moved by {GATE_STEP * 1e3:g} mV gives gm/Id. The current sigma over gm/Id is the gate-voltage difference at equal currents, the pair's offset at its gate. Both decks are written and run by the sweep under {pairs_folder}.",
+        f"At each corner the sweep first runs the nominal operating point of the schematic front end (the netlists under build/netlist, shift cell with CAL low and both inputs at 0.3 V, DAC at code 0 in its search state, latch clock low) at the corner's own process, temperature and supply, which it reads from the model bench's model header of that corner. It then places {PAIR_COUNT} copies of every pair in one deck on that process's mismatch section with ngspice seed {PAIR_SEED}, with the four terminals of each device held at the operating point's voltages, and takes the sigma of the relative current difference within a copy. A nominal device (`mm_ok=0`) at the same voltages gives the current, and one with its gate moved by {GATE_STEP * 1e3:g} mV gives gm/Id. The current sigma over gm/Id is the gate-voltage difference at equal currents, the pair's offset at its gate. The decks are written and run by the sweep under {work}/CORNER/pairs.",
         "",
-        f"The preamp loads were run on the kit the same way: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA with res_typ_mismatch and ngspice seed {RPPD_SEED} gave {load_sigma * 100:.2f} % a resistor at a mean drop of {load_drop:.3f} V (under {Path(arguments.work) / 'offset' / 'rppd'}). The kit runs are made at tt and serve every corner.",
+        "The kit draws its width, length, threshold and current-factor errors once an instance. The drawn core splits most of its devices into single-finger instances, so each pair of the core is placed as the extracted netlist of the model run has it, and its width and length errors average over the instances. The sweep checks that the instances of each side add up to the schematic's device.",
         "",
-        f"## Budget at {reference}",
-        "",
-        f"With a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g}, a gain at the decision of {params['decision_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}:",
-        "",
-        "| Pair | Devices | Current (uA) | gm/Id (1/V) | Pelgrom reading at the gate (mV) | Kit run at the gate (mV) | Weight to the input | At the input (mV) |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for label, devices, current, gm_id, pelgrom, gate, weight, referred in rows:
-        if gate is None:
-            out.append(f"| {label} | {devices} | | | | | | {referred * 1e3:.3f} |")
-        else:
-            out.append(f"| {label} | {devices} | {current * 1e6:.1f} | {gm_id:.2f} | {pelgrom * 1e3:.3f} | "
-                       f"{gate * 1e3:.3f} | {weight:.4f} | {referred * 1e3:.3f} |")
-    out += [
-        f"| total | root sum of squares | | | | | | {sigma * 1e3:.2f} |",
-        "",
-        f"The Pelgrom reading is the kit's coefficients taken as sigma of `delvto` and `factuo` over the root of the gate area (nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, from {KIT_MISMATCH.name}) with the width and length errors `dw` {kit['nmos']['dw'] * 1e9:g} nm and `dl` {kit['nmos']['dl'] * 1e9:g} nm a device, the current-factor part over the pair's simulated gm/Id. With those readings in place of the kit runs, the same weights give {pelgrom_total(rows) * 1e3:.2f} mV.",
-        "",
-        "The weights are 1 for the followers, the ratio of the current sources' gm/Id to the followers' for their current sources, one over the follower gain for the main pair and the gm ratio over the follower gain for the auxiliary pair. The bleed sources' current error is divided by the main pair's gm and the follower gain. The latch input pair is divided by the gain at the decision, and the cross pairs also take a reasoned weight against the input pair.",
-        "",
-        "Terminal voltages from the operating point:",
-        "",
-        "| Node | Voltage (V) |",
+        "| Pair | Instances a device in the drawn core |",
         "|---|---|",
     ]
-    for node, voltage in sorted(runs["voltages"].items()):
-        out.append(f"| {node} | {voltage:.4f} |")
+    units = prepared[reference]["units"]
+    for label, count in units.items():
+        out.append(f"| {label} | {count} |")
+    out += [
+        "",
+        f"The preamp loads were run on the kit in the same way: {RPPD_COUNT} rppd resistors of 1 by 26 um at 40 uA on the corner's resistor mismatch section with ngspice seed {RPPD_SEED} give the relative sigma of one resistor, and the operating point gives the drop across it (VDDA less PREP).",
+        "",
+        "## Latch pairs",
+        "",
+        f"The latch has no DC operating point, so its pairs are weighted by simulation. On the extracted core of the model bench's run at each corner, the gates of each side of a latch pair are moved behind a DC source, +{LATCH_SENSE * 1e3 / 2:g} mV on one side and -{LATCH_SENSE * 1e3 / 2:g} mV on the other and then the other way round, and the offset bench's deck (benches/offset.py) finds the trip point at the comparator input each way by bisection over +/-{LATCH_SPAN * 1e3:g} mV in {LATCH_STEPS} halvings. The weight is the difference of the two trip points over {2 * LATCH_SENSE * 1e3:g} mV, so it holds the gain that the front end has reached when the latch decides and the latch's own referral from a cross pair to its input. These runs are under {work}/latch. Beside them is one over the model's `decision_gain`, the weight that the latch input pair would have if the latch weighed only the preamp output at 0.2 ns after the edge.",
+        "",
+        "| Corner | " + " | ".join(LATCH_PAIRS) + " | 1 / decision_gain |",
+        "|---|" + "---|" * (len(LATCH_PAIRS) + 1),
+    ]
+    for corner, entry in prepared.items():
+        out.append(f"| {corner} | " + " | ".join(f"{entry['latch'][label]:+.4f}" for label in LATCH_PAIRS)
+                   + f" | {1 / entry['params']['decision_gain']:.4f} |")
+    out += [
+        "",
+        "The latch's gate figures come from the pairs run alone at a reasoned bias, given below. For these small devices the threshold term is most of the figure, so the bias matters little.",
+    ]
+    for corner, entry in prepared.items():
+        params, conditions = entry["params"], entry["conditions"]
+        out += [
+            "",
+            f"## Budget at {corner}",
+            "",
+            f"At mos_{conditions['mos']}, res_{conditions['res']}, {conditions['temp']:g} C and {conditions['vdd']:g} V, with a follower gain of {params['follower_gain']:g}, a preamp gain of {params['preamp_gain']:g} and a gm ratio of {abs(params['gm_ratio']):g}. The loads' sigma is {entry['load_sigma'] * 100:.2f} % a resistor at a drop of {entry['load_drop']:.3f} V.",
+            "",
+            "| Pair | Devices | Current (uA) | gm/Id (1/V) | Pelgrom reading at the gate (mV) | Kit run at the gate (mV) | Weight to the input | At the input (mV) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for label, devices, current, gm_id, pelgrom, gate, weight, referred in entry["rows"]:
+            if gate is None:
+                out.append(f"| {label} | {devices} | | | | | | {referred * 1e3:.3f} |")
+            else:
+                out.append(f"| {label} | {devices} | {current * 1e6:.1f} | {gm_id:.2f} | {pelgrom * 1e3:.3f} | "
+                           f"{gate * 1e3:.3f} | {weight:.4f} | {referred * 1e3:.3f} |")
+        out += [
+            f"| total | root sum of squares | | | | | | {entry['sigma'] * 1e3:.2f} |",
+            "",
+            f"With the Pelgrom readings in place of the kit runs, the same weights give {pelgrom_total(entry['rows']) * 1e3:.2f} mV.",
+        ]
+    out += [
+        "",
+        "## How the budget is read",
+        "",
+        f"The Pelgrom reading is the kit's coefficients taken as sigma of `delvto` and `factuo` over the root of the gate area (nmos {kit['nmos']['delvto'] * 1e3:g} mV um and {kit['nmos']['factuo'] * 100:g} % um, pmos {kit['pmos']['delvto'] * 1e3:g} mV um and {kit['pmos']['factuo'] * 100:g} % um, from {KIT_MISMATCH.name}) with the width and length errors `dw` {kit['nmos']['dw'] * 1e9:g} nm and `dl` {kit['nmos']['dl'] * 1e9:g} nm an instance, the current-factor part over the pair's simulated gm/Id.",
+        "",
+        "The weights are 1 for the followers, the ratio of the current sources' gm/Id to the followers' for their current sources, one over the follower gain for the main pair and the gm ratio over the follower gain for the auxiliary pair. The bleed sources' current error is divided by the main pair's gm and the follower gain, and the loads' by the settled gain of the followers and the preamp. The latch pairs take their simulated weights.",
+        "",
+        "Terminal voltages from the operating points (V):",
+        "",
+        "| Node | " + " | ".join(prepared) + " |",
+        "|---|" + "---|" * len(prepared),
+    ]
+    for node in sorted(prepared[reference]["voltages"]):
+        out.append(f"| {node} | " + " | ".join(f"{entry['voltages'][node]:.4f}" for entry in prepared.values()) + " |")
     out += [
         "",
         "Still reasoned, not simulated:",
@@ -787,15 +1034,11 @@ def offset_report(arguments, prepared, runs):
         out.append(f"| {key} | {value} | {reason} |")
     out += [
         "",
-        "Parts left out: cascodes (their offset is divided by their own gain), tail and bias mirrors (common to both sides), the switches (no DC current), the DAC at code 0 (no current in its loads), the latch's precharge and SR stage, and any systematic layout offset, which the model takes from `vos_v`. The width and length errors are drawn once a device, as the schematics have them. Where the drawn core splits a device into several instances, those errors average out and its current-factor part is smaller.",
+        "Parts left out: cascodes (their offset is divided by their own gain), tail and bias mirrors (common to both sides), the switches (no DC current), the DAC at code 0 (no current in its loads), the neutralizers (capacitors), the latch's clock devices, precharge devices, SR stage and equalizer, and any systematic layout offset, which the model takes from `vos_v`.",
         "",
         "## Against the transistors",
         "",
-        f"The offset bench gave a sigma of {TRANSISTOR_SIGMA * 1e3:.2f} mV over {TRANSISTOR_SAMPLES} mismatch samples at tt ({TRANSISTOR_SOURCE}, `{TRANSISTOR_RUN}`). Its 95 % interval is {low * 1e3:.2f} to {high * 1e3:.2f} mV. The derived sigma at {reference} is {sigma * 1e3:.2f} mV, {ratio:.2f} times the transistors' figure. "
-        + ("It lies inside that interval. " if low <= sigma <= high else "It lies outside that interval. ")
-        + ("It is within 20 % of the transistors' figure." if abs(ratio - 1) <= 0.2 else
-           "It is more than 20 % from the transistors' figure, so this comparison fails and stays open.")
-        + f" The interval itself reaches {(low / TRANSISTOR_SIGMA - 1) * 100:.0f} to {(high / TRANSISTOR_SIGMA - 1) * 100:+.0f} % about the transistors' figure, so this is a comparison of two estimates.",
+        "`make offset-sigma` compares this derivation with the offset bench's mismatch samples on the drawn core at tt, slow and fast, in the report \"Untrimmed offset sigma: model against the drawn core\".",
         "",
         "## Corners",
         "",
@@ -817,7 +1060,7 @@ def offset_report(arguments, prepared, runs):
         "",
         f"Distribution of the draws at {reference}:",
         "",
-        histogram_table(entry["offsets"], np.arange(-16, 16.001, 2.0), "mV", 1e3),
+        histogram_table(prepared[reference]["offsets"], np.arange(-16, 16.001, 2.0), "mV", 1e3),
     ]
     return "\n".join(out) + "\n"
 
@@ -864,9 +1107,9 @@ def dnl_report(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["calibration", "offset", "dnl"])
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--case", help="one parameter file in place of the model bench's corners")
-    source.add_argument("--model-run", help="the signoff sim folder of the model bench")
+    parser.add_argument("--case", help="one parameter file in place of the model bench's corners")
+    parser.add_argument("--model-run", help="the signoff sim folder of the model bench, whose drawn core "
+                                            "and corners the offset derivation runs on")
     parser.add_argument("--draws", type=int, default=10000)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--work", default="build/sweeps")
@@ -877,11 +1120,12 @@ def main(argv=None):
         if arguments.sweep == "dnl":
             text = dnl_report(arguments)
         else:
-            if not arguments.case and not arguments.model_run:
-                parser.error("give --case or --model-run")
+            if not arguments.model_run:
+                parser.error("give --model-run")
             # each sweep in its own folder, so that make -j can run them side by side
             work = Path(arguments.work) / arguments.sweep
-            prepared, runs = prepare(corner_params(arguments), arguments.draws, work)
+            prepared, runs = prepare(corner_params(arguments), arguments.draws, work, arguments.model_run,
+                                     arguments.jobs)
             calibrating = arguments.sweep == "calibration"
             run_testbench(prepared, work, arguments.jobs, with_draws=calibrating)
             if calibrating:
