@@ -177,12 +177,15 @@ yield: all
 # the model's untrimmed offset sigma against the offset bench's samples on the
 # drawn core at tt, slow and fast, by hand and outside CI. The report is written
 # before the target fails on a corner where the model misses by more than 20 %.
-# OFFSET_SIGMA_RUN=keep reuses the offset run in $(OFFSET_SIGMA)/run, whose
-# revision the report names beside its own.
+# OFFSET_SIGMA_RUN=keep reuses the offset run in $(OFFSET_SIGMA)/run and its
+# front-end nulls, whose revision the report names beside its own. The nulls
+# split each sample into front end and latch, at OFFSET_SIGMA_NULLS samples a
+# corner, for a second comparison beside the plain one.
 OFFSET_SIGMA := build/offset_sigma
 OFFSET_SIGMA_SAMPLES ?= 32
 OFFSET_SIGMA_JOBS ?= 2
 OFFSET_SIGMA_RUN ?= new
+OFFSET_SIGMA_NULLS ?= 200
 OFFSET_SIGMA_REPORT ?= doc/sweeps/offset_sigma.md
 OFFSET_SIGMA_SIM = signoff sim signoff/vigil.toml offset --corner tt,slow,fast --samples $(OFFSET_SIGMA_SAMPLES) \
   -j $(OFFSET_SIGMA_JOBS) --out $(OFFSET_SIGMA)/run
@@ -196,12 +199,16 @@ ifneq ($(OFFSET_SIGMA_RUN),keep)
 	rm -rf $(OFFSET_SIGMA)/run
 	$(PYTHON) -c 'from vigil.sweeps import revision; print(revision())' > $(OFFSET_SIGMA)/source.txt
 	$(OFFSET_SIGMA_SIM) > $(OFFSET_SIGMA)/run.log
+	for corner in tt slow fast; do \
+	  $(PYTHON) benches/front_end_null.py $(OFFSET_SIGMA)/run $$corner 1 $(OFFSET_SIGMA_NULLS) $(OFFSET_SIGMA_JOBS) || exit 1; \
+	done > $(OFFSET_SIGMA)/nulls.txt
 endif
 	rm -rf $(OFFSET_SIGMA)/model
 	$(OFFSET_SIGMA_MODEL) > $(OFFSET_SIGMA)/model.log
 	$(PYTHON) -m vigil.offset_sigma --run $(OFFSET_SIGMA)/run --command "$(strip $(OFFSET_SIGMA_SIM))" \
 	  --source-file $(OFFSET_SIGMA)/source.txt --model-run $(OFFSET_SIGMA)/model \
-	  --model-command "$(strip $(OFFSET_SIGMA_MODEL))" --work $(OFFSET_SIGMA)/sweep --out $(OFFSET_SIGMA_REPORT)
+	  --model-command "$(strip $(OFFSET_SIGMA_MODEL))" --nulls $(OFFSET_SIGMA)/nulls.txt \
+	  --jobs $(OFFSET_SIGMA_JOBS) --work $(OFFSET_SIGMA)/sweep --out $(OFFSET_SIGMA_REPORT)
 
 # supply current of each block at tt, no mismatch, by hand and outside CI
 .PHONY: power-split

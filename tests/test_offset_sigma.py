@@ -149,3 +149,68 @@ def test_compare_needs_the_model_at_every_corner(tmp_path):
         offset_sigma.compare(transistors, model)
     with pytest.raises(MeasureError):
         offset_sigma.compare(transistors, model_of(0.0))
+
+
+def write_nulls(path, count=12, corners=CORNERS, extra=""):
+    lines = [f"{corner} {sample} front_end_null_mv = {(-1) ** sample * 2.0:.5f}"
+             for corner in corners for sample in range(1, count + 1)]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_split_estimate_known_answer(tmp_path):
+    nulls = offset_sigma.read_nulls(write_nulls(tmp_path / "nulls.txt"), CORNERS, 8)
+    assert nulls["tt"].size == 12 and nulls["tt"][0] == -2.0 and nulls["tt"][1] == 2.0
+    trips = np.array(TRIPS)
+    item = offset_sigma.split_estimate(trips, nulls["tt"])
+    # twelve values of +/-2 mV, six each
+    assert item["front"] == pytest.approx(2.0 * np.sqrt(12 / 11), rel=1e-9)
+    latch = trips - np.array([-2.0, 2.0] * 4)
+    assert item["latch"] == pytest.approx(latch.std(ddof=1), rel=1e-9)
+    assert item["sigma"] == pytest.approx(np.hypot(item["front"], item["latch"]), rel=1e-12)
+    assert item["count"] == 12
+    # a latch part that is the null itself correlates fully
+    assert offset_sigma.split_estimate(2 * nulls["tt"][:8], nulls["tt"])["correlation"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "gap", "garbled", "repeated", "missing corner", "not a number"])
+def test_damaged_nulls_fail(tmp_path, damage):
+    path = tmp_path / "nulls.txt"
+    if damage == "short":
+        write_nulls(path, count=7)
+    elif damage == "gap":
+        write_nulls(path)
+        path.write_text(path.read_text().replace("slow 5 ", "slow 15 "))
+    elif damage == "garbled":
+        write_nulls(path, extra="fast 13 front_end_null_mv 2.0\n")
+    elif damage == "repeated":
+        write_nulls(path, extra="tt 3 front_end_null_mv = 1.0\n")
+    elif damage == "missing corner":
+        write_nulls(path, corners=CORNERS[:2])
+    elif damage == "not a number":
+        write_nulls(path, extra="tt 13 front_end_null_mv = nan\n")
+    with pytest.raises(MeasureError):
+        offset_sigma.read_nulls(path, CORNERS, 8)
+    with pytest.raises(MeasureError):
+        offset_sigma.read_nulls(tmp_path / "none.txt", CORNERS, 8)
+
+
+def test_report_gives_the_split_estimate_beside(tmp_path, monkeypatch):
+    run = write_run(tmp_path / "run")
+    (tmp_path / "source.txt").write_text("commit 0123abc\n")
+    monkeypatch.setattr(sweeps, "derive", lambda files, work, model_run, jobs: ({
+        corner: {"sigma": 2.0e-3, "params": {"vos_v": 0.0}, "rows": [("main pair", 1e-3)]} for corner in files}, None))
+    monkeypatch.setattr(sweeps, "find_params", lambda run, corner: Path(f"{corner}.params"))
+    monkeypatch.setattr(sweeps, "revision", lambda: "commit 0123abc")
+    out = tmp_path / "report.md"
+    arguments = ["--run", str(run), "--command", "a", "--source-file", str(tmp_path / "source.txt"),
+                 "--model-run", "model", "--model-command", "b", "--out", str(out),
+                 "--nulls", str(write_nulls(tmp_path / "nulls.txt"))]
+    # the plain comparison still decides
+    assert offset_sigma.main(arguments) == 1
+    text = out.read_text()
+    item = offset_sigma.split_estimate(np.array(TRIPS), np.array([-2.0, 2.0] * 6))
+    assert (f"| tt | {item['front']:.2f} | 12 | {item['latch']:.2f} | {item['correlation']:+.2f} | "
+            f"{item['sigma']:.2f} | {2.0 / item['sigma']:.2f} |") in text
+    write_nulls(tmp_path / "nulls.txt", count=5)
+    assert offset_sigma.main(arguments) == 1

@@ -1,6 +1,8 @@
 """Untrimmed offset sigma of the model against the offset bench's mismatch samples on the drawn core."""
 
 import argparse
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +29,51 @@ def transistor_figures(run, corners, minimum=MINIMUM_SAMPLES):
         nominal = figure(Path(run) / "spec" / "offset" / corner / "command.log", "offset_mv")
         result[corner] = {"trips": values, "nominal": nominal}
     return result
+
+
+def read_nulls(path, corners, samples):
+    """The front end's DC offsets (mV) by corner and sample, from benches/front_end_null.py's lines.
+
+    Every corner must have samples 1 to N, with N at least `samples`, each once.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    found = {corner: {} for corner in corners}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+) (\d+) front_end_null_mv = (\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+        corner, sample = match.group(1), int(match.group(2))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite")
+        if corner in found:
+            if sample in found[corner]:
+                raise MeasureError(f"{path}:{number}: {corner} sample {sample} given twice")
+            found[corner][sample] = value
+    result = {}
+    for corner, values in found.items():
+        if sorted(values) != list(range(1, len(values) + 1)) or len(values) < samples:
+            raise MeasureError(f"{path}: {corner} has samples {len(values)}, not 1 to at least {samples} in full")
+        result[corner] = np.array([values[key] for key in sorted(values)])
+    return result
+
+
+def split_estimate(trips, nulls):
+    """The transistors' sigma (mV) from the front end's spread over every null and the latch's over the
+    samples of the offset run (trip point less the same sample's null), taken as independent."""
+    front = float(nulls.std(ddof=1))
+    latch = trips - nulls[:trips.size]
+    return {"front": front, "latch": float(latch.std(ddof=1)), "count": nulls.size,
+            "sigma": math.hypot(front, float(latch.std(ddof=1))),
+            "correlation": float(np.corrcoef(nulls[:trips.size], latch)[0, 1])}
 
 
 # comparison
@@ -78,7 +125,7 @@ def changed_files(first, second):
     return result.stdout.split()
 
 
-def report(rows, run, command, run_source, model_command, model_source, budgets):
+def report(rows, run, command, run_source, model_command, model_source, budgets, splits=None):
     missed = [corner for corner, row in rows.items() if not row["met"]]
     out = [
         "# Untrimmed offset sigma: model against the drawn core",
@@ -118,6 +165,22 @@ def report(rows, run, command, run_source, model_command, model_source, budgets)
     for corner, row in rows.items():
         out.append(f"| {corner} | {row['mean']:.2f} +/- {row['mean_error']:.2f} | {row['nominal']:.3f} | "
                    f"{row['vos']:.3f} |")
+    if splits:
+        out += [
+            "",
+            "The 32 samples leave the sigma uncertain by about an eighth, so each sample is also split into its "
+            "front end and its latch. benches/front_end_null.py nulls the preamp outputs with a servo on the inputs "
+            "and the clock low, with the leaves placed first as in the offset bench, so sample k is the same part. "
+            "The front end's sigma is taken over every null, and the latch's part over the offset run's samples "
+            "as the trip point less the same sample's null. Taken as independent, they give the split estimate. "
+            "This comparison is given beside the one above and does not decide it.",
+            "",
+            "| Corner | Front end (mV) | Nulls | Latch part (mV) | Their correlation in the samples | Split estimate (mV) | Model / split estimate |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for corner, item in splits.items():
+            out.append(f"| {corner} | {item['front']:.2f} | {item['count']} | {item['latch']:.2f} | "
+                       f"{item['correlation']:+.2f} | {item['sigma']:.2f} | {rows[corner]['model'] / item['sigma']:.2f} |")
     out += ["", "The model's budget at each corner, input-referred sigma of each part (mV):", ""]
     labels = [row[0] for row in next(iter(budgets.values()))]
     out += ["| Part | " + " | ".join(budgets) + " |", "|---|" + "---|" * len(budgets)]
@@ -140,6 +203,7 @@ def main(argv=None):
     parser.add_argument("--model-command", required=True, help="the signoff sim command that made it")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--samples", type=int, default=MINIMUM_SAMPLES, help="fewest samples a corner may have")
+    parser.add_argument("--nulls", help="benches/front_end_null.py's output over the same samples and more")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", default="build/offset_sigma/sweep")
     parser.add_argument("--out", required=True)
@@ -156,8 +220,12 @@ def main(argv=None):
         model = {corner: {"sigma": item["sigma"], "vos": item["params"]["vos_v"]} for corner, item in derived.items()}
         rows = compare(transistors, model)
         budgets = {corner: item["rows"] for corner, item in derived.items()}
+        splits = None
+        if arguments.nulls:
+            nulls = read_nulls(arguments.nulls, corners, max(item["trips"].size for item in transistors.values()))
+            splits = {corner: split_estimate(transistors[corner]["trips"], nulls[corner]) for corner in corners}
         text, missed = report(rows, arguments.run, arguments.command, run_source, arguments.model_command,
-                              model_source, budgets)
+                              model_source, budgets, splits)
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"offset sigma: {error}", file=sys.stderr)
         return 1
