@@ -38,7 +38,7 @@ The derivation in vigil/sweeps.py now does the following at each corner:
 
 The latch's bias for its kit runs is still reasoned, and the PMOS cross pair's gate sits 0.65 V below the corner's supply. For these small devices the threshold term is most of the gate figure, so the bias matters little. The derivation has no factor fitted to the transistors.
 
-`make offset-sigma OFFSET_SIGMA_RUN=keep` on commit e73cb86 then gave:
+`make offset-sigma OFFSET_SIGMA_RUN=keep` on commit e73cb86 then gave the table below, and the same target on commit 5cbb0bd, which wrote the committed report, gave the same figures.
 
 | Corner | Transistors (mV) | New derivation (mV) | Ratio | Result |
 |---|---|---|---|---|
@@ -72,6 +72,9 @@ The mean of the 32 samples is 0.29 +/- 0.45, 0.32 +/- 0.36 and 0.20 +/- 0.68 mV 
 |---|---|
 | offset bench, 32 samples at tt, slow and fast (commit fb82fe4) | 102.9 min (user 6102 s, system 72 s) |
 | `make offset-sigma OFFSET_SIGMA_RUN=keep`: model bench at three corners, latch weights and kit runs (commit e73cb86) | 31.7 min |
-| front-end nulls, 600 operating points | about 16 min (7.9 min on two jobs) |
+| front-end nulls, 600 operating points (commit 80c9965) | about 16 min (7.9 min on two jobs) |
+| old derivation on the same model run (kit runs only) | 0.3 min |
+| `make sweep-offset SWEEP_JOBS=2`, which wrote the sweep report (commit 5cbb0bd) | 30.9 min |
+| `make offset-sigma OFFSET_SIGMA_RUN=keep`, which wrote the comparison report (commit 5cbb0bd) | 31.2 min |
 
-The offset run was made before the derivation changed. Between its commit and the report's only the sweep code, its tests, the report writer and the Makefile differ, so the transistors' figures stand.
+The offset run was made before the derivation changed. Between its commit and the report's only the sweep code, its tests, the report writer, the null script and the Makefile differ, so the transistors' figures stand. The calibration sweep now derives its sigma in the same way, so `make sweeps` runs the latch weights twice (about 20 CPU-minutes each). Its report, "Calibration sweep on the model", has not been regenerated.
