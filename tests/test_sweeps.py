@@ -492,8 +492,8 @@ X3 x1_net2 SHN x1_net3 VSSA sg13_lv_nmos w=20u l=0.5u
 X4 pren DACP x1_net4 VSSA sg13_lv_nmos w=20u l=0.5u
 X5 prep DACN x1_net4 VSSA sg13_lv_nmos w=20u l=0.5u
 X6 pren DACN pren VSSA sg13_lv_nmos w=5u l=0.5u
-X7 VDDA bias_bleed pren VDDA sg13_lv_pmos w=82.5u l=1u
-X8 prep bias_bleed VDDA VDDA sg13_lv_pmos w=82.5u l=1u
+X7 VDDA bias_bleed pren VDDA sg13_lv_pmos w=37.5u l=1u
+X8 prep bias_bleed VDDA VDDA sg13_lv_pmos w=37.5u l=1u
 X9 bias_bleed bias_bleed VDDA VDDA sg13_lv_pmos w=7.5u l=1u
 X10 x2_net1 prep x2_net3 VSSA sg13_lv_nmos w=2u l=0.13u
 X11 x2_net3 prep x2_net1 VSSA sg13_lv_nmos w=2u l=0.13u
@@ -517,7 +517,7 @@ def test_drawn_units_count_the_instances_of_each_side():
                      "latch NMOS cross pair": 2, "latch PMOS cross pair": 1}
 
 
-@pytest.mark.parametrize("change", [("X3 x1_net2 SHN", "X3 x1_net2 SHP"), ("w=82.5u l=1u\nX8", "w=80u l=1u\nX8"),
+@pytest.mark.parametrize("change", [("X3 x1_net2 SHN", "X3 x1_net2 SHP"), ("w=37.5u l=1u\nX8", "w=35u l=1u\nX8"),
                                     ("X0 x1_net1 SHP x1_net3 VSSA sg13_lv_nmos w=20u",
                                      "X0 x1_net1 SHP x1_net3 VSSA sg13_lv_nmos w=10u"),
                                     (".subckt vigil_core", ".subckt vigil_other")])
