@@ -630,6 +630,21 @@ def test_decision_broken_outputs_fail(change):
         figures_of(wave)
 
 
+@pytest.mark.parametrize("late_edge", [0, 5])
+def test_decision_undecided_within_half_a_period_counts_half_a_period(late_edge):
+    # neither output moves within the evaluation, so the SR stage holds the previous decision
+    positive, negative = list(TIMED), list(LATER)
+    positive[late_edge] = negative[late_edge] = 2.6e-9
+    figures = figures_of(decision_run(positive, negative))
+    assert figures["late_decisions"] == 1
+    assert figures["decision_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["decision_wrong"] == 1
+
+
+def test_decision_on_time_has_no_late_edge():
+    assert figures_of(decision_run(TIMED, LATER))["late_decisions"] == 0
+
+
 def test_decision_file_without_outn_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "decision_four_vectors.txt", ["clk", "outp", "outn", "inp", "inn"])

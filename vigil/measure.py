@@ -433,6 +433,41 @@ def edge_delay(t, clk, out, vdd, edge="rise", period=None):
     return np.array(delays)
 
 
+def bounded_edge_delay(t, clk, out, vdd, edge="rise", period=None):
+    """edge_delay, with an edge that has no crossing within the window counted as the window.
+
+    Returns the delays and the number of such late edges. The window is then
+    a lower bound on that edge's delay, so a figure held to less than the
+    window still fails. An output that never crosses fails as in edge_delay.
+    """
+    time, clock, output = _trace(t, clk, out)
+    half = _positive("vdd", vdd) / 2
+    edges = _edge_kind(edge)(time, clock, half)
+    if period is None:
+        if edges.size < 2:
+            raise MeasureError("one clock edge only, give the period")
+        window = float(np.median(np.diff(edges)))
+    else:
+        window = _positive("period", period)
+
+    above = output >= half
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if index.size == 0:
+        raise MeasureError("output never crosses vdd/2")
+    fraction = (half - output[index]) / (output[index + 1] - output[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+    delays, late = [], 0
+    for start in edges:
+        later = crossings[crossings > start]
+        if later.size == 0 or later[0] - start > window:
+            delays.append(window)
+            late += 1
+        else:
+            delays.append(later[0] - start)
+    return np.array(delays), late
+
+
 def overdrive_range(overdrives, nominal, tolerance=0.05):
     """Smallest and largest |overdrive|, each within `tolerance` of nominal, or MeasureError."""
     values = np.abs(_vector("overdrives", overdrives))
@@ -449,7 +484,7 @@ def decision_figures(wave, trip, vdd, overdrive, period, settle):
     """Figures of a run whose input alternates by +/-overdrive about the trip point every cycle.
 
     wave holds time, clk, outp, outn, inp and inn; only the rising clock edges
-    after `settle` are timed. Each one must be followed within half a period
+    after `settle` are timed. Each one should be followed within half a period
     by a crossing of both outputs, and the overdrive is read from the inputs
     0.1 ns before the edge. The decision is read from both outputs 20 ps
     before the falling edge, where the SR stage holds them.
@@ -464,10 +499,12 @@ def decision_figures(wave, trip, vdd, overdrive, period, settle):
     clock, positive, negative = (_vector(name, wave[name])[keep] for name in ("clk", "outp", "outn"))
     timed = time[keep]
 
-    # the SR stage sets one output a gate after the other, so the later crossing ends the decision
-    positive_delay = edge_delay(timed, clock, positive, vdd, "rise", window)
-    negative_delay = edge_delay(timed, clock, negative, vdd, "rise", window)
+    # the SR stage sets one output a gate after the other, so the later crossing ends the decision;
+    # an edge still undecided half a period later counts as half a period, a lower bound
+    positive_delay, positive_late = bounded_edge_delay(timed, clock, positive, vdd, "rise", window)
+    negative_delay, negative_late = bounded_edge_delay(timed, clock, negative, vdd, "rise", window)
     delays = np.maximum(positive_delay, negative_delay)
+    late = int(np.count_nonzero((positive_delay >= window) | (negative_delay >= window)))
 
     edges = rising_edges(timed, clock, half)
     applied = sample_at(time, _vector("inp", wave["inp"]) - _vector("inn", wave["inn"]), edges - 0.1e-9)
@@ -482,6 +519,7 @@ def decision_figures(wave, trip, vdd, overdrive, period, settle):
         "decision_outp_ns": float(np.max(positive_delay)) * 1e9,
         "decision_outn_ns": float(np.max(negative_delay)) * 1e9,
         "decision_wrong": wrong_decisions(applied, read),
+        "late_decisions": late,
         "overdrive_low_mv": low * 1e3,
         "overdrive_high_mv": high * 1e3,
     }
