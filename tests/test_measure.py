@@ -641,6 +641,19 @@ def test_decision_undecided_within_half_a_period_counts_half_a_period(late_edge)
     assert figures["decision_wrong"] == 1
 
 
+@pytest.mark.parametrize("stuck_edge", [0, 5])
+def test_decision_with_outputs_agreeing_at_one_read_counts_late_and_wrong(stuck_edge):
+    wave = decision_run(TIMED, LATER)
+    edge = (stuck_edge + 1) * 5e-9
+    # OUTN pulled to OUTP's level over that cycle's read only
+    window = (wave["time"] > edge + 2.0e-9) & (wave["time"] < edge + 2.6e-9)
+    wave["outn"] = np.where(window, wave["outp"], wave["outn"])
+    figures = figures_of(wave)
+    assert figures["late_decisions"] == 1
+    assert figures["decision_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["decision_wrong"] == 1
+
+
 def test_decision_on_time_has_no_late_edge():
     assert figures_of(decision_run(TIMED, LATER))["late_decisions"] == 0
 

@@ -511,14 +511,19 @@ def decision_figures(wave, trip, vdd, overdrive, period, settle):
     applied = applied - _number("trip", trip)
     low, high = overdrive_range(applied, overdrive)
 
+    # outputs that agree at the read have not decided: late, and wrong
     read = decisions(timed, clock, positive, vdd, "fall", before=20e-12)
-    if not np.array_equal(read, 1 - decisions(timed, clock, negative, vdd, "fall", before=20e-12)):
-        raise MeasureError("OUTP and OUTN agree at a decision")
+    agree = read == decisions(timed, clock, negative, vdd, "fall", before=20e-12)
+    if agree.size != delays.size or agree.all():
+        raise MeasureError("OUTP and OUTN agree at every decision")
+    delays = np.where(agree, window, delays)
+    late = int(np.count_nonzero(delays >= window))
+    wrong = wrong_decisions(applied[~agree], read[~agree]) + int(np.count_nonzero(agree))
     return {
         "decision_ns": float(np.max(delays)) * 1e9,
         "decision_outp_ns": float(np.max(positive_delay)) * 1e9,
         "decision_outn_ns": float(np.max(negative_delay)) * 1e9,
-        "decision_wrong": wrong_decisions(applied, read),
+        "decision_wrong": wrong,
         "late_decisions": late,
         "overdrive_low_mv": low * 1e3,
         "overdrive_high_mv": high * 1e3,
