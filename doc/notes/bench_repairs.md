@@ -57,3 +57,9 @@ Every figure is without mismatch, on the extracted core with the other leaves fr
 | core bench, applied overdrive | 0.599 to 0.601 mV | | |
 
 The controller bench made 3426 checks on each corner's file with no failure. With the planted fault of the sign-1 tie applied to a copy of the controller, the bench's own run by hand counted 8 failures on each file, 24 in all. The reset test made 1426 reads and found no unknown output.
+
+## Decisions that do not complete
+
+With the preamp of lower gain (the note on the memory of the front end), the planted layout fault that lengthens the latch's XP and XN spines made the core bench stop at slow instead of failing its row. The first clean-clone run of commit b238cbb stopped with no output crossing within half a period, and after that repair it stopped because OUTP and OUTN agreed at a read, so signoff saw no value and the fault check failed. The latch with the fault had simply not decided within the evaluation at some edges. The decision figures now count such an edge (no crossing within half a period, or both outputs at one level at the read) as half a period in `decision_ns`, which is a lower bound on its delay, and as a wrong decision, and print their number as `late_decisions`. A run in which the outputs agree at every read still stops the bench, because that is a broken deck rather than a slow latch. Tests in tests/test_measure.py cover a late edge and a stuck read at the first and at a later timed edge.
+
+In the clean-clone run of commit acf4f62 the fault check of `signoff run signoff/vigil_core.toml` then gave the faulted core 1.278, 2.5 and 0.841 ns at tt, slow and fast, with ten late decisions at slow and none elsewhere, so the row went from pass to fail. The core without the fault gave 1.521 ns at slow in the same run.
