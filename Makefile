@@ -59,9 +59,9 @@ test: all
 	signoff run signoff/vigil_core.toml
 	signoff run signoff/vigil.toml
 
-# the stand-in for the decision-gain item of signoff/pending: the front end's
-# gain at the decision on a copy of the extracted core whose tied neutralizer
-# fingers keep the junctions they draw, against 0.8 of the settled gain
+# the front end's gain at the decision on a copy of the extracted core whose
+# tied neutralizer fingers keep the junctions they draw, against 0.8 of the
+# settled gain
 JUNCTION := build/junction
 .PHONY: decision-gain
 decision-gain: netlists layout

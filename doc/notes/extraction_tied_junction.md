@@ -25,3 +25,7 @@ The neutralizer cannot be drawn without that tie, because its overlap must sit o
 | ratio, junctions as drawn | 0.864 | 0.832 | 0.938 |
 
 The figures with the junctions as drawn come from `make decision-gain` in the clean-clone `.ci/run` of commit 0d063b3, which has the circuits and layout of f9ae14d and gave the same sign-off table. The noise bench run by hand on the same copy at slow (`signoff sim` of that configuration with the noise bench in place of the gain bench, on the tree before commit 7d0f91f) gave 0.180 mV against 0.177 mV on signoff's netlist, and its decision gain agreed with the gain bench's to four digits. Every other bench still runs on signoff's netlist, so their figures carry the extra junction and err on the slow side.
+
+## Neutralizers turned over
+
+The neutralizers now have their gate on the far preamp output and their drain and source on DACP or DACN (the note on the memory of the front end). Their overlap to the output is what it was, but the tied net is now the DAC line, so the extraction books the Metal1 of DACP (5.25 pm2 and 40.7 um in the first extraction) on one finger instead of 38 pm2 on the output. The DAC line carries the filter's MIM capacitor, so that junction costs little there. With the lower load of the same change, the gain at the decision on signoff's own netlist is now within 2 % of the settled gain at every corner, so the aim of 0.8 no longer depends on the stand-in, and the item has left `signoff/pending`. `make decision-gain` still runs the stand-in on the tied fingers of DACP and DACN.
