@@ -55,13 +55,13 @@ test: all
 	$(MAKE) --no-print-directory cosim-smoke
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(MAKE) --no-print-directory decision-gain
 	signoff run signoff/vigil_core.toml
 	signoff run signoff/vigil.toml
 
 # the front end's gain at the decision on a copy of the extracted core whose
 # tied neutralizer fingers keep the junctions they draw, against 0.8 of the
-# settled gain
+# settled gain; outside CI since the neutralizers' tied net is DACP or DACN,
+# and the noise bench measures the same ratio on signoff's netlist
 JUNCTION := build/junction
 .PHONY: decision-gain
 decision-gain: netlists layout
