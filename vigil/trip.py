@@ -136,8 +136,8 @@ def latch_delay(time, xp, xn, vdd, start, stop):
 def read_run(wave, schedule, vdd):
     """Decision and latch delay of every read cycle, in schedule order.
 
-    OUTP and OUTN must lie on either side of vdd/2 by a quarter of the supply
-    at each read, so an undecided or garbled output fails.
+    OUTP and OUTN must be at least half the supply apart at each read, so an
+    undecided or garbled output fails.
     """
     missing = [name for name in ["time", *COLUMNS] if name not in wave]
     if missing:
@@ -145,12 +145,12 @@ def read_run(wave, schedule, vdd):
     time = wave["time"]
     positive = measure.sample_at(time, wave["outp"], schedule.reads)
     negative = measure.sample_at(time, wave["outn"], schedule.reads)
+    clock_rises = measure.rising_edges(time, wave["clk"], vdd / 2)
     results = []
     for index, (high, low) in enumerate(zip(positive, negative)):
         if abs(high - low) < vdd / 2:
             raise MeasureError(f"read {index + 1}: OUTP {high:.3f} V and OUTN {low:.3f} V hold no decision")
-        clock_rise = measure.rising_edges(time, wave["clk"], vdd / 2)
-        rise = clock_rise[np.argmin(np.abs(clock_rise - schedule.read_rises[index]))]
+        rise = clock_rises[np.argmin(np.abs(clock_rises - schedule.read_rises[index]))]
         if abs(rise - schedule.read_rises[index]) > PERIOD / 4:
             raise MeasureError(f"read {index + 1}: no clock edge near {schedule.read_rises[index]:g} s")
         delay = latch_delay(time, wave["xp"], wave["xn"], vdd, rise, schedule.reads[index])
