@@ -88,9 +88,9 @@ def cycle_count(text):
 def main():
     vdd, vddd, folder = bench.corner()
     cycles = cycle_count(os.environ.get("SIGNOFF_CYCLES"))
-    trip = measure.bisect(decider(vdd, vddd, folder, "offset", cycles=cycles), -SPAN, SPAN, STEPS)
-    print(measure.format_figure("offset_mv", trip * 1e3))
-    print(measure.format_figure("offset_abs_mv", abs(trip) * 1e3))
+    found = measure.bisect(decider(vdd, vddd, folder, "offset", cycles=cycles), -SPAN, SPAN, STEPS)
+    print(measure.format_figure("offset_mv", found * 1e3))
+    print(measure.format_figure("offset_abs_mv", abs(found) * 1e3))
 
 
 if __name__ == "__main__":
