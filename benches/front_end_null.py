@@ -19,7 +19,13 @@ import latch_trip  # noqa: E402
 VCM = 0.3
 
 
-def deck(header, cells, vdd, vddd):
+def deck(header, cells, vdd, vddd, skip_direct=False):
+    """With skip_direct set, ngspice skips its direct solution, goes straight
+    to gmin stepping and never falls back to a transient operating point (as
+    the trim bench); otherwise it takes its default steps, the retry for a
+    sample where gmin and source stepping fail."""
+    start = ".option noopiter" if skip_direct else ""
+    fallback = "optran 0 1 1 0 1u 0" if skip_direct else ""
     return f"""VIGIL-COMP front-end null at one mismatch sample
 .include {header}
 .include {cells}
@@ -33,10 +39,10 @@ bsrcp srcp 0 v={VCM}+v(srcd)/2
 bsrcn srcn 0 v={VCM}-v(srcd)/2
 rsrcp srcp inp 2k
 rsrcn srcn inn 2k
-.option noopiter
+{start}
 
 .control
-optran 0 1 1 0 1u 0
+{fallback}
 op
 echo null $&v(srcd)
 .endc
@@ -55,7 +61,16 @@ def null(task):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(text)
     vdd, vddd = latch_trip.corner_supplies(text)
-    output = bench.run(folder, "null", deck(folder / "header.spice", (source / "cells.spice").resolve(), vdd, vddd))
+    cells = (source / "cells.spice").resolve()
+    try:
+        output = bench.run(folder, "null", deck(folder / "header.spice", cells, vdd, vddd, skip_direct=True))
+    except bench.SimulationError as error:
+        # slow sample 139 of commit a6eb826 failed every stepping method this way,
+        # and ngspice's default steps solved it in one second
+        if "operating point could not be simulated" not in (folder / "null.log").read_text():
+            raise
+        print(f"{corner} {sample}: retried with ngspice's default steps ({error})", file=sys.stderr)
+        output = bench.run(folder, "null", deck(folder / "header.spice", cells, vdd, vddd, skip_direct=False))
     rows = bench.values(output, "null")
     if len(rows) != 1 or len(rows[0]) != 1:
         raise bench.SimulationError(f"{folder}: no null read")
