@@ -413,6 +413,103 @@ extracted core, and every run is named with its bench and corner.
        tests/test_measure.py and tests/test_benches.py. The note on the
        repairs to the benches gives the runs.
 
+Review of the reset preamp
+--------------------------
+
+With the equalizer closed by the decision and the latch mirrored, both
+sign-off runs ended SIGNOFF PASS, and the review then asked what a SAR asks
+of a comparator between decisions: a small input right after a full-scale
+one, and a first decision after the clock has stood still. Figures come from
+the extracted core, and every run is named with its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - In the cycle right after +/-0.3 V or +/-0.6 V the trip point moved
+       by up to 0.318, 0.524 and 0.356 mV at tt, slow and fast and
+       0.585 mV at ff 1.32 V -40 C (overload bench on commit 6b39bf9). The
+       followers ring after a full-scale step (their inductive output
+       against the preamp's input), and a preamp that settled with 1.2 ns
+       kept the last of that ring at the decision. The chain tried only a
+       small input of the opposite sign after each overload.
+     - serious
+     - The preamp's loads are rppd 1/10.6 instead of 1/26, with the bleed
+       in five fingers so the load drop and the power stay where they were,
+       and the neutralizers have their drain and source on DACP and DACN
+       instead of on the outputs. The outputs settle with about 0.5 ns, so
+       the decision sees only the small end of the ring. The chain puts a
+       small input of either sign after every overload.
+     - The overload bench and its project row overload_shift (0.2 mV
+       without mismatch at tt, slow and fast): 0.069, 0.130 and 0.045 mV
+       in the clean-clone run of RUN_NAME, the largest at slow after
+       +0.6 V. ``make
+       crossings`` runs it at ff 1.32 V -40 C. The chain prints
+       ``same_sign_recovery_wrong`` beside the recovery counts. The attempts
+       are in the note on the memory of the front end.
+   * - R19
+     - After CLK was held low for 20 ns the preamp reached its settled
+       gain, so the latch's offset was referred through another gain than
+       during calibration: the first decision moved by up to 1.02, 0.88 and
+       1.11 mV at tt, slow and fast (``make pause-spread`` on commit
+       6b39bf9, nine of sixteen samples above 0.15 mV). The offset bench
+       read its second decision, which is not yet the running one (up to
+       0.15 mV from the sixteenth in the four CI samples at tt).
+     - serious
+     - The same preamp reaches 0.97 or more of its settled gain at the
+       decision at every corner (noise bench in the clean-clone run of
+       RUN_NAME: 0.97, 0.98 and 1.01 at tt, slow and fast), so a pause changes the gain little. MOS
+       capacitors of 200 um2 on IB_PRE and IB_AUX hold the tail bias lines
+       against the kick of EQN, which a pause had let decay. The offset
+       bench's cycle count is a deck parameter, and CI still reads the
+       second decision.
+     - The pause bench and its project row pause_shift (0.15 mV, four
+       samples at tt, slow and fast): 0.012 to 0.062 mV over the twelve
+       samples of the same run, the largest at fast sample 3 held low;
+       held high at most 0.021 mV. ``make pause-spread``
+       records eight samples at tt and four at slow and fast. The offset
+       bench at 2 and 16 cycles agrees within 0.029 mV, one step of its
+       bisection, at tt without mismatch and in four samples (commit
+       a6eb826, the note on the offset bench's cycle count).
+   * - R20
+     - The model's untrimmed sigma was compared with the transistors only
+       at tt and on the schematic core.
+     - moderate
+     - ``make offset-sigma`` runs the offset bench with 32 samples at tt,
+       slow and fast on the drawn core and compares each corner with the
+       model's derived sigma, whose kit runs now use each corner's own
+       process, supply and temperature.
+     - ``make offset-sigma`` on commit 61a22ec (offset bench on commit
+       a6eb826, 32 samples a corner): the model gives 1.26, 1.25 and 1.18
+       times the drawn core's sigma at tt, slow and fast, so tt and slow
+       miss 20 %, as on the front end before the change (1.21, 1.26 and
+       1.05). Over 96 parts a corner (those 32 and 64 more at signoff's
+       seed 1) the model is 0.98, 0.97 and 0.98 of the drawn core, and its
+       front-end and latch parts agree with the samples' within 2 %, so the
+       32 parts are a low draw. The 32-sample comparison stays in the
+       pending list. The report Untrimmed offset sigma, model against the
+       drawn core, and the note on the model's offset sigma.
+   * - R21
+     - The README gave the latch's own trip point as within 0.2 mV of zero
+       where the run gave +0.34, +0.24 and +0.28 mV, and the calibration
+       yield report came from a revision with uncommitted changes.
+     - minor
+     - The README no longer states the latch's own trip point. Every
+       generated report names its commit and says when the tree had
+       uncommitted changes.
+     - ``make latch-trip`` on commit a6eb826, a checkout without changes:
+       the latch trips at +0.088, +0.225 and -0.049 mV at its inputs at tt,
+       slow and fast, given in the README with its run. ``make yield`` on
+       the same checkout: the report Calibration yield names commit
+       a6eb826 without uncommitted changes, and its margin is positive at
+       every case (least 8.35 mV at fast).
+
 Rules that the sign-off checks
 ------------------------------
 

@@ -16,21 +16,23 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
-| Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V), every corner | 0 | 0 | every sample | 0 | met |
-| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | met |
+| Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V, both signs), every corner | 0 | 0 | every sample | 0 | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 2 | 0.05 to 0.15 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.707 mW | tt sample 1 | 0.690 to 0.707 mW | met |
-| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.707 mW | tt sample 1 | 0.690 to 0.707 mW | met |
-| Trim range at the input, each sign | 25 mV min | 32.17 mV | slow sample 2 | 32.17 to 36.22 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.302 mV | tt sample 3 | 0.286 to 0.302 mV | met |
-| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.428 ns | slow | 0.503 to 1.428 ns | met |
-| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.423 ns | slow | 0.501 to 1.423 ns | met |
-| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.254 mV | fast | 0.189 to 0.254 mV | met |
-| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.236 mV | fast | 0.117 to 0.236 mV | met |
-| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.050 LSB | slow sample 1 | 0.016 to 0.050 LSB | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.70 mV | tt sample 4 | 0.08 to 1.70 mV | missed, pending |
-| Systematic offset before trim (stretch) | 0.3 mV | 0.073 mV | slow | 0.044 to 0.073 mV | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 2.75 mV | tt | | reported |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | met |
+| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | met |
+| Trim range at the input, each sign | 25 mV min | 32.06 mV | slow sample 2 | 32.06 to 35.14 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.296 mV | tt sample 4 | 0.281 to 0.296 mV | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.523 ns | slow | 0.514 to 1.523 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.521 ns | slow | 0.512 to 1.521 ns | met |
+| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.327 mV | fast | 0.223 to 0.327 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.242 mV | fast | 0.103 to 0.242 mV | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.023 LSB | slow sample 4 | 0.010 to 0.023 LSB | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (overload_shift, project row) | 0.2 mV | 0.130 mV | slow | 0.045 to 0.130 mV | met |
+| First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row) | 0.15 mV | 0.062 mV | fast sample 3 | 0.012 to 0.062 mV | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 0.83 mV | tt sample 3 | 0.39 to 0.83 mV | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 3.81 mV | tt | | reported |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | met |
 | Controller bench around the model at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | met |
 | Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
@@ -38,9 +40,9 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (commit fb82fe4, "Power: twelve tt samples at 0.686 to 0.707 mW"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row and both project rows met. The stretch row of the drift with the code frozen missed its 1.5 mV in one sample (1.70 mV), so it stands in `signoff/pending`. The run took 156.1 CPU-minutes (user 9289 s, system 75 s), about 31 minutes of wall time while three other simulation jobs shared the eight cores, against 126.3 CPU-minutes for the last run on an idle machine (commit 0d063b3). Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (RUN_NAME): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. RUN_CPU Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 9194 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input, and the DAC had settled within 0.05 LSB at the first counted decision of every search step. Power was cut to 0.690 to 0.707 mW at tt by feeding the preamp's tails less from the bias cell (main tail 163 uA, auxiliary tail 88 uA), and twelve tt samples recorded by `make power-spread` on commit 45f5adc lie between 0.686 and 0.707 mW. The preamp reaches most of its settled gain by the time the latch decides: the noise bench in the same run gave 4.78 against 5.87 at tt (0.81), 5.77 against 7.52 at slow (0.77) and 3.99 against 4.48 at fast (0.89), 0.2 ns after the rising edge. Slow misses the project's aim of 0.8 on signoff's netlist, because the extraction books the whole Metal1 of each preamp output as junction on one finger of its neutralizer. On a copy with that junction as drawn the ratio is 0.854, 0.814 and 0.930 (`make decision-gain`, run by `make test`, same run). The aim stays in `signoff/pending` as a tool item, and the note on the neutralizers' junction gives the evidence. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16487 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.023 LSB at the first counted decision of every search step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.09 against 3.18 at tt (0.97), 3.89 against 3.99 at slow (0.98) and 2.57 against 2.56 at fast (1.01), 0.2 ns after the rising edge. A full-scale input in the cycle before moves the trip point by at most 0.130 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.062 mV (fast sample 3, held low). With less gain the latch's own noise and offset reach the input through less, so the noise at fast rose to 0.327 mV and the untrimmed sigma at tt to 3.81 mV, which the trim range of 32 mV still covers. The drift with the code frozen fell to 0.83 mV from 1.70 mV. The earlier figure had been put down to a gain at the decision that moved with temperature, and the new preamp reaches nearly its settled gain at every corner; that cause was not measured on its own. Power lies between 0.680 and 0.693 mW at tt; the new loads draw the same current. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -48,13 +50,13 @@ The main job, the whole chain at the typical corner (power-up, calibration by th
 
     make chain
 
-The tests (netlists and the controller built from source, measurement tests, the controller's d_cosim smoke test, the decision-gain stand-in, then the whole sign-off):
+The tests (netlists and the controller built from source, measurement tests, the controller's d_cosim smoke test, then the whole sign-off):
 
     make test
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
-The front end's gain at the decision against its settled gain at tt, slow and fast on a copy of the extracted core whose neutralizers keep the junctions they draw, failing below 0.8 (the stand-in for the tool item in `signoff/pending`, also run by `make test`):
+The front end's gain at the decision against its settled gain at tt, slow and fast on a copy of the extracted core whose neutralizers keep the junctions they draw, failing below 0.8 (outside CI; it stood in for a tool item while the neutralizers' tied net was a preamp output, and the noise bench now measures the same ratio on signoff's netlist):
 
     make decision-gain
 
@@ -70,6 +72,8 @@ The latch's own trip point at its inputs on the extracted core, beside the offse
 
     make latch-trip
 
+On commit a6eb826 (a checkout without changes) it gave +0.088, +0.225 and -0.049 mV at the latch's inputs at tt, slow and fast (bisection to 20 uV), where the offset bench's trip point at the input was +0.015, +0.044 and -0.015 mV.
+
 The controller bench's three parameter files, from the model bench on the drawn core at tt, slow and fast (outside CI; commit the files it writes):
 
     make logic-params
@@ -79,9 +83,15 @@ Power over twelve tt mismatch samples (CI's four and eight of seed 1), against t
     make power-spread
     make power-split
 
+The pause bench on eight mismatch samples at tt and four at slow and fast, written to the report Trip point after a clock pause, over mismatch samples, in doc/notes (outside CI):
+
+    make pause-spread
+
 The calibration yield, the offset and trim benches with eight mismatch samples at tt, slow, fast and the crossings ss_hot and ff_low, writes doc/sweeps/calibration_yield.md (outside CI):
 
     make yield
+
+On commit a6eb826 its margin (trim range less the mean's magnitude less 4.5 sigma) was positive at every case, least at fast (8.35 mV, sigma 5.54 mV over the eight samples) and ff_low (8.96 mV).
 
 The project needs the sign-off tool `signoff`, installed on the machine, besides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/vigil.toml` judges every row of the specification at the typical, slow and fast corners. Its last line is its verdict, and only SIGNOFF PASS is signed off. A stretch row is printed and gates nothing. `signoff/pending` lists what is still open with its figures and recorded attempts, and CI prints that list.
 
@@ -111,6 +121,8 @@ The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, f
 
 An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
 
+The preamp's loads are rppd 1/10.6 with the bleed sources in five fingers, so each output settles with about 0.5 ns, and the latch decides on almost all of the settled gain. A pause of the clock or a full-scale input in the cycle before therefore moves the trip point little (the overload and pause benches), where the longer loads of the earlier design kept 0.3 to 1.1 mV of that history. The neutralizers have their drain and source on DACP and DACN, so the preamp outputs carry none of their junction. MOS capacitors on IB_PRE and IB_AUX hold the tail bias lines against the kick of EQN. The note on the memory of the front end gives the attempts.
+
 ## Calibration
 
 The controller samples the flop's decision on each rising CLK edge. After reset release (two-flop synchroniser) it takes the sign from 16 votes at code 0, then tries bits 6 to 0, discarding three votes after each code change and clearing a bit when 8 or fewer of 16 votes keep the original majority. Done rises 155 cycles after reset release, and CAL falls with it. The half-unit DAC sink then joins the active side, which centres the residual offset within half a trim step.
@@ -119,7 +131,7 @@ After power-up the DAC's gate line carries about 42 pF and takes about 6 us at t
 
 The controller's own testbench (`logic` bench) runs `vigil_cal` in Icarus around the real-number model `vigil_comp_model`, wired as in the macro with a flop on the falling CLK edge and the clock gate. It judges every end code by the rule of the search on the model's trip points: for TRIM_S = 1 the residual trip point must stay below zero and the next code up must cross it, for TRIM_S = 0 it must stay at or above zero. Exact ties come from scripted votes, because a noise-free model never ties. The `reset` bench reads every output bit for X and Z around reset, with the clock running and still, and `tests/test_rtl.py` shows that it counts on copies of the controller with one reset assignment removed. The planted fault `tests/faults/cal_tie_kept.patch` keeps a bit on a tie when TRIM_S is 1, and the `logic` bench catches it.
 
-The sweeps on the model (`make sweeps`, by hand and outside CI) run the model bench at tt, slow and fast, then calibrate 10,000 mismatch draws at each corner on that corner's parameters, once without noise and once with it. The residual is the model's own trip point at the end code with CAL low, so it includes the corner's half unit (`dac_weight_half`). The three reports under doc/sweeps (Calibration sweep on the model, Untrimmed offset of the model, DNL of the trim DAC) name the commit and seeds that made them. In the run on commit d663b92 no draw at any corner ended above 0.5 mV (residual sigma 0.104, 0.097 and 0.111 mV at tt, slow and fast, worst 0.49 mV at fast), and every search took 155 cycles. The offset sigma derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch referred through `decision_gain`, is 2.75 mV at tt, against 2.76 mV over 96 samples of the offset bench on the schematic core (95 % interval 2.42 to 3.22 mV). `make sweeps SWEEP_SOURCE=case` runs the sweeps on the testbench's typical figures instead.
+The sweeps on the model (`make sweeps`, by hand and outside CI) run the model bench at tt, slow and fast, then calibrate 10,000 mismatch draws at each corner on that corner's parameters, once without noise and once with it. The residual is the model's own trip point at the end code with CAL low, so it includes the corner's half unit (`dac_weight_half`). The three reports under doc/sweeps (Calibration sweep on the model, Untrimmed offset of the model, DNL of the trim DAC) name the commit and seeds that made them. In the calibration sweep on commit a6eb826 (`make sweep-calibration`) no draw ended above 0.5 mV without noise; with each corner's noise the residual sigma was 0.123, 0.108 and 0.136 mV at tt, slow and fast, and three draws of 10,000 at fast ended above 0.5 mV (worst 0.518 mV), where the run on commit d663b92, before the preamp's loads were cut, had none (worst 0.49 mV). Every search took 155 cycles. The offset sigma derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch pairs weighted as simulated on the drawn core, is 4.07, 3.15 and 5.55 mV at tt, slow and fast (commit 61a22ec), against 4.14, 3.25 and 5.64 mV over 96 samples of the offset bench on the drawn core. `make offset-sigma` compares it with 32 samples a corner, where it misses 20 % at tt and slow (the pending list and the note on the model's offset sigma). `make sweeps SWEEP_SOURCE=case` runs the sweeps on the testbench's typical figures instead.
 
 ## Benches
 
@@ -127,12 +139,14 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
-| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, four recovery cycles after +/-0.3 V and four after +/-0.6 V (pins at 0.6 and 0.0 V). The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong, residual_offset_mv, cal_cycles, dac_unsettled_lsb (DACN - DACP at each search step's first counted decision against its value at the step's last vote), dac_lsb_mv, dac_vote_spread_lsb, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
+| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, then each of +0.3, -0.3, +0.6 and -0.6 V (pins at 0.6 and 0.0 V) twice, followed once by 1.17 mV of the opposite sign and once of the same sign. The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong (both orders), same_sign_recovery_wrong, residual_offset_mv, cal_cycles, dac_unsettled_lsb (DACN - DACP at each search step's first counted decision against its value at the step's last vote), dac_lsb_mv, dac_vote_spread_lsb, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
 | `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
 | `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-60 mV, 12 halvings), then +/-0.6 mV about it alternating each cycle, code 0; every timed edge is the later of OUTP and OUTN, and the run fails unless the applied overdrive is within 5 % of 0.6 mV | decision_ns, decision_outp_ns, decision_outn_ns, overdrive_low_mv, overdrive_high_mv, decision_wrong, trip_point_mv | 1.6 min (on commit fb82fe4, with eight other jobs on the machine) |
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
 | `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
+| `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | 2.1 min (in the clean-clone run above, eight jobs on eight cores) |
+| `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (same run) |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
 | `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model`, once on each of the parameter files `tests/cases/logic/{tt,slow,fast}_params.txt` written by `make logic-params`: every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done; a run with no check fails | failures, failures_CORNER, checks_CORNER | 9 s (on commit fb82fe4) |
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still; a run that read nothing fails | unknown_outputs, reads | 1 s |
@@ -143,7 +157,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 
-The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), outside CI.
+The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), and the overload bench at ff 1.32 V -40 C, where the equalizer opens earliest, outside CI.
 
 Noise is an estimate, because ngspice has no periodic noise analysis. The front end's parts come from `.noise` at the preamp outputs. A short transient of the whole front end gives the gain reached 0.2 ns after the rising edge (`decision_gain`), and the same deck with the clock still gives the settled gain. Every front-end part is referred to the input through the settled gain and then grows by sqrt((2 - g) / g), with g the ratio of the two gains, as for a single-pole stage released from zero (the note on the noise of a reset preamp). The latch's own noise comes from a seeded transient of the latch schematic with noise sources sized from `.noise` of its input devices, fitted over about 700 decisions (standard error printed beside it), and is referred to the input through `decision_gain`. The bench also prints `noise_dc_gain_mv`, every part over the DC gain, as before.
 

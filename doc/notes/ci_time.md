@@ -45,3 +45,5 @@ With the model bench at three corners, the controller's bench, reset test and fl
 After the preamp's reset was moved to the latch's decision, the latch redrawn as mirror halves and the noise bench's latch term fitted over about 700 decisions (0.18 CPU-seconds each, with kit capacitors for the flops' D pins in that deck), the clean-clone run of commit f9ae14d took 118.5 CPU-minutes (user 7054 s, system 56 s) and about 21 minutes on eight cores, with another job of ours on two of the cores. The noise bench takes 178 s of user time at tt.
 A second clean-clone run, of commit 6737923, gave the same figures in 120.8 CPU-minutes (user 7188 s, system 60 s).
 The decision-gain stand-in (the gain bench at three corners on the amended copy of the extracted core, about 0.8 CPU-minutes a corner) joined `make test` in commit 0d063b3, whose clean-clone run took 126.3 CPU-minutes (user 7513 s, system 68 s) and about 20 minutes on eight cores.
+
+With the overload bench at three corners and the pause bench on four samples at each (16 running cycles before each pause), the clean-clone run of commit be3a05e took 173.3 CPU-minutes (user 10322 s, system 76 s) and about 31 minutes on eight cores with nothing else running, above the project's 170. From the start and end of each run folder, with eight single-threaded runs sharing eight cores, the chain took 52.8 minutes for its twelve runs, the pause bench 28.3, the trim bench 26.6, noise 9.6, offset 8.9, drift 7.5, overload 6.4, the model bench 5.9 and the decision bench 4.0. Under that load a run seems to take about half as long again as alone: the trim bench took about 130 s a sample, where the run alone at tt in the section above took 89 s on an earlier core. The decision-gain stand-in (about 3 CPU-minutes, with its own extraction) then left `make test`: it stood in for a tool item that closed when the neutralizers' tied net moved from the preamp outputs to the DAC lines, and the noise bench measures the same ratio on signoff's netlist.

@@ -127,11 +127,11 @@ The chain, four samples at each corner, calibrated every part in 155 cycles and 
 | Chain, 074f6b5 | tt | slow | fast |
 |---|---|---|---|
 | wrong decisions (recovery, full scale) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) |
-| residual offset | CHAINTT_RES | 0.05 to 0.15 mV | 0.05 mV |
-| dac_unsettled | CHAINTT_DAC | 0.010 to 0.023 LSB | 0.011 to 0.017 LSB |
-| power | CHAINTT_POW | 0.557 to 0.570 mW | 0.798 to 0.812 mW |
+| residual offset | 0.05 to 0.15 mV | 0.05 to 0.15 mV | 0.05 mV |
+| dac_unsettled | 0.010 to 0.019 LSB | 0.010 to 0.023 LSB | 0.011 to 0.017 LSB |
+| power | 0.680 to 0.693 mW | 0.557 to 0.570 mW | 0.798 to 0.812 mW |
 
-Power does not change with the load, as planned: tt samples 1 and 2 are at 0.686 and 0.679 mW against 0.686 to 0.707 mW before. The power rows apply at tt only, and fast was above 0.8 mW before this change too.
+The tt column comes from the clean-clone `.ci/run` of commit be3a05e, which has the circuits and layout of 074f6b5; the slow and fast columns from the runs listed below. Power does not change with the load, as planned: 0.680 to 0.693 mW at tt against 0.686 to 0.707 mW before. The power rows apply at tt only, and fast was above 0.8 mW before this change too.
 
 ## Result
 
@@ -145,9 +145,13 @@ The figures come from these runs on 074f6b5, with the overload and pause benches
     signoff sim build/fe/vigil_fe.toml trim --corner slow,fast,tt --samples 4 -j 1
     signoff sim build/fe/vigil_fe.toml chain --corner slow --samples 4 -j 1 (the same at fast and tt)
 
-Not run on this commit: the drift, offset and model benches, the flow and the controller benches, the crossings and `make logic-params`. The controller bench's committed parameters (preamp gain, noise) still describe the old front end.
+Not run on this commit: the drift, offset and model benches, the flow and the controller benches, the crossings and `make logic-params`. The controller bench's committed parameters (preamp gain, noise) still describe the old front end. They were written again by `make logic-params` on the new front end afterwards (commit acb6c2b), and the clean-clone run below ran the drift, offset and model benches, the flow and the controller benches.
 
 ## Costs and open points
 
 - The decoupling devices sit in the VCAS row beside MD1, which doubled that row's width. The core now covers 16487 um2 against 9194 um2 (`signoff run signoff/vigil_core.toml`). Placing them in the two tail rows, as two 20u fingers each, should bring it back near 10,000 um2, but that layout was not drawn.
-- The planted fault `tests/faults/layout_xp_spine_digits.patch` no longer fails the core's decision time cleanly. With XP and XN loaded by 47 fF and the smaller preamp output, the faulted core at slow does not decide within the clock's high phase, so the core bench finds no output crossing and stops, and signoff's fault check counts that as an error, not as a failed row. The same run met DRC, LVS and the core's decision time (0.765, 1.521 and 0.512 ns at tt, slow and fast). A milder slip, or a core bench that reports an undecided cycle as a decision time, would restore the check. Neither was changed here.
+- The planted fault `tests/faults/layout_xp_spine_digits.patch` no longer failed the core's decision time cleanly. With XP and XN loaded by 47 fF and the smaller preamp output, the faulted core at slow did not decide within the clock's high phase, so the core bench found no output crossing and stopped, and signoff's fault check counted that as an error, not as a failed row. The same run met DRC, LVS and the core's decision time (0.765, 1.521 and 0.512 ns at tt, slow and fast). The decision benches now count an edge that has not decided half a period later as half a period and a wrong decision (commits b238cbb and acf4f62, the note on decisions that do not complete), so the faulted core fails the row at 2.5 ns at slow, which the clean-clone run of be3a05e showed.
+
+## The clean-clone run
+
+The clean-clone `.ci/run` of commit be3a05e (the circuits of 074f6b5 with the repaired decision figures) met every row of both configurations, the drift with the code frozen included (0.83 mV against 1.5 mV, where fb82fe4 gave 1.70 mV), and ended SIGNOFF FAIL only because `signoff/pending` still held that row with nothing failing under it; the row has left the list since. The same run gave overload shifts of 0.069, 0.130 and 0.045 mV at tt, slow and fast and pause shifts of 0.012 to 0.062 mV over the twelve samples, the figures of the runs above within 13 uV. It took 173.3 CPU-minutes (user 10322 s, system 76 s), above the project's 170; the decision-gain stand-in then left `make test`, since the noise bench measures the same ratio on signoff's own netlist now that the preamp outputs carry no neutralizer junction.

@@ -2,6 +2,8 @@
 
 The model draws its untrimmed offset with a sigma that the offset sweep derives from device mismatch (the sweep report "Untrimmed offset of the model"). The design review (finding R20) found that this figure had been compared with the transistors only at tt and on the schematic core. `make offset-sigma` now makes the comparison on the drawn core at tt, slow and fast, with 32 mismatch samples a corner, and writes the report "Untrimmed offset sigma: model against the drawn core".
 
+Attempts on the 20 % bound, each below: (1) the derivation redone at each corner's own conditions with the simulated latch weights (section Fix), (2) each sample split into its front end and its latch (section The parts checked one at a time), and, after the rerun on the new front end, (3) 96 parts a corner instead of 32 (section More samples of the same core).
+
 ## What failed
 
 The offset bench gave these figures over 32 samples on the drawn core (`signoff sim signoff/vigil.toml offset --corner tt,slow,fast --samples 32 -j 2 --out build/offset_sigma/run`, commit fb82fe4). The old derivation is the sweep code of the same commit, run on the model bench's parameters of the same front end (`signoff sim signoff/vigil.toml model --corner tt,slow,fast --samples 0 -j 2 --out build/offset_sigma/model`).
@@ -78,3 +80,29 @@ The mean of the 32 samples is 0.29 +/- 0.45, 0.32 +/- 0.36 and 0.20 +/- 0.68 mV 
 | `make offset-sigma OFFSET_SIGMA_RUN=keep`, which wrote the comparison report (commit 5cbb0bd) | 31.2 min |
 
 The offset run was made before the derivation changed. Between its commit and the report's only the sweep code, its tests, the report writer, the null script and the Makefile differ, so the transistors' figures stand. The calibration sweep now derives its sigma in the same way, so `make sweeps` runs the latch weights twice (about 20 CPU-minutes each). Its report, "Calibration sweep on the model", has not been regenerated.
+
+## On the preamp that settles within its window
+
+The preamp's loads were cut to 0.4 of their resistance and the bias lines decoupled (the note on the memory of the front end), so the front end's gain fell from about 5.9 to 3.2 at tt and the latch's offset reaches the input through less gain. `make offset-sigma OFFSET_SIGMA_JOBS=3` on a checkout of commit a6eb826 ran the offset bench with 32 samples a corner; its null step stopped at slow sample 139, whose operating point failed every stepping method, and `benches/front_end_null.py` now retries such a sample with ngspice's default steps (commit 97c2b65, which solved it in one second). The nulls were then run again by the target's own command and `make offset-sigma OFFSET_SIGMA_JOBS=3 OFFSET_SIGMA_RUN=keep` on commit 61a22ec wrote the committed report:
+
+| Corner | Transistors, 32 samples (mV) | Model (mV) | Ratio | Front end, 200 nulls (mV) | Model's front-end part (mV) | Latch part, 32 samples (mV) | Model's latch part (mV) | Model / split estimate |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.23 | 4.07 | 1.26 | 2.18 | 2.21 | 3.11 | 3.42 | 1.07 |
+| slow | 2.51 | 3.15 | 1.25 | 2.06 | 2.10 | 2.01 | 2.35 | 1.10 |
+| fast | 4.69 | 5.55 | 1.18 | 2.38 | 2.37 | 4.80 | 5.02 | 1.04 |
+
+The model's front-end and latch parts are the root sum of squares of the report's budget rows (followers, their current sources, main and auxiliary pairs, bleed sources and loads; the three latch pairs). The plain comparison misses 20 % at tt and slow again, by about as much as before. The front end agrees within 2 % at every corner. The latch part of the 32 samples lies 4 to 15 % under the model's, and in these parts the front end and the latch again lean against each other (correlation -0.30, -0.23 and -0.29), although they are drawn from different devices. The plain figure lies 12 to 15 % under the split estimate, which takes the front end over 200 nulls and adds the two parts as independent.
+
+### More samples of the same core
+
+To see whether the 32 parts are a low draw, the offset bench ran 64 more parts a corner on the same checkout of 61a22ec, drawn with signoff's second seed (`signoff sim signoff/vigil.toml offset --corner tt,slow,fast --samples 64 --seed 1 -j 7 --out build/sigma_seed1`, ngspice seeds 10001 to 10064), and `benches/front_end_null.py build/offset_sigma/run CORNER 10001 10064 8` gave their nulls with the same seeds. The pooling below was computed by a short script outside the repository from the bench outputs (offset_mv of each sample folder and the null lines); `make offset-sigma` does not make it.
+
+| Corner | Transistors, 96 samples (mV) | 64 new samples alone (mV) | Model (mV) | Model / 96 samples | Front end, 264 nulls (mV) | Latch part, 96 samples (mV) | Model's latch part (mV) | Correlation, 96 samples |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.14 | 4.56 | 4.07 | 0.98 | 2.22 | 3.41 | 3.42 | 0.03 |
+| slow | 3.25 | 3.57 | 3.15 | 0.97 | 2.11 | 2.35 | 2.35 | 0.04 |
+| fast | 5.64 | 6.10 | 5.55 | 0.98 | 2.40 | 5.00 | 5.02 | 0.04 |
+
+Over 96 parts the model is within 3 % of the drawn core at every corner, its front-end and latch parts agree with the parts of the samples within 2 %, and the two parts no longer correlate. The first 32 parts were a low draw, low at every corner because they are the same parts. With 96 samples the 95 % interval of the transistors' sigma is about -12 % to +17 % of the figure, so the agreement is also well inside what the sampling leaves open. The 32-sample comparison of `make offset-sigma` is the check that the design review asked for, and it stays in `signoff/pending` as missed at tt and slow (1.26 and 1.25), with this comparison beside it. The model was not changed.
+
+Runs, on a checkout of 61a22ec while other jobs shared the machine: the 64-sample offset run (192 runs, about 20 minutes on seven jobs) and 192 nulls (about a minute on eight jobs).

@@ -31,3 +31,19 @@ The figures most affected are the untrimmed sigma, whose samples move by tenths 
 - `signoff sim signoff/vigil.toml offset --corner tt --samples 4` (2 cycles, 310 s of CPU for its five runs) and the same with `-j 1 --at cycles=16` (1666 s), on commit 16466b4.
 - `signoff sim signoff/vigil.toml offset --corner tt --samples 0`, with and without `--at cycles=16`, on commits fb82fe4 and 6b2da5d (the bench's figure path is the same on both).
 - `signoff sim signoff/vigil.toml pause --corner tt --samples 4 -j 2` on commit efd0f91 for the pause bench's running trip points, and `--samples 0` on commit 62bf90c for the one without mismatch.
+
+## On the preamp that settles within its window
+
+The same comparison on commit a6eb826, whose preamp settles with about 0.5 ns and whose tail bias lines carry MOS capacitors (the note on the memory of the front end), meets the project's aim of 0.05 mV:
+
+| tt | 2 cycles | 16 cycles | 16 less 2 |
+|---|---|---|---|
+| no mismatch | 0.0146 mV | 0.0146 mV | 0 |
+| sample 1 | -1.0400 mV | -1.0400 mV | 0 |
+| sample 2 | 4.5557 mV | 4.5557 mV | 0 |
+| sample 3 | -2.6807 mV | -2.6514 mV | +0.029 mV |
+| sample 4 | -2.4756 mV | -2.4756 mV | 0 |
+
+The one difference is a single interval of the bisection (29 uV). The pause bench's running trip points in the clean-clone run of be3a05e, which has the same circuits, agree with the 2-cycle figures within 13 uV (-1.0337, 4.5500, -2.6680 and -2.4712 mV for samples 1 to 4). CI keeps 2 cycles, since the second decision is now the running one within the bench's resolution.
+
+Runs: `signoff sim signoff/vigil.toml offset --corner tt --samples 4 -j 1 --out build/cycles/c2` and the same with `-j 2 --at cycles=16 --out build/cycles/c16`, on a checkout of a6eb826 without changes, while other jobs shared the machine.

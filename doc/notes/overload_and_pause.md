@@ -90,3 +90,7 @@ With eight running cycles instead of sixteen (`--at running=8`), the same sample
 | fast 4 | 7.2830 / 7.2700 mV | -1.1084 / -1.0993 mV | -0.3269 / -0.3205 mV |
 
 The sixteen-cycle figures come from `make pause-spread` (tt samples 1 to 4 gave the same figures in the four-sample run above). CI keeps sixteen cycles, which the design review asked for. Eight would bring the pause row's CI cost from about 50 to about 33 CPU-minutes.
+
+## On the preamp that settles within its window
+
+The figures above are of the front end before its loads were cut. On the circuits of commit 074f6b5, in the clean-clone run of commit be3a05e, the overload bench gave 0.069, 0.130 and 0.045 mV at tt, slow and fast and the pause bench 0.012 to 0.062 mV over its twelve samples; `make pause-spread` on commit a6eb826 gave at most 0.087 mV over sixteen samples (tt sample 8, held low), and the report Trip point after a clock pause, over mismatch samples, holds every sample. The note on the memory of the front end gives the attempts.
