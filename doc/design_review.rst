@@ -448,7 +448,7 @@ the extracted core, and every run is named with its bench and corner.
        small input of either sign after every overload.
      - The overload bench and its project row overload_shift (0.2 mV
        without mismatch at tt, slow and fast): 0.069, 0.130 and 0.045 mV
-       in the clean-clone run of RUN_NAME, the largest at slow after
+       in the clean-clone run of commit 92cedae, the largest at slow after
        +0.6 V. ``make
        crossings`` runs it at ff 1.32 V -40 C. The chain prints
        ``same_sign_recovery_wrong`` beside the recovery counts. The attempts
@@ -464,7 +464,7 @@ the extracted core, and every run is named with its bench and corner.
      - serious
      - The same preamp reaches 0.97 or more of its settled gain at the
        decision at every corner (noise bench in the clean-clone run of
-       RUN_NAME: 0.97, 0.98 and 1.01 at tt, slow and fast), so a pause changes the gain little. MOS
+       commit 92cedae: 0.97, 0.98 and 1.01 at tt, slow and fast), so a pause changes the gain little. MOS
        capacitors of 200 um2 on IB_PRE and IB_AUX hold the tail bias lines
        against the kick of EQN, which a pause had let decay. The offset
        bench's cycle count is a deck parameter, and CI still reads the

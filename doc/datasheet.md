@@ -86,7 +86,7 @@ The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone (2026-12-26, RUN_NAME): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+All figures come from `.ci/run` on a clean clone (2026-12-26, commit 92cedae, "Docs: results of the front end that settles"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|

@@ -67,7 +67,7 @@ The load resistor and the bleed sources were changed together so that the load d
 | 2 | e70b536 | 1/9 | 3 fingers, 24 uA | 2.80 / 3.51 / 2.26 | 0.45 / 0.47 / 0.43 ns |
 | 3 | 4181ae1, 074f6b5 | 1/10.6 | 5 fingers, 40 uA | 3.18 / 3.99 / 2.56 | 0.52 / 0.54 / 0.49 ns |
 
-The gains and time constants come from `.ac` of the front end with the clock low, on the extracted netlist of each commit (`signoff extract signoff/vigil_core.toml vigil_core`), with model headers for slow and fast written by hand. The lower gain refers the latch's own noise and offset through less gain, but the wider bandwidth is what costs noise: `.noise` integrates the front end over a bandwidth 2.5 times wider.
+The gains and time constants come from `.ac` of the front end with the clock low, on the extracted netlist of each commit (`signoff extract signoff/vigil_core.toml vigil_core`), with model headers for slow and fast written by hand. The lower gain divides the latch's own noise and offset by less, so they count for more at the input, and the wider bandwidth costs front-end noise: `.noise` integrates the front end over a bandwidth 2.5 times wider.
 
 ### Attempt 1: rppd 1/13.8
 
