@@ -34,11 +34,7 @@ def deck(header, cells, vdd, vddd, skip_direct=False):
 vclk clk 0 0
 
 * bench servo: the input that holds the preamp outputs equal
-eservo srcd 0 xcore.prep xcore.pren -1e3
-bsrcp srcp 0 v={VCM}+v(srcd)/2
-bsrcn srcn 0 v={VCM}-v(srcd)/2
-rsrcp srcp inp 2k
-rsrcn srcn inn 2k
+{bench.null_servo('xcore', VCM)}
 {start}
 
 .control

@@ -412,11 +412,7 @@ vcal cal 0 0
 {bench.flop_loads(vddd)}
 
 * bench servo: the input that holds the preamp output at zero is the null
-eservo srcd 0 xdut.xcore.prep xdut.xcore.pren -1e3
-bsrcp srcp 0 v={VCM}+v(srcd)/2
-bsrcn srcn 0 v={VCM}-v(srcd)/2
-rsrcp srcp inp 2k
-rsrcn srcn inn 2k
+{bench.null_servo('xdut.xcore', VCM)}
 {start}
 
 .control

@@ -42,11 +42,7 @@ vclk clk 0 0
 
 * bench servo: the input that holds the preamp output at zero is the null;
 * a loop gain near 4000 leaves 0.03 % of scale error
-eservo srcd 0 xcore.prep xcore.pren -1e3
-bsrcp srcp 0 v={VCM}+v(srcd)/2
-bsrcn srcn 0 v={VCM}-v(srcd)/2
-rsrcp srcp inp 2k
-rsrcn srcn inn 2k
+{bench.null_servo('xcore', VCM)}
 {start}
 
 .control

@@ -119,6 +119,17 @@ def code_alters(code, vddd):
     return "\n".join(lines)
 
 
+def null_servo(core, vcm):
+    """A bench servo on the inputs: srcd is the differential input that holds
+    the preamp outputs of `core` (its instance path) equal. A loop gain near
+    4000 leaves 0.03 % of scale error. The inputs go through 2 kohm."""
+    return f"""eservo srcd 0 {core}.prep {core}.pren -1e3
+bsrcp srcp 0 v={vcm}+v(srcd)/2
+bsrcn srcn 0 v={vcm}-v(srcd)/2
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k"""
+
+
 def flop_loads(vddd):
     """Kit flops on OUTP and OUTN, clocked on the falling CLK edge through a kit inverter."""
     return "\n".join([

@@ -401,12 +401,8 @@ def trim_figures(codes, nulls):
 
 # dynamics
 
-def edge_delay(t, clk, out, vdd, edge="rise", period=None):
-    """Delay from each clock edge to the next crossing of out through vdd/2.
-
-    The crossing may go either way and must come within one clock period,
-    taken from the median spacing of the chosen edges unless given.
-    """
+def _edges_and_crossings(t, clk, out, vdd, edge, period):
+    """The chosen clock edges, the window (one period) and every crossing of out through vdd/2."""
     time, clock, output = _trace(t, clk, out)
     half = _positive("vdd", vdd) / 2
     edges = _edge_kind(edge)(time, clock, half)
@@ -423,6 +419,16 @@ def edge_delay(t, clk, out, vdd, edge="rise", period=None):
         raise MeasureError("output never crosses vdd/2")
     fraction = (half - output[index]) / (output[index + 1] - output[index])
     crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return edges, window, crossings
+
+
+def edge_delay(t, clk, out, vdd, edge="rise", period=None):
+    """Delay from each clock edge to the next crossing of out through vdd/2.
+
+    The crossing may go either way and must come within one clock period,
+    taken from the median spacing of the chosen edges unless given.
+    """
+    edges, window, crossings = _edges_and_crossings(t, clk, out, vdd, edge, period)
 
     delays = []
     for start in edges:
@@ -440,22 +446,7 @@ def bounded_edge_delay(t, clk, out, vdd, edge="rise", period=None):
     a lower bound on that edge's delay, so a figure held to less than the
     window still fails. An output that never crosses fails as in edge_delay.
     """
-    time, clock, output = _trace(t, clk, out)
-    half = _positive("vdd", vdd) / 2
-    edges = _edge_kind(edge)(time, clock, half)
-    if period is None:
-        if edges.size < 2:
-            raise MeasureError("one clock edge only, give the period")
-        window = float(np.median(np.diff(edges)))
-    else:
-        window = _positive("period", period)
-
-    above = output >= half
-    index = np.flatnonzero(above[:-1] != above[1:])
-    if index.size == 0:
-        raise MeasureError("output never crosses vdd/2")
-    fraction = (half - output[index]) / (output[index + 1] - output[index])
-    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    edges, window, crossings = _edges_and_crossings(t, clk, out, vdd, edge, period)
 
     delays, late = [], 0
     for start in edges:
