@@ -34,6 +34,22 @@ Command:
 
     make crossings
 
+### On the preamp that settles within its window
+
+`make crossings CROSSING_JOBS=8` on a checkout of commit 92cedae without changes, with the preamp's loads at rppd 1/10.6 and the overload bench at ff 1.32 V -40 C (case ff_cold), where the equalizer opens earliest:
+
+| Figure | ff low | ss hot | ss bcs | ff wcs | ff cold | Limit |
+|---|---|---|---|---|---|---|
+| kickback, single-ended | 0.162 mV | 0.110 mV | 0.107 mV | 0.237 mV | | 0.6 mV |
+| decision time, later of OUTP and OUTN | 0.763 ns | 1.353 ns | 1.562 ns | 0.510 ns | | 2.0 ns |
+| noise | 0.332 mV | 0.319 mV | 0.240 mV | 0.301 mV | | 0.35 mV |
+| gain at the decision, settled gain | 2.46, 2.53 | 2.82, 2.92 | 3.29, 3.33 | 3.03, 3.07 | | |
+| trim range, each sign | 32.9 mV | 36.7 mV | 29.1 mV | 41.8 mV | | 25 mV min |
+| largest trim step | 0.267 mV | 0.302 mV | 0.241 mV | 0.343 mV | | 0.4 mV |
+| overload shift (after +0.3, -0.3, +0.6, -0.6 V) | | | | | 0.055 mV (-0.014, +0.025, -0.046, +0.055) | 0.2 mV |
+
+Every case meets every row. The noise is now the tightest: 0.332 mV at ff low and 0.319 mV at ss hot, where the lower gain and wider bandwidth of the new loads cost the same as at fast (0.327 mV). The overload shift at ff cold fell from 0.585 mV (design review, finding R18) to 0.055 mV. The DAC settled within 12 ns in every case (at most 9.08 ns, at slow), and the preamp's tail current from the bias cell changed by less than 0.08 % over +/-150 mV of its output voltage in the three bias cases (ib_pre_change_pct; the bias cell did not change).
+
 ## DAC
 
 `ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps. The first counted decision is made 15 ns after a code change, and the DAC must settle within 12 ns of it.
