@@ -450,7 +450,8 @@ the extracted core, and every run is named with its bench and corner.
        without mismatch at tt, slow and fast): 0.069, 0.130 and 0.045 mV
        in the clean-clone run of commit 92cedae, the largest at slow after
        +0.6 V. ``make
-       crossings`` runs it at ff 1.32 V -40 C. The chain prints
+       crossings`` runs it at ff 1.32 V -40 C: 0.055 mV on a checkout of
+       commit 92cedae (the note on crossings). The chain prints
        ``same_sign_recovery_wrong`` beside the recovery counts. The attempts
        are in the note on the memory of the front end.
    * - R19
