@@ -40,7 +40,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (commit 92cedae, "Docs: results of the front end that settles"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 172.7 CPU-minutes (user 10286 s, system 74 s) and about 26 minutes on eight cores with nothing else running, over the project's 170 and under its 200 (the note on CI time). Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (commit 92cedae, "Docs: results of the front end that settles"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 172.7 CPU-minutes (user 10286 s, system 74 s) and about 26 minutes on eight cores with nothing else running, over the project's 170 and under its 200 (the note on CI time). A second clean-clone run, of commit a965dd7 (the bench servo written in one place, the same deck text), gave the same two tables in 174.8 CPU-minutes. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16487 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.023 LSB at the first counted decision of every search step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.09 against 3.18 at tt (0.97), 3.89 against 3.99 at slow (0.98) and 2.57 against 2.56 at fast (1.01), 0.2 ns after the rising edge. A full-scale input in the cycle before moves the trip point by at most 0.130 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.062 mV (fast sample 3, held low). With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast rose to 0.327 mV and the untrimmed sigma over the eight tt samples to 3.81 mV; the trim range of 32 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen fell to 0.83 mV from 1.70 mV. The earlier figure had been put down to a gain at the decision that moved with temperature, and the new preamp reaches nearly its settled gain at every corner; that cause was not measured on its own. Power lies between 0.680 and 0.693 mW at tt; the new loads draw the same current. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
