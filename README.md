@@ -113,7 +113,7 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 ## Layout
 
-The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides. The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
 
 ![vigil_core layout](doc/vigil_core_layout.png)
 

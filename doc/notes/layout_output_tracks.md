@@ -12,7 +12,7 @@ When the neutralizers M13 and M14 were turned over (gate on the far preamp outpu
 | to the DAC line on its own neutralizer's side (DACN-PREP, DACP-PREN) | 0.67 fF | 1.70 fF |
 | to the other DAC line (DACP-PREP, DACN-PREN) | 0.80 fF | 1.64 fF |
 
-Only the rows with the DAC lines come from the new channel; the cascode-node and VSSA couplings differ in other channels of the preamp, and this note does not split them further.
+The rows with the DAC lines come from this channel; where the other differences arise was not traced.
 
 ## What it costs, as measured
 
