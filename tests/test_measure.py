@@ -697,6 +697,51 @@ def test_kickback_peak_reject(start, stop, reference):
         kickback_peak(time, v, start, stop, reference)
 
 
+def kickback_level_traces(first, second):
+    """Two levels held 10 ns each (+0.6 V, then -0.6 V): a spike `first` on INP
+    at 3 ns and a spike `second` on INN at 14 ns."""
+    step = 10e-12
+    time, inp = pwl([(0, 0.6), (2.9e-9, 0.6), (3e-9, 0.6 + first), (3.2e-9, 0.6), (10e-9, 0.6),
+                     (10.05e-9, 0.0), (20e-9, 0.0)], step)
+    _, inn = pwl([(0, 0.0), (10e-9, 0.0), (10.05e-9, 0.6), (13.9e-9, 0.6), (14e-9, 0.6 + second),
+                  (14.2e-9, 0.6), (20e-9, 0.6)], step)
+    _, difference = pwl([(0, 0.6), (10e-9, 0.6), (10.05e-9, -0.6), (20e-9, -0.6)], step)
+    return time, {"inp": inp, "inn": inn}, difference
+
+
+WINDOWS_TWO = [(1e-9, 9e-9, 0.6), (11e-9, 19e-9, -0.6)]
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_kickback_levels_peak_each_level_and_pin(first, second):
+    time, pins, difference = kickback_level_traces(first, second)
+    results = measure.kickback_levels(time, pins, difference, WINDOWS_TWO)
+    assert [level for level, _, _ in results] == [0.6, -0.6]
+    assert results[0][1] == pytest.approx(first, rel=1e-6) and results[0][2] == "inp"
+    assert results[1][1] == pytest.approx(second, rel=1e-6) and results[1][2] == "inn"
+    worst = max(results, key=lambda result: result[1])
+    assert worst[0] == (0.6 if first > second else -0.6)
+
+
+@pytest.mark.parametrize("windows", [
+    [(1e-9, 9e-9, -0.6), (11e-9, 19e-9, 0.6)],
+    [(1e-9, 12e-9, 0.6)],
+    [(1e-9, 9e-9, 0.3)],
+    [(11e-9, 21e-9, -0.6)],
+    [],
+])
+def test_kickback_levels_reject_a_schedule_that_does_not_match(windows):
+    time, pins, difference = kickback_level_traces(2e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.kickback_levels(time, pins, difference, windows)
+
+
+def test_kickback_levels_need_pins():
+    time, _, difference = kickback_level_traces(2e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.kickback_levels(time, {}, difference, WINDOWS_TWO)
+
+
 # bisection
 
 @pytest.mark.parametrize("offset", [0.37e-3, -0.83e-3])

@@ -543,6 +543,37 @@ def kickback_peak(t, v, t_start, t_stop, reference=None):
     return float(np.max(np.abs(inside - level)))
 
 
+def kickback_levels(t, pins, difference, windows, tolerance=1e-6):
+    """Single-ended kickback peak of each held input level, in volts.
+
+    `pins` maps each pin's name to its trace, `difference` is the sources'
+    differential level, and `windows` lists (t_start, t_stop, level). The
+    sources must sit at the window's level over the whole window, within
+    `tolerance`, so a deck whose schedule has drifted from its script fails
+    instead of judging the wrong cycles. Returns (level, peak, pin) for each
+    window, in window order, with the larger pin's peak.
+    """
+    if not pins:
+        raise MeasureError("no pin traces given")
+    if not windows:
+        raise MeasureError("no windows given")
+    time, source = _trace(t, difference)
+    limit = _number("tolerance", tolerance)
+    results = []
+    for t_start, t_stop, level in windows:
+        wanted = _number("level", level)
+        start = _number("t_start", t_start)
+        stop = _number("t_stop", t_stop)
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:g}..{stop:g} not inside the trace")
+        held = source[(time >= start) & (time <= stop)]
+        if held.size < 2 or np.max(np.abs(held - wanted)) > limit:
+            raise MeasureError(f"sources not held at {wanted:g} V over {start:g}..{stop:g}")
+        peak, pin = max((kickback_peak(t, trace, start, stop), name) for name, trace in pins.items())
+        results.append((wanted, peak, pin))
+    return results
+
+
 # trip search and noise
 
 def bisect(decide, low, high, steps):
