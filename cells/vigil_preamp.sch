@@ -46,10 +46,10 @@ T {PMOS diode, 8.1 uA, same finger as M11} -960 -515 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -300 0 0 {name=M9 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of M7, 8.1 uA into M10} -960 -355 0 0 0.15 0.15 {}
 T {cascode bias} 960 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1000 -460 0 0 {name=R3 w=1e-6 l=20e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {rppd 1/20 with 8.1 uA puts VCAS about 53 mV under VDDA, so M1 keeps 39 mV over its Vdsat at slow and MC1 44 mV at fast} 1020 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of M7, 8.1 uA} 1020 -355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -460 0 0 {name=M17 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of M10, 8.1 uA into the two diodes} 1020 -515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -300 0 0 {name=M15 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 6/0.25, MC1 at a tenth of its current, source near MC1's: VCAS tracks the cascode's Vgs over PVT} 1020 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MOS decoupling, 400 um2, holds VCAS within 0.4 mV when the latch fires; a quarter of it doubles the kickback through the cascodes} 1140 -455 0 0 0.15 0.15 {}
 N -980 -490 -980 -540 {}
@@ -133,7 +133,7 @@ N 1000 -400 1000 -330 {}
 N 1000 -400 1040 -400 {}
 N 1040 -400 1080 -400 {}
 C {lab_pin.sym} 1040 -400 0 1 {name=l19 lab=VCAS}
-C {lab_pin.sym} 960 -300 0 0 {name=l20 lab=IB_PRE}
+C {lab_pin.sym} 960 -300 0 0 {name=l20 lab=VCAS}
 C {lab_pin.sym} 1120 -430 0 1 {name=l21 lab=VSSA}
 C {lab_pin.sym} 1120 -370 0 1 {name=l22 lab=VSSA}
 C {lab_pin.sym} 1120 -400 0 1 {name=l23 lab=VSSA}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 0 150 0 1 {name=l25 lab=VSSA}
 C {lab_pin.sym} -280 -30 0 1 {name=l26 lab=VSSA}
 C {lab_pin.sym} -280 150 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} -980 -270 0 1 {name=l28 lab=VSSA}
-C {lab_pin.sym} 1000 -270 0 1 {name=l29 lab=VSSA}
+C {lab_pin.sym} 1000 -270 0 1 {name=l29 lab=VR}
 C {lab_pin.sym} -180 -200 0 1 {name=l30 lab=VSSA}
 C {lab_pin.sym} 180 -200 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} -580 -200 0 1 {name=l32 lab=VSSA}
@@ -184,3 +184,11 @@ C {lab_pin.sym} -1420 120 0 0 {name=l54 lab=IB_AUX}
 C {lab_pin.sym} -1380 90 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} -1380 120 0 1 {name=l56 lab=VSSA}
 C {lab_pin.sym} -1380 150 0 1 {name=l57 lab=VSSA}
+C {lab_pin.sym} 960 -460 0 0 {name=l130 lab=BIAS_BLEED}
+C {lab_pin.sym} 1000 -460 0 1 {name=l131 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -180 0 0 {name=M16 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 1/3 at 8.1 uA: Vgs near 0.53 to 0.61 V over PVT, which sets the cascode sources, so M1 keeps its Vdsat at slow and MC1 stays saturated at full scale at tt and fast} 1020 -235 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 -210 0 1 {name=l132 lab=VR}
+C {lab_pin.sym} 960 -180 0 0 {name=l133 lab=VR}
+C {lab_pin.sym} 1000 -180 0 1 {name=l134 lab=VSSA}
+C {lab_pin.sym} 1000 -150 0 1 {name=l135 lab=VSSA}

@@ -510,6 +510,12 @@ the extracted core, and every run is named with its bench and corner.
        the same checkout: the report Calibration yield names commit
        a6eb826 without uncommitted changes, and its margin is positive at
        every case (least 8.35 mV at fast).
+   * - R22
+     - A full-scale input kicked the pins 2.2 mV at tt.
+     - serious
+     - VCAS follows the cascode's Vgs; M42 slows the equalizer's closing.
+     - Kickback bench over seven input levels; the note on kickback with a
+       full-scale input.
 
 Rules that the sign-off checks
 ------------------------------

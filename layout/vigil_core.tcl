@@ -29,13 +29,14 @@ set devices {
     M10  p 7.5  1    1  {BLEED BLEED VDDA}
     M11  p 37.5 1    5  {PREN BLEED VDDA}
     M12  p 37.5 1    5  {PREP BLEED VDDA}
-    M15  n 2.5  1    1  {VCAS IB_PRE VSSA}
+    M15  n 6    0.25 1  {VCAS VCAS VR}
+    M16  n 1    3    1  {VR VR VSSA}
+    M17  p 7.5  1    1  {VCAS BLEED VDDA}
     MD1  n 80   5    8  {VSSA VCAS VSSA}
     MD2  n 40   5    4  {VSSA IB_PRE VSSA}
     MD3  n 40   5    4  {VSSA IB_AUX VSSA}
     R1   r 1    10.6 1  {VDDA PREN}
     R2   r 1    10.6 1  {VDDA PREP}
-    R3   r 1    20   1  {VDDA VCAS}
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
     LM3  p 6    0.13 2  {CLKB CLKN VDDA}
@@ -67,10 +68,11 @@ set devices {
     LM29 p 2    0.13 1  {EQR SN EQX}
     LM30 p 2    0.13 1  {EQY SN VDDA}
     LM31 p 2    0.13 1  {EQR SP EQY}
-    LM38 n 0.5  0.3  1  {EQN SP VSSA}
-    LM39 n 0.5  0.3  1  {EQN SN VSSA}
+    LM38 n 0.5  0.3  1  {EQN SP EQS}
+    LM39 n 0.5  0.3  1  {EQN SN EQS}
     LM40 p 8    0.13 1  {PREN EQN PREP}
     LM41 p 0.5  0.3  1  {EQN VSSA EQR}
+    LM42 n 0.5  1.3  1  {EQS VDDA VSSA}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
@@ -82,19 +84,19 @@ set devices {
 # empty slot), letters. In a latch row the units before | are the left half
 # and those after it sit on the axis; the right half is the left one mirrored.
 set rows {
-    load   down {t E L Q R t}                 {E LM40 L M11 Q M10 R M12}
-    res    down {A C B}                       {A R1 B R2 C R3}
+    load   down {t S E L Q R t}               {S M17 E LM40 L M11 Q M10 R M12}
+    res    down {A B}                         {A R1 B R2}
     aux    down {t d E A B B A F d t}         {d DMA E M13 A M3 B M4 F M14}
     casc   up   {t d A B B A A B B A d t}     {d DMC A MC1 B MC2}
     main   down {t d A B B A A B B A d t}     {d DMA A M1 B M2}
     tailp  down {t T M K T t}                 {T M5 M M7 K M9}
     taila  down {t U N U t}                   {U M6 N M8}
-    vcas   down {t P t D t M t D t Q t}       {P MD2 D MD1 M M15 Q MD3}
+    vcas   down {t P t D t M B t D t Q t}     {P MD2 D MD1 M M15 B M16 Q MD3}
     input  up   {t d B | -}                   {d DLI B LM7}
     cross  down {t d B | K}                   {d DLX B LM9 K LM5}
     precharge up {t d F C B | K}              {d DLP F LM15 C LM13 B LM11 K LM41}
-    logicp down {t F E I J G A | B}           {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
-    logicn up   {t - E I J G A | B}           {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
+    logicp down {t F E I J G A | B -}         {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
+    logicn up   {t - E I J G A | B K}         {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4 K LM42}
 }
 
 # nets of the latch's two halves
@@ -112,20 +114,20 @@ set mirror_nets {PREP PREN DIP DIN XP XN SP SN OUTP OUTN NORP NORN EQX EQY}
 # trip point 1.8 mV off.
 set latch_channel 8
 set channels {
-    {VSSA PREN VSSA PREP VSSA BLEED VDDA}
+    {VSSA PREN VSSA PREP VSSA BLEED VDDA VCAS}
     {EQN BLEED VDDA}
-    {VCAS VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA DACP DACN}
+    {VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA DACP DACN}
     {PREN VSSA DACP DACN VSSA PREP VSSA VCAS VSSA}
     {VSSA PREN VSSA PREP VSSA N1 N2 VSSA N2 N1 TAILP VSSA}
     {SHP SHN VSSA TAILP IB_PRE BLEED}
     {IB_PRE VSSA TAILA IB_AUX}
-    {IB_AUX VSSA VCAS}
-    {VCAS IB_PRE VSSA PREN VSSA IB_AUX}
+    {IB_AUX VSSA VCAS VR}
+    {VCAS VR IB_PRE VSSA PREN VSSA IB_AUX}
     {VSSA DIN TAILL VSSA XN VSSA}
     {VSSA CLKB VSSA XP* VSSA XN* VSSA CLKB VDDA}
     {VDDA XN DIN EQN EQR CLKB CLKN VDDA EQX* VDDA EQY* VDDA SN NORN OUTP VDDA}
-    {CLKN CLK XN SN VSSA OUTN* VSSA OUTP* VSSA}
-    {CLKB CLKN SN OUTP EQN VSSA}
+    {CLKN CLK XN SN VSSA OUTN* VSSA OUTP* VSSA VDDA}
+    {CLKB CLKN SN OUTP EQN VSSA EQS}
 }
 
 # supply spines at both edges, inner to outer; supply tracks run the full width

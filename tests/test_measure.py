@@ -614,13 +614,13 @@ def test_decision_overdrive_off_fails(overdrive, trip):
         figures_of(wave, trip=trip)
 
 
-@pytest.mark.parametrize("change", ["no outn", "outn still", "outn late", "outputs agree"])
+@pytest.mark.parametrize("change", ["no outn", "outn late", "outputs agree", "both still alike"])
 def test_decision_broken_outputs_fail(change):
     wave = decision_run(TIMED, LATER)
     if change == "no outn":
         del wave["outn"]
-    elif change == "outn still":
-        wave["outn"] = np.zeros_like(wave["outn"])
+    elif change == "both still alike":
+        wave["outp"] = wave["outn"] = np.zeros_like(wave["outn"])
     elif change == "outn late":
         # a crossing 2.6 ns after the edge falls outside the half period
         wave["outn"] = decision_run(TIMED, [2.6e-9] * 8)["outn"]
@@ -628,6 +628,30 @@ def test_decision_broken_outputs_fail(change):
         wave["outn"] = wave["outp"].copy()
     with pytest.raises(MeasureError):
         figures_of(wave)
+
+
+@pytest.mark.parametrize("stuck", ["outn", "outp"])
+def test_decision_with_one_output_still_counts_every_edge_late(stuck):
+    wave = decision_run(TIMED, LATER)
+    wave[stuck] = np.zeros_like(wave[stuck])
+    figures = figures_of(wave)
+    assert figures["late_decisions"] == 8
+    assert figures["decision_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures[f"decision_{stuck}_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["decision_wrong"] == 4
+
+
+@pytest.mark.parametrize("high", ["outp", "outn"])
+def test_decision_stuck_on_one_side_fails_the_time_and_half_the_signs(high):
+    # a latch that never leaves one decision: OUTP and OUTN still and opposite
+    wave = decision_run(TIMED, LATER)
+    low = "outn" if high == "outp" else "outp"
+    wave[high] = np.full_like(wave[high], VDD)
+    wave[low] = np.zeros_like(wave[low])
+    figures = figures_of(wave)
+    assert figures["late_decisions"] == 8
+    assert figures["decision_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["decision_wrong"] == 4
 
 
 @pytest.mark.parametrize("late_edge", [0, 5])

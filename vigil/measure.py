@@ -401,8 +401,11 @@ def trim_figures(codes, nulls):
 
 # dynamics
 
-def _edges_and_crossings(t, clk, out, vdd, edge, period):
-    """The chosen clock edges, the window (one period) and every crossing of out through vdd/2."""
+def _edges_and_crossings(t, clk, out, vdd, edge, period, still_ok=False):
+    """The chosen clock edges, the window (one period) and every crossing of out through vdd/2.
+
+    An output that never crosses fails unless `still_ok`, which returns no crossings.
+    """
     time, clock, output = _trace(t, clk, out)
     half = _positive("vdd", vdd) / 2
     edges = _edge_kind(edge)(time, clock, half)
@@ -416,6 +419,8 @@ def _edges_and_crossings(t, clk, out, vdd, edge, period):
     above = output >= half
     index = np.flatnonzero(above[:-1] != above[1:])
     if index.size == 0:
+        if still_ok:
+            return edges, window, np.array([])
         raise MeasureError("output never crosses vdd/2")
     fraction = (half - output[index]) / (output[index + 1] - output[index])
     crossings = time[index] + fraction * (time[index + 1] - time[index])
@@ -444,9 +449,10 @@ def bounded_edge_delay(t, clk, out, vdd, edge="rise", period=None):
 
     Returns the delays and the number of such late edges. The window is then
     a lower bound on that edge's delay, so a figure held to less than the
-    window still fails. An output that never crosses fails as in edge_delay.
+    window still fails. An output that never crosses has every edge late: a
+    latch stuck on one side has not decided, which the figure must show.
     """
-    edges, window, crossings = _edges_and_crossings(t, clk, out, vdd, edge, period)
+    edges, window, crossings = _edges_and_crossings(t, clk, out, vdd, edge, period, still_ok=True)
 
     delays, late = [], 0
     for start in edges:

@@ -113,15 +113,17 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 ## Layout
 
-The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN, M41 and M42 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
 
 ![vigil_core layout](doc/vigil_core_layout.png)
 
 ## Preamp reset
 
-An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
+An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides, through an always-on NMOS in series with its pull-downs (M42, W/L 0.5/1.3), in about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the outputs and the step does not reach the pins. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
 
 The preamp's loads are rppd 1/10.6 with the bleed sources in five fingers, so each output settles with about 0.5 ns, and the latch decides on almost all of the settled gain. A pause of the clock or a full-scale input in the cycle before therefore moves the trip point little (the overload and pause benches), where the longer loads of the earlier design kept 0.3 to 1.1 mV of that history. The neutralizers have their drain and source on DACP and DACN, so the preamp outputs carry none of their junction. MOS capacitors on IB_PRE and IB_AUX hold the tail bias lines against the kick of EQN. The note on the memory of the front end gives the attempts.
+
+VCAS follows the cascode's Vgs. A copy of the bleed bias (M17, 8.1 uA) feeds a replica of MC1 at a tenth of its current (M15) over an NMOS diode of W/L 1/3 (M16), whose Vgs of about 0.55 V at every corner sets the cascode sources. At slow VCAS stays 57 mV under VDDA, where M1 needs it, and at tt and fast it sits 0.2 to 0.4 V lower, so the cascodes stay saturated with a full-scale input and keep the equalizer's step and the latch's clock edges away from the tail and the input pins. The note on kickback with a full-scale input gives the attempts.
 
 ## Calibration
 

@@ -54,4 +54,4 @@ Two things had changed. The NMOS pull-downs of EQN (M38, M39, 1u/0.13) drop M40'
 | pull-downs 0.5/0.3 | 0.265 mV | |
 | pull-downs 0.5/0.4 | 0.239 mV | |
 
-The edge matters more than the charge. A narrower M40 takes less charge out of the outputs but gives the same peak at the pins, while a slower fall of EQN spreads the same charge over a time that the 2 kohm source and the pin capacitance can follow. The pull-downs are now W/L 0.5/0.3 (a 0.3u device leaves its Metal1 pads below the kit's minimum area). The recovery deck of the note on equalizer timing, on the same edited netlist, gave the same gains at the decision and every recovery cycle right at tt, slow and fast, because EQN still falls long before the falling clock edge.
+The edge matters more than the charge. A narrower M40 takes less charge out of the outputs but gives the same peak at the pins, while a slower fall of EQN spreads the same charge over a time that the 2 kohm source and the pin capacitance can follow. The pull-downs became W/L 0.5/0.3 (a 0.3u device leaves its Metal1 pads below the kit's minimum area). A full-scale input later needed a slower fall still, which now comes from M42 in series with them (the note on kickback with a full-scale input). The recovery deck of the note on equalizer timing, on the same edited netlist, gave the same gains at the decision and every recovery cycle right at tt, slow and fast, because EQN still falls long before the falling clock edge.

@@ -8,6 +8,8 @@ At slow (1.08 V, -40 C) the supply is short. The tail node is at 0.376 V and the
 
 VCAS is therefore VDDA less 10 uA (a copy of IB_PRE in M15) times a 1/20 rppd, about 65 mV at every corner, and a 400 um2 NMOS decouples it. Widening or shortening the cascode moves margin between the two corners but does not add to it. The sum of M1's margin at slow and MC1's at fast stayed between 38 and 49 mV over the five sizes we tried, and 60/0.25 with the longer rppd gave the best kickback at fast.
 
+That bias left the cascode in triode at full scale at tt and fast, and the step of the equalizer reached the pins. VCAS now follows the cascode's Vgs, with a replica of MC1 over an NMOS diode, which keeps slow where it was and moves the other corners' spare margin to the cascode (the note on kickback with a full-scale input).
+
 ## Operating point
 
 The noise bench prints Vds less Vdsat of every preamp device. With the DAC return lowered:

@@ -1,0 +1,61 @@
+# Kickback with a full-scale input
+
+## What failed
+
+The kickback bench held its sources 0.6 mV apart, so it only ever saw a small input. With the sources moved to 0.6 V and 0.0 V, the same deck on the extracted core of commit f818403 gave 2.12 mV at INP at tt and 1.92 mV at fast, against the specification's 0.6 mV. The kick sat on the pin of the higher input, 0.5 to 1.2 ns after the rising edge, and was the same in every cycle. The bench now steps through 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V and prints the worst of them. On f818403 it gives 2.234 mV at tt after +0.6 V (commit 3a1e900, `signoff sim signoff/vigil.toml kickback --corner tt --samples 0`).
+
+## Cause
+
+The latch decides, EQN falls, and the equalizer M40 closes on preamp outputs that a full-scale input holds about 0.4 V apart. The output on the conducting side (PREN for a positive input) rises by about 0.2 V within 0.1 ns. At full scale that side has no headroom left. The tail follows the high follower output up to 0.58 V, VCAS sat 55 mV under VDDA, so the cascode MC1 had 57 mV across it at tt and 43 mV at fast, and M1 had 80 mV. With both in triode the output step reaches the cascode source and the tail, and M1's whole gate capacitance carries it to SHP (8 mV at tt). The follower's gate capacitance passes about a quarter of that to the pin. With a small input both cascodes are saturated and the outputs barely differ when M40 closes, so the kick stays small.
+
+The opening of the equalizer moves the outputs just as far but only as fast as the preamp's own time constant (about 0.5 ns), and it left about 0.2 mV at the pin. The latch's clock edges also reach the pin through the same triode stack: with M40's gate tied to VDDA in a copy of the core the pin still saw 0.49 mV at tt, 0.54 mV at fast and 0.75 mV at ff 1.08 V 85 C.
+
+## Attempts
+
+Every figure below is the single-ended peak at the pins in mV, after +0.6 V and then +0.3 V, from the kickback deck run by hand with still sources at one level (cycles 15 to 41 ns), on copies of the extracted core of f818403 edited as named, without mismatch. ff_low is ff 1.08 V 85 C. Attempts marked diagnostic used an ideal source and were never candidates.
+
+| Attempt | tt | fast | ff_low | slow |
+|---|---|---|---|---|
+| as drawn (pull-downs of EQN 0.5/0.3) | 2.13, 0.91 | 1.92, 1.56 | 3.54, 1.91 | 0.37, 0.75 |
+| diagnostic: M40's gate on VDDA | 0.49, 0.26 | 0.54, 0.49 | 0.75, 0.47 | 0.14, 0.15 |
+| 1. pull-downs 0.5/1 | 1.31, 0.47 | 1.06, 0.83 | 2.02, 0.93 | 0.26, 0.46 |
+| 1. pull-downs 0.5/2 | 0.72, 0.24 | 0.52, 0.44 | 0.94, 0.42 | 0.19, 0.25 |
+| 1. pull-downs 0.5/3 | 0.44, 0.20 | 0.49, 0.45 | 1.52, 0.63 | 0.25, 0.49 |
+| 2. M40 at 4u / 2u | 1.86 / 1.55 after +0.6 V | 1.73 / 1.45 | 3.08 / 2.47 | |
+| diagnostic: VCAS forced to VDDA less 0.12 / 0.18 / 0.25 V | 1.47 / 1.30 / 1.25 | 1.23 / 0.97 / 1.11 | 2.19 / 1.47 / 1.19 | |
+| diagnostic: VCAS at VDDA less 0.15 V, pull-downs 0.5/2 | 0.40, 0.18 | 0.28, 0.22 | 0.42, 0.29 | 0.19, 0.25 |
+| 3. VCAS from a copy of M10 into a replica of MC1 (6/0.25) over rppd 1/260, pull-downs 0.5/2 | 0.40, 0.29 | 0.45, 0.28 | 0.41, 0.33 | 0.19, 0.25 |
+| 4. the same with an NMOS diode 1/3 in place of the rppd, pull-downs 0.5/0.3 | 1.31, 0.88 | 1.41, 0.79 | 1.46, 1.16 | 0.37, 0.75 |
+| 4. pull-downs 0.5/1.5 | 0.54, 0.32 | 0.60, 0.28 | 0.46, 0.32 | 0.20, 0.32 |
+| 4. pull-downs 0.5/2 | 0.40, 0.24 | 0.44, 0.24 | 0.42, 0.30 | 0.19, 0.24 |
+
+A slower fall of EQN spreads the same step over a time that the 2 kohm source and the pin capacitance can follow, but on its own it either leaves tt and ff_low over the limit or, at 0.5/3, leaves EQN above half the supply at the falling edge after a small-input decision at slow, so the equalizer never closes there. A narrower M40 hardly helps, since the step is set by the outputs and not by M40's conductance once it is on. Lowering VCAS puts the cascode back in saturation at full scale, and with both changes every case was met, but VCAS cannot move at slow, where M1 keeps only 39 mV over its Vdsat.
+
+What VCAS needs is to follow the cascode's Vgs, which is high at slow and low at fast, and to sit a fixed step above the tail. Attempt 3 does it with a replica of MC1 at a tenth of its current over a resistor, but the resistor is 260 um of rppd, which the core's resistor row cannot hold without a serpentine, and Magic extracts the kit's serpentine rppd wrongly. In attempt 4 an NMOS diode of W/L 1/3 takes its place: its Vgs at 8.1 uA is about 0.55 V at every corner, so the cascode sources sit at 0.61, 0.53 and 0.63 V at tt, slow and fast, without mismatch:
+
+| Figure, small input / +0.6 V | tt | slow | fast | ff_low |
+|---|---|---|---|---|
+| VCAS, before / now | 1.145 / 1.008 V | 1.023 / 1.023 V | 1.263 / 0.933 V | 1.030 / 0.896 V |
+| M1's Vds at a small input, before / now | 0.325 / 0.215 V | 0.149 / 0.148 V | 0.506 / 0.242 V | 0.303 / 0.199 V |
+| MC1's Vds at +0.6 V, before / now | 0.057 / 0.169 V | 0.110 / 0.110 V | 0.043 / 0.295 V | 0.036 / 0.115 V |
+
+Slow keeps its bias, and the corners that had room give it to the cascode.
+
+We then drew attempt 4 with pull-downs of 0.5/2. The bench gave 0.411, 0.248 and 0.438 mV at tt, slow and fast, and the crossings 0.417 mV at ff_low, 0.228 mV at ss 1.08 V -40 C with bcs passives and 0.502 mV at ff 1.32 V 85 C with wcs passives, but 0.814 mV at ss 1.08 V 85 C (ss_hot, after +0.3 V; `signoff sim signoff/vigil_crossings.toml kickback --corner ff_low,ss_hot,ss_bcs,ff_wcs --samples 0`). At ss_hot one 0.5/2 pull-down took EQN to half the supply only 2.2 ns after the rising edge, so M40 closed during the precharge, while the cascode there still had only 68 mV at +0.6 V. On copies of that extracted core, worst of +0.6 and +0.3 V:
+
+| Pull-down of EQN | tt | fast | ss_hot | ff_low |
+|---|---|---|---|---|
+| 0.5/1 | 0.81 | 0.87 | 0.67 | 0.77 |
+| 0.5/1.5 | 0.54 | 0.60 | 0.42 | 0.46 |
+| 0.5/1.75 | 0.46 | 0.48 | 0.47 | 0.39 |
+| 0.5/2 | 0.40 | 0.44 | 0.74 | 0.42 |
+| 5. 0.5/0.3 in series with a mirror of IB_PRE, 5u / 7.5u | 0.64 / 0.45 | 0.59 / 0.47 | 0.55 / 0.69 | 0.56 / 0.55 |
+| 6. 0.5/0.3 in series with an NMOS of L 1.2 / 1.3 / 1.45 um, gate on VDDA | 0.48 / 0.45 / 0.42 | 0.53 / 0.49 / 0.45 | 0.47 / 0.52 / 0.57 | 0.39 / 0.41 / 0.43 |
+
+A mirror of 2.5u never took EQN to half the supply. The current-limited fall is the same ramp at every corner, but it is linear and spends as long near M40's threshold as the plain device does. Long pull-downs load SP and SN, the inputs of the SR stage: with 0.5/1.75 drawn, the core bench gave 1.571 ns at slow against 1.521 ns before, and the planted fault on the XP spine then left the latch undecided at slow, so its bench stopped instead of failing the row. A device in series below short pull-downs gives the same fall and leaves SP and SN their load: on a copy of that core, 0.5/0.3 over an NMOS of 0.5/1.45 gave 1.520 ns at slow.
+
+## Fix
+
+VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, and their sources now meet at EQS, which M42 (NMOS 0.5/1.3, gate on VDDA) ties to VSSA. M42 sits on the latch's axis. The core shrank from 16487 to 16094 um², because the resistor row lost R3's 20 um body.
+
+The drawn core with these sizes gave 0.443, 0.263 and 0.497 mV at tt, slow and fast (`signoff sim signoff/vigil.toml kickback --corner tt,slow,fast --samples 0`), and 0.394, 0.515, 0.219 and 0.573 mV at ff_low, ss_hot, ss 1.08 V -40 C bcs and ff 1.32 V 85 C wcs (the crossings' kickback as above), every one the worst of the seven levels. A longer M42 would take tt and fast further from the limit but bring ss_hot closer to it.
