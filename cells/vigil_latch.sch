@@ -252,8 +252,8 @@ C {iopin.sym} 1900 -80 0 0 {name=q7 lab=VSSA}
 C {iopin.sym} 1900 -60 0 0 {name=q8 lab=XP}
 C {iopin.sym} 1900 -40 0 0 {name=q9 lab=XN}
 C {iopin.sym} 1900 -20 0 0 {name=q10 lab=CLKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=M42 l=1.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 0.5/1.3, always on: EQN falls over about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs and the step stays off the pins (2.2 mV at tt without it); in series, so SP and SN keep their load} -160 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=M42 l=2.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 1/2.9, always on, drawn as a 0.5/2.9 half in each half of the latch: EQN falls over about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs and the step stays off the pins (2.2 mV at tt without it); in series, so SP and SN keep their load} -160 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} -180 970 0 1 {name=l124 lab=EQS}
 C {lab_pin.sym} -220 1000 0 0 {name=l125 lab=VDDA}
 C {lab_pin.sym} -180 1000 0 1 {name=l126 lab=VSSA}

@@ -72,7 +72,7 @@ set devices {
     LM39 n 0.5  0.3  1  {EQN SN EQS}
     LM40 p 8    0.13 1  {PREN EQN PREP}
     LM41 p 0.5  0.3  1  {EQN VSSA EQR}
-    LM42 n 0.5  1.3  1  {EQS VDDA VSSA}
+    LM42 n 1    2.9  1  {EQS VDDA VSSA}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
@@ -95,8 +95,8 @@ set rows {
     input  up   {t d B | -}                   {d DLI B LM7}
     cross  down {t d B | K}                   {d DLX B LM9 K LM5}
     precharge up {t d F C B | K}              {d DLP F LM15 C LM13 B LM11 K LM41}
-    logicp down {t F E I J G A | B -}         {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
-    logicn up   {t - E I J G A | B K}         {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4 K LM42}
+    logicp down {t F E I J G A | B}           {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
+    logicn up   {t K E I J G A | B}           {K LM42 E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
 }
 
 # nets of the latch's two halves

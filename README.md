@@ -113,7 +113,7 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 ## Layout
 
-The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN, M41 and M42 on the axis. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis (M42 is drawn as two halves, one in each). Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
 
 ![vigil_core layout](doc/vigil_core_layout.png)
 
@@ -145,7 +145,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
 | `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-60 mV, 12 halvings), then +/-0.6 mV about it alternating each cycle, code 0; every timed edge is the later of OUTP and OUTN, and the run fails unless the applied overdrive is within 5 % of 0.6 mV | decision_ns, decision_outp_ns, decision_outn_ns, overdrive_low_mv, overdrive_high_mv, decision_wrong, trip_point_mv | 1.6 min (on commit fb82fe4, with eight other jobs on the machine) |
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
-| `kickback` | `benches/kickback.sp` | clock running, sources still behind 2 kohm | kickback_mv (single-ended), kickback_differential_mv, preamp_common_mode_mv, follower_common_mode_mv | 0.4 min |
+| `kickback` | `benches/kickback.sp`, read by `benches/kickback.py` | clock running, sources behind 2 kohm held still for three cycles at each of 0, +1.17 mV, -1.17 mV, +0.3 V, -0.3 V, +0.6 V and -0.6 V (pins between 0 and 0.6 V), the last two cycles of each read | kickback_mv (worst single-ended peak over the levels) with its level kickback_level_mv, kickback_0_mv to kickback_m600_mv for each level, and at +/-1.17 mV kickback_differential_mv, preamp_common_mode_mv and follower_common_mode_mv | 1.2 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
 | `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | 2.1 min (in the clean-clone run above, eight jobs on eight cores) |
 | `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (same run) |
