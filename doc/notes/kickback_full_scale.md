@@ -58,6 +58,6 @@ A mirror of 2.5u never took EQN to half the supply. The current-limited fall is 
 
 VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, and their sources now meet at EQS, which M42 (NMOS 1/2.9, gate on VDDA) ties to VSSA. M42 is drawn as two devices of 0.5/2.6 in parallel, one in each half of the latch. The core shrank from 16487 to 16094 um², because the resistor row lost R3's 20 um body.
 
-M42 was first drawn on the latch's axis beside the clock buffer. The axis of that row then held two units, so the clock buffer moved 1 um off the axis, and its CLKB stubs came 59 aF nearer XN than XP (2.331 against 2.271 fF, from the extracted netlist). The offset bench without mismatch then gave -0.513, -0.220 and -1.040 mV at tt, slow and fast, against 0.015, 0.044 and -0.015 mV before, and the core's decision time at slow was 1.567 ns (the clean-clone run of commit 46e5a63, which passed every binding row but missed the stretch row on the systematic offset). Two halves of 0.25/1.3, one in each half of the latch, gave back the mirror image (XP and XN both 15.223 fF), the offset bench's 0.015, 0.044 and -0.015 mV and 1.525 ns at slow, but a 0.25 um device leaves its Metal1 pads under the kit's minimum area and spacing (M1.d and M1.b in signoff's DRC). Halves of 0.5/2.6 passed DRC but fell faster than the 0.5/1.3 device (0.471, 0.267 and 0.529 mV at tt, slow and fast, 0.597 mV at ff 1.32 V 85 C wcs), so the halves are now 0.5/2.9.
+M42 was first drawn on the latch's axis beside the clock buffer. The axis of that row then held two units, so the clock buffer moved about 1 um off the axis, and its CLKB stubs came 59 aF nearer XN than XP (2.331 against 2.271 fF, from the extracted netlist). The offset bench without mismatch then gave -0.513, -0.220 and -1.040 mV at tt, slow and fast, against 0.015, 0.044 and -0.015 mV before, and the core's decision time at slow was 1.567 ns (the clean-clone run of commit 46e5a63, which passed every binding row but missed the stretch row on the systematic offset). Two halves of 0.25/1.3, one in each half of the latch, gave back the mirror image (XP and XN both 15.223 fF), the offset bench's 0.015, 0.044 and -0.015 mV and 1.525 ns at slow, but a 0.25 um device leaves its Metal1 pads under the kit's minimum area and spacing (M1.d and M1.b in signoff's DRC). Halves of 0.5/2.6 passed DRC but fell faster than the 0.5/1.3 device (0.471, 0.267 and 0.529 mV at tt, slow and fast, 0.597 mV at ff 1.32 V 85 C wcs), so the halves are now 0.5/2.9.
 
 The drawn core with these sizes gives 0.412, 0.243 and 0.463 mV at tt, slow and fast (`signoff sim signoff/vigil.toml kickback offset --corner tt,slow,fast --samples 0`), each the worst of the seven levels and at tt and fast after +/-0.6 V, and the offset bench 0.015, 0.044 and -0.015 mV. The crossings' kickback (as above) gives 0.403 mV at ff_low, 0.509 mV at ss_hot, 0.212 mV at ss 1.08 V -40 C bcs and 0.534 mV at ff 1.32 V 85 C wcs. A longer M42 would take tt, fast and ff 1.32 V 85 C further from the limit and bring ss_hot closer to it.
