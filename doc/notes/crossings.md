@@ -50,6 +50,23 @@ Command:
 
 Every case meets every row. The noise is now the tightest: 0.332 mV at ff low and 0.319 mV at ss hot, where the lower gain and wider bandwidth of the new loads cost the same as at fast (0.327 mV). The overload shift at ff cold fell from 0.585 mV (design review, finding R18) to 0.055 mV. The DAC settled within 12 ns in every case (at most 9.08 ns, at slow), and the preamp's tail current from the bias cell changed by less than 0.08 % over +/-150 mV of its output voltage in the three bias cases (ib_pre_change_pct; the bias cell did not change).
 
+### With the cascode bias that follows its Vgs
+
+`make crossings` on commit f110d0b (the kickback bench over seven input levels, VCAS from the replica diode stack, M42 in series with the pull-downs of EQN), on a checkout whose only change was a note:
+
+| Figure | ff low | ss hot | ss bcs | ff wcs | ff cold | Limit |
+|---|---|---|---|---|---|---|
+| kickback, single-ended, worst of 0 to +/-0.6 V | 0.403 mV (+0.6 V) | 0.509 mV (+0.6 V) | 0.212 mV (+0.6 V) | 0.534 mV (-0.6 V) | | 0.6 mV |
+| kickback at +/-1.17 mV | 0.148 mV | 0.104 mV | 0.103 mV | 0.212 mV | | |
+| decision time, later of OUTP and OUTN | 0.768 ns | 1.361 ns | 1.571 ns | 0.513 ns | | 2.0 ns |
+| noise | 0.334 mV | 0.316 mV | 0.241 mV | 0.302 mV | | 0.35 mV |
+| gain at the decision, settled gain | 2.45, 2.51 | 2.84, 2.91 | 3.28, 3.33 | 3.05, 3.05 | | |
+| trim range, each sign | 33.3 mV | 37.0 mV | 29.2 mV | 42.3 mV | | 25 mV min |
+| largest trim step | 0.270 mV | 0.303 mV | 0.241 mV | 0.346 mV | | 0.4 mV |
+| overload shift (after +0.3, -0.3, +0.6, -0.6 V) | | | | | 0.044 mV (-0.014, +0.020, -0.033, +0.044) | 0.2 mV |
+
+Every case meets every row. The kickback at full scale is tightest with ff devices and wcs passives (0.534 mV) and with ss devices hot (0.509 mV), where EQN falls latest; before the change it was 3.5 mV at ff low and 1.6 mV at ss hot (the note on kickback with a full-scale input). The noise at ff low stays the thinnest margin, 0.334 mV. The DAC and bias cells did not change, and the DAC decks again settled within 12 ns in every case (at most 9.08 ns, at slow).
+
 ## DAC
 
 `ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps. The first counted decision is made 15 ns after a code change, and the DAC must settle within 12 ns of it.
