@@ -24,6 +24,9 @@ COLUMNS = ["clk", "clk_cal", "dec", "rst_n", "done", "cal", "srcp", "srcn", "ivd
 
 # ngspice falls back to a transient operating point without an error
 FALLBACK = re.compile(r"transient op|source stepping failed", re.I)
+# the committed deck's analysis line; its 5 ns maximum step bounds only the still period
+TRAN = "tran 100p $&stop 0 5n"
+RETRY_STEP = "1n"
 
 
 def full_power_up(seed):
@@ -37,10 +40,30 @@ def full_power_up(seed):
     return (int(seed) - 1) % 10000 == 0
 
 
-def deck(powerup):
-    """benches/chain.sp with this run's header, cells and start."""
-    return bench.deck_from(ROOT / "benches" / "chain.sp",
-                           [*bench.run_includes(), (".param powerup=1", f".param powerup={int(powerup)}")])
+def deck(powerup, max_step=None):
+    """benches/chain.sp with this run's header, cells and start, and another maximum step if given."""
+    replacements = [*bench.run_includes(), (".param powerup=1", f".param powerup={int(powerup)}")]
+    if max_step is not None:
+        replacements.append((TRAN, f"tran 100p $&stop 0 {max_step}"))
+    return bench.deck_from(ROOT / "benches" / "chain.sp", replacements)
+
+
+def simulate(folder, powerup):
+    """ngspice's output of the chain and the number of runs repeated.
+
+    A run that stops with a time step too small (ngspice's "cause
+    unrecorded" beside the controller's events) runs once more with a 1 ns
+    maximum step, and a second stop fails.
+    """
+    try:
+        output = bench.run(folder, "chain", deck(powerup), allow_errors=True)
+    except bench.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    else:
+        if "Timestep too small" not in output:
+            return output, 0
+    return bench.run(folder, "chain", deck(powerup, RETRY_STEP), allow_errors=True), 1
 
 
 def bias_figures(wave, powerup, clock_start):
@@ -157,7 +180,7 @@ def main():
     powerup = full_power_up(os.environ.get("SIGNOFF_SEED"))
     cycles = chain_stimulus.read()
     discard = discarded_votes()
-    output = bench.run(folder, "chain", deck(powerup), allow_errors=True)
+    output, retried = simulate(folder, powerup)
     reversals, output = bench.cosim_reversals(output)
     bench.check("chain", output)
     fallback = FALLBACK.search(output)
@@ -165,7 +188,8 @@ def main():
         raise bench.SimulationError(f"chain: the operating point failed ({fallback.group(0)})")
 
     wave = measure.read_table(folder / "chain.txt", COLUMNS)
-    results = figures(wave, vdd, vddd, powerup, cycles, discard) + [("cosim_time_reversals", reversals)]
+    results = figures(wave, vdd, vddd, powerup, cycles, discard)
+    results += [("cosim_time_reversals", reversals), ("retried_runs", retried)]
     for name, value in results:
         print(measure.format_figure(name, value))
 

@@ -209,7 +209,7 @@ C {lab_pin.sym} -540 570 0 1 {name=l119 lab=EQR}
 C {lab_pin.sym} -540 600 0 1 {name=l120 lab=VDDA}
 C {lab_pin.sym} -540 630 0 1 {name=l121 lab=EQN}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 810 0 0 {name=M38 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 0.5/0.3 each, the smallest that keeps its Metal1 pads; M42 above them sets the fall} -260 870 0 0 0.15 0.15 {}
+T {W/L 0.5/0.3 each, the smallest that keeps its Metal1 pads; M42 below them sets the fall} -260 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 810 0 0 {name=M39 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 630 -280 660 {}
 N -80 630 -80 660 {}
@@ -217,7 +217,7 @@ N -280 750 -80 750 {}
 N -80 750 0 750 {}
 N -280 750 -280 780 {}
 N -80 750 -80 780 {}
-C {lab_pin.sym} 0 750 0 1 {name=l101 lab=EQS}
+C {lab_pin.sym} 0 750 0 1 {name=l101 lab=EQN}
 C {lab_pin.sym} -280 570 0 1 {name=l102 lab=VDDA}
 C {lab_pin.sym} -280 600 0 1 {name=l103 lab=VDDA}
 C {lab_pin.sym} -280 690 0 1 {name=l104 lab=VDDA}
@@ -233,9 +233,9 @@ C {lab_pin.sym} -120 810 0 0 {name=l113 lab=SN}
 C {lab_pin.sym} -280 720 0 1 {name=l122 lab=EQR}
 C {lab_pin.sym} -80 720 0 1 {name=l123 lab=EQR}
 C {lab_pin.sym} -280 810 0 1 {name=l114 lab=VSSA}
-C {lab_pin.sym} -280 840 0 1 {name=l115 lab=VSSA}
+C {lab_pin.sym} -280 840 0 1 {name=l115 lab=EQS}
 C {lab_pin.sym} -80 810 0 1 {name=l116 lab=VSSA}
-C {lab_pin.sym} -80 840 0 1 {name=l117 lab=VSSA}
+C {lab_pin.sym} -80 840 0 1 {name=l117 lab=EQS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M40 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS 8u in one finger, so both outputs see the same diffusion; shorts the preamp outputs from the decision until shortly after the next precharge, so the preamp amplifies for most of the low phase from zero} 240 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 670 0 1 {name=l97 lab=INP}
@@ -252,9 +252,9 @@ C {iopin.sym} 1900 -80 0 0 {name=q7 lab=VSSA}
 C {iopin.sym} 1900 -60 0 0 {name=q8 lab=XP}
 C {iopin.sym} 1900 -40 0 0 {name=q9 lab=XN}
 C {iopin.sym} 1900 -20 0 0 {name=q10 lab=CLKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=M42 l=2.6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 1/2.6, always on, drawn as a 0.5/2.6 half in each half of the latch: EQN falls over about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs and the step stays off the pins (2.2 mV at tt without it); in series, so SP and SN keep their load, and between EQN and the pull-downs like M41, because below them two chain runs stopped on a time step} -160 1040 0 0 0.15 0.15 {}
-C {lab_pin.sym} -180 970 0 1 {name=l124 lab=EQN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=M42 l=2.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 1/2.9, always on, drawn as a 0.5/2.9 half in each half of the latch: EQN falls over about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs and the step stays off the pins (2.2 mV at tt without it); in series, so SP and SN keep their load, and below them, so EQN first shares its charge with EQS and drops quickly towards M40's threshold (between EQN and the pull-downs it slowed EQN's rise, and the first decision after a pause moved by up to 0.21 mV)} -160 1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} -180 970 0 1 {name=l124 lab=EQS}
 C {lab_pin.sym} -220 1000 0 0 {name=l125 lab=VDDA}
 C {lab_pin.sym} -180 1000 0 1 {name=l126 lab=VSSA}
-C {lab_pin.sym} -180 1030 0 1 {name=l127 lab=EQS}
+C {lab_pin.sym} -180 1030 0 1 {name=l127 lab=VSSA}

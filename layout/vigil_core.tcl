@@ -68,11 +68,11 @@ set devices {
     LM29 p 2    0.13 1  {EQR SN EQX}
     LM30 p 2    0.13 1  {EQY SN VDDA}
     LM31 p 2    0.13 1  {EQR SP EQY}
-    LM38 n 0.5  0.3  1  {EQS SP VSSA}
-    LM39 n 0.5  0.3  1  {EQS SN VSSA}
+    LM38 n 0.5  0.3  1  {EQN SP EQS}
+    LM39 n 0.5  0.3  1  {EQN SN EQS}
     LM40 p 8    0.13 1  {PREN EQN PREP}
     LM41 p 0.5  0.3  1  {EQN VSSA EQR}
-    LM42 n 1    2.6  1  {EQN VDDA EQS}
+    LM42 n 1    2.9  1  {EQS VDDA VSSA}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}

@@ -119,7 +119,7 @@ The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, f
 
 ## Preamp reset
 
-An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides, through an always-on NMOS in series with its pull-downs (M42, W/L 0.5/1.3), in about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the outputs and the step does not reach the pins. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
+An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides, through an always-on NMOS below its pull-downs (M42, W/L 1/2.9), in about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the outputs and the step does not reach the pins. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
 
 The preamp's loads are rppd 1/10.6 with the bleed sources in five fingers, so each output settles with about 0.5 ns, and the latch decides on almost all of the settled gain. A pause of the clock or a full-scale input in the cycle before therefore moves the trip point little (the overload and pause benches), where the longer loads of the earlier design kept 0.3 to 1.1 mV of that history. The neutralizers have their drain and source on DACP and DACN, so the preamp outputs carry none of their junction. MOS capacitors on IB_PRE and IB_AUX hold the tail bias lines against the kick of EQN. The note on the memory of the front end gives the attempts.
 
@@ -141,7 +141,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|
-| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, then each of +0.3, -0.3, +0.6 and -0.6 V (pins at 0.6 and 0.0 V) twice, followed once by 1.17 mV of the opposite sign and once of the same sign. The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us | wrong_decisions, recovery_wrong, full_scale_recovery_wrong (both orders), same_sign_recovery_wrong, residual_offset_mv, cal_cycles, dac_unsettled_lsb (DACN - DACP at each search step's first counted decision against its value at the step's last vote), dac_lsb_mv, dac_vote_spread_lsb, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
+| `chain` | `benches/chain.sp`, run by `benches/chain.py` | calibration by `vigil_cal` under d_cosim on the gated clock, up and down ramps through the trip point (0.1 mV a cycle, +/-0.8 mV), 16 cycles at +/-1.17 mV, then each of +0.3, -0.3, +0.6 and -0.6 V (pins at 0.6 and 0.0 V) twice, followed once by 1.17 mV of the opposite sign and once of the same sign. The first mismatch sample of a corner ramps the supplies with CLK still and reset held for 12 us; the others start from the operating point with reset held and the clock starts at 0.1 us. A run that stops with a time step too small runs once more with a 1 ns maximum step (`retried_runs`) | wrong_decisions, recovery_wrong, full_scale_recovery_wrong (both orders), same_sign_recovery_wrong, residual_offset_mv, cal_cycles, dac_unsettled_lsb (DACN - DACP at each search step's first counted decision against its value at the step's last vote), dac_lsb_mv, dac_vote_spread_lsb, power_mw (VDDA and VDDD of the macro), gated_edges_after_done, bias_settle_us or bias_drift_ppm, trim_code | 5.0 min with the power-up |
 | `trim` | `benches/trim.py` | DC null input at all 255 signed codes by a bench servo, one operating point a code by gmin stepping, a code that fails every stepping method retried alone from its neighbours' null, DAC in its search state | range_mv, step_max_mv, slope_mv (signed), nonmonotonic, retried_codes | 1.5 min |
 | `decision` | `benches/decision.sp`, run by `benches/decision.py` | trip point by bisection (+/-60 mV, 12 halvings), then +/-0.6 mV about it alternating each cycle, code 0; every timed edge is the later of OUTP and OUTN, and the run fails unless the applied overdrive is within 5 % of 0.6 mV | decision_ns, decision_outp_ns, decision_outn_ns, overdrive_low_mv, overdrive_high_mv, decision_wrong, trip_point_mv | 1.6 min (on commit fb82fe4, with eight other jobs on the machine) |
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
@@ -159,7 +159,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 
-The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), and the overload bench at ff 1.32 V -40 C, where the equalizer opens earliest, outside CI. On commit 92cedae every case met every row; the noise came closest, 0.332 mV at ff 1.08 V 85 C, and the overload shift at ff 1.32 V -40 C was 0.055 mV.
+The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), and the overload bench at ff 1.32 V -40 C, where the equalizer opens earliest, outside CI. On commit f110d0b every case met every row. The noise came closest, 0.334 mV at ff 1.08 V 85 C, then the kickback at full scale, 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, and the overload shift at ff 1.32 V -40 C was 0.044 mV.
 
 Noise is an estimate, because ngspice has no periodic noise analysis. The front end's parts come from `.noise` at the preamp outputs. A short transient of the whole front end gives the gain reached 0.2 ns after the rising edge (`decision_gain`), and the same deck with the clock still gives the settled gain. Every front-end part is referred to the input through the settled gain and then grows by sqrt((2 - g) / g), with g the ratio of the two gains, as for a single-pole stage released from zero (the note on the noise of a reset preamp). The latch's own noise comes from a seeded transient of the latch schematic with noise sources sized from `.noise` of its input devices, fitted over about 700 decisions (standard error printed beside it), and is referred to the input through `decision_gain`. The bench also prints `noise_dc_gain_mv`, every part over the DC gain, as before.
 

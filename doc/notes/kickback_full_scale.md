@@ -56,8 +56,28 @@ A mirror of 2.5u never took EQN to half the supply. The current-limited fall is 
 
 ## Fix
 
-VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, and their sources now meet at EQS, which M42 (NMOS 1/2.9, gate on VDDA) ties to VSSA. M42 is drawn as two devices of 0.5/2.6 in parallel, one in each half of the latch. The core shrank from 16487 to 16094 um², because the resistor row lost R3's 20 um body.
+VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, their sources now meet at EQS, and M42 (NMOS 1/2.9, gate on VDDA) ties EQS to VSSA. M42 is drawn as two devices of 0.5/2.9 in parallel, one in each half of the latch. The core shrank from 16487 to 16210 um², because the resistor row lost R3's 20 um body.
 
-M42 was first drawn on the latch's axis beside the clock buffer. The axis of that row then held two units, so the clock buffer moved about 1 um off the axis, and its CLKB stubs came 59 aF nearer XN than XP (2.331 against 2.271 fF, from the extracted netlist). The offset bench without mismatch then gave -0.513, -0.220 and -1.040 mV at tt, slow and fast, against 0.015, 0.044 and -0.015 mV before, and the core's decision time at slow was 1.567 ns (the clean-clone run of commit 46e5a63, which passed every binding row but missed the stretch row on the systematic offset). Two halves of 0.25/1.3, one in each half of the latch, gave back the mirror image (XP and XN both 15.223 fF), the offset bench's 0.015, 0.044 and -0.015 mV and 1.525 ns at slow, but a 0.25 um device leaves its Metal1 pads under the kit's minimum area and spacing (M1.d and M1.b in signoff's DRC). Halves of 0.5/2.6 passed DRC but fell faster than the 0.5/1.3 device (0.471, 0.267 and 0.529 mV at tt, slow and fast, 0.597 mV at ff 1.32 V 85 C wcs), so the halves are now 0.5/2.9.
+M42 was first drawn on the latch's axis beside the clock buffer. The axis of that row then held two units, so the clock buffer moved about 1 um off the axis, and its CLKB stubs came 59 aF nearer XN than XP (2.331 against 2.271 fF, from the extracted netlist). The offset bench without mismatch then gave -0.513, -0.220 and -1.040 mV at tt, slow and fast, against 0.015, 0.044 and -0.015 mV before, and the core's decision time at slow was 1.567 ns (the clean-clone run of commit 46e5a63, which passed every binding row but missed the stretch row on the systematic offset). Two halves of 0.25/1.3, one in each half of the latch, gave back the mirror image (XP and XN both 15.223 fF), the offset bench's 0.015, 0.044 and -0.015 mV and 1.525 ns at slow, but a 0.25 um device leaves its Metal1 pads under the kit's minimum area and spacing (M1.d and M1.b in signoff's DRC). Halves of 0.5/2.6 passed DRC but fell faster than the 0.5/1.3 device (0.471, 0.267 and 0.529 mV at tt, slow and fast, 0.597 mV at ff 1.32 V 85 C wcs), so the halves are 0.5/2.9.
 
-The drawn core with these sizes gives 0.412, 0.243 and 0.463 mV at tt, slow and fast (`signoff sim signoff/vigil.toml kickback offset --corner tt,slow,fast --samples 0`), each the worst of the seven levels and at tt and fast after +/-0.6 V, and the offset bench 0.015, 0.044 and -0.015 mV. The crossings' kickback (as above) gives 0.403 mV at ff_low, 0.509 mV at ss_hot, 0.212 mV at ss 1.08 V -40 C bcs and 0.534 mV at ff 1.32 V 85 C wcs. A longer M42 would take tt, fast and ff 1.32 V 85 C further from the limit and bring ss_hot closer to it.
+## M42 between EQN and the pull-downs, and back
+
+The clean-clone run of commit 3fd37ac (M42 as above) met every row that it could judge, but two of its twelve chain runs stopped with "Timestep too small" (ngspice: "cause unrecorded", time step 6.25e-21 s), at slow sample 3 (746 ns) and fast sample 4 (640 ns), during calibration. M42 was then moved between EQN and the pull-downs, where M41 sits on the pull-up side, and both decks ran to the end by hand. That place cost the pause row, and M42 is back below the pull-downs:
+
+| Commit or copy | M41 | M42 | Pause shift, worst of 12 samples (limit 0.15 mV) | Kickback, worst at tt, slow, fast / ss hot (limit 0.6 mV) |
+|---|---|---|---|---|
+| 3fd37ac (clean-clone run) | 0.5/0.3 | 1/2.9 below | 0.082 mV, tt sample 1, held low | 0.463 mV / 0.509 mV |
+| 2723fce (clean-clone run) | 0.5/0.3 | 1/2.6 between | 0.209 mV, tt sample 2, held low; 2 of 12 over | 0.492 mV / 0.480 mV |
+| working copy | 0.8/0.3 | 1/2.6 between | 0.161 mV, slow sample 2, held high | 0.437 mV / 0.647 mV |
+| working copy | 0.9/0.3 | 1/2.6 between | 0.152 mV at tt sample 2 (tt samples 1 and 2 only) | |
+| working copy | 0.8/0.3 | 1/2.4 between | 0.162 mV, slow sample 2, held high | 0.468 mV / 0.537 mV |
+
+Between EQN and the pull-downs, M42's channel (2.6 um² of gate) sits on EQN while EQN rises, so the equalizer let go about 0.25 ns later at tt, the preamp reached less of its settled gain at the decision (0.913 against 0.948 of it at tt without mismatch, in a hand run), and the first decision after CLK held low moved with every sample. A wider M41 gave that time back at tt but opened the equalizer before the outputs had been shorted for long enough at slow, so the first decision after CLK held high moved instead, and at ss hot the shorter closing kicked the pins harder (0.647 mV after +0.3 V). Below the pull-downs, EQN first shares its charge with EQS, which M42 holds at VSSA, so it drops quickly towards M40's threshold and then falls slowly through it, and EQN's rise sees no part of M42.
+
+The kickback figures of the working copies come from `signoff sim signoff/vigil.toml kickback --samples 0` and from copies of the extracted kickback deck of `make crossings` with M41 and M42 edited, which reproduced the bench's 0.6465 mV at ss hot to four digits; the pause figures from `signoff sim signoff/vigil.toml pause`.
+
+A finer step clears the stop. The stopped deck of slow sample 3 stopped again at 746 ns when rerun unchanged, and at 696 ns with the trapezoidal method, but ran to the end with a maximum step of 1 ns. The chain bench now runs a deck that stops with "Timestep too small" once more with a 1 ns maximum step, prints `retried_runs`, and fails if the second run stops too. The 5 ns step bounds only the still period, so the retry costs one run.
+
+## Figures
+
+FIGURES
