@@ -17,22 +17,22 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 |---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | met |
 | Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V, both signs), every corner | 0 | 0 | every sample | 0 | met |
-| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 2 | 0.05 to 0.15 mV | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | met |
-| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | met |
-| Trim range at the input, each sign | 25 mV min | 32.06 mV | slow sample 2 | 32.06 to 35.14 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.296 mV | tt sample 4 | 0.281 to 0.296 mV | met |
-| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.523 ns | slow | 0.514 to 1.523 ns | met |
-| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.521 ns | slow | 0.512 to 1.521 ns | met |
-| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.327 mV | fast | 0.223 to 0.327 mV | met |
-| Kickback at the pins through 2 kohm, single-ended peak | 0.6 mV | 0.242 mV | fast | 0.103 to 0.242 mV | met |
-| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.023 LSB | slow sample 4 | 0.010 to 0.023 LSB | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (overload_shift, project row) | 0.2 mV | 0.130 mV | slow | 0.045 to 0.130 mV | met |
-| First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row) | 0.15 mV | 0.062 mV | fast sample 3 | 0.012 to 0.062 mV | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 0.83 mV | tt sample 3 | 0.39 to 0.83 mV | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | met |
+| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | met |
+| Trim range at the input, each sign | 25 mV min | 30.99 mV | slow sample 3 | 30.99 to 35.77 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.321 mV | slow sample 4 | 0.276 to 0.321 mV | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.532 ns | slow | 0.517 to 1.532 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.526 ns | slow | 0.515 to 1.526 ns | met |
+| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.045 LSB | slow sample 1 | 0.008 to 0.045 LSB | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (overload_shift, project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | met |
+| First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.05 mV | tt sample 2 | 0.39 to 1.05 mV | met |
 | Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 3.81 mV | tt | | reported |
+| Untrimmed offset, sigma of 8 samples (reported) | | 4.94 mV | tt | | reported |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | met |
 | Controller bench around the model at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | met |
 | Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
@@ -40,9 +40,9 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-26 (commit 92cedae, "Docs: results of the front end that settles"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 172.7 CPU-minutes (user 10286 s, system 74 s) and about 26 minutes on eight cores with nothing else running, over the project's 170 and under its 200 (the note on CI time). A second clean-clone run, of commit a965dd7 (the bench servo written in one place, the same deck text), gave the same two tables in 174.8 CPU-minutes. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, over the project's 200: the note on CI time gives where the time went, and the time stays an open item. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16487 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.023 LSB at the first counted decision of every search step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.09 against 3.18 at tt (0.97), 3.89 against 3.99 at slow (0.98) and 2.57 against 2.56 at fast (1.01), 0.2 ns after the rising edge. A full-scale input in the cycle before moves the trip point by at most 0.130 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.062 mV (fast sample 3, held low). With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast rose to 0.327 mV and the untrimmed sigma over the eight tt samples to 3.81 mV; the trim range of 32 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen fell to 0.83 mV from 1.70 mV. The earlier figure had been put down to a gain at the decision that moved with temperature, and the new preamp reaches nearly its settled gain at every corner; that cause was not measured on its own. Power lies between 0.680 and 0.693 mW at tt; the new loads draw the same current. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16210 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.045 LSB at the first counted decision of every search step. Two chain runs (slow sample 3 and fast sample 4) stopped with a time step too small and ran to the end on the bench's retry with a 1 ns maximum step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.07 against 3.17 at tt (0.97), 3.90 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. A full-scale input in the cycle before moves the trip point by at most 0.141 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.082 mV (tt sample 1, held low). The kickback at the pins is worst with a full-scale input: 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 0.157, 0.096 and 0.222 mV at +/-1.17 mV. With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.331 mV; the untrimmed sigma over the eight tt samples is 4.94 mV, and the trim range of 31 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 1.05 mV (tt sample 2). Power lies between 0.668 and 0.699 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 

@@ -23,7 +23,7 @@ The macro is two views. `vigil_comp` is the analog part (four transistor cells a
 |---|---|---|---|
 | INP, INN | analog in | common mode 0.3 V, 1.2 Vpp differential full scale | sampled while CLK is high; the 2 kohm source of the benches is part of the rating |
 | VCM | analog in | 0.3 V | input common mode; the inputs are shorted to it while CAL is 1 |
-| CLK | in | VDDD | 200 MHz, 50 % duty; the comparator evaluates while CLK is 1 and resets while it is 0. CLK may stand still, low or high, between conversions: after CLK held 20 ns low or 20 ns high the first decision's trip point lies within 0.062 mV of the running one (pause bench, every corner and sample of the run below) |
+| CLK | in | VDDD | 200 MHz, 50 % duty; the comparator evaluates while CLK is 1 and resets while it is 0. CLK may stand still, low or high, between conversions: after CLK held 20 ns low or 20 ns high the first decision's trip point lies within 0.082 mV of the running one (pause bench, every corner and sample of the run below) |
 | OUTP, OUTN | out | VDDA rails | both valid within the decision time after CLK rises (2.0 ns at 0.6 mV overdrive, timed to the later of the two), held by the SR stage until the next evaluation ends; each drives one kit flop |
 | CAL | in | VDDD | from `vigil_cal`; 1 shorts the inputs to VCM, holds the DAC in its search state and opens the clock gate |
 | TRIM_S | in | VDDD | trim sign from `vigil_cal`; 1 raises the trip point |
@@ -86,91 +86,99 @@ The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone (2026-12-26, commit 92cedae, "Docs: results of the front end that settles"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+All figures come from `.ci/run` on a clean clone (2026-12-27, commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
 | Wrong decisions at +/-1.17 mV after calibration, tt | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
 | Wrong decisions at +/-1.17 mV, and after +/-0.3 V and +/-0.6 V with a small input of either sign, every corner | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
-| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 2 | 0.05 to 0.15 mV | extracted core, controller under d_cosim | met |
+| Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | extracted core, controller under d_cosim | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | extracted core, controller under d_cosim | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | extracted core | met |
-| Supply power, project bound (power_margin) | 0.72 mW | 0.693 mW | tt sample 4 | 0.680 to 0.693 mW | extracted core | met |
-| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.023 LSB | slow sample 4 | 0.010 to 0.023 LSB | extracted core, controller under d_cosim | met |
-| Trim range at the input, each sign | 25 mV min | 32.06 mV | slow sample 2 | 32.06 to 35.14 mV | extracted core | met |
-| Largest trim step at the input | 0.4 mV | 0.296 mV | tt sample 4 | 0.281 to 0.296 mV | extracted core | met |
-| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.523 ns | slow | 0.514 to 1.523 ns | extracted core | met |
-| Decision time of the drawn core alone | 2.0 ns | 1.521 ns | slow | 0.512 to 1.521 ns | extracted core | met |
-| Input-referred noise (estimate) | 0.35 mV | 0.327 mV | fast | 0.223 to 0.327 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
-| Kickback at the input through 2 kohm, peak | 0.6 mV | 0.242 mV | fast | 0.103 to 0.242 mV | extracted core | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (project row) | 0.2 mV | 0.130 mV | slow, after +0.6 V | 0.045 to 0.130 mV | extracted core, no mismatch | met |
-| First decision after CLK held 20 ns low or high, less the running one (project row) | 0.15 mV | 0.062 mV | fast sample 3, held low | 0.012 to 0.062 mV | extracted core | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | extracted core | met |
+| Supply power, project bound (power_margin) | 0.72 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | extracted core | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.045 LSB | slow sample 1 | 0.008 to 0.045 LSB | extracted core, controller under d_cosim | met |
+| Trim range at the input, each sign | 25 mV min | 30.99 mV | slow sample 3 | 30.99 to 35.77 mV | extracted core | met |
+| Largest trim step at the input | 0.4 mV | 0.321 mV | slow sample 4 | 0.276 to 0.321 mV | extracted core | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.532 ns | slow | 0.517 to 1.532 ns | extracted core | met |
+| Decision time of the drawn core alone | 2.0 ns | 1.526 ns | slow | 0.515 to 1.526 ns | extracted core | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
+| Kickback at the input through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | extracted core | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | extracted core, no mismatch | met |
+| First decision after CLK held 20 ns low or high, less the running one (project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | extracted core | met |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | model and extracted core | met |
 | Controller bench at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | model and RTL in Icarus | met |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | met |
 | Routing violations of the controller | 0 | 0 | | | OpenROAD flow | met |
 | Setup slack, slow / fast | 0 ns min | 0.492 / 1.349 ns | | | OpenROAD flow, 5 % derate | met |
 | Hold slack, slow / fast | 0 ns min | 0.300 / 0.126 ns | | | OpenROAD flow, 5 % derate | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 0.83 mV | tt sample 3 | 0.39 to 0.83 mV | extracted core | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.05 mV | tt sample 2 | 0.39 to 1.05 mV | extracted core | met |
 | Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | extracted core | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 3.81 mV | tt | | extracted core | reported |
+| Untrimmed offset, sigma of 8 samples (reported) | | 4.94 mV | tt | | extracted core | reported |
 
 The overload figures by input, in mV, trip point in the cycle right after the input less the running trip point (overload bench, no mismatch, same run):
 
 | After | +0.3 V | -0.3 V | +0.6 V | -0.6 V |
 |---|---|---|---|---|
-| tt | +0.066 | -0.068 | +0.058 | -0.069 |
-| slow | +0.065 | -0.051 | +0.130 | -0.117 |
-| fast | +0.035 | -0.045 | -0.028 | +0.026 |
+| tt | +0.077 | -0.082 | +0.066 | -0.064 |
+| slow | +0.070 | -0.019 | +0.141 | -0.086 |
+| fast | +0.024 | -0.044 | -0.038 | +0.033 |
+
+The kickback by input, single-ended peak at the pins in mV, the larger of INP and INN over the last two cycles at each differential input held still (kickback bench, no mismatch, same run):
+
+| Input | 0 | +1.17 mV | -1.17 mV | +0.3 V | -0.3 V | +0.6 V | -0.6 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.157 | 0.157 | 0.157 | 0.238 | 0.235 | 0.412 | 0.407 |
+| slow | 0.099 | 0.096 | 0.096 | 0.243 | 0.239 | 0.214 | 0.192 |
+| fast | 0.222 | 0.222 | 0.221 | 0.264 | 0.274 | 0.459 | 0.463 |
 
 The front end's gain at the decision, 0.2 ns after the rising edge, against its gain with the clock still (noise bench, same run):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Gain at the decision (`decision_gain`) | 3.09 | 3.89 | 2.57 |
-| Settled gain (`settled_gain`) | 3.18 | 3.99 | 2.56 |
+| Gain at the decision (`decision_gain`) | 3.07 | 3.90 | 2.57 |
+| Settled gain (`settled_gain`) | 3.17 | 3.99 | 2.54 |
 | Ratio | 0.97 | 0.98 | 1.01 |
-| Noise, estimate for a reset preamp | 0.276 mV | 0.223 mV | 0.327 mV |
-| Noise, every part over the DC gain | 0.268 mV | 0.218 mV | 0.327 mV |
+| Noise, estimate for a reset preamp | 0.278 mV | 0.224 mV | 0.331 mV |
+| Noise, every part over the DC gain | 0.269 mV | 0.219 mV | 0.331 mV |
 | Latch's own noise at its inputs, referred to the input | 0.070 mV | 0.058 mV | 0.105 mV |
 
 The model's parameters in the same run, each from its block alone at the corner (the core's trip point and delays with the shift cell and DAC driving it):
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| Trim step, model / front end (mV a code) | 0.2887 / 0.2878 | 0.2842 / 0.2832 | 0.2852 / 0.2845 |
-| Offset at code 0 (`vos_v`) | 0.02 mV | 0.06 mV | -0.02 mV |
+| Trim step, model / front end (mV a code) | 0.2901 / 0.2892 | 0.2843 / 0.2833 | 0.2879 / 0.2872 |
+| Offset at code 0 (`vos_v`) | 0.02 mV | 0.02 mV | -0.02 mV |
 | DAC output per unit (`lsb_v`) | -0.484 mV | -0.500 mV | -0.456 mV |
-| Auxiliary to main gm ratio | 0.580 | 0.548 | 0.609 |
-| Compression voltage (`vc_v`) | 0.195 V | 0.146 V | 0.242 V |
+| Auxiliary to main gm ratio | 0.583 | 0.548 | 0.615 |
+| Compression voltage (`vc_v`) | 0.197 V | 0.146 V | 0.248 V |
 | Follower gain | 0.969 | 0.957 | 0.972 |
-| Preamp gain | 3.29 | 4.17 | 2.63 |
-| Gain at the decision (`decision_gain`) | 3.09 | 3.89 | 2.57 |
-| Noise (`noise_v`) | 0.280 mV | 0.219 mV | 0.351 mV |
-| t0, tau (fitted at 1, 3 and 15 mV) | 0.457, 0.047 ns | 0.552, 0.148 ns | 0.350, 0.024 ns |
-| Delay at 0.6 mV, model / core (check) | 0.761 / 0.764 ns | 1.457 / 1.515 ns | 0.510 / 0.511 ns |
+| Preamp gain | 3.27 | 4.17 | 2.61 |
+| Gain at the decision (`decision_gain`) | 3.07 | 3.90 | 2.57 |
+| Noise (`noise_v`) | 0.282 mV | 0.219 mV | 0.355 mV |
+| t0, tau (fitted at 1, 3 and 15 mV) | 0.461, 0.047 ns | 0.551, 0.150 ns | 0.353, 0.024 ns |
+| Delay at 0.6 mV, model / core (check) | 0.765 / 0.769 ns | 1.472 / 1.534 ns | 0.514 / 0.515 ns |
 
 The signs are kept: the DAC's output per unit is negative and the gm ratio positive, so a positive code raises the trip point. Crossing the auxiliary inputs at the top level reverses the front end's step while the blocks keep theirs, which the planted fault shows as an error of about 200 %.
 
 ### Supply current of each block
 
-`make power-split` on commit a6eb826, at tt without mismatch, with the clock running, CAL low and code 0 (the kickback deck with a 0 V source in each block's supply, averaged over 20 ns):
+`make power-split` on commit 87bdaa5, at tt without mismatch, with the clock running, CAL low, code 0 and no input (the first level of the kickback deck, with a 0 V source in each block's supply, averaged over 20 ns):
 
 | Block | Supply | Current |
 |---|---|---|
-| `vigil_core` (preamp main tail 163 uA, auxiliary tail 88 uA, latch and equalizer) | VDDA | 335.9 uA, of it 26.8 uA switching |
+| `vigil_core` (preamp main tail 163 uA, auxiliary tail 88 uA, latch and equalizer) | VDDA | 335.2 uA, of it 37.2 uA switching |
 | `vigil_shift` (two followers at about 90 uA and their diode) | VDDA | 183.9 uA |
 | `vigil_dac` | VDDA | 22.6 uA |
 | `vigil_bias` | VDDA | 20.1 uA |
 | IREF | VDDA | 10 uA |
-| clock gate | VDDD | 2.45 uA |
-| all | | 575.0 uA, 0.690 mW |
+| clock gate | VDDD | 2.46 uA |
+| all | | 574.3 uA, 0.689 mW |
 
-Over twelve tt mismatch samples (`make power-spread` on commit 45f5adc, before the preamp's loads changed) the chain's power lay between 0.686 and 0.707 mW, with a sigma of 5.4 uW; the four samples of the run above lie between 0.680 and 0.693 mW.
+Over twelve tt mismatch samples (`make power-spread` on commit 45f5adc, before the preamp's loads changed) the chain's power lay between 0.686 and 0.707 mW, with a sigma of 5.4 uW; the four samples of the run above lie between 0.668 and 0.699 mW.
 
 ### Calibration statistics on the model
 
-`make sweep-calibration` calibrates 10,000 mismatch draws at each corner on the model with the controller, on the parameters of the model bench of the current core (commit a6eb826, seeds and method in the report Calibration sweep on the model, under doc/sweeps). Without noise no draw ended above 0.5 mV. With each corner's noise the residual sigma was 0.123, 0.108 and 0.136 mV at tt, slow and fast, and the worst 0.45, 0.37 and 0.52 mV: three draws of 10,000 at fast ended just above 0.5 mV (0.501 to 0.518 mV), none of them without noise. Noisy votes left 25 %, 19 % and 30 % of the draws one step from the noise-free code (ten draws at fast two steps), and every search took 155 cycles. The DAC's DNL at the mid-scale carry has a sigma of 0.096 LSB (worst -0.38 LSB of 10,000 draws, none non-monotonic, commit d663b92). The untrimmed offset derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch pairs weighted as simulated on the drawn core, is 4.07, 3.15 and 5.55 mV at tt, slow and fast (the report Untrimmed offset of the model, commit 61a22ec), against 4.14, 3.25 and 5.64 mV over 96 samples of the drawn core (the note on the model's offset sigma). Over the 32 samples of `make offset-sigma` alone the drawn core gives 3.23, 2.51 and 4.69 mV, so that comparison misses 20 % at tt and slow and stays in `signoff/pending`.
+`make sweep-calibration` calibrates 10,000 mismatch draws at each corner on the model with the controller, on the parameters of the model bench of commit a6eb826, before the full-scale kickback fix (seeds and method in the report Calibration sweep on the model, under doc/sweeps). Without noise no draw ended above 0.5 mV. With each corner's noise the residual sigma was 0.123, 0.108 and 0.136 mV at tt, slow and fast, and the worst 0.45, 0.37 and 0.52 mV: three draws of 10,000 at fast ended just above 0.5 mV (0.501 to 0.518 mV), none of them without noise. Noisy votes left 25 %, 19 % and 30 % of the draws one step from the noise-free code (ten draws at fast two steps), and every search took 155 cycles. The DAC's DNL at the mid-scale carry has a sigma of 0.096 LSB (worst -0.38 LSB of 10,000 draws, none non-monotonic, commit d663b92). The untrimmed offset derived from device mismatch, with every matched pair run alone on the kit's mismatch models and the latch pairs weighted as simulated on the drawn core, is 4.07, 3.15 and 5.55 mV at tt, slow and fast (the report Untrimmed offset of the model, commit 61a22ec), against 4.14, 3.25 and 5.64 mV over 96 samples of the drawn core (the note on the model's offset sigma). Over the 32 samples of `make offset-sigma` alone the drawn core gives 3.23, 2.51 and 4.69 mV, so that comparison misses 20 % at tt and slow and stays in `signoff/pending`.
 
 ## Curves
 
@@ -194,9 +202,9 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 ## Open items and margins
 
-Every binding row of the specification, both stretch rows and the project's rows are met. One item stays open in `signoff/pending`: the model's untrimmed sigma is 1.26, 1.25 and 1.18 times the drawn core's over the 32 samples of `make offset-sigma`, against the project's 20 %, while over 96 samples it is 0.98, 0.97 and 0.98 of it (above). The model's calibration sweep at fast put three draws of 10,000 just above 0.5 mV with noise (above): the residual row holds on every sample of the chain, but the model's noise at fast (0.351 mV against a trim step of 0.285 mV) moves the code by a step in 30 % of the draws, where the earlier front end's 0.268 mV moved it in 23 %.
+Every binding row of the specification, both stretch rows and the project's rows are met. One item stays open in `signoff/pending`: the model's untrimmed sigma is 1.26, 1.25 and 1.18 times the drawn core's over the 32 samples of `make offset-sigma`, against the project's 20 %, while over 96 samples it is 0.98, 0.97 and 0.98 of it (above). The model's calibration sweep at fast put three draws of 10,000 just above 0.5 mV with noise (above): the residual row holds on every sample of the chain, but the model's noise at fast (0.351 mV in the sweep's parameters, 0.355 mV in the run above, against a trim step of 0.285 mV) moves the code by a step in 30 % of the draws, where the earlier front end's 0.268 mV moved it in 23 %.
 
-The noise at fast is the thinnest margin: 0.327 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 107 uW of margin and the project's 0.72 mW with 27 uW (0.693 mW), the decision time at slow with 0.48 ns, the kickback at fast with 0.36 mV, the trim range at slow with 7.1 mV, the DAC's settling at the first counted decision with 0.23 LSB, the overload shift with 0.070 mV (slow, after +0.6 V), the pause shift with 0.088 mV and the drift with the code frozen with 0.67 mV.
+The noise at fast is the thinnest margin: 0.331 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 101 uW of margin and the project's 0.72 mW with 21 uW (0.699 mW, tt sample 3), the decision time at slow with 0.47 ns, the kickback at fast with 0.14 mV (input -0.6 V), the trim range at slow with 6.0 mV, the DAC's settling at the first counted decision with 0.20 LSB, the overload shift with 0.059 mV (slow, after +0.6 V), the pause shift with 0.068 mV and the drift with the code frozen with 0.45 mV. Between the sign-off corners, `make crossings` on commit f110d0b (the same circuit) gave the kickback 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, both with an input of +/-0.6 V, and the noise 0.334 mV at ff 1.08 V 85 C.
 
 ## Stability and start-up
 

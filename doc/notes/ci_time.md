@@ -49,3 +49,17 @@ The decision-gain stand-in (the gain bench at three corners on the amended copy 
 With the overload bench at three corners and the pause bench on four samples at each (16 running cycles before each pause), the clean-clone run of commit be3a05e took 173.3 CPU-minutes (user 10322 s, system 76 s) and about 31 minutes on eight cores with nothing else running, above the project's 170. From the start and end of each run folder, with eight single-threaded runs sharing eight cores, the chain took 52.8 minutes for its twelve runs, the pause bench 28.3, the trim bench 26.6, noise 9.6, offset 8.9, drift 7.5, overload 6.4, the model bench 5.9 and the decision bench 4.0. Under that load a run seems to take about half as long again as alone: the trim bench took about 130 s a sample, where the run alone at tt in the section above took 89 s on an earlier core. The decision-gain stand-in (about 3 CPU-minutes, with its own extraction) then left `make test`: it stood in for a tool item that closed when the neutralizers' tied net moved from the preamp outputs to the DAC lines, and the noise bench measures the same ratio on signoff's netlist.
 
 The clean-clone run of commit 92cedae, without the stand-in and with the same benches, took 172.7 CPU-minutes (user 10286 s, system 74 s) and about 26 minutes on eight cores with nothing else running, so the stand-in's three minutes are within the spread between runs. That is 2.7 minutes over the project's 170 and under its 200. No further cut was made. The samples, corners and cycle counts of the pause bench, and the locked sample counts of the other rows, set most of the time; the places left to look are the pause bench's search (five runs of 21 cycles a sample) and the trim bench's 255 operating points a sample, each solved by gmin stepping from the start. The clean-clone run of commit a965dd7, with the same benches and decks, gave the same tables in 174.8 CPU-minutes (user 10414 s, system 76 s), about 26 minutes on eight cores with nothing else running. A third, of commit 34d30a1 (notes only beyond a965dd7), gave the same tables in 180.4 CPU-minutes (user 10746 s, system 76 s) and about 27 minutes, so the same code has now taken 172.7 to 180.4 CPU-minutes on this machine, over 170 in every run.
+
+## The full-scale kickback fix
+
+The clean-clone run of commit 87bdaa5 took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, against the project's 200. The earlier runs of that work took 264 to 279 CPU-minutes on this machine (commits 46e5a63, 3fd37ac and 2723fce), and the run that CI made of commit 2723fce took 335.2 CPU-minutes. From the start and end of each run folder of the 87bdaa5 run, with eight single-threaded runs sharing eight cores, the chain took 88 minutes for its twelve runs (two of them twice), the pause bench 51, the trim bench 49, offset 13, noise 12, the model bench 11, overload 11, drift 10 and the decision bench 6.
+
+Two causes were measured, each by running the code of f818403 (before the fix, last clean-clone run 180.4 CPU-minutes) and of the fix side by side at tt without mismatch, `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0`, user seconds:
+
+| Bench | f818403 now | the fix now (a working copy with M42 between EQN and the pull-downs) | f818403 as recorded above |
+|---|---|---|---|
+| trim | 164 | 199 | 89 |
+| offset | 88 | 95 | 77 |
+| pause, tt samples 1 and 2 | 490 | 544 | |
+
+The machine ran the same code of f818403 between 1.1 and 1.8 times slower than when the figures above were recorded, and the fix adds 8 to 21 % on top. In the trim bench each code's operating point now needs about 326 Newton iterations instead of 212, because the diode M16 at the foot of the VCAS stack slows gmin stepping (with a resistor in its place a copy needed 214; gmin, rshunt and nodeset options did not help). The chain took 450 s at tt against 421 s, and its retry on a 1 ns step added one run at slow sample 3 and one at fast sample 4. The kickback bench's seven levels add about 0.6 CPU-minutes a corner. No cut was made in this work; the time stays over the project's 200 CPU-minutes and is an open item.

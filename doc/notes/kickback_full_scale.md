@@ -80,4 +80,4 @@ A finer step clears the stop. The stopped deck of slow sample 3 stopped again at
 
 ## Figures
 
-FIGURES
+The clean-clone run of commit 87bdaa5 (`.ci/run`, both sign-off runs SIGNOFF PASS) gave the kickback 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 2.234 mV at tt before, and 0.157, 0.096 and 0.222 mV at +/-1.17 mV. The rows nearest their limits, and those the change could move: the noise at fast 0.331 mV (0.327 mV before), the decision time at slow 1.532 ns (1.523 ns), power at most 0.699 mW at tt (0.693 mW; the new devices draw other mismatch samples, and the nominal power-split figure is 0.689 mW against 0.690 mW), the chain with no wrong decision after +/-0.3 V and +/-0.6 V in either order at any corner, the overload shift 0.141 mV (0.130 mV) and the pause shift 0.082 mV (0.062 mV). Two of the twelve chain runs took the retry. `make crossings` on commit f110d0b, the same circuit, gave 0.403, 0.509, 0.212 and 0.534 mV at ff low, ss hot, ss bcs and ff wcs (the note on crossings).
