@@ -516,6 +516,12 @@ the extracted core, and every run is named with its bench and corner.
      - VCAS follows the cascode's Vgs; M42 slows the equalizer's closing.
      - Kickback bench over seven input levels; the note on kickback with a
        full-scale input.
+   * - R23
+     - No document said when the input may move; an input moved after the
+       falling edge that follows a full-scale one was decided wrong.
+     - moderate
+     - Port table and README: the input at its level by CLK's falling edge.
+     - The overload figures name that condition.
 
 Rules that the sign-off checks
 ------------------------------

@@ -28,7 +28,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | met |
 | Kickback at the pins through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | met |
 | DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.045 LSB | slow sample 1 | 0.008 to 0.045 LSB | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (overload_shift, project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (overload_shift, project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | met |
 | First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | met |
 | Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.05 mV | tt sample 2 | 0.39 to 1.05 mV | met |
 | Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | met |
@@ -42,7 +42,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 
 These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, over the project's 200: the note on CI time gives where the time went, and the time stays an open item. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16210 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.045 LSB at the first counted decision of every search step. Two chain runs (slow sample 3 and fast sample 4) stopped with a time step too small and ran to the end on the bench's retry with a 1 ns maximum step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.07 against 3.17 at tt (0.97), 3.90 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. A full-scale input in the cycle before moves the trip point by at most 0.141 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.082 mV (tt sample 1, held low). The kickback at the pins is worst with a full-scale input: 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 0.157, 0.096 and 0.222 mV at +/-1.17 mV. With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.331 mV; the untrimmed sigma over the eight tt samples is 4.94 mV, and the trim range of 31 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 1.05 mV (tt sample 2). Power lies between 0.668 and 0.699 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16210 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.045 LSB at the first counted decision of every search step. Two chain runs (slow sample 3 and fast sample 4) stopped with a time step too small and ran to the end on the bench's retry with a 1 ns maximum step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.07 against 3.17 at tt (0.97), 3.90 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. With the input moved at CLK's falling edge, a full-scale input in the cycle before moves the trip point by at most 0.141 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.082 mV (tt sample 1, held low). The kickback at the pins is worst with a full-scale input: 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 0.157, 0.096 and 0.222 mV at +/-1.17 mV. With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.331 mV; the untrimmed sigma over the eight tt samples is 4.94 mV, and the trim range of 31 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 1.05 mV (tt sample 2). Power lies between 0.668 and 0.699 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -137,7 +137,7 @@ The sweeps on the model (`make sweeps`, by hand and outside CI) run the model be
 
 ## Benches
 
-Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. The one exception is the noise bench's latch transient, which runs the latch schematic alone for about 700 decisions and loads its outputs with kit capacitors of the flops' D-pin capacitance (1.55 fF), because the flops took two thirds of its time. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
+Every bench drives the inputs through 2 kohm from sources with 50 ps edges, clocks the comparator through a kit buffer on a supply of its own, and loads OUTP and OUTN with kit flops clocked on the falling edge through a kit inverter. Where a bench moves the input, its sources step over 50 ps from the start of the clock source's falling edge, so the input has reached its new level at CLK's falling edge; the input must do so in use, because an input that moves later in the low phase (for example from a flop that takes the decision on the falling edge) is decided wrong after a full-scale input. The one exception is the noise bench's latch transient, which runs the latch schematic alone for about 700 decisions and loads its outputs with kit capacitors of the flops' D-pin capacitance (1.55 fF), because the flops took two thirds of its time. Supplies come from the corner. Every bench simulates the extracted core with the schematics of the other leaves. CPU time is the user time of one `signoff sim signoff/vigil.toml BENCH --corner tt --samples 0` (for `core`, `signoff sim signoff/vigil_core.toml core --corner tt`) under `/usr/bin/time`, on the extracted core, with up to four such runs sharing the machine.
 
 | Bench | Kind | What it does | Prints | CPU a run |
 |---|---|---|---|---|

@@ -21,7 +21,7 @@ The macro is two views. `vigil_comp` is the analog part (four transistor cells a
 
 | Port | Direction | Level | Timing and notes |
 |---|---|---|---|
-| INP, INN | analog in | common mode 0.3 V, 1.2 Vpp differential full scale | sampled while CLK is high; the 2 kohm source of the benches is part of the rating |
+| INP, INN | analog in | common mode 0.3 V, 1.2 Vpp differential full scale | sampled while CLK is high; the input must reach its new level at CLK's falling edge, as every bench applies it (the sources step over 50 ps from the start of the clock source's falling edge, ahead of the kit buffer that drives CLK). An input that moves later in the low phase, for example from a flop that takes the decision on the falling edge, is decided wrong after a full-scale input. The 2 kohm source of the benches is part of the rating |
 | VCM | analog in | 0.3 V | input common mode; the inputs are shorted to it while CAL is 1 |
 | CLK | in | VDDD | 200 MHz, 50 % duty; the comparator evaluates while CLK is 1 and resets while it is 0. CLK may stand still, low or high, between conversions: after CLK held 20 ns low or 20 ns high the first decision's trip point lies within 0.082 mV of the running one (pause bench, every corner and sample of the run below) |
 | OUTP, OUTN | out | VDDA rails | both valid within the decision time after CLK rises (2.0 ns at 0.6 mV overdrive, timed to the later of the two), held by the SR stage until the next evaluation ends; each drives one kit flop |
@@ -103,7 +103,7 @@ All figures come from `.ci/run` on a clean clone (2026-12-27, commit 87bdaa5, "L
 | Decision time of the drawn core alone | 2.0 ns | 1.526 ns | slow | 0.515 to 1.526 ns | extracted core | met |
 | Input-referred noise (estimate) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
 | Kickback at the input through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | extracted core | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one (project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | extracted core, no mismatch | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | extracted core, no mismatch | met |
 | First decision after CLK held 20 ns low or high, less the running one (project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | extracted core | met |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | model and extracted core | met |
 | Controller bench at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | model and RTL in Icarus | met |
@@ -115,7 +115,7 @@ All figures come from `.ci/run` on a clean clone (2026-12-27, commit 87bdaa5, "L
 | Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | extracted core | met |
 | Untrimmed offset, sigma of 8 samples (reported) | | 4.94 mV | tt | | extracted core | reported |
 
-The overload figures by input, in mV, trip point in the cycle right after the input less the running trip point (overload bench, no mismatch, same run):
+The overload figures by input with the input moved at CLK's falling edge, in mV, trip point in the cycle right after the input less the running trip point (overload bench, no mismatch, same run). An input that moves later in the low phase leaves a larger shift:
 
 | After | +0.3 V | -0.3 V | +0.6 V | -0.6 V |
 |---|---|---|---|---|
@@ -204,7 +204,7 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 Every binding row of the specification, both stretch rows and the project's rows are met. One item stays open in `signoff/pending`: the model's untrimmed sigma is 1.26, 1.25 and 1.18 times the drawn core's over the 32 samples of `make offset-sigma`, against the project's 20 %, while over 96 samples it is 0.98, 0.97 and 0.98 of it (above). The model's calibration sweep at fast put three draws of 10,000 just above 0.5 mV with noise (above): the residual row holds on every sample of the chain, but the model's noise at fast (0.351 mV in the sweep's parameters, 0.355 mV in the run above, against a trim step of 0.285 mV) moves the code by a step in 30 % of the draws, where the earlier front end's 0.268 mV moved it in 23 %.
 
-The noise at fast is the thinnest margin: 0.331 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 101 uW of margin and the project's 0.72 mW with 21 uW (0.699 mW, tt sample 3), the decision time at slow with 0.47 ns, the kickback at fast with 0.14 mV (input -0.6 V), the trim range at slow with 6.0 mV, the DAC's settling at the first counted decision with 0.20 LSB, the overload shift with 0.059 mV (slow, after +0.6 V), the pause shift with 0.068 mV and the drift with the code frozen with 0.45 mV. Between the sign-off corners, `make crossings` on commit f110d0b (the same circuit) gave the kickback 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, both with an input of +/-0.6 V, and the noise 0.334 mV at ff 1.08 V 85 C.
+The noise at fast is the thinnest margin: 0.331 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 101 uW of margin and the project's 0.72 mW with 21 uW (0.699 mW, tt sample 3), the decision time at slow with 0.47 ns, the kickback at fast with 0.14 mV (input -0.6 V), the trim range at slow with 6.0 mV, the DAC's settling at the first counted decision with 0.20 LSB, the overload shift with 0.059 mV (slow, after +0.6 V, with the input moved at CLK's falling edge), the pause shift with 0.068 mV and the drift with the code frozen with 0.45 mV. Between the sign-off corners, `make crossings` on commit f110d0b (the same circuit) gave the kickback 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, both with an input of +/-0.6 V, and the noise 0.334 mV at ff 1.08 V 85 C.
 
 ## Stability and start-up
 
