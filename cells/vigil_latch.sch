@@ -203,7 +203,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -300 690 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 600 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 690 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 600 0 0 {name=M41 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 0.5/0.3, always on: slows the rise of EQN (about 40 fF with its wiring in the drawn core), so the equalizer opens about 1.1 ns after the falling edge at slow and 0.6 ns at fast, once the front end is back from a full-scale input. Closing goes through M38 and M39} -760 470 0 0 0.15 0.15 {}
+T {W/L 0.5/0.3, always on: slows the rise of EQN (about 40 fF with its wiring in the drawn core), so the equalizer opens about 1.1 ns after the falling edge at slow and 0.6 ns at fast, once the front end is back from a full-scale input. Closing goes through M38 and M39 over M42} -760 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} -580 600 0 0 {name=l118 lab=VSSA}
 C {lab_pin.sym} -540 570 0 1 {name=l119 lab=EQR}
 C {lab_pin.sym} -540 600 0 1 {name=l120 lab=VDDA}

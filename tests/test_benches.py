@@ -378,26 +378,10 @@ def test_offset_fails_when_the_retry_cannot_help(monkeypatch, answers):
         offset.decider(1.2, 1.2, ".", "offset")(1e-3)
 
 
-# chain retry
-
-def scripted_chain(monkeypatch, answers):
-    decks = []
-
-    def run(folder, name, text, allow_errors=False):
-        decks.append(text)
-        answer = answers[len(decks) - 1]
-        if isinstance(answer, Exception):
-            raise answer
-        return answer
-
-    monkeypatch.setattr(chain.bench, "run", run)
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    return decks
-
+# chain retry (scripted_runs above patches the one vigil.bench that both benches import)
 
 def test_chain_runs_once_on_its_own_step(monkeypatch):
-    decks = scripted_chain(monkeypatch, ["done\n"])
+    decks = scripted_runs(monkeypatch, ["done\n"])
     assert chain.simulate(".", False) == ("done\n", 0)
     assert "\ntran 100p $&stop 0 5n\n" in decks[0]
 
@@ -405,7 +389,7 @@ def test_chain_runs_once_on_its_own_step(monkeypatch):
 @pytest.mark.parametrize("stop", [bench.SimulationError("chain: Timestep too small; see chain.log"),
                                   "doAnalyses: TRAN:  Timestep too small; time = 7.46e-07\n"])
 def test_chain_retries_a_stopped_run_on_a_1_ns_step(monkeypatch, stop):
-    decks = scripted_chain(monkeypatch, [stop, "done\n"])
+    decks = scripted_runs(monkeypatch, [stop, "done\n"])
     assert chain.simulate(".", False) == ("done\n", 1)
     assert "\ntran 100p $&stop 0 1n\n" in decks[1] and "stop 0 5n" not in decks[1]
 
@@ -415,6 +399,6 @@ def test_chain_retries_a_stopped_run_on_a_1_ns_step(monkeypatch, stop):
     [bench.SimulationError("chain: Error: unknown subckt"), "done\n"],
 ])
 def test_chain_fails_when_the_retry_cannot_help(monkeypatch, answers):
-    scripted_chain(monkeypatch, answers)
+    scripted_runs(monkeypatch, answers)
     with pytest.raises(bench.SimulationError):
         chain.simulate(".", False)

@@ -40,7 +40,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, over the project's 200: the note on CI time gives where the time went, and the time stays an open item. A second clean-clone run, of commit ec1295d (documents only beyond it), gave the same two tables in 325.7 CPU-minutes. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, over the project's 200: the note on CI time gives where the time went, and the time stays an open item. A second clean-clone run, of commit ec1295d (documents only beyond it), gave the same two tables in 325.7 CPU-minutes. On a machine with two cores that is about 145 to 165 minutes, past CI's 120. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16210 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.045 LSB at the first counted decision of every search step. Two chain runs (slow sample 3 and fast sample 4) stopped with a time step too small and ran to the end on the bench's retry with a 1 ns maximum step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.07 against 3.17 at tt (0.97), 3.90 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. With the input moved at CLK's falling edge, a full-scale input in the cycle before moves the trip point by at most 0.141 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.082 mV (tt sample 1, held low). The kickback at the pins is worst with a full-scale input: 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 0.157, 0.096 and 0.222 mV at +/-1.17 mV. With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.331 mV; the untrimmed sigma over the eight tt samples is 4.94 mV, and the trim range of 31 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 1.05 mV (tt sample 2). Power lies between 0.668 and 0.699 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 

@@ -62,4 +62,4 @@ Two causes were measured, each by running the code of f818403 (before the fix, l
 | offset | 88 | 95 | 77 |
 | pause, tt samples 1 and 2 | 490 | 544 | |
 
-The machine ran the same code of f818403 between 1.1 and 1.8 times slower than when the figures above were recorded, and the fix adds 8 to 21 % on top. In the trim bench each code's operating point now needs about 326 Newton iterations instead of 212, because the diode M16 at the foot of the VCAS stack slows gmin stepping (with a resistor in its place a copy needed 214; gmin, rshunt and nodeset options did not help). The chain took 450 s at tt against 421 s, and its retry on a 1 ns step added one run at slow sample 3 and one at fast sample 4. The kickback bench's seven levels add about 0.6 CPU-minutes a corner. No cut was made in this work; the time stays over the project's 200 CPU-minutes and is an open item. A second clean-clone run, of commit ec1295d (documents only beyond 87bdaa5), gave the same tables in 325.7 CPU-minutes (user 19406 s, system 136 s) and about 47 minutes on eight cores with nothing else running, so the same code has taken 287 to 326 CPU-minutes here. On two cores that would be about 145 to 165 minutes, past CI's 120.
+The machine ran the same code of f818403 between 1.1 and 1.8 times slower than when the figures above were recorded, and the fix adds 8 to 21 % on top. In the trim bench each code's operating point now needs about 326 Newton iterations instead of 212, because the diode M16 at the foot of the VCAS stack slows gmin stepping (with a resistor in its place a copy needed 214; gmin, rshunt and nodeset options did not help). The chain took 450 s at tt against 421 s, and its retry on a 1 ns step added one run at slow sample 3 and one at fast sample 4. The kickback bench's seven levels add about 0.6 CPU-minutes a corner. No cut was made in this work; the time stays over the project's 200 CPU-minutes and is an open item. A second clean-clone run, of commit ec1295d (documents only beyond 87bdaa5), gave the same tables in 325.7 CPU-minutes (user 19406 s, system 136 s) and about 47 minutes on eight cores with nothing else running, so the same code has taken 287 to 326 CPU-minutes here. The load of eight runs at once does not explain it: the offset bench at tt without mismatch (`signoff sim signoff/vigil.toml offset --corner tt --samples 0`, commit c4f7605) took 77.5 s of user time alone, 77 to 85 s as one of four at once and 67 to 82 s as one of eight. So a machine with two cores would need about half the CPU figure, 145 to 165 minutes, past CI's 120. No run on two cores was made, and no cut that saves that much without fewer samples, corners or cycles was found in this work.
