@@ -56,6 +56,7 @@ test: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/vigil_core.toml
+	$(MAKE) --no-print-directory kickback-corners
 	signoff run signoff/vigil.toml
 
 # the front end's gain at the decision on a copy of the extracted core whose
@@ -274,6 +275,16 @@ cosim-smoke: rtl
 	$(KIT_SPICE) timeout 300 ngspice -D vtrip_mv=17.2 -b benches/cosim_smoke.sp > build/cosim_smoke/positive.log 2>&1
 	@grep -h -E '^(trip_point_mv|cal_cycles|cal_cycles_after_done|gated_last_pulse_ns|trim_sign|trim_code|expected_trim_code|done|cosim_smoke) =' \
 	  build/cosim_smoke/negative.log build/cosim_smoke/positive.log
+
+# the kickback row at each process with both ends of the supply and of the
+# temperature (kickback_supply_temp of signoff/vigil_crossings.toml), in CI;
+# slow and fast run in the sign-off itself
+KICKBACK_CORNERS := tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low,ff_cold
+KICKBACK_JOBS ?= 4
+.PHONY: kickback-corners
+kickback-corners: all
+	signoff sim signoff/vigil_crossings.toml kickback --samples 0 --corner $(KICKBACK_CORNERS) \
+	  -j $(KICKBACK_JOBS) --out build/kickback_corners
 
 # crossings: the front end's shortest benches and the block decks at the cases
 # between the sign-off corners, by hand and outside CI; the overload bench at

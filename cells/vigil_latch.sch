@@ -203,13 +203,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -300 690 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 600 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 690 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 600 0 0 {name=M41 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 0.5/0.3, always on: slows the rise of EQN (about 40 fF with its wiring in the drawn core), so the equalizer opens about 1.1 ns after the falling edge at slow and 0.6 ns at fast, once the front end is back from a full-scale input. Closing goes through M38 and M39 over M42} -760 470 0 0 0.15 0.15 {}
+T {W/L 0.5/0.3, always on: slows the rise of EQN (about 40 fF with its wiring in the drawn core), so the equalizer opens about 1.1 ns after the falling edge at slow and 0.6 ns at fast, once the front end is back from a full-scale input. Closing goes through M38 and M39 over REQ1 and REQ2} -760 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} -580 600 0 0 {name=l118 lab=VSSA}
 C {lab_pin.sym} -540 570 0 1 {name=l119 lab=EQR}
 C {lab_pin.sym} -540 600 0 1 {name=l120 lab=VDDA}
 C {lab_pin.sym} -540 630 0 1 {name=l121 lab=EQN}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 810 0 0 {name=M38 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 0.5/0.3 each, the smallest that keeps its Metal1 pads; M42 below them sets the fall} -260 870 0 0 0.15 0.15 {}
+T {W/L 0.5/0.3 each, the smallest that keeps its Metal1 pads; REQ1 and REQ2 below them set the fall} -260 870 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 810 0 0 {name=M39 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 630 -280 660 {}
 N -80 630 -80 660 {}
@@ -252,9 +252,10 @@ C {iopin.sym} 1900 -80 0 0 {name=q7 lab=VSSA}
 C {iopin.sym} 1900 -60 0 0 {name=q8 lab=XP}
 C {iopin.sym} 1900 -40 0 0 {name=q9 lab=XN}
 C {iopin.sym} 1900 -20 0 0 {name=q10 lab=CLKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=M42 l=2.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 1/2.9, always on, drawn as a 0.5/2.9 half in each half of the latch: EQN falls over about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs and the step stays off the pins (2.2 mV at tt without it); in series, so SP and SN keep their load, and below them, so EQN first shares its charge with EQS and drops quickly towards M40's threshold (between EQN and the pull-downs it slowed EQN's rise, and the first decision after a pause moved by up to 0.21 mV)} -160 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -180 1000 0 0 {name=REQ1 w=0.5e-6 l=13.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {REQ1 and REQ2, rppd 0.5/13.25 each, about 13.8 kohm in all, drawn beside R1 and R2: EQN falls with a time constant that neither the supply nor the temperature sets (rppd moves 10 % over the process and 170 ppm/K), so M40 closes over 1.2 to 1.6 ns at every corner on the 0.4 V that a full-scale input leaves between the preamp outputs, and the step stays off the pins; in series, so SP and SN keep their load; 0.5/10 each kicked 0.61 mV at fast, 0.5/14.5 each 0.53 mV at ss 1.08 V 85 C, where M40 closes latest} -160 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -180 1090 0 0 {name=REQ2 w=0.5e-6 l=13.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 970 0 1 {name=l124 lab=EQS}
-C {lab_pin.sym} -220 1000 0 0 {name=l125 lab=VDDA}
-C {lab_pin.sym} -180 1000 0 1 {name=l126 lab=VSSA}
-C {lab_pin.sym} -180 1030 0 1 {name=l127 lab=VSSA}
+C {lab_pin.sym} -180 1030 0 1 {name=l127 lab=EQM}
+C {lab_pin.sym} -180 1060 0 1 {name=l125 lab=EQM}
+C {lab_pin.sym} -180 1120 0 1 {name=l126 lab=VSSA}

@@ -37,6 +37,8 @@ set devices {
     MD3  n 40   5    4  {VSSA IB_AUX VSSA}
     R1   r 1    10.6 1  {VDDA PREN}
     R2   r 1    10.6 1  {VDDA PREP}
+    REQ1 r 0.5  13.25 1 {EQM EQS}
+    REQ2 r 0.5  13.25 1 {EQM VSSA}
     LM1  p 2    0.13 1  {CLKN CLK VDDA}
     LM2  n 1    0.13 1  {CLKN CLK VSSA}
     LM3  p 6    0.13 2  {CLKB CLKN VDDA}
@@ -72,7 +74,6 @@ set devices {
     LM39 n 0.5  0.3  1  {EQN SN EQS}
     LM40 p 8    0.13 1  {PREN EQN PREP}
     LM41 p 0.5  0.3  1  {EQN VSSA EQR}
-    LM42 n 1    2.9  1  {EQS VDDA VSSA}
     DMA  n 20   0.5  4  {VSSA VSSA VSSA}
     DMC  n 30   0.25 6  {VSSA VSSA VSSA}
     DLI  n 4    0.13 2  {VSSA VSSA VSSA}
@@ -85,7 +86,7 @@ set devices {
 # and those after it sit on the axis; the right half is the left one mirrored.
 set rows {
     load   down {t S E L Q R t}               {S M17 E LM40 L M11 Q M10 R M12}
-    res    down {A B}                         {A R1 B R2}
+    res    down {C A B D}                     {C REQ1 A R1 B R2 D REQ2}
     aux    down {t d E A B B A F d t}         {d DMA E M13 A M3 B M4 F M14}
     casc   up   {t d A B B A A B B A d t}     {d DMC A MC1 B MC2}
     main   down {t d A B B A A B B A d t}     {d DMA A M1 B M2}
@@ -96,7 +97,7 @@ set rows {
     cross  down {t d B | K}                   {d DLX B LM9 K LM5}
     precharge up {t d F C B | K}              {d DLP F LM15 C LM13 B LM11 K LM41}
     logicp down {t F E I J G A | B}           {F LM29 E LM30 I LM24 J LM25 G LM18 A LM1 B LM3}
-    logicn up   {t K E I J G A | B}           {K LM42 E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
+    logicn up   {t - E I J G A | B}           {E LM39 I LM26 J LM27 G LM19 A LM2 B LM4}
 }
 
 # nets of the latch's two halves
@@ -115,8 +116,8 @@ set mirror_nets {PREP PREN DIP DIN XP XN SP SN OUTP OUTN NORP NORN EQX EQY}
 set latch_channel 8
 set channels {
     {VSSA PREN VSSA PREP VSSA BLEED VDDA VCAS}
-    {EQN BLEED VDDA}
-    {VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA DACP DACN}
+    {EQN BLEED VDDA EQM}
+    {EQS VSSA PREN VSSA PREP VSSA PREP VSSA PREN VSSA TAILA DACP DACN}
     {PREN VSSA DACP DACN VSSA PREP VSSA VCAS VSSA}
     {VSSA PREN VSSA PREP VSSA N1 N2 VSSA N2 N1 TAILP VSSA}
     {SHP SHN VSSA TAILP IB_PRE BLEED}
@@ -145,6 +146,7 @@ set spine_fixed {
     N1   -0.9 {4 4}
     N2    0.9 {4 4}
     EQN   0   {1 13}
+    EQS -22.5 {2 13}
 }
 set spine_latch {
     CLKB -0.9 {10 13}
