@@ -1,5 +1,6 @@
 """Overload bench: trip point in the cycle right after a large input, against the running trip point."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,10 @@ SPAN = 30e-3
 WINDOW = 2e-3
 RESOLUTION = 30e-6
 RUNNING = 3
+# maximum time step: the front end recovers from a full-scale input within the
+# low phase, and trip.MAX_STEP (0.5 ns) stepped over part of that recovery;
+# halving 50 ps moved no figure by more than 17 uV at tt, slow or fast
+STEP = 50e-12
 OVERLOADS = {"p300": 0.3, "m300": -0.3, "p600": 0.6, "m600": -0.6}
 
 
@@ -24,7 +29,8 @@ def schedules():
 
 def main():
     vdd, vddd, folder = bench.corner()
-    trials = trip.Trials(vdd, vddd, folder)
+    # signoff sim ... --at max_step_ps=25 runs on another maximum step
+    trials = trip.Trials(vdd, vddd, folder, trip.max_step(os.environ.get("SIGNOFF_MAX_STEP_PS"), STEP))
     try:
         figures = measure_shifts(trials)
     finally:

@@ -26,7 +26,8 @@ def schedules(cycles=RUNNING):
 
 def main():
     vdd, vddd, folder = bench.corner()
-    trials = trip.Trials(vdd, vddd, folder)
+    # signoff sim ... --at max_step_ps=50 runs on another maximum step
+    trials = trip.Trials(vdd, vddd, folder, trip.max_step(os.environ.get("SIGNOFF_MAX_STEP_PS"), trip.MAX_STEP))
     # signoff sim ... --at running=8 runs fewer cycles before the pause
     cycles = trip.count(os.environ.get("SIGNOFF_RUNNING"), RUNNING, 2)
     try:

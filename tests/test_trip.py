@@ -293,6 +293,71 @@ def test_a_stopped_run_is_retried_once_on_a_finer_step(monkeypatch, tmp_path, ru
     assert " 0 5e-10\n" in decks[0] and " 0 2e-10\n" in decks[1]
 
 
+def test_trials_run_on_their_own_step_and_count_retries_against_it(monkeypatch, tmp_path, run_files):
+    decks = []
+
+    def run(folder, name, text, allow_errors=False):
+        decks.append(text)
+        if len(decks) == 2:
+            raise bench.SimulationError(f"{name}: Timestep too small; see {name}.log")
+        (Path(folder) / f"{name}.txt").write_text((CASES / "three_cycles.txt").read_text())
+        return ""
+    monkeypatch.setattr(trip.bench, "run", run)
+    trials = trip.Trials(VDD, VDD, tmp_path, 50e-12)
+    trials("case", EVERY_CYCLE, 0.0)
+    trials("case", EVERY_CYCLE, 0.0)
+    assert " 0 5e-11\n" in decks[0] and " 0 5e-11\n" in decks[1] and " 0 2e-11\n" in decks[2]
+    assert [step for *_, step in trials.record] == pytest.approx([50e-12, 20e-12])
+    assert trials.retried() == 1
+
+
+def test_max_step_reads_ps_and_refuses_what_is_not_a_step():
+    assert trip.max_step(None, 50e-12) == 50e-12
+    assert trip.max_step("25", 50e-12) == pytest.approx(25e-12)
+    assert trip.max_step("100.0", 50e-12) == pytest.approx(100e-12)
+    for text in ("0", "-25", "nan", "inf", "fast"):
+        with pytest.raises(ValueError):
+            trip.max_step(text, 50e-12)
+
+
+def test_the_overload_bench_runs_on_its_fine_step(monkeypatch, tmp_path):
+    seen = {}
+
+    class Trials:
+        def __init__(self, vdd, vddd, folder, step=trip.MAX_STEP):
+            seen["step"] = step
+            raise bench.SimulationError("stop here")
+    monkeypatch.setattr(overload.bench, "corner", lambda: (VDD, VDD, str(tmp_path)))
+    monkeypatch.setattr(overload.trip, "Trials", Trials)
+    monkeypatch.delenv("SIGNOFF_MAX_STEP_PS", raising=False)
+    with pytest.raises(bench.SimulationError):
+        overload.main()
+    assert seen["step"] == overload.STEP < trip.MAX_STEP
+    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", "25")
+    with pytest.raises(bench.SimulationError):
+        overload.main()
+    assert seen["step"] == pytest.approx(25e-12)
+
+
+def test_the_pause_bench_runs_on_the_common_step_unless_told(monkeypatch, tmp_path):
+    seen = {}
+
+    class Trials:
+        def __init__(self, vdd, vddd, folder, step=trip.MAX_STEP):
+            seen["step"] = step
+            raise bench.SimulationError("stop here")
+    monkeypatch.setattr(pause.bench, "corner", lambda: (VDD, VDD, str(tmp_path)))
+    monkeypatch.setattr(pause.trip, "Trials", Trials)
+    monkeypatch.delenv("SIGNOFF_MAX_STEP_PS", raising=False)
+    with pytest.raises(bench.SimulationError):
+        pause.main()
+    assert seen["step"] == trip.MAX_STEP
+    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", "50")
+    with pytest.raises(bench.SimulationError):
+        pause.main()
+    assert seen["step"] == pytest.approx(50e-12)
+
+
 @pytest.mark.parametrize("error", ["Timestep too small", "Error: unknown subckt"])
 def test_a_run_that_stops_again_or_otherwise_fails(monkeypatch, tmp_path, run_files, error):
     def run(folder, name, text, allow_errors=False):

@@ -15,7 +15,8 @@ PERIOD = 5e-9
 EDGE = 50e-12
 READ_AFTER = PERIOD / 4
 MAX_STEP = 0.5e-9
-RETRY_STEP = 0.2e-9
+# a run that stops with a timestep too small is run again on this fraction of its step
+RETRY_FRACTION = 0.4
 COLUMNS = ["clk", "outp", "outn", "xp", "xn"]
 VECTORS = ["v(clk)", "v(outp)", "v(outn)", "v(xcore.xp)", "v(xcore.xn)"]
 
@@ -158,19 +159,29 @@ def read_run(wave, schedule, vdd):
     return results
 
 
-def run(vdd, vddd, folder, name, schedule, vin):
+def max_step(text, default):
+    """A maximum time step in ps from `signoff sim ... --at max_step_ps=25`, in s; default when unset."""
+    if text is None:
+        return default
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"the maximum step must be a positive number of ps, not {text}")
+    return value * 1e-12
+
+
+def run(vdd, vddd, folder, name, schedule, vin, first_step=MAX_STEP):
     """One transient, as the reads and the maximum step that ran.
 
     A run that stops with a timestep too small is run once more on a finer
     maximum step, and a second stop fails.
     """
-    step = MAX_STEP
+    step = first_step
     try:
-        bench.run(folder, name, deck(vdd, vddd, schedule, vin, name))
+        bench.run(folder, name, deck(vdd, vddd, schedule, vin, name, max_step=step))
     except bench.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-        step = RETRY_STEP
+        step = first_step * RETRY_FRACTION
         bench.run(folder, name, deck(vdd, vddd, schedule, vin, name, max_step=step))
     return read_run(read_wave(os.path.join(folder, f"{name}.txt")), schedule, vdd), step
 
@@ -406,12 +417,12 @@ def largest(shifts):
 class Trials:
     """Runs one schedule a call at a trial input and keeps a record of every run."""
 
-    def __init__(self, vdd, vddd, folder):
-        self.vdd, self.vddd, self.folder = vdd, vddd, folder
+    def __init__(self, vdd, vddd, folder, step=MAX_STEP):
+        self.vdd, self.vddd, self.folder, self.step = vdd, vddd, folder, step
         self.record = []
 
     def __call__(self, name, schedule, vin):
-        reads, step = run(self.vdd, self.vddd, self.folder, name, schedule, vin)
+        reads, step = run(self.vdd, self.vddd, self.folder, name, schedule, vin, self.step)
         self.record.append((name, vin, reads, step))
         return reads
 
@@ -429,4 +440,4 @@ class Trials:
             file.write("\n".join(lines) + "\n")
 
     def retried(self):
-        return sum(step != MAX_STEP for *_, step in self.record)
+        return sum(step != self.step for *_, step in self.record)
