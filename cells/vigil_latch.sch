@@ -253,7 +253,7 @@ C {iopin.sym} 1900 -60 0 0 {name=q8 lab=XP}
 C {iopin.sym} 1900 -40 0 0 {name=q9 lab=XN}
 C {iopin.sym} 1900 -20 0 0 {name=q10 lab=CLKB}
 C {sg13g2_pr/rppd.sym} -180 1000 0 0 {name=REQ1 w=0.5e-6 l=13.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {REQ1 and REQ2, rppd 0.5/13.25 each, about 13.8 kohm in all, drawn beside R1 and R2: EQN falls with a time constant that neither the supply nor the temperature sets (rppd moves 10 % over the process and 170 ppm/K), so M40 closes over 1.2 to 1.6 ns at every corner on the 0.4 V that a full-scale input leaves between the preamp outputs, and the step stays off the pins; in series, so SP and SN keep their load; 0.5/10 each kicked 0.61 mV at fast, 0.5/14.5 each 0.53 mV at ss 1.08 V 85 C, where M40 closes latest} -160 1040 0 0 0.15 0.15 {}
+T {REQ1 and REQ2, rppd 0.5/13.25 each, about 13.8 kohm in all, drawn beside R1 and R2: EQN falls with a time constant that neither the supply nor the temperature sets (rppd moves 10 % over the process and 170 ppm/K), so EQN falls from 80 to 20 % of the supply in 1.3 to 1.7 ns at every corner and M40 closes slowly on the 0.4 V that a full-scale input leaves between the preamp outputs, and the step stays off the pins; in series, so SP and SN keep their load; 0.5/10 each kicked 0.61 mV at fast, 0.5/14.5 each 0.53 mV at ss 1.08 V 85 C, where M40 closes latest} -160 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -180 1090 0 0 {name=REQ2 w=0.5e-6 l=13.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 970 0 1 {name=l124 lab=EQS}
 C {lab_pin.sym} -180 1030 0 1 {name=l127 lab=EQM}

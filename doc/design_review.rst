@@ -513,7 +513,7 @@ the extracted core, and every run is named with its bench and corner.
    * - R22
      - A full-scale input kicked the pins 2.2 mV at tt.
      - serious
-     - VCAS follows the cascode's Vgs; M42 slows the equalizer's closing.
+     - VCAS follows the cascode's Vgs; REQ1 and REQ2 slow the equalizer's closing.
      - Kickback bench over seven input levels; the note on kickback with a
        full-scale input.
    * - R23
@@ -522,6 +522,17 @@ the extracted core, and every run is named with its bench and corner.
      - moderate
      - Port table and README: the input at its level by CLK's falling edge.
      - The overload figures name that condition.
+   * - R24
+     - At 1.32 V and -40 C, M42 closed the equalizer twice as fast and
+       kicked the pins 0.70 mV.
+     - serious
+     - REQ1 and REQ2, rppd in series below the pull-downs, set EQN's fall.
+     - Kickback row at twelve corners, in CI.
+   * - R25
+     - The overload bench's 0.5 ns maximum step understated the shift.
+     - moderate
+     - 50 ps step, where halving moves no figure past the bench's resolution.
+     - Overload figures restated.
 
 Rules that the sign-off checks
 ------------------------------

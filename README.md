@@ -19,20 +19,21 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Wrong decisions at +/-1.17 mV (and after +/-0.3 V and +/-0.6 V, both signs), every corner | 0 | 0 | every sample | 0 | met |
 | Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | met |
-| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | met |
-| Trim range at the input, each sign | 25 mV min | 30.99 mV | slow sample 3 | 30.99 to 35.77 mV | met |
-| Largest trim step at the input | 0.4 mV | 0.321 mV | slow sample 4 | 0.276 to 0.321 mV | met |
-| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.532 ns | slow | 0.517 to 1.532 ns | met |
-| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.526 ns | slow | 0.515 to 1.526 ns | met |
-| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | met |
-| Kickback at the pins through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | met |
-| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.045 LSB | slow sample 1 | 0.008 to 0.045 LSB | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (overload_shift, project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | met |
-| First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.05 mV | tt sample 2 | 0.39 to 1.05 mV | met |
-| Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 4.94 mV | tt | | reported |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD of the macro) | 0.8 mW | 0.689 mW | tt sample 2 | 0.682 to 0.689 mW | met |
+| Supply power, project bound with room for mismatch (power_margin) | 0.72 mW | 0.689 mW | tt sample 2 | 0.682 to 0.689 mW | met |
+| Trim range at the input, each sign | 25 mV min | 32.38 mV | slow sample 3 | 32.38 to 37.80 mV | met |
+| Largest trim step at the input | 0.4 mV | 0.338 mV | slow sample 1 | 0.303 to 0.338 mV | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.524 ns | slow | 0.516 to 1.524 ns | met |
+| Decision time of the drawn core alone (core bench) | 2.0 ns | 1.530 ns | slow | 0.514 to 1.530 ns | met |
+| Input-referred noise (estimate for a reset preamp) | 0.35 mV | 0.330 mV | fast | 0.222 to 0.330 mV | met |
+| Kickback at the pins through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V, at tt, slow and fast | 0.6 mV | 0.448 mV | fast, input +0.6 V | 0.324 to 0.448 mV | met |
+| The same at each process with both ends of the supply and of the temperature (kickback_supply_temp, twelve corners) | 0.6 mV | 0.472 mV | ss 1.08 V 85 C, input +0.6 V | 0.278 to 0.472 mV | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.041 LSB | slow sample 1 | 0.006 to 0.041 LSB | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (overload_shift, project row, 50 ps maximum step) | 0.2 mV | 0.162 mV | slow, after +0.6 V | 0.065 to 0.162 mV | met |
+| First decision after CLK held 20 ns low or high, less the running one (pause_shift, project row, 0.5 ns maximum step) | 0.15 mV | 0.111 mV | fast sample 4, held low | 0.016 to 0.111 mV | met |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 0.73 mV | tt sample 4 | 0.14 to 0.73 mV | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.015 mV | every corner | 0.015 mV | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 2.58 mV | tt | | reported |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | met |
 | Controller bench around the model at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | met |
 | Unknown outputs in the Icarus reset test | 0 | 0 | | | met |
@@ -40,9 +41,9 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met. The run took 287.4 CPU-minutes (user 17121 s, system 124 s) and about 41 minutes on eight cores with nothing else running, over the project's 200: the note on CI time gives where the time went, and the time stays an open item. A second clean-clone run, of commit ec1295d (documents only beyond it), gave the same two tables in 325.7 CPU-minutes. On a machine with two cores that is about 145 to 165 minutes, past CI's 120. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 2cf05cb, "Overload bench on a 50 ps maximum step", whose circuit is that of ea1f4b8, "Latch: EQN falls through two rppd in series; kickback row at twelve corners"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met, and the kickback row at twelve corners (`make kickback-corners`, between the two) was met. The run took 346.0 CPU-minutes (user 20613 s, system 149 s), over the project's 200, and 66 minutes on eight cores while other simulations shared the machine: the note on CI time gives where the time went, and the time stays an open item. On a machine with two cores that is about 170 minutes, past CI's 120. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them; the kickback row also runs at each process with both supply ends and both temperature ends. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
-The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16210 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.045 LSB at the first counted decision of every search step. Two chain runs (slow sample 3 and fast sample 4) stopped with a time step too small and ran to the end on the bench's retry with a 1 ns maximum step. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.07 against 3.17 at tt (0.97), 3.90 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. With the input moved at CLK's falling edge, a full-scale input in the cycle before moves the trip point by at most 0.141 mV (slow, after +0.6 V), and a clock held still for 20 ns by at most 0.082 mV (tt sample 1, held low). The kickback at the pins is worst with a full-scale input: 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 0.157, 0.096 and 0.222 mV at +/-1.17 mV. With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.331 mV; the untrimmed sigma over the eight tt samples is 4.94 mV, and the trim range of 31 mV still covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 1.05 mV (tt sample 2). Power lies between 0.668 and 0.699 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
+The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16657 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.041 LSB at the first counted decision of every search step; no chain run needed the bench's retry. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.08 against 3.17 at tt (0.97), 3.92 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. With the input moved at CLK's falling edge, a full-scale input in the cycle before moves the trip point by at most 0.162 mV (slow, after +0.6 V, on the overload bench's 50 ps step), and a clock held still for 20 ns by at most 0.111 mV (fast sample 4, held low, on the pause bench's 0.5 ns step, which is an open item: on 50 ps that sample gave 0.062 mV). The kickback at the pins is worst with a full-scale input: 0.415, 0.324 and 0.448 mV at tt, slow and fast, with inputs of -0.6, -0.3 and +0.6 V, against 0.156, 0.097 and 0.220 mV at +/-1.17 mV, and over each process at both ends of the supply and of the temperature at most 0.472 mV, at ss 1.08 V 85 C after +0.6 V (0.409 mV at ff 1.32 V -40 C, where the circuit before gave 0.702 mV). With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.330 mV; the untrimmed sigma over the eight tt samples is 2.58 mV, and the trim range of 32 mV covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 0.73 mV (tt sample 4). Power lies between 0.682 and 0.689 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 
 ## Running it
 
@@ -54,7 +55,9 @@ The tests (netlists and the controller built from source, measurement tests, the
 
     make test
 
-CI runs `.ci/run`, which installs what is missing and calls `make test`.
+CI runs `.ci/run`, which installs what is missing and calls `make test`. Between the two sign-off runs, `make test` runs the kickback bench at the ten corners of the supply and temperature ends that the sign-off corners leave:
+
+    make kickback-corners
 
 The front end's gain at the decision against its settled gain at tt, slow and fast on a copy of the extracted core whose neutralizers keep the junctions they draw, failing below 0.8 (outside CI; it stood in for a tool item while the neutralizers' tied net was a preamp output, and the noise bench now measures the same ratio on signoff's netlist):
 
@@ -113,13 +116,13 @@ The project needs the sign-off tool `signoff`, installed on the machine, besides
 
 ## Layout
 
-The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis (M42 is drawn as two halves, one in each). Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
+The core (`vigil_core`) is drawn by one Magic script, `layout/vigil_core.tcl`, from a table of devices and rows with the kit's device generators, and `make layout` writes its GDS to build/gds (no GDS is committed). The main pair, cascodes and auxiliary pair are common-centroid with dummies, and the preamp outputs run between supply tracks alike on both sides, except in the channel above the VCAS row, where the neutralizers' gate tracks now lie beside the DAC lines without a mirror image (the note on the preamp output tracks, not yet redrawn). The latch is drawn as its left half and that half's mirror image about the axis, with the clock buffer, the tail, EQN and M41 on the axis. The equalizer's pull-down resistors REQ1 and REQ2 sit in the resistor row beside the preamp's loads, one on each side, and EQS reaches them on a spine left of the latch's tracks. Only the nets that the circuit makes cross (the cross-coupled XP and XN, OUTP and OUTN of the SR stage, and the inner nodes of the NOR stacks) run on full-width tracks, each pair between tracks that are alike above and below. `layout/symmetry.py` lists every coupling of the extracted core that differs from its mirror image. `signoff run signoff/vigil_core.toml` checks DRC (the kit's main and maximal decks), LVS and extraction and judges the core's decision time on the extracted netlist at the three corners. The layout notes in doc/notes give each failure met while drawing it.
 
 ![vigil_core layout](doc/vigil_core_layout.png)
 
 ## Preamp reset
 
-An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides, through an always-on NMOS below its pull-downs (M42, W/L 1/2.9), in about 1 ns, so M40 closes slowly on the 0.4 V that a full-scale input leaves between the outputs and the step does not reach the pins. Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
+An equalizer (PMOS M40, 8 um in one finger) shorts the preamp outputs from the latch's decision until shortly after the next falling clock edge, so the preamp amplifies from zero for most of the low phase and the latch decides on close to its settled gain. EQN is a NOR of the SR stage's inputs SP and SN, drawn as two stacks with the inputs in opposite order so both see the same load. It falls one gate after the latch decides, through two rppd resistors in series below its pull-downs (REQ1 and REQ2, 0.5/13.25 each, about 13.8 kohm), so M40 closes slowly on the 0.4 V that a full-scale input leaves between the outputs and the step does not reach the pins. The resistors' time constant moves with neither the supply nor the temperature, so EQN falls over about the same time at every corner (the note on kickback with a full-scale input). Its pull-up goes through a long PMOS (M41, W/L 0.5/0.3), which holds the outputs shorted for about 0.8, 1.1 and 0.6 ns after the falling edge at tt, slow and fast on the drawn core, until the pins and followers are back from a full-scale input. The note on equalizer timing gives each attempt and the figures behind these sizes.
 
 The preamp's loads are rppd 1/10.6 with the bleed sources in five fingers, so each output settles with about 0.5 ns, and the latch decides on almost all of the settled gain. A pause of the clock or a full-scale input in the cycle before therefore moves the trip point little (the overload and pause benches), where the longer loads of the earlier design kept 0.3 to 1.1 mV of that history. The neutralizers have their drain and source on DACP and DACN, so the preamp outputs carry none of their junction. MOS capacitors on IB_PRE and IB_AUX hold the tail bias lines against the kick of EQN. The note on the memory of the front end gives the attempts.
 
@@ -147,8 +150,8 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
 | `kickback` | `benches/kickback.sp`, read by `benches/kickback.py` | clock running, sources behind 2 kohm held still for three cycles at each of 0, +1.17 mV, -1.17 mV, +0.3 V, -0.3 V, +0.6 V and -0.6 V (pins between 0 and 0.6 V), the last two cycles of each read | kickback_mv (worst single-ended peak over the levels) with its level kickback_level_mv, kickback_0_mv to kickback_m600_mv for each level, and at +/-1.17 mV kickback_differential_mv, preamp_common_mode_mv and follower_common_mode_mv | 1.2 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
-| `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | 2.1 min (in the clean-clone run above, eight jobs on eight cores) |
-| `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (same run) |
+| `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time; 50 ps maximum step (`--at max_step_ps=25` runs another; halving it moved no figure by more than 17 uV) | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | 4.3 min (in the clean-clone run above, with more jobs than cores) |
+| `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench; 0.5 ns maximum step (`--at max_step_ps=50` runs another) | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (same run) |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
 | `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model`, once on each of the parameter files `tests/cases/logic/{tt,slow,fast}_params.txt` written by `make logic-params`: every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done; a run with no check fails | failures, failures_CORNER, checks_CORNER | 9 s (on commit fb82fe4) |
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still; a run that read nothing fails | unknown_outputs, reads | 1 s |
@@ -159,7 +162,7 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 
 The chain's stimulus after calibration is the committed file `benches/chain_stimulus.spice`, written by `benches/chain_stimulus.py`; the bench fails when the file differs from what the script writes. Where the CPU time goes, and what each cut kept, is in the note on CI time.
 
-The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), and the overload bench at ff 1.32 V -40 C, where the equalizer opens earliest, outside CI. On commit f110d0b every case met every row. The noise came closest, 0.334 mV at ff 1.08 V 85 C, then the kickback at full scale, 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, and the overload shift at ff 1.32 V -40 C was 0.044 mV.
+The block checks under `benches/blocks/` (DAC transfer, settling and mismatch, bias currents) are run by hand with ngspice and are not part of the sign-off. `make kickback-corners`, which `make test` runs, judges the kickback row at each process (tt, ss with wcs passives, ff with bcs passives) with both ends of the supply and of the temperature, the ten corners that slow and fast leave (the row kickback_supply_temp of `signoff/vigil_crossings.toml`); in the run above the worst was 0.472 mV at ss 1.08 V 85 C after +0.6 V, and every corner met the 0.6 mV. `make crossings` runs the front end's short benches and the block decks at four cases between the sign-off corners (the note on crossings), and the overload bench at ff 1.32 V -40 C, where the equalizer opens earliest, outside CI. On commit 2cf05cb every case met every row. The noise came closest, 0.334 mV at ff 1.08 V 85 C, then the kickback at ff 1.32 V 85 C with wcs passives, 0.513 mV after -0.6 V, and the overload shift at ff 1.32 V -40 C was 0.009 mV.
 
 Noise is an estimate, because ngspice has no periodic noise analysis. The front end's parts come from `.noise` at the preamp outputs. A short transient of the whole front end gives the gain reached 0.2 ns after the rising edge (`decision_gain`), and the same deck with the clock still gives the settled gain. Every front-end part is referred to the input through the settled gain and then grows by sqrt((2 - g) / g), with g the ratio of the two gains, as for a single-pole stage released from zero (the note on the noise of a reset preamp). The latch's own noise comes from a seeded transient of the latch schematic with noise sources sized from `.noise` of its input devices, fitted over about 700 decisions (standard error printed beside it), and is referred to the input through `decision_gain`. The bench also prints `noise_dc_gain_mv`, every part over the DC gain, as before.
 

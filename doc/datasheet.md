@@ -23,7 +23,7 @@ The macro is two views. `vigil_comp` is the analog part (four transistor cells a
 |---|---|---|---|
 | INP, INN | analog in | common mode 0.3 V, 1.2 Vpp differential full scale | sampled while CLK is high; the input must reach its new level at CLK's falling edge, as every bench applies it (the sources step over 50 ps from the start of the clock source's falling edge, ahead of the kit buffer that drives CLK). An input that moves later in the low phase, for example from a flop that takes the decision on the falling edge, is decided wrong after a full-scale input. The 2 kohm source of the benches is part of the rating |
 | VCM | analog in | 0.3 V | input common mode; the inputs are shorted to it while CAL is 1 |
-| CLK | in | VDDD | 200 MHz, 50 % duty; the comparator evaluates while CLK is 1 and resets while it is 0. CLK may stand still, low or high, between conversions: after CLK held 20 ns low or 20 ns high the first decision's trip point lies within 0.082 mV of the running one (pause bench, every corner and sample of the run below) |
+| CLK | in | VDDD | 200 MHz, 50 % duty; the comparator evaluates while CLK is 1 and resets while it is 0. CLK may stand still, low or high, between conversions: after CLK held 20 ns low or 20 ns high the first decision's trip point lies within 0.111 mV of the running one (pause bench, every corner and sample of the run below) |
 | OUTP, OUTN | out | VDDA rails | both valid within the decision time after CLK rises (2.0 ns at 0.6 mV overdrive, timed to the later of the two), held by the SR stage until the next evaluation ends; each drives one kit flop |
 | CAL | in | VDDD | from `vigil_cal`; 1 shorts the inputs to VCM, holds the DAC in its search state and opens the clock gate |
 | TRIM_S | in | VDDD | trim sign from `vigil_cal`; 1 raises the trip point |
@@ -86,7 +86,7 @@ The DAC's unit sinks put about 42 pF of gate on the DAC's bias line, so the bias
 
 ## Results
 
-All figures come from `.ci/run` on a clean clone (2026-12-27, commit 87bdaa5, "Latch: M42 back below the pull-downs; the chain reruns a stopped deck on a 1 ns step"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
+All figures come from `.ci/run` on a clean clone (2026-12-27, commit 2cf05cb, "Overload bench on a 50 ps maximum step", whose circuit is that of ea1f4b8, "Latch: EQN falls through two rppd in series; kickback row at twelve corners"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, and the kickback row at twelve corners (`make kickback-corners`) was met. Transistor rows run at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), with four fixed-seed mismatch samples a corner where the row asks for them. In the source column, "extracted core" means the drawn `vigil_core` from its extracted netlist with the shift cell, DAC and bias as schematics (signoff calls these rows "met on the schematic" because those three cells are not drawn).
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -94,85 +94,91 @@ All figures come from `.ci/run` on a clean clone (2026-12-27, commit 87bdaa5, "L
 | Wrong decisions at +/-1.17 mV, and after +/-0.3 V and +/-0.6 V with a small input of either sign, every corner | 0 | 0 | every sample | 0 | extracted core, controller under d_cosim | met |
 | Residual offset after calibration | 0.5 mV | 0.15 mV | tt sample 1 | 0.05 to 0.15 mV | extracted core, controller under d_cosim | met |
 | Clock cycles from reset release to done | 160 | 155 | every sample | 155 | extracted core, controller under d_cosim | met |
-| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | extracted core | met |
-| Supply power, project bound (power_margin) | 0.72 mW | 0.699 mW | tt sample 3 | 0.668 to 0.699 mW | extracted core | met |
-| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.045 LSB | slow sample 1 | 0.008 to 0.045 LSB | extracted core, controller under d_cosim | met |
-| Trim range at the input, each sign | 25 mV min | 30.99 mV | slow sample 3 | 30.99 to 35.77 mV | extracted core | met |
-| Largest trim step at the input | 0.4 mV | 0.321 mV | slow sample 4 | 0.276 to 0.321 mV | extracted core | met |
-| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.532 ns | slow | 0.517 to 1.532 ns | extracted core | met |
-| Decision time of the drawn core alone | 2.0 ns | 1.526 ns | slow | 0.515 to 1.526 ns | extracted core | met |
-| Input-referred noise (estimate) | 0.35 mV | 0.331 mV | fast | 0.224 to 0.331 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
-| Kickback at the input through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V | 0.6 mV | 0.463 mV | fast, input -0.6 V | 0.243 to 0.463 mV | extracted core | met |
-| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (project row) | 0.2 mV | 0.141 mV | slow, after +0.6 V | 0.044 to 0.141 mV | extracted core, no mismatch | met |
-| First decision after CLK held 20 ns low or high, less the running one (project row) | 0.15 mV | 0.082 mV | tt sample 1, held low | 0.018 to 0.082 mV | extracted core | met |
+| Supply power, 1.2 V, 200 MHz (VDDA and VDDD) | 0.8 mW | 0.689 mW | tt sample 2 | 0.682 to 0.689 mW | extracted core | met |
+| Supply power, project bound (power_margin) | 0.72 mW | 0.689 mW | tt sample 2 | 0.682 to 0.689 mW | extracted core | met |
+| DAC settling at each search step's first counted decision (dac_unsettled) | 0.25 LSB | 0.041 LSB | slow sample 1 | 0.006 to 0.041 LSB | extracted core, controller under d_cosim | met |
+| Trim range at the input, each sign | 25 mV min | 32.38 mV | slow sample 3 | 32.38 to 37.80 mV | extracted core | met |
+| Largest trim step at the input | 0.4 mV | 0.338 mV | slow sample 1 | 0.303 to 0.338 mV | extracted core | met |
+| Decision time at 0.6 mV overdrive, later of OUTP and OUTN | 2.0 ns | 1.524 ns | slow | 0.516 to 1.524 ns | extracted core | met |
+| Decision time of the drawn core alone | 2.0 ns | 1.530 ns | slow | 0.514 to 1.530 ns | extracted core | met |
+| Input-referred noise (estimate) | 0.35 mV | 0.330 mV | fast | 0.222 to 0.330 mV | extracted core, `.noise`, gains from transients and a seeded latch transient | met |
+| Kickback at the input through 2 kohm, single-ended peak, worst over inputs of 0, +/-1.17 mV, +/-0.3 V and +/-0.6 V, at tt, slow and fast | 0.6 mV | 0.448 mV | fast, input +0.6 V | 0.324 to 0.448 mV | extracted core | met |
+| The same at each process with both ends of the supply and of the temperature (twelve corners, `make kickback-corners` and the sign-off's slow and fast) | 0.6 mV | 0.472 mV | ss 1.08 V 85 C, input +0.6 V | 0.278 to 0.472 mV | extracted core | met |
+| Trip point in the cycle after +/-0.3 V or +/-0.6 V, less the running one, with the input moved at CLK's falling edge (project row) | 0.2 mV | 0.162 mV | slow, after +0.6 V | 0.065 to 0.162 mV | extracted core, no mismatch, 50 ps maximum step | met |
+| First decision after CLK held 20 ns low or high, less the running one (project row) | 0.15 mV | 0.111 mV | fast sample 4, held low | 0.016 to 0.111 mV | extracted core, 0.5 ns maximum step | met |
 | Model trim step against the transistors | 10 % | 0.35 % | slow | 0.25 to 0.35 % | model and extracted core | met |
 | Controller bench at tt, slow and fast, failed checks | 0 | 0 | | 3426 checks a corner | model and RTL in Icarus | met |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | met |
 | Routing violations of the controller | 0 | 0 | | | OpenROAD flow | met |
 | Setup slack, slow / fast | 0 ns min | 0.492 / 1.349 ns | | | OpenROAD flow, 5 % derate | met |
 | Hold slack, slow / fast | 0 ns min | 0.300 / 0.126 ns | | | OpenROAD flow, 5 % derate | met |
-| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 1.05 mV | tt sample 2 | 0.39 to 1.05 mV | extracted core | met |
-| Systematic offset before trim (stretch) | 0.3 mV | 0.044 mV | slow | 0.015 to 0.044 mV | extracted core | met |
-| Untrimmed offset, sigma of 8 samples (reported) | | 4.94 mV | tt | | extracted core | reported |
+| Offset at -40 and 85 C, code frozen at 27 C (stretch) | 1.5 mV | 0.73 mV | tt sample 4 | 0.14 to 0.73 mV | extracted core | met |
+| Systematic offset before trim (stretch) | 0.3 mV | 0.015 mV | every corner | 0.015 mV | extracted core | met |
+| Untrimmed offset, sigma of 8 samples (reported) | | 2.58 mV | tt | | extracted core | reported |
 
-The overload figures by input with the input moved at CLK's falling edge, in mV, trip point in the cycle right after the input less the running trip point (overload bench, no mismatch, same run). An input that moves later in the low phase leaves a larger shift:
+The overload figures by input with the input moved at CLK's falling edge, in mV, trip point in the cycle right after the input less the running trip point (overload bench, no mismatch, 50 ps maximum step, same run; halving the step moved no figure by more than 17 uV, `--at max_step_ps=25`). An input that moves later in the low phase leaves a larger shift:
 
 | After | +0.3 V | -0.3 V | +0.6 V | -0.6 V |
 |---|---|---|---|---|
-| tt | +0.077 | -0.082 | +0.066 | -0.064 |
-| slow | +0.070 | -0.019 | +0.141 | -0.086 |
-| fast | +0.024 | -0.044 | -0.038 | +0.033 |
+| tt | +0.065 | -0.061 | +0.054 | -0.055 |
+| slow | +0.114 | -0.058 | +0.162 | -0.109 |
+| fast | +0.021 | -0.020 | -0.071 | +0.057 |
 
-The kickback by input, single-ended peak at the pins in mV, the larger of INP and INN over the last two cycles at each differential input held still (kickback bench, no mismatch, same run):
+The kickback by input, single-ended peak at the pins in mV, the larger of INP and INN over the last two cycles at each differential input held still (kickback bench, no mismatch, same run; the last three rows from `make kickback-corners` in it, where the note on crossings gives all twelve corners):
 
 | Input | 0 | +1.17 mV | -1.17 mV | +0.3 V | -0.3 V | +0.6 V | -0.6 V |
 |---|---|---|---|---|---|---|---|
-| tt | 0.157 | 0.157 | 0.157 | 0.238 | 0.235 | 0.412 | 0.407 |
-| slow | 0.099 | 0.096 | 0.096 | 0.243 | 0.239 | 0.214 | 0.192 |
-| fast | 0.222 | 0.222 | 0.221 | 0.264 | 0.274 | 0.459 | 0.463 |
+| tt | 0.157 | 0.156 | 0.156 | 0.202 | 0.201 | 0.414 | 0.415 |
+| slow | 0.094 | 0.097 | 0.096 | 0.323 | 0.324 | 0.204 | 0.205 |
+| fast | 0.221 | 0.220 | 0.220 | 0.260 | 0.271 | 0.448 | 0.446 |
+| ss 1.08 V 85 C | 0.103 | 0.105 | 0.104 | 0.409 | 0.405 | 0.472 | 0.469 |
+| ff 1.32 V -40 C | 0.226 | 0.226 | 0.226 | 0.332 | 0.350 | 0.402 | 0.409 |
+| tt 1.32 V -40 C | 0.192 | 0.193 | 0.193 | 0.237 | 0.251 | 0.399 | 0.405 |
 
 The front end's gain at the decision, 0.2 ns after the rising edge, against its gain with the clock still (noise bench, same run):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Gain at the decision (`decision_gain`) | 3.07 | 3.90 | 2.57 |
+| Gain at the decision (`decision_gain`) | 3.08 | 3.92 | 2.57 |
 | Settled gain (`settled_gain`) | 3.17 | 3.99 | 2.54 |
 | Ratio | 0.97 | 0.98 | 1.01 |
-| Noise, estimate for a reset preamp | 0.278 mV | 0.224 mV | 0.331 mV |
-| Noise, every part over the DC gain | 0.269 mV | 0.219 mV | 0.331 mV |
-| Latch's own noise at its inputs, referred to the input | 0.070 mV | 0.058 mV | 0.105 mV |
+| Noise, estimate for a reset preamp | 0.277 mV | 0.222 mV | 0.330 mV |
+| Noise, every part over the DC gain | 0.269 mV | 0.218 mV | 0.331 mV |
+| Latch's own noise at its inputs, referred to the input | 0.070 mV | 0.057 mV | 0.105 mV |
 
 The model's parameters in the same run, each from its block alone at the corner (the core's trip point and delays with the shift cell and DAC driving it):
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| Trim step, model / front end (mV a code) | 0.2901 / 0.2892 | 0.2843 / 0.2833 | 0.2879 / 0.2872 |
+| Trim step, model / front end (mV a code) | 0.2901 / 0.2892 | 0.2842 / 0.2833 | 0.2879 / 0.2872 |
 | Offset at code 0 (`vos_v`) | 0.02 mV | 0.02 mV | -0.02 mV |
 | DAC output per unit (`lsb_v`) | -0.484 mV | -0.500 mV | -0.456 mV |
 | Auxiliary to main gm ratio | 0.583 | 0.548 | 0.615 |
 | Compression voltage (`vc_v`) | 0.197 V | 0.146 V | 0.248 V |
 | Follower gain | 0.969 | 0.957 | 0.972 |
 | Preamp gain | 3.27 | 4.17 | 2.61 |
-| Gain at the decision (`decision_gain`) | 3.07 | 3.90 | 2.57 |
-| Noise (`noise_v`) | 0.282 mV | 0.219 mV | 0.355 mV |
-| t0, tau (fitted at 1, 3 and 15 mV) | 0.461, 0.047 ns | 0.551, 0.150 ns | 0.353, 0.024 ns |
-| Delay at 0.6 mV, model / core (check) | 0.765 / 0.769 ns | 1.472 / 1.534 ns | 0.514 / 0.515 ns |
+| Gain at the decision (`decision_gain`) | 3.08 | 3.92 | 2.57 |
+| Noise (`noise_v`) | 0.281 mV | 0.217 mV | 0.355 mV |
+| t0, tau (fitted at 1, 3 and 15 mV) | 0.460, 0.047 ns | 0.553, 0.149 ns | 0.352, 0.024 ns |
+| Delay at 0.6 mV, model / core (check) | 0.763 / 0.767 ns | 1.465 / 1.526 ns | 0.513 / 0.514 ns |
 
 The signs are kept: the DAC's output per unit is negative and the gm ratio positive, so a positive code raises the trip point. Crossing the auxiliary inputs at the top level reverses the front end's step while the blocks keep theirs, which the planted fault shows as an error of about 200 %.
 
 ### Supply current of each block
 
-`make power-split` on commit 87bdaa5, at tt without mismatch, with the clock running, CAL low, code 0 and no input (the first level of the kickback deck, with a 0 V source in each block's supply, averaged over 20 ns):
+`make power-split` on commit 2cf05cb, at tt without mismatch, with the clock running, CAL low, code 0 and no input (the first level of the kickback deck, with a 0 V source in each block's supply, averaged over 20 ns):
 
 | Block | Supply | Current |
 |---|---|---|
-| `vigil_core` (preamp main tail 163 uA, auxiliary tail 88 uA, latch and equalizer) | VDDA | 335.2 uA, of it 37.2 uA switching |
+| `vigil_core` (preamp main tail 163 uA, auxiliary tail 88 uA, latch and equalizer) | VDDA | 332.8 uA |
 | `vigil_shift` (two followers at about 90 uA and their diode) | VDDA | 183.9 uA |
 | `vigil_dac` | VDDA | 22.6 uA |
 | `vigil_bias` | VDDA | 20.1 uA |
 | IREF | VDDA | 10 uA |
 | clock gate | VDDD | 2.46 uA |
-| all | | 574.3 uA, 0.689 mW |
+| all | | 571.9 uA, 0.686 mW |
+
+The bench also prints the core's current with the clock held low, and the difference as `core_switching_ua`, but that split is not resolved: with the clock still, the SR stage starts from its balanced operating point, where both NOR gates conduct, and falls to one side at a time that changes from run to run. Its current steps from 306.8 to 280.2 uA before 5 ns on this commit and between 15 and 25 ns on the circuit of 260cac3, inside the 20 ns window, so `core_switching_ua` read 52.6 and 37.2 uA for the same switching. The running figures above hold the SR stage decided in every cycle.
 
 Over twelve tt mismatch samples (`make power-spread` on commit 45f5adc, before the preamp's loads changed) the chain's power lay between 0.686 and 0.707 mW, with a sigma of 5.4 uW; the four samples of the run above lie between 0.668 and 0.699 mW.
 
@@ -204,7 +210,9 @@ The drawn core (`vigil_core`, Magic, the kit's device generators) and the routed
 
 Every binding row of the specification, both stretch rows and the project's rows are met. One item stays open in `signoff/pending`: the model's untrimmed sigma is 1.26, 1.25 and 1.18 times the drawn core's over the 32 samples of `make offset-sigma`, against the project's 20 %, while over 96 samples it is 0.98, 0.97 and 0.98 of it (above). The model's calibration sweep at fast put three draws of 10,000 just above 0.5 mV with noise (above): the residual row holds on every sample of the chain, but the model's noise at fast (0.351 mV in the sweep's parameters, 0.355 mV in the run above, against a trim step of 0.285 mV) moves the code by a step in 30 % of the draws, where the earlier front end's 0.268 mV moved it in 23 %.
 
-The noise at fast is the thinnest margin: 0.331 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 101 uW of margin and the project's 0.72 mW with 21 uW (0.699 mW, tt sample 3), the decision time at slow with 0.47 ns, the kickback at fast with 0.14 mV (input -0.6 V), the trim range at slow with 6.0 mV, the DAC's settling at the first counted decision with 0.20 LSB, the overload shift with 0.059 mV (slow, after +0.6 V, with the input moved at CLK's falling edge), the pause shift with 0.068 mV and the drift with the code frozen with 0.45 mV. Between the sign-off corners, `make crossings` on commit f110d0b (the same circuit) gave the kickback 0.534 mV at ff 1.32 V 85 C with wcs passives and 0.509 mV at ss 1.08 V 85 C, both with an input of +/-0.6 V, and the noise 0.334 mV at ff 1.08 V 85 C.
+The noise at fast is the thinnest margin: 0.330 mV against 0.35 mV. The preamp's load resistors were cut to about 0.4 of their former value so that it settles within its window (the note on the memory of the front end), and its wider bandwidth and lower gain cost that noise: loads of rppd 1/9 instead of 1/10.6 gave 0.348 mV there. Power meets the specification's 0.8 mW with 111 uW of margin and the project's 0.72 mW with 31 uW (0.689 mW, tt sample 2), the decision time at slow with 0.48 ns, the kickback with 0.13 mV over the twelve corners of the supply and temperature ends (0.472 mV at ss 1.08 V 85 C, input +0.6 V) and with 0.15 mV at fast (input +0.6 V), the trim range at slow with 7.4 mV, the DAC's settling at the first counted decision with 0.21 LSB, the overload shift with 0.038 mV (slow, after +0.6 V, with the input moved at CLK's falling edge, on the overload bench's 50 ps step), the pause shift with 0.039 mV and the drift with the code frozen with 0.77 mV. Between the sign-off corners, `make crossings` on commit 2cf05cb gave the kickback 0.513 mV at ff 1.32 V 85 C with wcs passives (input -0.6 V), the noise 0.334 mV at ff 1.08 V 85 C and the overload shift 0.009 mV at ff 1.32 V -40 C (the note on crossings).
+
+The pause bench runs on the trip search's 0.5 ns maximum step, which is too coarse for the overload bench. With `--at max_step_ps=50`, its worst fast sample (4, held low) gave 0.062 mV against 0.111 mV on 0.5 ns, and slow sample 4 stopped with decisions that were not monotonic near its trip point (latch delays of 2.0 to 2.6 ns there); the pause figures above are those of the 0.5 ns step, and its step is an open item. The power-split bench's figure for the core's switching current is not resolved (the supply current of each block, above).
 
 ## Stability and start-up
 

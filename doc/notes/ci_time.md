@@ -63,3 +63,7 @@ Two causes were measured, each by running the code of f818403 (before the fix, l
 | pause, tt samples 1 and 2 | 490 | 544 | |
 
 The machine ran the same code of f818403 between 1.1 and 1.8 times slower than when the figures above were recorded, and the fix adds 8 to 21 % on top. In the trim bench each code's operating point now needs about 326 Newton iterations instead of 212, because the diode M16 at the foot of the VCAS stack slows gmin stepping (with a resistor in its place a copy needed 214; gmin, rshunt and nodeset options did not help). The chain took 450 s at tt against 421 s, and its retry on a 1 ns step added one run at slow sample 3 and one at fast sample 4. The kickback bench's seven levels add about 0.6 CPU-minutes a corner. No cut was made in this work; the time stays over the project's 200 CPU-minutes and is an open item. A second clean-clone run, of commit ec1295d (documents only beyond 87bdaa5), gave the same tables in 325.7 CPU-minutes (user 19406 s, system 136 s) and about 47 minutes on eight cores with nothing else running, so the same code has taken 287 to 326 CPU-minutes here. The load of eight runs at once does not explain it: the offset bench at tt without mismatch (`signoff sim signoff/vigil.toml offset --corner tt --samples 0`, commit c4f7605) took 77.5 s of user time alone, 77 to 85 s as one of four at once and 67 to 82 s as one of eight. So a machine with two cores would need about half the CPU figure, 145 to 165 minutes, past CI's 120. No run on two cores was made, and no cut that saves that much without fewer samples, corners or cycles was found in this work.
+
+## The equalizer's resistors and the overload step
+
+The clean-clone run of commit 2cf05cb took 346.0 CPU-minutes (user 20613 s, system 149 s), against 322.0 for 260cac3. Two parts are new. `make kickback-corners` runs the kickback bench at ten more corners, about 86 s each (14.4 minutes from the start and end of its run folders). The overload bench on its 50 ps step took 13.3 minutes for its three runs, against 11 on the 0.5 ns step; the step costs about 1.5 times the time of a transient, and each run now needs 19 to 23 trials. The run shared the machine for most of its 66 minutes with `make crossings` (four jobs) and thirteen kickback decks run by hand, so its wall time and the bench sums from its run folders (chain 143, trim 73, pause 61 minutes) are not comparable with the earlier runs; the chain needed no retry. The time stays over the project's 200 CPU-minutes and is an open item, and the same cuts are still the places to look: the trim bench's operating points with M16, the chain's samples that start from the operating point, and the pause bench's search.

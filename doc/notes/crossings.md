@@ -67,6 +67,35 @@ Every case meets every row. The noise is now the tightest: 0.332 mV at ff low an
 
 Every case meets every row. The kickback at full scale is tightest with ff devices and wcs passives (0.534 mV) and with ss devices hot (0.509 mV), where EQN falls latest; before the change it was 3.5 mV at ff low and 1.6 mV at ss hot (the note on kickback with a full-scale input). The noise at ff low stays the thinnest margin, 0.334 mV. The DAC and bias cells did not change, and the DAC decks again settled within 12 ns in every case (at most 9.08 ns, at slow).
 
+### With the equalizer's pull-down resistors
+
+`make crossings CROSSING_JOBS=4` on a checkout of commit 2cf05cb (EQN falls through REQ1 and REQ2, the overload bench on its 50 ps step) whose only changes were documents:
+
+| Figure | ff low | ss hot | ss bcs | ff wcs | ff cold | Limit |
+|---|---|---|---|---|---|---|
+| kickback, single-ended, worst of 0 to +/-0.6 V | 0.404 mV (+0.6 V) | 0.472 mV (+0.6 V) | 0.201 mV (+0.3 V) | 0.513 mV (-0.6 V) | | 0.6 mV |
+| kickback at +/-1.17 mV | 0.148 mV | 0.105 mV | 0.099 mV | 0.212 mV | | |
+| decision time, later of OUTP and OUTN | 0.768 ns | 1.359 ns | 1.574 ns | 0.512 ns | | 2.0 ns |
+| noise | 0.334 mV | 0.316 mV | 0.240 mV | 0.302 mV | | 0.35 mV |
+| gain at the decision, settled gain | 2.45, 2.51 | 2.84, 2.91 | 3.29, 3.33 | 3.05, 3.05 | | |
+| trim range, each sign | 33.3 mV | 37.0 mV | 29.2 mV | 42.3 mV | | 25 mV min |
+| largest trim step | 0.270 mV | 0.303 mV | 0.241 mV | 0.346 mV | | 0.4 mV |
+| overload shift (after +0.3, -0.3, +0.6, -0.6 V) | | | | | 0.009 mV (+0.005, -0.009, -0.001, -0.002) | 0.2 mV |
+
+Every case meets every row. The kickback is tightest with ff devices and wcs passives at 1.32 V and 85 C (0.513 mV after -0.6 V); the noise at ff low is unchanged at 0.334 mV and stays the thinnest margin. The DAC and bias cells did not change, and the DAC decks again settled within 12 ns in every case (at most 9.08 ns, at slow).
+
+### Kickback at both ends of the supply and the temperature
+
+The kickback row holds at every corner within 1.08 to 1.32 V and -40 to 85 C. `signoff/vigil_crossings.toml` holds each process at both supply ends and both temperature ends, with the passives of that process's own sign-off corner (typical for tt, wcs for ss, bcs for ff), and its row `kickback_supply_temp` judges the kickback bench at those twelve corners. `make kickback-corners`, which `make test` and so CI run, covers the ten that the sign-off corners slow and fast do not. Single-ended peak at the pins in mV, the worst over the seven input levels with its level, and at +1.17 mV; the clean-clone run of commit 2cf05cb (slow and fast from its sign-off run):
+
+| Process | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt | 0.278 (+0.6 V); 0.116 | 0.428 (+0.6 V); 0.124 | 0.405 (-0.6 V); 0.193 | 0.424 (-0.6 V); 0.193 |
+| ss, wcs | 0.324 (-0.3 V); 0.097 | 0.472 (+0.6 V); 0.105 | 0.376 (-0.6 V); 0.166 | 0.396 (-0.6 V); 0.165 |
+| ff, bcs | 0.312 (+0.6 V); 0.144 | 0.404 (+0.6 V); 0.148 | 0.409 (-0.6 V); 0.226 | 0.448 (+0.6 V); 0.220 |
+
+The limit is 0.6 mV; every corner meets it, the nearest at ss 1.08 V 85 C after +0.6 V, where the equalizer closes latest. On the circuit before (commit 260cac3, M42 setting the fall of EQN), the same bench gave 0.702 mV at ff 1.32 V -40 C and 0.651 mV at tt 1.32 V -40 C (the note on kickback with a full-scale input).
+
 ## DAC
 
 `ngspice -b DECK` in benches/blocks, with the decks dac_ss.sp, dac_ff_low.sp, dac_ss_hot.sp, dac_ss_bcs.sp and dac_ff_wcs.sp (run by `make crossings`). Settling is of DACN - DACP to 1/4 LSB after the worst of four steps. The first counted decision is made 15 ns after a code change, and the DAC must settle within 12 ns of it.

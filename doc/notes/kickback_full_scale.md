@@ -56,7 +56,7 @@ A mirror of 2.5u never took EQN to half the supply. The current-limited fall is 
 
 ## Fix
 
-VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, their sources now meet at EQS, and M42 (NMOS 1/2.9, gate on VDDA) ties EQS to VSSA. M42 is drawn as two devices of 0.5/2.9 in parallel, one in each half of the latch. The core shrank from 16487 to 16210 um², because the resistor row lost R3's 20 um body.
+The equalizer's pull-down described here, M42, has since given way to two resistors (the last section, on the high supply and cold). VCAS now comes from M17 (PMOS 7.5/1, a copy of M10, 8.1 uA) into the replica M15 (NMOS 6/0.25, gate and drain on VCAS, source on VR) over the diode M16 (NMOS 1/3). R3 is gone, and M17 carries the 8.1 uA that M15 sank through R3 before, so power does not change. M38 and M39 stay W/L 0.5/0.3, their sources now meet at EQS, and M42 (NMOS 1/2.9, gate on VDDA) tied EQS to VSSA, drawn as two devices of 0.5/2.9 in parallel, one in each half of the latch. The core shrank from 16487 to 16210 um², because the resistor row lost R3's 20 um body.
 
 M42 was first drawn on the latch's axis beside the clock buffer. The axis of that row then held two units, so the clock buffer moved about 1 um off the axis, and its CLKB stubs came 59 aF nearer XN than XP (2.331 against 2.271 fF, from the extracted netlist). The offset bench without mismatch then gave -0.513, -0.220 and -1.040 mV at tt, slow and fast, against 0.015, 0.044 and -0.015 mV before, and the core's decision time at slow was 1.567 ns (the clean-clone run of commit 46e5a63, which passed every binding row but missed the stretch row on the systematic offset). Two halves of 0.25/1.3, one in each half of the latch, gave back the mirror image (XP and XN both 15.223 fF), the offset bench's 0.015, 0.044 and -0.015 mV and 1.525 ns at slow, but a 0.25 um device leaves its Metal1 pads under the kit's minimum area and spacing (M1.d and M1.b in signoff's DRC). Halves of 0.5/2.6 passed DRC but fell faster than the 0.5/1.3 device (0.471, 0.267 and 0.529 mV at tt, slow and fast, 0.597 mV at ff 1.32 V 85 C wcs), so the halves are 0.5/2.9.
 
@@ -78,6 +78,40 @@ The kickback figures of the working copies come from `signoff sim signoff/vigil.
 
 A finer step clears the stop. The stopped deck of slow sample 3 stopped again at 746 ns when rerun unchanged, and at 696 ns with the trapezoidal method, but ran to the end with a maximum step of 1 ns. The chain bench now runs a deck that stops with "Timestep too small" once more with a 1 ns maximum step, prints `retried_runs`, and fails if the second run stops too. The 5 ns step bounds only the still period, so the retry costs one run.
 
-## Figures
+## Figures of that fix
 
 The clean-clone run of commit 87bdaa5 (`.ci/run`, both sign-off runs SIGNOFF PASS) gave the kickback 0.412, 0.243 and 0.463 mV at tt, slow and fast, with inputs of +0.6, +0.3 and -0.6 V, against 2.234 mV at tt before, and 0.157, 0.096 and 0.222 mV at +/-1.17 mV. The rows nearest their limits, and those the change could move: the noise at fast 0.331 mV (0.327 mV before), the decision time at slow 1.532 ns (1.523 ns), power at most 0.699 mW at tt (0.693 mW; the new devices draw other mismatch samples, and the nominal power-split figure is 0.689 mW against 0.690 mW), the chain with no wrong decision after +/-0.3 V and +/-0.6 V in either order at any corner, the overload shift 0.141 mV (0.130 mV) and the pause shift 0.082 mV (0.062 mV). Two of the twelve chain runs took the retry. `make crossings` on commit f110d0b, the same circuit, gave 0.403, 0.509, 0.212 and 0.534 mV at ff low, ss hot, ss bcs and ff wcs (the note on crossings).
+
+## At the high supply and cold
+
+The kickback row holds at every corner within 1.08 to 1.32 V and -40 to 85 C, and the sign-off corners pair the high supply with 85 C only. Run at each process with both supply ends and both temperature ends, the kickback bench on the extracted core of commit 260cac3 gave 0.702 mV at ff 1.32 V -40 C and 0.651 mV at tt 1.32 V -40 C, both after -0.6 V (`signoff sim signoff/vigil_crossings.toml kickback --samples 0 --corner ...`; every other case stayed under 0.6 mV, the nearest 0.543 mV at ss 1.32 V -40 C). The kick sat on the pin of the higher input about 0.2 ns after EQN crossed half the supply, as before: M42 set the fall of EQN, and with its gate on VDDA it conducted most with the high supply at cold. EQN fell from 80 % to 20 % of the supply in 0.80 ns at ff 1.32 V -40 C and 0.82 ns at tt 1.32 V -40 C, against 1.40 ns at fast and 1.22 ns at tt. The row `kickback_supply_temp` of `signoff/vigil_crossings.toml` now judges the bench at those twelve corners, and `make kickback-corners`, which CI runs, covers the ten that the sign-off does not.
+
+### Attempts
+
+Worst kickback in mV over the corners run, on copies of the extracted core of 260cac3 with M42's two halves edited or replaced, from the kickback deck of those runs (the copy without change gave the bench's figures to five digits). Fall is EQN from 80 % to 20 % of the supply at ff 1.32 V -40 C, in the cycle after +0.6 V.
+
+| Pull-down of EQS | ff 1.32 V -40 C | tt 1.32 V -40 C | fast | tt | ss 1.08 V 85 C | slow | Worst | Fall at ff 1.32 V -40 C |
+|---|---|---|---|---|---|---|---|---|
+| M42 as drawn, 0.5/2.9 halves, gate on VDDA | 0.702 | 0.651 | 0.463 | 0.412 | 0.509 | 0.243 | 0.702 | 0.80 ns |
+| 1. halves as mirrors of M16 (gate on VR), 0.6/3 each | 0.885 | 0.670 | 0.771 | 0.564 | 0.345 | 0.152 | 0.885 | EQN stays above 0.56 V |
+| 1. the same, 1/3 each | 0.487 | 0.571 | 0.509 | 0.590 | 0.771 | 0.251 | 0.771 | 2.02 ns |
+| 1. the same, 2/3 each | 0.655 | 0.627 | 0.758 | 0.640 | 0.561 | 0.223 | 0.758 | 0.82 ns |
+| 2. an ideal 15 kohm resistor | 0.418 | 0.400 | 0.455 | 0.416 | 0.494 | 0.344 | 0.494 | 1.42 ns |
+| 2. an ideal 25 kohm resistor | 0.491 | 0.582 | 0.530 | 0.694 | 0.861 | 0.402 | 0.861 | 1.77 ns |
+| 3. rppd 0.5/20 | 0.550 | 0.476 | 0.613 | 0.430 | 0.463 | 0.239 | 0.613 | 0.96 ns |
+| 3. rppd 0.5/24 | 0.470 | 0.409 | 0.509 | 0.393 | 0.446 | 0.295 | 0.509 | 1.12 ns |
+| 3. rppd 0.5/26.5 | 0.430 | 0.395 | 0.457 | 0.401 | 0.495 | 0.337 | 0.495 | 1.20 ns |
+| 3. rppd 0.5/29 | 0.416 | 0.400 | 0.445 | 0.415 | 0.535 | 0.374 | 0.535 | 1.30 ns |
+
+Every attempt also ran at ss 1.32 V -40 C and ff 1.08 V 85 C, and the rppd at the five other corners of the row as well; the worst column covers them all. A current mirror gives the same linear ramp at every corner, so it either closes M40 too fast or leaves EQN near M40's threshold into the precharge, as the mirror of IB_PRE did before. A transistor with its gate on VDDA works in triode as a resistor whose value falls with the supply and at cold; a resistor gives the same exponential fall, quick at first and slow through M40's threshold, with a time constant that neither the supply nor the temperature sets. rppd moves 10 % over its process corners and 170 ppm/K, rhigh 25 % and -2300 ppm/K, which would have slowed EQN most at slow. Between 20 and 29 um the kick moves from fast, where EQN falls fastest, to ss 1.08 V 85 C, where M40 closes latest; 26.5 um lies between.
+
+### Fix
+
+EQS reaches VSSA through REQ1 and REQ2, rppd 0.5/13.25 each in series (about 13.8 kohm), drawn beside R1 and R2 in the resistor row, one on each side; EQS runs from the latch's bottom channel up a spine 22.5 um left of the axis, clear of the latch's tracks. M42 is gone, and its slot in the latch's bottom row is left empty, so every other device keeps its place. The resistor row grew by 2.65 um and its two channels by a track each, so the core grew from 16210 to 16657 um². The latch's mirrored nets keep equal capacitances in the extracted netlist (XP and XN 15.223 fF, SP and SN 9.310 fF; `layout/symmetry.py`).
+
+On the drawn core EQN falls from 80 % to 20 % of the supply in 1.34 ns at ff 1.32 V -40 C and 1.48 ns at tt 1.32 V -40 C, against 0.80 and 0.82 ns with M42, and in 1.48, 1.54 and 1.67 ns at fast, tt and slow; the slowest is 1.73 ns at ss 1.32 V 85 C and 1.70 ns at ss 1.08 V 85 C, where M42 took 1.70 ns too (the kickback decks of `signoff sim signoff/vigil_crossings.toml kickback --samples 0` on the circuit of commit ea1f4b8, rerun with EQN saved, cycle after +0.6 V).
+
+### Figures
+
+The clean-clone run of commit 2cf05cb (`.ci/run`, both sign-off runs SIGNOFF PASS, the circuit of ea1f4b8) gave the kickback 0.415, 0.324 and 0.448 mV at tt, slow and fast, with inputs of -0.6, -0.3 and +0.6 V, and `make kickback-corners` in the same run at most 0.472 mV, at ss 1.08 V 85 C after +0.6 V; 0.409 mV at ff 1.32 V -40 C and 0.405 mV at tt 1.32 V -40 C (the note on crossings gives all twelve corners). The rows that the change could move, in that run: the noise at fast 0.330 mV (0.331 mV before), the decision time at slow 1.524 ns (1.532 ns) and of the core alone 1.530 ns (1.526 ns), power at most 0.689 mW at tt, the chain with no wrong decision after +/-0.3 V and +/-0.6 V in either order at any corner and no retry, the overload shift 0.162 mV at slow after +0.6 V on the bench's new 50 ps step (the circuit before gave 0.141 mV on the 0.5 ns step), the pause shift 0.111 mV at fast sample 4 held low (0.082 mV before, at tt sample 1; the pause bench keeps its 0.5 ns step, on which this figure is an open item) and the systematic offset 0.015 mV at every corner (0.044 mV at slow before). The new resistors draw other mismatch samples, so the figures over samples moved too: the untrimmed sigma over eight tt samples is 2.58 mV against 4.94 mV. `make crossings` on the same commit gave 0.404, 0.472, 0.201 and 0.513 mV at ff low, ss hot, ss bcs and ff wcs, and the noise at ff low stayed 0.334 mV.
+
