@@ -150,8 +150,8 @@ Every bench drives the inputs through 2 kohm from sources with 50 ps edges, cloc
 | `noise` | `benches/noise.py` | `.noise` of the front end; the front end's gain 0.2 ns after the rising edge and with the clock still, from two short transients about the trip point; latch transient with seeded noise on the latch schematic (the drawn core is flat), about 700 decisions fitted by maximum likelihood | noise_mv, noise_dc_gain_mv, decision_gain, settled_gain, front_end_growth, part_*_mv, latch_input_sigma_mv with its standard error, headroom_*_mv (Vds less Vdsat) | 3.0 min |
 | `kickback` | `benches/kickback.sp`, read by `benches/kickback.py` | clock running, sources behind 2 kohm held still for three cycles at each of 0, +1.17 mV, -1.17 mV, +0.3 V, -0.3 V, +0.6 V and -0.6 V (pins between 0 and 0.6 V), the last two cycles of each read | kickback_mv (worst single-ended peak over the levels) with its level kickback_level_mv, kickback_0_mv to kickback_m600_mv for each level, and at +/-1.17 mV kickback_differential_mv, preamp_common_mode_mv and follower_common_mode_mv | 1.2 min |
 | `offset` | `benches/offset.py` | trip point at code 0 by bisection over 13 transients of two evaluations | offset_mv, offset_abs_mv | 1.0 min |
-| `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time; 50 ps maximum step (`--at max_step_ps=25` runs another; halving it moved no figure by more than 17 uV) | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | 4.3 min (in the clean-clone run above, with more jobs than cores) |
-| `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench; 0.5 ns maximum step (`--at max_step_ps=50` runs another) | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (same run) |
+| `overload` | `benches/overload.py`, with the search in `vigil/trip.py` | trip point in the cycle right after +0.3, -0.3, +0.6 and -0.6 V against the fifth of five running cycles at the trial input, without mismatch; a wide search on two-cycle runs, then each trip point to 30 uV within +/-2 mV of it, the next input placed from the latch's regeneration time; 50 ps maximum step (`--at max_step_ps=25` runs another; halving it moved no figure by more than 17 uV) | overload_shift_mv (largest magnitude), overload_shift_p300_mv, _m300_mv, _p600_mv, _m600_mv, running_trip_mv, trials, retried_runs | about 3.2 min (1.5 times the 2.1 min that the 0.5 ns step took in the clean-clone run of 87bdaa5, from runs of both steps side by side) |
+| `pause` | `benches/pause.py`, with the search in `vigil/trip.py` | the first decision after CLK held 20 ns low and after it held 20 ns high, each against the trip point after 16 running cycles at the same input, device under test first as in the offset bench; 0.5 ns maximum step (`--at max_step_ps=50` runs another) | pause_shift_mv (larger magnitude), pause_low_shift_mv, pause_high_shift_mv, running_trip_mv, trials, retried_runs | 2.4 min a sample (clean-clone run of 87bdaa5) |
 | `drift` | `benches/drift.py` | noiseless trim search at 27 C, then bisection at -40 and 85 C, first within +/-4 mV | offset_mv (larger magnitude) | 1.9 min |
 | `logic` | `tb/vigil_cal_tb.sv`, run by `benches/logic.py` | `vigil_cal` in Icarus around `vigil_comp_model`, once on each of the parameter files `tests/cases/logic/{tt,slow,fast}_params.txt` written by `make logic-params`: every code of both signs, zero, exact trip points, beyond the range, uneven DAC weights, scripted ties, seeded noise, resets during and after the search, the code held after done; a run with no check fails | failures, failures_CORNER, checks_CORNER | 9 s (on commit fb82fe4) |
 | `reset` | `tb/vigil_cal_reset_tb.sv`, run by `benches/reset.py` | every output bit of `vigil_cal` read for X and Z around reset, with the clock running and still; a run that read nothing fails | unknown_outputs, reads | 1 s |

@@ -178,7 +178,7 @@ The signs are kept: the DAC's output per unit is negative and the gm ratio posit
 | clock gate | VDDD | 2.46 uA |
 | all | | 571.9 uA, 0.686 mW |
 
-The bench also prints the core's current with the clock held low, and the difference as `core_switching_ua`, but that split is not resolved: with the clock still, the SR stage starts from its balanced operating point, where both NOR gates conduct, and falls to one side at a time that changes from run to run. Its current steps from 306.8 to 280.2 uA before 5 ns on this commit and between 15 and 25 ns on the circuit of 260cac3, inside the 20 ns window, so `core_switching_ua` read 52.6 and 37.2 uA for the same switching. The running figures above hold the SR stage decided in every cycle.
+The bench also prints the core's current with the clock held low, and the difference as `core_switching_ua`, but that split is not resolved: with the clock still, the SR stage starts from its balanced operating point, where both NOR gates conduct, and falls to one side at a time that any change to the netlist moves. Its current steps from 306.8 to 280.2 uA before 5 ns on this commit and between 15 and 25 ns on the circuit of 260cac3, inside the 20 ns window, so `core_switching_ua`, 52.6 uA on this commit against 37.2 uA before, follows that time rather than the switching. The running figures above hold the SR stage decided in every cycle.
 
 Over twelve tt mismatch samples (`make power-spread` on commit 45f5adc, before the preamp's loads changed) the chain's power lay between 0.686 and 0.707 mW, with a sigma of 5.4 uW; the four samples of the run above lie between 0.668 and 0.699 mW.
 

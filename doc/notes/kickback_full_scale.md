@@ -113,5 +113,5 @@ On the drawn core EQN falls from 80 % to 20 % of the supply in 1.34 ns at ff 1.3
 
 ### Figures
 
-The clean-clone run of commit 2cf05cb (`.ci/run`, both sign-off runs SIGNOFF PASS, the circuit of ea1f4b8) gave the kickback 0.415, 0.324 and 0.448 mV at tt, slow and fast, with inputs of -0.6, -0.3 and +0.6 V, and `make kickback-corners` in the same run at most 0.472 mV, at ss 1.08 V 85 C after +0.6 V; 0.409 mV at ff 1.32 V -40 C and 0.405 mV at tt 1.32 V -40 C (the note on crossings gives all twelve corners). The rows that the change could move, in that run: the noise at fast 0.330 mV (0.331 mV before), the decision time at slow 1.524 ns (1.532 ns) and of the core alone 1.530 ns (1.526 ns), power at most 0.689 mW at tt, the chain with no wrong decision after +/-0.3 V and +/-0.6 V in either order at any corner and no retry, the overload shift 0.162 mV at slow after +0.6 V on the bench's new 50 ps step (the circuit before gave 0.141 mV on the 0.5 ns step), the pause shift 0.111 mV at fast sample 4 held low (0.082 mV before, at tt sample 1; the pause bench keeps its 0.5 ns step, on which this figure is an open item) and the systematic offset 0.015 mV at every corner (0.044 mV at slow before). The new resistors draw other mismatch samples, so the figures over samples moved too: the untrimmed sigma over eight tt samples is 2.58 mV against 4.94 mV. `make crossings` on the same commit gave 0.404, 0.472, 0.201 and 0.513 mV at ff low, ss hot, ss bcs and ff wcs, and the noise at ff low stayed 0.334 mV.
+The clean-clone run of commit 2cf05cb (`.ci/run`, both sign-off runs SIGNOFF PASS, the circuit of ea1f4b8) gave the kickback 0.415, 0.324 and 0.448 mV at tt, slow and fast, with inputs of -0.6, -0.3 and +0.6 V, and `make kickback-corners` in the same run at most 0.472 mV, at ss 1.08 V 85 C after +0.6 V; 0.409 mV at ff 1.32 V -40 C and 0.405 mV at tt 1.32 V -40 C (the note on crossings gives all twelve corners). The rows that the change could move, in that run: the noise at fast 0.330 mV (0.331 mV before), the decision time at slow 1.524 ns (1.532 ns) and of the core alone 1.530 ns (1.526 ns), power at most 0.689 mW at tt, the chain with no wrong decision after +/-0.3 V and +/-0.6 V in either order at any corner and no retry, the overload shift 0.162 mV at slow after +0.6 V on the bench's new 50 ps step (the circuit before gave 0.141 mV on the 0.5 ns step), the pause shift 0.111 mV at fast sample 4 held low (0.082 mV before, at tt sample 1; the pause bench keeps its 0.5 ns step, on which this figure is an open item) and the systematic offset 0.015 mV at every corner (0.044 mV at slow before). The change alters the extracted core's device list, and with it the parts that each fixed-seed mismatch sample draws, so the figures over samples moved too: the untrimmed sigma over eight tt samples is 2.58 mV against 4.94 mV. `make crossings` on the same commit gave 0.404, 0.472, 0.201 and 0.513 mV at ff low, ss hot, ss bcs and ff wcs, and the noise at ff low stayed 0.334 mV.
 
