@@ -41,7 +41,7 @@ VIGIL-COMP is a self-calibrating comparator macro on IHP SG13G2 (sg13_lv devices
 | Setup slack at slow and fast, 5 % derate | 0 ns min | 0.492 ns | slow | 0.492 to 1.349 ns | met |
 | Hold slack at slow and fast, 5 % derate | 0 ns min | 0.126 ns | fast | 0.126 to 0.300 ns | met |
 
-These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 2cf05cb, "Overload bench on a 50 ps maximum step", whose circuit is that of ea1f4b8, "Latch: EQN falls through two rppd in series; kickback row at twelve corners"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met, and the kickback row at twelve corners (`make kickback-corners`, between the two) was met. The run took 346.0 CPU-minutes (user 20613 s, system 149 s), over the project's 200, and 66 minutes on eight cores while other simulations shared the machine: the note on CI time gives where the time went, and the time stays an open item. On a machine with two cores that is about 170 minutes, past CI's 120. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them; the kickback row also runs at each process with both supply ends and both temperature ends. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
+These figures come from the `spec/table.md` of the two sign-off runs as `.ci/run` ran them on a clean clone on 2026-12-27 (commit 2cf05cb, "Overload bench on a 50 ps maximum step", whose circuit is that of ea1f4b8, "Latch: EQN falls through two rppd in series; kickback row at twelve corners"): `signoff run signoff/vigil_core.toml` and `signoff run signoff/vigil.toml` both ended SIGNOFF PASS, with every binding row, both stretch rows and every project row met, and the kickback row at twelve corners (`make kickback-corners`, between the two) was met. The run took 346.0 CPU-minutes (user 20613 s, system 149 s), over the project's 200, and 66 minutes on eight cores while other simulations shared the machine: the note on CI time gives where the time went, and the time stays an open item. A second clean-clone run, of commit 18a7dfe (documents only beyond 2cf05cb), gave the same two tables in 334.4 CPU-minutes (user 19927 s, system 137 s) and 55 minutes with nothing else running. On a machine with two cores that is about 170 minutes, past CI's 120. Every transistor bench simulates the core (preamp, auxiliary pair and latch) from its extracted layout and the shift cell, DAC and bias from their schematics, at the three corners (tt 1.2 V 27 C; slow ss 1.08 V -40 C; fast ff 1.32 V 85 C), with four fixed-seed mismatch samples where the row asks for them; the kickback row also runs at each process with both supply ends and both temperature ends. signoff marks these rows "met on the schematic" because the three other leaves are not drawn. The datasheet, `doc/datasheet.md`, gives the same run with the model's parameters and the main curves.
 
 The drawn core passes DRC (the kit's main and maximal decks) and LVS, and covers 16657 um². The chain calibrated every sample at every corner in 155 cycles and then made no wrong decision, including the cycles that follow a full-scale input with a small input of either sign, and the DAC had settled within 0.041 LSB at the first counted decision of every search step; no chain run needed the bench's retry. The preamp's outputs settle with about 0.5 ns, so the latch decides on nearly all of the settled gain: the noise bench in the same run gave 3.08 against 3.17 at tt (0.97), 3.92 against 3.99 at slow (0.98) and 2.57 against 2.54 at fast (1.01), 0.2 ns after the rising edge. With the input moved at CLK's falling edge, a full-scale input in the cycle before moves the trip point by at most 0.162 mV (slow, after +0.6 V, on the overload bench's 50 ps step), and a clock held still for 20 ns by at most 0.111 mV (fast sample 4, held low, on the pause bench's 0.5 ns step, which is an open item: on 50 ps that sample gave 0.062 mV). The kickback at the pins is worst with a full-scale input: 0.415, 0.324 and 0.448 mV at tt, slow and fast, with inputs of -0.6, -0.3 and +0.6 V, against 0.156, 0.097 and 0.220 mV at +/-1.17 mV, and over each process at both ends of the supply and of the temperature at most 0.472 mV, at ss 1.08 V 85 C after +0.6 V (0.409 mV at ff 1.32 V -40 C, where the circuit before gave 0.702 mV). With less gain in front of it, the latch's own noise and offset count for more at the input, and the wider bandwidth adds front-end noise, so the noise at fast is 0.330 mV; the untrimmed sigma over the eight tt samples is 2.58 mV, and the trim range of 32 mV covers the spread with margin at every case of the calibration yield report (below). The drift with the code frozen is at most 0.73 mV (tt sample 4). Power lies between 0.682 and 0.689 mW at tt. The latch is drawn as one half and its mirror image, so the systematic offset meets its stretch row. The four planted faults (two in circuits, one in the layout, one in the controller) were each caught by their sign-off run.
 

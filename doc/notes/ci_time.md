@@ -66,4 +66,4 @@ The machine ran the same code of f818403 between 1.1 and 1.8 times slower than w
 
 ## The equalizer's resistors and the overload step
 
-The clean-clone run of commit 2cf05cb took 346.0 CPU-minutes (user 20613 s, system 149 s), against 322.0 for 260cac3. Two parts are new. `make kickback-corners` runs the kickback bench at ten more corners, about 86 s each (14.4 minutes from the start and end of its run folders). The overload bench on its 50 ps step took 13.3 minutes for its three runs, against 11 on the 0.5 ns step; the step costs about 1.5 times the time of a transient, and each run now needs 19 to 23 trials. The run shared the machine for most of its 66 minutes with `make crossings` (four jobs) and thirteen kickback decks run by hand, so its wall time and the bench sums from its run folders (chain 143, trim 73, pause 61 minutes) are not comparable with the earlier runs; the chain needed no retry. The time stays over the project's 200 CPU-minutes and is an open item, and the same cuts are still the places to look: the trim bench's operating points with M16, the chain's samples that start from the operating point, and the pause bench's search.
+The clean-clone run of commit 2cf05cb took 346.0 CPU-minutes (user 20613 s, system 149 s), against 322.0 for 260cac3. Two parts are new. `make kickback-corners` runs the kickback bench at ten more corners, about 86 s each (14.4 minutes from the start and end of its run folders). The overload bench on its 50 ps step took 13.3 minutes for its three runs, against 11 on the 0.5 ns step; the step costs about 1.5 times the time of a transient, and each run now needs 19 to 23 trials. The run shared the machine for most of its 66 minutes with `make crossings` (four jobs) and thirteen kickback decks run by hand, so its wall time and the bench sums from its run folders (chain 143, trim 73, pause 61 minutes) are not comparable with the earlier runs; the chain needed no retry. A second clean-clone run, of commit 18a7dfe (documents only beyond 2cf05cb), with nothing else running, gave the same tables in 334.4 CPU-minutes (user 19927 s, system 137 s) and 55 minutes on eight cores. The time stays over the project's 200 CPU-minutes and is an open item, and the same cuts are still the places to look: the trim bench's operating points with M16, the chain's samples that start from the operating point, and the pause bench's search.
