@@ -320,42 +320,28 @@ def test_max_step_reads_ps_and_refuses_what_is_not_a_step():
             trip.max_step(text, 50e-12)
 
 
-def test_the_overload_bench_runs_on_its_fine_step(monkeypatch, tmp_path):
+@pytest.mark.parametrize("module, default, told", [(overload, overload.STEP, "25"), (pause, trip.MAX_STEP, "50")])
+def test_each_trip_bench_runs_on_its_own_step_unless_told(monkeypatch, tmp_path, module, default, told):
     seen = {}
 
     class Trials:
         def __init__(self, vdd, vddd, folder, step=trip.MAX_STEP):
             seen["step"] = step
             raise bench.SimulationError("stop here")
-    monkeypatch.setattr(overload.bench, "corner", lambda: (VDD, VDD, str(tmp_path)))
-    monkeypatch.setattr(overload.trip, "Trials", Trials)
+    monkeypatch.setattr(module.bench, "corner", lambda: (VDD, VDD, str(tmp_path)))
+    monkeypatch.setattr(module.trip, "Trials", Trials)
     monkeypatch.delenv("SIGNOFF_MAX_STEP_PS", raising=False)
     with pytest.raises(bench.SimulationError):
-        overload.main()
-    assert seen["step"] == overload.STEP < trip.MAX_STEP
-    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", "25")
+        module.main()
+    assert seen["step"] == default
+    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", told)
     with pytest.raises(bench.SimulationError):
-        overload.main()
-    assert seen["step"] == pytest.approx(25e-12)
+        module.main()
+    assert seen["step"] == pytest.approx(float(told) * 1e-12)
 
 
-def test_the_pause_bench_runs_on_the_common_step_unless_told(monkeypatch, tmp_path):
-    seen = {}
-
-    class Trials:
-        def __init__(self, vdd, vddd, folder, step=trip.MAX_STEP):
-            seen["step"] = step
-            raise bench.SimulationError("stop here")
-    monkeypatch.setattr(pause.bench, "corner", lambda: (VDD, VDD, str(tmp_path)))
-    monkeypatch.setattr(pause.trip, "Trials", Trials)
-    monkeypatch.delenv("SIGNOFF_MAX_STEP_PS", raising=False)
-    with pytest.raises(bench.SimulationError):
-        pause.main()
-    assert seen["step"] == trip.MAX_STEP
-    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", "50")
-    with pytest.raises(bench.SimulationError):
-        pause.main()
-    assert seen["step"] == pytest.approx(50e-12)
+def test_the_overload_step_is_finer_than_the_common_one():
+    assert overload.STEP < trip.MAX_STEP
 
 
 @pytest.mark.parametrize("error", ["Timestep too small", "Error: unknown subckt"])

@@ -107,7 +107,7 @@ Every attempt also ran at ss 1.32 V -40 C and ff 1.08 V 85 C, and the rppd at th
 
 ### Fix
 
-EQS reaches VSSA through REQ1 and REQ2, rppd 0.5/13.25 each in series (about 13.8 kohm), drawn beside R1 and R2 in the resistor row, one on each side; EQS runs from the latch's bottom channel up a spine 22.5 um left of the axis, clear of the latch's tracks. M42 is gone, and its slot in the latch's bottom row is left empty, so every other device keeps its place. The resistor row grew by 2.65 um and its two channels by a track each, so the core grew from 16210 to 16657 um². The latch's mirrored nets keep equal capacitances in the extracted netlist (XP and XN 15.223 fF, SP and SN 9.310 fF; `layout/symmetry.py`).
+EQS reaches VSSA through REQ1 and REQ2, rppd 0.5/13.25 each in series (about 13.8 kohm), drawn beside R1 and R2 in the resistor row, one on each side; EQS runs from the latch's bottom channel up a spine 22.5 um left of the axis, clear of the latch's tracks. M42 is gone, and its slot in the latch's bottom row is left empty, so every other device keeps its place. The resistor row grew by 2.65 um and its two channels by a track each, so the core grew from 16210 to 16657 um². The latch's mirrored nets keep equal capacitances in the extracted netlist (XP and XN 15.223 fF, SP and SN 9.310 fF; `layout/symmetry.py`). The preamp outputs do not: EQS, whose track runs on the left of the channel below the resistor row, couples 38 aF to PREN and 1 aF to PREP in the extracted netlist of the clean-clone run of commit 4a8c3ad. EQS moves only while M40 shorts the outputs and is back at VSSA before the next decision, and the offset bench without mismatch gives 0.015 mV at every corner in that run, so the layout was not redrawn for it; a track on both sides of the axis would remove it.
 
 On the drawn core EQN falls from 80 % to 20 % of the supply in 1.34 ns at ff 1.32 V -40 C and 1.48 ns at tt 1.32 V -40 C, against 0.80 and 0.82 ns with M42, and in 1.48, 1.54 and 1.67 ns at fast, tt and slow; the slowest is 1.73 ns at ss 1.32 V 85 C and 1.70 ns at ss 1.08 V 85 C, where M42 took 1.70 ns too (the kickback decks of `signoff sim signoff/vigil_crossings.toml kickback --samples 0` on the circuit of commit ea1f4b8, rerun with EQN saved, cycle after +0.6 V).
 
